@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan of yagelib was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below gives the failing case, its severity, the fix
+that the plan and the code now carry (or the reason why none is built yet), and the test or run
+that covers it. Rows whose part is built by a later issue say so, and the part stands on
+``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A fixed reference edge cannot hold the stimulus. Two preset cycles at the 0.51636 ns
+       slew need 3.44 ns of ramps, and at 2.5074 ns the release ramp for x = +1 ns starts at a
+       negative time. ngspice only warns about the PWL and still prints a value.
+     - high
+     - Preset edges use the smallest index slew. Every run gets its own timeline from its
+       bracket and ramps. The deck writer refuses negative or non-increasing PWL times, and the
+       ngspice PWL warning fails the point.
+     - ``tests/test_deck_writer.py`` (every arc at both extreme slews with the widest reach,
+       and the PWL refusals), ``tests/test_decks_run.py`` (the recovery deck run at both
+       extreme slews)
+   * - 2
+     - The pulse-width bracket never straddles. At slew 0.51636 ns the pulse with no flat top
+       already switches Q, so every width arc ends in an error.
+     - high
+     - The first run is the pulse with no flat top. If it passes, the width is the ramp and
+       the point is recorded as limited by its edges.
+     - ``tests/test_pulse_search.py`` (bisected at 0.0186 ns, edge-limited at 0.51636 ns)
+   * - 3
+     - CI takes about two hours. A forced 2 ps step costs 1.5 to 1.9 s a run, and ngspice 45
+       ignores ``OMP_NUM_THREADS`` and runs two threads.
+     - high
+     - ``set num_threads=1`` in every deck, a 5 ps largest step backed by a half-step
+       convergence test, and a CI sample of two cells.
+     - ``tests/test_convergence.py`` at the smallest and largest slews, and the measured
+       budget in ``doc/ci_budget.rst``
+   * - 4
+     - A latch pulse at its opaque level cannot be measured, because it never moves Q.
+     - high
+     - Latches get only the transparent-level enable pulse, and their asynchronous pulse is
+       applied with the enable opaque. Not built yet, because latches come with the second
+       cell issue.
+     - pending rows ``cell:sg13g2_dllrq_1`` and ``cell:sg13g2_dlhrq_1``
+   * - 5
+     - A failed point in a batch deck prints the previous point's value.
+     - medium
+     - ``destroy all`` before each point, a start marker per point, and an error or warning
+       in a point's part fails that point alone. Failed runs are never cached. ngspice writes
+       warnings to standard error and markers to standard output, so the two streams are
+       merged with line buffering to keep each warning between the markers of its point.
+     - ``tests/test_decks_run.py`` (a batch with one planted failing point),
+       ``tests/test_deck_writer.py`` (log splitting)
+   * - 6
+     - Removal slack grows with the shift, so a gate that wants every slack to fall fails at
+       every landing.
+     - high
+     - Recovery and pulse-width slack must fall along the series, and the direction of removal
+       is reported and held to direct runs. Not built yet, because it needs aged libraries.
+     - pending row ``check:sta_series``
+   * - 7
+     - The accuracy allowances add up to more than the 3 ps bound, and nothing checks the
+       written table off the grid.
+     - medium
+     - A budget that sums to 2.0 ps and a direct-run check of the written tables off the grid.
+       Not built yet, because it comes with the surrogate.
+     - pending rows ``surrogate`` and ``check:unseen``
+   * - 8
+     - The grouping rule gives 12 groups for sg13g2_dfrbp_1 with three of them named
+       ``clkneg``, and too few Sobol points under the cap.
+     - medium
+     - Unique group names, screening by the combined effect of dropped groups, and a cap of
+       8·d + 32. Not built yet, because it comes with ageing.
+     - pending rows of the ageing conditions
+   * - 9
+     - Dropping only the missing state of an arc leaves an optimistic unconditional group.
+     - medium
+     - A cell with any arc that misses in any state is left out of the library whole.
+     - ``tests/test_worst.py`` (a cell with one state missing is left out)
+   * - 10
+     - The cache key leaves out the model files and ``.osdi`` binaries and hashes
+       ``.spiceinit`` unexpanded.
+     - medium
+     - The key holds the contents of the model section's files, followed through nested
+       includes, the ``.osdi`` files and the expanded ``.spiceinit``. The nested include of
+       the PSP parameter file was missed at first and is now followed.
+     - ``tests/test_cache_key.py`` (one changed model byte, also in the nested file)
+   * - 11
+     - With complementary criteria, recovery equals minus removal, so every release time
+       passes one of the two checks.
+     - high
+     - Recovery passes only when Q crosses no later than 1.1 times the point's nominal delay
+       after the clock edge. Removal keeps the bare boundary.
+     - ``yagelib check results`` in CI (recovery plus removal positive at every written
+       point, delay at the written recovery within 1.1 times nominal) with its tests in
+       ``tests/test_results_check.py``
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised five cases, none of them simulated
+by the reviewers. Each was checked against the code or by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Pulse widths measured in one state hide the worse data value or clock level.
+     - high
+     - Both captured values are states of every clock pulse arc, and both clock levels are
+       states of the asynchronous pulse. The unconditional group carries the worst state. The
+       case held: in run ``CI_RUN`` the high clock pulse of sg13g2_dfrbp_1 at 0.0186 ns needs
+       more to capture 1 than 0, and its reset pulse needs more with the clock high.
+     - ``reports/fresh_tt.md`` (both states of every pulse), ``tests/test_worst.py``
+   * - 13
+     - The recovery push-out rule gives a latch a false recovery of about 2.2 ns, because a
+       transparent latch's Q follows the release and not the closing edge.
+     - high
+     - For latches, recovery is judged by Q's delay from the release against the delay with
+       an early release, and Q must hold the loaded level after the enable closes. Not built
+       yet, because latches come with the second cell issue.
+     - pending row ``rule:latch_recovery``
+   * - 14
+     - Minimum pulse width accepts a pulse that leaves Q nearly metastable.
+     - high
+     - A pulse passes only when Q crosses within 1.1 times its delay for a long pulse at the
+       same slew, measured from the edge that launches Q, and then holds.
+     - ``tests/test_pulse_push_out.py``
+   * - 15
+     - A cell whose recovery fit misses stays in the library with no recovery check.
+     - high
+     - A cell with any arc that misses is left out of the library whole, so linking a design
+       that uses it fails.
+     - ``tests/test_worst.py`` (a cell with one state missing is left out)
+   * - 16
+     - Cells outside the CI sample are released without passing through ``signoff``.
+     - medium
+     - Every built cell is in the CI sample now. Once ageing shrinks the sample, a release
+       needs a whole ``signoff run`` on the full build, recorded with its run. Not built yet.
+     - pending row ``release:full_signoff``

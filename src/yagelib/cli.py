@@ -1,0 +1,174 @@
+# yagelib command line
+
+import argparse
+import hashlib
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from . import arcs as arcmodule
+from . import characterise, liberty, netlist, spice
+from .cells import CellError, load_cell
+from .report import ReportError
+from .kit import CORNERS, KitError, cell_area, find_kit, read_header
+
+BUILD = Path("build")
+
+
+class ConfigError(Exception):
+    pass
+
+
+def load_config(path):
+    try:
+        text = Path(path).read_text()
+        config = tomllib.loads(text)
+    except OSError as error:
+        raise ConfigError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path} is garbled: {error}") from None
+    for key in ("corner", "conditions", "cells"):
+        if key not in config:
+            raise ConfigError(f"{path} has no {key}")
+    if config["corner"] not in CORNERS:
+        raise ConfigError(f"{path}: unknown corner {config['corner']}")
+    if config["conditions"] != ["fresh"]:
+        raise ConfigError(f"{path}: only the condition fresh is built yet")
+    return config, hashlib.sha256(text.encode()).hexdigest()[:8]
+
+
+def run_identifier(config_hash):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "nocommit", ""
+    return f"{commit}{'+' if dirty else ''}-{config_hash}"
+
+
+def command_run(arguments):
+    config, config_hash = load_config(arguments.config)
+    run = run_identifier(config_hash)
+    print(f"run {run}: corner {config['corner']}, cells {', '.join(config['cells'])}")
+
+    kit = find_kit()
+    corner = CORNERS[config["corner"]]
+    header = read_header(kit.liberty(corner))
+    cells = [load_cell(name) for name in config["cells"]]
+
+    # fresh netlists
+    netlists = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
+
+    # characterise
+    runner = spice.Runner(kit, BUILD, arguments.workers)
+    cache = spice.Cache(BUILD / "cache")
+    measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists)
+    tasks = []
+    for cell in cells:
+        for arc in arcmodule.cell_arcs(cell):
+            for state in arc.states:
+                for point in characterise.grid(header, arc):
+                    tasks.append(characterise.new_task(cell, arc, state, point, header))
+    measurer.run(tasks)
+    rows = characterise.records(tasks)
+    results = {"run": run, "corner": corner.name, "condition": "fresh", "runs": runner.runs,
+               "run_seconds": runner.seconds, "cache_hits": measurer.hits, "points": rows}
+    characterise.save(results, BUILD / "results" / f"{corner.name}_fresh.json")
+
+    failed = [row for row in rows if row["error"]]
+    print(f"{len(rows) - len(failed)} points measured, {len(failed)} failed")
+    return write_libraries(config, kit, header, cells)
+
+
+def write_libraries(config, kit, header, cells):
+    corner = CORNERS[config["corner"]]
+    source = BUILD / "results" / f"{corner.name}_fresh.json"
+    try:
+        results = json.loads(source.read_text())
+        rows, run = results["points"], results["run"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ConfigError(f"cannot read results {source}: {error}") from None
+    name = f"{corner.library_name}_fresh"
+    areas = {cell.name: cell_area(kit, cell.name) for cell in cells}
+    cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
+    path = BUILD / "lib" / f"{name}.lib"
+    left_out = liberty.write(path, name, header, run, "fresh", cell_arcs, rows, areas)
+    print(f"wrote {path}")
+    for cell_name, reason in left_out.items():
+        print(f"left out {cell_name}: {reason}")
+    (BUILD / "results" / "left_out.json").write_text(json.dumps(left_out, indent=1))
+    return 1 if left_out else 0
+
+
+def command_write(arguments):
+    config, _ = load_config(arguments.config)
+    kit = find_kit()
+    header = read_header(kit.liberty(CORNERS[config["corner"]]))
+    return write_libraries(config, kit, header, [load_cell(name) for name in config["cells"]])
+
+
+def command_check(arguments):
+    from .checks import tools
+
+    libraries = sorted(BUILD.glob("lib/*.lib"))
+    if not libraries:
+        print("no Liberty file under build/lib")
+        return 1
+    failures = 0
+    for library in libraries:
+        out = BUILD / "checks" / library.stem
+        try:
+            results = tools.check_library(library, out)
+        except tools.CheckError as error:
+            print(f"FAIL {library.name}: {error}")
+            failures += 1
+            continue
+        for cell, result in results.items():
+            if result.passed:
+                print(f"pass {library.name} {cell}: {result.mapping.flops} flops mapped and linked")
+            else:
+                print(f"FAIL {library.name} {cell}: {'; '.join(result.problems)}")
+                failures += 1
+    return 1 if failures else 0
+
+
+def command_report(arguments):
+    from .report import write_report
+
+    signoff = BUILD / "signoff" / "yagelib"
+    write_report(BUILD / "results" / "tt_fresh.json", signoff / "report.json",
+                 signoff / "models" / "reference.tt.csv", arguments.output)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="yagelib")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="characterise, write netlists and Liberty")
+    run.add_argument("--config", default="config/ci.toml")
+    run.add_argument("--workers", type=int, default=2)
+    write = commands.add_parser("write", help="write Liberty from the measured results")
+    write.add_argument("--config", default="config/ci.toml")
+    report = commands.add_parser("report", help="write the characterisation report after signoff run")
+    report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
+    check = commands.add_parser("check", help="own checks of the written Liberty")
+    check.add_argument("what", choices=["tools"])
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "run":
+            return command_run(arguments)
+        if arguments.command == "write":
+            return command_write(arguments)
+        if arguments.command == "report":
+            return command_report(arguments)
+        return command_check(arguments)
+    except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError) as error:
+        print(f"yagelib: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

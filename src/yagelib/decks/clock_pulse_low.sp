@@ -1,0 +1,27 @@
+* ${cell} low pulse width of ${clock_pin}
+.lib cornerMOSlv.lib ${section}
+.include ${netlist}
+.temp ${temperature}
+.options reltol=1e-4 noinit
+.param ${parameters}
+
+* supply and cell
+Vsupply vdd 0 {vdd}
+Xdut ${nets} ${cell}
+${loads}
+${sides}
+
+* asynchronous pin released before the preset
+Vasync ${async_net} 0 PWL(0 {asserted} {ya} {asserted} {yb} {released})
+
+* data loads the start level, then moves to the captured one while the clock is high
+Vdata ${data_net} 0 PWL(0 {start} {da} {start} {db} {target})
+
+* preset cycles that leave the clock high, then the measured pulse
+Vclock ${clock_net} 0 PWL(0 0 {c1a} 0 {c1b} {vdd} {c2a} {vdd} {c2b} 0 {c3a} 0 {c3b} {vdd} {pa} {vdd} {pb} 0 {pc} 0 {pd} {vdd})
+
+.control
+set num_threads=1
+${points}
+.endc
+.end

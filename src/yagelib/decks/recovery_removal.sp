@@ -1,0 +1,27 @@
+* ${cell} recovery and removal of ${async_pin} against ${clock_pin}
+.lib cornerMOSlv.lib ${section}
+.include ${netlist}
+.temp ${temperature}
+.options reltol=1e-4 noinit
+.param ${parameters}
+
+* supply and cell
+Vsupply vdd 0 {vdd}
+Xdut ${nets} ${cell}
+${loads}
+${sides}
+
+* data holds the level that the clock edge loads
+Vdata ${data_net} 0 {data}
+
+* two preset cycles, then the reference edge
+Vclock ${clock_net} 0 PWL(0 0 {c1a} 0 {c1b} {vdd} {c2a} {vdd} {c2b} 0 {c3a} 0 {c3b} {vdd} {c4a} {vdd} {c4b} 0 {ra} 0 {rb} {vdd})
+
+* asserted through the preset, released at the swept time
+Vasync ${async_net} 0 PWL(0 {asserted} {ya} {asserted} {yb} {released})
+
+.control
+set num_threads=1
+${points}
+.endc
+.end

@@ -1,0 +1,191 @@
+# Liberty writer
+
+from pathlib import Path
+
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4"
+
+
+class LibertyError(Exception):
+    pass
+
+
+def _format(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".") if value != 0 else "0"
+
+
+def _row(values):
+    return ", ".join(_format(value) for value in values)
+
+
+def worst_over_states(tables):
+    """Largest value at each point over the states' tables, because each is a least time that must pass."""
+    if not tables:
+        raise LibertyError("no state to take the worst of")
+    points = set(tables[0])
+    for table in tables[1:]:
+        if set(table) != points:
+            raise LibertyError("states cover different points")
+    return {point: max(table[point] for table in tables) for point in points}
+
+
+def _tables(rows, cell, arc):
+    """Per state, point to value; an arc with any failed point raises."""
+    tables = {}
+    for row in rows:
+        if row["cell"] != cell or row["arc"] != arc:
+            continue
+        if row["value"] is None:
+            raise LibertyError(f"{cell} {arc} {row['state']} at {row['point']} has no value: {row['error']}")
+        tables.setdefault(row["state"], {})[tuple(row["point"])] = row["value"]
+    return tables
+
+
+def _table_2d(name, table, index):
+    lines = [f"        {name} ({CONSTRAINT_TEMPLATE}) {{",
+             f"          index_1 (\"{_row(index)}\");",
+             f"          index_2 (\"{_row(index)}\");",
+             "          values ( \\"]
+    for position, constrained in enumerate(index):
+        ending = ", \\" if position < len(index) - 1 else " \\"
+        lines.append(f"            \"{_row(table[(constrained, related)] for related in index)}\"{ending}")
+    lines += ["          );", "        }"]
+    return lines
+
+
+def _table_1d(name, table, index):
+    return [f"        {name} ({PULSE_TEMPLATE}) {{",
+            f"          index_1 (\"{_row(index)}\");",
+            f"          values (\"{_row(table[(slew,)] for slew in index)}\");",
+            "        }"]
+
+
+def header_text(name, header, run, condition):
+    index = _row(header.constraint_index)
+    load_value, load_unit = header.capacitive_load_unit
+    return f"""library ({name}) {{
+  comment : "Written by yagelib from its own ngspice runs, run {run}, ageing condition {condition}";
+  delay_model : table_lookup;
+  time_unit : "{header.time_unit}";
+  voltage_unit : "{header.voltage_unit}";
+  current_unit : "{header.current_unit}";
+  leakage_power_unit : "{header.leakage_power_unit}";
+  pulling_resistance_unit : "{header.pulling_resistance_unit}";
+  capacitive_load_unit ({_format(load_value)}, {load_unit});
+  input_threshold_pct_rise : {_format(header.input_threshold_rise)};
+  input_threshold_pct_fall : {_format(header.input_threshold_fall)};
+  output_threshold_pct_rise : {_format(header.output_threshold_rise)};
+  output_threshold_pct_fall : {_format(header.output_threshold_fall)};
+  slew_lower_threshold_pct_rise : {_format(header.slew_lower_rise)};
+  slew_lower_threshold_pct_fall : {_format(header.slew_lower_fall)};
+  slew_upper_threshold_pct_rise : {_format(header.slew_upper_rise)};
+  slew_upper_threshold_pct_fall : {_format(header.slew_upper_fall)};
+  slew_derate_from_library : 1;
+  nom_process : {_format(header.nom_process)};
+  nom_voltage : {_format(header.nom_voltage)};
+  nom_temperature : {_format(header.nom_temperature)};
+  operating_conditions ({header.operating_conditions}) {{
+    process : {_format(header.process)};
+    voltage : {_format(header.voltage)};
+    temperature : {_format(header.temperature)};
+  }}
+  default_operating_conditions : {header.operating_conditions};
+  lu_table_template ({CONSTRAINT_TEMPLATE}) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{index}");
+    index_2 ("{index}");
+  }}
+  lu_table_template ({PULSE_TEMPLATE}) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{index}");
+  }}
+"""
+
+
+def cell_text(cell, arcs, rows, area, index):
+    """One cell group. Raises LibertyError when any arc of the cell lacks a value."""
+    by_pin = {pin: [] for pin in cell.inputs}
+    for arc in arcs:
+        tables = _tables(rows, cell.name, arc.name)
+        if set(tables) != {state.name for state in arc.states}:
+            missing = sorted({state.name for state in arc.states} - set(tables))
+            raise LibertyError(f"{cell.name} {arc.name} has no values for {', '.join(missing)}")
+        worst = worst_over_states([tables[state.name] for state in arc.states])
+        groups = [("", worst)]
+        if len(arc.states) > 1:
+            groups += [(state.when, tables[state.name]) for state in arc.states]
+        by_pin[arc.pin].append((arc, groups))
+
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_format(area)};"]
+    ff = cell.ff
+    lines += [f"    ff ({', '.join(ff['state'])}) {{",
+              f"      clocked_on : \"{ff['clocked_on']}\";",
+              f"      next_state : \"{ff['next_state']}\";"]
+    if "clear" in ff:
+        lines.append(f"      clear : \"{ff['clear']}\";")
+    if "preset" in ff:
+        lines.append(f"      preset : \"{ff['preset']}\";")
+    lines.append("    }")
+
+    for pin, function in cell.functions.items():
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{function}\";", "    }"]
+
+    for pin in cell.inputs:
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == cell.clock_pin:
+            lines.append("      clock : true;")
+        if pin == cell.data:
+            lines.append("      nextstate_type : data;")
+        lines += _timing(by_pin[pin], index)
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def _timing(arcs_groups, index):
+    """Timing groups of one pin. Pulse arcs that share a pin and a when go into one group."""
+    lines = []
+    pulses = {}
+    for arc, groups in arcs_groups:
+        for when, table in groups:
+            if arc.kind in ("recovery", "removal"):
+                lines += _open(arc.related, when) + [f"        timing_type : {arc.kind}_{arc.edge};"]
+                lines += _table_2d(f"{arc.release}_constraint", table, index)
+                lines.append("      }")
+            else:
+                pulses.setdefault((arc.related, when), []).append((arc, table))
+    for (related, when), entries in pulses.items():
+        lines += _open(related, when) + ["        timing_type : min_pulse_width;"]
+        for arc, table in sorted(entries, key=lambda entry: entry[0].edge != "rise"):
+            lines += _table_1d(f"{arc.edge}_constraint", table, index)
+        lines.append("      }")
+    return lines
+
+
+def _open(related, when):
+    lines = ["      timing () {", f"        related_pin : \"{related}\";"]
+    if when:
+        lines += [f"        when : \"{when}\";", f"        sdf_cond : \"{_sdf(when)}\";"]
+    return lines
+
+
+def _sdf(when):
+    return when.replace("!", "~").replace("&", "&&")
+
+
+def write(path, name, header, run, condition, cells, rows, areas):
+    """Write every cell whose arcs all have values; return the cells left out with the reason."""
+    left_out = {}
+    body = []
+    for cell, arcs in cells:
+        try:
+            body.append(cell_text(cell, arcs, rows, areas[cell.name], header.constraint_index))
+        except LibertyError as error:
+            left_out[cell.name] = str(error)
+    if not body:
+        raise LibertyError("no cell has a complete set of arcs")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header_text(name, header, run, condition) + "".join(body) + "}\n")
+    return left_out

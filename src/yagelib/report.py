@@ -1,0 +1,167 @@
+# Characterisation report
+
+import csv
+import json
+import math
+import statistics
+from pathlib import Path
+
+PERCENT_BINS = (1, 2, 5, 10, 25)
+PICOSECOND_BINS = (1, 3, 5, 10, 25)
+
+
+class ReportError(Exception):
+    pass
+
+
+def _load_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError:
+        raise ReportError(f"{what} {path} is missing") from None
+    except ValueError:
+        raise ReportError(f"{what} {path} does not parse") from None
+
+
+def read_reference(path):
+    """Rows of signoff's comparison with the kit: class, own and kit values in ps."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            rows = []
+            for row in reader:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                if not (math.isfinite(own) and math.isfinite(kit)):
+                    raise ValueError
+                rows.append({"cell": row["cell"], "class": f"{row['timing_type']} {row['table']}", "own": own, "kit": kit})
+    except OSError:
+        raise ReportError(f"comparison {path} is missing") from None
+    except (KeyError, ValueError, TypeError):
+        raise ReportError(f"comparison {path} has a garbled row") from None
+    if not rows:
+        raise ReportError(f"comparison {path} holds no row")
+    return rows
+
+
+def histogram(values, bins):
+    """Counts of values at or below each bin edge and above the last one."""
+    counts = [0] * (len(bins) + 1)
+    for value in values:
+        for index, edge in enumerate(bins):
+            if value <= edge:
+                counts[index] += 1
+                break
+        else:
+            counts[-1] += 1
+    return counts
+
+
+def relative_error(own, kit):
+    if kit == 0:
+        raise ReportError("kit value of zero has no relative error")
+    return 100.0 * abs(own - kit) / abs(kit)
+
+
+def _histogram_table(groups, bins, unit, measure):
+    heading = [f"<= {edge} {unit}" for edge in bins] + [f"> {bins[-1]} {unit}"]
+    lines = ["| class | entries | median | " + " | ".join(heading) + " |",
+             "|---|---|---|" + "---|" * len(heading)]
+    for name, rows in sorted(groups.items()):
+        values = [measure(row) for row in rows]
+        counts = histogram(values, bins)
+        lines.append(f"| {name} | {len(values)} | {statistics.median(values):.2f} {unit} | " + " | ".join(map(str, counts)) + " |")
+    return lines
+
+
+def _value_tables(points):
+    lines = []
+    by_arc = {}
+    for row in points:
+        by_arc.setdefault((row["cell"], row["arc"]), []).append(row)
+    for (cell, arc), rows in by_arc.items():
+        lines += ["", f"### {cell} {arc}", ""]
+        if rows[0]["kind"] in ("recovery", "removal"):
+            related = sorted({row["point"][1] for row in rows})
+            constrained = sorted({row["point"][0] for row in rows})
+            values = {tuple(row["point"]): row["value"] for row in rows}
+            lines.append("| constrained \\ related (ns) | " + " | ".join(f"{slew:g}" for slew in related) + " |")
+            lines.append("|---|" + "---|" * len(related))
+            for slew in constrained:
+                cells = [_ps(values.get((slew, other))) for other in related]
+                lines.append(f"| {slew:g} | " + " | ".join(cells) + " |")
+        else:
+            slews = sorted({row["point"][0] for row in rows})
+            states = sorted({row["state"] for row in rows})
+            values = {(row["state"], row["point"][0]): row for row in rows}
+            lines.append("| state \\ slew (ns) | " + " | ".join(f"{slew:g}" for slew in slews) + " |")
+            lines.append("|---|" + "---|" * len(slews))
+            for state in states:
+                cells = []
+                for slew in slews:
+                    row = values.get((state, slew))
+                    text = _ps(row["value"] if row else None)
+                    cells.append(text + (" (edge)" if row and row["edge_limited"] else ""))
+                lines.append(f"| {state} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def _ps(value):
+    return "failed" if value is None else f"{value * 1000:.1f}"
+
+
+def write_report(results_path, signoff_report_path, reference_path, output):
+    results = _load_json(results_path, "results")
+    signoff = _load_json(signoff_report_path, "signoff report")
+    reference = read_reference(reference_path)
+    try:
+        points = results["points"]
+        run = results["run"]
+        runs = int(results["runs"])
+        seconds = float(results["run_seconds"])
+        hits = int(results["cache_hits"])
+        verdict = signoff["verdict"]
+        figures = signoff["figures"]
+    except (KeyError, TypeError, ValueError):
+        raise ReportError("results or signoff report lacks a section") from None
+    if "kit_median_error_tt_constraints_pct" not in figures:
+        raise ReportError("signoff report has no kit median for constraints")
+
+    bisected = [row["runs"] for row in points if row["value"] is not None and not row["edge_limited"]]
+    edge = [row for row in points if row["edge_limited"]]
+    failed = [row for row in points if row["value"] is None]
+    groups = {}
+    for row in reference:
+        groups.setdefault(row["class"], []).append(row)
+
+    lines = [f"# Fresh constraints at the typical corner", "",
+             f"This report was written by `yagelib report` from run {run} of `yagelib run` with the "
+             f"configuration `config/ci.toml`, and from the `signoff run` that followed it.", "",
+             "## Runs", "",
+             "| figure | value |", "|---|---|",
+             f"| points | {len(points)} |",
+             f"| points bisected | {len(bisected)} |",
+             f"| points limited by their edges | {len(edge)} |",
+             f"| points failed | {len(failed)} |",
+             f"| ngspice runs | {runs} |",
+             f"| runs answered from the cache | {hits} |",
+             f"| runs per bisected point, mean | {statistics.mean(bisected):.1f} |" if bisected else "| runs per bisected point, mean | none |",
+             f"| runs per bisected point, largest | {max(bisected)} |" if bisected else "| runs per bisected point, largest | none |",
+             f"| seconds per run, batch wall time over runs | {seconds / runs:.2f} |" if runs else "| seconds per run | no run |",
+             "", "## Sign-off", "",
+             f"`signoff run` ended with the verdict {verdict}. Its median error of the constraints against the kit's "
+             f"typical tables is {figures['kit_median_error_tt_constraints_pct']:.2f}% (the specification's bound is 25%).",
+             "", "## Error against the kit by arc class", "",
+             "The entries are the rows of signoff's comparison file, so every `when` group counts as well as the "
+             "unconditional one. Relative error is taken against the kit's value.", ""]
+    lines += _histogram_table(groups, PERCENT_BINS, "%", lambda row: relative_error(row["own"], row["kit"]))
+    lines += [""]
+    lines += _histogram_table(groups, PICOSECOND_BINS, "ps", lambda row: abs(row["own"] - row["kit"]))
+    lines += ["", "## Tables", "", "Values are in ps. A pulse marked (edge) passed with no flat top, so its width is its own ramp."]
+    lines += _value_tables(points)
+    if failed:
+        lines += ["", "## Failed points", ""]
+        lines += [f"- {row['cell']} {row['arc']} {row['state']} at {row['point']}: {row['error']}" for row in failed]
+    text = "\n".join(lines) + "\n"
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return text

@@ -1,0 +1,284 @@
+# Batch decks, runs and cache
+
+import hashlib
+import json
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from . import kit as kitmodule
+
+MAX_STEP_PS = 5.0
+PRINT_STEP_PS = 1.0
+MARKER = "@@point"
+FAILURE = re.compile(r"error|warning|timestep too small|singular|aborted|no such vector|not found", re.I)
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    key: str
+    params: dict
+    stop: float
+    max_step: float = MAX_STEP_PS
+
+
+@dataclass
+class Outcome:
+    trace: tuple | None
+    error: str | None
+
+
+def template_text(name):
+    try:
+        return resources.files("yagelib.decks").joinpath(f"{name}.sp").read_text()
+    except FileNotFoundError:
+        raise DeckError(f"no deck template {name}") from None
+
+
+def _number(value):
+    return f"{value:.12e}"
+
+
+def _seconds(params):
+    """Times are kept in ns, levels in V. Anything not a level is converted to seconds."""
+    levels = {"vdd", "asserted", "released", "data", "start", "target", "park"}
+    return {name: (value if name in levels else value * 1e-9) for name, value in params.items()}
+
+
+class Deck:
+    """A template with the cell's static facts filled in and {name} parameters left open."""
+
+    def __init__(self, name, static, output_net):
+        self.name = name
+        self.output_net = output_net
+        self.text = Template(template_text(name)).safe_substitute(static)
+        if "${" in self.text.replace("${parameters}", "").replace("${points}", ""):
+            raise DeckError(f"template {name} has unfilled fields")
+
+    def _control(self, job, index, data_file):
+        seconds = _seconds(job.params)
+        lines = [f"echo {MARKER} {index}", "destroy all"]
+        lines += [f"alterparam {name}={_number(value)}" for name, value in sorted(seconds.items())]
+        lines += ["reset", f"tran {_number(PRINT_STEP_PS * 1e-12)} {_number(job.stop * 1e-9)} 0 {_number(job.max_step * 1e-12)}",
+                  f"wrdata {data_file} v({self.output_net})"]
+        return "\n".join(lines)
+
+    def _parameters(self, job):
+        return " ".join(f"{name}={_number(value)}" for name, value in sorted(_seconds(job.params).items()))
+
+    def single(self, job):
+        """The one-point deck with every parameter substituted, as hashed and checked."""
+        seconds = _seconds(job.params)
+        text = self.text.replace("${parameters}", "point=0").replace("${points}", self._control(job, 0, "point.txt"))
+
+        def value(match):
+            name = match.group(1)
+            if name not in seconds:
+                raise DeckError(f"deck {self.name} uses parameter {name} that the timeline does not set")
+            return _number(seconds[name])
+
+        text = re.sub(r"\{(\w+)\}", value, text)
+        check_pwl(text)
+        return text
+
+    def batch(self, jobs, folder):
+        parameters = self._parameters(jobs[0])
+        points = "\n".join(self._control(job, index, f"point{index}.txt") for index, job in enumerate(jobs))
+        return self.text.replace("${parameters}", parameters).replace("${points}", points)
+
+
+def check_pwl(text):
+    """Refuse a PWL source whose times are negative or not strictly increasing."""
+    for match in re.finditer(r"^(\S+)\s.*?PWL\s*\(([^)]*)\)", text, re.M | re.I):
+        fields = match.group(2).split()
+        if len(fields) % 2:
+            raise DeckError(f"{match.group(1)}: PWL has an odd number of fields")
+        try:
+            times = [float(field) for field in fields[0::2]]
+        except ValueError:
+            raise DeckError(f"{match.group(1)}: PWL time is not a number") from None
+        if any(time < 0 for time in times):
+            raise DeckError(f"{match.group(1)}: negative PWL time")
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise DeckError(f"{match.group(1)}: PWL times are not strictly increasing")
+
+
+class Context:
+    """Everything outside the deck text that a run's result depends on."""
+
+    def __init__(self, kit, section, netlist_path):
+        self.kit = kit
+        self.section = section
+        self.netlist_path = Path(netlist_path)
+        self.spiceinit = kit.expanded_spiceinit()
+        digest = hashlib.sha256()
+        digest.update(self.netlist_path.read_bytes())
+        digest.update(self.spiceinit.encode())
+        digest.update(section.encode())
+        digest.update(kitmodule.file_digest(kit.model_files(section) + kit.osdi_files()).encode())
+        digest.update(kitmodule.ngspice_version().encode())
+        self.digest = digest.hexdigest()
+
+    def key(self, single_text):
+        return hashlib.sha256((self.digest + single_text).encode()).hexdigest()
+
+
+class Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.lock = threading.Lock()
+
+    def _path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self._path(key)
+        if not path.exists():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            if not isinstance(entry, dict) or entry.get("key") != key or not isinstance(entry.get("summary"), dict):
+                raise ValueError
+            return entry["summary"]
+        except (ValueError, OSError):
+            path.unlink(missing_ok=True)
+            return None
+
+    def put(self, key, summary):
+        path = self._path(key)
+        with self.lock:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_suffix(".tmp")
+            temporary.write_text(json.dumps({"key": key, "summary": summary}))
+            temporary.replace(path)
+
+
+def split_log(text):
+    """Log text of each point, keyed by its index."""
+    parts = {}
+    current = None
+    for line in text.splitlines():
+        match = re.match(rf"^{MARKER} (\d+)\s*$", line)
+        if match:
+            current = int(match.group(1))
+            parts[current] = []
+            continue
+        if current is not None:
+            parts[current].append(line)
+    return {index: "\n".join(lines) for index, lines in parts.items()}
+
+
+def point_failure(log_part):
+    for line in log_part.splitlines():
+        if FAILURE.search(line):
+            return line.strip()
+    return None
+
+
+def read_trace(path):
+    times, values = [], []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        return None
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 2:
+            return None
+        try:
+            times.append(float(fields[0]) * 1e9)
+            values.append(float(fields[1]))
+        except ValueError:
+            return None
+    if len(times) < 2 or any(b < a for a, b in zip(times, times[1:])):
+        return None
+    return times, values
+
+
+class Runner:
+    """Runs batch decks in one folder per worker, one ngspice thread each."""
+
+    def __init__(self, kit, build, workers):
+        self.kit = kit
+        self.workers = max(1, int(workers))
+        self.folders = [Path(build) / "runs" / f"worker{index}" for index in range(self.workers)]
+        self.free = list(self.folders)
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.seconds = 0.0
+
+    def _take(self):
+        with self.lock:
+            return self.free.pop()
+
+    def _give(self, folder):
+        with self.lock:
+            self.free.append(folder)
+
+    def run_batch(self, deck, netlist_path, jobs):
+        folder = self._take()
+        try:
+            return self._run(folder, deck, netlist_path, jobs)
+        finally:
+            self._give(folder)
+
+    def _run(self, folder, deck, netlist_path, jobs):
+        import time
+
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(self.kit.spiceinit, folder / ".spiceinit")
+        shutil.copy(netlist_path, folder / Path(netlist_path).name)
+        (folder / "batch.sp").write_text(deck.batch(jobs, folder))
+
+        started = time.monotonic()
+        command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", "batch.sp"]
+        try:
+            # Merge both streams, line-buffered, so a warning lands between the markers of its point
+            result = subprocess.run(command, cwd=folder, env=self.kit.environment(), stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True, timeout=600 + 120 * len(jobs))
+            log = result.stdout
+        except subprocess.TimeoutExpired:
+            return [Outcome(None, "ngspice timed out") for _ in jobs]
+        except FileNotFoundError:
+            return [Outcome(None, "ngspice or stdbuf is not on PATH") for _ in jobs]
+        (folder / "batch.log").write_text(log)
+        with self.lock:
+            self.runs += len(jobs)
+            self.seconds += time.monotonic() - started
+
+        parts = split_log(log)
+        outcomes = []
+        for index in range(len(jobs)):
+            part = parts.get(index)
+            if part is None:
+                outcomes.append(Outcome(None, "no log for this point"))
+                continue
+            failure = point_failure(part)
+            if failure:
+                outcomes.append(Outcome(None, failure))
+                continue
+            trace = read_trace(folder / f"point{index}.txt")
+            if trace is None:
+                outcomes.append(Outcome(None, "no readable trace"))
+                continue
+            outcomes.append(Outcome(trace, None))
+        if result.returncode != 0:
+            outcomes = [Outcome(None, f"ngspice exit {result.returncode}") if outcome.error is None else outcome
+                        for outcome in outcomes]
+        return outcomes
+
+    def map(self, function, items):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(function, items))

@@ -1,0 +1,83 @@
+# Time-step convergence of bisected figures
+
+import pytest
+
+from yagelib import characterise, spice
+
+FAST = 0.0186
+SLOW = 2.5074
+FINE_STEP = spice.MAX_STEP_PS / 2
+SPAN = 0.002
+LIMIT = 1e-4
+PAIRS = 2
+
+CASES = [
+    ("recovery", "d1", (FAST, FAST)),
+    ("recovery", "d1", (SLOW, SLOW)),
+    ("removal", "d1", (FAST, FAST)),
+    ("removal", "d1", (SLOW, SLOW)),
+    ("clock_high", "capture1", (FAST,)),
+    ("clock_high", "capture1", (SLOW,)),
+    ("reset_b_pulse", "clk1", (FAST,)),
+    ("reset_b_pulse", "clk1", (SLOW,)),
+]
+
+
+def label(case):
+    arc_name, state_name, point = case
+    return f"{arc_name}-{state_name}-{'/'.join(f'{slew:g}' for slew in point)}"
+
+
+@pytest.fixture(scope="module")
+def pairs(make_characteriser, cell, header, arc_state):
+    # Batch the runs in pairs. Each round holds four recovery and removal runs of one deck, which
+    # would otherwise be queued on one worker while the other finishes its two pulse runs early.
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "BATCH", PAIRS)
+        return search_both_steps(make_characteriser, cell, header, arc_state)
+
+
+def search_both_steps(make_characteriser, cell, header, arc_state):
+    # search every point at the default step
+    coarse = []
+    for arc_name, state_name, point in CASES:
+        arc, state = arc_state(arc_name, state_name)
+        coarse.append(characterise.new_task(cell, arc, state, point, header))
+    print(f"searching {len(coarse)} points at {spice.MAX_STEP_PS:g} ps")
+    make_characteriser("convergence_coarse").run(coarse)
+    coarse_rows = characterise.records(coarse)
+
+    # search again at half the step, close around the first value
+    fine = {}
+    for case, task, row in zip(CASES, coarse, coarse_rows):
+        if row["error"] is None:
+            fine[label(case)] = characterise.new_task(cell, task.arc, task.state, task.point, header,
+                                                      around=row["value"], span=SPAN)
+    print(f"searching {len(fine)} points at {FINE_STEP:g} ps")
+    make_characteriser("convergence_fine", max_step=FINE_STEP).run(list(fine.values()))
+
+    pairs = {}
+    for case, row in zip(CASES, coarse_rows):
+        task = fine.get(label(case))
+        pairs[label(case)] = (row, characterise.records([task])[0] if task else None)
+    return pairs
+
+
+def shown(row):
+    limited = ", edge limited" if row["edge_limited"] else ""
+    return "no value" if row["value"] is None else f"{row['value'] * 1e3:.4f} ps{limited}"
+
+
+@pytest.mark.parametrize("case", CASES, ids=label)
+def test_half_step_agrees(pairs, case):
+    coarse, fine = pairs[label(case)]
+    assert coarse["error"] is None, f"at {spice.MAX_STEP_PS:g} ps: {coarse['error']}"
+    assert fine["error"] is None, f"at {FINE_STEP:g} ps: {fine['error']}"
+
+    # compare the pair
+    difference = (fine["value"] - coarse["value"]) * 1e3
+    print(f"{label(case)}: {shown(coarse)} at {spice.MAX_STEP_PS:g} ps, {shown(fine)} at {FINE_STEP:g} ps, "
+          f"difference {difference:+.4f} ps")
+    if coarse["edge_limited"]:
+        assert fine["edge_limited"]
+    assert abs(fine["value"] - coarse["value"]) < LIMIT

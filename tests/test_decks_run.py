@@ -1,0 +1,97 @@
+# Recovery deck runs in ngspice
+
+import pytest
+
+from yagelib import arcs, characterise, spice
+
+SLEWS = (0.0186, 2.5074)
+LOW, HIGH = characterise.BRACKET
+REACH = max(abs(LOW), abs(HIGH))
+
+
+def recovery_jobs(header, cell, arc, state, entries):
+    """Timelines and jobs of (point, x) entries in the first bracket."""
+    result = []
+    for point, x in entries:
+        line = arcs.timeline(arc, state, cell, header, point, x, REACH)
+        result.append((line, spice.Job(f"{point} x={x:g}", dict(line.params), line.stop)))
+    return result
+
+
+def threshold(header):
+    return header.voltage * header.output_threshold_rise / 100.0
+
+
+@pytest.fixture(scope="module")
+def recovery(make_characteriser, cell, arc_state):
+    characteriser = make_characteriser("decks_run")
+    arc, state = arc_state("recovery", "d1")
+    return characteriser, characteriser._deck(cell, arc.deck), arc, state
+
+
+# extreme slews
+def test_extreme_slews_run_clean(recovery, header, cell, netlist_path):
+    characteriser, deck, arc, state = recovery
+    points = [(constrained, related) for constrained in SLEWS for related in SLEWS]
+    entries = [(point, x) for point in points for x in (LOW, HIGH)]
+    jobs = recovery_jobs(header, cell, arc, state, entries)
+
+    # split the jobs over both workers
+    batches = [jobs[0::2], jobs[1::2]]
+    print(f"running {len(jobs)} recovery points in {len(batches)} batches")
+    results = characteriser.runner.map(
+        lambda batch: characteriser.runner.run_batch(deck, netlist_path, [job for _, job in batch]), batches)
+    outcomes = [None] * len(jobs)
+    outcomes[0::2], outcomes[1::2] = results
+
+    # check each point
+    for (point, x), (line, _), outcome in zip(entries, jobs, outcomes):
+        print(f"point {point} x={x:+g} ns: {outcome.error or 'ran'}")
+        assert outcome.error is None, f"{point} x={x}: {outcome.error}"
+        summary = arcs.summarise(*outcome.trace, line, threshold(header))
+        assert summary["start"] == line.start_level, f"{point} x={x}: Q starts at {summary['start']}"
+
+    # scan the whole logs, including what ngspice printed before the first point
+    for folder in characteriser.runner.folders:
+        log = (folder / "batch.log").read_text()
+        assert "warning" not in log.lower(), f"{folder / 'batch.log'} holds a warning"
+
+
+# planted failure
+def test_planted_failure_stays_in_its_point(recovery, header, cell, netlist_path):
+    characteriser, deck, arc, state = recovery
+    point = (SLEWS[0], SLEWS[0])
+    jobs = recovery_jobs(header, cell, arc, state, [(point, HIGH), (point, 0.0), (point, HIGH / 2)])
+
+    # Move the release's second corner before its first. Deck.batch does not run check_pwl,
+    # so the bad source reaches ngspice, which warns and still simulates.
+    planted = jobs[1][1]
+    planted.params["yb"] = planted.params["ya"] - 0.01
+    with pytest.raises(spice.DeckError, match="not strictly increasing"):
+        deck.single(planted)
+
+    # run the batch and both clean jobs alone
+    runner = characteriser.runner
+    print("running the batch with a planted PWL fault")
+    together = runner.run_batch(deck, netlist_path, [job for _, job in jobs])
+    print("running the clean jobs alone")
+    alone = runner.map(lambda job: runner.run_batch(deck, netlist_path, [job])[0], [jobs[0][1], jobs[2][1]])
+
+    # the planted point fails
+    print(f"planted point: {together[1].error}")
+    assert together[1].error is not None
+    assert "non-increasing PWL" in together[1].error
+    assert together[1].trace is None
+
+    # the clean points match their lone runs
+    for (line, job), batched, single in zip([jobs[0], jobs[2]], [together[0], together[2]], alone):
+        assert batched.error is None, f"{job.key} in the batch: {batched.error}"
+        assert single.error is None, f"{job.key} alone: {single.error}"
+        first = arcs.summarise(*batched.trace, line, threshold(header))["crossings"]
+        second = arcs.summarise(*single.trace, line, threshold(header))["crossings"]
+        print(f"{job.key}: crossings {first} in the batch, {second} alone")
+        assert first, f"{job.key} should capture"
+        assert len(first) == len(second)
+        for (time, direction), (lone_time, lone_direction) in zip(first, second):
+            assert direction == lone_direction
+            assert time == pytest.approx(lone_time, abs=1e-6)

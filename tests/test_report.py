@@ -1,0 +1,197 @@
+# Characterisation report tests
+
+import csv
+import json
+import math
+
+import pytest
+
+from yagelib.report import (
+    PERCENT_BINS,
+    PICOSECOND_BINS,
+    ReportError,
+    histogram,
+    read_reference,
+    relative_error,
+    write_report,
+)
+
+COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+CELL = "sg13g2_dfrbp_1"
+CLASS = "recovery_rising rise_constraint"
+
+# Invented values, one class, four rows
+#   own 101, kit 100: |1| / 100 = 1 %, on the edge of <= 1 %
+#   own 90, kit 100: |-10| / 100 = 10 %, on the edge of <= 10 %
+#   own -30, kit -40: |10| / 40 = 25 %, on the edge of <= 25 %
+#   own 52, kit 40: |12| / 40 = 30 %, in > 25 %
+# Counts for <= 1, 2, 5, 10, 25 % and > 25 %: 1 0 0 1 1 1
+# Median of 1, 10, 25 and 30 %: (10 + 25) / 2 = 17.5 %
+# Absolute differences 1, 10, 10 and 12 ps give 1 0 0 2 1 0 with a median of 10 ps.
+HAND_ROWS = [
+    (CELL, "recovery", "recovery_rising", "rise_constraint", "0", "101", "100"),
+    (CELL, "recovery", "recovery_rising", "rise_constraint", "1", "90", "100"),
+    (CELL, "recovery", "recovery_rising", "rise_constraint", "2", "-30", "-40"),
+    (CELL, "recovery", "recovery_rising", "rise_constraint", "3", "52", "40"),
+]
+HAND_PERCENT_ROW = f"| {CLASS} | 4 | 17.50 % | 1 | 0 | 0 | 1 | 1 | 1 |"
+HAND_PICOSECOND_ROW = f"| {CLASS} | 4 | 10.00 ps | 1 | 0 | 0 | 2 | 1 | 0 |"
+
+POINTS = [
+    {"cell": CELL, "arc": "recovery", "kind": "recovery", "state": "d1", "point": [0.02, 0.02],
+     "value": 0.1, "edge_limited": False, "runs": 12, "error": None},
+    {"cell": CELL, "arc": "recovery", "kind": "recovery", "state": "d1", "point": [0.5, 0.02],
+     "value": 0.2, "edge_limited": False, "runs": 14, "error": None},
+]
+RESULTS = {"run": "nocommit-00000000", "corner": "tt", "condition": "fresh", "runs": 26,
+           "run_seconds": 52.0, "cache_hits": 0, "points": POINTS}
+SIGNOFF = {"verdict": "PASS", "figures": {"kit_median_error_tt_constraints_pct": 17.5}}
+
+
+def write_csv(path, rows, columns=COLUMNS):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
+    return path
+
+
+def write_inputs(tmp_path, results=RESULTS, signoff=SIGNOFF, rows=HAND_ROWS):
+    results_path = tmp_path / "tt_fresh.json"
+    results_path.write_text(json.dumps(results))
+    signoff_path = tmp_path / "report.json"
+    signoff_path.write_text(json.dumps(signoff))
+    reference_path = write_csv(tmp_path / "reference.tt.csv", rows)
+    return results_path, signoff_path, reference_path
+
+
+# Bin the errors
+@pytest.mark.parametrize("edge", PERCENT_BINS)
+def test_value_on_edge_counts_in_its_bin(edge):
+    index = PERCENT_BINS.index(edge)
+    expected = [0] * (len(PERCENT_BINS) + 1)
+    expected[index] = 1
+    print(f"{edge} % lands in bin {index}")
+    assert histogram([float(edge)], PERCENT_BINS) == expected
+
+
+@pytest.mark.parametrize("edge", PICOSECOND_BINS)
+def test_value_past_edge_counts_in_next_bin(edge):
+    index = PICOSECOND_BINS.index(edge)
+    expected = [0] * (len(PICOSECOND_BINS) + 1)
+    expected[index + 1] = 1
+    past = math.nextafter(float(edge), math.inf)
+    print(f"{past!r} ps lands in bin {index + 1}")
+    assert histogram([past], PICOSECOND_BINS) == expected
+
+
+def test_histogram_keeps_every_value():
+    values = [0.0, 1.0, 1.5, 5.0, 5.01, 25.0, 25.01, 400.0]
+    counts = histogram(values, PERCENT_BINS)
+    assert counts == [2, 1, 1, 1, 1, 2]
+    assert sum(counts) == len(values)
+
+
+# Take the relative error
+def test_relative_error_against_kit():
+    assert relative_error(52.0, 40.0) == pytest.approx(30.0)
+    assert relative_error(-30.0, -40.0) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("kit", [0.0, -0.0, 0])
+def test_zero_kit_value_raises(kit):
+    with pytest.raises(ReportError, match="zero"):
+        relative_error(3.0, kit)
+
+
+# Read the comparison
+def test_reference_rows_read(tmp_path):
+    rows = read_reference(write_csv(tmp_path / "reference.csv", HAND_ROWS))
+    assert len(rows) == 4
+    assert rows[2] == {"cell": CELL, "class": CLASS, "own": -30.0, "kit": -40.0}
+
+
+def test_missing_reference_raises(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        read_reference(tmp_path / "absent.csv")
+
+
+def test_garbled_number_raises(tmp_path):
+    rows = list(HAND_ROWS)
+    rows[1] = rows[1][:5] + ("9O.5", "100")
+    path = write_csv(tmp_path / "reference.csv", rows)
+    with pytest.raises(ReportError, match="garbled"):
+        read_reference(path)
+
+
+def test_short_row_raises(tmp_path):
+    path = write_csv(tmp_path / "reference.csv", [HAND_ROWS[0][:6]])
+    with pytest.raises(ReportError, match="garbled"):
+        read_reference(path)
+
+
+def test_header_only_raises(tmp_path):
+    path = write_csv(tmp_path / "reference.csv", [])
+    with pytest.raises(ReportError, match="no row"):
+        read_reference(path)
+
+
+@pytest.mark.parametrize("text", ["nan", "inf"])
+def test_non_finite_number_raises(tmp_path, text):
+    rows = list(HAND_ROWS)
+    rows[0] = rows[0][:5] + (text, "100")
+    path = write_csv(tmp_path / "reference.csv", rows)
+    with pytest.raises(ReportError):
+        read_reference(path)
+
+
+# Check the inputs of the report
+def test_results_without_points_raise(tmp_path):
+    results = {key: value for key, value in RESULTS.items() if key != "points"}
+    inputs = write_inputs(tmp_path, results=results)
+    with pytest.raises(ReportError, match="lacks a section"):
+        write_report(*inputs, tmp_path / "report.md")
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_signoff_without_constraint_median_raises(tmp_path):
+    signoff = {"verdict": "PASS", "figures": {"kit_median_error_tt_plain_pct": 2.0}}
+    inputs = write_inputs(tmp_path, signoff=signoff)
+    with pytest.raises(ReportError, match="no kit median"):
+        write_report(*inputs, tmp_path / "report.md")
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_signoff_without_figures_raises(tmp_path):
+    inputs = write_inputs(tmp_path, signoff={"verdict": "PASS"})
+    with pytest.raises(ReportError, match="lacks a section"):
+        write_report(*inputs, tmp_path / "report.md")
+
+
+def test_zero_kit_value_in_comparison_raises(tmp_path):
+    rows = list(HAND_ROWS)
+    rows[3] = rows[3][:6] + ("0",)
+    inputs = write_inputs(tmp_path, rows=rows)
+    with pytest.raises(ReportError, match="zero"):
+        write_report(*inputs, tmp_path / "report.md")
+
+
+# Check one class by hand
+def test_histogram_rows_match_hand_count(tmp_path):
+    output = tmp_path / "report.md"
+    text = write_report(*write_inputs(tmp_path), output)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith(f"| {CLASS} ")))
+    assert output.read_text() == text
+    assert HAND_PERCENT_ROW in lines
+    assert HAND_PICOSECOND_ROW in lines
+    assert sum(line.startswith(f"| {CLASS} ") for line in lines) == 2
+
+
+def test_runs_table_unbroken_without_bisected_points(tmp_path):
+    points = [dict(point, edge_limited=True) for point in POINTS]
+    text = write_report(*write_inputs(tmp_path, results=dict(RESULTS, points=points)), tmp_path / "report.md")
+    runs = text.split("## Runs\n\n", 1)[1].split("\n\n## ", 1)[0]
+    print(runs)
+    assert "| seconds per run, batch wall time over runs | 2.00 |" in runs
+    assert "\n\n" not in runs

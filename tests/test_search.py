@@ -1,0 +1,85 @@
+# Bisection search tests
+
+import pytest
+
+from yagelib import search
+from yagelib.search import Bisection, SearchError
+
+BOUNDARY = 0.1234
+
+
+def step(boundary):
+    return lambda x: x >= boundary
+
+
+def drive(bisection, criterion):
+    while not bisection.done:
+        bisection.update({x: criterion(x) for x in bisection.pending()})
+    return bisection
+
+
+def test_step_found_within_tolerance_above_boundary():
+    found = drive(Bisection(-1.0, 1.0), step(BOUNDARY))
+
+    assert BOUNDARY <= found.value <= BOUNDARY + 1e-4
+    assert found.known[found.value] is True
+    assert not found.edge_limited
+
+
+def test_passing_low_end_widens_bracket():
+    bisection = Bisection(-1.0, 1.0)
+    bisection.update({-1.0: True, 1.0: True})
+
+    assert bisection.doublings == 1
+    assert bisection.low < -1.0
+    assert bisection.pending() == [bisection.low]
+
+
+# The bracket width doubles on each widening, so three widenings of (-1, 1) reach -15 or 15.
+@pytest.mark.parametrize("boundary", [-14.99, 15.0])
+def test_boundary_in_three_doublings_found(boundary):
+    found = drive(Bisection(-1.0, 1.0), step(boundary))
+
+    assert found.doublings == search.MAX_DOUBLINGS
+    assert boundary <= found.value <= boundary + search.TOLERANCE
+
+
+@pytest.mark.parametrize("boundary", [-15.0, 15.01])
+def test_boundary_past_three_doublings_raises(boundary):
+    with pytest.raises(SearchError, match="does not straddle"):
+        drive(Bisection(-1.0, 1.0), step(boundary))
+
+
+def test_step_limit_stops_search(monkeypatch):
+    # Remove the tolerance so that only the step limit can end the search
+    monkeypatch.setattr(search, "TOLERANCE", 0.0)
+
+    found = drive(Bisection(-1.0, 1.0), step(BOUNDARY))
+
+    assert found.steps == search.MAX_STEPS
+    assert found.runs == 2 + search.MAX_STEPS
+    assert found.high - found.low == pytest.approx(2.0 / 2 ** search.MAX_STEPS)
+    assert found.known[found.value] is True
+
+
+def test_passing_first_pulse_is_edge_limited():
+    width = 0.031
+    found = drive(Bisection(width, width + 2.0, first=width), lambda x: True)
+
+    assert found.value == width
+    assert found.edge_limited
+    assert found.runs == 1
+
+
+def test_failing_first_pulse_continues_search():
+    width = 0.031
+    found = drive(Bisection(width, width + 2.0, first=width), step(0.5))
+
+    assert not found.edge_limited
+    assert 0.5 <= found.value <= 0.5 + search.TOLERANCE
+
+
+@pytest.mark.parametrize("verdict", [1, None, "pass"])
+def test_non_bool_verdict_raises(verdict):
+    with pytest.raises(SearchError, match="not a verdict"):
+        Bisection(-1.0, 1.0).update({-1.0: verdict})

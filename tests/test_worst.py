@@ -1,0 +1,90 @@
+# Worst-state merge and cell writer tests
+
+import pytest
+from liberty.parser import parse_liberty
+
+from yagelib import arcs, cells, liberty
+from yagelib.liberty import LibertyError
+
+CELL = "sg13g2_dfrbp_1"
+INDEX = (0.0186, 0.51636, 1.263, 2.5074)
+
+
+# merge states
+def test_worst_takes_larger_value_each_point():
+    first = {(0.0186,): 0.30, (2.5074,): 0.70}
+    second = {(0.0186,): 0.35, (2.5074,): 0.65}
+
+    assert liberty.worst_over_states([first, second]) == {(0.0186,): 0.35, (2.5074,): 0.70}
+    assert liberty.worst_over_states([second, first]) == {(0.0186,): 0.35, (2.5074,): 0.70}
+
+
+def test_worst_refuses_different_points():
+    with pytest.raises(LibertyError, match="different points"):
+        liberty.worst_over_states([{(0.0186,): 0.3}, {(2.5074,): 0.3}])
+
+
+def test_worst_refuses_empty_list():
+    with pytest.raises(LibertyError):
+        liberty.worst_over_states([])
+
+
+# write the cell group
+def points(arc):
+    if arc.kind in ("recovery", "removal"):
+        return [(constrained, related) for constrained in INDEX for related in INDEX]
+    return [(slew,) for slew in INDEX]
+
+
+def value(arc_number, state_number, point_number):
+    """Distinct values in which the worse state alternates from point to point."""
+    swap = 0.005 if (state_number + point_number) % 2 else 0.0
+    return round(arc_number + 0.01 * point_number + swap + 0.0001 * state_number, 6)
+
+
+def made_up_rows(cell_arcs):
+    rows = []
+    for arc_number, arc in enumerate(cell_arcs, start=1):
+        for state_number, state in enumerate(arc.states):
+            for point_number, point in enumerate(points(arc)):
+                rows.append({"cell": CELL, "arc": arc.name, "kind": arc.kind, "state": state.name,
+                             "point": list(point), "value": value(arc_number, state_number, point_number),
+                             "edge_limited": False, "nominal": 0.2, "delay_at_value": 0.21, "runs": 12,
+                             "error": None})
+    return rows
+
+
+def test_unconditional_clock_pulse_is_worst():
+    cell = cells.load_cell(CELL)
+    cell_arcs = arcs.cell_arcs(cell)
+    rows = made_up_rows(cell_arcs)
+
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+
+    # find the CLK pulse group that has no when condition
+    library = parse_liberty(f"library (check) {{\n{text}}}\n")
+    clock = library.get_groups("cell")[0].get_groups("pin", "CLK")[0]
+    plain = [group for group in clock.get_groups("timing")
+             if group["timing_type"] == "min_pulse_width" and group.get("when") is None]
+    assert len(plain) == 1
+
+    # compare each edge with the larger of the two capture states
+    for edge, name in (("rise_constraint", "clock_high"), ("fall_constraint", "clock_low")):
+        arc_number = next(number for number, arc in enumerate(cell_arcs, start=1) if arc.name == name)
+        expected = [max(value(arc_number, 0, point), value(arc_number, 1, point)) for point in range(len(INDEX))]
+        written = plain[0].get_groups(edge)[0].get_array("values")[0]
+        assert list(written) == pytest.approx(expected, abs=1e-9)
+
+
+def test_missing_state_value_leaves_cell_out():
+    cell = cells.load_cell(CELL)
+    cell_arcs = arcs.cell_arcs(cell)
+    rows = made_up_rows(cell_arcs)
+
+    # fail one point of one state
+    failed = next(row for row in rows if row["arc"] == "clock_low" and row["state"] == "capture1")
+    failed["value"] = None
+    failed["error"] = "failed run at x=0.050000 ns: no readable trace"
+
+    with pytest.raises(LibertyError, match="clock_low capture1"):
+        liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)

@@ -1,0 +1,65 @@
+# yagelib
+
+yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models, at the typical corner (`mos_tt`, 1.2 V, 25 °C). One Liberty file is written for each ageing condition as `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. This release writes the condition `fresh` for sg13g2_dfrbp_1 and sg13g2_dfrbpq_2. Each cell holds its area from the kit's LEF, its `ff` group, the pin functions and the `recovery_rising`, `removal_rising` and `min_pulse_width` groups. Delay arcs are not written yet.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| Python 3.11 or later | yagelib itself, with numpy, scipy and liberty-parser |
+| ngspice 45 | every measurement |
+| Yosys | mapping a small design onto each written library |
+| OpenSTA (`sta`) | linking the mapped design and reporting its checks |
+| `signoff` | sign-off of the written libraries (installed on the machine, see `signoff help`) |
+| IHP SG13G2 PDK | cell netlists, models and the Liberty header, found under `$PDK_ROOT` with `PDK=ihp-sg13g2` |
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Everything that is not met or not built yet stands in `signoff/pending`, a row each with its reason.
+
+## Running
+
+Set `PDK_ROOT` to the folder that holds the kit. To set up a virtual environment and run the main job on the default configuration, run this from the top of the repository:
+
+    python3 -m venv build/venv && build/venv/bin/pip install -e '.[test]' && build/venv/bin/yagelib run --config config/ci.toml --workers 2
+
+To run the tests:
+
+    build/venv/bin/python -m pytest -q tests
+
+The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
+
+| command | does |
+|---|---|
+| `yagelib run` | writes the fresh netlists to `build/netlists/tt/`, characterises every arc at every grid point, saves `build/results/tt_fresh.json` and writes the Liberty files |
+| `yagelib write` | writes the Liberty files again from the saved results |
+| `yagelib check tools` | maps `designs/shift4.v` onto each cell of each library with Yosys and links it in OpenSTA |
+| `yagelib check results` | holds the written recovery and removal to the capture window rules below |
+| `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
+
+## Method
+
+Every measured edge is a straight ramp whose 20 to 80% time is the table's slew, so the ramp from rail to rail lasts slew / 0.6. The preset sequence that puts the cell into its start state uses the smallest index slew (0.0186 ns). Input times are taken at 50% of the supply and Q is judged at the kit's output threshold (50%). Q and Q_N carry 1 fF each. Each run gets its own timeline, placed so that the earliest edge that its bracket can reach still follows the preset by 0.5 ns.
+
+| arc | start state | swept quantity | pass |
+|---|---|---|---|
+| recovery | RESET_B asserted, D high | release x before the clock edge | Q rises no later than 1.1 times the point's nominal delay after the clock edge and stays high to the window's end |
+| removal | as for recovery | release x after the clock edge | Q never crosses the threshold before the window's end |
+| clock high or low pulse | Q holds the opposite of D (both values of D are states) | width x between 50% crossings | Q takes D's level no later than 1.1 times its delay for a long pulse after the edge that launches it, and holds it |
+| RESET_B pulse | Q high, D high, the clock parked low or high (both are states) | width x | Q falls no later than 1.1 times its delay for a long pulse after the asserting edge, and stays low |
+
+The nominal delay is measured once per point, with the release 1 ns ahead of the bracket or with a pulse 1 ns longer than the bracket. The window ends 2.0 ns after the clock edge, or after the pulse's trailing edge. Without the 1.1 rule on recovery, recovery equals minus removal. Without it on pulses, a narrower clock pulse is accepted that leaves Q resolving slowly, as `tests/test_pulse_push_out.py` shows and prints.
+
+The bisection starts from [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. A bracket that does not straddle is widened at most three times. The search stops at 0.1 ps or after 28 steps and reports the passing end.
+
+A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4`, a largest step of 5 ps and one ngspice thread. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+
+An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state.
+
+## Checks
+
+`yagelib check tools` uses `designs/shift4.v`, a four-flop shift register with an active-low asynchronous reset. For each cell of a library, Yosys maps every flop onto that cell with `sta/yosys_map.tcl`, and OpenSTA links the netlist with `sta/link_check.tcl` under a 2 ns clock. The library fails when a flop is left unmapped, when OpenSTA prints any warning or error, or when a flop lacks its recovery, removal or clock pulse-width check. A tool that is missing, fails, times out or writes a report that cannot be read fails the check.
+
+Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries with OpenSTA and Yosys, simulates the logic against the transistors, checks that each cell works at its constraints and is disturbed 30% short of them, and compares the constraints with the kit's typical tables, whose median error must stay within the specification's 25%.
+
+## Continuous integration
+
+`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh on two workers, runs the tests, the tool and results checks, `signoff run` and the report, and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`.
