@@ -67,9 +67,9 @@ def make_runner(kit):
 
 @pytest.fixture(scope="session")
 def make_characteriser(kit, corner, header, cell, netlist_path, cache, make_runner):
-    def make(name, max_step=spice.MAX_STEP_PS):
+    def make(name, step_scale=1.0):
         return characterise.Characteriser(kit, corner, header, make_runner(name), cache, {cell.name: netlist_path},
-                                          log=print, max_step=max_step)
+                                          log=print, step_scale=step_scale)
 
     return make
 

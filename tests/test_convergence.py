@@ -2,12 +2,11 @@
 
 import pytest
 
-from yagelib import characterise, spice
+from yagelib import characterise
 
 FAST = 0.0186
 SLOW = 2.5074
-FINE_STEP = spice.MAX_STEP_PS / 2
-SPAN = 0.002
+HALF = 0.5
 LIMIT = 1e-4
 PAIRS = 2
 
@@ -18,6 +17,8 @@ CASES = [
     ("removal", "d1", (SLOW, SLOW)),
     ("clock_high", "capture1", (FAST,)),
     ("clock_high", "capture1", (SLOW,)),
+    ("clock_low", "capture1", (FAST,)),
+    ("clock_low", "capture1", (SLOW,)),
     ("reset_b_pulse", "clk1", (FAST,)),
     ("reset_b_pulse", "clk1", (SLOW,)),
 ]
@@ -43,18 +44,20 @@ def search_both_steps(make_characteriser, cell, header, arc_state):
     for arc_name, state_name, point in CASES:
         arc, state = arc_state(arc_name, state_name)
         coarse.append(characterise.new_task(cell, arc, state, point, header))
-    print(f"searching {len(coarse)} points at {spice.MAX_STEP_PS:g} ps")
+    print(f"searching {len(coarse)} points at each deck's own step")
     make_characteriser("convergence_coarse").run(coarse)
     coarse_rows = characterise.records(coarse)
 
-    # search again at half the step, close around the first value
+    # Search again at half the step from the first search's last bracket. Both searches then
+    # stand on the same grid of x, so a difference is the step's own and not bisection rounding.
     fine = {}
     for case, task, row in zip(CASES, coarse, coarse_rows):
         if row["error"] is None:
+            low, high = task.search.low, task.search.high
             fine[label(case)] = characterise.new_task(cell, task.arc, task.state, task.point, header,
-                                                      around=row["value"], span=SPAN)
-    print(f"searching {len(fine)} points at {FINE_STEP:g} ps")
-    make_characteriser("convergence_fine", max_step=FINE_STEP).run(list(fine.values()))
+                                                      around=(low + high) / 2, span=(high - low) / 2)
+    print(f"searching {len(fine)} points at half the step")
+    make_characteriser("convergence_fine", step_scale=HALF).run(list(fine.values()))
 
     pairs = {}
     for case, row in zip(CASES, coarse_rows):
@@ -71,12 +74,12 @@ def shown(row):
 @pytest.mark.parametrize("case", CASES, ids=label)
 def test_half_step_agrees(pairs, case):
     coarse, fine = pairs[label(case)]
-    assert coarse["error"] is None, f"at {spice.MAX_STEP_PS:g} ps: {coarse['error']}"
-    assert fine["error"] is None, f"at {FINE_STEP:g} ps: {fine['error']}"
+    assert coarse["error"] is None, f"at the deck's step: {coarse['error']}"
+    assert fine["error"] is None, f"at half the step: {fine['error']}"
 
     # compare the pair
     difference = (fine["value"] - coarse["value"]) * 1e3
-    print(f"{label(case)}: {shown(coarse)} at {spice.MAX_STEP_PS:g} ps, {shown(fine)} at {FINE_STEP:g} ps, "
+    print(f"{label(case)}: {shown(coarse)} at the deck's step, {shown(fine)} at half of it, "
           f"difference {difference:+.4f} ps")
     if coarse["edge_limited"]:
         assert fine["edge_limited"]

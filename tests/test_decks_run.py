@@ -51,7 +51,8 @@ def test_extreme_slews_run_clean(recovery, header, cell, netlist_path):
         summary = arcs.summarise(*outcome.trace, line, threshold(header))
         assert summary["start"] == line.start_level, f"{point} x={x}: Q starts at {summary['start']}"
 
-    # scan the whole logs, including what ngspice printed before the first point
+    # Scan each whole log as well, because ngspice prints a parse warning of the first job
+    # before the first point's marker.
     for folder in characteriser.runner.folders:
         log = (folder / "batch.log").read_text()
         assert "warning" not in log.lower(), f"{folder / 'batch.log'} holds a warning"
@@ -77,13 +78,13 @@ def test_planted_failure_stays_in_its_point(recovery, header, cell, netlist_path
     print("running the clean jobs alone")
     alone = runner.map(lambda job: runner.run_batch(deck, netlist_path, [job])[0], [jobs[0][1], jobs[2][1]])
 
-    # the planted point fails
+    # expect the planted point to fail
     print(f"planted point: {together[1].error}")
     assert together[1].error is not None
     assert "non-increasing PWL" in together[1].error
     assert together[1].trace is None
 
-    # the clean points match their lone runs
+    # compare the clean points with their lone runs
     for (line, job), batched, single in zip([jobs[0], jobs[2]], [together[0], together[2]], alone):
         assert batched.error is None, f"{job.key} in the batch: {batched.error}"
         assert single.error is None, f"{job.key} alone: {single.error}"

@@ -61,13 +61,22 @@ def new_task(cell, arc, state, point, header, around=None, span=None):
     return Task(cell, arc, state, point, Bisection(max(width, around - span), around + span, first=width))
 
 
+def nominal_x(task, header):
+    """Release or width of a point's nominal run, 1 ns past the arc's own bracket. It is fixed per
+    point, because a nominal run that followed a narrowed bracket gave a different nominal delay
+    and moved the low clock pulse by 0.12 ps."""
+    if task.arc.kind in ("recovery", "removal"):
+        return BRACKET[1] + NOMINAL_AHEAD
+    return arcmodule.ramp(task.point[0], header.slew_fraction) + PULSE_SPAN + NOMINAL_AHEAD
+
+
 def _reach(task, x):
     search = task.search
     return max(abs(search.low), abs(search.high), abs(x))
 
 
 class Characteriser:
-    def __init__(self, kit, corner, header, runner, cache, netlists, log=None, max_step=spice.MAX_STEP_PS):
+    def __init__(self, kit, corner, header, runner, cache, netlists, log=None, step_scale=1.0):
         self.kit = kit
         self.corner = corner
         self.header = header
@@ -78,7 +87,7 @@ class Characteriser:
         self.contexts = {}
         self.decks = {}
         self.hits = 0
-        self.max_step = max_step
+        self.step_scale = step_scale
         self.threshold = header.voltage * header.output_threshold_rise / 100.0
         if header.output_threshold_rise != header.output_threshold_fall:
             raise MeasurementError("rise and fall output thresholds differ")
@@ -112,7 +121,7 @@ class Characteriser:
     def _jobs(self, task):
         """The runs a task wants this round, as (x, timeline, job, key)."""
         if task.needs_nominal:
-            x = task.search.high + NOMINAL_AHEAD
+            x = nominal_x(task, self.header)
             task.nominal_x = x
             wanted = [x]
         else:
@@ -120,7 +129,8 @@ class Characteriser:
         result = []
         for x in wanted:
             line = arcmodule.timeline(task.arc, task.state, task.cell, self.header, task.point, x, _reach(task, x))
-            job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, self.max_step)
+            step = spice.MAX_STEP_PS[task.arc.deck] * self.step_scale
+            job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, step)
             single = self._deck(task.cell, task.arc.deck).single(job)
             key = self._context(task.cell).key(single)
             result.append((x, line, job, key))

@@ -109,6 +109,22 @@ def command_write(arguments):
     return write_libraries(config, kit, header, [load_cell(name) for name in config["cells"]])
 
 
+def command_check_results():
+    from .checks.results import check_capture_window
+
+    source = BUILD / "results" / "tt_fresh.json"
+    try:
+        rows = json.loads(source.read_text())["points"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        print(f"FAIL cannot read {source}: {error}")
+        return 1
+    errors = check_capture_window(rows)
+    for error in errors:
+        print(f"FAIL {error}")
+    print(f"{len(rows)} points checked, {len(errors)} errors")
+    return 1 if errors or not rows else 0
+
+
 def command_check(arguments):
     from .checks import tools
 
@@ -155,7 +171,7 @@ def main(argv=None):
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
     check = commands.add_parser("check", help="own checks of the written Liberty")
-    check.add_argument("what", choices=["tools"])
+    check.add_argument("what", choices=["tools", "results"])
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
@@ -164,6 +180,8 @@ def main(argv=None):
             return command_write(arguments)
         if arguments.command == "report":
             return command_report(arguments)
+        if arguments.what == "results":
+            return command_check_results()
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError) as error:
         print(f"yagelib: {error}", file=sys.stderr)

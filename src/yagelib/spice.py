@@ -14,7 +14,11 @@ from string import Template
 
 from . import kit as kitmodule
 
-MAX_STEP_PS = 5.0
+# Largest time step of each deck. The pulse decks need a finer step, because near the minimum
+# width Q's delay changes slowly with the width, so a small error in the delay moves the width
+# far more. At 5 ps the reset pulse moved by 0.25 ps and at 2.5 ps the low clock pulse by 0.12 ps
+# when the step was halved.
+MAX_STEP_PS = {"recovery_removal": 5.0, "clock_pulse_high": 1.25, "clock_pulse_low": 1.25, "async_pulse": 1.25}
 PRINT_STEP_PS = 1.0
 MARKER = "@@point"
 FAILURE = re.compile(r"error|warning|timestep too small|singular|aborted|no such vector|not found", re.I)
@@ -29,7 +33,7 @@ class Job:
     key: str
     params: dict
     stop: float
-    max_step: float = MAX_STEP_PS
+    max_step: float = 5.0
 
 
 @dataclass

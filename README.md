@@ -46,11 +46,11 @@ Every measured edge is a straight ramp whose 20 to 80% time is the table's slew,
 | clock high or low pulse | Q holds the opposite of D (both values of D are states) | width x between 50% crossings | Q takes D's level no later than 1.1 times its delay for a long pulse after the edge that launches it, and holds it |
 | RESET_B pulse | Q high, D high, the clock parked low or high (both are states) | width x | Q falls no later than 1.1 times its delay for a long pulse after the asserting edge, and stays low |
 
-The nominal delay is measured once per point, with the release 1 ns ahead of the bracket or with a pulse 1 ns longer than the bracket. The window ends 2.0 ns after the clock edge, or after the pulse's trailing edge. Without the 1.1 rule on recovery, recovery equals minus removal. Without it on pulses, a narrower clock pulse is accepted that leaves Q resolving slowly, as `tests/test_pulse_push_out.py` shows and prints.
+The nominal delay is measured once per point, with the release 1 ns ahead of the arc's own bracket (2 ns before the clock edge) or with a pulse 1 ns longer than it. It does not follow a narrowed bracket, because the nominal delay of a low clock pulse moves with the pulse's length. The window ends 2.0 ns after the clock edge, or after the pulse's trailing edge. Without the 1.1 rule on recovery, recovery equals minus removal. Without it on pulses, a narrower clock pulse is accepted that leaves Q resolving slowly, as `tests/test_pulse_push_out.py` shows and prints.
 
 The bisection starts from [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. A bracket that does not straddle is widened at most three times. The search stops at 0.1 ps or after 28 steps and reports the passing end.
 
-A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4`, a largest step of 5 ps and one ngspice thread. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. The largest time step is 5 ps for recovery and removal and 1.25 ps for pulses, whose width moves more for a small error in Q's delay, and `tests/test_convergence.py` holds every kind of arc to a move of less than 0.1 ps when the step is halved. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
 
 An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state.
 
