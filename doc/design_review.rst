@@ -78,7 +78,7 @@ First review
      - medium
      - A budget that sums to 2.0 ps and a direct-run check of the written tables off the grid.
        Not built yet, because it comes with the surrogate.
-     - pending rows ``surrogate`` and ``check:unseen``
+     - pending row ``surrogate``
    * - 8
      - The grouping rule gives 12 groups for sg13g2_dfrbp_1 with three of them named
        ``clkneg``, and too few Sobol points under the cap.

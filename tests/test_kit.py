@@ -49,6 +49,15 @@ def test_garbled_header_raises(tmp_path):
         kit.read_header(path)
 
 
+def test_other_time_unit_is_refused(pdk, tmp_path):
+    text = pdk.liberty(kit.CORNERS["tt"]).read_text()
+    cell = text.index("\n  cell (")
+    broken = tmp_path / "picoseconds.lib"
+    broken.write_text(text[:cell].replace('time_unit : "1ns"', 'time_unit : "1ps"') + "\n}\n")
+    with pytest.raises(kit.KitError, match="1ps"):
+        kit.read_header(broken)
+
+
 def test_typical_header(pdk):
     header = kit.read_header(pdk.liberty(kit.CORNERS["tt"]))
 
@@ -57,7 +66,6 @@ def test_typical_header(pdk):
     assert (header.slew_lower_rise, header.slew_lower_fall) == (20, 20)
     assert (header.slew_upper_rise, header.slew_upper_fall) == (80, 80)
     assert header.time_unit == "1ns"
-    assert header.time_scale == 1e-9
     assert header.voltage == 1.2
     assert header.constraint_index == (0.0186, 0.51636, 1.263, 2.5074)
 

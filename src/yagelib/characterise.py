@@ -24,7 +24,6 @@ class Task:
     point: tuple
     search: Bisection
     nominal: float | None = None
-    nominal_x: float | None = None
     delay_at_value: float | None = None
     error: str | None = None
     summaries: dict = field(default_factory=dict)
@@ -121,9 +120,7 @@ class Characteriser:
     def _jobs(self, task):
         """The runs a task wants this round, as (x, timeline, job, key)."""
         if task.needs_nominal:
-            x = nominal_x(task, self.header)
-            task.nominal_x = x
-            wanted = [x]
+            wanted = [nominal_x(task, self.header)]
         else:
             wanted = task.search.pending()
         result = []

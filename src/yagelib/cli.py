@@ -125,6 +125,25 @@ def command_check_results():
     return 1 if errors or not rows else 0
 
 
+def command_check_pending():
+    from .checks.pending import PendingError, accuracy_rows, read_pending
+
+    path = Path("signoff") / "pending"
+    try:
+        rows = read_pending(path.read_text())
+    except OSError:
+        print(f"FAIL {path} is missing")
+        return 1
+    except PendingError as error:
+        print(f"FAIL {path}: {error}")
+        return 1
+    listed = accuracy_rows(rows)
+    for key, reason in listed:
+        print(f"FAIL accuracy gate on the pending list: {key} {reason}")
+    print(f"{len(rows)} pending rows, {len(listed)} of them accuracy gates")
+    return 1 if listed else 0
+
+
 def command_check(arguments):
     from .checks import tools
 
@@ -171,7 +190,7 @@ def main(argv=None):
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
     check = commands.add_parser("check", help="own checks of the written Liberty")
-    check.add_argument("what", choices=["tools", "results"])
+    check.add_argument("what", choices=["tools", "results", "pending"])
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
@@ -182,6 +201,8 @@ def main(argv=None):
             return command_report(arguments)
         if arguments.what == "results":
             return command_check_results()
+        if arguments.what == "pending":
+            return command_check_pending()
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError) as error:
         print(f"yagelib: {error}", file=sys.stderr)

@@ -64,11 +64,6 @@ class Header:
     constraint_index: tuple = field(default=())
 
     @property
-    def time_scale(self):
-        """Seconds per Liberty time unit."""
-        return _unit_seconds(self.time_unit)
-
-    @property
     def slew_fraction(self):
         """Share of the swing that a Liberty slew spans (0.6 for 20 to 80%)."""
         rise = (self.slew_upper_rise - self.slew_lower_rise) / 100.0
@@ -216,6 +211,11 @@ def read_header(path):
     if not index:
         raise KitError(f"{path} has no CONSTRAINT_4x4 template")
 
+    # Slews and constraints are handled in ns throughout, as the kit's files give them
+    time_unit = _text(library, "time_unit")
+    if _unit_seconds(time_unit) != 1e-9:
+        raise KitError(f"{path} has time unit {time_unit}, and yagelib works in 1ns")
+
     load = library["capacitive_load_unit"]
     try:
         load_unit = (float(load[0]), str(load[1]))
@@ -232,7 +232,7 @@ def read_header(path):
         slew_lower_fall=_number(library, "slew_lower_threshold_pct_fall"),
         slew_upper_rise=_number(library, "slew_upper_threshold_pct_rise"),
         slew_upper_fall=_number(library, "slew_upper_threshold_pct_fall"),
-        time_unit=_text(library, "time_unit"),
+        time_unit=time_unit,
         capacitive_load_unit=load_unit,
         voltage_unit=_text(library, "voltage_unit"),
         current_unit=_text(library, "current_unit"),

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from importlib import resources
@@ -95,7 +96,7 @@ class Deck:
         check_pwl(text)
         return text
 
-    def batch(self, jobs, folder):
+    def batch(self, jobs):
         parameters = self._parameters(jobs[0])
         points = "\n".join(self._control(job, index, f"point{index}.txt") for index, job in enumerate(jobs))
         return self.text.replace("${parameters}", parameters).replace("${points}", points)
@@ -237,14 +238,12 @@ class Runner:
             self._give(folder)
 
     def _run(self, folder, deck, netlist_path, jobs):
-        import time
-
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         shutil.copy(self.kit.spiceinit, folder / ".spiceinit")
         shutil.copy(netlist_path, folder / Path(netlist_path).name)
-        (folder / "batch.sp").write_text(deck.batch(jobs, folder))
+        (folder / "batch.sp").write_text(deck.batch(jobs))
 
         started = time.monotonic()
         command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", "batch.sp"]
