@@ -41,10 +41,10 @@ First review
      - CI takes about two hours. A forced 2 ps step costs 1.5 to 1.9 s a run, and ngspice 45
        ignores ``OMP_NUM_THREADS`` and runs two threads.
      - high
-     - ``set num_threads=1`` in every deck, a largest step of 5 ps for recovery and removal
+     - ``set num_threads=1`` in every deck, a largest step of 2.5 ps for recovery and removal
        and 1.25 ps for pulses, backed by a half-step convergence test, and a CI sample of two
-       cells. The pulse step was set by that test: at 5 ps the reset pulse moved by 0.25 ps
-       when the step was halved. The test also showed that a nominal run which followed a
+       cells. Both steps were set by that test: at 5 ps the reset pulse moved by 0.25 ps and the
+       removal after a quiet clock by 0.12 ps when the step was halved. The test also showed that a nominal run which followed a
        narrowed bracket moved the low clock pulse by 0.12 ps, so the nominal run is now fixed
        per point.
      - ``tests/test_convergence.py`` at the smallest and largest slews, and the measured

@@ -11,10 +11,11 @@ LIMIT = 1e-4
 PAIRS = 2
 
 CASES = [
-    ("recovery", "d1", (FAST, FAST)),
-    ("recovery", "d1", (SLOW, SLOW)),
-    ("removal", "d1", (FAST, FAST)),
-    ("removal", "d1", (SLOW, SLOW)),
+    ("recovery", "d1_clocked", (FAST, FAST)),
+    ("recovery", "d1_clocked", (SLOW, SLOW)),
+    ("removal", "d1_clocked", (FAST, FAST)),
+    ("removal", "d1_clocked", (SLOW, SLOW)),
+    ("removal", "d1_quiet", (SLOW, FAST)),
     ("clock_high", "capture1", (FAST,)),
     ("clock_high", "capture1", (SLOW,)),
     ("clock_low", "capture1", (FAST,)),

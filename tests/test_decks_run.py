@@ -25,7 +25,7 @@ def threshold(header):
 @pytest.fixture(scope="module")
 def recovery(make_characteriser, cell, arc_state):
     characteriser = make_characteriser("decks_run")
-    arc, state = arc_state("recovery", "d1")
+    arc, state = arc_state("recovery", "d1_clocked")
     return characteriser, characteriser._deck(cell, arc.deck), arc, state
 
 

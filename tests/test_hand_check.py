@@ -21,8 +21,8 @@ PUSH_OUT = 1.1
 HALF_SUPPLY = 0.6
 PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 POINTS = {
-    "recovery": ("recovery", "d1", (SLEW, SLEW)),
-    "removal": ("removal", "d1", (SLEW, SLEW)),
+    "recovery": ("recovery", "d1_clocked", (SLEW, SLEW)),
+    "removal": ("removal", "d1_clocked", (SLEW, SLEW)),
     "clock_low": ("clock_low", "capture1", (SLEW,)),
 }
 

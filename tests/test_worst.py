@@ -88,3 +88,25 @@ def test_missing_state_value_leaves_cell_out():
 
     with pytest.raises(LibertyError, match="clock_low capture1"):
         liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+
+
+def test_history_states_give_one_worst_recovery_group():
+    cell = cells.load_cell(CELL)
+    cell_arcs = arcs.cell_arcs(cell)
+    rows = made_up_rows(cell_arcs)
+
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+
+    # the clock histories have no pin condition, so only the worst group is written
+    library = parse_liberty(f"library (check) {{\n{text}}}\n")
+    reset = library.get_groups("cell")[0].get_groups("pin", "RESET_B")[0]
+    for kind in ("recovery", "removal"):
+        groups = [group for group in reset.get_groups("timing") if group["timing_type"] == f"{kind}_rising"]
+        assert len(groups) == 1
+        assert groups[0].get("when") is None
+
+        # compare each point with the larger of the two histories
+        arc_number = next(number for number, arc in enumerate(cell_arcs, start=1) if arc.name == kind)
+        expected = [max(value(arc_number, 0, point), value(arc_number, 1, point)) for point in range(len(INDEX) ** 2)]
+        written = [entry for row in groups[0].get_groups("rise_constraint")[0].get_array("values") for entry in row]
+        assert written == pytest.approx(expected, abs=1e-9)

@@ -13,6 +13,9 @@ PUSH_OUT = 1.1
 STOP_MARGIN = 0.01
 STOP_GRID = 0.01
 
+HISTORY = "history"
+HISTORIES = ("clocked", "quiet")
+
 # A pulse with no flat top would repeat a PWL time, which the deck writer refuses, so its
 # top is kept 1 fs long. That is far below the bisection width.
 MIN_FLAT = 1e-6
@@ -81,10 +84,14 @@ def cell_arcs(cell):
     clock = cell.clock_pin
     for asynchronous in cell.asynchronous:
         loaded = 1 - asynchronous.forces
-        state = State(f"{cell.data.lower()}{loaded}", "", {cell.data: loaded})
+
+        # The clock's activity under reset leaves an internal node at another level, which moved
+        # removal by up to 3.8 ps, so both histories are states. No pin condition tells them apart.
+        states = tuple(State(f"{cell.data.lower()}{loaded}_{history}", "", {cell.data: loaded, HISTORY: history})
+                       for history in HISTORIES)
         release = "rise" if asynchronous.asserted == 0 else "fall"
-        arcs.append(Arc("recovery", "recovery", "recovery_removal", asynchronous.pin, clock, "rising", (state,), release))
-        arcs.append(Arc("removal", "removal", "recovery_removal", asynchronous.pin, clock, "rising", (state,), release))
+        arcs.append(Arc("recovery", "recovery", "recovery_removal", asynchronous.pin, clock, "rising", states, release))
+        arcs.append(Arc("removal", "removal", "recovery_removal", asynchronous.pin, clock, "rising", states, release))
     captured = tuple(State(f"capture{value}", f"{'' if value else '!'}{cell.data}", {cell.data: value}) for value in (0, 1))
     arcs.append(Arc("clock_high", "clock_high", "clock_pulse_high", clock, clock, "rise", captured))
     arcs.append(Arc("clock_low", "clock_low", "clock_pulse_low", clock, clock, "fall", captured))
@@ -113,6 +120,7 @@ def timeline(arc, state, cell, header, point, x, reach):
         _edge(params, "r", reference, related)
         _edge(params, "y", release, constrained)
         params["data"] = vdd * state.values[cell.data]
+        params["preset"] = vdd if state.values[HISTORY] == "clocked" else 0.0
         end = reference + WINDOW
         return Timeline(params, reference, preset + SETTLE / 2, end, _stop(end),
                         asynchronous.forces, 1 - asynchronous.forces, reference)

@@ -14,6 +14,7 @@ BATCH = 8
 BRACKET = (-1.0, 1.0)
 PULSE_SPAN = 2.0
 NOMINAL_AHEAD = 1.0
+PREDICTION_SPAN = 0.02
 
 
 @dataclass
@@ -217,6 +218,34 @@ class Characteriser:
         if task.search.done and task.arc.kind != "removal":
             line, summary = task.lines[task.search.value]
             task.delay_at_value = arcmodule.delay(summary, line)
+
+
+def characterise_cells(measurer, cells, header):
+    """Every arc, state and grid point of the cells. A later state of recovery or removal starts
+    around the first state's value at the same point, because the states differ by a few ps."""
+    first, later = [], []
+    for cell in cells:
+        for arc in arcmodule.cell_arcs(cell):
+            for index, state in enumerate(arc.states):
+                for point in grid(header, arc):
+                    if index and arc.kind in ("recovery", "removal"):
+                        later.append((cell, arc, state, point))
+                    else:
+                        first.append(new_task(cell, arc, state, point, header))
+    measurer.run(first)
+
+    # predicted states
+    values = {(task.cell.name, task.arc.name, task.point): task.search.value for task in first if task.error is None}
+    second = []
+    for cell, arc, state, point in later:
+        guess = values.get((cell.name, arc.name, point))
+        if guess is None:
+            second.append(new_task(cell, arc, state, point, header))
+        else:
+            second.append(new_task(cell, arc, state, point, header, around=guess, span=PREDICTION_SPAN))
+    if second:
+        measurer.run(second)
+    return first + second
 
 
 def records(tasks):

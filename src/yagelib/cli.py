@@ -65,13 +65,7 @@ def command_run(arguments):
     runner = spice.Runner(kit, BUILD, arguments.workers)
     cache = spice.Cache(BUILD / "cache")
     measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists)
-    tasks = []
-    for cell in cells:
-        for arc in arcmodule.cell_arcs(cell):
-            for state in arc.states:
-                for point in characterise.grid(header, arc):
-                    tasks.append(characterise.new_task(cell, arc, state, point, header))
-    measurer.run(tasks)
+    tasks = characterise.characterise_cells(measurer, cells, header)
     rows = characterise.records(tasks)
     results = {"run": run, "corner": corner.name, "condition": "fresh", "runs": runner.runs,
                "run_seconds": runner.seconds, "cache_hits": measurer.hits, "points": rows}

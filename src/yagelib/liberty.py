@@ -114,7 +114,7 @@ def cell_text(cell, arcs, rows, area, index):
         worst = worst_over_states([tables[state.name] for state in arc.states])
         groups = [("", worst)]
         if len(arc.states) > 1:
-            groups += [(state.when, tables[state.name]) for state in arc.states]
+            groups += [(state.when, tables[state.name]) for state in arc.states if state.when]
         by_pin[arc.pin].append((arc, groups))
 
     lines = [f"  cell ({cell.name}) {{", f"    area : {_format(area)};"]

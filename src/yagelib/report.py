@@ -77,9 +77,10 @@ def _value_tables(points):
     lines = []
     by_arc = {}
     for row in points:
-        by_arc.setdefault((row["cell"], row["arc"]), []).append(row)
-    for (cell, arc), rows in by_arc.items():
-        lines += ["", f"### {cell} {arc}", ""]
+        two_axes = row["kind"] in ("recovery", "removal")
+        by_arc.setdefault((row["cell"], row["arc"], row["state"] if two_axes else ""), []).append(row)
+    for (cell, arc, state), rows in by_arc.items():
+        lines += ["", f"### {cell} {arc} {state}".rstrip(), ""]
         if rows[0]["kind"] in ("recovery", "removal"):
             related = sorted({row["point"][1] for row in rows})
             constrained = sorted({row["point"][0] for row in rows})

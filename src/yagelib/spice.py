@@ -15,11 +15,12 @@ from string import Template
 
 from . import kit as kitmodule
 
-# Largest time step of each deck. The pulse decks need a finer step, because near the minimum
-# width Q's delay changes slowly with the width, so a small error in the delay moves the width
-# far more. At 5 ps the reset pulse moved by 0.25 ps and at 2.5 ps the low clock pulse by 0.12 ps
-# when the step was halved.
-MAX_STEP_PS = {"recovery_removal": 5.0, "clock_pulse_high": 1.25, "clock_pulse_low": 1.25, "async_pulse": 1.25}
+# Largest time step of each deck, set by the half-step test in tests/test_convergence.py. At 5 ps
+# the removal of a clock quiet under reset moved by 0.12 ps when the step was halved. The pulse
+# decks need a finer step still, because near the minimum width Q's delay changes slowly with the
+# width, so a small error in the delay moves the width far more. At 5 ps the reset pulse moved by
+# 0.25 ps.
+MAX_STEP_PS = {"recovery_removal": 2.5, "clock_pulse_high": 1.25, "clock_pulse_low": 1.25, "async_pulse": 1.25}
 PRINT_STEP_PS = 1.0
 MARKER = "@@point"
 FAILURE = re.compile(r"error|warning|timestep too small|singular|aborted|no such vector|not found", re.I)
@@ -56,7 +57,7 @@ def _number(value):
 
 def _seconds(params):
     """Times are kept in ns, levels in V. Anything not a level is converted to seconds."""
-    levels = {"vdd", "asserted", "released", "data", "start", "target", "park"}
+    levels = {"vdd", "asserted", "released", "data", "start", "target", "park", "preset"}
     return {name: (value if name in levels else value * 1e-9) for name, value in params.items()}
 
 

@@ -41,7 +41,7 @@ Every measured edge is a straight ramp whose 20 to 80% time is the table's slew,
 
 | arc | start state | swept quantity | pass |
 |---|---|---|---|
-| recovery | RESET_B asserted, D high | release x before the clock edge | Q rises no later than 1.1 times the point's nominal delay after the clock edge and stays high to the window's end |
+| recovery | RESET_B asserted, D high, the clock cycled twice or held low under reset (both are states) | release x before the clock edge | Q rises no later than 1.1 times the point's nominal delay after the clock edge and stays high to the window's end |
 | removal | as for recovery | release x after the clock edge | Q never crosses the threshold before the window's end |
 | clock high or low pulse | Q holds the opposite of D (both values of D are states) | width x between 50% crossings | Q takes D's level no later than 1.1 times its delay for a long pulse after the edge that launches it, and holds it |
 | RESET_B pulse | Q high, D high, the clock parked low or high (both are states) | width x | Q falls no later than 1.1 times its delay for a long pulse after the asserting edge, and stays low |
@@ -50,9 +50,9 @@ The nominal delay is measured once per point, with the release 1 ns ahead of the
 
 The bisection starts from [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. A bracket that does not straddle is widened at most three times. The search stops at 0.1 ps or after 28 steps and reports the passing end.
 
-A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. The largest time step is 5 ps for recovery and removal and 1.25 ps for pulses, whose width moves more for a small error in Q's delay, and `tests/test_convergence.py` holds every kind of arc to a move of less than 0.1 ps when the step is halved. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. The largest time step is 2.5 ps for recovery and removal and 1.25 ps for pulses, whose width moves more for a small error in Q's delay, and `tests/test_convergence.py` holds every kind of arc to a move of less than 0.1 ps when the step is halved. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
 
-An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state.
+An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal. The second history is searched from ±20 ps around the first one's value at the same point.
 
 ## Checks
 
