@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 TEST_BUILD = BUILD / "tests"
 CELL = "sg13g2_dfrbp_1"
-WORKERS = 2
+# one worker per core that this process may use
+WORKERS = len(os.sched_getaffinity(0))
 
 # The cache folder can be moved with YAGELIB_TEST_CACHE, so that a cold-cache run can be timed
 # without emptying the cache that the characterisation keeps in build/cache.

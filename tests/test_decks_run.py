@@ -36,7 +36,9 @@ def test_extreme_slews_run_clean(recovery, header, cell, netlist_path):
     entries = [(point, x) for point in points for x in (LOW, HIGH)]
     jobs = recovery_jobs(header, cell, arc, state, entries)
 
-    # split the jobs over both workers
+    # split the jobs over two workers, after clearing logs of earlier runs
+    for folder in characteriser.runner.folders:
+        (folder / "batch.log").unlink(missing_ok=True)
     batches = [jobs[0::2], jobs[1::2]]
     print(f"running {len(jobs)} recovery points in {len(batches)} batches")
     results = characteriser.runner.map(
@@ -53,9 +55,10 @@ def test_extreme_slews_run_clean(recovery, header, cell, netlist_path):
 
     # Scan each whole log as well, because ngspice prints a parse warning of the first job
     # before the first point's marker.
-    for folder in characteriser.runner.folders:
-        log = (folder / "batch.log").read_text()
-        assert "warning" not in log.lower(), f"{folder / 'batch.log'} holds a warning"
+    logs = [folder / "batch.log" for folder in characteriser.runner.folders if (folder / "batch.log").exists()]
+    assert len(logs) == len(batches)
+    for log in logs:
+        assert "warning" not in log.read_text().lower(), f"{log} holds a warning"
 
 
 # planted failure

@@ -13,6 +13,8 @@ PUSH_OUT = 1.1
 STOP_MARGIN = 0.01
 STOP_GRID = 0.01
 
+LEVELS = frozenset({"vdd", "asserted", "released", "data", "start", "target", "park", "preset"})
+
 HISTORY = "history"
 HISTORIES = ("clocked", "quiet")
 
@@ -122,7 +124,7 @@ def timeline(arc, state, cell, header, point, x, reach):
         params["data"] = vdd * state.values[cell.data]
         params["preset"] = vdd if state.values[HISTORY] == "clocked" else 0.0
         end = reference + WINDOW
-        return Timeline(params, reference, preset + SETTLE / 2, end, _stop(end),
+        return Timeline(params, reference, preset + SETTLE / 2, end, _stop(end, params),
                         asynchronous.forces, 1 - asynchronous.forces, reference)
 
     width = ramp(point[0], fraction)
@@ -156,13 +158,14 @@ def timeline(arc, state, cell, header, point, x, reach):
     trailing = (params["pc"] + params["pd"]) / 2
     launch = trailing if arc.kind == "clock_low" else reference
     end = trailing + WINDOW
-    return Timeline(params, launch, preset + SETTLE / 2, end, _stop(end), start, target_level, reference)
+    return Timeline(params, launch, preset + SETTLE / 2, end, _stop(end, params), start, target_level, reference)
 
 
-def _stop(end):
-    """Stop time on a 10 ps grid. A stop a few fs past the last step made ngspice fail with a
-    timestep too small at the very end of the run."""
-    return math.ceil((end + STOP_MARGIN) / STOP_GRID) * STOP_GRID
+def _stop(end, params):
+    """Stop time past the window's end and every PWL corner, on a 10 ps grid. ngspice failed with
+    a timestep too small at the stop time when the run stopped inside a ramp."""
+    last = max(value for name, value in params.items() if name not in LEVELS)
+    return math.ceil((max(end, last) + STOP_MARGIN) / STOP_GRID) * STOP_GRID
 
 
 def _async_for(cell, arc):

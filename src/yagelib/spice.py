@@ -14,6 +14,7 @@ from pathlib import Path
 from string import Template
 
 from . import kit as kitmodule
+from .arcs import LEVELS
 
 # Largest time step of each deck, set by the half-step test in tests/test_convergence.py. At 5 ps
 # the removal of a clock quiet under reset moved by 0.12 ps when the step was halved. The pulse
@@ -57,8 +58,7 @@ def _number(value):
 
 def _seconds(params):
     """Times are kept in ns, levels in V. Anything not a level is converted to seconds."""
-    levels = {"vdd", "asserted", "released", "data", "start", "target", "park", "preset"}
-    return {name: (value if name in levels else value * 1e-9) for name, value in params.items()}
+    return {name: (value if name in LEVELS else value * 1e-9) for name, value in params.items()}
 
 
 class Deck:

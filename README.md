@@ -62,4 +62,4 @@ Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries wi
 
 ## Continuous integration
 
-`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh on two workers, runs the tests, the tool and results checks, `signoff run` and the report, and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`.
+`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, runs the tests, the tool and results checks, `signoff run` and the report, and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`.
