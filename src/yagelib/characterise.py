@@ -14,7 +14,9 @@ BATCH = 8
 BRACKET = (-1.0, 1.0)
 PULSE_SPAN = 2.0
 NOMINAL_AHEAD = 1.0
-PREDICTION_SPAN = 0.02
+# A later history of recovery or removal starts within 5 ps of the first one's value, because the
+# two differed by at most 3.8 ps on both cells. A bracket that misses is widened as any other.
+HISTORY_SPAN = 0.005
 
 
 @dataclass
@@ -222,7 +224,7 @@ class Characteriser:
 
 def characterise_cells(measurer, cells, header):
     """Every arc, state and grid point of the cells. A later state of recovery or removal starts
-    around the first state's value at the same point, because the states differ by a few ps."""
+    around the first state's value at the same point."""
     first, later = [], []
     for cell in cells:
         for arc in arcmodule.cell_arcs(cell):
@@ -242,7 +244,7 @@ def characterise_cells(measurer, cells, header):
         if guess is None:
             second.append(new_task(cell, arc, state, point, header))
         else:
-            second.append(new_task(cell, arc, state, point, header, around=guess, span=PREDICTION_SPAN))
+            second.append(new_task(cell, arc, state, point, header, around=guess, span=HISTORY_SPAN))
     if second:
         measurer.run(second)
     return first + second
