@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 PRESET_SLEW = 0.0186
 FIRST_EDGE = 0.5
-HALF_PERIOD = 0.5
+HALF_PERIOD = 0.25
 EARLY_RELEASE = 0.25
 SETTLE = 0.5
 WINDOW = 2.0

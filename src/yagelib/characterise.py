@@ -18,6 +18,11 @@ NOMINAL_AHEAD = 1.0
 # two differed by at most 3.8 ps on both cells. A bracket that misses is widened as any other.
 HISTORY_SPAN = 0.005
 
+# Removal starts 20 ps +- 20 ps past minus recovery at the same point, because recovery plus
+# removal lay between 4 and 65 ps on both cells. A bracket that misses is widened as any other.
+WINDOW_GUESS = 0.02
+PAIR_SPAN = 0.02
+
 
 @dataclass
 class Task:
@@ -223,31 +228,46 @@ class Characteriser:
 
 
 def characterise_cells(measurer, cells, header):
-    """Every arc, state and grid point of the cells. A later state of recovery or removal starts
-    around the first state's value at the same point."""
-    first, later = [], []
+    """Every arc, state and grid point of the cells, in three stages. Recovery's first state and
+    the pulses are searched from their own brackets. Removal's first state then starts from
+    recovery at the same point, and every later state of recovery or removal from its first."""
+    stages = ([], [], [])
     for cell in cells:
         for arc in arcmodule.cell_arcs(cell):
             for index, state in enumerate(arc.states):
                 for point in grid(header, arc):
-                    if index and arc.kind in ("recovery", "removal"):
-                        later.append((cell, arc, state, point))
+                    if arc.kind == "removal":
+                        stage = 2 if index else 1
+                    elif arc.kind == "recovery":
+                        stage = 1 if index else 0
                     else:
-                        first.append(new_task(cell, arc, state, point, header))
-    measurer.run(first)
+                        stage = 0
+                    stages[stage].append((cell, arc, state, point))
 
-    # predicted states
-    values = {(task.cell.name, task.arc.name, task.point): task.search.value for task in first if task.error is None}
-    second = []
-    for cell, arc, state, point in later:
-        guess = values.get((cell.name, arc.name, point))
-        if guess is None:
-            second.append(new_task(cell, arc, state, point, header))
-        else:
-            second.append(new_task(cell, arc, state, point, header, around=guess, span=HISTORY_SPAN))
-    if second:
-        measurer.run(second)
-    return first + second
+    tasks = []
+    values = {}
+    for entries in stages:
+        stage_tasks = [_predicted_task(cell, arc, state, point, header, values) for cell, arc, state, point in entries]
+        if stage_tasks:
+            measurer.run(stage_tasks)
+        for task in stage_tasks:
+            if task.error is None:
+                values[(task.cell.name, task.arc.name, task.state.name, task.point)] = task.search.value
+        tasks += stage_tasks
+    return tasks
+
+
+def _predicted_task(cell, arc, state, point, header, values):
+    first = arc.states[0].name
+    if arc.kind in ("recovery", "removal") and state.name != first:
+        guess = values.get((cell.name, arc.name, first, point))
+        if guess is not None:
+            return new_task(cell, arc, state, point, header, around=guess, span=HISTORY_SPAN)
+    if arc.kind == "removal":
+        recovery = values.get((cell.name, "recovery", state.name, point))
+        if recovery is not None:
+            return new_task(cell, arc, state, point, header, around=WINDOW_GUESS - recovery, span=PAIR_SPAN)
+    return new_task(cell, arc, state, point, header)
 
 
 def records(tasks):

@@ -37,7 +37,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 
 ## Method
 
-Every measured edge is a straight ramp whose 20 to 80% time is the table's slew, so the ramp from rail to rail lasts slew / 0.6. The preset sequence that puts the cell into its start state uses the smallest index slew (0.0186 ns). Input times are taken at 50% of the supply and Q is judged at the kit's output threshold (50%). Q and Q_N carry 1 fF each. Each run gets its own timeline, placed so that the earliest edge that its bracket can reach still follows the preset by 0.5 ns.
+Every measured edge is a straight ramp whose 20 to 80% time is the table's slew, so the ramp from rail to rail lasts slew / 0.6. The preset sequence that puts the cell into its start state uses the smallest index slew (0.0186 ns) and clock phases of 0.25 ns. Input times are taken at 50% of the supply and Q is judged at the kit's output threshold (50%). Q and Q_N carry 1 fF each. Each run gets its own timeline, placed so that the earliest edge that its bracket can reach still follows the preset by 0.5 ns.
 
 | arc | start state | swept quantity | pass |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The bisection starts from [-1, +1] ns for recovery and removal. A pulse is first
 
 A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. The largest time step is 2.5 ps for recovery and removal and 1.25 ps for pulses, whose width moves more for a small error in Q's delay, and `tests/test_convergence.py` holds every kind of arc to a move of less than 0.1 ps when the step is halved. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
 
-An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal. The second history is searched from ±5 ps around the first one's value at the same point, and its bracket is widened like any other if it misses.
+An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal. To save runs, removal is searched from ±20 ps around 20 ps past minus recovery at the same point, and the second history from ±5 ps around the first one's value. Such a bracket is checked and widened like any other.
 
 ## Checks
 
