@@ -43,10 +43,12 @@ First review
      - high
      - ``set num_threads=1`` in every deck, a largest step of 2.5 ps for recovery and removal
        and 1.25 ps for pulses, backed by a half-step convergence test, and a CI sample of two
-       cells. Both steps were set by that test: at 5 ps the reset pulse moved by 0.25 ps and the
-       removal after a quiet clock by 0.12 ps when the step was halved. The test also showed that a nominal run which followed a
-       narrowed bracket moved the low clock pulse by 0.12 ps, so the nominal run is now fixed
-       per point.
+       cells. Both steps were set by that test. With every deck at 5 ps, a probe before commit
+       84b1f96 saw the reset pulse move by 0.25 ps when the step was halved, and with recovery
+       and removal at 5 ps (commit 358526f) the test saw the removal after a quiet clock move
+       by 0.12 ps. Before commit
+       84b1f96 a nominal run followed a narrowed bracket, which moved the low clock pulse by
+       0.12 ps in the same test, so the nominal run is now fixed per point.
      - ``tests/test_convergence.py`` at the smallest and largest slews, and the measured
        budget in ``doc/ci_budget.rst``
    * - 4
@@ -129,8 +131,9 @@ by the reviewers. Each was checked against the code or by the shortest run that 
      - high
      - Both captured values are states of every clock pulse arc, and both clock levels are
        states of the asynchronous pulse. The unconditional group carries the worst state. The
-       case held: in run ``CI_RUN`` the high clock pulse of sg13g2_dfrbp_1 at 0.0186 ns needs
-       more to capture 1 than 0, and its reset pulse needs more with the clock high.
+       case held: in run ``076d212-f2fb9fa7`` the high clock pulse of sg13g2_dfrbp_1 at
+       0.0186 ns needs 109.1 ps to capture 1 and 69.0 ps to capture 0, and its reset pulse
+       needs 113.2 ps with the clock high and 96.6 ps with it low.
      - ``reports/fresh_tt.md`` (both states of every pulse), ``tests/test_worst.py``
    * - 13
      - The recovery push-out rule gives a latch a false recovery of about 2.2 ns, because a

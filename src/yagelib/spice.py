@@ -17,10 +17,10 @@ from . import kit as kitmodule
 from .arcs import LEVELS
 
 # Largest time step of each deck, set by the half-step test in tests/test_convergence.py. At 5 ps
-# the removal of a clock quiet under reset moved by 0.12 ps when the step was halved. The pulse
-# decks need a finer step still, because near the minimum width Q's delay changes slowly with the
-# width, so a small error in the delay moves the width far more. At 5 ps the reset pulse moved by
-# 0.25 ps.
+# (commit 358526f) the removal of a clock quiet under reset moved by 0.12 ps when the step was
+# halved. The pulse decks need a finer step still, because near the minimum width Q's delay
+# changes slowly with the width, so a small error in the delay moves the width far more. At 5 ps
+# (a probe before commit 84b1f96) the reset pulse moved by 0.25 ps.
 MAX_STEP_PS = {"recovery_removal": 2.5, "clock_pulse_high": 1.25, "clock_pulse_low": 1.25, "async_pulse": 1.25}
 PRINT_STEP_PS = 1.0
 MARKER = "@@point"
