@@ -158,6 +158,9 @@ by the reviewers. Each was checked against the code or by the shortest run that 
    * - 16
      - Cells outside the CI sample are released without passing through ``signoff``.
      - medium
-     - Every built cell is in the CI sample now. Once ageing shrinks the sample, a release
-       needs a whole ``signoff run`` on the full build, recorded with its run. Not built yet.
-     - pending row ``release:full_signoff``
+     - The CI sample had to shrink to sg13g2_dfrbp_1 to fit two cores, so the full build is
+       signed off with ``signoff/yagelib-full.toml`` and the run is recorded in
+       ``reports/fresh_tt.md``. A release step that refuses to publish without that run is
+       not built yet.
+     - ``signoff/yagelib-full.toml``, pending rows ``ci:sg13g2_dfrbpq_2`` and
+       ``release:full_signoff``

@@ -43,7 +43,7 @@ POINTS = [
     {"cell": CELL, "arc": "recovery", "kind": "recovery", "state": "d1", "point": [0.5, 0.02],
      "value": 0.2, "edge_limited": False, "runs": 14, "error": None},
 ]
-RESULTS = {"run": "nocommit-00000000", "corner": "tt", "condition": "fresh", "runs": 26,
+RESULTS = {"run": "nocommit-00000000", "config": "config/ci.toml", "corner": "tt", "condition": "fresh", "runs": 26,
            "run_seconds": 52.0, "cache_hits": 0, "points": POINTS}
 SIGNOFF = {"verdict": "PASS", "figures": {"kit_median_error_tt_constraints_pct": 17.5}}
 

@@ -67,7 +67,7 @@ def command_run(arguments):
     measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists)
     tasks = characterise.characterise_cells(measurer, cells, header)
     rows = characterise.records(tasks)
-    results = {"run": run, "corner": corner.name, "condition": "fresh", "runs": runner.runs,
+    results = {"run": run, "config": str(arguments.config), "corner": corner.name, "condition": "fresh", "runs": runner.runs,
                "run_seconds": runner.seconds, "cache_hits": measurer.hits, "points": rows}
     characterise.save(results, BUILD / "results" / f"{corner.name}_fresh.json")
 

@@ -117,6 +117,7 @@ def write_report(results_path, signoff_report_path, reference_path, output):
     try:
         points = results["points"]
         run = results["run"]
+        config = results["config"]
         runs = int(results["runs"])
         seconds = float(results["run_seconds"])
         hits = int(results["cache_hits"])
@@ -136,7 +137,7 @@ def write_report(results_path, signoff_report_path, reference_path, output):
 
     lines = [f"# Fresh constraints at the typical corner", "",
              f"This report was written by `yagelib report` from run {run} of `yagelib run` with the "
-             f"configuration `config/ci.toml`, and from the `signoff run` that followed it.", "",
+             f"configuration `{config}`, and from the `signoff run` that followed it.", "",
              "## Runs", "",
              "| figure | value |", "|---|---|",
              f"| points | {len(points)} |",

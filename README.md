@@ -25,6 +25,8 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1. `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. `reports/fresh_tt.md` is the report of such a run, and `libs/` holds its Liberty file.
+
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
 | command | does |
