@@ -131,7 +131,7 @@ by the reviewers. Each was checked against the code or by the shortest run that 
      - high
      - Both captured values are states of every clock pulse arc, and both clock levels are
        states of the asynchronous pulse. The unconditional group carries the worst state. The
-       case held: in run ``076d212-f2fb9fa7`` the high clock pulse of sg13g2_dfrbp_1 at
+       case held: in run ``0fde759-84fbd0bb`` the high clock pulse of sg13g2_dfrbp_1 at
        0.0186 ns needs 109.1 ps to capture 1 and 69.0 ps to capture 0, and its reset pulse
        needs 113.2 ps with the clock high and 96.6 ps with it low.
      - ``reports/fresh_tt.md`` (both states of every pulse), ``tests/test_worst.py``

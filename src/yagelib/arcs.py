@@ -88,7 +88,7 @@ def cell_arcs(cell):
         loaded = 1 - asynchronous.forces
 
         # The clock's activity under reset leaves an internal node at another level, which moved
-        # removal by up to 3.6 ps in run 076d212-f2fb9fa7, so both histories are states. No pin
+        # removal by up to 3.6 ps in run 0fde759-84fbd0bb, so both histories are states. No pin
         # condition tells them apart.
         states = tuple(State(f"{cell.data.lower()}{loaded}_{history}", "", {cell.data: loaded, HISTORY: history})
                        for history in HISTORIES)

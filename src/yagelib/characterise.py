@@ -15,12 +15,12 @@ BRACKET = (-1.0, 1.0)
 PULSE_SPAN = 2.0
 NOMINAL_AHEAD = 1.0
 # A later history of recovery or removal starts within 5 ps of the first one's value, because the
-# two differed by at most 3.6 ps on both cells in run 076d212-f2fb9fa7. A bracket that misses is
+# two differed by at most 3.6 ps on both cells in run 0fde759-84fbd0bb. A bracket that misses is
 # widened as any other.
 HISTORY_SPAN = 0.005
 
 # Removal starts 20 ps +- 20 ps past minus recovery at the same point, because recovery plus
-# removal lay between 4 and 70 ps on both cells in run 076d212-f2fb9fa7. A bracket that misses is
+# removal lay between 4 and 70 ps on both cells in run 0fde759-84fbd0bb. A bracket that misses is
 # widened as any other.
 WINDOW_GUESS = 0.02
 PAIR_SPAN = 0.02
