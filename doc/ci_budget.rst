@@ -11,7 +11,7 @@ CI sample
 ---------
 
 The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1, fresh, with all of its arcs and states.
-Run ``RUN_ID`` measured these times.
+The run of commit 0fde759 (run ``0fde759-35b01540``) measured these times, 31.7 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -19,19 +19,19 @@ Run ``RUN_ID`` measured these times.
    * - step
      - seconds
    * - install
-     - S_INSTALL
+     - 56
    * - characterise
-     - S_CHARACTERISE
+     - 1518
    * - tests
-     - S_TESTS
+     - 288
    * - tool, results and pending checks
-     - S_CHECKS
+     - 4
    * - ``signoff run``, faults included
-     - S_SIGNOFF
+     - 37
    * - report
-     - S_REPORT
+     - 1
    * - total
-     - S_TOTAL
+     - 1904
 
 Two cells
 ---------
