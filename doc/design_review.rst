@@ -107,15 +107,18 @@ First review
      - high
      - Recovery passes only when Q crosses no later than 1.1 times the point's nominal delay
        after the clock edge. Removal keeps the bare boundary.
-     - ``yagelib check results`` in CI (recovery plus removal positive at every written
-       point, delay at the written recovery within 1.1 times nominal) with its tests in
-       ``tests/test_results_check.py``
+     - ``yagelib check results`` in CI, which holds recovery plus removal positive at every
+       measured point (``tests/test_results_check.py``) and measures every written value again
+       (``tests/test_written.py``), and the recovery hand checks of
+       ``tests/test_hand_check.py``, which judge the delay at the product's recovery against a
+       nominal delay measured in their own deck
 
 Second review
 -------------
 
 A second reading of the plan and the specification raised five cases, none of them simulated
-by the reviewers. Each was checked against the code or by the shortest run that shows it.
+by the reviewers. Each was checked against the code or by the shortest run that shows it. Its
+rows are numbered R1 to R5, because rows 12 to 17 belong to the review of the refined index.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +129,7 @@ by the reviewers. Each was checked against the code or by the shortest run that 
      - Severity
      - Fix
      - Covered by
-   * - 12
+   * - R1
      - Pulse widths measured in one state hide the worse data value or clock level.
      - high
      - Both captured values are states of every clock pulse arc, and both clock levels are
@@ -135,7 +138,7 @@ by the reviewers. Each was checked against the code or by the shortest run that 
        0.0186 ns needs 109.1 ps to capture 1 and 69.0 ps to capture 0, and its reset pulse
        needs 113.2 ps with the clock high and 96.6 ps with it low.
      - ``reports/fresh_tt.md`` (both states of every pulse), ``tests/test_worst.py``
-   * - 13
+   * - R2
      - The recovery push-out rule gives a latch a false recovery of about 2.2 ns, because a
        transparent latch's Q follows the release and not the closing edge.
      - high
@@ -143,19 +146,19 @@ by the reviewers. Each was checked against the code or by the shortest run that 
        an early release, and Q must hold the loaded level after the enable closes. Not built
        yet, because latches come with the second cell issue.
      - pending row ``rule:latch_recovery``
-   * - 14
+   * - R3
      - Minimum pulse width accepts a pulse that leaves Q nearly metastable.
      - high
      - A pulse passes only when Q crosses within 1.1 times its delay for a long pulse at the
        same slew, measured from the edge that launches Q, and then holds.
      - ``tests/test_pulse_push_out.py``
-   * - 15
+   * - R4
      - A cell whose recovery fit misses stays in the library with no recovery check.
      - high
      - A cell with any arc that misses is left out of the library whole, so linking a design
        that uses it fails.
      - ``tests/test_worst.py`` (a cell with one state missing is left out)
-   * - 16
+   * - R5
      - Cells outside the CI sample are released without passing through ``signoff``.
      - medium
      - The CI sample had to shrink to sg13g2_dfrbp_1 to fit two cores, so the full build is
@@ -164,3 +167,70 @@ by the reviewers. Each was checked against the code or by the shortest run that 
        not built yet.
      - ``signoff/yagelib-full.toml``, pending rows ``ci:sg13g2_dfrbpq_2`` and
        ``release:full_signoff``
+
+Probes of the tests and own checks
+----------------------------------
+
+Probes on copies of the project changed one line of the product each and ran the tests. Five
+faults went through, and each is now caught. The planted patches under ``tests/faults/`` are
+``[[fault]]`` entries of ``signoff/yagelib.toml``, so every ``signoff run`` applies them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - No test read a ``when`` group back. Giving the captured value 1 the condition ``!D``,
+       giving the parked clock level 1 the condition ``!CLK``, or writing the first state's table
+       into every ``when`` group left every fast test passing. With the last one, the ``D``
+       group of the high clock pulse carried 69.0 ps where its own state needs 109.1 ps.
+     - high
+     - A writer test finds the state of every ``when`` and ``sdf_cond`` group from the pin
+       levels that drive the decks, and requires the group to hold that state's values, on
+       states whose worse one alternates from point to point.
+     - ``tests/test_when_groups.py``, with the patches ``when_capture_negated.patch``,
+       ``when_parked_negated.patch`` and ``when_first_state_table.patch``
+   * - P2
+     - Nothing pinned which slew drives which edge. The hand checks used only the point
+       (0.0186, 0.0186) ns, so swapping the constrained and related slews of the recovery and
+       removal timeline left every test passing, although the kit's recovery runs from about
+       -29 ps at (0.0186, 2.5074) ns to about 566 ps at (2.5074, 0.0186) ns.
+     - high
+     - The recovery and removal hand checks also run at both asymmetric corners, each from its
+       own deck.
+     - ``tests/test_hand_check.py``, with the patch ``swapped_slews.patch``
+   * - P3
+     - The recovery hand check took its 1.1 limit from the product's own nominal delay, so a
+       nominal run released 0.14 ns instead of 2 ns before the clock still passed.
+     - medium
+     - The hand check measures the nominal delay in its own deck, judges the early and late
+       releases against it, and requires the product's nominal within 1%.
+     - ``tests/test_hand_check.py``, with the patch ``late_nominal.patch``
+   * - P4
+     - The push-out rule of ``yagelib check results`` could not fail. It tested again the delay
+       that the search had already held to 1.1 times the same nominal, and it skipped the pulses
+       limited by their edges.
+     - medium
+     - The rule is gone. The check now reads every value of the written Liberty and runs it
+       again in ngspice, placed at another time than the search placed it, for every state that
+       its group covers. Every state must pass 0.1 ps above the written value, with its delay
+       within 1.1 times the nominal, and some state must fail 0.2 ps below it. A pulse limited
+       by its edges gets only the run above.
+     - ``tests/test_written.py``, whose push-out case passes the old rows and fails the new
+       check, and the check's run in CI
+   * - P5
+     - The report could name a sign-off that it did not read. Both sign-off configurations were
+       named ``yagelib`` and wrote the same ``report.json``, and the report never compared that
+       file with the results.
+     - medium
+     - The full build's configuration is named ``yagelib-full``. The report reads the sign-off
+       of the configuration that made the results, and refuses a ``report.json`` whose cells or
+       library differ from them. The figures that an earlier commit relabelled to run
+       ``0fde759-84fbd0bb`` were recomputed from that run's tables. Recovery plus removal lay
+       between 3.8 and 70.4 ps, not 4 and 70 ps, and the other figures held.
+     - ``tests/test_report.py``

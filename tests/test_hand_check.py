@@ -10,8 +10,10 @@ import pytest
 from yagelib import characterise
 
 CASES = Path(__file__).parent / "cases"
-SLEW = 0.0186
-RAMP = SLEW / (0.8 - 0.2)
+FAST = 0.0186
+SLOW = 2.5074
+SLEW_FRACTION = 0.8 - 0.2
+RAMP = FAST / SLEW_FRACTION
 CLOCK = 3.0
 WATCH = 2.5
 WINDOW = 2.0
@@ -20,13 +22,24 @@ MARGIN = 0.0005
 PUSH_OUT = 1.1
 HALF_SUPPLY = 0.6
 PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
-POINTS = {
-    "recovery": ("recovery", "d1_clocked", (SLEW, SLEW)),
-    "removal": ("removal", "d1_clocked", (SLEW, SLEW)),
-    "clock_low": ("clock_low", "capture1", (SLEW,)),
-}
 
-# The wide pulse of the independent nominal run, and how far its delay may stray from the product's
+# The hand decks' preset clocking ends at 2.031 ns. The reset is released no earlier than 0.5 ns
+# after that, even in the nominal run, whose release leads the clock edge by 2 ns.
+PRESET_END = 2.031
+SETTLE = 0.5
+NOMINAL_RELEASE = 2.0
+
+# Recovery and removal at the symmetric point and at both asymmetric corners, as (constrained,
+# related) slews. The kit's recovery runs from about -29 ps at (FAST, SLOW) to about 566 ps at
+# (SLOW, FAST), so a swap of the two slews misses by hundreds of ps.
+WINDOW_POINTS = {"fast": (FAST, FAST), "fast_slow": (FAST, SLOW), "slow_fast": (SLOW, FAST)}
+POINTS = {"clock_low": ("clock_low", "capture1", (FAST,))}
+for name, point in WINDOW_POINTS.items():
+    POINTS[f"recovery_{name}"] = ("recovery", "d1_clocked", point)
+    POINTS[f"removal_{name}"] = ("removal", "d1_clocked", point)
+
+# The wide pulse of the independent nominal run, and how far a product's nominal delay may stray
+# from the hand deck's
 NOMINAL_WIDTH = 2.0
 NOMINAL_TOLERANCE = 0.01
 
@@ -41,10 +54,31 @@ def products(make_characteriser, cell, header, arc_state):
 
     # run every point in one characteriser
     make_characteriser("hand_check").run(list(tasks.values()))
-    rows = dict(zip(tasks, characterise.records(list(tasks.values()))))
-    for name, row in rows.items():
-        assert row["error"] is None, f"{name}: {row['error']}"
-    return rows
+    return dict(zip(tasks, characterise.records(list(tasks.values()))))
+
+
+def product(products, name):
+    """The product's row of one point, which must have a value."""
+    row = products[name]
+    assert row["error"] is None, f"{name}: {row['error']}"
+    return row
+
+
+def window_times(point, release):
+    """Clock and release ramps (ns) of a recovery or removal hand run, with its clock edge."""
+    constrained, related = (slew / SLEW_FRACTION for slew in point)
+    clock = PRESET_END + SETTLE + NOMINAL_RELEASE + related / 2 + constrained
+    moment = clock + release
+    times = {
+        "clock_start": clock - related / 2,
+        "clock_end": clock + related / 2,
+        "release_start": moment - constrained / 2,
+        "release_end": moment + constrained / 2,
+        "watch": PRESET_END + SETTLE / 2,
+        "window_end": clock + WINDOW,
+        "stop": clock + WINDOW + STOP_MARGIN,
+    }
+    return clock, times
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -79,72 +113,70 @@ def show(delay):
     return "no rise" if delay is None else f"delay {delay * 1e3:.3f} ps"
 
 
-def test_hand_check_brackets_recovery(products, kit, netlist_path, work_folder):
-    recovery, nominal = products["recovery"]["value"], products["recovery"]["nominal"]
-    limit = PUSH_OUT * nominal
-    print(f"product recovery {recovery * 1e3:.3f} ps, nominal delay {nominal * 1e3:.3f} ps, limit {limit * 1e3:.3f} ps")
+@pytest.mark.parametrize("where", WINDOW_POINTS)
+def test_hand_check_brackets_recovery(products, kit, netlist_path, work_folder, where):
+    row = product(products, f"recovery_{where}")
+    recovery, product_nominal = row["value"], row["nominal"]
+    point = WINDOW_POINTS[where]
+    print(f"slews {point}: product recovery {recovery * 1e3:.3f} ps, nominal delay {product_nominal * 1e3:.3f} ps")
 
-    # start both runs
-    releases = {"early": CLOCK - recovery - MARGIN, "late": CLOCK - recovery + MARGIN}
+    # start the early, late and nominal runs
+    releases = {"early": -recovery - MARGIN, "late": -recovery + MARGIN, "nominal": -NOMINAL_RELEASE}
     runs = {}
     for name, release in releases.items():
-        times = {
-            "clock_start": CLOCK - RAMP / 2,
-            "clock_end": CLOCK + RAMP / 2,
-            "release_start": release - RAMP / 2,
-            "release_end": release + RAMP / 2,
-            "stop": CLOCK + WINDOW,
-            "watch": WATCH,
-        }
-        folder = work_folder("hand_check") / "recovery" / name
-        runs[name] = folder, start(folder, kit, netlist_path, "hand_recovery.sp", times)
+        clock, times = window_times(point, release)
+        folder = work_folder("hand_check") / f"recovery_{where}" / name
+        runs[name] = folder, clock, start(folder, kit, netlist_path, "hand_recovery.sp", times)
 
     # measure the clock-to-Q delays
     delays = {}
-    for name, (folder, run) in runs.items():
+    for name, (folder, clock, run) in runs.items():
         result = finish(folder, run, ["qstart"])
         assert result["qstart"] < HALF_SUPPLY, f"{name} run: Q starts at {result['qstart']} V"
-        delays[name] = result["tq"] - CLOCK if "tq" in result else None
+        delays[name] = result["tq"] - clock if "tq" in result else None
 
-    # judge both runs
+    # compare the nominal delays
+    nominal = delays["nominal"]
+    assert nominal is not None and nominal > 0, f"the nominal run did not capture: {show(nominal)}"
+    ratio = product_nominal / nominal
+    limit = PUSH_OUT * nominal
+    print(f"hand nominal delay {nominal * 1e3:.3f} ps, the product's is {ratio:.4f} of it, limit {limit * 1e3:.3f} ps")
+
+    # judge both runs against the hand deck's own limit
     early, late = delays["early"], delays["late"]
     early_captures = early is not None and 0 < early <= limit
     late_captures = late is not None and 0 < late <= limit
     for name, delay, captured in (("early", early, early_captures), ("late", late, late_captures)):
         print(f"release {MARGIN * 1e3:g} ps {name}: {show(delay)}, {'captures' if captured else 'does not capture'}")
+    assert abs(ratio - 1) <= NOMINAL_TOLERANCE
     assert early_captures
     assert not late_captures
 
 
-def test_hand_check_brackets_removal(products, kit, netlist_path, work_folder):
-    removal = products["removal"]["value"]
-    print(f"product removal {removal * 1e3:.3f} ps")
+@pytest.mark.parametrize("where", WINDOW_POINTS)
+def test_hand_check_brackets_removal(products, kit, netlist_path, work_folder, where):
+    removal = product(products, f"removal_{where}")["value"]
+    point = WINDOW_POINTS[where]
+    print(f"slews {point}: product removal {removal * 1e3:.3f} ps")
 
     # start both runs
-    releases = {"early": CLOCK + removal - MARGIN, "late": CLOCK + removal + MARGIN}
+    releases = {"early": removal - MARGIN, "late": removal + MARGIN}
     runs = {}
     for name, release in releases.items():
-        times = {
-            "clock_start": CLOCK - RAMP / 2,
-            "clock_end": CLOCK + RAMP / 2,
-            "release_start": release - RAMP / 2,
-            "release_end": release + RAMP / 2,
-            "watch": WATCH,
-            "window_end": CLOCK + WINDOW,
-            "stop": CLOCK + WINDOW + STOP_MARGIN,
-        }
-        folder = work_folder("hand_check") / "removal" / name
-        runs[name] = folder, start(folder, kit, netlist_path, "hand_removal.sp", times)
+        clock, times = window_times(point, release)
+        folder = work_folder("hand_check") / f"removal_{where}" / name
+        runs[name] = folder, clock, start(folder, kit, netlist_path, "hand_removal.sp", times)
 
     # read Q in both runs
-    results = {}
-    for name, (folder, run) in runs.items():
+    results, clocks = {}, {}
+    for name, (folder, clock, run) in runs.items():
         results[name] = finish(folder, run, ["qstart", "qpeak", "qend"])
+        clocks[name] = clock
         assert results[name]["qstart"] < HALF_SUPPLY, f"{name} run: Q starts at {results[name]['qstart']} V"
 
     # judge the early release
     early = results["early"]
-    rise = early["tq"] - CLOCK if "tq" in early else None
+    rise = early["tq"] - clocks["early"] if "tq" in early else None
     captures = rise is not None and 0 < rise <= WINDOW and early["qend"] > HALF_SUPPLY
     print(f"release {MARGIN * 1e3:g} ps early: {show(rise)}, Q {early['qend']:.3f} V at the window end, "
           f"{'captures' if captures else 'does not capture'}")
@@ -160,7 +192,8 @@ def test_hand_check_brackets_removal(products, kit, netlist_path, work_folder):
 
 
 def test_hand_check_brackets_low_clock_pulse(products, kit, netlist_path, work_folder):
-    width, nominal = products["clock_low"]["value"], products["clock_low"]["nominal"]
+    row = product(products, "clock_low")
+    width, nominal = row["value"], row["nominal"]
     limit = PUSH_OUT * nominal
     print(f"product low clock pulse {width * 1e3:.3f} ps, nominal delay {nominal * 1e3:.3f} ps, limit {limit * 1e3:.3f} ps")
 

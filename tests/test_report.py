@@ -1,11 +1,13 @@
 # Characterisation report tests
 
 import csv
+import hashlib
 import json
 import math
 
 import pytest
 
+from yagelib import cli
 from yagelib.report import (
     PERCENT_BINS,
     PICOSECOND_BINS,
@@ -13,11 +15,16 @@ from yagelib.report import (
     histogram,
     read_reference,
     relative_error,
+    signoff_name,
     write_report,
 )
 
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 CELL = "sg13g2_dfrbp_1"
+OTHER_CELL = "sg13g2_dfrbpq_2"
+LIBRARY = "build/lib/yagelib_tt_1p20V_25C_fresh.lib"
+LIBRARY_TEXT = "library (yagelib_tt_1p20V_25C_fresh) {\n}\n"
+LIBRARY_DIGEST = hashlib.sha256(LIBRARY_TEXT.encode()).hexdigest()
 CLASS = "recovery_rising rise_constraint"
 
 # Invented values, one class, four rows
@@ -45,7 +52,20 @@ POINTS = [
 ]
 RESULTS = {"run": "nocommit-00000000", "config": "config/ci.toml", "corner": "tt", "condition": "fresh", "runs": 26,
            "run_seconds": 52.0, "cache_hits": 0, "points": POINTS}
-SIGNOFF = {"verdict": "PASS", "figures": {"kit_median_error_tt_constraints_pct": 17.5}}
+
+
+def signoff_report(cells, libraries=(LIBRARY,), name="yagelib"):
+    """A report.json of signoff in its own layout, cut down to what the report reads."""
+    items = [{"name": "tt/opensta", "status": "pass", "text": "0 complaints from OpenSTA"}]
+    items += [{"name": f"{cell}/tt/pins", "status": "pass", "text": "0 pins disagree"} for cell in cells]
+    inputs = {path: LIBRARY_DIGEST for path in libraries}
+    inputs |= {f"build/netlists/tt/{cell}.sp": "1" * 64 for cell in cells}
+    return {"version": "1.6c", "name": name, "verdict": "PASS", "figures": {"kit_median_error_tt_constraints_pct": 17.5},
+            "checks": {"liberty": {"status": "pass", "items": items}}, "inputs": inputs}
+
+
+SIGNOFF = signoff_report([CELL])
+FULL_RESULTS = dict(RESULTS, config="config/full.toml", points=POINTS + [dict(POINTS[0], cell=OTHER_CELL)])
 
 
 def write_csv(path, rows, columns=COLUMNS):
@@ -53,6 +73,16 @@ def write_csv(path, rows, columns=COLUMNS):
         writer = csv.writer(handle)
         writer.writerow(columns)
         writer.writerows(rows)
+    return path
+
+
+@pytest.fixture(autouse=True)
+def written_library(tmp_path, monkeypatch):
+    """The library that the sign-off read, in a build tree of its own."""
+    path = tmp_path / LIBRARY
+    path.parent.mkdir(parents=True)
+    path.write_text(LIBRARY_TEXT)
+    monkeypatch.chdir(tmp_path)
     return path
 
 
@@ -195,3 +225,129 @@ def test_runs_table_unbroken_without_bisected_points(tmp_path):
     print(runs)
     assert "| seconds per run, batch wall time over runs | 2.00 |" in runs
     assert "\n\n" not in runs
+
+
+# Match the sign-off to the run
+@pytest.mark.parametrize("config, name", [("config/ci.toml", "yagelib"), ("config/full.toml", "yagelib-full"),
+                                          ("./config/full.toml", "yagelib-full")])
+def test_configuration_names_its_signoff(tmp_path, config, name):
+    path = tmp_path / "tt_fresh.json"
+    path.write_text(json.dumps(dict(RESULTS, config=config)))
+    print(f"{config} is signed off by {name}")
+    assert signoff_name(path) == name
+
+
+def test_report_names_run_and_signoff(tmp_path):
+    inputs = write_inputs(tmp_path, results=FULL_RESULTS, signoff=signoff_report([CELL, OTHER_CELL], name="yagelib-full"))
+    text = write_report(*inputs, tmp_path / "report.md")
+    sentence = text.split("\n\n")[1]
+    print(sentence)
+    assert "run nocommit-00000000" in sentence
+    assert "`config/full.toml`" in sentence
+    assert "`yagelib-full`" in sentence
+
+
+@pytest.mark.parametrize("results, name, cells", [(RESULTS, "yagelib", [CELL, OTHER_CELL]),
+                                                 (FULL_RESULTS, "yagelib-full", [CELL])],
+                         ids=["one cell more", "one cell fewer"])
+def test_signoff_of_other_cells_raises(tmp_path, results, name, cells):
+    inputs = write_inputs(tmp_path, results=results, signoff=signoff_report(cells, name=name))
+    with pytest.raises(ReportError, match="judged") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_signoff_without_cell_items_raises(tmp_path):
+    inputs = write_inputs(tmp_path, signoff=signoff_report([]))
+    with pytest.raises(ReportError, match="no cell") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+
+
+@pytest.mark.parametrize("libraries", [("libs/yagelib_tt_1p20V_25C_fresh.lib",),
+                                       ("build/lib/yagelib_tt_1p20V_25C_aged.lib",),
+                                       (LIBRARY, "libs/yagelib_tt_1p20V_25C_fresh.lib"),
+                                       ()],
+                         ids=["recorded copy", "other condition", "one file more", "no file"])
+def test_signoff_of_another_library_raises(tmp_path, libraries):
+    inputs = write_inputs(tmp_path, signoff=signoff_report([CELL], libraries=libraries))
+    with pytest.raises(ReportError, match="written to") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_signoff_of_another_configuration_raises(tmp_path):
+    inputs = write_inputs(tmp_path, signoff=dict(SIGNOFF, name="yagelib-full"))
+    with pytest.raises(ReportError, match="signed off by yagelib") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+
+
+def test_unknown_configuration_raises(tmp_path):
+    inputs = write_inputs(tmp_path, results=dict(RESULTS, config="config/other.toml"))
+    with pytest.raises(ReportError, match="no sign-off configuration") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+
+
+@pytest.mark.parametrize("section", ["name", "checks", "inputs", "liberty", "items"])
+def test_signoff_without_matching_section_raises(tmp_path, section):
+    signoff = json.loads(json.dumps(SIGNOFF))
+    if section == "liberty":
+        signoff["checks"] = {"arcs": signoff["checks"]["liberty"]}
+    elif section == "items":
+        del signoff["checks"]["liberty"]["items"]
+    else:
+        del signoff[section]
+    inputs = write_inputs(tmp_path, signoff=signoff)
+    with pytest.raises(ReportError, match="lacks") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+    assert not (tmp_path / "report.md").exists()
+
+
+# Report from the build tree
+def write_build(root, results, signoffs):
+    (root / "build" / "results").mkdir(parents=True)
+    (root / "build" / "results" / "tt_fresh.json").write_text(json.dumps(results))
+    for name, cells in signoffs.items():
+        folder = root / "build" / "signoff" / name
+        (folder / "models").mkdir(parents=True)
+        (folder / "report.json").write_text(json.dumps(signoff_report(cells, name=name)))
+        write_csv(folder / "models" / "reference.tt.csv", HAND_ROWS)
+
+
+def test_full_run_refuses_sample_signoff(tmp_path, monkeypatch, capsys):
+    write_build(tmp_path, FULL_RESULTS, {"yagelib": [CELL]})
+    monkeypatch.chdir(tmp_path)
+    status = cli.main(["report", "--output", str(tmp_path / "fresh_tt.md")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert "build/signoff/yagelib-full/report.json is missing" in error
+    assert not (tmp_path / "fresh_tt.md").exists()
+
+
+def test_full_run_reads_full_signoff(tmp_path, monkeypatch):
+    write_build(tmp_path, FULL_RESULTS, {"yagelib": [CELL], "yagelib-full": [CELL, OTHER_CELL]})
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["report", "--output", str(tmp_path / "fresh_tt.md")]) == 0
+    assert "`signoff run` of `yagelib-full`" in (tmp_path / "fresh_tt.md").read_text()
+
+
+def test_library_written_again_after_signoff_raises(tmp_path, written_library):
+    inputs = write_inputs(tmp_path)
+    written_library.write_text(LIBRARY_TEXT + "\n")
+    with pytest.raises(ReportError, match="changed since") as error:
+        write_report(*inputs, tmp_path / "report.md")
+    print(error.value)
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_missing_library_raises(tmp_path, written_library):
+    inputs = write_inputs(tmp_path)
+    written_library.unlink()
+    with pytest.raises(ReportError, match="is missing"):
+        write_report(*inputs, tmp_path / "report.md")

@@ -26,8 +26,7 @@ def window(recovery, removal, **changes):
 
 def test_clean_rows_pass():
     rows = window(0.13, -0.10) + [row("clock_high", 0.11, point=[0.0186]),
-                                  row("clock_high", 4.179, point=[2.5074], edge_limited=True,
-                                      delay_at_value=2.0 * NOMINAL)]
+                                  row("clock_high", 4.179, point=[2.5074], edge_limited=True)]
 
     assert check_capture_window(rows) == []
 
@@ -42,42 +41,6 @@ def test_closed_window_fails():
 
 def test_barely_open_window_passes():
     assert check_capture_window(window(0.1, -0.0999)) == []
-
-
-# push the delay out to the limit
-def test_delay_at_limit_passes():
-    assert check_capture_window(window(0.13, -0.10, delay_at_value=1.1 * NOMINAL)) == []
-
-
-def test_recovery_delay_past_limit_fails():
-    errors = check_capture_window(window(0.13, -0.10, delay_at_value=1.1 * NOMINAL + 1e-9))
-
-    assert len(errors) == 1
-    assert "exceeds" in errors[0]
-
-
-@pytest.mark.parametrize("arc", ["clock_high", "clock_low", "reset_b_pulse"])
-def test_pulse_delay_past_limit_fails(arc):
-    rows = window(0.13, -0.10) + [row(arc, 0.11, point=[0.0186], delay_at_value=1.1 * NOMINAL + 1e-9)]
-
-    errors = check_capture_window(rows)
-
-    assert len(errors) == 1
-    assert "exceeds" in errors[0]
-
-
-def test_edge_limited_pulse_skips_delay():
-    rows = [row("clock_low", 4.179, point=[2.5074], edge_limited=True, delay_at_value=2.0 * NOMINAL)]
-
-    assert check_capture_window(rows) == []
-
-
-@pytest.mark.parametrize("field", ["delay_at_value", "nominal"])
-def test_missing_delay_fails(field):
-    errors = check_capture_window(window(0.13, -0.10, **{field: None}))
-
-    assert len(errors) == 1
-    assert "missing" in errors[0]
 
 
 # report incomplete results

@@ -83,3 +83,24 @@ def test_failing_first_pulse_continues_search():
 def test_non_bool_verdict_raises(verdict):
     with pytest.raises(SearchError, match="not a verdict"):
         Bisection(-1.0, 1.0).update({-1.0: verdict})
+
+
+# single probe runs
+@pytest.mark.parametrize("verdict", [True, False])
+def test_probe_takes_one_verdict(verdict):
+    probe = search.Probe(0.13, -1.0, 1.0)
+    assert probe.pending() == [0.13]
+
+    probe.update({0.13: verdict})
+
+    assert probe.done
+    assert probe.pending() == []
+    assert probe.value == (0.13 if verdict else None)
+    assert probe.runs == 1
+
+
+@pytest.mark.parametrize("results", [{0.14: True}, {0.13: True, 0.14: False}, {0.13: 1}],
+                         ids=["other_x", "extra_x", "number"])
+def test_probe_refuses_a_garbled_result(results):
+    with pytest.raises(SearchError):
+        search.Probe(0.13, -1.0, 1.0).update(results)

@@ -20,8 +20,8 @@ NOMINAL_AHEAD = 1.0
 HISTORY_SPAN = 0.005
 
 # Removal starts 20 ps +- 20 ps past minus recovery at the same point, because recovery plus
-# removal lay between 4 and 70 ps on both cells in run 0fde759-84fbd0bb. A bracket that misses is
-# widened as any other.
+# removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb. A bracket that misses
+# is widened as any other.
 WINDOW_GUESS = 0.02
 PAIR_SPAN = 0.02
 
@@ -224,7 +224,7 @@ class Characteriser:
             verdicts[x] = arcmodule.judge(task.arc, summary, line, task.nominal)
             task.lines[x] = (line, summary)
         task.search.update(verdicts)
-        if task.search.done and task.arc.kind != "removal":
+        if task.search.value is not None and task.arc.kind != "removal":
             line, summary = task.lines[task.search.value]
             task.delay_at_value = arcmodule.delay(summary, line)
 

@@ -103,19 +103,37 @@ def command_write(arguments):
     return write_libraries(config, kit, header, [load_cell(name) for name in config["cells"]])
 
 
-def command_check_results():
+def command_check_results(arguments):
+    from .checks import written
     from .checks.results import check_capture_window
 
-    source = BUILD / "results" / "tt_fresh.json"
+    config, _ = load_config(arguments.config)
+    corner = CORNERS[config["corner"]]
+    source = BUILD / "results" / f"{corner.name}_fresh.json"
     try:
         rows = json.loads(source.read_text())["points"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         print(f"FAIL cannot read {source}: {error}")
         return 1
+
+    # pair recovery with removal
     errors = check_capture_window(rows)
+    print(f"{len(rows)} points checked for their capture window, {len(errors)} errors")
+
+    # measure the written values again
+    kit = find_kit()
+    header = read_header(kit.liberty(corner))
+    cells = [load_cell(name) for name in config["cells"]]
+    netlists = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
+    runner = spice.Runner(kit, BUILD / "checks" / "written", arguments.workers)
+    measurer = characterise.Characteriser(kit, corner, header, runner, written.NoCache(), netlists)
+    library = BUILD / "lib" / f"{corner.library_name}_fresh.lib"
+    problems = written.check(library, cells, rows, measurer, header)
+    print(f"written values of {library} measured again, {len(problems)} errors")
+    errors += problems
+
     for error in errors:
         print(f"FAIL {error}")
-    print(f"{len(rows)} points checked, {len(errors)} errors")
     return 1 if errors or not rows else 0
 
 
@@ -164,12 +182,14 @@ def command_check(arguments):
 
 
 def command_report(arguments):
-    from .report import write_report
+    from .report import signoff_name, write_report
 
-    signoff = BUILD / "signoff" / "yagelib"
-    write_report(BUILD / "results" / "tt_fresh.json", signoff / "report.json",
-                 signoff / "models" / "reference.tt.csv", arguments.output)
-    print(f"wrote {arguments.output}")
+    # read the sign-off of the configuration that made the results
+    results = BUILD / "results" / "tt_fresh.json"
+    name = signoff_name(results)
+    signoff = BUILD / "signoff" / name
+    write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output)
+    print(f"wrote {arguments.output} from {results} and the sign-off {name}")
     return 0
 
 
@@ -185,6 +205,8 @@ def main(argv=None):
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending"])
+    check.add_argument("--config", default="config/ci.toml")
+    check.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
@@ -194,7 +216,7 @@ def main(argv=None):
         if arguments.command == "report":
             return command_report(arguments)
         if arguments.what == "results":
-            return command_check_results()
+            return command_check_results(arguments)
         if arguments.what == "pending":
             return command_check_pending()
         return command_check(arguments)

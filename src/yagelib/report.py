@@ -1,13 +1,22 @@
 # Characterisation report
 
 import csv
+import hashlib
 import json
 import math
 import statistics
 from pathlib import Path
 
+from .kit import CORNERS
+
 PERCENT_BINS = (1, 2, 5, 10, 25)
 PICOSECOND_BINS = (1, 3, 5, 10, 25)
+
+# Sign-off of each configuration, by the name that signoff writes its report under
+SIGNOFF_NAMES = {
+    "config/ci.toml": "yagelib",
+    "config/full.toml": "yagelib-full",
+}
 
 
 class ReportError(Exception):
@@ -21,6 +30,42 @@ def _load_json(path, what):
         raise ReportError(f"{what} {path} is missing") from None
     except ValueError:
         raise ReportError(f"{what} {path} does not parse") from None
+
+
+def _signoff_of(config):
+    try:
+        return SIGNOFF_NAMES[Path(config).as_posix()]
+    except (KeyError, TypeError):
+        raise ReportError(f"no sign-off configuration is known for {config}") from None
+
+
+def signoff_name(results_path):
+    """Name of the sign-off configuration that judges the run recorded in results_path."""
+    results = _load_json(results_path, "results")
+    try:
+        return _signoff_of(results["config"])
+    except (KeyError, TypeError):
+        raise ReportError(f"results {results_path} name no configuration") from None
+
+
+def library_path(results):
+    """The Liberty file that these results were written to, named as signoff names its inputs."""
+    try:
+        corner = CORNERS[results["corner"]]
+        return Path("build") / "lib" / f"{corner.library_name}_{results['condition']}.lib"
+    except (KeyError, TypeError):
+        raise ReportError("results name no known corner or condition") from None
+
+
+def judged_cells(signoff):
+    """Cells of signoff's liberty check, whose items are named CELL/CORNER/WHAT or CORNER/WHAT."""
+    names = [item["name"].split("/") for item in signoff["checks"]["liberty"]["items"]]
+    return {parts[0] for parts in names if len(parts) >= 3}
+
+
+def read_libraries(signoff):
+    """Liberty files among the inputs that signoff read, with the SHA-256 that it recorded."""
+    return {Path(path): digest for path, digest in signoff["inputs"].items() if path.endswith(".lib")}
 
 
 def read_reference(path):
@@ -128,6 +173,34 @@ def write_report(results_path, signoff_report_path, reference_path, output):
     if "kit_median_error_tt_constraints_pct" not in figures:
         raise ReportError("signoff report has no kit median for constraints")
 
+    # match the sign-off to the run
+    try:
+        cells = {row["cell"] for row in points}
+        name = signoff["name"]
+        judged = judged_cells(signoff)
+        libraries = read_libraries(signoff)
+    except (KeyError, TypeError, AttributeError):
+        raise ReportError(f"signoff report {signoff_report_path} lacks its name, its liberty check or its inputs") from None
+    expected = _signoff_of(config)
+    if name != expected:
+        raise ReportError(f"signoff report {signoff_report_path} is of {name}, but {config} is signed off by {expected}")
+    if not judged:
+        raise ReportError(f"signoff report {signoff_report_path} names no cell in its liberty check")
+    if judged != cells:
+        raise ReportError(f"signoff {name} judged {', '.join(sorted(judged))}, but run {run} holds {', '.join(sorted(cells))}")
+    library = library_path(results)
+    if set(libraries) != {library}:
+        read = ", ".join(sorted(map(str, libraries))) or "no Liberty file"
+        raise ReportError(f"signoff {name} read {read}, but run {run} was written to {library}")
+
+    # refuse a library written again after the sign-off
+    try:
+        digest = hashlib.sha256(library.read_bytes()).hexdigest()
+    except OSError:
+        raise ReportError(f"{library} is missing") from None
+    if digest != libraries[library]:
+        raise ReportError(f"{library} has changed since signoff {name} read it")
+
     bisected = [row["runs"] for row in points if row["value"] is not None and not row["edge_limited"]]
     edge = [row for row in points if row["edge_limited"]]
     failed = [row for row in points if row["value"] is None]
@@ -137,7 +210,7 @@ def write_report(results_path, signoff_report_path, reference_path, output):
 
     lines = [f"# Fresh constraints at the typical corner", "",
              f"This report was written by `yagelib report` from run {run} of `yagelib run` with the "
-             f"configuration `{config}`, and from the `signoff run` that followed it.", "",
+             f"configuration `{config}`, and from the `signoff run` of `{name}` that followed it.", "",
              "## Runs", "",
              "| figure | value |", "|---|---|",
              f"| points | {len(points)} |",

@@ -82,3 +82,36 @@ class Bisection:
             self.steps += 1
         if self.high - self.low <= TOLERANCE or self.steps >= MAX_STEPS:
             self.value = self.high
+
+
+@dataclass
+class Probe:
+    """One run at x, placed in time as a search over [low, high] would place it."""
+
+    x: float
+    low: float
+    high: float
+    passed: bool | None = None
+    runs: int = 0
+    first = None
+    edge_limited = False
+
+    @property
+    def done(self):
+        return self.passed is not None
+
+    @property
+    def value(self):
+        return self.x if self.passed else None
+
+    def pending(self):
+        return [] if self.done else [self.x]
+
+    def update(self, results):
+        if set(results) != {self.x}:
+            raise SearchError(f"probe at {self.x} got results at {sorted(results)}")
+        passed = results[self.x]
+        if not isinstance(passed, bool):
+            raise SearchError(f"result at {self.x} is not a verdict")
+        self.passed = passed
+        self.runs += 1

@@ -1,6 +1,4 @@
-"""Capture window checks of measured results"""
-
-from ..arcs import PUSH_OUT
+# Capture window of measured results
 
 KEYS = ("cell", "arc", "kind", "state", "point", "value", "edge_limited", "nominal", "delay_at_value", "runs", "error")
 PULSES = ("clock_high", "clock_low", "async_pulse")
@@ -36,20 +34,8 @@ def _garbled(row):
     return None
 
 
-def _delay_error(row):
-    nominal, delay = row["nominal"], row["delay_at_value"]
-    if not _number(nominal) or nominal <= 0:
-        return f"{_name(row)}: nominal delay {nominal!r} is missing or not positive"
-    if not _number(delay):
-        return f"{_name(row)}: delay at the value {delay!r} is missing"
-    if delay > PUSH_OUT * nominal:
-        return (f"{_name(row)}: delay at the value {delay:.6f} ns exceeds {PUSH_OUT:g} times "
-                f"the nominal {nominal:.6f} ns")
-    return None
-
-
 def check_capture_window(rows):
-    """Errors in measured rows: missing values, a closed capture window, or too much push-out."""
+    """Errors in measured rows: a missing value or partner, or a closed capture window."""
     errors = []
     windows = {}
 
@@ -67,11 +53,6 @@ def check_capture_window(rows):
             pair[kind] = row
         if row["value"] is None:
             errors.append(f"{_name(row)}: no value ({row['error'] or 'no error given'})")
-            continue
-        if kind == "recovery" or (kind in PULSES and not row["edge_limited"]):
-            problem = _delay_error(row)
-            if problem:
-                errors.append(problem)
 
     # pair recovery with removal
     for pair in windows.values():

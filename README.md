@@ -25,7 +25,7 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1. `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. `reports/fresh_tt.md` is the report of such a run, and `libs/` holds its Liberty file.
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1, and its build is signed off with `signoff run signoff/yagelib.toml`. `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, and `libs/` holds its Liberty file.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
@@ -34,7 +34,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib run` | writes the fresh netlists to `build/netlists/tt/`, characterises every arc at every grid point, saves `build/results/tt_fresh.json` and writes the Liberty files |
 | `yagelib write` | writes the Liberty files again from the saved results |
 | `yagelib check tools` | maps `designs/shift4.v` onto each cell of each library with Yosys and links it in OpenSTA |
-| `yagelib check results` | holds the written recovery and removal to the capture window rules below |
+| `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 
 ## Method
@@ -59,6 +59,10 @@ An arc with several states gets one unconditional group with the largest value o
 ## Checks
 
 `yagelib check tools` uses `designs/shift4.v`, a four-flop shift register with an active-low asynchronous reset. For each cell of a library, Yosys maps every flop onto that cell with `sta/yosys_map.tcl`, and OpenSTA links the netlist with `sta/link_check.tcl` under a 2 ns clock. The library fails when a flop is left unmapped, when OpenSTA prints any warning or error, or when a flop lacks its recovery, removal or clock pulse-width check. A tool that is missing, fails, times out or writes a report that cannot be read fails the check.
+
+`yagelib check results` first pairs every measured recovery with the removal of the same state and point, and fails when their sum is not positive, because no release time would then violate both. It then reads every value of the written Liberty and measures it again in ngspice, for every state that its group covers. These runs are never answered from the cache, and a recovery or removal run is placed as the search's first bracket would place it, not where the search's last runs stood. Every state must pass 0.1 ps above the written value, a recovery or pulse with its delay within 1.1 times the point's nominal delay, and at least one state must fail 0.2 ps below it. The two margins are the bisection width and the half-step bound of the time step. A pulse whose width is its own ramp gets only the run above, because no shorter full-swing pulse exists.
+
+`tests/test_hand_check.py` brackets the product's recovery and removal at (0.0186, 0.0186), (0.0186, 2.5074) and (2.5074, 0.0186) ns and its low clock pulse at 0.0186 ns with decks of its own in `tests/cases/`, 0.5 ps to either side. For recovery and the pulse it measures the nominal delay in its own deck too, and the product's must lie within 1% of it.
 
 Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries with OpenSTA and Yosys, simulates the logic against the transistors, checks that each cell works at its constraints and is disturbed 30% short of them, and compares the constraints with the kit's typical tables, whose median error must stay within the specification's 25%.
 
