@@ -234,3 +234,49 @@ faults went through, and each is now caught. The planted patches under ``tests/f
        ``0fde759-84fbd0bb`` were recomputed from that run's tables. Recovery plus removal lay
        between 3.8 and 70.4 ps, not 4 and 70 ps, and the other figures held.
      - ``tests/test_report.py``
+
+Review of the refined index, step limits and predicted brackets
+---------------------------------------------------------------
+
+A later review read the changed parts of the plan, worked from the plan's figures and the kit's
+own tables, and ran no simulations. Rows 13, 14 and 16 belong to the refined index, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A +-20 ps predicted bracket cannot give 8 runs a point, and a prediction copied from a
+       neighbour on the kit's index misses by up to 152 ps, so a table a little steeper than
+       the kit's fails the arc.
+     - high
+     - Brackets of +-5 ps around a prediction interpolated from finished points, drawn as a
+       plane through an adjacent grid cell, or extrapolated from the next two grid points along
+       an axis. Three doublings reach 75 ps past the prediction, and a search that still misses
+       starts again from the arc's own bracket instead of failing.
+     - ``tests/test_predict.py`` (misses of 41 ps, just inside and just past 75 ps, 300 ps and
+       500 ps all end at the boundary), ``yagelib bench`` and the runs per point in
+       ``reports/fresh_tt.md``
+   * - 15
+     - A predicted pulse bracket can fall below the ramp. At 0.065 ns a bracket of [92, 132] ps
+       asks for a flat top of -16.8 ps, the deck writer refuses it, and the arc is left out.
+     - medium
+     - A pulse bracket's low end is never below the ramp. A prediction below the ramp gives the
+       bracket from the ramp to 10 ps past it, whose low end the pulse with no flat top has
+       already run.
+     - ``tests/test_predict.py`` (a prediction of 100 ps at 0.065 ns, where the ramp is
+       108.3 ps)
+   * - 17
+     - The convergence test visited only equal slews, while the largest move that a probe saw
+       was at (0.51636, 0.0186) ns.
+     - medium
+     - The test also visits recovery and removal at (0.51636, 0.0186) ns and at
+       (0.0186, 2.5074) ns, where a fast release meets a slow clock ramp and the first
+       candidate settings moved both by 0.12 ps.
+     - ``tests/test_convergence.py``

@@ -5,6 +5,7 @@ import pytest
 from yagelib import characterise
 
 FAST = 0.0186
+MIDDLE = 0.51636
 SLOW = 2.5074
 HALF = 0.5
 LIMIT = 1e-4
@@ -13,7 +14,11 @@ PAIRS = 2
 CASES = [
     ("recovery", "d1_clocked", (FAST, FAST)),
     ("recovery", "d1_clocked", (SLOW, SLOW)),
+    ("recovery", "d1_clocked", (MIDDLE, FAST)),
+    ("recovery", "d1_clocked", (FAST, SLOW)),
     ("removal", "d1_clocked", (FAST, FAST)),
+    ("removal", "d1_clocked", (MIDDLE, FAST)),
+    ("removal", "d1_clocked", (FAST, SLOW)),
     ("removal", "d1_clocked", (SLOW, SLOW)),
     ("removal", "d1_quiet", (SLOW, FAST)),
     ("clock_high", "capture1", (FAST,)),

@@ -1,6 +1,7 @@
 # Deck writer, log and cache tests
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -146,5 +147,66 @@ def test_timeline_renders(characteriser, arc, state, reach):
     # render both ends of the sweep
     for point, x in sweeps(arc, header, reach):
         line = arcs.timeline(arc, state, cell, header, point, x, reach)
-        text = deck.single(spice.Job(f"{arc.name} {state.name} {point} {x}", line.params, line.stop))
+        text = deck.single(spice.Job(f"{arc.name} {state.name} {point} {x}", line.params, line.stop, spice.STEPS[arc.deck]))
         assert "{" not in text.split(".control")[0]
+
+
+# set each point by alter
+@pytest.mark.parametrize("arc, state", arc_states(), ids=lambda item: item.name)
+def test_alters_match_the_single_deck(characteriser, arc, state):
+    cell = cells.load_cell(CELL)
+    header = characteriser.header
+    deck = characteriser._deck(cell, arc.deck)
+    point, x = sweeps(arc, header, 1.0)[1]
+    line = arcs.timeline(arc, state, cell, header, point, x, 1.0)
+    job = spice.Job("alter", line.params, line.stop, spice.STEPS[arc.deck])
+
+    # every source with a parameter gets the values that the single deck substitutes
+    single = deck.single(job)
+    alters = deck._alters(job)
+    print("\n".join(alters))
+    names = {match.lower() for match in re.findall(r"^(V\S+)\s+\S+\s+\S+\s+.*\{", deck.text, re.M)}
+    assert {re.match(r"alter @(\S+)\[", command).group(1) for command in alters} == names
+    for command in alters:
+        name = re.match(r"alter @(\S+)\[(\w+)\]", command).group(1)
+        source = next(text for text in single.splitlines() if text.lower().startswith(name + " "))
+        numbers = [float(text) for text in re.findall(r"[-+]?\d+\.\d+e[-+]\d+|(?<![\w.])\d+(?![\w.])", source.split(None, 3)[3])]
+        altered = [float(text) for text in re.findall(r"[-+]?\d+\.\d+e[-+]\d+", command)]
+        if "[dc]" in command and not numbers:
+            continue
+        assert altered == pytest.approx(numbers, rel=1e-12, abs=1e-21), command
+
+
+def test_alters_refuse_an_unset_parameter(characteriser):
+    cell = cells.load_cell(CELL)
+    arc = next(arc for arc in arcs.cell_arcs(cell) if arc.kind == "recovery")
+    line = arcs.timeline(arc, arc.states[0], cell, characteriser.header, (0.0186, 0.0186), 0.1, 1.0)
+    params = dict(line.params)
+    del params["ra"]
+
+    with pytest.raises(DeckError, match="parameter ra"):
+        characteriser._deck(cell, arc.deck)._alters(spice.Job("short", params, line.stop, spice.STEPS[arc.deck]))
+
+
+def test_alters_refuse_a_value_they_cannot_set():
+    deck = spice.Deck.__new__(spice.Deck)
+    deck.name = "odd"
+    deck.text = "Vodd a 0 SIN(0 {vdd} 1e9)\n"
+
+    with pytest.raises(DeckError, match="cannot be altered"):
+        deck._alters(spice.Job("odd", {"vdd": 1.2}, 1.0, spice.STEPS["recovery_removal"]))
+
+
+def test_batch_reparses_nothing(characteriser):
+    cell = cells.load_cell(CELL)
+    arc = next(arc for arc in arcs.cell_arcs(cell) if arc.kind == "recovery")
+    jobs = []
+    for x in (0.1, 0.2):
+        line = arcs.timeline(arc, arc.states[0], cell, characteriser.header, (0.0186, 0.0186), x, 1.0)
+        jobs.append(spice.Job(f"x={x}", line.params, line.stop, spice.STEPS[arc.deck]))
+
+    text = characteriser._deck(cell, arc.deck).batch(jobs)
+
+    assert "reset" not in text.split()
+    assert "alterparam" not in text
+    assert text.count("destroy all") == 2

@@ -14,7 +14,7 @@ def recovery_jobs(header, cell, arc, state, entries):
     result = []
     for point, x in entries:
         line = arcs.timeline(arc, state, cell, header, point, x, REACH)
-        result.append((line, spice.Job(f"{point} x={x:g}", dict(line.params), line.stop)))
+        result.append((line, spice.Job(f"{point} x={x:g}", dict(line.params), line.stop, spice.STEPS[arc.deck])))
     return result
 
 

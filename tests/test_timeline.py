@@ -45,3 +45,22 @@ class Stand:
 ])
 def test_reach_is_the_largest_excursion(low, high, x, expected):
     assert characterise._reach(Stand(low, high), x) == expected
+
+
+# place the reference edge
+@pytest.mark.parametrize("point", [(0.0186, 0.0186), (0.0186, 2.5074), (2.5074, 0.0186), (2.5074, 2.5074)])
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_earliest_ramp_follows_the_preset_by_the_settle_time(cell, header, arc_state, kind, point):
+    arc, state = arc_state(kind, "d1_clocked")
+    reach = 0.6
+    starts = []
+    for x in (-reach, reach):
+        line = arcs.timeline(arc, state, cell, header, point, x, reach)
+        preset = line.params["c4b"]
+        starts.append(min(line.params["ra"], line.params["ya"]))
+        assert line.params["ra"] >= preset + arcs.SETTLE - 1e-9
+        assert line.params["ya"] >= preset + arcs.SETTLE - 1e-9
+
+    # the ramp that starts first at the far end of the bracket starts exactly SETTLE after the preset
+    print(f"{kind} at {point}: earliest ramps start at {starts[0]:.4f} and {starts[1]:.4f} ns")
+    assert min(starts) == pytest.approx(preset + arcs.SETTLE)

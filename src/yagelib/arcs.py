@@ -118,7 +118,10 @@ def timeline(arc, state, cell, header, point, x, reach):
         constrained = ramp(point[0], fraction)
         related = ramp(point[1], fraction)
         preset = _preset_clock(params, 4, fast)
-        reference = preset + SETTLE + abs(reach) + related / 2 + constrained
+        # Place the reference edge so that the earlier of the two ramps starts SETTLE after the
+        # preset, wherever in the bracket the release lies. Reserving both whole ramps instead
+        # left up to 4 ns of idle run at the largest slews.
+        reference = preset + SETTLE + max(abs(reach) + constrained / 2, related / 2)
         release = reference - x if arc.kind == "recovery" else reference + x
         _edge(params, "r", reference, related)
         _edge(params, "y", release, constrained)

@@ -8,22 +8,25 @@ from pathlib import Path
 from . import arcs as arcmodule
 from . import spice
 from .arcs import MeasurementError
+from .predict import predict
 from .search import Bisection, SearchError
 
 BATCH = 8
 BRACKET = (-1.0, 1.0)
 PULSE_SPAN = 2.0
 NOMINAL_AHEAD = 1.0
-# A later history of recovery or removal starts within 5 ps of the first one's value, because the
-# two differed by at most 3.6 ps on both cells in run 0fde759-84fbd0bb. A bracket that misses is
-# widened as any other.
-HISTORY_SPAN = 0.005
 
-# Removal starts 20 ps +- 20 ps past minus recovery at the same point, because recovery plus
-# removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb. A bracket that misses
-# is widened as any other.
+# A predicted bracket is +-5 ps wide. One that misses is widened as any other, and after three
+# widenings the search starts again from the arc's own bracket.
+SPAN = 0.005
+
+# Removal starts from 20 ps past minus recovery at the same point until a neighbour has finished,
+# because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
 WINDOW_GUESS = 0.02
-PAIR_SPAN = 0.02
+
+# Points of a table with no base that start from the arc's own bracket, by index position
+SEEDS_2D = ((0, 0), (0, 1), (1, 0))
+SEEDS_1D = ((0,), (1,))
 
 
 @dataclass
@@ -59,15 +62,20 @@ def grid(header, arc):
     return [(slew,) for slew in index]
 
 
-def new_task(cell, arc, state, point, header, around=None, span=None):
-    """A search over the arc's own bracket, or over around +- span where a prediction exists."""
+def new_task(cell, arc, state, point, header, around=None, span=SPAN):
+    """A search over the arc's own bracket, or over around +- span where a prediction exists. A
+    predicted search falls back to the arc's own bracket, and a pulse bracket never reaches below
+    the pulse's own ramp, which is run first."""
     if arc.kind in ("recovery", "removal"):
-        low, high = BRACKET if around is None else (around - span, around + span)
-        return Task(cell, arc, state, point, Bisection(low, high))
+        if around is None:
+            return Task(cell, arc, state, point, Bisection(*BRACKET))
+        return Task(cell, arc, state, point, Bisection(around - span, around + span, fallback=BRACKET))
     width = arcmodule.ramp(point[0], header.slew_fraction)
+    own = (width, width + PULSE_SPAN)
     if around is None:
-        return Task(cell, arc, state, point, Bisection(width, width + PULSE_SPAN, first=width))
-    return Task(cell, arc, state, point, Bisection(max(width, around - span), around + span, first=width))
+        return Task(cell, arc, state, point, Bisection(*own, first=width))
+    low = max(width, around - span)
+    return Task(cell, arc, state, point, Bisection(low, low + 2 * span, first=width, fallback=own))
 
 
 def nominal_x(task, header):
@@ -85,7 +93,7 @@ def _reach(task, x):
 
 
 class Characteriser:
-    def __init__(self, kit, corner, header, runner, cache, netlists, log=None, step_scale=1.0):
+    def __init__(self, kit, corner, header, runner, cache, netlists, log=None, step_scale=1.0, steps=None):
         self.kit = kit
         self.corner = corner
         self.header = header
@@ -96,7 +104,8 @@ class Characteriser:
         self.contexts = {}
         self.decks = {}
         self.hits = 0
-        self.step_scale = step_scale
+        steps = spice.STEPS if steps is None else steps
+        self.steps = steps if step_scale == 1.0 else {deck: control.tightened(step_scale) for deck, control in steps.items()}
         self.threshold = header.voltage * header.output_threshold_rise / 100.0
         if header.output_threshold_rise != header.output_threshold_fall:
             raise MeasurementError("rise and fall output thresholds differ")
@@ -136,17 +145,21 @@ class Characteriser:
         result = []
         for x in wanted:
             line = arcmodule.timeline(task.arc, task.state, task.cell, self.header, task.point, x, _reach(task, x))
-            step = spice.MAX_STEP_PS[task.arc.deck] * self.step_scale
-            job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, step)
+            job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, self.steps[task.arc.deck])
             single = self._deck(task.cell, task.arc.deck).single(job)
             key = self._context(task.cell).key(single)
             result.append((x, line, job, key))
         return result
 
-    def run(self, tasks):
+    def run(self, tasks, feed=None):
+        """Run the tasks to the end. feed, where given, is asked before every round for tasks to add,
+        and is told whether anything is still running."""
         started = time.monotonic()
+        tasks = list(tasks)
         rounds = 0
         while True:
+            if feed is not None:
+                tasks += feed(tasks, idle=all(task.done for task in tasks))
             active = [task for task in tasks if not task.done]
             if not active:
                 break
@@ -229,47 +242,144 @@ class Characteriser:
             task.delay_at_value = arcmodule.delay(summary, line)
 
 
+@dataclass(frozen=True)
+class TablePlan:
+    """Where a table's points take their predictions from."""
+
+    base: tuple | None = None
+    sign: float = 1.0
+    residual: float | None = None
+    seeds: tuple = ()
+
+
+def table_plans(cell, header, points_of=None):
+    """One plan per arc and state of a cell, keyed by (arc name, state name). The first state of
+    recovery and of each pulse starts from a few seeds and grows from its own finished points.
+    Every other table is predicted as a related table at the same point plus a residual, which
+    its own finished points give once they exist. Removal's related table is minus recovery, and a
+    later state's is the arc's first state."""
+    points_of = points_of or (lambda arc: grid(header, arc))
+    plans = {}
+    for arc in arcmodule.cell_arcs(cell):
+        points = points_of(arc)
+        axes = [sorted({point[axis] for point in points}) for axis in range(len(points[0]))]
+        seeds = SEEDS_2D if len(axes) == 2 else SEEDS_1D
+        seeds = tuple(tuple(axis[position] for axis, position in zip(axes, seed)) for seed in seeds
+                      if all(position < len(axis) for axis, position in zip(axes, seed)))
+        first = arc.states[0].name
+        for index, state in enumerate(arc.states):
+            if index:
+                plan = TablePlan(base=(arc.name, first), residual=0.0)
+            elif arc.kind == "removal":
+                plan = TablePlan(base=("recovery", state.name), sign=-1.0, residual=WINDOW_GUESS)
+            else:
+                plan = TablePlan(seeds=seeds)
+            plans[(arc.name, state.name)] = plan
+    return plans
+
+
+class Scheduler:
+    """Starts each grid point once a prediction for it can be made, so that most points start
+    from a bracket of +-5 ps. A point whose prediction can never be made, because the points it
+    waits for failed, starts from the arc's own bracket."""
+
+    def __init__(self, cells, header, only=None):
+        """only, where given, maps (arc name, state name) to the points of the only tables to run."""
+        self.header = header
+        self.waiting = []
+        self.plans = {}
+        self.points = {}
+        for cell in cells:
+            plans = table_plans(cell, header, None if only is None else
+                                lambda arc: only.get((arc.name, arc.states[0].name), grid(header, arc)))
+            for arc in arcmodule.cell_arcs(cell):
+                for state in arc.states:
+                    if only is not None and (arc.name, state.name) not in only:
+                        continue
+                    table = (cell.name, arc.name, state.name)
+                    self.plans[table] = plans[(arc.name, state.name)]
+                    self.points[table] = grid(header, arc) if only is None else list(only[(arc.name, state.name)])
+                    self.waiting += [(cell, arc, state, point) for point in self.points[table]]
+        self.values = {}
+        self.started = []
+
+    def _record(self, tasks):
+        for task in tasks:
+            if task.done:
+                key = (task.cell.name, task.arc.name, task.state.name, task.point)
+                self.values[key] = task.search.value if task.error is None else None
+
+    @staticmethod
+    def _order(point, axes):
+        return sum(axis.index(coordinate) for axis, coordinate in zip(axes, point))
+
+    def prediction(self, cell, arc, state, point):
+        """('own', None) for the arc's own bracket, ('around', value), or None to wait."""
+        table = (cell.name, arc.name, state.name)
+        plan = self.plans[table]
+        if plan.base is None:
+            if point in plan.seeds:
+                return "own", None
+
+            # wait for every point nearer the first corner, so that a plane or a line through
+            # adjacent points can be drawn
+            points = self.points[table]
+            axes = [sorted({other[axis] for other in points}) for axis in range(len(point))]
+            order = self._order(point, axes)
+            if any((*table, other) not in self.values for other in points if self._order(other, axes) < order):
+                return None
+            finished = {other: value for (name, arc_name, state_name, other), value in self.values.items()
+                        if (name, arc_name, state_name) == table and value is not None}
+            guess = predict(finished, point, points)
+            return None if guess is None else ("around", guess)
+
+        # wait for the related table at the same point
+        base_table = (cell.name, *plan.base)
+        base = self.values.get((*base_table, point), "pending")
+        if base == "pending":
+            return None
+        if base is None:
+            return "own", None
+
+        # predict the residual from finished points of both tables
+        residuals = {}
+        for (name, arc_name, state_name, other), value in self.values.items():
+            if (name, arc_name, state_name) != table or value is None:
+                continue
+            related = self.values.get((*base_table, other))
+            if related is not None:
+                residuals[other] = value - plan.sign * related
+        residual = predict(residuals, point, self.points[table])
+        if residual is None:
+            residual = plan.residual
+        return "around", plan.sign * base + residual
+
+    def __call__(self, tasks, idle):
+        """New tasks that can start now. When nothing runs and nothing can start, every waiting
+        point starts from its own bracket."""
+        self._record(tasks)
+        ready, still = [], []
+        for entry in self.waiting:
+            decision = self.prediction(*entry)
+            (still if decision is None else ready).append((entry, decision))
+        if not ready and idle and still:
+            ready, still = [(entry, ("own", None)) for entry, _ in still], []
+        self.waiting = [entry for entry, _ in still]
+        started = []
+        for (cell, arc, state, point), (kind, value) in ready:
+            if kind == "own":
+                started.append(new_task(cell, arc, state, point, self.header))
+            else:
+                started.append(new_task(cell, arc, state, point, self.header, around=value))
+        self.started += started
+        return started
+
+
 def characterise_cells(measurer, cells, header):
-    """Every arc, state and grid point of the cells, in three stages. Recovery's first state and
-    the pulses are searched from their own brackets. Removal's first state then starts from
-    recovery at the same point, and every later state of recovery or removal from its first."""
-    stages = ([], [], [])
-    for cell in cells:
-        for arc in arcmodule.cell_arcs(cell):
-            for index, state in enumerate(arc.states):
-                for point in grid(header, arc):
-                    if arc.kind == "removal":
-                        stage = 2 if index else 1
-                    elif arc.kind == "recovery":
-                        stage = 1 if index else 0
-                    else:
-                        stage = 0
-                    stages[stage].append((cell, arc, state, point))
-
-    tasks = []
-    values = {}
-    for entries in stages:
-        stage_tasks = [_predicted_task(cell, arc, state, point, header, values) for cell, arc, state, point in entries]
-        if stage_tasks:
-            measurer.run(stage_tasks)
-        for task in stage_tasks:
-            if task.error is None:
-                values[(task.cell.name, task.arc.name, task.state.name, task.point)] = task.search.value
-        tasks += stage_tasks
-    return tasks
-
-
-def _predicted_task(cell, arc, state, point, header, values):
-    first = arc.states[0].name
-    if arc.kind in ("recovery", "removal") and state.name != first:
-        guess = values.get((cell.name, arc.name, first, point))
-        if guess is not None:
-            return new_task(cell, arc, state, point, header, around=guess, span=HISTORY_SPAN)
-    if arc.kind == "removal":
-        recovery = values.get((cell.name, "recovery", state.name, point))
-        if recovery is not None:
-            return new_task(cell, arc, state, point, header, around=WINDOW_GUESS - recovery, span=PAIR_SPAN)
-    return new_task(cell, arc, state, point, header)
+    """Every arc, state and grid point of the cells, each point started once it has a prediction."""
+    scheduler = Scheduler(cells, header)
+    measurer.run([], feed=scheduler)
+    return scheduler.started
 
 
 def records(tasks):

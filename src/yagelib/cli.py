@@ -193,6 +193,18 @@ def command_report(arguments):
     return 0
 
 
+def command_bench():
+    from .bench import BenchError, bench
+
+    print(f"run {run_identifier('bench')}")
+    try:
+        bench(BUILD / "bench")
+    except BenchError as error:
+        print(f"FAIL {error}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="yagelib")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -203,6 +215,7 @@ def main(argv=None):
     write.add_argument("--config", default="config/ci.toml")
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
+    commands.add_parser("bench", help="CPU time per bisected point, old and new settings side by side")
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending"])
     check.add_argument("--config", default="config/ci.toml")
@@ -215,6 +228,8 @@ def main(argv=None):
             return command_write(arguments)
         if arguments.command == "report":
             return command_report(arguments)
+        if arguments.command == "bench":
+            return command_bench()
         if arguments.what == "results":
             return command_check_results(arguments)
         if arguments.what == "pending":

@@ -18,12 +18,14 @@ class Bisection:
     low: float
     high: float
     first: float | None = None
+    fallback: tuple | None = None
     known: dict = field(default_factory=dict)
     steps: int = 0
     doublings: int = 0
     value: float | None = None
     edge_limited: bool = False
     runs: int = 0
+    restarted: bool = False
 
     @property
     def done(self):
@@ -63,6 +65,9 @@ class Bisection:
         # widen a bracket that does not straddle
         width = self.high - self.low
         if self.known[self.low] or not self.known[self.high]:
+            if self.doublings == MAX_DOUBLINGS and self.fallback is not None:
+                self._restart()
+                return
             if self.doublings == MAX_DOUBLINGS:
                 raise SearchError(f"bracket [{self.low:.6f}, {self.high:.6f}] does not straddle after {MAX_DOUBLINGS} doublings")
             self.doublings += 1
@@ -82,6 +87,14 @@ class Bisection:
             self.steps += 1
         if self.high - self.low <= TOLERANCE or self.steps >= MAX_STEPS:
             self.value = self.high
+
+    def _restart(self):
+        """Start again from the arc's own bracket after a predicted one missed."""
+        self.low, self.high = self.fallback
+        self.fallback = None
+        self.doublings = 0
+        self.restarted = True
+        self.update({})
 
 
 @dataclass

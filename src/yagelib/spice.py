@@ -16,12 +16,29 @@ from string import Template
 from . import kit as kitmodule
 from .arcs import LEVELS
 
-# Largest time step of each deck, set by the half-step test in tests/test_convergence.py. At 5 ps
-# (commit 358526f) the removal of a clock quiet under reset moved by 0.12 ps when the step was
-# halved. The pulse decks need a finer step still, because near the minimum width Q's delay
-# changes slowly with the width, so a small error in the delay moves the width far more. At 5 ps
-# (a probe before commit 84b1f96) the reset pulse moved by 0.25 ps.
-MAX_STEP_PS = {"recovery_removal": 2.5, "clock_pulse_high": 1.25, "clock_pulse_low": 1.25, "async_pulse": 1.25}
+@dataclass(frozen=True)
+class StepControl:
+    """Largest time step (ps) and truncation-error tolerance of a deck's runs."""
+
+    max_step: float
+    trtol: float
+
+    def tightened(self, factor):
+        """Every step control scaled so that the steps it allows shrink by factor. The local error
+        of the trapezoidal rule grows with the cube of the step, so the tolerance shrinks by the
+        cube of the factor."""
+        return StepControl(self.max_step * factor, self.trtol * factor ** 3)
+
+
+# Step control of every deck, chosen by measurement (doc/performance.rst) and held by the half-step
+# test in tests/test_convergence.py. ngspice's own truncation-error control sets the step where
+# the cell moves, at a tolerance far below its default of 7, and the largest step guards the long
+# ramps. At trtol=0.1 recovery and removal moved by 0.12 ps at (0.0186, 2.5074) ns, where a fast
+# release meets a slow clock ramp. Commit 95eec18 forced a largest step of 2.5 ps for recovery and
+# removal and 1.25 ps for pulses instead.
+STEPS = {"recovery_removal": StepControl(20.0, 0.02), "clock_pulse_high": StepControl(20.0, 0.05),
+         "clock_pulse_low": StepControl(20.0, 0.05), "async_pulse": StepControl(20.0, 0.05)}
+
 PRINT_STEP_PS = 1.0
 MARKER = "@@point"
 FAILURE = re.compile(r"error|warning|timestep too small|singular|aborted|no such vector|not found", re.I)
@@ -36,7 +53,7 @@ class Job:
     key: str
     params: dict
     stop: float
-    max_step: float = 5.0
+    steps: StepControl
 
 
 @dataclass
@@ -71,11 +88,52 @@ class Deck:
         if "${" in self.text.replace("${parameters}", "").replace("${points}", ""):
             raise DeckError(f"template {name} has unfilled fields")
 
-    def _control(self, job, index, data_file):
+    def _sources(self):
+        """Sources whose value holds a parameter, as (name, 'pwl' or 'dc', value fields)."""
+        sources = []
+        for match in re.finditer(r"^(V\S+)\s+\S+\s+\S+\s+(.*)$", self.text, re.M | re.I):
+            name, value = match.group(1).lower(), match.group(2).strip()
+            if "{" not in value:
+                continue
+            pwl = re.fullmatch(r"PWL\s*\((.*)\)", value, re.I)
+            if pwl:
+                sources.append((name, "pwl", pwl.group(1).split()))
+            elif re.fullmatch(r"\{[^}]*\}", value):
+                sources.append((name, "dc", [value]))
+            else:
+                raise DeckError(f"deck {self.name}: source {name} has a value that cannot be altered: {value}")
+        return sources
+
+    def _alters(self, job):
+        """alter commands that set every source of a point, so that no reset has to parse the models
+        again. alterparam takes effect only through reset, which read the whole model library for
+        every point and cost more than the transient itself."""
         seconds = _seconds(job.params)
-        lines = [f"echo {MARKER} {index}", "destroy all"]
-        lines += [f"alterparam {name}={_number(value)}" for name, value in sorted(seconds.items())]
-        lines += ["reset", f"tran {_number(PRINT_STEP_PS * 1e-12)} {_number(job.stop * 1e-9)} 0 {_number(job.max_step * 1e-12)}",
+
+        def field(text):
+            match = re.fullmatch(r"\{(\w+)(?:\*([-+.\deE]+))?\}", text)
+            if match is None:
+                try:
+                    return float(text)
+                except ValueError:
+                    raise DeckError(f"deck {self.name}: field {text} is neither a number nor a parameter") from None
+            if match.group(1) not in seconds:
+                raise DeckError(f"deck {self.name} uses parameter {match.group(1)} that the timeline does not set")
+            return seconds[match.group(1)] * (float(match.group(2)) if match.group(2) else 1.0)
+
+        lines = []
+        for name, kind, fields in self._sources():
+            values = [field(text) for text in fields]
+            if kind == "pwl":
+                lines.append(f"alter @{name}[pwl] = [ {' '.join(_number(value) for value in values)} ]")
+            else:
+                lines.append(f"alter @{name}[dc] = {_number(values[0])}")
+        return lines
+
+    def _control(self, job, index, data_file):
+        lines = [f"echo {MARKER} {index}", "destroy all"] + self._alters(job)
+        lines.append(f"option trtol={job.steps.trtol:g}")
+        lines += [f"tran {_number(PRINT_STEP_PS * 1e-12)} {_number(job.stop * 1e-9)} 0 {_number(job.steps.max_step * 1e-12)}",
                   f"wrdata {data_file} v({self.output_net})"]
         return "\n".join(lines)
 

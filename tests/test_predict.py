@@ -1,0 +1,234 @@
+# Prediction and schedule tests
+
+import statistics
+
+import pytest
+
+from yagelib import characterise
+from yagelib.predict import predict
+from yagelib.search import Bisection, SearchError
+
+INDEX = (0.0186, 0.51636, 1.263, 2.5074)
+POINTS = [(constrained, related) for constrained in INDEX for related in INDEX]
+CELL = "sg13g2_dfrbp_1"
+
+
+def plane(point):
+    """A table whose corners all differ, straight along both axes."""
+    return 0.1 + 0.2 * point[0] - 0.05 * point[1]
+
+
+# predict single points
+def test_nothing_finished_gives_no_prediction():
+    assert predict({}, (0.0186, 0.0186), POINTS) is None
+
+
+def test_interpolation_between_sides_of_an_axis():
+    finished = {(0.0186, 0.0186): 0.10, (0.0186, 2.5074): 0.30}
+
+    value = predict(finished, (0.0186, 1.263), POINTS)
+
+    print(f"interpolated {value:.6f} ns")
+    assert value == pytest.approx(0.10 + 0.20 * (1.263 - 0.0186) / (2.5074 - 0.0186))
+
+
+def test_interpolation_is_preferred_to_the_plane():
+    finished = {point: plane(point) for point in POINTS if point != (1.263, 1.263)}
+    finished[(1.263, 0.51636)] += 0.01
+
+    value = predict(finished, (1.263, 1.263), POINTS)
+
+    # both lines through the point agree on the plane, but the first axis is interpolated first
+    assert value == pytest.approx(plane((1.263, 1.263)))
+
+
+@pytest.mark.parametrize("corner", [(-1, -1), (-1, 1), (1, -1), (1, 1)])
+def test_plane_through_each_adjacent_cell(corner):
+    point = (1.263, 0.51636)
+    row, column = INDEX.index(point[0]) + corner[0], INDEX.index(point[1]) + corner[1]
+    finished = {(INDEX[row], point[1]): 0.30, (point[0], INDEX[column]): 0.20, (INDEX[row], INDEX[column]): 0.25}
+
+    assert predict(finished, point, POINTS) == pytest.approx(0.30 + 0.20 - 0.25)
+
+
+def test_extrapolation_in_the_last_interval():
+    finished = {(0.0186, 0.51636): 0.06, (0.0186, 1.263): 0.02}
+
+    value = predict(finished, (0.0186, 2.5074), POINTS)
+
+    slope = (0.02 - 0.06) / (1.263 - 0.51636)
+    assert value == pytest.approx(0.02 + slope * (2.5074 - 1.263))
+
+
+def test_extrapolation_needs_the_next_two_grid_points():
+    # the points two and three positions away leave a gap, so no line is drawn
+    finished = {(0.0186, 0.51636): 0.06, (0.0186, 0.0186): 0.13}
+
+    assert predict(finished, (0.0186, 2.5074), POINTS) is None
+    assert predict(finished, (0.0186, 1.263), POINTS) == pytest.approx(
+        0.06 + (0.06 - 0.13) / (0.51636 - 0.0186) * (1.263 - 0.51636))
+
+
+def test_one_axis_table():
+    points = [(slew,) for slew in INDEX]
+    finished = {(0.0186,): 0.11, (0.51636,): 0.86}
+
+    assert predict(finished, (1.263,), points) == pytest.approx(0.86 + 0.75 / 0.49776 * 0.74664)
+
+
+# search from a prediction
+def drive(search, boundary):
+    while not search.done:
+        search.update({x: x >= boundary for x in search.pending()})
+    return search
+
+
+# Three doublings of a +-5 ps bracket reach 5 + 10 + 20 + 40 = 75 ps on the side that missed
+REACH = 0.075
+
+
+@pytest.mark.parametrize("miss", [0.041, -0.041, REACH - 1e-5, -(REACH - 1e-5), REACH + 1e-5, -(REACH + 1e-5), 0.3, -0.5],
+                         ids=["late_41ps", "early_41ps", "late_inside", "early_inside", "late_past", "early_past",
+                              "late_300ps", "early_500ps"])
+def test_prediction_that_misses_ends_at_the_boundary(miss):
+    boundary = 0.1299
+    search = Bisection(boundary - miss - 0.005, boundary - miss + 0.005, fallback=characterise.BRACKET)
+
+    drive(search, boundary)
+
+    print(f"miss {miss * 1e3:+.3f} ps: {search.value * 1e3:.3f} ps after {search.runs} runs, "
+          f"{'restarted' if search.restarted else 'no restart'}")
+    assert search.restarted == (abs(miss) > REACH)
+    assert boundary <= search.value <= boundary + 1e-4
+
+
+def test_prediction_past_the_own_bracket_still_fails():
+    search = Bisection(0.3 - 0.005, 0.3 + 0.005, fallback=characterise.BRACKET)
+
+    with pytest.raises(SearchError, match="does not straddle"):
+        drive(search, 15.5)
+
+
+def test_prediction_on_target_takes_nine_runs():
+    boundary = 0.1299
+    search = drive(Bisection(boundary + 0.0012 - 0.005, boundary + 0.0012 + 0.005, fallback=characterise.BRACKET), boundary)
+
+    assert search.runs == 9
+
+
+def test_pulse_prediction_below_its_ramp(cell, header, arc_state):
+    # At 0.065 ns the ramp is 108.3 ps, and a prediction of 100 ps would ask for a negative flat top
+    arc, state = arc_state("clock_high", "capture1")
+    slew = 0.065
+    ramp = slew / header.slew_fraction
+    task = characterise.new_task(cell, arc, state, (slew,), header, around=0.100)
+
+    assert task.search.low == pytest.approx(ramp)
+    assert task.search.high > task.search.low
+    assert task.search.pending() == [ramp]
+
+    # a width 20 ps past the ramp is still found
+    boundary = ramp + 0.020
+    drive(task.search, boundary)
+    print(f"ramp {ramp * 1e3:.1f} ps, width {task.search.value * 1e3:.3f} ps after {task.search.runs} runs")
+    assert boundary <= task.search.value <= boundary + 1e-4
+    assert not task.search.edge_limited
+
+
+# schedule a whole cell against made-up tables
+class TableRunner:
+    """Answers every run from a known table instead of ngspice."""
+
+    def __init__(self, boundary):
+        self.boundary = boundary
+        self.rounds = 0
+        self.order = []
+
+    def run(self, tasks, feed=None):
+        tasks = list(tasks)
+        while True:
+            added = feed(tasks, idle=all(task.done for task in tasks))
+            self.order.append([(task.arc.name, task.state.name, task.point) for task in added])
+            tasks += added
+            active = [task for task in tasks if not task.done]
+            if not active:
+                return
+            self.rounds += 1
+            for task in active:
+                if task.needs_nominal:
+                    task.nominal = 0.2
+                    continue
+                boundary = self.boundary(task)
+                task.search.update({x: x >= boundary for x in task.search.pending()})
+
+
+def made_up_boundary(task):
+    """Recovery bends along the related slew, removal is minus recovery plus a window of 10 to
+    30 ps, the quiet history is 0.3 ps later, and pulses are bisected only at the smallest slew."""
+    point = task.point
+    if task.arc.kind in ("recovery", "removal"):
+        recovery = 0.13 + 0.2 * point[0] - 0.06 * point[1] ** 0.5
+        value = recovery if task.arc.kind == "recovery" else -recovery + 0.01 + 0.008 * point[0]
+        return value + (0.0003 if task.state.name.endswith("quiet") else 0.0)
+    ramp = point[0] / 0.6
+    return ramp + (0.08 if point[0] < 0.1 else 0.0) + (0.01 if task.state.name.endswith("1") else 0.0)
+
+
+@pytest.fixture(scope="module")
+def scheduled(cell, header):
+    runner = TableRunner(made_up_boundary)
+    tasks = characterise.characterise_cells(runner, [cell], header)
+    return runner, tasks
+
+
+def test_every_point_found(scheduled):
+    runner, tasks = scheduled
+    print(f"{len(tasks)} points in {runner.rounds} rounds")
+    assert len(tasks) == 2 * 2 * 16 + 3 * 2 * 4
+    for task in tasks:
+        assert task.error is None
+        boundary = made_up_boundary(task)
+        assert boundary <= task.search.value <= boundary + 1e-4, task.label()
+
+
+def test_seeds_start_first_and_removal_waits_for_recovery(scheduled):
+    runner, tasks = scheduled
+    first = runner.order[0]
+    window = {(arc, state, point) for arc, state, point in first if arc in ("recovery", "removal")}
+    assert window == {("recovery", "d1_clocked", point) for point in [(0.0186, 0.0186), (0.0186, 0.51636), (0.51636, 0.0186)]}
+
+    # removal at a point never starts before recovery of the same state has finished there
+    started = {}
+    for round_number, added in enumerate(runner.order):
+        for entry in added:
+            started[entry] = round_number
+    for task in tasks:
+        if task.arc.name == "removal":
+            recovery = next(other for other in tasks if other.arc.name == "recovery"
+                            and other.state.name == task.state.name and other.point == task.point)
+            assert started[("recovery", task.state.name, task.point)] < started[("removal", task.state.name, task.point)]
+            assert recovery.search.value is not None
+
+
+def test_most_points_start_from_a_prediction(scheduled):
+    runner, tasks = scheduled
+    predicted = [task for task in tasks if task.search.fallback is not None or task.search.restarted]
+    bisected = [task.search.runs + (task.nominal is not None) for task in tasks if not task.search.edge_limited]
+    print(f"{len(predicted)} of {len(tasks)} points predicted, {statistics.mean(bisected):.2f} runs per bisected point")
+    assert len(predicted) >= len(tasks) - 3 - 3 * 4
+
+
+def test_failed_seed_releases_its_table(cell, header):
+    # a seed that fails leaves its neighbours without a prediction, and they must still run
+    def boundary(task):
+        if task.arc.name == "recovery" and task.state.name == "d1_clocked" and task.point == (0.0186, 0.51636):
+            task.error = "made-up failed run"
+            return 0.0
+        return made_up_boundary(task)
+
+    runner = TableRunner(boundary)
+    tasks = characterise.characterise_cells(runner, [cell], header)
+
+    failed = [task for task in tasks if task.error]
+    assert [task.label() for task in failed] == [f"{CELL} recovery d1_clocked 0.0186/0.51636"]
+    assert all(task.search.value is not None for task in tasks if not task.error)

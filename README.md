@@ -36,10 +36,11 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib check tools` | maps `designs/shift4.v` onto each cell of each library with Yosys and links it in OpenSTA |
 | `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
+| `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
 
-Every measured edge is a straight ramp whose 20 to 80% time is the table's slew, so the ramp from rail to rail lasts slew / 0.6. The preset sequence that puts the cell into its start state uses the smallest index slew (0.0186 ns) and clock phases of 0.25 ns. Input times are taken at 50% of the supply and Q is judged at the kit's output threshold (50%). Q and Q_N carry 1 fF each. Each run gets its own timeline, placed so that the earliest edge that its bracket can reach still follows the preset by 0.5 ns.
+Every measured edge is a straight ramp whose 20 to 80% time is the table's slew, so the ramp from rail to rail lasts slew / 0.6. The preset sequence that puts the cell into its start state uses the smallest index slew (0.0186 ns) and clock phases of 0.25 ns. Input times are taken at 50% of the supply and Q is judged at the kit's output threshold (50%). Q and Q_N carry 1 fF each. Each run gets its own timeline. The clock edge of recovery and removal is placed so that the earlier of the clock ramp and the release ramp starts 0.5 ns after the preset, wherever in its bracket the release lies.
 
 | arc | start state | swept quantity | pass |
 |---|---|---|---|
@@ -50,11 +51,21 @@ Every measured edge is a straight ramp whose 20 to 80% time is the table's slew,
 
 The nominal delay is measured once per point, with the release 1 ns ahead of the arc's own bracket (2 ns before the clock edge) or with a pulse 1 ns longer than it. It does not follow a narrowed bracket, because the nominal delay of a low clock pulse moves with the pulse's length. The window ends 2.0 ns after the clock edge, or after the pulse's trailing edge. Without the 1.1 rule on recovery, recovery equals minus removal. Without it on pulses, a narrower clock pulse is accepted that leaves Q resolving slowly, as `tests/test_pulse_push_out.py` shows and prints.
 
-The bisection starts from [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. A bracket that does not straddle is widened at most three times. The search stops at 0.1 ps or after 28 steps and reports the passing end.
+The arc's own bracket is [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. A bracket that does not straddle is doubled in width at most three times, each time by moving the end that did not straddle. The search stops at 0.1 ps or after 28 steps and reports the passing end.
 
-A batch deck holds one bisection round of many points and loads the models once. Each point runs after `destroy all`, `alterparam` and `reset` under its own marker, and an ngspice error or warning in its part of the log fails that point alone. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. The largest time step is 2.5 ps for recovery and removal and 1.25 ps for pulses, whose width moves more for a small error in Q's delay, and `tests/test_convergence.py` holds every kind of arc to a move of less than 0.1 ps when the step is halved. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+Most points start from a prediction instead, with a bracket of ±5 ps around it. Three doublings then reach 75 ps past the prediction on the side that missed, and a search that still does not straddle starts again from the arc's own bracket, so a poor prediction costs runs but never fails a point. A pulse bracket never reaches below the pulse's own ramp. Each point starts as soon as its prediction can be made, in this order of preference:
 
-An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal. To save runs, removal is searched from ±20 ps around 20 ps past minus recovery at the same point, and the second history from ±5 ps around the first one's value. Such a bracket is checked and widened like any other.
+| prediction | from |
+|---|---|
+| interpolation | the nearest finished points on both sides along an axis |
+| plane | the three finished corners of an adjacent grid cell |
+| extrapolation | the next two grid points along an axis |
+
+Every line is straight in the slews, as STA reads a table. The first state of recovery and of each pulse starts from the arc's own bracket at its first grid points, (0.0186, 0.0186), (0.0186, 0.51636) and (0.51636, 0.0186) ns for recovery and the two smallest slews for a pulse. Each other point of such a table waits until every point nearer the first corner has finished, so that a plane can be drawn through its neighbours. Every other table is predicted from a related table at the same point, plus a residual that its own finished points give. A later state is related to the arc's first state, with no residual to start from. The first state of removal is related to minus recovery, with a residual of 20 ps to start from, because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
+
+A batch deck holds one bisection round of many points and loads the models once. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. An ngspice error or warning in a point's part of the log fails that point alone. `alterparam` would need a `reset`, which parses the whole model library again and cost more than the transient itself. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.1` and a largest step of 10 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `doc/performance.rst` gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+
+An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal.
 
 ## Checks
 
