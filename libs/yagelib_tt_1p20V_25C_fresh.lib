@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_fresh) {
-  comment : "Written by yagelib from its own ngspice runs, run 0fde759-84fbd0bb, ageing condition fresh";
+  comment : "Written by yagelib from its own ngspice runs, run fe368a6-84fbd0bb, ageing condition fresh";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -58,7 +58,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.109064, 0.8606, 2.105, 4.179");
+          values ("0.109042, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -86,11 +86,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.109064, 0.8606, 2.105, 4.179");
+          values ("0.109042, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.133966, 0.8606, 2.105, 4.179");
+          values ("0.133957, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,10 +107,10 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.129944, 0.056152, 0.015198, -0.026917", \
-            "0.28363, 0.199829, 0.155579, 0.112061", \
-            "0.429626, 0.333557, 0.282715, 0.235107", \
-            "0.608398, 0.501953, 0.444641, 0.392456" \
+            "0.129944, 0.056152, 0.015231, -0.026956", \
+            "0.283569, 0.199856, 0.155575, 0.11206", \
+            "0.429565, 0.333586, 0.282743, 0.235165", \
+            "0.608361, 0.501991, 0.444742, 0.392476" \
           );
         }
       }
@@ -121,10 +121,10 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.101584, -0.042246, -0.007073, 0.031057", \
-            "-0.250193, -0.182407, -0.145891, -0.107373", \
-            "-0.382595, -0.308088, -0.268496, -0.228545", \
-            "-0.539727, -0.463906, -0.423, -0.382378" \
+            "-0.101584, -0.042246, -0.007067, 0.031019", \
+            "-0.250054, -0.182434, -0.145927, -0.107372", \
+            "-0.382534, -0.308196, -0.268485, -0.228525", \
+            "-0.539663, -0.463997, -0.423114, -0.38245" \
           );
         }
       }
@@ -133,7 +133,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.113214, 0.8606, 2.105, 4.179");
+          values ("0.113175, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -153,7 +153,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.113214, 0.8606, 2.105, 4.179");
+          values ("0.113175, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -177,7 +177,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.082758, 0.8606, 2.105, 4.179");
+          values ("0.082775, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -205,11 +205,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.082758, 0.8606, 2.105, 4.179");
+          values ("0.082775, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.136225, 0.8606, 2.105, 4.179");
+          values ("0.136229, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -226,10 +226,10 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.132385, 0.056458, 0.015564, -0.027283", \
-            "0.285645, 0.200317, 0.156311, 0.111877", \
-            "0.429626, 0.33313, 0.283997, 0.235779", \
-            "0.604797, 0.499512, 0.445984, 0.394714" \
+            "0.132385, 0.056519, 0.015531, -0.027313", \
+            "0.285583, 0.200342, 0.156307, 0.111823", \
+            "0.429626, 0.333213, 0.284022, 0.235788", \
+            "0.604776, 0.499535, 0.446047, 0.394766" \
           );
         }
       }
@@ -240,10 +240,10 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.09926, -0.039973, -0.004548, 0.033533", \
-            "-0.247285, -0.179771, -0.143108, -0.104612", \
-            "-0.378455, -0.304536, -0.265012, -0.225232", \
-            "-0.533704, -0.45873, -0.418406, -0.378308" \
+            "-0.09926, -0.040034, -0.004554, 0.033563", \
+            "-0.247224, -0.179795, -0.143065, -0.104635", \
+            "-0.378337, -0.30458, -0.265038, -0.22528", \
+            "-0.533656, -0.458883, -0.41856, -0.378411" \
           );
         }
       }
@@ -252,7 +252,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.110346, 0.8606, 2.105, 4.179");
+          values ("0.110321, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -262,7 +262,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.081476, 0.8606, 2.105, 4.179");
+          values ("0.081415, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -272,7 +272,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.110346, 0.8606, 2.105, 4.179");
+          values ("0.110321, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -14,6 +14,7 @@ from yagelib.report import (
     ReportError,
     histogram,
     read_reference,
+    read_report_tables,
     relative_error,
     signoff_name,
     write_report,
@@ -351,3 +352,80 @@ def test_missing_library_raises(tmp_path, written_library):
     written_library.unlink()
     with pytest.raises(ReportError, match="is missing"):
         write_report(*inputs, tmp_path / "report.md")
+
+
+# Compare with an earlier run
+EARLIER = """# Fresh constraints at the typical corner
+
+This report was written by `yagelib report` from run 0000000-11111111 of `yagelib run` with the configuration `config/full.toml`.
+
+## Tables
+
+### sg13g2_dfrbp_1 recovery d1
+
+| constrained \\\\ related (ns) | 0.02 |
+|---|---|
+| 0.02 | 100.0 |
+| 0.5 | 200.3 |
+
+### sg13g2_dfrbp_1 clock_high
+
+| state \\\\ slew (ns) | 0.0186 | 2.5074 |
+|---|---|---|
+| capture1 | 109.1 | 4179.0 (edge) |
+"""
+
+
+def test_earlier_tables_read(tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+
+    run, values = read_report_tables(path)
+
+    assert run == "0000000-11111111"
+    assert values == {(CELL, "recovery", "d1", (0.02, 0.02)): 100.0, (CELL, "recovery", "d1", (0.5, 0.02)): 200.3,
+                      (CELL, "clock_high", "capture1", (0.0186,)): 109.1,
+                      (CELL, "clock_high", "capture1", (2.5074,)): 4179.0}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("from run 0000000-11111111 of", "from"), "names no run"),
+    (lambda text: text.replace("| 0.5 | 200.3 |", "| 0.5 | 2OO.3 |"), "garbled row"),
+    (lambda text: text.replace("| 0.5 | 200.3 |", "| 0.5 | 200.3 | 1.0 |"), "garbled row"),
+    (lambda text: text.split("## Tables")[0], "no table"),
+], ids=["no_run", "garbled_value", "extra_cell", "no_table"])
+def test_garbled_earlier_report_raises(tmp_path, damage, message):
+    path = tmp_path / "earlier.md"
+    path.write_text(damage(EARLIER))
+
+    with pytest.raises(ReportError, match=message):
+        read_report_tables(path)
+
+
+def test_missing_earlier_report_raises(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        read_report_tables(tmp_path / "absent.md")
+
+
+# The earlier values are 100.0 and 200.3 ps
+@pytest.mark.parametrize("first, second, expected", [(0.1009, 0.2, "+0.90"), (0.1003, 0.1994, "-0.90")],
+                         ids=["first_larger", "second_larger"])
+def test_largest_difference_in_both_orders(tmp_path, first, second, expected):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+    points = [dict(POINTS[0], state="d1", value=first), dict(POINTS[1], state="d1", value=second)]
+
+    text = write_report(*write_inputs(tmp_path, results=dict(RESULTS, points=points)), tmp_path / "report.md", earlier=path)
+
+    row = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | recovery |"))
+    print(row)
+    assert f"| {expected} |" in row
+
+
+def test_point_missing_from_earlier_run_raises(tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+    points = [dict(POINTS[0], state="d1", point=[0.02, 0.5])]
+
+    with pytest.raises(ReportError, match="has no value"):
+        write_report(*write_inputs(tmp_path, results=dict(RESULTS, points=points)), tmp_path / "report.md", earlier=path)

@@ -188,7 +188,8 @@ def command_report(arguments):
     results = BUILD / "results" / "tt_fresh.json"
     name = signoff_name(results)
     signoff = BUILD / "signoff" / name
-    write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output)
+    write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output,
+                 arguments.against)
     print(f"wrote {arguments.output} from {results} and the sign-off {name}")
     return 0
 
@@ -215,6 +216,7 @@ def main(argv=None):
     write.add_argument("--config", default="config/ci.toml")
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
+    report.add_argument("--against", help="an earlier report, whose values the new ones are compared with")
     commands.add_parser("bench", help="CPU time per bisected point, old and new settings side by side")
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending"])

@@ -4,6 +4,7 @@ import csv
 import hashlib
 import json
 import math
+import re
 import statistics
 from pathlib import Path
 
@@ -155,7 +156,67 @@ def _ps(value):
     return "failed" if value is None else f"{value * 1000:.1f}"
 
 
-def write_report(results_path, signoff_report_path, reference_path, output):
+def read_report_tables(path):
+    """Run and values (ps) of the tables of an earlier report, keyed by (cell, arc, state, point)."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise ReportError(f"earlier report {path} is missing") from None
+    run = re.search(r"from run (\S+) of `yagelib run`", text)
+    if run is None:
+        raise ReportError(f"earlier report {path} names no run")
+    values = {}
+    for block in text.split("\n### ")[1:]:
+        title, *lines = block.strip().splitlines()
+        names = title.split()
+        rows = [line for line in lines if line.startswith("| ")]
+        if len(names) not in (2, 3) or len(rows) < 2:
+            raise ReportError(f"earlier report {path}: table {title!r} is garbled")
+        try:
+            columns = [float(cell) for cell in rows[0].strip("| ").split("|")[1:]]
+            for row in rows[1:]:
+                if set(row) <= set("|- "):
+                    continue
+                cells = [cell.strip() for cell in row.strip("| ").split("|")]
+                if len(cells) != len(columns) + 1:
+                    raise ValueError
+                for column, cell in zip(columns, cells[1:]):
+                    if cell == "failed":
+                        continue
+                    value = float(cell.removesuffix(" (edge)"))
+                    if len(names) == 3:
+                        values[(names[0], names[1], names[2], (float(cells[0]), column))] = value
+                    else:
+                        values[(names[0], names[1], cells[0], (column,))] = value
+        except ValueError:
+            raise ReportError(f"earlier report {path}: table {title!r} has a garbled row") from None
+    if not values:
+        raise ReportError(f"earlier report {path} holds no table")
+    return run.group(1), values
+
+
+def _difference_table(points, earlier):
+    """Largest difference per cell and arc from an earlier run, whose values are rounded to 0.1 ps."""
+    run, values = earlier
+    worst = {}
+    for row in points:
+        key = (row["cell"], row["arc"], row["state"], tuple(row["point"]))
+        if row["value"] is None or key not in values:
+            raise ReportError(f"run {run} has no value for {' '.join(map(str, key))}")
+        difference = row["value"] * 1000 - values[key]
+        arc = (row["cell"], row["arc"])
+        if arc not in worst or abs(difference) > abs(worst[arc][0]):
+            worst[arc] = (difference, row["state"], row["point"])
+    lines = ["", f"## Difference from run {run}", "",
+             f"The values of run {run} are read from its report, where they are rounded to 0.1 ps.", "",
+             "| cell | arc | largest difference, this run minus the earlier (ps) | state | point (ns) |",
+             "|---|---|---|---|---|"]
+    for (cell, arc), (difference, state, point) in sorted(worst.items()):
+        lines.append(f"| {cell} | {arc} | {difference:+.2f} | {state} | {'/'.join(f'{slew:g}' for slew in point)} |")
+    return lines
+
+
+def write_report(results_path, signoff_report_path, reference_path, output, earlier=None):
     results = _load_json(results_path, "results")
     signoff = _load_json(signoff_report_path, "signoff report")
     reference = read_reference(reference_path)
@@ -233,6 +294,8 @@ def write_report(results_path, signoff_report_path, reference_path, output):
     lines += _histogram_table(groups, PICOSECOND_BINS, "ps", lambda row: abs(row["own"] - row["kit"]))
     lines += ["", "## Tables", "", "Values are in ps. A pulse marked (edge) passed with no flat top, so its width is its own ramp."]
     lines += _value_tables(points)
+    if earlier is not None:
+        lines += _difference_table(points, read_report_tables(earlier))
     if failed:
         lines += ["", "## Failed points", ""]
         lines += [f"- {row['cell']} {row['arc']} {row['state']} at {row['point']}: {row['error']}" for row in failed]
