@@ -1,0 +1,174 @@
+Performance
+===========
+
+The cost of a characterisation is the CPU time per bisected point, the seconds of one run times
+the runs of one point. Three changes cut it. ngspice's own truncation-error control sets the time
+step instead of a forced small step, each point of a batch deck is set by ``alter`` instead of
+``alterparam`` and ``reset``, and most points start from a predicted bracket of +-5 ps. The
+reference edge of recovery and removal is also placed closer to the preset, so that the largest
+slews no longer leave up to 4 ns of idle run before the ramps.
+
+Times on these machines move by up to 40% from one hour to the next, so you should compare
+settings only side by side in one run. ``yagelib bench`` does that.
+
+Side by side
+------------
+
+``yagelib bench`` characterises recovery of sg13g2_dfrbp_1 (clocked history) at the four points
+(0.0186, 0.0186), (0.0186, 2.5074), (2.5074, 0.0186) and (2.5074, 2.5074) ns. It runs the code of
+commit 95eec18, unpacked from git, and the code of the tree at the same time, one worker each, and
+takes the CPU time of each side's ngspice processes. Run ``b678a4d-bench`` printed this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - points
+     - runs
+     - runs per point
+     - CPU s per run
+     - CPU s per point
+   * - 95eec18
+     - 4
+     - 72
+     - 18.00
+     - 1.460
+     - 26.27
+   * - b678a4d
+     - 4
+     - 69
+     - 17.25
+     - 0.666
+     - 11.48
+
+The ratio of CPU time per bisected point is 2.29, and the largest value difference is
+-0.061 ps at (2.5074, 0.0186) ns, within the goal of 0.2 ps. Two earlier runs of the same bench on the same code gave 2.09 and 2.27.
+The ratio misses the goal of 3, and ``signoff/pending`` lists it. Three of the four points are
+seeds of their table, which start from the arc's own bracket, so the bench gains little from
+predictions. Over a whole table, 3 points of 16 are seeds.
+
+Whole run
+---------
+
+Run ``fe368a6-84fbd0bb`` characterised ``config/full.toml`` (sg13g2_dfrbp_1 and sg13g2_dfrbpq_2)
+with six workers in 5 minutes 15 s. It made 1556 runs for 176 points, with 0.55 s of batch wall
+time per run and 855 CPU seconds in all, Python included. Its 140 bisected points took 11.0 runs
+each on average against 12.5 in run 0fde759-84fbd0bb, and no value moved by more than 0.19 ps
+from that run (``reports/fresh_tt.md``).
+
+.. list-table:: Runs per bisected point in run fe368a6-84fbd0bb
+   :header-rows: 1
+
+   * - arc and state
+     - mean
+     - start
+   * - recovery, clocked history
+     - 13.4
+     - 3 seeds from the arc's own bracket, then planes and lines through finished points
+   * - recovery, quiet history
+     - 10.0
+     - the clocked history at the same point
+   * - removal, clocked history
+     - 9.5
+     - minus recovery plus a residual
+   * - removal, quiet history
+     - 9.0
+     - the clocked history at the same point
+   * - pulses, first state
+     - 18.0
+     - the arc's own bracket
+   * - pulses, second state
+     - 13 to 15.5
+     - the first state at the same slew
+
+The plan's mean of 10 runs per bisected point is missed by 1.0, because the kit's index has only
+four values per axis. The first state of recovery needs 3 seeds in 16 points, and the two rows
+through the seeds are extrapolated across the bend of the first interval. The bisected pulses
+have no neighbour at all. ``signoff/pending`` lists the miss.
+
+Step control
+------------
+
+A probe with the timeline and batch decks of commit 169b7c3 changed only the step control. It searched 30 points of sg13g2_dfrbp_1
+(recovery and removal in both histories at six slew pairs, and the three pulses in both states at
+0.0186 ns) from +-0.5 ps around the values of run 95eec18-35b01540, one worker per candidate and
+six candidates at a time. Values are resolved to 0.0625 ps. The reference forced a largest step
+of 0.5 ps (0.25 ps for pulses) and failed 12 of its points, most with a time step too small.
+
+.. list-table:: Candidates of the probe at commit 169b7c3
+   :header-rows: 1
+
+   * - step control
+     - CPU s per run
+     - largest move from the reference (ps)
+   * - forced 2.5 ps, pulses 1.25 ps (commit 95eec18)
+     - 1.59
+     - 0.06
+   * - trtol 5, largest step 10 ps
+     - 0.52
+     - 1.06
+   * - trtol 2, largest step 20 ps
+     - 0.44
+     - 1.19
+   * - trtol 1, largest step 10 ps
+     - 0.58
+     - 0.69
+   * - trtol 1, largest step 5 ps
+     - 0.88
+     - 0.31
+   * - trtol 0.2, largest step 10 ps
+     - 0.61
+     - 0.25
+   * - trtol 0.1, largest step 20 ps
+     - 0.49
+     - 0.19
+   * - trtol 0.1, largest step 40 ps
+     - 0.42
+     - 0.13
+   * - trtol 0.1, largest step 100 ps
+     - 0.40
+     - 0.38
+   * - trtol 0.05, largest step 20 ps
+     - 0.55
+     - 0.13
+
+The half-step test then chose among the close candidates. It runs at the deck's settings and again
+with the largest step halved and ``trtol`` divided by 8, which halves the steps that the
+truncation-error control allows, and requires every value to move by less than 0.1 ps. With the
+code of commit fe368a6 and each candidate patched in, it gave these results.
+
+.. list-table:: Half-step test with the code of commit fe368a6
+   :header-rows: 1
+
+   * - recovery and removal
+     - pulses
+     - largest move (ps)
+     - verdict
+   * - trtol 0.05, 20 ps
+     - trtol 0.05, 20 ps
+     - 0.12, recovery at (0.0186, 2.5074) ns and removal at (2.5074, 2.5074) ns
+     - fails
+   * - trtol 0.1, 10 ps
+     - trtol 0.05, 20 ps
+     - 0.12, recovery and removal at (0.0186, 2.5074) ns
+     - fails
+   * - trtol 0.02, 10 ps
+     - trtol 0.05, 20 ps
+     - 0.06
+     - passes
+   * - trtol 0.02, 20 ps
+     - trtol 0.05, 20 ps
+     - 0.06
+     - passes, chosen
+
+Where a run spends its time
+---------------------------
+
+One batch deck of a single reset pulse point at 0.0186 ns, run alone on one core with the chosen
+settings, spent 0.10 s loading the models, 0.13 s on the operating point and about 0.5 s on the
+first 1.8 ns of its 3.9 ns run, which holds the four fast edges of the preset. The preset is
+therefore the largest share of a run at the smallest slews. A ``stop`` and ``resume`` that would
+have run the preset at a looser tolerance ended in a convergence failure, so it is not used.
+Setting the sources by ``alter`` in place of ``alterparam`` and ``reset`` gave the same time
+points and traces within 0.32 mV, at the steep crossings of Q, on five arcs. It saved about 11% of
+CPU time on a batch of three points (median of seven alternating pairs).
