@@ -232,3 +232,22 @@ def test_failed_seed_releases_its_table(cell, header):
     failed = [task for task in tasks if task.error]
     assert [task.label() for task in failed] == [f"{CELL} recovery d1_clocked 0.0186/0.51636"]
     assert all(task.search.value is not None for task in tasks if not task.error)
+
+
+# split a round into batches
+@pytest.mark.parametrize("counts, workers, sizes", [
+    ({("a", "deck"): 20}, 2, [8, 8, 4]),
+    ({("a", "deck"): 8}, 2, [4, 4]),
+    ({("a", "deck"): 3}, 6, [1, 1, 1]),
+    ({("a", "deck"): 1, ("b", "deck"): 7}, 2, [7, 1]),
+    ({("a", "deck"): 5, ("b", "deck"): 1}, 4, [2, 2, 1, 1]),
+], ids=["long_group", "one_group_two_workers", "fewer_runs_than_workers", "unequal_groups", "split_the_longest"])
+def test_batches_keep_every_run_and_fill_the_workers(counts, workers, sizes):
+    misses = {key: [f"{key[0]}{index}" for index in range(count)] for key, count in counts.items()}
+
+    batches = characterise.split_batches(misses, workers)
+
+    print([len(entries) for _, _, entries in batches])
+    assert [len(entries) for _, _, entries in batches] == sizes
+    assert sorted(run for _, _, entries in batches for run in entries) == sorted(run for runs in misses.values() for run in runs)
+    assert all(run.startswith(cell) for cell, _, entries in batches for run in entries)

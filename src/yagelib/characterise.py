@@ -78,6 +78,25 @@ def new_task(cell, arc, state, point, header, around=None, span=SPAN):
     return Task(cell, arc, state, point, Bisection(low, low + 2 * span, first=width, fallback=own))
 
 
+def split_batches(misses, workers):
+    """Batches of at most BATCH runs of one cell and deck, split further until every worker has
+    one where there are runs enough, and longest first. A round lasts as long as its longest batch,
+    so a worker left idle while another runs eight points doubles the round."""
+    batches = []
+    for (cell_name, deck_name), entries in misses.items():
+        for start in range(0, len(entries), BATCH):
+            batches.append((cell_name, deck_name, entries[start:start + BATCH]))
+    while len(batches) < workers:
+        longest = max(batches, key=lambda batch: len(batch[2]), default=None)
+        if longest is None or len(longest[2]) < 2:
+            break
+        batches.remove(longest)
+        cell_name, deck_name, entries = longest
+        half = (len(entries) + 1) // 2
+        batches += [(cell_name, deck_name, entries[:half]), (cell_name, deck_name, entries[half:])]
+    return sorted(batches, key=lambda batch: -len(batch[2]))
+
+
 def nominal_x(task, header):
     """Release or width of a point's nominal run, 1 ns past the arc's own bracket. It is fixed per
     point, because a nominal run that followed a narrowed bracket gave a different nominal delay
@@ -185,10 +204,7 @@ class Characteriser:
                         misses.setdefault(group, []).append((task, x, line, job, key))
 
             # run the misses in batches
-            batches = []
-            for (cell_name, deck_name), entries in misses.items():
-                for start in range(0, len(entries), BATCH):
-                    batches.append((cell_name, deck_name, entries[start:start + BATCH]))
+            batches = split_batches(misses, getattr(self.runner, "workers", 1))
             pending_runs = sum(len(entries) for _, _, entries in batches)
             self.log(f"round {rounds}: {len(active)} points active, {pending_runs} runs in {len(batches)} batches")
 

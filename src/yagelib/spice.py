@@ -105,9 +105,8 @@ class Deck:
         return sources
 
     def _alters(self, job):
-        """alter commands that set every source of a point, so that no reset has to parse the models
-        again. alterparam takes effect only through reset, which read the whole model library for
-        every point and cost more than the transient itself."""
+        """alter commands that set every source of a point. alterparam takes effect only through
+        reset, which parses the whole model library again for every point."""
         seconds = _seconds(job.params)
 
         def field(text):
