@@ -216,7 +216,7 @@ def written():
 
     # write the cell and read it back
     print(f"writing {CELL} from {len(rows)} made-up rows")
-    text = liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6)
     library = parse_liberty(f"library (check) {{\n{text}}}\n")
 
     # keep every timing group that has a when

@@ -59,7 +59,7 @@ def test_unconditional_clock_pulse_is_worst():
     cell_arcs = arcs.cell_arcs(cell)
     rows = made_up_rows(cell_arcs)
 
-    text = liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6)
 
     # find the CLK pulse group that has no when condition
     library = parse_liberty(f"library (check) {{\n{text}}}\n")
@@ -87,7 +87,7 @@ def test_missing_state_value_leaves_cell_out():
     failed["error"] = "failed run at x=0.050000 ns: no readable trace"
 
     with pytest.raises(LibertyError, match="clock_low capture1"):
-        liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+        liberty.cell_text(cell, cell_arcs, rows, 52.6)
 
 
 def test_history_states_give_one_worst_recovery_group():
@@ -95,7 +95,7 @@ def test_history_states_give_one_worst_recovery_group():
     cell_arcs = arcs.cell_arcs(cell)
     rows = made_up_rows(cell_arcs)
 
-    text = liberty.cell_text(cell, cell_arcs, rows, 52.6, INDEX)
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6)
 
     # the clock histories have no pin condition, so only the worst group is written
     library = parse_liberty(f"library (check) {{\n{text}}}\n")
@@ -110,3 +110,45 @@ def test_history_states_give_one_worst_recovery_group():
         expected = [max(value(arc_number, 0, point), value(arc_number, 1, point)) for point in range(len(INDEX) ** 2)]
         written = [entry for row in groups[0].get_groups("rise_constraint")[0].get_array("values") for entry in row]
         assert written == pytest.approx(expected, abs=1e-9)
+
+
+def test_two_states_with_the_same_when_are_refused():
+    cell = cells.load_cell(CELL)
+    cell_arcs = arcs.cell_arcs(cell)
+    rows = made_up_rows(cell_arcs)
+
+    # give both capture states of the high clock pulse the condition D
+    high = next(arc for arc in cell_arcs if arc.name == "clock_high")
+    states = tuple(arcs.State(state.name, "D", state.values) for state in high.states)
+    cell_arcs = [arcs.Arc(**{**arc.__dict__, "states": states}) if arc is high else arc for arc in cell_arcs]
+
+    with pytest.raises(LibertyError, match="same when"):
+        liberty.cell_text(cell, cell_arcs, rows, 52.6)
+
+
+def test_each_table_carries_its_own_index():
+    cell = cells.load_cell(CELL)
+    cell_arcs = [arc for arc in arcs.cell_arcs(cell) if arc.name in ("recovery", "clock_high")]
+    constrained = (0.0186, 0.1, 0.51636, 1.263, 2.5074)
+    related = (0.0186, 0.05, 0.2, 0.51636, 1.263, 2.5074)
+    slews = (0.0186, 0.065, 0.51636, 1.263, 2.5074)
+    rows = []
+    for arc in cell_arcs:
+        points = [(c, r) for c in constrained for r in related] if arc.kind == "recovery" else [(s,) for s in slews]
+        for state_number, state in enumerate(arc.states):
+            rows += [{"cell": CELL, "arc": arc.name, "kind": arc.kind, "state": state.name, "point": list(point),
+                      "value": 0.1 + 0.01 * number + 0.001 * state_number, "edge_limited": False, "nominal": 0.2,
+                      "delay_at_value": 0.21, "runs": 10, "error": None} for number, point in enumerate(points)]
+    cell = cells.Cell(**{**cell.__dict__, "inputs": ("CLK", "D", "RESET_B")})
+
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6)
+
+    library = parse_liberty(f"library (check) {{\n{text}}}\n")
+    reset = library.get_groups("cell")[0].get_groups("pin", "RESET_B")[0]
+    table = reset.get_groups("timing")[0].get_groups("rise_constraint")[0]
+    assert list(table.get_array("index_1")[0]) == pytest.approx(constrained)
+    assert list(table.get_array("index_2")[0]) == pytest.approx(related)
+    assert len(table.get_array("values")) == len(constrained)
+    clock = library.get_groups("cell")[0].get_groups("pin", "CLK")[0]
+    pulse = clock.get_groups("timing")[0].get_groups("rise_constraint")[0]
+    assert list(pulse.get_array("index_1")[0]) == pytest.approx(slews)

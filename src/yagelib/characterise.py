@@ -55,11 +55,31 @@ class Task:
         return f"{self.cell.name} {self.arc.name} {self.state.name} {slews}"
 
 
-def grid(header, arc):
-    index = header.constraint_index
-    if arc.kind in ("recovery", "removal"):
-        return [(constrained, related) for constrained in index for related in index]
-    return [(slew,) for slew in index]
+def axes(header, arc, cell):
+    """The slew index of each axis of an arc, the cell's own where its description holds one. The
+    kit's values must all stay in it, so that the kit's tables are compared at their own points."""
+    dimensions = 2 if arc.kind in ("recovery", "removal") else 1
+    kit = tuple(header.constraint_index)
+    own = cell.index.get(arc.name)
+    if own is None:
+        return [kit] * dimensions
+    if len(own) != dimensions:
+        raise MeasurementError(f"{cell.name} {arc.name}: the index has {len(own)} axes, not {dimensions}")
+    for axis in own:
+        if any(later <= earlier for earlier, later in zip(axis, axis[1:])) or axis[0] <= 0:
+            raise MeasurementError(f"{cell.name} {arc.name}: index {list(axis)} is not positive and increasing")
+        missing = [value for value in kit if not any(abs(value - other) < 1e-9 for other in axis)]
+        if missing:
+            raise MeasurementError(f"{cell.name} {arc.name}: index {list(axis)} lacks the kit's {missing}")
+    return [tuple(axis) for axis in own]
+
+
+def grid(header, arc, cell):
+    """Every point of an arc's table."""
+    index = axes(header, arc, cell)
+    if len(index) == 2:
+        return [(constrained, related) for constrained in index[0] for related in index[1]]
+    return [(slew,) for slew in index[0]]
 
 
 def new_task(cell, arc, state, point, header, around=None, span=SPAN):
@@ -274,7 +294,7 @@ def table_plans(cell, header, points_of=None):
     Every other table is predicted as a related table at the same point plus a residual, which
     its own finished points give once they exist. Removal's related table is minus recovery, and a
     later state's is the arc's first state."""
-    points_of = points_of or (lambda arc: grid(header, arc))
+    points_of = points_of or (lambda arc: grid(header, arc, cell))
     plans = {}
     for arc in arcmodule.cell_arcs(cell):
         points = points_of(arc)
@@ -307,14 +327,14 @@ class Scheduler:
         self.points = {}
         for cell in cells:
             plans = table_plans(cell, header, None if only is None else
-                                lambda arc: only.get((arc.name, arc.states[0].name), grid(header, arc)))
+                                lambda arc: only.get((arc.name, arc.states[0].name), grid(header, arc, cell)))
             for arc in arcmodule.cell_arcs(cell):
                 for state in arc.states:
                     if only is not None and (arc.name, state.name) not in only:
                         continue
                     table = (cell.name, arc.name, state.name)
                     self.plans[table] = plans[(arc.name, state.name)]
-                    self.points[table] = grid(header, arc) if only is None else list(only[(arc.name, state.name)])
+                    self.points[table] = grid(header, arc, cell) if only is None else list(only[(arc.name, state.name)])
                     self.waiting += [(cell, arc, state, point) for point in self.points[table]]
         self.values = {}
         self.started = []

@@ -11,6 +11,8 @@ from pathlib import Path
 from . import arcs as arcmodule
 from . import characterise, liberty, netlist, spice
 from .cells import CellError, load_cell
+from .arcs import MeasurementError
+from .refine import RefineError
 from .report import ReportError
 from .kit import CORNERS, KitError, cell_area, find_kit, read_header
 
@@ -65,10 +67,18 @@ def command_run(arguments):
     runner = spice.Runner(kit, BUILD, arguments.workers)
     cache = spice.Cache(BUILD / "cache")
     measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists)
-    tasks = characterise.characterise_cells(measurer, cells, header)
+    refinement = {}
+    if arguments.refine:
+        tasks, refinement = refine_index(measurer, cells, header, run)
+    else:
+        tasks = characterise.characterise_cells(measurer, cells, header)
     rows = characterise.records(tasks)
+    index = {cell.name: {arc.name: characterise.axes(header, arc, cell) for arc in arcmodule.cell_arcs(cell)}
+             for cell in cells} if not arguments.refine else {
+        cell: {arc: entry["axes"] for arc, entry in arcs.items()} for cell, arcs in refinement.items()}
     results = {"run": run, "config": str(arguments.config), "corner": corner.name, "condition": "fresh", "runs": runner.runs,
-               "run_seconds": runner.seconds, "cache_hits": measurer.hits, "points": rows}
+               "run_seconds": runner.seconds, "cache_hits": measurer.hits, "index": index, "refinement": refinement,
+               "points": rows}
     characterise.save(results, BUILD / "results" / f"{corner.name}_fresh.json")
 
     failed = [row for row in rows if row["error"]]
@@ -76,7 +86,34 @@ def command_run(arguments):
     return write_libraries(config, kit, header, cells)
 
 
-def write_libraries(config, kit, header, cells):
+def refine_index(measurer, cells, header, run):
+    """Characterise at the kit's index, refine it, and write each cell's index for its description."""
+    from dataclasses import replace
+
+    from .refine import refine_cells
+
+    kit_cells = [replace(cell, index={}) for cell in cells]
+    initial = characterise.characterise_cells(measurer, kit_cells, header)
+    refinements, tasks = refine_cells(measurer, kit_cells, header, initial)
+    summary = {}
+    folder = BUILD / "index"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        lines = [f"# Slew index of each arc (ns), refined by run {run}", "[index]"]
+        for arc in arcmodule.cell_arcs(cell):
+            refinement = refinements[(cell.name, arc.name)]
+            axes = [[round(value, 6) for value in axis] for axis in refinement.axes]
+            lines.append(f"{arc.name} = {json.dumps(axes)}")
+            summary.setdefault(cell.name, {})[arc.name] = {"axes": axes, "residual": refinement.residual,
+                                                           "checked": refinement.checked}
+            print(f"{cell.name} {arc.name}: {' x '.join(str(len(axis)) for axis in axes)} values, "
+                  f"{refinement.checked} midpoint values checked, residual {refinement.residual * 1e3:.2f} ps")
+        (folder / f"{cell.name}.toml").write_text("\n".join(lines) + "\n")
+        print(f"wrote {folder / cell.name}.toml, to be committed in the cell's description")
+    return tasks, summary
+
+
+def write_libraries(config, kit, header, cells, leave_out=()):
     corner = CORNERS[config["corner"]]
     source = BUILD / "results" / f"{corner.name}_fresh.json"
     try:
@@ -86,7 +123,8 @@ def write_libraries(config, kit, header, cells):
         raise ConfigError(f"cannot read results {source}: {error}") from None
     name = f"{corner.library_name}_fresh"
     areas = {cell.name: cell_area(kit, cell.name) for cell in cells}
-    cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
+    cell_arcs = [(cell, [arc for arc in arcmodule.cell_arcs(cell) if (cell.name, arc.name) not in leave_out])
+                 for cell in cells]
     path = BUILD / "lib" / f"{name}.lib"
     left_out = liberty.write(path, name, header, run, "fresh", cell_arcs, rows, areas)
     print(f"wrote {path}")
@@ -135,6 +173,36 @@ def command_check_results(arguments):
     for error in errors:
         print(f"FAIL {error}")
     return 1 if errors or not rows else 0
+
+
+def command_check_grid(arguments):
+    from .checks import grid
+
+    config, _ = load_config(arguments.config)
+    corner = CORNERS[config["corner"]]
+    kit = find_kit()
+    header = read_header(kit.liberty(corner))
+    cells = [load_cell(name) for name in config["cells"]]
+    netlists = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
+    runner = spice.Runner(kit, BUILD / "checks" / "grid", arguments.workers)
+    measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"), netlists)
+    library = BUILD / "lib" / f"{corner.library_name}_fresh.lib"
+    try:
+        comparisons, misses = grid.check(library, cells, measurer, header, BUILD / "results" / "grid_check.json")
+    except grid.GridError as error:
+        print(f"FAIL {error}")
+        return 1
+    print(f"{len(comparisons)} table values between grid points compared with direct runs, "
+          f"{sum(not comparison.passed for comparison in comparisons)} past their bound")
+    if not misses:
+        return 0
+
+    # leave every arc that misses out of the library, with all its states
+    for (cell, arc), worst in sorted(misses.items()):
+        print(f"FAIL {cell} {arc} is left out: {worst.error * 1e3:.2f} ps against {worst.bound * 1e3:.2f} ps "
+              f"at {'/'.join(f'{slew:g}' for slew in worst.point)} ns ({worst.when or 'unconditional'})")
+    write_libraries(config, kit, header, cells, leave_out=set(misses))
+    return 1
 
 
 def command_check_pending():
@@ -212,6 +280,7 @@ def main(argv=None):
     run = commands.add_parser("run", help="characterise, write netlists and Liberty")
     run.add_argument("--config", default="config/ci.toml")
     run.add_argument("--workers", type=int, default=2)
+    run.add_argument("--refine", action="store_true", help="refine each arc's index from the kit's by direct runs")
     write = commands.add_parser("write", help="write Liberty from the measured results")
     write.add_argument("--config", default="config/ci.toml")
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
@@ -219,7 +288,7 @@ def main(argv=None):
     report.add_argument("--against", help="an earlier report, whose values the new ones are compared with")
     commands.add_parser("bench", help="CPU time per bisected point, old and new settings side by side")
     check = commands.add_parser("check", help="own checks of the written Liberty")
-    check.add_argument("what", choices=["tools", "results", "pending"])
+    check.add_argument("what", choices=["tools", "results", "pending", "grid"])
     check.add_argument("--config", default="config/ci.toml")
     check.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -236,8 +305,11 @@ def main(argv=None):
             return command_check_results(arguments)
         if arguments.what == "pending":
             return command_check_pending()
+        if arguments.what == "grid":
+            return command_check_grid(arguments)
         return command_check(arguments)
-    except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError) as error:
+    except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
+            MeasurementError) as error:
         print(f"yagelib: {error}", file=sys.stderr)
         return 2
 

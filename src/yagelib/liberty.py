@@ -41,22 +41,66 @@ def _tables(rows, cell, arc):
     return tables
 
 
-def _table_2d(name, table, index):
+def table_axes(table):
+    """Index values of each axis of a table, which must hold every point of their grid."""
+    if not table:
+        raise LibertyError("empty table")
+    dimensions = {len(point) for point in table}
+    if len(dimensions) != 1:
+        raise LibertyError("table mixes points of different dimensions")
+    axes = [sorted({point[axis] for point in table}) for axis in range(dimensions.pop())]
+    expected = len(axes[0]) * (len(axes[1]) if len(axes) == 2 else 1)
+    if len(table) != expected:
+        raise LibertyError(f"table holds {len(table)} points of a grid of {expected}")
+    return axes
+
+
+def _interval(axis, value):
+    """Position of the interval that holds value, the first or last one beyond the index."""
+    if len(axis) < 2:
+        raise LibertyError("an axis needs two index values to interpolate")
+    for position in range(len(axis) - 2):
+        if value < axis[position + 1]:
+            return position
+    return len(axis) - 2
+
+
+def interpolate(table, point):
+    """Value of a table at point as STA reads it: linear in each slew between the index values
+    around it, and along the first or last interval beyond the index."""
+    axes = table_axes(table)
+    if len(point) != len(axes):
+        raise LibertyError(f"point {point} does not fit a table of {len(axes)} axes")
+    positions = [_interval(axis, value) for axis, value in zip(axes, point)]
+    shares = [(value - axis[position]) / (axis[position + 1] - axis[position])
+              for axis, value, position in zip(axes, point, positions)]
+    if len(axes) == 1:
+        low, high = table[(axes[0][positions[0]],)], table[(axes[0][positions[0] + 1],)]
+        return low + shares[0] * (high - low)
+    (first, second), (row, column) = shares, positions
+    corner = {(i, j): table[(axes[0][row + i], axes[1][column + j])] for i in (0, 1) for j in (0, 1)}
+    return ((1 - first) * (1 - second) * corner[(0, 0)] + (1 - first) * second * corner[(0, 1)]
+            + first * (1 - second) * corner[(1, 0)] + first * second * corner[(1, 1)])
+
+
+def _table_2d(name, table):
+    constrained, related = table_axes(table)
     lines = [f"        {name} ({CONSTRAINT_TEMPLATE}) {{",
-             f"          index_1 (\"{_row(index)}\");",
-             f"          index_2 (\"{_row(index)}\");",
+             f"          index_1 (\"{_row(constrained)}\");",
+             f"          index_2 (\"{_row(related)}\");",
              "          values ( \\"]
-    for position, constrained in enumerate(index):
-        ending = ", \\" if position < len(index) - 1 else " \\"
-        lines.append(f"            \"{_row(table[(constrained, related)] for related in index)}\"{ending}")
+    for position, row in enumerate(constrained):
+        ending = ", \\" if position < len(constrained) - 1 else " \\"
+        lines.append(f"            \"{_row(table[(row, column)] for column in related)}\"{ending}")
     lines += ["          );", "        }"]
     return lines
 
 
-def _table_1d(name, table, index):
+def _table_1d(name, table):
+    slews, = table_axes(table)
     return [f"        {name} ({PULSE_TEMPLATE}) {{",
-            f"          index_1 (\"{_row(index)}\");",
-            f"          values (\"{_row(table[(slew,)] for slew in index)}\");",
+            f"          index_1 (\"{_row(slews)}\");",
+            f"          values (\"{_row(table[(slew,)] for slew in slews)}\");",
             "        }"]
 
 
@@ -103,8 +147,9 @@ def header_text(name, header, run, condition):
 """
 
 
-def cell_text(cell, arcs, rows, area, index):
-    """One cell group. Raises LibertyError when any arc of the cell lacks a value."""
+def cell_text(cell, arcs, rows, area):
+    """One cell group, each table on its own index. Raises LibertyError when any arc of the cell
+    lacks a value, or when two of its groups would share a when."""
     by_pin = {pin: [] for pin in cell.inputs}
     for arc in arcs:
         tables = _tables(rows, cell.name, arc.name)
@@ -115,6 +160,9 @@ def cell_text(cell, arcs, rows, area, index):
         groups = [("", worst)]
         if len(arc.states) > 1:
             groups += [(state.when, tables[state.name]) for state in arc.states if state.when]
+        whens = [when for when, _ in groups]
+        if len(set(whens)) != len(whens):
+            raise LibertyError(f"{cell.name} {arc.name} has two groups with the same when: {whens}")
         by_pin[arc.pin].append((arc, groups))
 
     lines = [f"  cell ({cell.name}) {{", f"    area : {_format(area)};"]
@@ -137,13 +185,13 @@ def cell_text(cell, arcs, rows, area, index):
             lines.append("      clock : true;")
         if pin == cell.data:
             lines.append("      nextstate_type : data;")
-        lines += _timing(by_pin[pin], index)
+        lines += _timing(by_pin[pin])
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
-def _timing(arcs_groups, index):
+def _timing(arcs_groups):
     """Timing groups of one pin. Pulse arcs that share a pin and a when go into one group."""
     lines = []
     pulses = {}
@@ -151,14 +199,14 @@ def _timing(arcs_groups, index):
         for when, table in groups:
             if arc.kind in ("recovery", "removal"):
                 lines += _open(arc.related, when) + [f"        timing_type : {arc.kind}_{arc.edge};"]
-                lines += _table_2d(f"{arc.release}_constraint", table, index)
+                lines += _table_2d(f"{arc.release}_constraint", table)
                 lines.append("      }")
             else:
                 pulses.setdefault((arc.related, when), []).append((arc, table))
     for (related, when), entries in pulses.items():
         lines += _open(related, when) + ["        timing_type : min_pulse_width;"]
         for arc, table in sorted(entries, key=lambda entry: entry[0].edge != "rise"):
-            lines += _table_1d(f"{arc.edge}_constraint", table, index)
+            lines += _table_1d(f"{arc.edge}_constraint", table)
         lines.append("      }")
     return lines
 
@@ -180,7 +228,7 @@ def write(path, name, header, run, condition, cells, rows, areas):
     body = []
     for cell, arcs in cells:
         try:
-            body.append(cell_text(cell, arcs, rows, areas[cell.name], header.constraint_index))
+            body.append(cell_text(cell, arcs, rows, areas[cell.name]))
         except LibertyError as error:
             left_out[cell.name] = str(error)
     if not body:

@@ -1,7 +1,7 @@
 # Cell descriptions
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from importlib import resources
 
 
@@ -34,6 +34,7 @@ class Cell:
     data: str
     side: dict
     asynchronous: tuple
+    index: dict = field(default_factory=dict)
 
     @property
     def clock_pin(self):
@@ -60,8 +61,10 @@ def load_cell(name):
             data=data["data"],
             side=dict(data.get("side", {})),
             asynchronous=tuple(AsyncPin(**entry) for entry in data.get("asynchronous", [])),
+            index={arc: tuple(tuple(float(value) for value in axis) for axis in axes)
+                   for arc, axes in data.get("index", {}).items()},
         )
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise CellError(f"description of {name} is garbled: {error}") from None
     if cell.name != name:
         raise CellError(f"description {name}.toml names cell {cell.name}")

@@ -100,13 +100,14 @@ def _groups(pin, arc):
     return found
 
 
-def read_entries(text, cell_arcs):
-    """Every written value of the cells' arcs with the states that its group covers."""
+def read_tables(text, cell_arcs):
+    """Every written table of the cells' arcs, keyed by (cell, arc, when), as the states that its
+    group covers and its values by point."""
     try:
         library = parse_liberty(text)
     except Exception as error:
         raise WrittenError(f"the Liberty file does not parse: {error}") from None
-    entries = []
+    found = {}
     for cell, arcs in cell_arcs:
         groups = library.get_groups("cell", cell.name)
         if len(groups) != 1:
@@ -130,9 +131,15 @@ def read_entries(text, cell_arcs):
                     values = _points(table, arc.kind in ("recovery", "removal"))
                 except WrittenError as error:
                     raise WrittenError(f"{cell.name} {arc.name} when {when!r}: {error}") from None
-                entries += [Entry(cell.name, arc.name, when, point, value, expected[when])
-                            for point, value in values.items()]
-    return entries
+                found[(cell.name, arc.name, when)] = (expected[when], values)
+    return found
+
+
+def read_entries(text, cell_arcs):
+    """Every written value of the cells' arcs with the states that its group covers."""
+    return [Entry(cell, arc, when, point, value, states)
+            for (cell, arc, when), (states, values) in read_tables(text, cell_arcs).items()
+            for point, value in values.items()]
 
 
 def is_pulse(arc_kind):

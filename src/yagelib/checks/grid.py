@@ -1,0 +1,135 @@
+# Written tables between grid points against direct runs
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from .. import arcs as arcmodule
+from .. import characterise
+from ..liberty import LibertyError, interpolate
+from ..refine import bound
+from .written import WrittenError, read_tables
+
+# Each table is read at 37% of its first interval and at 63% of its last interval on every axis.
+# Neither share is the midpoint that refinement adds, so no check point is an index value.
+FIRST_SHARE = 0.37
+LAST_SHARE = 0.63
+
+
+class GridError(Exception):
+    pass
+
+
+@dataclass
+class Comparison:
+    cell: str
+    arc: str
+    when: str
+    point: tuple
+    table: float
+    direct: float
+    error: float
+    bound: float
+
+    @property
+    def passed(self):
+        return self.error <= self.bound
+
+
+def check_points(axes):
+    """Two off-grid points of a table: one in the first interval and one in the last interval of
+    every axis."""
+    points = []
+    for share, position in ((FIRST_SHARE, 0), (LAST_SHARE, -2)):
+        point = []
+        for axis in axes:
+            if len(axis) < 2:
+                raise GridError(f"index {axis} has no interval")
+            low, high = axis[position], axis[position + 1]
+            value = round(low + share * (high - low), 6)
+            if any(abs(value - index) < 1e-9 for index in axis):
+                raise GridError(f"check slew {value} is an index value of {axis}")
+            point.append(value)
+        points.append(tuple(point))
+    return points
+
+
+def compare(tables, directs, kinds):
+    """Comparisons of each table at its check points. tables maps (cell, arc, when) to (states,
+    values); directs maps (cell, arc, state, point) to the direct value. The unconditional table is
+    held to the worst of its states, as the writer makes it."""
+    result = []
+    for (cell, arc, when), (states, values) in sorted(tables.items()):
+        axes = [sorted({point[axis] for point in values}) for axis in range(len(next(iter(values))))]
+        for point in check_points(axes):
+            missing = [state for state in states if (cell, arc, state, point) not in directs]
+            if missing:
+                raise GridError(f"{cell} {arc} has no direct value for {', '.join(missing)} at {point}")
+            direct = max(directs[(cell, arc, state, point)] for state in states)
+            try:
+                table = interpolate(values, point)
+            except LibertyError as error:
+                raise GridError(f"{cell} {arc} when {when!r}: {error}") from None
+            result.append(Comparison(cell, arc, when, point, table, direct, abs(table - direct), bound(kinds[arc], direct)))
+    return result
+
+
+def worst_by_arc(comparisons):
+    """The largest error over the bound of each arc that misses, as (error, bound, comparison)."""
+    worst = {}
+    for comparison in comparisons:
+        if comparison.passed:
+            continue
+        key = (comparison.cell, comparison.arc)
+        if key not in worst or comparison.error - comparison.bound > worst[key].error - worst[key].bound:
+            worst[key] = comparison
+    return worst
+
+
+def measure(measurer, cells, tables, header):
+    """Direct values of every state at every check point, each searched from the unconditional
+    table's value there."""
+    arcs_of = {(cell.name, arc.name): (cell, arc) for cell in cells for arc in arcmodule.cell_arcs(cell)}
+    tasks = []
+    for (cell_name, arc_name, when), (states, values) in tables.items():
+        if when:
+            continue
+        cell, arc = arcs_of[(cell_name, arc_name)]
+        axes = [sorted({point[axis] for point in values}) for axis in range(len(next(iter(values))))]
+        for point in check_points(axes):
+            guess = interpolate(values, point)
+            tasks += [characterise.new_task(cell, arc, state, point, header, around=guess) for state in arc.states]
+    measurer.run(tasks)
+    failed = [task for task in tasks if task.error]
+    if failed:
+        raise GridError(f"{len(failed)} direct runs failed, first {failed[0].label()}: {failed[0].error}")
+    return {(task.cell.name, task.arc.name, task.state.name, task.point): task.search.value for task in tasks}
+
+
+def check(library_path, cells, measurer, header, output, log=print):
+    """Compare every written table between its grid points with direct runs. Returns the
+    comparisons and the worst miss of each arc that misses."""
+    try:
+        text = Path(library_path).read_text()
+    except OSError as error:
+        raise GridError(f"cannot read {library_path}: {error.strerror}") from None
+    cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
+    try:
+        tables = read_tables(text, cell_arcs)
+    except WrittenError as error:
+        raise GridError(f"{library_path}: {error}") from None
+    if not tables:
+        raise GridError(f"{library_path}: no table to check")
+
+    directs = measure(measurer, cells, tables, header)
+    kinds = {arc.name: arc.kind for _, arcs in cell_arcs for arc in arcs}
+    comparisons = compare(tables, directs, kinds)
+    for comparison in comparisons:
+        point = "/".join(f"{slew:g}" for slew in comparison.point)
+        log(f"{'pass' if comparison.passed else 'FAIL'} {comparison.cell} {comparison.arc} "
+            f"{comparison.when or 'unconditional'} at {point} ns: table {comparison.table * 1e3:.2f} ps, "
+            f"direct {comparison.direct * 1e3:.2f} ps, error {comparison.error * 1e3:.2f} ps "
+            f"against {comparison.bound * 1e3:.2f} ps")
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(json.dumps([asdict(comparison) for comparison in comparisons], indent=1))
+    return comparisons, worst_by_arc(comparisons)

@@ -1,0 +1,201 @@
+# Slew index refined by direct runs
+
+from dataclasses import dataclass, field
+from itertools import product
+
+CAP = 10
+
+# Index values are kept to 1 fs, as the Liberty writer prints them
+DIGITS = 6
+
+# Midpoints and the slew where a pulse turns edge-limited are held to a quarter of the bound
+SHARE = 0.25
+
+
+class RefineError(Exception):
+    pass
+
+
+def bound(kind, value):
+    """The specification's bound between grid points (ns): 3 ps for recovery and removal, the
+    larger of 5% and 2 ps for a pulse width."""
+    if kind in ("recovery", "removal"):
+        return 0.003
+    return max(0.05 * abs(value), 0.002)
+
+
+@dataclass
+class Refinement:
+    """The refined index of one arc, what its runs cost and what they left."""
+
+    axes: list
+    residual: float = 0.0
+    checked: int = 0
+    added: list = field(default_factory=list)
+
+
+def _grid(axes):
+    return list(product(*axes))
+
+
+def _with(point, axis, value):
+    return tuple(value if position == axis else coordinate for position, coordinate in enumerate(point))
+
+
+def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
+    """Refine the index of one arc, one axis at a time, as a generator. It yields the points that it
+    needs measured in every state, and is sent back {state: {point: (value, edge_limited)}} for
+    them. values may hold the points measured already. It returns the Refinement and every
+    measured value. A width limited by its edges is slew / edge_fraction wide.
+
+    For each interval of an axis, the midpoint is measured at every index value of the other axis
+    and compared with linear interpolation along the axis. Where any state differs by more than a
+    quarter of the bound, the midpoint joins that axis only. This repeats until every midpoint
+    agrees or the axis holds cap values. A pulse table first gains, for each state, the slew where
+    its bisected width meets the ramp, found by bisection on the slew to a quarter of the bound.
+    """
+    axes = [sorted(axis) for axis in axes]
+    values = values or {state: {} for state in states}
+
+    def measure(points):
+        wanted = [point for point in dict.fromkeys(points) if point not in values[states[0]]]
+        if not wanted:
+            return
+        got = yield wanted
+        for state in states:
+            for point in wanted:
+                if point not in got.get(state, {}):
+                    raise RefineError(f"no value for {state} at {point}")
+                values[state][point] = got[state][point]
+
+    yield from measure(_grid(axes))
+    result = Refinement(axes)
+
+    # find where a pulse turns from bisected to limited by its edges
+    if len(axes) == 1 and edge_fraction:
+        for state in states:
+            table = values[state]
+            slews = axes[0]
+            for low, high in zip(slews, slews[1:]):
+                if table[(low,)][1] or not table[(high,)][1]:
+                    continue
+                while True:
+                    resolution = SHARE * bound(kind, high / edge_fraction) * edge_fraction
+                    if high - low <= resolution:
+                        break
+                    middle = round((low + high) / 2, DIGITS)
+                    yield from measure([(middle,)])
+                    if values[state][(middle,)][1]:
+                        high = middle
+                    else:
+                        low = middle
+                if high not in axes[0]:
+                    axes[0] = sorted(axes[0] + [high])
+                    result.added.append((0, high))
+                    yield from measure(_grid(axes))
+
+    # add midpoints, one axis at a time
+    while True:
+        grew = False
+        residual = 0.0
+        for axis in range(len(axes)):
+            others = [axes[position] for position in range(len(axes)) if position != axis]
+            errors = {}
+            for low, high in zip(axes[axis], axes[axis][1:]):
+                middle = round((low + high) / 2, DIGITS)
+                rows = [point[:axis] + (low,) + point[axis:] for point in product(*others)]
+                yield from measure([_with(row, axis, middle) for row in rows])
+                result.checked += len(rows) * len(states)
+                for row, state in product(rows, states):
+                    below, above = values[state][row][0], values[state][_with(row, axis, high)][0]
+                    direct = values[state][_with(row, axis, middle)][0]
+                    error = abs(direct - (below + (above - below) * (middle - low) / (high - low)))
+                    if error > SHARE * bound(kind, direct):
+                        errors[middle] = max(errors.get(middle, 0.0), error)
+            room = max(0, cap - len(axes[axis]))
+            chosen = sorted(errors, key=lambda middle: -errors[middle])[:room]
+            left = [errors[middle] for middle in errors if middle not in chosen]
+            residual = max([residual] + left)
+            if chosen:
+                axes[axis] = sorted(axes[axis] + chosen)
+                result.added += [(axis, middle) for middle in chosen]
+                grew = True
+                yield from measure(_grid(axes))
+        if not grew:
+            result.residual = residual
+            break
+    result.axes = axes
+    return result, values
+
+
+def refine_cells(measurer, cells, header, initial, log=print):
+    """Refine the index of every arc of the cells, all arcs at once, from the tasks of a
+    characterisation at the kit's index. Returns {(cell, arc): Refinement} and the tasks of every
+    point of the refined grids."""
+    from . import arcs as arcmodule
+    from .characterise import new_task
+    from .predict import predict
+
+    tasks = {(task.cell.name, task.arc.name, task.state.name, task.point): task for task in initial}
+    failed = [task for task in initial if task.error]
+    if failed:
+        raise RefineError(f"{len(failed)} points failed at the kit's index, first {failed[0].label()}: {failed[0].error}")
+
+    # start one generator per arc
+    generators, requests, arcs_of = {}, {}, {}
+    for cell in cells:
+        for arc in arcmodule.cell_arcs(cell):
+            key = (cell.name, arc.name)
+            states = [state.name for state in arc.states]
+            kit = [tuple(header.constraint_index)] * (2 if arc.kind in ("recovery", "removal") else 1)
+            values = {state: {point: (task.search.value, task.search.edge_limited)
+                              for (name, arc_name, state_name, point), task in tasks.items()
+                              if (name, arc_name, state_name) == (cell.name, arc.name, state)} for state in states}
+            fraction = header.slew_fraction if len(kit) == 1 else None
+            generators[key] = refine_arc(arc.kind, kit, states, values=values, edge_fraction=fraction)
+            arcs_of[key] = (cell, arc)
+
+    results = {}
+    for key, generator in generators.items():
+        try:
+            requests[key] = next(generator)
+        except StopIteration as stop:
+            results[key] = stop.value[0]
+    while requests:
+        # measure every requested point of every arc in one characterisation
+        batch = []
+        for key, points in list(requests.items()):
+            cell, arc = arcs_of[key]
+            for state in arc.states:
+                finished = {point: task.search.value for (name, arc_name, state_name, point), task in tasks.items()
+                            if (name, arc_name, state_name) == (cell.name, arc.name, state.name)}
+                for point in points:
+                    guess = predict(finished, point, list(finished) + list(points))
+                    batch.append(new_task(cell, arc, state, point, header, around=guess) if guess is not None
+                                 else new_task(cell, arc, state, point, header))
+        log(f"refining: {len(batch)} points for {len(requests)} arcs")
+        measurer.run(batch)
+        for task in batch:
+            if task.error:
+                raise RefineError(f"{task.label()} failed during refinement: {task.error}")
+            tasks[(task.cell.name, task.arc.name, task.state.name, task.point)] = task
+
+        # answer each arc and take its next request
+        for key in list(requests):
+            cell, arc = arcs_of[key]
+            got = {state.name: {point: (tasks[(cell.name, arc.name, state.name, point)].search.value,
+                                        tasks[(cell.name, arc.name, state.name, point)].search.edge_limited)
+                                for point in requests[key]} for state in arc.states}
+            try:
+                requests[key] = generators[key].send(got)
+            except StopIteration as stop:
+                results[key] = stop.value[0]
+                del requests[key]
+
+    # keep the tasks of the refined grids only
+    kept = []
+    for key, refinement in results.items():
+        cell, arc = arcs_of[key]
+        for state in arc.states:
+            kept += [tasks[(cell.name, arc.name, state.name, point)] for point in _grid(refinement.axes)]
+    return results, kept

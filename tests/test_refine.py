@@ -1,0 +1,155 @@
+# Index refinement tests
+
+import math
+
+import pytest
+
+from yagelib import cells, characterise, refine
+from yagelib.arcs import MeasurementError
+from yagelib.refine import CAP, SHARE, bound, refine_arc
+
+KIT = (0.0186, 0.51636, 1.263, 2.5074)
+FRACTION = 0.6
+
+
+def drive(generator, function, states=("first", "second")):
+    """Answer every request of a refinement from a function of state and point."""
+    requests = []
+    try:
+        wanted = next(generator)
+        while True:
+            requests.append(wanted)
+            wanted = generator.send({state: {point: function(state, point) for point in wanted} for state in states})
+    except StopIteration as stop:
+        refinement, values = stop.value
+    return refinement, values, requests
+
+
+def bends_along_related(state, point):
+    """Straight along the constrained slew, bending sharply in the first related interval."""
+    constrained, related = point
+    offset = 0.0004 if state == "second" else 0.0
+    return 0.1 + 0.3 * constrained - 0.06 * (1 - math.exp(-related / 0.08)) + offset, False
+
+
+def test_only_the_bending_axis_grows():
+    refinement, values, requests = drive(refine_arc("recovery", [KIT, KIT], ["first", "second"]), bends_along_related)
+
+    constrained, related = refinement.axes
+    print(f"related index {related}, {refinement.checked} midpoint values checked, residual {refinement.residual * 1e3:.3f} ps")
+    assert constrained == list(KIT)
+    assert len(related) > len(KIT)
+    assert set(KIT) <= set(related)
+    assert all(axis == 1 for axis, _ in refinement.added)
+
+    # every remaining midpoint along the related axis agrees within a quarter of the bound
+    for low, high in zip(related, related[1:]):
+        middle = (low + high) / 2
+        for row in constrained:
+            direct = bends_along_related("first", (row, middle))[0]
+            linear = (bends_along_related("first", (row, low))[0] + bends_along_related("first", (row, high))[0]) / 2
+            if len(related) < CAP:
+                assert abs(direct - linear) <= SHARE * bound("recovery", direct)
+
+
+def test_straight_table_keeps_the_kit_index():
+    def plane(state, point):
+        return 0.1 + 0.3 * point[0] - 0.02 * point[1], False
+
+    refinement, values, requests = drive(refine_arc("removal", [KIT, KIT], ["first", "second"]), plane)
+
+    assert refinement.axes == [list(KIT), list(KIT)]
+    assert refinement.residual == 0.0
+    assert refinement.checked == 2 * 3 * 4 * 2
+
+
+def test_axis_stops_at_the_cap_and_carries_the_residual():
+    def ripple(state, point):
+        return 0.1 + 0.02 * math.sin(point[1] * 40.0), False
+
+    refinement, values, requests = drive(refine_arc("recovery", [KIT, KIT], ["first", "second"]), ripple)
+
+    print(f"related index {len(refinement.axes[1])} values, residual {refinement.residual * 1e3:.2f} ps")
+    assert len(refinement.axes[1]) == CAP
+    assert refinement.axes[0] == list(KIT)
+    assert refinement.residual > SHARE * 0.003
+
+
+def test_quarter_bound_just_past_the_limit():
+    # a bend that leaves the midpoint of the first related interval 0.76 ps off the line, just past
+    # the quarter of 3 ps, and every other midpoint on it
+    def kink(state, point):
+        related = point[1]
+        middle = (KIT[0] + KIT[1]) / 2
+        return 0.1 + (0.00076 if abs(related - middle) < 1e-12 else 0.0), False
+
+    refinement, values, requests = drive(refine_arc("recovery", [KIT, KIT], ["first", "second"]), kink)
+
+    assert (1, (KIT[0] + KIT[1]) / 2) in refinement.added
+
+    def within(state, point):
+        related = point[1]
+        middle = (KIT[0] + KIT[1]) / 2
+        return 0.1 + (0.00074 if abs(related - middle) < 1e-12 else 0.0), False
+
+    refinement, values, requests = drive(refine_arc("recovery", [KIT, KIT], ["first", "second"]), within)
+    assert refinement.axes == [list(KIT), list(KIT)]
+
+
+def test_pulse_gains_the_slew_where_the_width_meets_the_ramp():
+    # bisected widths of 109 ps (first) and 120 ps (second) meet the ramp at 65.4 and 72 ps of slew
+    widths = {"first": 0.109, "second": 0.120}
+
+    def pulse(state, point):
+        ramp = point[0] / FRACTION
+        return max(widths[state], ramp), ramp >= widths[state]
+
+    refinement, values, requests = drive(refine_arc("clock_high", [KIT], ["first", "second"], edge_fraction=FRACTION), pulse)
+
+    slews = refinement.axes[0]
+    print(f"pulse index {slews}")
+    for width in widths.values():
+        meet = width * FRACTION
+        resolution = SHARE * bound("clock_high", width) * FRACTION
+        assert any(meet <= slew <= meet + resolution for slew in slews)
+    for low, high in zip(slews, slews[1:]):
+        middle = (low + high) / 2
+        for state in widths:
+            direct = pulse(state, (middle,))[0]
+            linear = (pulse(state, (low,))[0] + pulse(state, (high,))[0]) / 2
+            assert abs(direct - linear) <= SHARE * bound("clock_high", direct) + 1e-12
+
+
+def test_missing_answer_raises():
+    generator = refine_arc("recovery", [KIT, KIT], ["first", "second"])
+    wanted = next(generator)
+
+    with pytest.raises(refine.RefineError, match="no value"):
+        generator.send({"first": {point: (0.1, False) for point in wanted}})
+
+
+# committed index of a cell
+def test_committed_index_gives_the_grid(header, arc_state):
+    cell = cells.load_cell("sg13g2_dfrbp_1")
+    arc, _ = arc_state("recovery", "d1_clocked")
+    own = cells.Cell(**{**cell.__dict__, "index": {"recovery": ((0.0186, 0.1, 0.51636, 1.263, 2.5074), KIT)}})
+
+    points = characterise.grid(header, arc, own)
+
+    assert len(points) == 5 * 4
+    assert (0.1, 2.5074) in points
+    assert len(characterise.grid(header, arc, cell)) == 16
+
+
+@pytest.mark.parametrize("index, message", [
+    (((0.0186, 0.51636, 2.5074), KIT), "lacks the kit"),
+    (((0.0186, 0.6, 0.51636, 1.263, 2.5074), KIT), "increasing"),
+    ((KIT,), "axes"),
+], ids=["kit_value_dropped", "not_increasing", "one_axis"])
+def test_bad_committed_index_raises(header, arc_state, index, message):
+    cell = cells.load_cell("sg13g2_dfrbp_1")
+    arc, _ = arc_state("recovery", "d1_clocked")
+    own = cells.Cell(**{**cell.__dict__, "index": {"recovery": index}})
+
+    with pytest.raises(MeasurementError, match=message):
+        characterise.grid(header, arc, own)
