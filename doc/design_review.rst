@@ -78,9 +78,11 @@ First review
      - The accuracy allowances add up to more than the 3 ps bound, and nothing checks the
        written table off the grid.
      - medium
-     - A budget that sums to 2.0 ps and a direct-run check of the written tables off the grid.
-       Not built yet, because it comes with the surrogate.
-     - pending row ``surrogate``
+     - A direct-run check of the written fresh tables off the grid, in the first and the last
+       interval of every axis, with grid points added by refinement until it holds. The budget
+       that sums to 2.0 ps and the check of aged tables come with the surrogate.
+     - ``yagelib check grid`` in CI with its tests in ``tests/test_grid_check.py``, and pending
+       row ``surrogate`` for the aged part
    * - 8
      - The grouping rule gives 12 groups for sg13g2_dfrbp_1 with three of them named
        ``clkneg``, and too few Sobol points under the cap.
@@ -239,8 +241,7 @@ Review of the refined index, step limits and predicted brackets
 ---------------------------------------------------------------
 
 A later review read the changed parts of the plan, worked from the plan's figures and the kit's
-own tables, and ran no simulations. Rows 13, 14 and 16 belong to the refined index, which is not
-built yet.
+own tables, and ran no simulations.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +264,26 @@ built yet.
      - ``tests/test_predict.py`` (misses of 41 ps, just inside and just past 75 ps, 300 ps and
        500 ps all end at the boundary), ``yagelib bench`` and the runs per point in
        ``reports/fresh_tt.md``
+   * - 13
+     - Refining by both midpoints of a failing cell spends the 10-value cap on the axis that does
+       not bend. With about 10 ps of error in the first related interval, the loop stops with
+       about 2.5 ps of interpolation error against a 0.75 ps share.
+     - high
+     - Refinement runs one axis at a time, from midpoint runs along that axis at every index
+       value of the other, and adds a value only to the axis that bends. A residual left at the
+       cap is carried with the arc and reported.
+     - ``tests/test_refine.py`` (a table that bends along the related slew only keeps its
+       constrained index, a midpoint just past a quarter of 3 ps joins and one just inside does
+       not, a rippling table stops at the cap with its residual), and the index and residuals
+       in ``reports/fresh_tt.md``
+   * - 14
+     - A refined index does not fit CI. About 290 bisected points per flop at 12 core-seconds each
+       take about 29 minutes on 2 cores.
+     - high
+     - The refined index is made by a full run and committed in each cell's description. CI
+       measures at it and checks it without refining, and the CI sample is planned from counted
+       points times the measured cost per point.
+     - ``doc/ci_budget.rst`` and the CI time
    * - 15
      - A predicted pulse bracket can fall below the ramp. At 0.065 ns a bracket of [92, 132] ps
        asks for a flat top of -16.8 ps, the deck writer refuses it, and the arc is left out.
@@ -272,6 +293,13 @@ built yet.
        already run.
      - ``tests/test_predict.py`` (a prediction of 100 ps at 0.065 ns, where the ramp is
        108.3 ps)
+   * - 16
+     - The two clock histories of recovery and removal have the same pins at the check, so a
+       ``when`` group per state would give two groups with ``when : "D"`` and different tables.
+     - medium
+     - History states give only the unconditional group, and the writer refuses two groups with
+       the same ``when`` on one arc.
+     - ``tests/test_worst.py`` (two states given the same condition are refused)
    * - 17
      - The convergence test visited only equal slews, while the largest move that a probe saw
        was at (0.51636, 0.0186) ns.

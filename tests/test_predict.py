@@ -251,3 +251,23 @@ def test_batches_keep_every_run_and_fill_the_workers(counts, workers, sizes):
     assert [len(entries) for _, _, entries in batches] == sizes
     assert sorted(run for _, _, entries in batches for run in entries) == sorted(run for runs in misses.values() for run in runs)
     assert all(run.startswith(cell) for cell, _, entries in batches for run in entries)
+
+
+def test_pulse_bracket_widened_downwards_stops_at_the_ramp(cell, header, arc_state):
+    # a prediction 20 ps above the boundary, which lies 2 ps past the ramp, widens its low end
+    # downwards, and that end must stop at the ramp
+    arc, state = arc_state("clock_low", "capture0")
+    slew = 0.08082
+    ramp = slew / header.slew_fraction
+    boundary = ramp + 0.002
+    task = characterise.new_task(cell, arc, state, (slew,), header, around=boundary + 0.020)
+
+    asked = []
+    while not task.search.done:
+        pending = task.search.pending()
+        asked += pending
+        task.search.update({x: x >= boundary for x in pending})
+
+    print(f"ramp {ramp * 1e3:.2f} ps, lowest run {min(asked) * 1e3:.2f} ps, width {task.search.value * 1e3:.3f} ps")
+    assert min(asked) >= ramp - 1e-12
+    assert boundary <= task.search.value <= boundary + 1e-4

@@ -93,9 +93,9 @@ def new_task(cell, arc, state, point, header, around=None, span=SPAN):
     width = arcmodule.ramp(point[0], header.slew_fraction)
     own = (width, width + PULSE_SPAN)
     if around is None:
-        return Task(cell, arc, state, point, Bisection(*own, first=width))
+        return Task(cell, arc, state, point, Bisection(*own, first=width, floor=width))
     low = max(width, around - span)
-    return Task(cell, arc, state, point, Bisection(low, low + 2 * span, first=width, fallback=own))
+    return Task(cell, arc, state, point, Bisection(low, low + 2 * span, first=width, fallback=own, floor=width))
 
 
 def split_batches(misses, workers):

@@ -19,6 +19,7 @@ class Bisection:
     high: float
     first: float | None = None
     fallback: tuple | None = None
+    floor: float | None = None
     known: dict = field(default_factory=dict)
     steps: int = 0
     doublings: int = 0
@@ -72,7 +73,7 @@ class Bisection:
                 raise SearchError(f"bracket [{self.low:.6f}, {self.high:.6f}] does not straddle after {MAX_DOUBLINGS} doublings")
             self.doublings += 1
             if self.known[self.low]:
-                self.low -= width
+                self.low = self.low - width if self.floor is None else max(self.floor, self.low - width)
             else:
                 self.high += width
             return

@@ -10,8 +10,8 @@ from ..liberty import LibertyError, interpolate
 from ..refine import bound
 from .written import WrittenError, read_tables
 
-# Each table is read at 37% of its first interval and at 63% of its last interval on every axis.
-# Neither share is the midpoint that refinement adds, so no check point is an index value.
+# Each table is read at 37% of its first interval and at 63% of its last interval on every axis,
+# which lie strictly between index values and away from the midpoints that refinement adds
 FIRST_SHARE = 0.37
 LAST_SHARE = 0.63
 
@@ -46,10 +46,7 @@ def check_points(axes):
             if len(axis) < 2:
                 raise GridError(f"index {axis} has no interval")
             low, high = axis[position], axis[position + 1]
-            value = round(low + share * (high - low), 6)
-            if any(abs(value - index) < 1e-9 for index in axis):
-                raise GridError(f"check slew {value} is an index value of {axis}")
-            point.append(value)
+            point.append(round(low + share * (high - low), 6))
         points.append(tuple(point))
     return points
 

@@ -31,9 +31,10 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 
 | command | does |
 |---|---|
-| `yagelib run` | writes the fresh netlists to `build/netlists/tt/`, characterises every arc at every grid point, saves `build/results/tt_fresh.json` and writes the Liberty files |
+| `yagelib run` | writes the fresh netlists to `build/netlists/tt/`, characterises every arc at every point of its committed index, saves `build/results/tt_fresh.json` and writes the Liberty files. With `--refine` it refines each index from the kit's first and writes it to `build/index/CELL.toml` |
 | `yagelib write` | writes the Liberty files again from the saved results |
 | `yagelib check tools` | maps `designs/shift4.v` onto each cell of each library with Yosys and links it in OpenSTA |
+| `yagelib check grid` | reads every written table between its grid points as STA does and compares it with direct runs of every state |
 | `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
@@ -67,6 +68,14 @@ A batch deck holds one bisection round of many points and loads the models once.
 
 An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal.
 
+## Slew index
+
+The kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns) is too coarse for the bound between grid points. Its first interval holds the sharp bend of recovery against the related slew, and the slew where a pulse width turns from bisected to limited by its edges. Each arc of a cell therefore has its own index, committed in the cell's description under `[index]`, and every state of the arc shares it. The kit's four values always stay in it, so that the kit's tables are compared at their own points.
+
+`yagelib run --refine` makes the index by direct runs, one axis at a time. For each interval of an axis, the midpoint is run at every index value of the other axis and compared with linear interpolation along the axis. Where any state differs by more than a quarter of the bound (0.75 ps for recovery and removal, the larger of 1.25% and 0.5 ps for a pulse), the midpoint joins that axis only. This repeats until every midpoint agrees or the axis holds 10 values. A residual left at the cap is reported with the arc. A pulse table first gains, for each state, the slew where its bisected width meets the ramp, found by bisection on the slew to a quarter of the bound in width. CI measures at the committed index and does not refine.
+
+`yagelib check grid` reads every written table as STA does, linear in each slew between index values, at two points that are no index value: 37% into the first interval and 63% into the last interval of every axis. It runs every state there directly, holds the unconditional table to the worst state and each `when` table to its own state, and fails when any differs by more than the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses is left out of the library with all its states, and the check fails. This is an accuracy gate, so it never stands on `signoff/pending`.
+
 ## Checks
 
 `yagelib check tools` uses `designs/shift4.v`, a four-flop shift register with an active-low asynchronous reset. For each cell of a library, Yosys maps every flop onto that cell with `sta/yosys_map.tcl`, and OpenSTA links the netlist with `sta/link_check.tcl` under a 2 ns clock. The library fails when a flop is left unmapped, when OpenSTA prints any warning or error, or when a flop lacks its recovery, removal or clock pulse-width check. A tool that is missing, fails, times out or writes a report that cannot be read fails the check.
@@ -79,4 +88,4 @@ Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries wi
 
 ## Continuous integration
 
-`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, runs the tests, the tool and results checks, `signoff run` and the report, and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`.
+`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, runs the tests, the grid, tool and results checks, `signoff run` and the report, and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`.
