@@ -10,8 +10,9 @@ other work ran on its remaining cores.
 CI sample
 ---------
 
-The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1, fresh, with all of its arcs and states.
-The run of commit 0fde759 (run ``0fde759-35b01540``) measured these times, 31.7 minutes in all.
+The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, with all of
+their arcs and states. The run of commit 592c8f2 (run ``592c8f2-1f67106d``), at the kit's index,
+measured these times, 12.1 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -19,32 +20,34 @@ The run of commit 0fde759 (run ``0fde759-35b01540``) measured these times, 31.7 
    * - step
      - seconds
    * - install
-     - 56
-   * - characterise
-     - 1518
+     - 25
+   * - characterise (176 points, 1606 runs)
+     - 410
    * - tests
-     - 288
-   * - tool, results and pending checks
-     - 4
+     - 110
+   * - tool checks
+     - 1
+   * - results check (136 written values, 328 runs)
+     - 71
+   * - pending check
+     - 1
    * - ``signoff run``, faults included
-     - 37
+     - 107
    * - report
      - 1
    * - total
-     - 1904
+     - 726
 
-Two cells
----------
+The run of commit 0fde759 (run ``0fde759-35b01540``) took 1904 s for sg13g2_dfrbp_1 alone, of
+which the characterisation took 1518 s. Commit 6241b2f took 2933 s with both flops. The step
+control, the batch decks and the predicted brackets of ``doc/performance.rst`` brought both flops
+under the time of one.
 
-The first CI sample held sg13g2_dfrbp_1 and sg13g2_dfrbpq_2. On commit 6241b2f it took 2933 s
-(48.9 minutes) in all, of which the characterisation took 2579 s and the tests 261 s. That left
-little room under 50 minutes. The preset phases were then shortened and removal was searched from
-recovery at the same point, but on commit 076d212 the first of its three stages had finished only
-12 of its 18 rounds after 19.5 minutes, against 18 rounds in 24.5 minutes before. The same runs
-therefore took about 40% longer from one hour to the next on the same machine. Two cells could
-not be held under 50 minutes with that spread, so the sample was shrunk by count to one cell.
-sg13g2_dfrbpq_2 is characterised with ``config/full.toml`` and signed off with
-``signoff/yagelib-full.toml`` outside CI, and ``signoff/pending`` says so.
+Plan
+----
 
-If the CI sample passes 50 minutes again, it shrinks by count once more: fewer ageing conditions
-first, once they exist, and then fewer arcs. No bound is loosened to save time.
+The CI sample is planned from counted points times the measured cost of a point. Run
+``592c8f2-1f67106d`` spent 410 s of two cores on 176 points, 4.7 core-seconds a point. A refined
+index measures more points in the same tables, and ``yagelib check grid`` adds direct runs at two
+points of every table and state. If the total passes 50 minutes, the sample shrinks by count,
+by arcs and states first. No bound is loosened to save time.

@@ -101,10 +101,11 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
         for axis in range(len(axes)):
             others = [axes[position] for position in range(len(axes)) if position != axis]
             errors = {}
-            for low, high in zip(axes[axis], axes[axis][1:]):
-                middle = round((low + high) / 2, DIGITS)
-                rows = [point[:axis] + (low,) + point[axis:] for point in product(*others)]
-                yield from measure([_with(row, axis, middle) for row in rows])
+            intervals = [(low, high, round((low + high) / 2, DIGITS)) for low, high in zip(axes[axis], axes[axis][1:])]
+            rows = [point[:axis] + (0.0,) + point[axis:] for point in product(*others)]
+            yield from measure([_with(row, axis, middle) for _, _, middle in intervals for row in rows])
+            for low, high, middle in intervals:
+                rows = [_with(row, axis, low) for row in rows]
                 result.checked += len(rows) * len(states)
                 for row, state in product(rows, states):
                     below, above = values[state][row][0], values[state][_with(row, axis, high)][0]
