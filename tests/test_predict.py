@@ -147,7 +147,7 @@ class TableRunner:
     def run(self, tasks, feed=None):
         tasks = list(tasks)
         while True:
-            added = feed(tasks, idle=all(task.done for task in tasks))
+            added = [] if feed is None else feed(tasks, idle=all(task.done for task in tasks))
             self.order.append([(task.arc.name, task.state.name, task.point) for task in added])
             tasks += added
             active = [task for task in tasks if not task.done]

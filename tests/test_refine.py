@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from test_predict import TableRunner
 from yagelib import cells, characterise, refine
 from yagelib.arcs import MeasurementError
 from yagelib.refine import CAP, SHARE, bound, refine_arc
@@ -153,3 +154,41 @@ def test_bad_committed_index_raises(header, arc_state, index, message):
 
     with pytest.raises(MeasurementError, match=message):
         characterise.grid(header, arc, own)
+
+
+# refine every arc of a cell against made-up tables
+def made_up(task):
+    """Recovery and removal bend along the related slew only, and pulses are 109 ps wide until
+    their ramp is longer."""
+    constrained, *rest = task.point
+    if task.arc.kind in ("recovery", "removal"):
+        recovery = 0.13 + 0.2 * constrained - 0.06 * (1 - math.exp(-rest[0] / 0.3))
+        return recovery if task.arc.kind == "recovery" else 0.02 - recovery
+    return max(0.109, constrained / FRACTION)
+
+
+def test_refine_cells_keeps_the_refined_grids(header):
+    cell = cells.Cell(**{**cells.load_cell("sg13g2_dfrbp_1").__dict__, "index": {}})
+    runner = TableRunner(made_up)
+    initial = characterise.characterise_cells(runner, [cell], header)
+
+    refinements, tasks = refine.refine_cells(runner, [cell], header, initial, log=print)
+
+    recovery = refinements[(cell.name, "recovery")]
+    print(f"recovery index {recovery.axes}, pulse index {refinements[(cell.name, 'clock_high')].axes}")
+    assert recovery.axes[0] == list(KIT)
+    assert len(recovery.axes[1]) > len(KIT)
+    expected = sum(len(refinement.axes[0]) * (len(refinement.axes[1]) if len(refinement.axes) > 1 else 1) * 2
+                   for refinement in refinements.values())
+    assert len(tasks) == expected
+    for task in tasks:
+        assert made_up(task) <= task.search.value <= made_up(task) + 1e-4, task.label()
+
+
+def test_refine_cells_refuses_a_failed_point(header):
+    cell = cells.Cell(**{**cells.load_cell("sg13g2_dfrbp_1").__dict__, "index": {}})
+    initial = characterise.characterise_cells(TableRunner(made_up), [cell], header)
+    initial[0].error = "made-up failed run"
+
+    with pytest.raises(refine.RefineError, match="failed at the kit's index"):
+        refine.refine_cells(TableRunner(made_up), [cell], header, initial)

@@ -429,3 +429,40 @@ def test_point_missing_from_earlier_run_raises(tmp_path):
 
     with pytest.raises(ReportError, match="has no value"):
         write_report(*write_inputs(tmp_path, results=dict(RESULTS, points=points)), tmp_path / "report.md", earlier=path)
+
+
+# Show the index and the grid check
+GRID = {"library": LIBRARY, "runs": 40, "comparisons": [
+    {"cell": CELL, "arc": "recovery", "when": "", "point": [0.0852, 0.0852], "table": 0.1101, "direct": 0.1093,
+     "error": 0.0008, "bound": 0.003}]}
+
+
+def test_grid_comparisons_shown(tmp_path):
+    grid = tmp_path / "grid_check.json"
+    grid.write_text(json.dumps(GRID))
+    results = dict(RESULTS, index={CELL: {"recovery": [[0.0186, 0.1], [0.0186, 0.5]]}},
+                   refinement={CELL: {"recovery": {"axes": [[0.0186, 0.1], [0.0186, 0.5]], "checked": 12, "residual": 0.0}}})
+
+    text = write_report(*write_inputs(tmp_path, results=results), tmp_path / "report.md", grid=grid)
+
+    print("\n".join(line for line in text.splitlines() if line.startswith(f"| {CELL} | recovery |")))
+    assert f"| {CELL} | recovery | unconditional | 0.0852/0.0852 | 110.10 | 109.30 | 0.80 | 3.00 |" in text
+    assert f"| {CELL} | recovery | 0.0186, 0.1 | 0.0186, 0.5 | 12 | 0.00 |" in text
+    assert "in 40 runs" in text
+
+
+def test_missing_grid_record_is_said(tmp_path):
+    text = write_report(*write_inputs(tmp_path), tmp_path / "report.md")
+    assert "has left no record" in text
+
+
+@pytest.mark.parametrize("damage", [lambda record: record.pop("comparisons"), lambda record: record["comparisons"][0].pop("error")],
+                         ids=["no_comparisons", "no_error"])
+def test_garbled_grid_record_raises(tmp_path, damage):
+    record = json.loads(json.dumps(GRID))
+    damage(record)
+    grid = tmp_path / "grid_check.json"
+    grid.write_text(json.dumps(record))
+
+    with pytest.raises(ReportError, match="garbled"):
+        write_report(*write_inputs(tmp_path), tmp_path / "report.md", grid=grid)

@@ -256,8 +256,9 @@ def command_report(arguments):
     results = BUILD / "results" / "tt_fresh.json"
     name = signoff_name(results)
     signoff = BUILD / "signoff" / name
+    grid = BUILD / "results" / "grid_check.json"
     write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output,
-                 arguments.against)
+                 arguments.against, grid if grid.exists() else None)
     print(f"wrote {arguments.output} from {results} and the sign-off {name}")
     return 0
 

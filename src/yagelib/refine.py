@@ -5,6 +5,11 @@ from itertools import product
 
 CAP = 10
 
+# Midpoints that join an axis in one pass, worst first. Adding every failing midpoint at once spent
+# the cap of run 731e38c-84fbd0bb evenly and left 5.6 ps at the sharp bend of recovery in the first
+# related interval.
+PER_PASS = 2
+
 # Index values are kept to 1 fs, as the Liberty writer prints them
 DIGITS = 6
 
@@ -50,8 +55,8 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
 
     For each interval of an axis, the midpoint is measured at every index value of the other axis
     and compared with linear interpolation along the axis. Where any state differs by more than a
-    quarter of the bound, the midpoint joins that axis only. This repeats until every midpoint
-    agrees or the axis holds cap values. A pulse table first gains, for each state, the slew where
+    quarter of the bound, the midpoint joins that axis only, the worst ones first. This repeats
+    until every midpoint agrees or the axis holds cap values. A pulse table first gains, for each state, the slew where
     its bisected width meets the ramp, found by bisection on the slew to a quarter of the bound.
     """
     axes = [sorted(axis) for axis in axes]
@@ -113,7 +118,7 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
                     error = abs(direct - (below + (above - below) * (middle - low) / (high - low)))
                     if error > SHARE * bound(kind, direct):
                         errors[middle] = max(errors.get(middle, 0.0), error)
-            room = max(0, cap - len(axes[axis]))
+            room = max(0, min(cap - len(axes[axis]), PER_PASS))
             chosen = sorted(errors, key=lambda middle: -errors[middle])[:room]
             left = [errors[middle] for middle in errors if middle not in chosen]
             residual = max([residual] + left)

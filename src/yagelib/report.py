@@ -216,7 +216,51 @@ def _difference_table(points, earlier):
     return lines
 
 
-def write_report(results_path, signoff_report_path, reference_path, output, earlier=None):
+def _index_table(results):
+    """Each arc's index and what refining it left, where the results hold them."""
+    index = results.get("index")
+    if not index:
+        return []
+    refinement = results.get("refinement") or {}
+    lines = ["", "## Slew index", "",
+             "Every state of an arc shares its index. Slews are in ns." + (
+                 " The residual is the largest midpoint error that an axis at its cap of 10 values left, "
+                 "and the midpoint values are the direct values that refinement compared with interpolation."
+                 if refinement else " The index is the one committed in each cell's description."), "",
+             "| cell | arc | constrained or pulse slew | related slew |" + (" midpoint values | residual (ps) |" if refinement else ""),
+             "|---|---|---|---|" + ("---|---|" if refinement else "")]
+    for cell, arcs in sorted(index.items()):
+        for arc, axes in arcs.items():
+            related = ", ".join(f"{slew:g}" for slew in axes[1]) if len(axes) > 1 else ""
+            line = f"| {cell} | {arc} | {', '.join(f'{slew:g}' for slew in axes[0])} | {related} |"
+            if refinement:
+                entry = refinement[cell][arc]
+                line += f" {entry['checked']} | {entry['residual'] * 1e3:.2f} |"
+            lines.append(line)
+    return lines
+
+
+def _grid_table(path):
+    """The grid check's comparisons, from its record."""
+    record = _load_json(path, "grid check")
+    try:
+        rows = record["comparisons"]
+        lines = ["", "## Between grid points", "",
+                 f"`yagelib check grid` read {record['library']} at two points of every table, 37% into the first "
+                 f"interval and 63% into the last interval of every axis, and ran every state there in {record['runs']} runs. "
+                 "The unconditional table is held to the worst state.", "",
+                 "| cell | arc | group | point (ns) | table (ps) | direct (ps) | error (ps) | bound (ps) |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for row in rows:
+            point = "/".join(f"{slew:g}" for slew in row["point"])
+            lines.append(f"| {row['cell']} | {row['arc']} | {row['when'] or 'unconditional'} | {point} | "
+                         f"{row['table'] * 1e3:.2f} | {row['direct'] * 1e3:.2f} | {row['error'] * 1e3:.2f} | {row['bound'] * 1e3:.2f} |")
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"grid check {path} is garbled") from None
+    return lines
+
+
+def write_report(results_path, signoff_report_path, reference_path, output, earlier=None, grid=None):
     results = _load_json(results_path, "results")
     signoff = _load_json(signoff_report_path, "signoff report")
     reference = read_reference(reference_path)
@@ -292,6 +336,12 @@ def write_report(results_path, signoff_report_path, reference_path, output, earl
     lines += _histogram_table(groups, PERCENT_BINS, "%", lambda row: relative_error(row["own"], row["kit"]))
     lines += [""]
     lines += _histogram_table(groups, PICOSECOND_BINS, "ps", lambda row: abs(row["own"] - row["kit"]))
+    lines += _index_table(results)
+    if grid is not None:
+        lines += _grid_table(grid)
+    else:
+        lines += ["", "## Between grid points", "",
+                  "`yagelib check grid` has left no record, so this report holds no comparison between grid points."]
     lines += ["", "## Tables", "", "Values are in ps. A pulse marked (edge) passed with no flat top, so its width is its own ramp."]
     lines += _value_tables(points)
     if earlier is not None:

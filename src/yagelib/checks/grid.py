@@ -128,5 +128,7 @@ def check(library_path, cells, measurer, header, output, log=print):
             f"direct {comparison.direct * 1e3:.2f} ps, error {comparison.error * 1e3:.2f} ps "
             f"against {comparison.bound * 1e3:.2f} ps")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(json.dumps([asdict(comparison) for comparison in comparisons], indent=1))
+    record = {"library": str(library_path), "runs": measurer.runner.runs,
+              "comparisons": [asdict(comparison) for comparison in comparisons]}
+    Path(output).write_text(json.dumps(record, indent=1))
     return comparisons, worst_by_arc(comparisons)
