@@ -422,12 +422,12 @@ def test_largest_difference_in_both_orders(tmp_path, first, second, expected):
     assert f"| {expected} |" in row
 
 
-def test_point_missing_from_earlier_run_raises(tmp_path):
+def test_arc_sharing_no_point_with_the_earlier_run_raises(tmp_path):
     path = tmp_path / "earlier.md"
     path.write_text(EARLIER)
     points = [dict(POINTS[0], state="d1", point=[0.02, 0.5])]
 
-    with pytest.raises(ReportError, match="has no value"):
+    with pytest.raises(ReportError, match="shares no point"):
         write_report(*write_inputs(tmp_path, results=dict(RESULTS, points=points)), tmp_path / "report.md", earlier=path)
 
 
@@ -466,3 +466,14 @@ def test_garbled_grid_record_raises(tmp_path, damage):
 
     with pytest.raises(ReportError, match="garbled"):
         write_report(*write_inputs(tmp_path), tmp_path / "report.md", grid=grid)
+
+
+def test_points_only_this_run_measured_are_not_compared(tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+    points = [dict(POINTS[0], state="d1", value=0.1004), dict(POINTS[0], state="d1", point=[0.02, 0.3], value=0.5)]
+
+    text = write_report(*write_inputs(tmp_path, results=dict(RESULTS, points=points)), tmp_path / "report.md", earlier=path)
+
+    row = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | recovery | 1 |"))
+    assert "| +0.40 |" in row

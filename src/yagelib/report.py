@@ -198,21 +198,30 @@ def read_report_tables(path):
 def _difference_table(points, earlier):
     """Largest difference per cell and arc from an earlier run, whose values are rounded to 0.1 ps."""
     run, values = earlier
-    worst = {}
+    worst, shared = {}, {}
     for row in points:
         key = (row["cell"], row["arc"], row["state"], tuple(row["point"]))
-        if row["value"] is None or key not in values:
-            raise ReportError(f"run {run} has no value for {' '.join(map(str, key))}")
-        difference = row["value"] * 1000 - values[key]
         arc = (row["cell"], row["arc"])
+        if key not in values:
+            continue
+        if row["value"] is None:
+            raise ReportError(f"this run has no value for {' '.join(map(str, key))}, which run {run} measured")
+        shared[arc] = shared.get(arc, 0) + 1
+        difference = row["value"] * 1000 - values[key]
         if arc not in worst or abs(difference) > abs(worst[arc][0]):
             worst[arc] = (difference, row["state"], row["point"])
+    arcs = {(row["cell"], row["arc"]) for row in points}
+    if set(worst) != arcs:
+        missing = ", ".join(" ".join(arc) for arc in sorted(arcs - set(worst)))
+        raise ReportError(f"run {run} shares no point with this run for {missing}")
     lines = ["", f"## Difference from run {run}", "",
-             f"The values of run {run} are read from its report, where they are rounded to 0.1 ps.", "",
-             "| cell | arc | largest difference, this run minus the earlier (ps) | state | point (ns) |",
-             "|---|---|---|---|---|"]
+             f"The values of run {run} are read from its report, where they are rounded to 0.1 ps, and compared "
+             "at the points that both runs measured.", "",
+             "| cell | arc | points compared | largest difference, this run minus the earlier (ps) | state | point (ns) |",
+             "|---|---|---|---|---|---|"]
     for (cell, arc), (difference, state, point) in sorted(worst.items()):
-        lines.append(f"| {cell} | {arc} | {difference:+.2f} | {state} | {'/'.join(f'{slew:g}' for slew in point)} |")
+        lines.append(f"| {cell} | {arc} | {shared[(cell, arc)]} | {difference:+.2f} | {state} | "
+                     f"{'/'.join(f'{slew:g}' for slew in point)} |")
     return lines
 
 
@@ -225,9 +234,9 @@ def _index_table(results):
     lines = ["", "## Slew index", "",
              "Every state of an arc shares its index. Slews are in ns." + (
                  " The residual is the largest midpoint error that an axis at its cap of 10 values left, "
-                 "and the midpoint values are the direct values that refinement compared with interpolation."
+                 "and the midpoint comparisons count each direct midpoint value that refinement held to interpolation, once for every pass that held it."
                  if refinement else " The index is the one committed in each cell's description."), "",
-             "| cell | arc | constrained or pulse slew | related slew |" + (" midpoint values | residual (ps) |" if refinement else ""),
+             "| cell | arc | constrained or pulse slew | related slew |" + (" midpoint comparisons | residual (ps) |" if refinement else ""),
              "|---|---|---|---|" + ("---|---|" if refinement else "")]
     for cell, arcs in sorted(index.items()):
         for arc, axes in arcs.items():
