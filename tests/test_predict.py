@@ -4,7 +4,7 @@ import statistics
 
 import pytest
 
-from yagelib import characterise
+from yagelib import cells, characterise
 from yagelib.predict import predict
 from yagelib.search import Bisection, SearchError
 
@@ -175,9 +175,15 @@ def made_up_boundary(task):
 
 
 @pytest.fixture(scope="module")
-def scheduled(cell, header):
+def kit_cell(cell):
+    """The cell on the kit's index, whatever its description commits."""
+    return cells.Cell(**{**cell.__dict__, "index": {}})
+
+
+@pytest.fixture(scope="module")
+def scheduled(kit_cell, header):
     runner = TableRunner(made_up_boundary)
-    tasks = characterise.characterise_cells(runner, [cell], header)
+    tasks = characterise.characterise_cells(runner, [kit_cell], header)
     return runner, tasks
 
 
@@ -218,7 +224,7 @@ def test_most_points_start_from_a_prediction(scheduled):
     assert len(predicted) >= len(tasks) - 3 - 3 * 4
 
 
-def test_failed_seed_releases_its_table(cell, header):
+def test_failed_seed_releases_its_table(kit_cell, header):
     # a seed that fails leaves its neighbours without a prediction, and they must still run
     def boundary(task):
         if task.arc.name == "recovery" and task.state.name == "d1_clocked" and task.point == (0.0186, 0.51636):
@@ -227,7 +233,7 @@ def test_failed_seed_releases_its_table(cell, header):
         return made_up_boundary(task)
 
     runner = TableRunner(boundary)
-    tasks = characterise.characterise_cells(runner, [cell], header)
+    tasks = characterise.characterise_cells(runner, [kit_cell], header)
 
     failed = [task for task in tasks if task.error]
     assert [task.label() for task in failed] == [f"{CELL} recovery d1_clocked 0.0186/0.51636"]
