@@ -139,7 +139,7 @@ def test_committed_index_gives_the_grid(header, arc_state):
 
     assert len(points) == 5 * 4
     assert (0.1, 2.5074) in points
-    assert len(characterise.grid(header, arc, cell)) == 16
+    assert len(characterise.grid(header, arc, cells.Cell(**{**cell.__dict__, "index": {}}))) == 16
 
 
 @pytest.mark.parametrize("index, message", [
