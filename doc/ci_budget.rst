@@ -43,11 +43,21 @@ which the characterisation took 1518 s. Commit 6241b2f took 2933 s with both flo
 control, the batch decks and the predicted brackets of ``doc/performance.rst`` brought both flops
 under the time of one.
 
-Plan
-----
+Refined index
+-------------
 
-The CI sample is planned from counted points times the measured cost of a point. Run
-``592c8f2-1f67106d`` spent 410 s of two cores on 176 points, 4.7 core-seconds a point. A refined
-index measures more points in the same tables, and ``yagelib check grid`` adds direct runs at two
-points of every table and state. If the total passes 50 minutes, the sample shrinks by count,
-by arcs and states first. No bound is loosened to save time.
+The index committed in each cell's description (run ``de4018f-84fbd0bb``) holds 10 by 10 values
+for recovery and removal and 7 or 8 for a pulse, so sg13g2_dfrbp_1 has 442 points and
+sg13g2_dfrbpq_2 444, against 88 each at the kit's index. Run ``592c8f2-1f67106d`` spent 410 s of
+two cores on 176 points, 2.3 s of wall time a point, and run ``de4018f-84fbd0bb`` took 10.1 runs a
+bisected point. One flop at the refined index therefore needs about 17 minutes of characterisation
+on two cores, and its results check about twice the 71 s of the kit's index for each flop. Both
+flops with their checks would pass 50 minutes, so the CI sample shrinks by count to
+sg13g2_dfrbp_1, and ``signoff/pending`` says so. It shrinks by cell rather than by arc, because
+``yagelib check tools`` requires every flop to carry its recovery, removal and clock pulse-width
+checks.
+
+CI_REFINED_FIGURES
+
+If the total passes 50 minutes again, the sample shrinks by count once more. No bound is loosened
+to save time.

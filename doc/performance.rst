@@ -81,8 +81,9 @@ from that run (``reports/fresh_tt.md``).
      - 13 to 15.5
      - the first state at the same slew
 
-The plan's mean of 10 runs per bisected point is missed by 1.0, because the kit's index has only
-four values per axis. The first state of recovery needs 3 seeds in 16 points, and the two rows
+The plan's mean of 10 runs per bisected point is missed by 1.0 at the kit's index, because it has
+only four values per axis. At the refined index of run ``de4018f-84fbd0bb``, whose tables hold
+10 by 10 points, the mean was 10.1. The first state of recovery needs 3 seeds in 16 points, and the two rows
 through the seeds are extrapolated across the bend of the first interval. The bisected pulses
 have no neighbour at all. ``signoff/pending`` lists the miss.
 

@@ -1,5 +1,6 @@
 # When group tests
 
+import functools
 import itertools
 import operator
 import re
@@ -203,8 +204,10 @@ def written_table(constraint):
             for row, constrained in enumerate(first) for column, related in enumerate(second)}
 
 
-@pytest.fixture(scope="module")
-def written():
+@functools.lru_cache(maxsize=None)
+def read_back():
+    """The cell written from made-up rows and read back. It is called in each test, so that a
+    writer that refuses the cell fails the tests rather than their set-up."""
     cell = cells.load_cell(CELL)
     cell_arcs = arcs.cell_arcs(cell)
     rows = made_up_rows(cell_arcs)
@@ -234,6 +237,11 @@ def written():
     return cell, cell_arcs, tables, conditionals
 
 
+@pytest.fixture
+def written():
+    return read_back
+
+
 def arc_of(cell_arcs, conditional, constraint):
     def fits(arc):
         if arc.pin != conditional.pin or arc.related != conditional.related:
@@ -261,7 +269,7 @@ def state_of(cell, arc, conditional):
 
 # made-up values
 def test_worse_state_alternates(written):
-    _, cell_arcs, tables, _ = written
+    _, cell_arcs, tables, _ = written()
     for arc in cell_arcs:
         for first, second in itertools.combinations(arc.states, 2):
             own, other = tables[arc.name][first.name], tables[arc.name][second.name]
@@ -271,7 +279,7 @@ def test_worse_state_alternates(written):
 
 # tables of the when groups
 def test_when_group_carries_own_state_table(written):
-    cell, cell_arcs, tables, conditionals = written
+    cell, cell_arcs, tables, conditionals = written()
     assert conditionals, "no timing group has a when"
     for conditional in conditionals:
         for constraint, table in conditional.constraints:
@@ -283,7 +291,7 @@ def test_when_group_carries_own_state_table(written):
 
 
 def test_every_conditional_state_has_one_group(written):
-    cell, cell_arcs, _, conditionals = written
+    cell, cell_arcs, _, conditionals = written()
 
     # each group carries each constraint once
     for conditional in conditionals:
@@ -307,7 +315,7 @@ def test_every_conditional_state_has_one_group(written):
 
 
 def test_no_two_groups_share_a_when(written):
-    cell, _, _, conditionals = written
+    cell, _, _, conditionals = written()
 
     # compare whens by their truth tables over the cell's inputs
     seen = {}
@@ -321,7 +329,7 @@ def test_no_two_groups_share_a_when(written):
 
 
 def test_sdf_cond_matches_when(written):
-    _, _, _, conditionals = written
+    _, _, _, conditionals = written()
     for conditional in conditionals:
         assert conditional.sdf_cond, f"{conditional.pin} when {conditional.when} has no sdf_cond"
         when = parse(conditional.when, LIBERTY_SYNTAX)
