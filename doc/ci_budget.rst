@@ -50,14 +50,45 @@ The index committed in each cell's description (run ``de4018f-84fbd0bb``) holds 
 for recovery and removal and 7 or 8 for a pulse, so sg13g2_dfrbp_1 has 442 points and
 sg13g2_dfrbpq_2 444, against 88 each at the kit's index. Run ``592c8f2-1f67106d`` spent 410 s of
 two cores on 176 points, 2.3 s of wall time a point, and run ``de4018f-84fbd0bb`` took 10.1 runs a
-bisected point. One flop at the refined index therefore needs about 17 minutes of characterisation
-on two cores, and its results check about twice the 71 s of the kit's index for each flop. Both
+bisected point. One flop at the refined index was therefore planned at about 17 minutes of
+characterisation on two cores, and its results check about twice the 71 s of the kit's index for each flop. Both
 flops with their checks would pass 50 minutes, so the CI sample shrinks by count to
 sg13g2_dfrbp_1, and ``signoff/pending`` says so. It shrinks by cell rather than by arc, because
 ``yagelib check tools`` requires every flop to carry its recovery, removal and clock pulse-width
 checks.
 
-CI_REFINED_FIGURES
+The run of commit ac46d50 (run ``ac46d50-717acd21``) measured these times with sg13g2_dfrbp_1 at
+its refined index, 29.1 minutes in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - install
+     - 34
+   * - characterise (442 points, 4119 runs in 195 rounds)
+     - 1169
+   * - tests
+     - 139
+   * - grid check (22 table values, 165 runs)
+     - 48
+   * - tool checks
+     - 1
+   * - results check
+     - 242
+   * - pending check
+     - 1
+   * - ``signoff run``, faults included
+     - 112
+   * - report
+     - 1
+   * - total
+     - 1747
+
+The characterisation took 2.6 s of wall time a point against the 2.3 s planned, because a point
+of the 10 by 10 tables waits for the points nearer the first corner, so the last of the 195 rounds
+keep only a few points on two workers.
 
 If the total passes 50 minutes again, the sample shrinks by count once more. No bound is loosened
 to save time.
