@@ -7,11 +7,12 @@ under ``taskset -c 0,1``. The script then sees two cores, so the characterisatio
 ngspice tests run two workers. The runs were made on a machine of the kind that CI uses, while
 other work ran on its remaining cores.
 
-CI sample
+Kit index
 ---------
 
-The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, with all of
-their arcs and states. The run of commit 592c8f2 (run ``592c8f2-1f67106d``), at the kit's index,
+The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1, fresh, with all of its arcs and states at
+its refined index (below). Before the index was refined, the sample held sg13g2_dfrbp_1 and
+sg13g2_dfrbpq_2 at the kit's index, and the run of commit 592c8f2 (run ``592c8f2-1f67106d``)
 measured these times, 12.1 minutes in all.
 
 .. list-table::
