@@ -190,7 +190,8 @@ faults went through, and each is now caught. The planted patches under ``tests/f
      - No test read a ``when`` group back. Giving the captured value 1 the condition ``!D``,
        giving the parked clock level 1 the condition ``!CLK``, or writing the first state's table
        into every ``when`` group left every fast test passing. With the last one, the ``D``
-       group of the high clock pulse carried 69.0 ps where its own state needs 109.1 ps.
+       group of the high clock pulse carried 69.0 ps where its own state needs 109.1 ps in run
+       ``0fde759-84fbd0bb``.
      - high
      - A writer test finds the state of every ``when`` and ``sdf_cond`` group from the pin
        levels that drive the decks, and requires the group to hold that state's values, on
@@ -306,5 +307,6 @@ own tables, and ran no simulations.
      - medium
      - The test also visits recovery and removal at (0.51636, 0.0186) ns and at
        (0.0186, 2.5074) ns, where a fast release meets a slow clock ramp and the first
-       candidate settings moved both by 0.12 ps.
+       candidate settings (``trtol`` 0.1) moved both by 0.12 ps with the code of commit fe368a6
+       (``doc/performance.rst``).
      - ``tests/test_convergence.py``

@@ -42,7 +42,8 @@ takes the CPU time of each side's ngspice processes. Run ``b678a4d-bench`` print
      - 11.48
 
 The ratio of CPU time per bisected point is 2.29, and the largest value difference is
--0.061 ps at (2.5074, 0.0186) ns, within the goal of 0.2 ps. Two earlier runs of the same bench on the same code gave 2.09 and 2.27.
+-0.061 ps at (2.5074, 0.0186) ns, within the goal of 0.2 ps. Two earlier runs of the same bench on the code of commit fe368a6 (runs ``fe368a6+-bench``, with
+the report changes of b678a4d not yet committed) gave 2.09 and 2.27.
 The ratio misses the goal of 3, and ``signoff/pending`` lists it. Three of the four points are
 seeds of their table, which start from the arc's own bracket, so the bench gains little from
 predictions. Over a whole table, 3 points of 16 are seeds.
@@ -165,11 +166,13 @@ code of commit fe368a6 and each candidate patched in, it gave these results.
 Where a run spends its time
 ---------------------------
 
-One batch deck of a single reset pulse point at 0.0186 ns, run alone on one core with the chosen
-settings, spent 0.10 s loading the models, 0.13 s on the operating point and about 0.5 s on the
-first 1.8 ns of its 3.9 ns run, which holds the four fast edges of the preset. The preset is
-therefore the largest share of a run at the smallest slews. A ``stop`` and ``resume`` that would
-have run the preset at a looser tolerance ended in a convergence failure, so it is not used.
-Setting the sources by ``alter`` in place of ``alterparam`` and ``reset`` gave the same time
-points and traces within 0.32 mV, at the steep crossings of Q, on five arcs. It saved about 11% of
+A probe with the code of commit fe368a6 ran one batch deck of a single reset pulse point at
+0.0186 ns alone on one core with the chosen settings. It spent 0.10 s loading the models, 0.13 s
+on the operating point and about 0.5 s on the first 1.8 ns of its 3.9 ns run, which holds the four
+fast edges of the preset. The preset is therefore the largest share of a run at the smallest
+slews. A ``stop`` and ``resume`` that would have run the preset at a looser tolerance ended in a
+convergence failure, so it is not used. In probes with the same code, setting the sources by
+``alter`` in place of ``alterparam`` and ``reset`` gave the same time points and traces within
+0.32 mV, at the steep crossings of Q, on five arcs, at the step control then tried (``trtol``
+0.1, largest step 10 ps). It saved about 11% of
 CPU time on a batch of three points (median of seven alternating pairs).

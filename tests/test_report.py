@@ -432,7 +432,7 @@ def test_arc_sharing_no_point_with_the_earlier_run_raises(tmp_path):
 
 
 # Show the index and the grid check
-GRID = {"library": LIBRARY, "runs": 40, "comparisons": [
+GRID = {"library": LIBRARY, "library_sha256": LIBRARY_DIGEST, "runs": 40, "cache_hits": 3, "comparisons": [
     {"cell": CELL, "arc": "recovery", "when": "", "point": [0.0852, 0.0852], "table": 0.1101, "direct": 0.1093,
      "error": 0.0008, "bound": 0.003}]}
 
@@ -448,7 +448,7 @@ def test_grid_comparisons_shown(tmp_path):
     print("\n".join(line for line in text.splitlines() if line.startswith(f"| {CELL} | recovery |")))
     assert f"| {CELL} | recovery | unconditional | 0.0852/0.0852 | 110.10 | 109.30 | 0.80 | 3.00 |" in text
     assert f"| {CELL} | recovery | 0.0186, 0.1 | 0.0186, 0.5 | 12 | 0.00 |" in text
-    assert "in 40 runs" in text
+    assert "in 40 ngspice runs, with 3 more answered from the cache" in text
 
 
 def test_missing_grid_record_is_said(tmp_path):
@@ -477,3 +477,13 @@ def test_points_only_this_run_measured_are_not_compared(tmp_path):
 
     row = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | recovery | 1 |"))
     assert "| +0.40 |" in row
+
+
+@pytest.mark.parametrize("change", [{"library_sha256": "0" * 64}, {"library": "libs/yagelib_tt_1p20V_25C_fresh.lib"}],
+                         ids=["other_content", "other_file"])
+def test_grid_record_of_another_library_raises(tmp_path, change):
+    grid = tmp_path / "grid_check.json"
+    grid.write_text(json.dumps(dict(GRID, **change)))
+
+    with pytest.raises(ReportError, match="as it was before"):
+        write_report(*write_inputs(tmp_path), tmp_path / "report.md", grid=grid)

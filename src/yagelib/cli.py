@@ -73,9 +73,11 @@ def command_run(arguments):
     else:
         tasks = characterise.characterise_cells(measurer, cells, header)
     rows = characterise.records(tasks)
-    index = {cell.name: {arc.name: characterise.axes(header, arc, cell) for arc in arcmodule.cell_arcs(cell)}
-             for cell in cells} if not arguments.refine else {
-        cell: {arc: entry["axes"] for arc, entry in arcs.items()} for cell, arcs in refinement.items()}
+    if refinement:
+        index = {cell: {arc: entry["axes"] for arc, entry in arcs.items()} for cell, arcs in refinement.items()}
+    else:
+        index = {cell.name: {arc.name: characterise.axes(header, arc, cell) for arc in arcmodule.cell_arcs(cell)}
+                 for cell in cells}
     results = {"run": run, "config": str(arguments.config), "corner": corner.name, "condition": "fresh", "runs": runner.runs,
                "run_seconds": runner.seconds, "cache_hits": measurer.hits, "index": index, "refinement": refinement,
                "points": rows}

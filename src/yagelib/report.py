@@ -249,14 +249,18 @@ def _index_table(results):
     return lines
 
 
-def _grid_table(path):
-    """The grid check's comparisons, from its record."""
+def _grid_table(path, library, digest):
+    """The grid check's comparisons, from its record of the library that the report covers."""
     record = _load_json(path, "grid check")
     try:
         rows = record["comparisons"]
+        if Path(record["library"]) != library or record["library_sha256"] != digest:
+            raise ReportError(f"grid check {path} read {record['library']} as it was before, "
+                              f"not {library} as signed off")
         lines = ["", "## Between grid points", "",
                  f"`yagelib check grid` read {record['library']} at two points of every table, 37% into the first "
-                 f"interval and 63% into the last interval of every axis, and ran every state there in {record['runs']} runs. "
+                 f"interval and 63% into the last interval of every axis, and ran every state there in {record['runs']} ngspice "
+                 f"runs, with {record['cache_hits']} more answered from the cache. "
                  "The unconditional table is held to the worst state.", "",
                  "| cell | arc | group | point (ns) | table (ps) | direct (ps) | error (ps) | bound (ps) |",
                  "|---|---|---|---|---|---|---|---|"]
@@ -347,7 +351,7 @@ def write_report(results_path, signoff_report_path, reference_path, output, earl
     lines += _histogram_table(groups, PICOSECOND_BINS, "ps", lambda row: abs(row["own"] - row["kit"]))
     lines += _index_table(results)
     if grid is not None:
-        lines += _grid_table(grid)
+        lines += _grid_table(grid, library, digest)
     else:
         lines += ["", "## Between grid points", "",
                   "`yagelib check grid` has left no record, so this report holds no comparison between grid points."]

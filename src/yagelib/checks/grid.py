@@ -1,5 +1,6 @@
 # Written tables between grid points against direct runs
 
+import hashlib
 import json
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -72,7 +73,7 @@ def compare(tables, directs, kinds):
 
 
 def worst_by_arc(comparisons):
-    """The largest error over the bound of each arc that misses, as (error, bound, comparison)."""
+    """The comparison that passes its bound by most, for each arc that misses."""
     worst = {}
     for comparison in comparisons:
         if comparison.passed:
@@ -128,7 +129,8 @@ def check(library_path, cells, measurer, header, output, log=print):
             f"direct {comparison.direct * 1e3:.2f} ps, error {comparison.error * 1e3:.2f} ps "
             f"against {comparison.bound * 1e3:.2f} ps")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    record = {"library": str(library_path), "runs": measurer.runner.runs,
+    record = {"library": str(library_path), "library_sha256": hashlib.sha256(text.encode()).hexdigest(),
+              "runs": measurer.runner.runs, "cache_hits": measurer.hits,
               "comparisons": [asdict(comparison) for comparison in comparisons]}
     Path(output).write_text(json.dumps(record, indent=1))
     return comparisons, worst_by_arc(comparisons)
