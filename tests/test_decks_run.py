@@ -78,8 +78,13 @@ def test_planted_failure_stays_in_its_point(recovery, header, cell, netlist_path
     runner = characteriser.runner
     print("running the batch with a planted PWL fault")
     together = runner.run_batch(deck, netlist_path, [job for _, job in jobs])
+    # Each lone run gets a runner of its own, so that no earlier point ran in its ngspice session
     print("running the clean jobs alone")
-    alone = runner.map(lambda job: runner.run_batch(deck, netlist_path, [job])[0], [jobs[0][1], jobs[2][1]])
+    alone = []
+    for index in (0, 2):
+        lone = spice.Runner(runner.kit, runner.folders[0].parents[1] / f"alone{index}", 1)
+        alone.append(lone.run_batch(deck, netlist_path, [jobs[index][1]])[0])
+        lone.close()
 
     # expect the planted point to fail
     print(f"planted point: {together[1].error}")

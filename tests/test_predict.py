@@ -109,11 +109,12 @@ def test_prediction_past_the_own_bracket_still_fails():
         drive(search, 15.5)
 
 
-def test_prediction_on_target_takes_nine_runs():
+def test_prediction_on_target_takes_seven_runs():
     boundary = 0.1299
     search = drive(Bisection(boundary + 0.0012 - 0.005, boundary + 0.0012 + 0.005, fallback=characterise.BRACKET), boundary)
 
-    assert search.runs == 9
+    # seven halvings of 10 ps reach 0.08 ps, and neither end of the bracket is run
+    assert search.runs == 7
 
 
 def test_pulse_prediction_below_its_ramp(cell, header, arc_state):

@@ -31,8 +31,9 @@ def test_passing_low_end_widens_bracket():
     bisection.update({-1.0: True, 1.0: True})
 
     assert bisection.doublings == 1
-    assert bisection.low < -1.0
-    assert bisection.pending() == [bisection.low]
+    assert bisection.low == -3.0
+    # a bracket that missed once runs its new end at once
+    assert bisection.pending() == [-3.0]
 
 
 # The bracket width doubles on each widening, so three widenings of (-1, 1) reach -15 or 15.
@@ -57,8 +58,9 @@ def test_step_limit_stops_search(monkeypatch):
     found = drive(Bisection(-1.0, 1.0), step(BOUNDARY))
 
     assert found.steps == search.MAX_STEPS
-    assert found.runs == 2 + search.MAX_STEPS
-    assert found.high - found.low == pytest.approx(2.0 / 2 ** search.MAX_STEPS)
+    assert found.runs == search.MAX_STEPS
+    failing, passing = found.interval()
+    assert passing - failing == pytest.approx(2.0 / 2 ** search.MAX_STEPS)
     assert found.known[found.value] is True
 
 
@@ -77,6 +79,39 @@ def test_failing_first_pulse_continues_search():
 
     assert not found.edge_limited
     assert 0.5 <= found.value <= 0.5 + search.TOLERANCE
+
+
+# the ends of the bracket
+def test_boundary_well_inside_runs_no_end():
+    found = drive(Bisection(0.0, 1.0), step(0.5))
+
+    assert 0.0 not in found.known and 1.0 not in found.known
+    assert found.runs == 14
+    failing, passing = found.interval()
+    assert found.known[failing] is False and found.known[passing] is True
+
+
+@pytest.mark.parametrize("boundary, end", [(0.12, 0.0), (0.88, 1.0)], ids=["low", "high"])
+def test_boundary_in_the_outer_eighth_runs_its_end(boundary, end):
+    found = drive(Bisection(0.0, 1.0), step(boundary))
+
+    assert end in found.known
+    assert (1.0 - end) not in found.known
+    assert boundary <= found.value <= boundary + search.TOLERANCE
+
+
+@pytest.mark.parametrize("boundary", [-0.001, 1.001], ids=["below", "above"])
+def test_boundary_just_past_an_end_widens(boundary):
+    found = drive(Bisection(0.0, 1.0), step(boundary))
+
+    assert found.doublings == 1
+    assert boundary <= found.value <= boundary + search.TOLERANCE
+
+
+@pytest.mark.parametrize("known", [{0.2: True, 0.6: False}, {0.6: False, 0.2: True}], ids=["pass_first", "fail_first"])
+def test_fail_above_a_pass_raises(known):
+    with pytest.raises(SearchError, match="not monotonic"):
+        Bisection(0.0, 1.0, known=dict(known)).pending()
 
 
 @pytest.mark.parametrize("verdict", [1, None, "pass"])

@@ -46,6 +46,8 @@ if hasattr(characterise, "Scheduler"):
 else:
     tasks = [characterise.new_task(cell, arc, state, point, header) for point in points]
     measurer.run(tasks)
+# end the ngspice sessions where the code keeps them, so that their CPU time is counted
+getattr(runner, "close", lambda: None)()
 usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 print(json.dumps({"rows": characterise.records(tasks), "runs": runner.runs, "cpu": usage.ru_utime + usage.ru_stime}))
 """

@@ -1,5 +1,6 @@
 # Batch decks, runs and cache
 
+import atexit
 import hashlib
 import json
 import re
@@ -154,6 +155,10 @@ class Deck:
         check_pwl(text)
         return text
 
+    def circuit(self, job):
+        """The deck with a point's parameters and no runs, which a session loads once."""
+        return self.text.replace("${parameters}", self._parameters(job)).replace("${points}", "")
+
     def batch(self, jobs):
         parameters = self._parameters(jobs[0])
         points = "\n".join(self._control(job, index, f"point{index}.txt") for index, job in enumerate(jobs))
@@ -268,17 +273,99 @@ def read_trace(path):
     return times, values
 
 
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+DONE = "@@done"
+SESSIONS_PER_WORKER = 4
+
+
+class Session:
+    """One ngspice in pipe mode that holds one deck's circuit in a folder of its own. Each point
+    is sent as the commands that a batch deck holds for it, and read back up to its end marker.
+    The kit's model library is then parsed once for each worker and deck, not once for each batch;
+    run b678a4d-bench spent a third of the new code's CPU time on one-point batches."""
+
+    def __init__(self, kit, folder, deck, netlist_path, job):
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        shutil.copy(kit.spiceinit, self.folder / ".spiceinit")
+        shutil.copy(netlist_path, self.folder / Path(netlist_path).name)
+        (self.folder / "circuit.sp").write_text(deck.circuit(job))
+        self.count = 0
+        self.ended = None
+        try:
+            self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", "circuit.sp"], cwd=self.folder,
+                                            env=kit.environment(), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.process = None
+            self.ended = "ngspice or stdbuf is not on PATH"
+
+    def run(self, deck, job):
+        """The outcome of one point and the log text that ngspice wrote for it."""
+        if self.ended:
+            return Outcome(None, self.ended), ""
+        index = self.count
+        self.count += 1
+        data = self.folder / f"point{index}.txt"
+        try:
+            self.process.stdin.write(f"{deck._control(job, index, data.name)}\necho {DONE} {index}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self.ended = f"ngspice ended with exit {self.process.wait()}"
+            return Outcome(None, self.ended), ""
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.ended = f"ngspice ended with exit {self.process.wait()}"
+                return Outcome(None, self.ended), "".join(lines)
+            if line.strip() == f"{DONE} {index}":
+                break
+            lines.append(line)
+        log = "".join(lines)
+        part = split_log("".join(line for line in lines if not PROMPT.match(line))).get(index)
+        if part is None:
+            return Outcome(None, "no log for this point"), log
+        failure = point_failure(part)
+        if failure:
+            return Outcome(None, failure), log
+        trace = read_trace(data)
+        data.unlink(missing_ok=True)
+        if trace is None:
+            return Outcome(None, "no readable trace"), log
+        return Outcome(trace, None), log
+
+    def close(self):
+        if self.process is None or self.process.poll() is not None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        self.process.stdout.read()
+        self.process.wait()
+
+
 class Runner:
-    """Runs batch decks in one folder per worker, one ngspice thread each."""
+    """Runs points in one folder per worker, one ngspice thread each. Each worker keeps an ngspice
+    session for each of the last few decks and netlists it ran."""
 
     def __init__(self, kit, build, workers):
         self.kit = kit
         self.workers = max(1, int(workers))
         self.folders = [Path(build) / "runs" / f"worker{index}" for index in range(self.workers)]
+        for folder in self.folders:
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir(parents=True)
         self.free = list(self.folders)
+        self.sessions = {folder: {} for folder in self.folders}
         self.lock = threading.Lock()
         self.runs = 0
         self.seconds = 0.0
+        atexit.register(self.close)
 
     def _take(self):
         with self.lock:
@@ -295,50 +382,43 @@ class Runner:
         finally:
             self._give(folder)
 
-    def _run(self, folder, deck, netlist_path, jobs):
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(self.kit.spiceinit, folder / ".spiceinit")
-        shutil.copy(netlist_path, folder / Path(netlist_path).name)
-        (folder / "batch.sp").write_text(deck.batch(jobs))
+    def _session(self, folder, deck, netlist_path, job):
+        """The worker's live session of this deck and netlist, started where there is none."""
+        key = hashlib.sha256((deck.text + str(Path(netlist_path).resolve())).encode()
+                             + Path(netlist_path).read_bytes()).hexdigest()[:12]
+        sessions = self.sessions[folder]
+        session = sessions.pop(key, None)
+        if session is None or session.ended:
+            if session is not None:
+                session.close()
+            session = Session(self.kit, folder / f"{deck.name}-{key}", deck, netlist_path, job)
+        sessions[key] = session
+        while len(sessions) > SESSIONS_PER_WORKER:
+            sessions.pop(next(iter(sessions))).close()
+        return session
 
+    def _run(self, folder, deck, netlist_path, jobs):
         started = time.monotonic()
-        command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", "batch.sp"]
-        try:
-            # Merge both streams, line-buffered, so a warning lands between the markers of its point
-            result = subprocess.run(command, cwd=folder, env=self.kit.environment(), stdout=subprocess.PIPE,
-                                    stderr=subprocess.STDOUT, text=True, timeout=600 + 120 * len(jobs))
-            log = result.stdout
-        except subprocess.TimeoutExpired:
-            return [Outcome(None, "ngspice timed out") for _ in jobs]
-        except FileNotFoundError:
-            return [Outcome(None, "ngspice or stdbuf is not on PATH") for _ in jobs]
-        (folder / "batch.log").write_text(log)
+        session = self._session(folder, deck, netlist_path, jobs[0])
+        outcomes, logs = [], []
+        for job in jobs:
+            if session.ended:
+                outcomes.append(Outcome(None, f"{session.ended} before this point"))
+                continue
+            outcome, log = session.run(deck, job)
+            outcomes.append(outcome)
+            logs.append(log)
+        (folder / "batch.log").write_text("".join(logs))
         with self.lock:
             self.runs += len(jobs)
             self.seconds += time.monotonic() - started
-
-        parts = split_log(log)
-        outcomes = []
-        for index in range(len(jobs)):
-            part = parts.get(index)
-            if part is None:
-                outcomes.append(Outcome(None, "no log for this point"))
-                continue
-            failure = point_failure(part)
-            if failure:
-                outcomes.append(Outcome(None, failure))
-                continue
-            trace = read_trace(folder / f"point{index}.txt")
-            if trace is None:
-                outcomes.append(Outcome(None, "no readable trace"))
-                continue
-            outcomes.append(Outcome(trace, None))
-        if result.returncode != 0:
-            outcomes = [Outcome(None, f"ngspice exit {result.returncode}") if outcome.error is None else outcome
-                        for outcome in outcomes]
         return outcomes
+
+    def close(self):
+        """End every session, so that the CPU time of ngspice counts as its children's."""
+        for sessions in self.sessions.values():
+            while sessions:
+                sessions.popitem()[1].close()
 
     def map(self, function, items):
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
