@@ -10,8 +10,8 @@ other work ran on its remaining cores.
 Kit index
 ---------
 
-The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1, fresh, with all of its arcs and states at
-its refined index (below). Before the index was refined, the sample held sg13g2_dfrbp_1 and
+The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, with all of
+their arcs and states at their refined index (below). Before the index was refined, the sample held sg13g2_dfrbp_1 and
 sg13g2_dfrbpq_2 at the kit's index, and the run of commit 592c8f2 (run ``592c8f2-1f67106d``)
 measured these times, 12.1 minutes in all.
 
@@ -90,6 +90,14 @@ its refined index, 29.1 minutes in all.
 The characterisation took 2.6 s of wall time a point against the 2.3 s planned, because a point
 of the 10 by 10 tables waits for the points nearer the first corner, so the last of the 195 rounds
 keep only a few points on two workers.
+
+Both flops at the refined index
+-------------------------------
+
+Run ``98e6b09-84fbd0bb`` took 8.05 runs a bisected point and 0.48 s of batch wall time a run, so
+one flop at the refined index is planned at about 13 minutes of characterisation on two cores, and
+both flops with their checks at about 42 minutes. The CI sample therefore holds sg13g2_dfrbp_1 and
+sg13g2_dfrbpq_2 again.
 
 If the total passes 50 minutes again, the sample shrinks by count once more. No bound is loosened
 to save time.

@@ -310,3 +310,63 @@ own tables, and ran no simulations.
        candidate settings (``trtol`` 0.1) moved both by 0.12 ps with the code of commit fe368a6
        (``doc/performance.rst``).
      - ``tests/test_convergence.py``
+
+Review of the late-end search and ngspice sessions
+--------------------------------------------------
+
+The search that runs its ends late and the ngspice sessions of each worker changed the plan's
+bisection and batch decks, so a reviewer who had no part in the change read the specification
+and the changed plan. The review simulated the search on made-up step criteria and ran no
+characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A session has no time-out. A stalled transient, or a worker blocked on a full stdin while
+       ngspice fills its stdout, holds CI until its own 60-minute limit with no point named.
+     - high
+     - A worker sends one point and reads up to that point's end marker before it sends the
+       next, so the two pipes cannot fill against each other. A stalled transient is left to
+       CI's limit, which fails the run, because limits in this project are counts and never
+       seconds. The round that the log printed last names the points in flight.
+     - ``tests/test_decks_run.py`` (a batch of three points in one session), and CI's limit
+   * - S2
+     - ngspice writes warnings to stderr, so a PWL warning from ``alter`` could miss the point's
+       part of the log, and a failed ``tran`` could leave an earlier point's data file behind.
+     - medium
+     - stderr is merged into stdout, both line-buffered, so every warning lands between the
+       point's start and end markers. Data files are numbered by a counter that never repeats
+       within a session, and each is deleted once read.
+     - ``tests/test_decks_run.py`` (a planted PWL fault fails its own point, and the points on
+       either side match runs of their own in a fresh session)
+   * - S3
+     - A crash of ngspice fails every later point of its batch, which never ran, and each
+       failed point leaves its arc out.
+     - medium
+     - None. A crash is a failed run, as it was with batch decks, and CI then fails. The next
+       batch starts a new session.
+     - CI
+   * - S4
+     - A pulse prediction below the ramp gives a bracket wholly below the floor, which cannot be
+       widened.
+     - medium
+     - Already so since finding 15. A bracket that would reach below the ramp is placed from
+       the ramp to 10 ps past it.
+     - ``tests/test_predict.py`` (a prediction of 100 ps at 0.065 ns)
+   * - S5
+     - A prediction that misses by 5 to 40 ps costs 1 to 3 runs more than a search that runs
+       both ends first, so the change saves runs only while fewer than about 40% of the
+       predictions miss.
+     - low
+     - A widened bracket runs its new end at once. The runs per bisected point are measured
+       over whole runs: 8.05 in run ``98e6b09-84fbd0bb`` against 10.1 in run
+       ``de4018f-84fbd0bb``.
+     - ``tests/test_search.py`` (ends run late, a boundary just past an end, a fail above a
+       pass refused), ``reports/fresh_tt.md``

@@ -2,11 +2,14 @@ Performance
 ===========
 
 The cost of a characterisation is the CPU time per bisected point, the seconds of one run times
-the runs of one point. Three changes cut it. ngspice's own truncation-error control sets the time
-step instead of a forced small step, each point of a batch deck is set by ``alter`` instead of
-``alterparam`` and ``reset``, and most points start from a predicted bracket of +-5 ps. The
-reference edge of recovery and removal is also placed closer to the preset, so that the largest
-slews no longer leave up to 4 ns of idle run before the ramps.
+the runs of one point. Five changes cut it. ngspice's own truncation-error control sets the time
+step instead of a forced small step, and each point is set by ``alter`` instead of ``alterparam``
+and ``reset``. Each worker keeps an ngspice session in pipe mode for every deck it runs, so the
+kit's models are parsed once per worker and deck and not once per batch. Most points start from
+a predicted bracket of +-5 ps, and the search runs an end of its bracket only once the interval
+that touches it has shrunk to an eighth of the bracket. The reference edge of recovery and
+removal is also placed closer to the preset, so that the largest slews no longer leave up to
+4 ns of idle run before the ramps.
 
 Times on these machines move by up to 40% from one hour to the next, so you should compare
 settings only side by side in one run. ``yagelib bench`` does that.
@@ -17,7 +20,9 @@ Side by side
 ``yagelib bench`` characterises recovery of sg13g2_dfrbp_1 (clocked history) at the four points
 (0.0186, 0.0186), (0.0186, 2.5074), (2.5074, 0.0186) and (2.5074, 2.5074) ns. It runs the code of
 commit 95eec18, unpacked from git, and the code of the tree at the same time, one worker each, and
-takes the CPU time of each side's ngspice processes. Run ``b678a4d-bench`` printed this.
+takes the CPU time of each side's ngspice processes once their sessions have ended. Run
+``98e6b09+-bench`` printed this, with only the cell descriptions of the next commit not yet
+committed.
 
 .. list-table::
    :header-rows: 1
@@ -32,61 +37,78 @@ takes the CPU time of each side's ngspice processes. Run ``b678a4d-bench`` print
      - 4
      - 72
      - 18.00
-     - 1.460
-     - 26.27
-   * - b678a4d
+     - 1.405
+     - 25.29
+   * - 98e6b09
      - 4
-     - 69
-     - 17.25
-     - 0.666
-     - 11.48
+     - 65
+     - 16.25
+     - 0.499
+     - 8.11
 
-The ratio of CPU time per bisected point is 2.29, and the largest value difference is
--0.061 ps at (2.5074, 0.0186) ns, within the goal of 0.2 ps. Two earlier runs of the same bench on the code of commit fe368a6 (runs ``fe368a6+-bench``, with
-the report changes of b678a4d not yet committed) gave 2.09 and 2.27.
-The ratio misses the goal of 3, and ``signoff/pending`` lists it. Three of the four points are
-seeds of their table, which start from the arc's own bracket, so the bench gains little from
-predictions. Over a whole table, 3 points of 16 are seeds.
+The ratio of CPU time per bisected point is 3.12, and the largest value difference is
+-0.061 ps at (2.5074, 0.0186) ns, within the goal of 0.2 ps. Four runs of the bench on the code of
+commit 98e6b09 gave these ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - cores 2 and 3 shared with
+   * - 3.32
+     - nothing
+   * - 2.85
+     - ``yagelib check grid`` on six other cores
+   * - 3.12
+     - nothing
+   * - 3.15
+     - nothing
+
+The goal of 3 is met on a quiet machine, and missed by 5% while six other cores ran ngspice. Three
+of the four points are seeds of their table, which start from the arc's own bracket and take 16
+runs each, so the bench shows mostly the cheaper runs. The commit before the sessions and the
+late ends (commit fe368a6 with the report changes of b678a4d) gave 2.09 to 2.29.
 
 Whole run
 ---------
 
-Run ``fe368a6-84fbd0bb`` characterised ``config/full.toml`` (sg13g2_dfrbp_1 and sg13g2_dfrbpq_2)
-with six workers in 5 minutes 15 s. It made 1556 runs for 176 points, with 0.55 s of batch wall
-time per run and 855 CPU seconds in all, Python included. Its 140 bisected points took 11.0 runs
-each on average against 12.5 in run 0fde759-84fbd0bb, and no value moved by more than 0.19 ps
-from that run (``reports/fresh_tt.md``).
+Run ``98e6b09-84fbd0bb`` characterised ``config/full.toml`` (sg13g2_dfrbp_1 and sg13g2_dfrbpq_2)
+at the committed refined index with six workers and an empty cache in 13 minutes 12 s. It made
+6807 runs for 886 points, with 0.48 s of batch wall time per run. Its 832 bisected points took
+8.05 runs each on average, against 10.1 in run ``de4018f-84fbd0bb`` at the same index, and no value
+moved by more than 0.08 ps from that run. ``reports/fresh_tt.md`` compares it with run
+``0fde759-84fbd0bb``, with no move larger than 0.22 ps in values rounded to 0.1 ps.
 
-.. list-table:: Runs per bisected point in run fe368a6-84fbd0bb
+.. list-table:: Runs per bisected point in run 98e6b09-84fbd0bb
    :header-rows: 1
 
    * - arc and state
+     - points
      - mean
      - start
    * - recovery, clocked history
-     - 13.4
+     - 200
+     - 8.79
      - 3 seeds from the arc's own bracket, then planes and lines through finished points
    * - recovery, quiet history
-     - 10.0
+     - 200
+     - 8.00
      - the clocked history at the same point
    * - removal, clocked history
-     - 9.5
+     - 200
+     - 7.17
      - minus recovery plus a residual
    * - removal, quiet history
-     - 9.0
+     - 200
+     - 7.00
      - the clocked history at the same point
-   * - pulses, first state
-     - 18.0
-     - the arc's own bracket
-   * - pulses, second state
-     - 13 to 15.5
-     - the first state at the same slew
+   * - pulses, both states
+     - 32
+     - 14.3 to 17.0
+     - the arc's own bracket, or the other state at the same slew
 
-The plan's mean of 10 runs per bisected point is missed by 1.0 at the kit's index, because it has
-only four values per axis. At the refined index of run ``de4018f-84fbd0bb``, whose tables hold
-10 by 10 points, the mean was 10.1. The first state of recovery needs 3 seeds in 16 points, and the two rows
-through the seeds are extrapolated across the bend of the first interval. The bisected pulses
-have no neighbour at all. ``signoff/pending`` lists the miss.
+The plan's mean of 10 runs per bisected point is met. A bisected pulse has few bisected
+neighbours, because most pulse points are limited by their edges.
 
 Step control
 ------------

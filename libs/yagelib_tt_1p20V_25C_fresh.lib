@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_fresh) {
-  comment : "Written by yagelib from its own ngspice runs, run de4018f-84fbd0bb, ageing condition fresh";
+  comment : "Written by yagelib from its own ngspice runs, run 98e6b09-84fbd0bb, ageing condition fresh";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -58,11 +58,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.109042, 0.110665, 0.113626, 0.123097, 0.8606, 2.105, 4.179");
+          values ("0.109042, 0.110666, 0.113602, 0.123097, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.149347, 0.147956, 0.148056, 0.149282, 0.8606, 2.105, 4.179");
+          values ("0.149347, 0.147898, 0.148011, 0.149282, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -72,11 +72,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.068964, 0.073261, 0.08204, 0.123097, 0.8606, 2.105, 4.179");
+          values ("0.068964, 0.073244, 0.08204, 0.123097, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.149347, 0.147956, 0.148056, 0.149282, 0.8606, 2.105, 4.179");
+          values ("0.149347, 0.147898, 0.148011, 0.149282, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -86,11 +86,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.109042, 0.110665, 0.113626, 0.123097, 0.8606, 2.105, 4.179");
+          values ("0.109042, 0.110666, 0.113602, 0.123097, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.133957, 0.133045, 0.140042, 0.149282, 0.8606, 2.105, 4.179");
+          values ("0.133957, 0.133054, 0.140042, 0.149282, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.129944, 0.105739, 0.092785, 0.076876, 0.065577, 0.056152, 0.03327, 0.015231, -0.008363, -0.026956", \
-            "0.174561, 0.150388, 0.13731, 0.120995, 0.109369, 0.099774, 0.076647, 0.05852, 0.03478, 0.015962", \
-            "0.215585, 0.191444, 0.177772, 0.160583, 0.148395, 0.138395, 0.114711, 0.09634, 0.072454, 0.053567", \
-            "0.251843, 0.227284, 0.212882, 0.194547, 0.181719, 0.171235, 0.146877, 0.128145, 0.104073, 0.085079", \
-            "0.283569, 0.258672, 0.243618, 0.224291, 0.210823, 0.199856, 0.174669, 0.155575, 0.131161, 0.11206", \
-            "0.325498, 0.300197, 0.284428, 0.263905, 0.249515, 0.238015, 0.211597, 0.191742, 0.166684, 0.14725", \
-            "0.363052, 0.337426, 0.32102, 0.299457, 0.2843, 0.272268, 0.244776, 0.224315, 0.198456, 0.178691", \
-            "0.429565, 0.403447, 0.386078, 0.362904, 0.346605, 0.333586, 0.304415, 0.282743, 0.255673, 0.235165", \
-            "0.524979, 0.498094, 0.479802, 0.454782, 0.437067, 0.422945, 0.391508, 0.368352, 0.339641, 0.318196", \
-            "0.608361, 0.580827, 0.561886, 0.535723, 0.516982, 0.501991, 0.468913, 0.444742, 0.414703, 0.392476" \
+            "0.129944, 0.105774, 0.092776, 0.076858, 0.065627, 0.056194, 0.033284, 0.015217, -0.008331, -0.026957", \
+            "0.174561, 0.150391, 0.137314, 0.121006, 0.109385, 0.099717, 0.07665, 0.058506, 0.034801, 0.016019", \
+            "0.215583, 0.191414, 0.177791, 0.160544, 0.148376, 0.138396, 0.114705, 0.096326, 0.072465, 0.053526", \
+            "0.251841, 0.22728, 0.212876, 0.194536, 0.181743, 0.171216, 0.146899, 0.128208, 0.104035, 0.085018", \
+            "0.283567, 0.258616, 0.243586, 0.224309, 0.210813, 0.199895, 0.174641, 0.155559, 0.131152, 0.112056", \
+            "0.325531, 0.300189, 0.284379, 0.263851, 0.249496, 0.238031, 0.211605, 0.191742, 0.166709, 0.147224", \
+            "0.363042, 0.337388, 0.32103, 0.299409, 0.284351, 0.272261, 0.244819, 0.224253, 0.198517, 0.178641", \
+            "0.429626, 0.403425, 0.38613, 0.362869, 0.346638, 0.333611, 0.304451, 0.282712, 0.255649, 0.235147", \
+            "0.524976, 0.498071, 0.479839, 0.45478, 0.437065, 0.422944, 0.391519, 0.368374, 0.33967, 0.318153", \
+            "0.608372, 0.580842, 0.561907, 0.535676, 0.516946, 0.502043, 0.468899, 0.444739, 0.414706, 0.392486" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.101584, -0.083464, -0.073469, -0.060197, -0.05044, -0.042246, -0.022625, -0.007067, 0.013851, 0.031019", \
-            "-0.146202, -0.127998, -0.117764, -0.104013, -0.093934, -0.085574, -0.065826, -0.050219, -0.029165, -0.01186", \
-            "-0.186757, -0.167962, -0.157137, -0.142673, -0.132194, -0.12359, -0.103559, -0.087903, -0.066712, -0.04927", \
-            "-0.220671, -0.201315, -0.189928, -0.17481, -0.16395, -0.1552, -0.134846, -0.11918, -0.098048, -0.080587", \
-            "-0.250054, -0.230215, -0.218344, -0.202728, -0.191487, -0.182434, -0.161758, -0.145927, -0.124696, -0.107372", \
-            "-0.288682, -0.26834, -0.255966, -0.239579, -0.227879, -0.218523, -0.197154, -0.180941, -0.159555, -0.142074", \
-            "-0.322778, -0.302246, -0.28937, -0.272523, -0.260364, -0.250706, -0.228799, -0.212362, -0.190663, -0.173027", \
-            "-0.382534, -0.361699, -0.348364, -0.330756, -0.318226, -0.308196, -0.285528, -0.268485, -0.246395, -0.228525", \
-            "-0.46688, -0.44601, -0.432328, -0.41434, -0.401507, -0.391174, -0.367901, -0.350487, -0.327948, -0.309862", \
-            "-0.539663, -0.518994, -0.505356, -0.487299, -0.474398, -0.463997, -0.440587, -0.423114, -0.400438, -0.38245" \
+            "-0.101584, -0.083508, -0.073479, -0.060217, -0.050393, -0.042209, -0.022659, -0.007092, 0.013852, 0.031046", \
+            "-0.146201, -0.128047, -0.117783, -0.104053, -0.093916, -0.085576, -0.065869, -0.050225, -0.029124, -0.011852", \
+            "-0.186755, -0.167976, -0.157166, -0.142654, -0.132126, -0.12363, -0.103533, -0.087888, -0.06671, -0.049281", \
+            "-0.220669, -0.201343, -0.189907, -0.174771, -0.163931, -0.1552, -0.134868, -0.119146, -0.098045, -0.080617", \
+            "-0.250051, -0.230256, -0.218352, -0.202668, -0.191516, -0.182473, -0.16175, -0.145872, -0.124693, -0.107343", \
+            "-0.288656, -0.268392, -0.255941, -0.239554, -0.227855, -0.2185, -0.197152, -0.180961, -0.159548, -0.14212", \
+            "-0.322808, -0.302231, -0.28939, -0.272456, -0.260366, -0.250776, -0.228804, -0.2123, -0.190653, -0.173068", \
+            "-0.382517, -0.361707, -0.348318, -0.330759, -0.318201, -0.308142, -0.285544, -0.268494, -0.246378, -0.228559", \
+            "-0.466877, -0.446066, -0.432365, -0.414338, -0.401466, -0.391174, -0.367873, -0.350509, -0.327925, -0.309871", \
+            "-0.539674, -0.519019, -0.505318, -0.487291, -0.474342, -0.463971, -0.440592, -0.423072, -0.400409, -0.382434" \
           );
         }
       }
@@ -145,7 +145,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.113175, 0.136907, 0.161403, 0.21048, 0.8606, 2.105, 4.179");
+          values ("0.113175, 0.136944, 0.161376, 0.21048, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -155,7 +155,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.096613, 0.105429, 0.122548, 0.21048, 0.8606, 2.105, 4.179");
+          values ("0.096613, 0.10546, 0.122548, 0.21048, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -165,7 +165,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.113175, 0.136907, 0.161403, 0.21048, 0.8606, 2.105, 4.179");
+          values ("0.113175, 0.136944, 0.161376, 0.21048, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -189,11 +189,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.082775, 0.086271, 0.091984, 0.100898, 0.8606, 2.105, 4.179");
+          values ("0.082775, 0.086207, 0.091946, 0.100898, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.147089, 0.145602, 0.145988, 0.147662, 0.8606, 2.105, 4.179");
+          values ("0.147089, 0.14556, 0.145917, 0.147662, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -203,11 +203,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.061212, 0.067483, 0.07718, 0.100898, 0.8606, 2.105, 4.179");
+          values ("0.061212, 0.067457, 0.07718, 0.100898, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.147089, 0.145602, 0.145988, 0.147662, 0.8606, 2.105, 4.179");
+          values ("0.147089, 0.14556, 0.145917, 0.147662, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -217,11 +217,11 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.082775, 0.086271, 0.091984, 0.100898, 0.8606, 2.105, 4.179");
+          values ("0.082775, 0.086207, 0.091946, 0.100898, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.136229, 0.134754, 0.14037, 0.147662, 0.8606, 2.105, 4.179");
+          values ("0.136229, 0.134701, 0.14037, 0.147662, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.132385, 0.107218, 0.093614, 0.077343, 0.065915, 0.056519, 0.033759, 0.015531, -0.008391, -0.027313", \
-            "0.176974, 0.151846, 0.138124, 0.121462, 0.109722, 0.10017, 0.077127, 0.05885, 0.034684, 0.015596", \
-            "0.217969, 0.192841, 0.178651, 0.161051, 0.148764, 0.138821, 0.115339, 0.096857, 0.072446, 0.053193", \
-            "0.254198, 0.22866, 0.213747, 0.195093, 0.182142, 0.171691, 0.147574, 0.12877, 0.104193, 0.084773", \
-            "0.285583, 0.25987, 0.244312, 0.22476, 0.211144, 0.200342, 0.175434, 0.156307, 0.131409, 0.111823", \
-            "0.327024, 0.301039, 0.284742, 0.264022, 0.249631, 0.238286, 0.212382, 0.192728, 0.167205, 0.147228", \
-            "0.364089, 0.337755, 0.320953, 0.299222, 0.284211, 0.272324, 0.24558, 0.225399, 0.199251, 0.178883", \
-            "0.429626, 0.402868, 0.385172, 0.361967, 0.345871, 0.333213, 0.305024, 0.284022, 0.256858, 0.235788", \
-            "0.523217, 0.495897, 0.477326, 0.45253, 0.435155, 0.42153, 0.391681, 0.3698, 0.34164, 0.319652", \
-            "0.604776, 0.576894, 0.557763, 0.531999, 0.513814, 0.499535, 0.468494, 0.446047, 0.417359, 0.394766" \
+            "0.132385, 0.107178, 0.093611, 0.077336, 0.065906, 0.056506, 0.033777, 0.015579, -0.008424, -0.027348", \
+            "0.177002, 0.151794, 0.138149, 0.121484, 0.109741, 0.100107, 0.077144, 0.058867, 0.034709, 0.015628", \
+            "0.217947, 0.192896, 0.178625, 0.161101, 0.148811, 0.138787, 0.115276, 0.096843, 0.07245, 0.053214", \
+            "0.254204, 0.228684, 0.213711, 0.195093, 0.1821, 0.171685, 0.147549, 0.128804, 0.104176, 0.084784", \
+            "0.285618, 0.259863, 0.244343, 0.224709, 0.211169, 0.200364, 0.175447, 0.156311, 0.131449, 0.111822", \
+            "0.327035, 0.301046, 0.284745, 0.264017, 0.249618, 0.238265, 0.212411, 0.192728, 0.167163, 0.147224", \
+            "0.364077, 0.337776, 0.320928, 0.299263, 0.28416, 0.272339, 0.245625, 0.225396, 0.199206, 0.178875", \
+            "0.429646, 0.402876, 0.385168, 0.362019, 0.345901, 0.33322, 0.305022, 0.284011, 0.256884, 0.235772", \
+            "0.523224, 0.495907, 0.47734, 0.45255, 0.435182, 0.421564, 0.391725, 0.369777, 0.341634, 0.319663", \
+            "0.604771, 0.576908, 0.557794, 0.531988, 0.513761, 0.499596, 0.468507, 0.446012, 0.417322, 0.394804" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_fresh) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.09926, -0.081505, -0.071563, -0.058241, -0.048278, -0.040034, -0.020185, -0.004554, 0.016379, 0.033563", \
-            "-0.143907, -0.126062, -0.115873, -0.102058, -0.091797, -0.083412, -0.063445, -0.047776, -0.026627, -0.009307", \
-            "-0.184336, -0.165893, -0.155106, -0.140563, -0.129926, -0.121321, -0.101081, -0.085372, -0.064165, -0.046708", \
-            "-0.218046, -0.198955, -0.187678, -0.172466, -0.16159, -0.152667, -0.13231, -0.116484, -0.095375, -0.078016", \
-            "-0.247224, -0.227643, -0.215875, -0.20015, -0.188879, -0.179795, -0.159008, -0.143065, -0.121897, -0.104635", \
-            "-0.285432, -0.265443, -0.253111, -0.236727, -0.225031, -0.215601, -0.19415, -0.177933, -0.15658, -0.139211", \
-            "-0.319265, -0.298947, -0.286285, -0.269398, -0.257277, -0.247656, -0.225698, -0.209208, -0.187512, -0.170036", \
-            "-0.378337, -0.357711, -0.344586, -0.327084, -0.31466, -0.30458, -0.281996, -0.265038, -0.242971, -0.22528", \
-            "-0.4617, -0.44105, -0.427587, -0.409724, -0.397017, -0.38681, -0.363758, -0.346486, -0.324088, -0.306299", \
-            "-0.533656, -0.51306, -0.499494, -0.481739, -0.469061, -0.458883, -0.435831, -0.41856, -0.396142, -0.378411" \
+            "-0.09926, -0.081475, -0.07158, -0.058196, -0.048328, -0.040022, -0.020261, -0.004563, 0.016444, 0.033546", \
+            "-0.143877, -0.126013, -0.115884, -0.102031, -0.091851, -0.083389, -0.063472, -0.047773, -0.02661, -0.009352", \
+            "-0.184353, -0.165864, -0.15511, -0.140554, -0.129983, -0.121287, -0.101135, -0.085359, -0.064117, -0.046703", \
+            "-0.218032, -0.198918, -0.187695, -0.172515, -0.161553, -0.1527, -0.132314, -0.116538, -0.095374, -0.077961", \
+            "-0.24718, -0.227676, -0.215906, -0.200178, -0.188904, -0.179817, -0.158962, -0.143108, -0.121944, -0.104609", \
+            "-0.285433, -0.265382, -0.253143, -0.236791, -0.225048, -0.21557, -0.194169, -0.177924, -0.156604, -0.13919", \
+            "-0.319233, -0.298948, -0.28624, -0.269419, -0.257285, -0.247651, -0.225703, -0.209146, -0.187513, -0.170021", \
+            "-0.378318, -0.35772, -0.344543, -0.327097, -0.314651, -0.304626, -0.281975, -0.265027, -0.243004, -0.225278", \
+            "-0.461714, -0.441038, -0.427549, -0.40979, -0.397031, -0.386772, -0.36373, -0.34647, -0.324134, -0.306252", \
+            "-0.533704, -0.513027, -0.499539, -0.48178, -0.469099, -0.458918, -0.435798, -0.418538, -0.396202, -0.378398" \
           );
         }
       }
@@ -276,7 +276,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.110321, 0.12066, 0.131154, 0.15267, 0.206343, 0.8606, 2.105, 4.179");
+          values ("0.110321, 0.120678, 0.131191, 0.152691, 0.206343, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -286,7 +286,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.081415, 0.086098, 0.092969, 0.111207, 0.206343, 0.8606, 2.105, 4.179");
+          values ("0.081415, 0.086147, 0.09291, 0.111207, 0.206343, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -296,7 +296,7 @@ library (yagelib_tt_1p20V_25C_fresh) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.110321, 0.12066, 0.131154, 0.15267, 0.206343, 0.8606, 2.105, 4.179");
+          values ("0.110321, 0.120678, 0.131191, 0.152691, 0.206343, 0.8606, 2.105, 4.179");
         }
       }
     }

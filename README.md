@@ -52,7 +52,7 @@ Every measured edge is a straight ramp whose 20 to 80% time is the table's slew,
 
 The nominal delay is measured once per point, with the release 1 ns ahead of the arc's own bracket (2 ns before the clock edge) or with a pulse 1 ns longer than it. It does not follow a narrowed bracket, because the nominal delay of a low clock pulse moves with the pulse's length. The window ends 2.0 ns after the clock edge, or after the pulse's trailing edge. Without the 1.1 rule on recovery, recovery equals minus removal. Without it on pulses, a narrower clock pulse is accepted that leaves Q resolving slowly, as `tests/test_pulse_push_out.py` shows and prints.
 
-The arc's own bracket is [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. A bracket that does not straddle is doubled in width at most three times, each time by moving the end that did not straddle. The search stops at 0.1 ps or after 28 steps and reports the passing end.
+The arc's own bracket is [-1, +1] ns for recovery and removal. A pulse is first run with no flat top. If that passes, the width is its own ramp and the point is marked as limited by its edges, otherwise the search bisects over the ramp plus 2 ns. The search runs the middle of the bracket first and takes its low end to fail and its high end to pass. It runs an end only when the interval that still touches it has shrunk to an eighth of the bracket, because a bracket usually holds its boundary well inside. An end that does not straddle doubles the bracket's width by moving that end, at most three times, and each new end is run at once. The search stops at 0.1 ps between a run that fails and one that passes, or after 28 steps, and reports the passing run.
 
 Most points start from a prediction instead, with a bracket of ±5 ps around it. Three doublings then reach 75 ps past the prediction on the side that missed, and a search that still does not straddle starts again from the arc's own bracket, so a poor prediction costs runs but never fails a point. A pulse bracket never reaches below the pulse's own ramp. Each point starts as soon as its prediction can be made, in this order of preference:
 
@@ -64,7 +64,7 @@ Most points start from a prediction instead, with a bracket of ±5 ps around it.
 
 Every line is straight in the slews, as STA reads a table. The first state of recovery and of each pulse starts from the arc's own bracket at its first grid points, (0.0186, 0.0186), (0.0186, 0.51636) and (0.51636, 0.0186) ns for recovery and the two smallest slews for a pulse. Each other point of such a table waits until every point nearer the first corner has finished, so that a plane can be drawn through its neighbours. Every other table is predicted from a related table at the same point, plus a residual that its own finished points give. A later state is related to the arc's first state, with no residual to start from. The first state of removal is related to minus recovery, with a residual of 20 ps to start from, because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
 
-A batch deck holds one bisection round of many points and loads the models once. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. An ngspice error or warning in a point's part of the log fails that point alone. `alterparam` would need a `reset`, which parses the whole model library again for every point. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.1` and a largest step of 10 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `doc/performance.rst` gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+Each worker keeps one ngspice session in pipe mode for each of the last four decks and netlists it ran, so the kit's models are parsed once per worker and deck. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. An ngspice error or warning in a point's part of the log fails that point alone, and a session that ends fails the points still sent to it. `alterparam` would need a `reset`, which parses the whole model library again for every point. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.02` and a largest step of 20 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `doc/performance.rst` gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
 
 An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal.
 
