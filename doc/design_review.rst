@@ -54,10 +54,12 @@ First review
    * - 4
      - A latch pulse at its opaque level cannot be measured, because it never moves Q.
      - high
-     - Latches get only the transparent-level enable pulse, and their asynchronous pulse is
-       applied with the enable opaque. Not built yet, because latches come with the second
-       cell issue.
-     - pending rows ``cell:sg13g2_dllrq_1`` and ``cell:sg13g2_dlhrq_1``
+     - Latches get only the transparent-level enable pulse, launched by its opening edge, and
+       their asynchronous pulse is applied with the enable opaque.
+     - ``tests/test_worst.py`` (a latch's arcs are its recovery, removal, asynchronous pulse
+       and the pulse of its open level only, and its asynchronous pulse state holds the enable
+       closed), ``tests/test_timeline.py`` (the opening edge launches a latch's pulse), and the
+       latch characterisation of run RUNID_FULL
    * - 5
      - A failed point in a batch deck prints the previous point's value.
      - medium
@@ -93,8 +95,11 @@ First review
    * - 9
      - Dropping only the missing state of an arc leaves an optimistic unconditional group.
      - medium
-     - A cell with any arc that misses in any state is left out of the library whole.
-     - ``tests/test_worst.py`` (a cell with one state missing is left out)
+     - An arc that misses in any state is left out of the library with all its states, and
+       ``yagelib run`` lists it and exits non-zero. A cell with no arc left is left out whole.
+     - ``tests/test_worst.py`` (the worst state of the low clock pulse missing at one point
+       leaves every fall constraint out and keeps the high pulse, and a cell with no complete
+       arc is refused)
    * - 10
      - The cache key leaves out the model files and ``.osdi`` binaries and hashes
        ``.spiceinit`` unexpanded.

@@ -11,6 +11,7 @@ from yagelib.characterise import Characteriser
 from yagelib.spice import DeckError
 
 CELL = "sg13g2_dfrbp_1"
+CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_dlhrq_1")
 SLEWS = (0.0186, 2.5074)
 # Three widenings of the (-1, 1) bracket double its width to 16 ns, so its far end lies 15 ns out.
 REACHES = (1.0, 8.0, 15.0)
@@ -117,12 +118,16 @@ def characteriser():
     pdk = kit.find_kit("ihp-sg13g2")
     header = kit.read_header(pdk.liberty(kit.CORNERS["tt"]))
     return Characteriser(pdk, kit.CORNERS["tt"], header, runner=object(), cache=object(),
-                         netlists={CELL: Path(f"{CELL}.sp")}, log=lambda text: None)
+                         netlists={name: Path(f"{name}.sp") for name in CELLS}, log=lambda text: None)
 
 
 def arc_states():
-    cell = cells.load_cell(CELL)
-    return [(arc, state) for arc in arcs.cell_arcs(cell) for state in arc.states]
+    return [(cells.load_cell(name), arc, state) for name in CELLS
+            for arc in arcs.cell_arcs(cells.load_cell(name)) for state in arc.states]
+
+
+def label(item):
+    return getattr(item, "name", None)
 
 
 def sweeps(arc, header, reach):
@@ -138,11 +143,10 @@ def sweeps(arc, header, reach):
 
 
 @pytest.mark.parametrize("reach", REACHES)
-@pytest.mark.parametrize("arc, state", arc_states(), ids=lambda item: item.name)
-def test_timeline_renders(characteriser, arc, state, reach):
-    cell = cells.load_cell(CELL)
+@pytest.mark.parametrize("cell, arc, state", arc_states(), ids=label)
+def test_timeline_renders(characteriser, cell, arc, state, reach):
     header = characteriser.header
-    deck = characteriser._deck(cell, arc.deck)
+    deck = characteriser._deck(cell, arc, state)
 
     # render both ends of the sweep
     for point, x in sweeps(arc, header, reach):
@@ -152,11 +156,10 @@ def test_timeline_renders(characteriser, arc, state, reach):
 
 
 # set each point by alter
-@pytest.mark.parametrize("arc, state", arc_states(), ids=lambda item: item.name)
-def test_alters_match_the_single_deck(characteriser, arc, state):
-    cell = cells.load_cell(CELL)
+@pytest.mark.parametrize("cell, arc, state", arc_states(), ids=label)
+def test_alters_match_the_single_deck(characteriser, cell, arc, state):
     header = characteriser.header
-    deck = characteriser._deck(cell, arc.deck)
+    deck = characteriser._deck(cell, arc, state)
     point, x = sweeps(arc, header, 1.0)[1]
     line = arcs.timeline(arc, state, cell, header, point, x, 1.0)
     job = spice.Job("alter", line.params, line.stop, spice.STEPS[arc.deck])
@@ -185,7 +188,7 @@ def test_alters_refuse_an_unset_parameter(characteriser):
     del params["ra"]
 
     with pytest.raises(DeckError, match="parameter ra"):
-        characteriser._deck(cell, arc.deck)._alters(spice.Job("short", params, line.stop, spice.STEPS[arc.deck]))
+        characteriser._deck(cell, arc, arc.states[0])._alters(spice.Job("short", params, line.stop, spice.STEPS[arc.deck]))
 
 
 def test_alters_refuse_a_value_they_cannot_set():
@@ -205,7 +208,7 @@ def test_batch_reparses_nothing(characteriser):
         line = arcs.timeline(arc, arc.states[0], cell, characteriser.header, (0.0186, 0.0186), x, 1.0)
         jobs.append(spice.Job(f"x={x}", line.params, line.stop, spice.STEPS[arc.deck]))
 
-    text = characteriser._deck(cell, arc.deck).batch(jobs)
+    text = characteriser._deck(cell, arc, arc.states[0]).batch(jobs)
 
     assert "reset" not in text.split()
     assert "alterparam" not in text

@@ -26,7 +26,7 @@ def threshold(header):
 def recovery(make_characteriser, cell, arc_state):
     characteriser = make_characteriser("decks_run")
     arc, state = arc_state("recovery", "d1_clocked")
-    return characteriser, characteriser._deck(cell, arc.deck), arc, state
+    return characteriser, characteriser._deck(cell, arc, state), arc, state
 
 
 # extreme slews

@@ -91,7 +91,7 @@ def start(folder, kit, netlist_path, template, times):
     """Fill a hand deck's times (ns) and start ngspice on it."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    shutil.copy(netlist_path, folder / "sg13g2_dfrbp_1.sp")
+    shutil.copy(netlist_path, folder / Path(netlist_path).name)
     text = (CASES / template).read_text().format(**{name: f"{value:.7f}" for name, value in times.items()})
     (folder / "hand.sp").write_text(text)
     return subprocess.Popen(["ngspice", "-b", "hand.sp"], cwd=folder, env=kit.environment(),

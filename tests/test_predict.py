@@ -254,10 +254,10 @@ def test_batches_keep_every_run_and_fill_the_workers(counts, workers, sizes):
 
     batches = characterise.split_batches(misses, workers)
 
-    print([len(entries) for _, _, entries in batches])
-    assert [len(entries) for _, _, entries in batches] == sizes
-    assert sorted(run for _, _, entries in batches for run in entries) == sorted(run for runs in misses.values() for run in runs)
-    assert all(run.startswith(cell) for cell, _, entries in batches for run in entries)
+    print([len(entries) for _, entries in batches])
+    assert [len(entries) for _, entries in batches] == sizes
+    assert sorted(run for _, entries in batches for run in entries) == sorted(run for runs in misses.values() for run in runs)
+    assert all(run.startswith(group[0]) for group, entries in batches for run in entries)
 
 
 def test_pulse_bracket_widened_downwards_stops_at_the_ramp(cell, header, arc_state):

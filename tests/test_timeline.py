@@ -64,3 +64,62 @@ def test_earliest_ramp_follows_the_preset_by_the_settle_time(cell, header, arc_s
     # the ramp that starts first at the far end of the bracket starts exactly SETTLE after the preset
     print(f"{kind} at {point}: earliest ramps start at {starts[0]:.4f} and {starts[1]:.4f} ns")
     assert min(starts) == pytest.approx(preset + arcs.SETTLE)
+
+
+# latches and scan flops
+def arc_of(name, kind, state_name):
+    from yagelib import cells
+    cell = cells.load_cell(name)
+    arc = next(arc for arc in arcs.cell_arcs(cell) if arc.kind == kind)
+    return cell, arc, next(state for state in arc.states if state.name == state_name)
+
+
+@pytest.mark.parametrize("name, off, on", [("sg13g2_dllrq_1", 0.0, 1.2), ("sg13g2_dlhrq_1", 1.2, 0.0)])
+def test_closing_edge_sets_the_clock_levels(header, name, off, on):
+    cell, arc, state = arc_of(name, "recovery", "d1_clocked")
+
+    line = arcs.timeline(arc, state, cell, header, (0.0186, 0.0186), 0.1, 1.0)
+
+    # the latch is open before the closing edge, and the clocked history closes it under reset
+    print(f"{name}: off {line.params['off']} V, on {line.params['on']} V, preset {line.params['preset']} V")
+    assert (line.params["off"], line.params["on"]) == (off, on)
+    assert line.params["preset"] == on
+
+
+@pytest.mark.parametrize("name, kind", [("sg13g2_dlhrq_1", "recovery"), ("sg13g2_dfrbp_1", "recovery"),
+                                        ("sg13g2_dlhrq_1", "removal")])
+def test_only_a_latch_recovery_is_timed_from_the_release(header, name, kind):
+    cell, arc, state = arc_of(name, kind, "d1_clocked")
+    x = 0.1
+
+    line = arcs.timeline(arc, state, cell, header, (0.0186, 0.0186), x, 1.0)
+
+    release = (line.params["ya"] + line.params["yb"]) / 2
+    expected = release if cell.is_latch and kind == "recovery" else line.reference
+    print(f"{name} {kind}: launch {line.launch:.4f} ns, release {release:.4f} ns, reference {line.reference:.4f} ns")
+    assert line.launch == pytest.approx(expected)
+    assert abs(line.reference - release) == pytest.approx(x)
+
+
+@pytest.mark.parametrize("name, kind, leading", [("sg13g2_dllrq_1", "clock_low", True), ("sg13g2_dfrbp_1", "clock_low", False),
+                                                 ("sg13g2_dlhrq_1", "clock_high", True)])
+def test_a_latch_pulse_is_launched_by_its_opening_edge(header, name, kind, leading):
+    cell, arc, state = arc_of(name, kind, "capture1")
+
+    line = arcs.timeline(arc, state, cell, header, (0.0186,), 0.2, 0.2)
+
+    opening = (line.params["pa"] + line.params["pb"]) / 2
+    trailing = (line.params["pc"] + line.params["pd"]) / 2
+    assert line.launch == pytest.approx(opening if leading else trailing)
+
+
+def test_scan_path_drives_its_own_pin_and_holds_the_other(header):
+    cell, arc, state = arc_of("sg13g2_sdfbbp_1", "recovery", "scd1_quiet")
+
+    line = arcs.timeline(arc, state, cell, header, (0.0186, 0.0186), 0.1, 1.0)
+
+    # SCD is the deck's data pin, D is held opposite, SCE selects SCD, SET_B stays released
+    sides = {name: value for name, value in line.params.items() if name.startswith(arcs.SIDE)}
+    print(f"sides {sides}, data {line.params['data']} V")
+    assert state.data == "SCD" and line.params["data"] == 1.2
+    assert sides == {"side_d": 0.0, "side_sce": 1.2, "side_set_b": 1.2}

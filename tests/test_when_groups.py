@@ -219,7 +219,7 @@ def read_back():
 
     # write the cell and read it back
     print(f"writing {CELL} from {len(rows)} made-up rows")
-    text = liberty.cell_text(cell, cell_arcs, rows, 52.6)
+    text = liberty.cell_text(cell, cell_arcs, rows, 52.6)[0]
     library = parse_liberty(f"library (check) {{\n{text}}}\n")
 
     # keep every timing group that has a when

@@ -18,7 +18,7 @@ def written_cell():
     cell = cells.load_cell(CELL)
     cell_arcs = arcs.cell_arcs(cell)
     rows = made_up_rows(cell_arcs)
-    text = "library (check) {\n" + liberty.cell_text(cell, cell_arcs, rows, 52.6) + "}\n"
+    text = "library (check) {\n" + liberty.cell_text(cell, cell_arcs, rows, 52.6)[0] + "}\n"
     return cell, cell_arcs, rows, text
 
 

@@ -13,7 +13,8 @@ PUSH_OUT = 1.1
 STOP_MARGIN = 0.01
 STOP_GRID = 0.01
 
-LEVELS = frozenset({"vdd", "asserted", "released", "data", "start", "target", "park", "preset"})
+LEVELS = frozenset({"vdd", "asserted", "released", "data", "start", "target", "park", "preset", "on", "off"})
+SIDE = "side_"
 
 HISTORY = "history"
 HISTORIES = ("clocked", "quiet")
@@ -44,6 +45,7 @@ class State:
     name: str
     when: str
     values: dict = field(default_factory=dict)
+    data: str = ""
 
 
 @dataclass
@@ -56,6 +58,11 @@ class Timeline:
     start_level: int
     target_level: int
     reference: float
+
+
+def is_level(name):
+    """Parameters that hold a voltage rather than a time."""
+    return name in LEVELS or name.startswith(SIDE)
 
 
 def ramp(slew, fraction):
@@ -80,29 +87,100 @@ def _levels(params, cell, vdd, asynchronous):
     params["released"] = vdd * (1 - asynchronous.asserted)
 
 
+def _literal(pin, level):
+    return pin if level else f"!{pin}"
+
+
+def _path_values(cell, path, level):
+    """Pin levels that make a data path carry level. The other data input is held at the opposite
+    level, so that a leak through the deselected side works against the load."""
+    values = {path.pin: level, **path.levels}
+    for other in cell.paths():
+        if other.pin != path.pin:
+            values[other.pin] = 1 - level
+    return values
+
+
+def _path_state(cell, path, level, name, extra):
+    when = "&".join(term for term in (_literal(path.pin, level), path.when) if term)
+    return State(name, when, {**_path_values(cell, path, level), **extra}, path.pin)
+
+
+def arc_name(cell, asynchronous, kind):
+    """Arc names carry the asynchronous pin only where a cell has two."""
+    return kind if len(cell.asynchronous) == 1 else f"{asynchronous.pin.lower()}_{kind}"
+
+
 def cell_arcs(cell):
-    """Every constraint arc of a flop with rising clock and its sensitising states."""
+    """Every constraint arc of a flop or latch and its sensitising states."""
     arcs = []
     clock = cell.clock_pin
+    paths = cell.paths()
+    scan = len(paths) > 1
     for asynchronous in cell.asynchronous:
         loaded = 1 - asynchronous.forces
 
         # The clock's activity under reset leaves an internal node at another level, which moved
         # removal by up to 3.6 ps in run 0fde759-84fbd0bb, so both histories are states. No pin
         # condition tells them apart.
-        states = tuple(State(f"{cell.data.lower()}{loaded}_{history}", "", {cell.data: loaded, HISTORY: history})
-                       for history in HISTORIES)
+        states = []
+        for path in paths:
+            for history in HISTORIES:
+                state = _path_state(cell, path, loaded, f"{path.pin.lower()}{loaded}_{history}", {HISTORY: history})
+                states.append(state if scan else State(state.name, "", state.values, state.data))
         release = "rise" if asynchronous.asserted == 0 else "fall"
-        arcs.append(Arc("recovery", "recovery", "recovery_removal", asynchronous.pin, clock, "rising", states, release))
-        arcs.append(Arc("removal", "removal", "recovery_removal", asynchronous.pin, clock, "rising", states, release))
-    captured = tuple(State(f"capture{value}", f"{'' if value else '!'}{cell.data}", {cell.data: value}) for value in (0, 1))
-    arcs.append(Arc("clock_high", "clock_high", "clock_pulse_high", clock, clock, "rise", captured))
-    arcs.append(Arc("clock_low", "clock_low", "clock_pulse_low", clock, clock, "fall", captured))
+        for kind in ("recovery", "removal"):
+            arcs.append(Arc(arc_name(cell, asynchronous, kind), kind, "recovery_removal", asynchronous.pin, clock,
+                            cell.clock["edge"], tuple(states), release))
+
+    # clock pulses of a flop, and the transparent pulse of a latch's enable
+    captured = []
+    for path in paths:
+        for value in (0, 1):
+            name = f"capture{value}" + (f"_{path.pin.lower()}" if scan else "")
+            captured.append(_path_state(cell, path, value, name, {}))
+    captured = tuple(captured)
+    if cell.is_latch:
+        high = cell.opaque == 0
+        arcs.append(Arc("enable_high" if high else "enable_low", "clock_high" if high else "clock_low",
+                        "clock_pulse_high" if high else "clock_pulse_low", clock, clock, "rise" if high else "fall", captured))
+    else:
+        arcs.append(Arc("clock_high", "clock_high", "clock_pulse_high", clock, clock, "rise", captured))
+        arcs.append(Arc("clock_low", "clock_low", "clock_pulse_low", clock, clock, "fall", captured))
+
+    # asynchronous pulses, the clock parked at either level or a latch's enable held opaque
     for asynchronous in cell.asynchronous:
-        parked = tuple(State(f"{clock.lower()}{level}", f"{'' if level else '!'}{clock}", {clock: level}) for level in (0, 1))
+        loaded = 1 - asynchronous.forces
+        levels = (cell.opaque,) if cell.is_latch else (0, 1)
+        parked = []
+        for level in levels:
+            state = _path_state(cell, paths[0], loaded, f"{clock.lower()}{level}", {clock: level})
+            when = "" if cell.is_latch else _literal(clock, level)
+            parked.append(State(state.name, when, state.values, state.data))
         edge = "fall" if asynchronous.asserted == 0 else "rise"
-        arcs.append(Arc(f"{asynchronous.pin.lower()}_pulse", "async_pulse", "async_pulse", asynchronous.pin, asynchronous.pin, edge, parked))
+        arcs.append(Arc(f"{asynchronous.pin.lower()}_pulse", "async_pulse", "async_pulse", asynchronous.pin,
+                        asynchronous.pin, edge, tuple(parked)))
     return arcs
+
+
+def side_levels(cell, arc, state, vdd):
+    """Level parameters of every input that no edge of the deck drives."""
+    driven = {cell.clock_pin, _async_for(cell, arc).pin, state.data}
+    levels = {}
+    for pin in cell.inputs:
+        if pin in driven:
+            continue
+        if pin in state.values:
+            level = state.values[pin]
+        elif pin in cell.side:
+            level = cell.side[pin]
+        else:
+            other = next((entry for entry in cell.asynchronous if entry.pin == pin), None)
+            if other is None:
+                raise MeasurementError(f"{cell.name} {arc.name} {state.name}: no level for input {pin}")
+            level = 1 - other.asserted
+        levels[f"{SIDE}{pin.lower()}"] = vdd * level
+    return levels
 
 
 def timeline(arc, state, cell, header, point, x, reach):
@@ -113,6 +191,7 @@ def timeline(arc, state, cell, header, point, x, reach):
     asynchronous = _async_for(cell, arc)
     params = {}
     _levels(params, cell, vdd, asynchronous)
+    params.update(side_levels(cell, arc, state, vdd))
 
     if arc.kind in ("recovery", "removal"):
         constrained = ramp(point[0], fraction)
@@ -125,10 +204,18 @@ def timeline(arc, state, cell, header, point, x, reach):
         release = reference - x if arc.kind == "recovery" else reference + x
         _edge(params, "r", reference, related)
         _edge(params, "y", release, constrained)
-        params["data"] = vdd * state.values[cell.data]
-        params["preset"] = vdd if state.values[HISTORY] == "clocked" else 0.0
+        params["data"] = vdd * state.values[state.data]
+
+        # A falling reference edge turns the clock over, so that the deck's edges stay the same
+        falling = cell.clock["edge"] == "falling"
+        params["off"], params["on"] = (vdd, 0.0) if falling else (0.0, vdd)
+        params["preset"] = params["on"] if state.values[HISTORY] == "clocked" else params["off"]
+
+        # A transparent latch passes the release straight to Q, so its recovery is timed from the
+        # release and not from the closing edge
+        launch = release if cell.is_latch and arc.kind == "recovery" else reference
         end = reference + WINDOW
-        return Timeline(params, reference, preset + SETTLE / 2, end, _stop(end, params),
+        return Timeline(params, launch, preset + SETTLE / 2, end, _stop(end, params),
                         asynchronous.forces, 1 - asynchronous.forces, reference)
 
     width = ramp(point[0], fraction)
@@ -137,7 +224,7 @@ def timeline(arc, state, cell, header, point, x, reach):
     flat = max(x - width, MIN_FLAT)
 
     if arc.kind in ("clock_high", "clock_low"):
-        target = state.values[cell.data]
+        target = state.values[state.data]
         _edge(params, "y", EARLY_RELEASE, fast)
         params["start"] = vdd * (1 - target)
         params["target"] = vdd * target
@@ -160,7 +247,7 @@ def timeline(arc, state, cell, header, point, x, reach):
     params["pc"] = params["pb"] + flat
     params["pd"] = params["pc"] + width
     trailing = (params["pc"] + params["pd"]) / 2
-    launch = trailing if arc.kind == "clock_low" else reference
+    launch = trailing if arc.kind == "clock_low" and not cell.is_latch else reference
     end = trailing + WINDOW
     return Timeline(params, launch, preset + SETTLE / 2, end, _stop(end, params), start, target_level, reference)
 
@@ -168,7 +255,7 @@ def timeline(arc, state, cell, header, point, x, reach):
 def _stop(end, params):
     """Stop time past the window's end and every PWL corner, on a 10 ps grid. ngspice failed with
     a timestep too small at the stop time when the run stopped inside a ramp."""
-    last = max(value for name, value in params.items() if name not in LEVELS)
+    last = max(value for name, value in params.items() if not is_level(name))
     return math.ceil((max(end, last) + STOP_MARGIN) / STOP_GRID) * STOP_GRID
 
 

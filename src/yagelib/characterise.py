@@ -99,22 +99,22 @@ def new_task(cell, arc, state, point, header, around=None, span=SPAN):
 
 
 def split_batches(misses, workers):
-    """Batches of at most BATCH runs of one cell and deck, split further until every worker has
-    one where there are runs enough, and longest first. A round lasts as long as its longest batch,
-    so a worker left idle while another runs eight points doubles the round."""
+    """Batches of at most BATCH runs of one deck, split further until every worker has one where
+    there are runs enough, and longest first. A round lasts as long as its longest batch, so a
+    worker left idle while another runs eight points doubles the round."""
     batches = []
-    for (cell_name, deck_name), entries in misses.items():
+    for group, entries in misses.items():
         for start in range(0, len(entries), BATCH):
-            batches.append((cell_name, deck_name, entries[start:start + BATCH]))
+            batches.append((group, entries[start:start + BATCH]))
     while len(batches) < workers:
-        longest = max(batches, key=lambda batch: len(batch[2]), default=None)
-        if longest is None or len(longest[2]) < 2:
+        longest = max(batches, key=lambda batch: len(batch[1]), default=None)
+        if longest is None or len(longest[1]) < 2:
             break
         batches.remove(longest)
-        cell_name, deck_name, entries = longest
+        group, entries = longest
         half = (len(entries) + 1) // 2
-        batches += [(cell_name, deck_name, entries[:half]), (cell_name, deck_name, entries[half:])]
-    return sorted(batches, key=lambda batch: -len(batch[2]))
+        batches += [(group, entries[:half]), (group, entries[half:])]
+    return sorted(batches, key=lambda batch: -len(batch[1]))
 
 
 def nominal_x(task, header):
@@ -154,10 +154,14 @@ class Characteriser:
             self.contexts[cell.name] = spice.Context(self.kit, self.corner.section, self.netlists[cell.name])
         return self.contexts[cell.name]
 
-    def _deck(self, cell, name):
-        if (cell.name, name) not in self.decks:
+    def _deck(self, cell, arc, state):
+        """The deck of an arc and state. Its data and asynchronous pins and its side sources
+        follow the state, so a scan flop's two data paths take two decks."""
+        asynchronous = arcmodule._async_for(cell, arc)
+        key = (cell.name, arc.deck, state.data, asynchronous.pin)
+        if key not in self.decks:
             nets = " ".join("0" if port == "VSS" else port.lower() for port in cell.ports)
-            asynchronous = cell.asynchronous[0]
+            sides = arcmodule.side_levels(cell, arc, state, self.header.voltage)
             static = {
                 "cell": cell.name,
                 "section": self.corner.section,
@@ -165,15 +169,15 @@ class Characteriser:
                 "temperature": f"{self.header.temperature:g}",
                 "nets": nets,
                 "loads": "\n".join(f"Cload_{pin.lower()} {pin.lower()} 0 1f" for pin in cell.loads),
-                "sides": "\n".join(f"Vside_{pin.lower()} {pin.lower()} 0 {{vdd*{level}}}" for pin, level in cell.side.items()),
-                "data_net": cell.data.lower(),
+                "sides": "\n".join(f"V{name} {name[len(arcmodule.SIDE):]} 0 {{{name}}}" for name in sorted(sides)),
+                "data_net": state.data.lower(),
                 "clock_net": cell.clock_pin.lower(),
                 "clock_pin": cell.clock_pin,
                 "async_net": asynchronous.pin.lower(),
                 "async_pin": asynchronous.pin,
             }
-            self.decks[(cell.name, name)] = spice.Deck(name, static, cell.output.lower())
-        return self.decks[(cell.name, name)]
+            self.decks[key] = spice.Deck(arc.deck, static, cell.output.lower())
+        return self.decks[key]
 
     def _jobs(self, task):
         """The runs a task wants this round, as (x, timeline, job, key)."""
@@ -185,7 +189,7 @@ class Characteriser:
         for x in wanted:
             line = arcmodule.timeline(task.arc, task.state, task.cell, self.header, task.point, x, _reach(task, x))
             job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, self.steps[task.arc.deck])
-            single = self._deck(task.cell, task.arc.deck).single(job)
+            single = self._deck(task.cell, task.arc, task.state).single(job)
             key = self._context(task.cell).key(single)
             result.append((x, line, job, key))
         return result
@@ -220,19 +224,19 @@ class Characteriser:
                         self.hits += 1
                         task.summaries[key] = summary
                     else:
-                        group = (task.cell.name, task.arc.deck)
+                        group = (task.cell.name, task.arc.deck, task.state.data, arcmodule._async_for(task.cell, task.arc).pin)
                         misses.setdefault(group, []).append((task, x, line, job, key))
 
             # run the misses in batches
             batches = split_batches(misses, getattr(self.runner, "workers", 1))
-            pending_runs = sum(len(entries) for _, _, entries in batches)
+            pending_runs = sum(len(entries) for _, entries in batches)
             self.log(f"round {rounds}: {len(active)} points active, {pending_runs} runs in {len(batches)} batches")
 
             def execute(batch):
-                cell_name, deck_name, entries = batch
-                task0 = entries[0][0]
-                deck = self._deck(task0.cell, deck_name)
-                outcomes = self.runner.run_batch(deck, self.netlists[cell_name], [entry[3] for entry in entries])
+                group, entries = batch
+                first = entries[0][0]
+                deck = self._deck(first.cell, first.arc, first.state)
+                outcomes = self.runner.run_batch(deck, self.netlists[first.cell.name], [entry[3] for entry in entries])
                 return entries, outcomes
 
             for entries, outcomes in self.runner.map(execute, batches):
@@ -307,7 +311,8 @@ def table_plans(cell, header, points_of=None):
             if index:
                 plan = TablePlan(base=(arc.name, first), residual=0.0)
             elif arc.kind == "removal":
-                plan = TablePlan(base=("recovery", state.name), sign=-1.0, residual=WINDOW_GUESS)
+                recovery = next(other.name for other in arcmodule.cell_arcs(cell) if other.kind == "recovery" and other.pin == arc.pin)
+                plan = TablePlan(base=(recovery, state.name), sign=-1.0, residual=WINDOW_GUESS)
             else:
                 plan = TablePlan(seeds=seeds)
             plans[(arc.name, state.name)] = plan

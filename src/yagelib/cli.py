@@ -244,9 +244,9 @@ def command_check(arguments):
             continue
         for cell, result in results.items():
             if result.passed:
-                print(f"pass {library.name} {cell}: {result.mapping.flops} flops mapped and linked")
+                print(f"pass {library.name} {cell}: {result.summary}")
             else:
-                print(f"FAIL {library.name} {cell}: {'; '.join(result.problems)}")
+                print(f"FAIL {library.name} {cell}: {result.summary}")
                 failures += 1
     return 1 if failures else 0
 
@@ -258,6 +258,13 @@ def command_report(arguments):
     results = BUILD / "results" / "tt_fresh.json"
     name = signoff_name(results)
     signoff = BUILD / "signoff" / name
+    if arguments.what == "kit":
+        from .kit_report import write_kit_report
+
+        written = write_kit_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv",
+                                   Path(arguments.folder))
+        print(f"wrote {', '.join(map(str, written))} from {results} and the sign-off {name}")
+        return 0
     grid = BUILD / "results" / "grid_check.json"
     write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output,
                  arguments.against, grid if grid.exists() else None)
@@ -287,7 +294,10 @@ def main(argv=None):
     write = commands.add_parser("write", help="write Liberty from the measured results")
     write.add_argument("--config", default="config/ci.toml")
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
+    report.add_argument("what", nargs="?", choices=["fresh", "kit"], default="fresh",
+                        help="the fresh report, or the error against the kit by arc class with its plots")
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
+    report.add_argument("--folder", default="reports", help="folder of the kit report and its plots")
     report.add_argument("--against", help="an earlier report, whose values the new ones are compared with")
     commands.add_parser("bench", help="CPU time per bisected point, old and new settings side by side")
     check = commands.add_parser("check", help="own checks of the written Liberty")

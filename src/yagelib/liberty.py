@@ -2,12 +2,18 @@
 
 from pathlib import Path
 
+from .arcs import HISTORY
+
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 PULSE_TEMPLATE = "mpw_CONSTRAINT_4"
 
 
 class LibertyError(Exception):
     pass
+
+
+class ConditionError(LibertyError):
+    """A description whose conditions cannot tell its states apart, which no run can mend."""
 
 
 def _format(value):
@@ -147,48 +153,87 @@ def header_text(name, header, run, condition):
 """
 
 
+def _pins(state):
+    return {pin: level for pin, level in state.values.items() if pin != HISTORY}
+
+
+def arc_groups(cell, arc, rows):
+    """The unconditional group with the worst state at every point, then one group for each
+    condition. States that share a condition differ only in history, and take their worst too.
+    Raises LibertyError when a state lacks a value."""
+    tables = _tables(rows, cell.name, arc.name)
+    if set(tables) != {state.name for state in arc.states}:
+        missing = sorted({state.name for state in arc.states} - set(tables))
+        raise LibertyError(f"{cell.name} {arc.name} has no values for {', '.join(missing)}")
+    groups = [("", worst_over_states([tables[state.name] for state in arc.states]))]
+    if len(arc.states) == 1:
+        return groups
+    by_when = {}
+    for state in arc.states:
+        if state.when:
+            by_when.setdefault(state.when, []).append(state)
+    for when, states in by_when.items():
+        if any(_pins(state) != _pins(states[0]) for state in states):
+            raise ConditionError(f"{cell.name} {arc.name} has two groups with the same when: {when}")
+        groups.append((when, worst_over_states([tables[state.name] for state in states])))
+    return groups
+
+
+def _storage(cell):
+    """The ff or latch group of a cell."""
+    if cell.is_latch:
+        group = cell.latch
+        lines = [f"    latch ({', '.join(group['state'])}) {{",
+                 f"      enable : \"{group['enable']}\";",
+                 f"      data_in : \"{group['data_in']}\";"]
+    else:
+        group = cell.ff
+        lines = [f"    ff ({', '.join(group['state'])}) {{",
+                 f"      clocked_on : \"{group['clocked_on']}\";",
+                 f"      next_state : \"{group['next_state']}\";"]
+    for attribute in ("clear", "preset"):
+        if attribute in group:
+            lines.append(f"      {attribute} : \"{group[attribute]}\";")
+    for attribute in ("clear_preset_var1", "clear_preset_var2"):
+        if attribute in group:
+            lines.append(f"      {attribute} : {group[attribute]};")
+    return lines + ["    }"]
+
+
 def cell_text(cell, arcs, rows, area):
-    """One cell group, each table on its own index. Raises LibertyError when any arc of the cell
-    lacks a value, or when two of its groups would share a when."""
+    """One cell group, each table on its own index, and the arcs left out with their reason. An
+    arc that lacks a value in any state is left out with all its states. Raises LibertyError when
+    no arc is left."""
     by_pin = {pin: [] for pin in cell.inputs}
+    left_out = {}
     for arc in arcs:
-        tables = _tables(rows, cell.name, arc.name)
-        if set(tables) != {state.name for state in arc.states}:
-            missing = sorted({state.name for state in arc.states} - set(tables))
-            raise LibertyError(f"{cell.name} {arc.name} has no values for {', '.join(missing)}")
-        worst = worst_over_states([tables[state.name] for state in arc.states])
-        groups = [("", worst)]
-        if len(arc.states) > 1:
-            groups += [(state.when, tables[state.name]) for state in arc.states if state.when]
-        whens = [when for when, _ in groups]
-        if len(set(whens)) != len(whens):
-            raise LibertyError(f"{cell.name} {arc.name} has two groups with the same when: {whens}")
-        by_pin[arc.pin].append((arc, groups))
+        try:
+            by_pin[arc.pin].append((arc, arc_groups(cell, arc, rows)))
+        except ConditionError:
+            raise
+        except LibertyError as error:
+            left_out[arc.name] = str(error)
+    if not any(by_pin.values()):
+        raise LibertyError(f"{cell.name} has no arc with a value in every state: {'; '.join(left_out.values())}")
 
     lines = [f"  cell ({cell.name}) {{", f"    area : {_format(area)};"]
-    ff = cell.ff
-    lines += [f"    ff ({', '.join(ff['state'])}) {{",
-              f"      clocked_on : \"{ff['clocked_on']}\";",
-              f"      next_state : \"{ff['next_state']}\";"]
-    if "clear" in ff:
-        lines.append(f"      clear : \"{ff['clear']}\";")
-    if "preset" in ff:
-        lines.append(f"      preset : \"{ff['preset']}\";")
-    lines.append("    }")
+    lines += _storage(cell)
 
     for pin, function in cell.functions.items():
         lines += [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{function}\";", "    }"]
 
+    scan = cell.scan or {}
+    kinds = {cell.data: "data", scan.get("data"): "scan_in", scan.get("enable"): "scan_enable"}
     for pin in cell.inputs:
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
         if pin == cell.clock_pin:
             lines.append("      clock : true;")
-        if pin == cell.data:
-            lines.append("      nextstate_type : data;")
+        if pin in kinds and not cell.is_latch:
+            lines.append(f"      nextstate_type : {kinds[pin]};")
         lines += _timing(by_pin[pin])
         lines.append("    }")
     lines.append("  }")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", left_out
 
 
 def _timing(arcs_groups):
@@ -223,16 +268,20 @@ def _sdf(when):
 
 
 def write(path, name, header, run, condition, cells, rows, areas):
-    """Write every cell whose arcs all have values; return the cells left out with the reason."""
+    """Write every arc that has values in all its states. Returns what was left out with the
+    reason, keyed by cell or by cell and arc."""
     left_out = {}
     body = []
     for cell, arcs in cells:
         try:
-            body.append(cell_text(cell, arcs, rows, areas[cell.name]))
+            text, arcs_left_out = cell_text(cell, arcs, rows, areas[cell.name])
         except LibertyError as error:
             left_out[cell.name] = str(error)
+            continue
+        body.append(text)
+        left_out.update({f"{cell.name} {arc}": reason for arc, reason in arcs_left_out.items()})
     if not body:
-        raise LibertyError("no cell has a complete set of arcs")
+        raise LibertyError("no cell has an arc with values")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(header_text(name, header, run, condition) + "".join(body) + "}\n")

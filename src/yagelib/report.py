@@ -273,27 +273,16 @@ def _grid_table(path, library, digest):
     return lines
 
 
-def write_report(results_path, signoff_report_path, reference_path, output, earlier=None, grid=None):
-    results = _load_json(results_path, "results")
-    signoff = _load_json(signoff_report_path, "signoff report")
-    reference = read_reference(reference_path)
+def match_signoff(results, signoff, signoff_report_path):
+    """Run, sign-off name, cells, library and its SHA-256, once the sign-off is shown to be of this
+    run's library as it stands."""
     try:
-        points = results["points"]
         run = results["run"]
         config = results["config"]
-        runs = int(results["runs"])
-        seconds = float(results["run_seconds"])
-        hits = int(results["cache_hits"])
-        verdict = signoff["verdict"]
-        figures = signoff["figures"]
-    except (KeyError, TypeError, ValueError):
-        raise ReportError("results or signoff report lacks a section") from None
-    if "kit_median_error_tt_constraints_pct" not in figures:
-        raise ReportError("signoff report has no kit median for constraints")
-
-    # match the sign-off to the run
+        cells = {row["cell"] for row in results["points"]}
+    except (KeyError, TypeError):
+        raise ReportError("results lack their run, configuration or points") from None
     try:
-        cells = {row["cell"] for row in points}
         name = signoff["name"]
         judged = judged_cells(signoff)
         libraries = read_libraries(signoff)
@@ -318,6 +307,29 @@ def write_report(results_path, signoff_report_path, reference_path, output, earl
         raise ReportError(f"{library} is missing") from None
     if digest != libraries[library]:
         raise ReportError(f"{library} has changed since signoff {name} read it")
+    return run, name, cells, library, digest
+
+
+def write_report(results_path, signoff_report_path, reference_path, output, earlier=None, grid=None):
+    results = _load_json(results_path, "results")
+    signoff = _load_json(signoff_report_path, "signoff report")
+    reference = read_reference(reference_path)
+    try:
+        points = results["points"]
+        run = results["run"]
+        config = results["config"]
+        runs = int(results["runs"])
+        seconds = float(results["run_seconds"])
+        hits = int(results["cache_hits"])
+        verdict = signoff["verdict"]
+        figures = signoff["figures"]
+    except (KeyError, TypeError, ValueError):
+        raise ReportError("results or signoff report lacks a section") from None
+    if "kit_median_error_tt_constraints_pct" not in figures:
+        raise ReportError("signoff report has no kit median for constraints")
+
+    # match the sign-off to the run
+    run, name, cells, library, digest = match_signoff(results, signoff, signoff_report_path)
 
     bisected = [row["runs"] for row in points if row["value"] is not None and not row["edge_limited"]]
     edge = [row for row in points if row["edge_limited"]]

@@ -15,7 +15,7 @@ from pathlib import Path
 from string import Template
 
 from . import kit as kitmodule
-from .arcs import LEVELS
+from .arcs import is_level
 
 @dataclass(frozen=True)
 class StepControl:
@@ -76,7 +76,7 @@ def _number(value):
 
 def _seconds(params):
     """Times are kept in ns, levels in V. Anything not a level is converted to seconds."""
-    return {name: (value if name in LEVELS else value * 1e-9) for name, value in params.items()}
+    return {name: (value if is_level(name) else value * 1e-9) for name, value in params.items()}
 
 
 class Deck:
@@ -275,7 +275,7 @@ def read_trace(path):
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 DONE = "@@done"
-SESSIONS_PER_WORKER = 4
+SESSIONS_PER_WORKER = 16
 
 
 class Session:

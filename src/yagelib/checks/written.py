@@ -121,7 +121,9 @@ def read_tables(text, cell_arcs):
             # expect the unconditional group and one per state with a pin condition
             expected = {"": tuple(state.name for state in arc.states)}
             if len(arc.states) > 1:
-                expected.update({state.when: (state.name,) for state in arc.states if state.when})
+                for state in arc.states:
+                    if state.when:
+                        expected[state.when] = expected.get(state.when, ()) + (state.name,)
             if set(tables) != set(expected):
                 raise WrittenError(f"{cell.name} {arc.name}: groups with when {sorted(tables)}, "
                                    f"expected {sorted(expected)}")

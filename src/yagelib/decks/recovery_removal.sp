@@ -16,7 +16,7 @@ Vdata ${data_net} 0 {data}
 
 * two preset cycles up to the level preset (the supply, or 0 for a clock quiet under reset),
 * then the reference edge
-Vclock ${clock_net} 0 PWL(0 0 {c1a} 0 {c1b} {preset} {c2a} {preset} {c2b} 0 {c3a} 0 {c3b} {preset} {c4a} {preset} {c4b} 0 {ra} 0 {rb} {vdd})
+Vclock ${clock_net} 0 PWL(0 {off} {c1a} {off} {c1b} {preset} {c2a} {preset} {c2b} {off} {c3a} {off} {c3b} {preset} {c4a} {preset} {c4b} {off} {ra} {off} {rb} {on})
 
 * asserted through the preset, released at the swept time
 Vasync ${async_net} 0 PWL(0 {asserted} {ya} {asserted} {yb} {released})

@@ -1,12 +1,21 @@
 # yagelib
 
-yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models, at the typical corner (`mos_tt`, 1.2 V, 25 °C). One Liberty file is written for each ageing condition as `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. This release writes the condition `fresh` for sg13g2_dfrbp_1 and sg13g2_dfrbpq_2. Each cell holds its area from the kit's LEF, its `ff` group, the pin functions and the `recovery_rising`, `removal_rising` and `min_pulse_width` groups. Delay arcs are not written yet.
+yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models, at the typical corner (`mos_tt`, 1.2 V, 25 °C). One Liberty file is written for each ageing condition as `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. This release writes the condition `fresh` for six cells. Each cell holds its area from the kit's LEF, its `ff` or `latch` group, the pin functions and its `recovery_rising` or `recovery_falling`, `removal_rising` or `removal_falling` and `min_pulse_width` groups. Delay arcs are not written yet.
+
+| cell | storage | reference edge | asynchronous pins | data paths |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | ff | CLK rising | RESET_B | D |
+| sg13g2_dfrbpq_2 | ff | CLK rising | RESET_B | D |
+| sg13g2_sdfrbp_2 | ff | CLK rising | RESET_B | D with SCE low, SCD with SCE high |
+| sg13g2_sdfbbp_1 | ff | CLK rising | RESET_B, SET_B | D with SCE low, SCD with SCE high |
+| sg13g2_dllrq_1 | latch | GATE_N rising (closing) | RESET_B | D |
+| sg13g2_dlhrq_1 | latch | GATE falling (closing) | RESET_B | D |
 
 ## Requirements
 
 | tool | used for |
 |---|---|
-| Python 3.11 or later | yagelib itself, with numpy, scipy and liberty-parser |
+| Python 3.11 or later | yagelib itself, with numpy, scipy, matplotlib and liberty-parser |
 | ngspice 45 | every measurement |
 | Yosys | mapping a small design onto each written library |
 | OpenSTA (`sta`) | linking the mapped design and reporting its checks |
@@ -33,10 +42,11 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 |---|---|
 | `yagelib run` | writes the fresh netlists to `build/netlists/tt/`, characterises every arc at every point of its committed index, saves `build/results/tt_fresh.json` and writes the Liberty files. With `--refine` it refines each index from the kit's first and writes it to `build/index/CELL.toml` |
 | `yagelib write` | writes the Liberty files again from the saved results |
-| `yagelib check tools` | maps `designs/shift4.v` onto each cell of each library with Yosys and links it in OpenSTA |
+| `yagelib check tools` | maps a small design onto each flop and latch of each library with Yosys and links it in OpenSTA |
 | `yagelib check grid` | reads every written table between its grid points as STA does and compares it with direct runs of every state |
 | `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
+| `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
@@ -45,10 +55,15 @@ Every measured edge is a straight ramp whose 20 to 80% time is the table's slew,
 
 | arc | start state | swept quantity | pass |
 |---|---|---|---|
-| recovery | RESET_B asserted, D high, the clock cycled twice or held low under reset (both are states) | release x before the clock edge | Q rises no later than 1.1 times the point's nominal delay after the clock edge and stays high to the window's end |
-| removal | as for recovery | release x after the clock edge | Q never crosses the threshold before the window's end |
-| clock high or low pulse | Q holds the opposite of D (both values of D are states) | width x between 50% crossings | Q takes D's level no later than 1.1 times its delay for a long pulse after the edge that launches it, and holds it |
-| RESET_B pulse | Q high, D high, the clock parked low or high (both are states) | width x | Q falls no later than 1.1 times its delay for a long pulse after the asserting edge, and stays low |
+| recovery (flops) | the asynchronous pin asserted, the data path loading the level opposite the forced one, the clock cycled twice or held low under the assertion (both are states) | release x before the clock edge | Q crosses towards the loaded level no later than 1.1 times the point's nominal delay after the clock edge and stays there to the window's end |
+| recovery (latches) | as for flops, the enable open, and cycled twice or left open under the assertion (both are states) | release x before the closing edge | Q crosses towards the loaded level no later than 1.1 times its delay with the early release, timed from the release, and stays there after the latch closes to the window's end |
+| removal | as for recovery | release x after the clock or closing edge | Q never crosses the threshold before the window's end |
+| clock or enable pulse | Q holds the opposite of the data path (both values are states) | width x between 50% crossings | Q takes the data's level no later than 1.1 times its delay for a long pulse after the edge that launches it, and holds it |
+| asynchronous pulse | Q at the level opposite the forced one, a flop's clock parked low or high (both are states), a latch's enable held closed | width x | Q crosses to the forced level no later than 1.1 times its delay for a long pulse after the asserting edge, and stays there |
+
+A flop's clock pulse is launched by the edge that captures, so its low pulse is timed from the trailing rising edge. A latch's enable pulse is launched by the opening edge, and only the open level is constrained (a high pulse of GATE, a low pulse of GATE_N), because a pulse to the closed level never moves Q. A transparent latch passes the release straight to Q, so its recovery is timed from the release and not from the closing edge. Timed from the closing edge, the 1.1 rule would give a latch a recovery near 2.2 ns, where the early release of the nominal run already loaded Q.
+
+A scan flop is measured through both data paths, D with SCE low and SCD with SCE high, and the deselected data input is held at the opposite level. Each path is a state with its own `when` (for example `D&!SCE`). Its two clock histories share that condition, so the group holds the worse of the two. On sg13g2_sdfbbp_1 the arcs of SET_B hold RESET_B released and those of RESET_B hold SET_B released, so both pins are never asserted at the start of a measurement. Its `ff` group carries `clear_preset_var1 : H` and `clear_preset_var2 : L`, because SET_B wins in the kit's Verilog model.
 
 The nominal delay is measured once per point, with the release 1 ns ahead of the arc's own bracket (2 ns before the clock edge) or with a pulse 1 ns longer than it. It does not follow a narrowed bracket, because the nominal delay of a low clock pulse moves with the pulse's length. The window ends 2.0 ns after the clock edge, or after the pulse's trailing edge. Without the 1.1 rule on recovery, recovery equals minus removal. Without it on pulses, a narrower clock pulse is accepted that leaves Q resolving slowly, as `tests/test_pulse_push_out.py` shows and prints.
 
@@ -64,7 +79,7 @@ Most points start from a prediction instead, with a bracket of ±5 ps around it.
 
 Every line is straight in the slews, as STA reads a table. The first state of recovery and of each pulse starts from the arc's own bracket at its first grid points, (0.0186, 0.0186), (0.0186, 0.51636) and (0.51636, 0.0186) ns for recovery and the two smallest slews for a pulse. Each other point of such a table waits until every point nearer the first corner has finished, so that a plane can be drawn through its neighbours. Every other table is predicted from a related table at the same point, plus a residual that its own finished points give. A later state is related to the arc's first state, with no residual to start from. The first state of removal is related to minus recovery, with a residual of 20 ps to start from, because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
 
-Each worker keeps one ngspice session in pipe mode for each of the last four decks and netlists it ran, so the kit's models are parsed once per worker and deck. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. An ngspice error or warning in a point's part of the log fails that point alone, and a session that ends fails the points still sent to it. `alterparam` would need a `reset`, which parses the whole model library again for every point. A failed run is never retried, cached or given a value, and a cell with any failed point is left out of the Liberty whole. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.02` and a largest step of 20 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `doc/performance.rst` gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+Each worker keeps one ngspice session in pipe mode for each of the last sixteen decks and netlists it ran, so the kit's models are parsed once per worker and deck. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. An ngspice error or warning in a point's part of the log fails that point alone, and a session that ends fails the points still sent to it. `alterparam` would need a `reset`, which parses the whole model library again for every point. A failed run is never retried, cached or given a value, and an arc with a failed point in any state is left out of the Liberty with all its states. `yagelib run` then lists it and exits non-zero. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.02` and a largest step of 20 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `doc/performance.rst` gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
 
 An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal.
 
@@ -78,7 +93,9 @@ The kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns) is too coarse 
 
 ## Checks
 
-`yagelib check tools` uses `designs/shift4.v`, a four-flop shift register with an active-low asynchronous reset. For each cell of a library, Yosys maps every flop onto that cell with `sta/yosys_map.tcl`, and OpenSTA links the netlist with `sta/link_check.tcl` under a 2 ns clock. The library fails when a flop is left unmapped, when OpenSTA prints any warning or error, or when a flop lacks its recovery, removal or clock pulse-width check. A tool that is missing, fails, times out or writes a report that cannot be read fails the check.
+`yagelib check tools` checks every cell of a library that has an `ff` or `latch` group, one cell at a time, with the other storage cells kept out. For a plain flop, Yosys maps `designs/shift4.v`, a four-flop shift register with an active-low asynchronous reset, with `sta/yosys_map.tcl`. For a latch, it maps four of Yosys's own latch cells with an active-low reset, whose enable polarity follows the cell's `enable`. Yosys's `dfflibmap` cannot map onto a flop whose `next_state` is an expression, so a scan flop is instantiated four times as a shift register (SCE tied low, every asynchronous pin on a port of its own), and the check says that it was not mapped by Yosys. OpenSTA then links the netlist with `sta/link_check.tcl` under a 2 ns clock.
+
+The cell fails when a storage element is left unmapped or cells outside the library remain, when either tool prints any warning or error, or when an instance lacks its recovery or removal check on any asynchronous pin, or its pulse-width checks (both clock levels of a flop, the open level of a latch's enable). A tool that is missing, fails, times out or writes a report that cannot be read fails the check.
 
 `yagelib check results` first pairs every measured recovery with the removal of the same state and point, and fails when their sum is not positive, because no release time would then violate both. It then reads every value of the written Liberty and measures it again in ngspice, for every state that its group covers. These runs are never answered from the cache, and a recovery or removal run is placed as the search's first bracket would place it, not where the search's last runs stood. Every state must pass 0.1 ps above the written value, a recovery or pulse with its delay within 1.1 times the point's nominal delay, and at least one state must fail 0.2 ps below it. The two margins are the bisection width and the half-step bound of the time step. A pulse whose width is its own ramp gets only the run above, because no shorter full-swing pulse exists.
 
