@@ -97,7 +97,41 @@ Both flops at the refined index
 Run ``98e6b09-84fbd0bb`` took 8.05 runs a bisected point and 0.48 s of batch wall time a run, so
 one flop at the refined index is planned at about 13 minutes of characterisation on two cores, and
 both flops with their checks at about 42 minutes. The CI sample therefore holds sg13g2_dfrbp_1 and
-sg13g2_dfrbpq_2 again.
+sg13g2_dfrbpq_2 again. The run of commit e8f6327 (run ``e8f6327-1f67106d``) measured these times,
+41.4 minutes in all, while six other cores of the machine ran a refinement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - install
+     - 24
+   * - characterise (886 points, 6807 runs in 208 rounds)
+     - 1696
+   * - tests
+     - 178
+   * - grid check (44 table values, 295 runs)
+     - 108
+   * - tool checks
+     - 1
+   * - results check (529 written values, 1756 runs)
+     - 365
+   * - pending check
+     - 0
+   * - ``signoff run``, faults included
+     - 112
+   * - report
+     - 1
+   * - total
+     - 2485
+
+The characterisation took 1.9 s of wall time a point. Planned at that rate from the counted points
+of their refined index in run RUNID_FULL, sg13g2_dlhrq_1 (LATCH_POINTS points) and sg13g2_sdfbbp_1
+(SDFBBP_POINTS points) would add about LATCH_MIN and SDFBBP_MIN minutes of characterisation, and their
+results check about as much again in proportion, so neither fits the 50 minute plan beside the two
+flops. The CI sample keeps the two flops, and ``signoff/pending`` lists the four cells that are
+characterised and signed off only by the full build.
 
 If the total passes 50 minutes again, the sample shrinks by count once more. No bound is loosened
 to save time.

@@ -192,3 +192,22 @@ def test_refine_cells_refuses_a_failed_point(header):
 
     with pytest.raises(refine.RefineError, match="failed at the kit's index"):
         refine.refine_cells(TableRunner(made_up), [cell], header, initial)
+
+
+def test_refine_cells_keeps_a_committed_index(header):
+    own = ((0.0186, 0.2, 0.51636, 1.263, 2.5074), (0.0186, 0.1, 0.51636, 1.263, 2.5074))
+    cell = cells.Cell(**{**cells.load_cell("sg13g2_dfrbp_1").__dict__, "index": {"recovery": own}})
+    runner = TableRunner(made_up)
+    initial = characterise.characterise_cells(runner, [cell], header)
+
+    refinements, tasks = refine.refine_cells(runner, [cell], header, initial, log=print,
+                                             keep={(cell.name, "recovery"): own})
+
+    # the kept arc is measured at its own index only, and the others are refined from the kit's
+    recovery = refinements[(cell.name, "recovery")]
+    assert recovery.kept and recovery.residual is None
+    assert [tuple(axis) for axis in recovery.axes] == list(own)
+    kept_points = {task.point for task in tasks if task.arc.name == "recovery"}
+    assert kept_points == {(c, r) for c in own[0] for r in own[1]}
+    assert not refinements[(cell.name, "removal")].kept
+    assert len(refinements[(cell.name, "removal")].axes[1]) > len(KIT)

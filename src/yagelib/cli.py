@@ -90,24 +90,26 @@ def command_run(arguments):
 
 def refine_index(measurer, cells, header, run):
     """Characterise at the kit's index, refine it, and write each cell's index for its description."""
-    from dataclasses import replace
-
     from .refine import refine_cells
 
-    kit_cells = [replace(cell, index={}) for cell in cells]
-    initial = characterise.characterise_cells(measurer, kit_cells, header)
-    refinements, tasks = refine_cells(measurer, kit_cells, header, initial)
+    # Arcs with an index in the description keep it. The others start from the kit's index.
+    keep = {(cell.name, arc): axes for cell in cells for arc, axes in cell.index.items()}
+    initial = characterise.characterise_cells(measurer, cells, header)
+    refinements, tasks = refine_cells(measurer, cells, header, initial, keep=keep)
     summary = {}
     folder = BUILD / "index"
     folder.mkdir(parents=True, exist_ok=True)
     for cell in cells:
-        lines = [f"# Slew index of each arc (ns), refined by run {run}", "[index]"]
+        lines = [f"# Slew index of each arc (ns), refined by run {run} where not kept", "[index]"]
         for arc in arcmodule.cell_arcs(cell):
             refinement = refinements[(cell.name, arc.name)]
             axes = [[round(value, 6) for value in axis] for axis in refinement.axes]
-            lines.append(f"{arc.name} = {json.dumps(axes)}")
+            lines.append(f"{arc.name} = {json.dumps(axes)}" + ("  # kept" if refinement.kept else ""))
             summary.setdefault(cell.name, {})[arc.name] = {"axes": axes, "residual": refinement.residual,
-                                                           "checked": refinement.checked}
+                                                           "checked": refinement.checked, "kept": refinement.kept}
+            if refinement.kept:
+                print(f"{cell.name} {arc.name}: {' x '.join(str(len(axis)) for axis in axes)} values kept from the description")
+                continue
             print(f"{cell.name} {arc.name}: {' x '.join(str(len(axis)) for axis in axes)} values, "
                   f"{refinement.checked} midpoint values checked, residual {refinement.residual * 1e3:.2f} ps")
         (folder / f"{cell.name}.toml").write_text("\n".join(lines) + "\n")

@@ -37,6 +37,7 @@ class Refinement:
     residual: float = 0.0
     checked: int = 0
     added: list = field(default_factory=list)
+    kept: bool = False
 
 
 def _grid(axes):
@@ -134,10 +135,11 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
     return result, values
 
 
-def refine_cells(measurer, cells, header, initial, log=print):
+def refine_cells(measurer, cells, header, initial, log=print, keep=None):
     """Refine the index of every arc of the cells, all arcs at once, from the tasks of a
-    characterisation at the kit's index. Returns {(cell, arc): Refinement} and the tasks of every
-    point of the refined grids."""
+    characterisation at the kit's index. An arc in keep, {(cell, arc): axes}, keeps that index and
+    is not refined. Returns {(cell, arc): Refinement} and the tasks of every point of the refined
+    grids."""
     from . import arcs as arcmodule
     from .characterise import new_task
     from .predict import predict
@@ -149,9 +151,15 @@ def refine_cells(measurer, cells, header, initial, log=print):
 
     # start one generator per arc
     generators, requests, arcs_of = {}, {}, {}
+    results = {}
+    keep = keep or {}
     for cell in cells:
         for arc in arcmodule.cell_arcs(cell):
             key = (cell.name, arc.name)
+            arcs_of[key] = (cell, arc)
+            if key in keep:
+                results[key] = Refinement([tuple(axis) for axis in keep[key]], residual=None, kept=True)
+                continue
             states = [state.name for state in arc.states]
             kit = [tuple(header.constraint_index)] * (2 if arc.kind in ("recovery", "removal") else 1)
             values = {state: {point: (task.search.value, task.search.edge_limited)
@@ -159,9 +167,7 @@ def refine_cells(measurer, cells, header, initial, log=print):
                               if (name, arc_name, state_name) == (cell.name, arc.name, state)} for state in states}
             fraction = header.slew_fraction if len(kit) == 1 else None
             generators[key] = refine_arc(arc.kind, kit, states, values=values, edge_fraction=fraction)
-            arcs_of[key] = (cell, arc)
 
-    results = {}
     for key, generator in generators.items():
         try:
             requests[key] = next(generator)

@@ -244,7 +244,10 @@ def _index_table(results):
             line = f"| {cell} | {arc} | {', '.join(f'{slew:g}' for slew in axes[0])} | {related} |"
             if refinement:
                 entry = refinement[cell][arc]
-                line += f" {entry['checked']} | {entry['residual'] * 1e3:.2f} |"
+                if entry.get("kept"):
+                    line += " kept from the description | none |"
+                else:
+                    line += f" {entry['checked']} | {entry['residual'] * 1e3:.2f} |"
             lines.append(line)
     return lines
 
