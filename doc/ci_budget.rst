@@ -126,12 +126,13 @@ sg13g2_dfrbpq_2 again. The run of commit e8f6327 (run ``e8f6327-1f67106d``) meas
    * - total
      - 2485
 
-The characterisation took 1.9 s of wall time a point. Planned at that rate from the counted points
-of their refined index in run RUNID_FULL, sg13g2_dlhrq_1 (LATCH_POINTS points) and sg13g2_sdfbbp_1
-(SDFBBP_POINTS points) would add about LATCH_MIN and SDFBBP_MIN minutes of characterisation, and their
-results check about as much again in proportion, so neither fits the 50 minute plan beside the two
-flops. The CI sample keeps the two flops, and ``signoff/pending`` lists the four cells that are
-characterised and signed off only by the full build.
+The characterisation took 1.9 s of wall time a point. Planned at that rate from the points that run
+``9249ac4-e23b4a9e`` counted at their committed index, sg13g2_dlhrq_1 (420 points) would add about
+13 minutes of characterisation and sg13g2_sdfbbp_1 (1690 points, four states of each of its two
+asynchronous pins) about 54 minutes, and their results checks about a fifth as much again. The
+latch would bring CI to about 57 minutes and the set-and-reset flop far past 60, so neither fits
+the 50 minute plan beside the two flops. The CI sample keeps the two flops, and
+``signoff/pending`` lists the four cells that only the full build characterises and signs off.
 
 If the total passes 50 minutes again, the sample shrinks by count once more. No bound is loosened
 to save time.

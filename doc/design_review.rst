@@ -59,7 +59,7 @@ First review
      - ``tests/test_worst.py`` (a latch's arcs are its recovery, removal, asynchronous pulse
        and the pulse of its open level only, and its asynchronous pulse state holds the enable
        closed), ``tests/test_timeline.py`` (the opening edge launches a latch's pulse), and the
-       latch characterisation of run RUNID_FULL
+       latch characterisation of run ``9249ac4-e23b4a9e``
    * - 5
      - A failed point in a batch deck prints the previous point's value.
      - medium

@@ -487,3 +487,18 @@ def test_grid_record_of_another_library_raises(tmp_path, change):
 
     with pytest.raises(ReportError, match="as it was before"):
         write_report(*write_inputs(tmp_path), tmp_path / "report.md", grid=grid)
+
+
+def test_cell_the_earlier_run_never_measured_is_named(tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER)
+    points = [dict(POINTS[0], state="d1"), dict(POINTS[0], cell=OTHER_CELL, state="d1")]
+    results = dict(FULL_RESULTS, points=points)
+    signoff = dict(signoff_report([CELL, OTHER_CELL]), name="yagelib-full")
+
+    text = write_report(*write_inputs(tmp_path, results=results, signoff=signoff), tmp_path / "report.md", earlier=path)
+
+    line = next(line for line in text.splitlines() if line.startswith("The values of run"))
+    print(line)
+    assert f"did not measure {OTHER_CELL}" in line
+    assert not any(line.startswith(f"| {OTHER_CELL} | recovery | 1 |") for line in text.splitlines())

@@ -210,13 +210,18 @@ def _difference_table(points, earlier):
         difference = row["value"] * 1000 - values[key]
         if arc not in worst or abs(difference) > abs(worst[arc][0]):
             worst[arc] = (difference, row["state"], row["point"])
-    arcs = {(row["cell"], row["arc"]) for row in points}
-    if set(worst) != arcs:
-        missing = ", ".join(" ".join(arc) for arc in sorted(arcs - set(worst)))
+    # Cells that the earlier run never measured are named, but every arc of a cell that it did
+    # measure must share a point with this run.
+    earlier_cells = {key[0] for key in values}
+    arcs = {(row["cell"], row["arc"]) for row in points if row["cell"] in earlier_cells}
+    if not worst or set(worst) != arcs:
+        missing = ", ".join(" ".join(arc) for arc in sorted(arcs - set(worst))) or "every arc"
         raise ReportError(f"run {run} shares no point with this run for {missing}")
+    new_cells = sorted({row["cell"] for row in points} - earlier_cells)
     lines = ["", f"## Difference from run {run}", "",
              f"The values of run {run} are read from its report, where they are rounded to 0.1 ps, and compared "
-             "at the points that both runs measured.", "",
+             "at the points that both runs measured."
+             + (f" Run {run} did not measure {', '.join(new_cells)}." if new_cells else ""), "",
              "| cell | arc | points compared | largest difference, this run minus the earlier (ps) | state | point (ns) |",
              "|---|---|---|---|---|---|"]
     for (cell, arc), (difference, state, point) in sorted(worst.items()):
