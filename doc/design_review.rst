@@ -74,8 +74,14 @@ First review
        every landing.
      - high
      - Recovery and pulse-width slack must fall along the series, and the direction of removal
-       is reported and held to direct runs. Not built yet, because it needs aged libraries.
-     - pending row ``check:sta_series``
+       is reported and held to direct runs. The steps of A are set so that direct runs move
+       recovery of sg13g2_dfrbp_1 by more than 3 ps at each step. At 30, 60 and 90 mV they moved
+       it by 2.62, 2.75 and 2.93 ps at (0.0186, 0.0186) ns, so the series became 36, 69 and
+       100 mV, which moved it by 3.12, 3.11 and 3.11 ps. The STA series itself needs aged
+       libraries and is not built yet.
+     - ``reports/ageing_tt.md`` (the steps of the series against 3 ps, from ``yagelib age``),
+       ``tests/test_ageing.py`` (steps just past and just inside 3 ps), and pending row
+       ``check:sta_series``
    * - 7
      - The accuracy allowances add up to more than the 3 ps bound, and nothing checks the
        written table off the grid.
@@ -90,8 +96,11 @@ First review
        ``clkneg``, and too few Sobol points under the cap.
      - medium
      - Unique group names, screening by the combined effect of dropped groups, and a cap of
-       8·d + 32. Not built yet, because it comes with ageing.
-     - pending rows of the ageing conditions
+       8·d + 32. The groups and their names are built. Screening and the cap come with the
+       surrogate.
+     - ``tests/test_stress.py`` (17 PMOS of sg13g2_dfrbp_1 in 12 groups with unique names, and
+       the patterns and stress probabilities of a netlist of our own checked by hand), and
+       pending row ``surrogate``
    * - 9
      - Dropping only the missing state of an arc leaves an optimistic unconditional group.
      - medium

@@ -12,11 +12,16 @@ from . import arcs as arcmodule
 from . import characterise, liberty, netlist, spice
 from .cells import CellError, load_cell
 from .arcs import MeasurementError
+from .ageing import AgeingError
 from .refine import RefineError
+from .stress import StressError
 from .report import ReportError
 from .kit import CORNERS, KitError, cell_area, find_kit, read_header
 
 BUILD = Path("build")
+
+# The STA design's pins see the smallest slew of the index
+AGE_SLEW = 0.0186
 
 
 class ConfigError(Exception):
@@ -253,6 +258,61 @@ def command_check(arguments):
     return 1 if failures else 0
 
 
+def command_age(arguments):
+    from . import ageing, ageing_report, stress
+
+    config, config_hash = load_config(arguments.config)
+    run = run_identifier(config_hash)
+    conditions = ageing.read_conditions(arguments.ageing)
+    series, reason = ageing.read_series(arguments.ageing, conditions)
+    print(f"run {run}: stress and direct aged runs of {', '.join(config['cells'])} at {', '.join(conditions)}")
+    kit = find_kit()
+    corner = CORNERS[config["corner"]]
+    header = read_header(kit.liberty(corner))
+    cells = [load_cell(name) for name in config["cells"]]
+    point = (AGE_SLEW, AGE_SLEW)
+
+    # stress, groups and aged netlists of each cell
+    netlists = {"fresh": {}}
+    stress_data = {}
+    for cell in cells:
+        fresh = netlist.write_fresh(kit, cell.name, corner, BUILD)
+        netlists["fresh"][cell.name] = fresh
+        states, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh, corner.section,
+                                        header.temperature, header.voltage)
+        shifts = {name: ageing.group_shifts(cell, states, groups, condition) for name, condition in conditions.items()}
+        stress_data[cell.name] = stress.save(BUILD / "stress" / f"{cell.name}.json", cell, states, groups, shifts)
+        print(f"{cell.name}: {sum(len(group.devices) for group in groups)} PMOS in {len(groups)} groups over "
+              f"{len(states)} static states, written to {BUILD / 'stress' / cell.name}.json")
+        for name in conditions:
+            netlists.setdefault(name, {})[cell.name] = ageing.write_aged(
+                kit, cell.name, corner, BUILD, fresh, ageing.device_shifts(groups, shifts[name]), name)
+
+    # the first state of every arc at the point, fresh and at every condition
+    measured = {}
+    for name, paths in netlists.items():
+        runner = spice.Runner(kit, BUILD / "age" / name, arguments.workers)
+        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"), paths,
+                                              log=lambda message: None)
+        tasks = []
+        for cell in cells:
+            for arc in arcmodule.cell_arcs(cell):
+                where = point if arc.kind in ("recovery", "removal") else point[:1]
+                tasks.append(characterise.new_task(cell, arc, arc.states[0], where, header))
+        measurer.run(tasks)
+        runner.close()
+        for task in tasks:
+            measured[(task.cell.name, task.arc.name, task.state.name, name)] = None if task.error else task.search.value
+            if task.error:
+                print(f"failed at {name}: {task.label()}: {task.error}")
+        print(f"{name}: {len(tasks)} points measured")
+
+    ageing_report.write(arguments.output, run, arguments.config, point, [cell.name for cell in cells], conditions,
+                        stress_data, measured, series, reason)
+    print(f"wrote {arguments.output}")
+    return 1 if any(value is None for value in measured.values()) else 0
+
+
 def command_report(arguments):
     from .report import signoff_name, write_report
 
@@ -302,6 +362,11 @@ def main(argv=None):
     report.add_argument("--folder", default="reports", help="folder of the kit report and its plots")
     report.add_argument("--against", help="an earlier report, whose values the new ones are compared with")
     commands.add_parser("bench", help="CPU time per bisected point, old and new settings side by side")
+    age = commands.add_parser("age", help="stress groups, aged netlists and direct aged runs at one point")
+    age.add_argument("--config", default="config/ci.toml")
+    age.add_argument("--ageing", default="config/ageing.toml")
+    age.add_argument("--workers", type=int, default=2)
+    age.add_argument("--output", default=str(BUILD / "reports" / "ageing_tt.md"))
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending", "grid"])
     check.add_argument("--config", default="config/ci.toml")
@@ -316,6 +381,8 @@ def main(argv=None):
             return command_report(arguments)
         if arguments.command == "bench":
             return command_bench()
+        if arguments.command == "age":
+            return command_age(arguments)
         if arguments.what == "results":
             return command_check_results(arguments)
         if arguments.what == "pending":
@@ -324,7 +391,7 @@ def main(argv=None):
             return command_check_grid(arguments)
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
-            MeasurementError) as error:
+            MeasurementError, AgeingError, StressError) as error:
         print(f"yagelib: {error}", file=sys.stderr)
         return 2
 

@@ -47,6 +47,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
+| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml` and measures every arc at one point on them |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
@@ -90,6 +91,18 @@ The kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns) is too coarse 
 `yagelib run --refine` makes the index by direct runs, one axis at a time. For each interval of an axis, the midpoint is run at every index value of the other axis and compared with linear interpolation along the axis. Where any state differs by more than a quarter of the bound (0.75 ps for recovery and removal, the larger of 1.25% and 0.5 ps for a pulse), the midpoint joins that axis only. This repeats until every midpoint agrees or the axis holds 10 values. A residual left at the cap is reported with the arc. A pulse table first gains, for each state, the slew where its bisected width meets the ramp, found by bisection on the slew to a quarter of the bound in width. CI measures at the committed index and does not refine.
 
 `yagelib check grid` reads every written table as STA does, linear in each slew between index values, at two points that are no index value: 37% into the first interval and 63% into the last interval of every axis. It runs every state there directly, holds the unconditional table to the worst state and each `when` table to its own state, and fails when any differs by more than the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses is left out of the library with all its states, and the check fails. This is an accuracy gate, so it never stands on `signoff/pending`.
+
+## Ageing
+
+Ageing enters as a threshold shift of PMOS groups. `yagelib age` runs every static state of a cell's inputs and stored bit, where a state is reached by loading the bit with a clock edge or an open enable and then settling the inputs at their levels. A state whose bit an asserted asynchronous pin or an open latch contradicts cannot be held, so it is not run. A PMOS is stressed in a state when its gate sits more than half the supply below the higher of its source and drain at the end of that run. Devices stressed in exactly the same states form a group, named after its gate net, with the first device added where several groups share a gate net. sg13g2_dfrbp_1 has 17 PMOS in 12 groups.
+
+`config/ageing.toml` gives each condition the static probability that each input is high, the inputs being independent, and A and the years. The stored bit is high with the probability that the next-state function is high, unless a pin forces it. A group's stress probability is the sum of the probabilities of its states, and its shift is
+
+    dVth = A (beta t / 10 years)^(1/4)
+
+after equation 10 of the reference survey (section 4.1). A is the shift of a device under continuous stress for 10 years. It stands in for foundry reliability data, and every report says so. The shift domain is 0 to 100 mV per group, so a condition whose continuous-stress shift after its years passes 100 mV is refused, as is any shift of a group past it.
+
+An aged netlist keeps the kit's subcircuit name and ports. Each shifted PMOS has its gate moved to a node of its own behind a DC source of the shift, positive at the device, so the PSP models stay untouched and no NMOS changes. `yagelib age` writes the groups to `build/stress/CELL.json`, the aged netlists to `build/netlists/CONDITION/CELL.sp`, and measures the first state of every arc at (0.0186, 0.0186) ns fresh and at every condition into `build/reports/ageing_tt.md`. Aged Liberty files are not written yet.
 
 ## Checks
 
