@@ -65,12 +65,14 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
                          + " | ".join(cells_text) + " |")
 
         # the series that STA walks
-        recovery_state = next((state for arc, state in keys if arc == "recovery"), None)
-        if recovery_state is None:
+        recovery_arc, recovery_state = next(((arc, state) for arc, state in keys
+                                             if arc == "recovery" or arc.endswith("_recovery")), (None, None))
+        if recovery_arc is None:
             continue
-        recovery = {name: measured.get((cell, "recovery", recovery_state, name)) for name in ["fresh"] + names}
-        lines += ["", f"Recovery ({recovery_state}) along the reset_idle series, against the {STEP_BOUND * 1e3:g} ps "
-                  "that each step must pass:", "", "| step | move (ps) | passes |", "|---|---|---|"]
+        recovery = {name: measured.get((cell, recovery_arc, recovery_state, name)) for name in ["fresh"] + names}
+        lines += ["", f"{recovery_arc} ({recovery_state}) along the series, against the {STEP_BOUND * 1e3:g} ps that "
+                  "each step must pass on the cell that sets the series:", "", "| step | move (ps) | passes |",
+                  "|---|---|---|"]
         try:
             steps = series_steps(recovery, series)
         except AgeingReportError as error:

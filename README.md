@@ -112,7 +112,7 @@ The cell fails when a storage element is left unmapped or cells outside the libr
 
 `yagelib check results` first pairs every measured recovery with the removal of the same state and point, and fails when their sum is not positive, because no release time would then violate both. It then reads every value of the written Liberty and measures it again in ngspice, for every state that its group covers. These runs are never answered from the cache, and a recovery or removal run is placed as the search's first bracket would place it, not where the search's last runs stood. Every state must pass 0.1 ps above the written value, a recovery or pulse with its delay within 1.1 times the point's nominal delay, and at least one state must fail 0.2 ps below it. The two margins are the bisection width and the half-step bound of the time step. A pulse whose width is its own ramp gets only the run above, because no shorter full-swing pulse exists.
 
-`tests/test_hand_check.py` brackets the product's recovery and removal at (0.0186, 0.0186), (0.0186, 2.5074) and (2.5074, 0.0186) ns and its low clock pulse at 0.0186 ns with decks of its own in `tests/cases/`, 0.5 ps to either side. For recovery and the pulse it measures the nominal delay in its own deck too, and the product's must lie within 1% of it.
+`tests/test_hand_check.py` brackets the product's recovery and removal at (0.0186, 0.0186), (0.0186, 2.5074) and (2.5074, 0.0186) ns and its low clock pulse at 0.0186 ns with decks of its own in `tests/cases/`, 0.5 ps to either side. For recovery and the pulse it measures the nominal delay in its own deck too, and the product's must lie within 1% of it. `tests/test_hand_check_latch.py` does the same for the recovery of sg13g2_dlhrq_1 at (0.0186, 0.0186) ns, timed from the release, in a deck of its own that closes the latch on a falling GATE. `tests/test_scan_paths.py` runs a scan flop's recovery and removal again with the deselected data input at the loaded level instead of the opposite one, and requires the same value within 0.2 ps.
 
 Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries with OpenSTA and Yosys, simulates the logic against the transistors, checks that each cell works at its constraints and is disturbed 30% short of them, and compares the constraints with the kit's typical tables, whose median error must stay within the specification's 25%.
 
