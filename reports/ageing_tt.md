@@ -1,0 +1,326 @@
+# NBTI ageing at the typical corner
+
+This report was written by `yagelib age` from run f012533-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
+
+Each group holds the PMOS devices that are stressed in exactly the same static states, a device being stressed where its gate sits more than half the supply below the higher of its source and drain. The shift of a group is A (beta t / 10 years)^(1/4), where beta is its stress probability.
+
+The series that STA walks is fresh, then reset_idle_36mv, reset_idle_69mv, reset_idle_100mv. A was first set to 30, 60 and 90 mV. Direct runs of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns moved recovery by 2.62, 2.75 and 2.93 ps at those steps, under the 3 ps bound. The series ends at 100 mV because the scan flops hold a group on SCE that is stressed 99.9% of the time, whose shift equals A. Recovery moves by 9.34 ps from fresh to 100 mV in all, so three steps above 3 ps leave about 0.1 ps each, and 36, 69 and 100 mV gave 3.12, 3.11 and 3.11 ps.
+
+## sg13g2_dfrbp_1
+
+17 PMOS in 12 groups over 12 static states.
+
+| group | devices | stressed in | beta reset_idle_36mv | beta reset_idle_69mv | beta reset_idle_100mv | beta clock_parked_low | beta clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| clkpos | XP11 | 2 states | 0.2497 | 0.2497 | 0.2497 | 0.4990 | 0.0005 |
+| net5 | XP12 XP14 XP15 | 8 states | 0.5005 | 0.5005 | 0.5005 | 0.5005 | 0.5005 |
+| reset_b | XP13 XP0 XP7 | 4 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| clkpos_XP4 | XP4 | 4 states | 0.2502 | 0.2502 | 0.2502 | 0.5000 | 0.0005 |
+| d | XP1 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| net4 | XP5 | 8 states | 0.5005 | 0.5005 | 0.5005 | 0.5005 | 0.5005 |
+| clkneg | XP6 | 4 states | 0.2502 | 0.2502 | 0.2502 | 0.0005 | 0.5000 |
+| clk | XP2 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.9990 | 0.0010 |
+| clkneg_XP3 | XP3 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.0010 | 0.9990 |
+| net6 | XP8 | 4 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+| clkneg_XP9 | XP9 | 2 states | 0.2497 | 0.2497 | 0.2497 | 0.0005 | 0.4990 |
+| net1 | XP16 XP10 | 4 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+
+| group | shift reset_idle_36mv (mV) | shift reset_idle_69mv (mV) | shift reset_idle_100mv (mV) | shift clock_parked_low (mV) | shift clock_parked_high (mV) |
+|---|---|---|---|---|---|
+| clkpos | 25.4 | 48.8 | 70.7 | 50.4 | 9.0 |
+| net5 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| reset_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| clkpos_XP4 | 25.5 | 48.8 | 70.7 | 50.5 | 9.0 |
+| d | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| net4 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| clkneg | 25.5 | 48.8 | 70.7 | 9.0 | 50.5 |
+| clk | 30.3 | 58.0 | 84.1 | 60.0 | 10.7 |
+| clkneg_XP3 | 30.3 | 58.0 | 84.1 | 10.7 | 60.0 |
+| net6 | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| clkneg_XP9 | 25.4 | 48.8 | 70.7 | 9.0 | 50.4 |
+| net1 | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+
+Constraints at 0.0186/0.0186 ns, measured directly on the aged netlists, in ps, with the move from fresh in parentheses.
+
+| arc | state | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | clock_parked_low | clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| clock_high | capture0 | 68.96 | 70.49 (+1.53) | 71.89 (+2.93) | 73.30 (+4.33) | 68.23 (-0.73) | 75.37 (+6.41) |
+| clock_low | capture0 | 149.35 | 156.43 (+7.08) | 163.69 (+14.34) | 171.32 (+21.97) | 165.95 (+16.60) | 153.38 (+4.03) |
+| recovery | d1_clocked | 129.94 | 133.06 (+3.11) | 136.17 (+6.23) | 139.28 (+9.34) | 136.84 (+6.90) | 134.52 (+4.58) |
+| removal | d1_clocked | -102.97 | -104.92 (-1.95) | -106.75 (-3.78) | -108.58 (-5.62) | -107.36 (-4.39) | -105.53 (-2.56) |
+| reset_b_pulse | clk0 | 96.61 | 97.59 (+0.98) | 98.50 (+1.89) | 99.36 (+2.75) | 98.26 (+1.65) | 98.38 (+1.77) |
+
+recovery (d1_clocked) along the series, against the 3 ps that each step must pass on the cell that sets the series:
+
+| step | move (ps) | passes |
+|---|---|---|
+| fresh to reset_idle_36mv | +3.11 | yes |
+| reset_idle_36mv to reset_idle_69mv | +3.11 | yes |
+| reset_idle_69mv to reset_idle_100mv | +3.11 | yes |
+
+## sg13g2_dfrbpq_2
+
+16 PMOS in 12 groups over 12 static states.
+
+| group | devices | stressed in | beta reset_idle_36mv | beta reset_idle_69mv | beta reset_idle_100mv | beta clock_parked_low | beta clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| clkpos | XP11 | 2 states | 0.2497 | 0.2497 | 0.2497 | 0.4990 | 0.0005 |
+| net5 | XP12 XP14 | 8 states | 0.5005 | 0.5005 | 0.5005 | 0.5005 | 0.5005 |
+| reset_b | XP13 XP0 XP7 | 4 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| clkpos_XP4 | XP4 | 4 states | 0.2502 | 0.2502 | 0.2502 | 0.5000 | 0.0005 |
+| d | XP1 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| net4 | XP5 | 8 states | 0.5005 | 0.5005 | 0.5005 | 0.5005 | 0.5005 |
+| clkneg | XP6 | 4 states | 0.2502 | 0.2502 | 0.2502 | 0.0005 | 0.5000 |
+| clk | XP2 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.9990 | 0.0010 |
+| clkneg_XP3 | XP3 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.0010 | 0.9990 |
+| net6 | XP8 | 4 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+| clkneg_XP9 | XP9 | 2 states | 0.2497 | 0.2497 | 0.2497 | 0.0005 | 0.4990 |
+| net1 | XP15 XP10 | 4 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+
+| group | shift reset_idle_36mv (mV) | shift reset_idle_69mv (mV) | shift reset_idle_100mv (mV) | shift clock_parked_low (mV) | shift clock_parked_high (mV) |
+|---|---|---|---|---|---|
+| clkpos | 25.4 | 48.8 | 70.7 | 50.4 | 9.0 |
+| net5 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| reset_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| clkpos_XP4 | 25.5 | 48.8 | 70.7 | 50.5 | 9.0 |
+| d | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| net4 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| clkneg | 25.5 | 48.8 | 70.7 | 9.0 | 50.5 |
+| clk | 30.3 | 58.0 | 84.1 | 60.0 | 10.7 |
+| clkneg_XP3 | 30.3 | 58.0 | 84.1 | 10.7 | 60.0 |
+| net6 | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| clkneg_XP9 | 25.4 | 48.8 | 70.7 | 9.0 | 50.4 |
+| net1 | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+
+Constraints at 0.0186/0.0186 ns, measured directly on the aged netlists, in ps, with the move from fresh in parentheses.
+
+| arc | state | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | clock_parked_low | clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| clock_high | capture0 | 61.21 | 62.25 (+1.04) | 63.29 (+2.08) | 64.33 (+3.11) | 60.30 (-0.92) | 66.10 (+4.88) |
+| clock_low | capture0 | 147.09 | 154.05 (+6.96) | 161.25 (+14.16) | 168.76 (+21.67) | 163.45 (+16.36) | 151.06 (+3.97) |
+| recovery | d1_clocked | 132.39 | 135.93 (+3.54) | 139.47 (+7.08) | 143.07 (+10.68) | 139.47 (+7.08) | 137.82 (+5.43) |
+| removal | d1_clocked | -100.65 | -102.48 (-1.83) | -104.19 (-3.54) | -105.90 (-5.25) | -104.74 (-4.09) | -102.97 (-2.32) |
+| reset_b_pulse | clk0 | 81.42 | 82.45 (+1.04) | 83.37 (+1.95) | 84.22 (+2.81) | 83.12 (+1.71) | 83.25 (+1.83) |
+
+recovery (d1_clocked) along the series, against the 3 ps that each step must pass on the cell that sets the series:
+
+| step | move (ps) | passes |
+|---|---|---|
+| fresh to reset_idle_36mv | +3.54 | yes |
+| reset_idle_36mv to reset_idle_69mv | +3.54 | yes |
+| reset_idle_69mv to reset_idle_100mv | +3.60 | yes |
+
+## sg13g2_sdfrbp_2
+
+23 PMOS in 17 groups over 48 static states.
+
+| group | devices | stressed in | beta reset_idle_36mv | beta reset_idle_69mv | beta reset_idle_100mv | beta clock_parked_low | beta clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| sce | XP1 XP0 | 24 states | 0.9990 | 0.9990 | 0.9990 | 0.9990 | 0.9990 |
+| sceb | XP3 | 24 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| scd | XP4 | 18 states | 0.2503 | 0.2503 | 0.2503 | 0.2502 | 0.2503 |
+| d | XP2 | 18 states | 0.4998 | 0.4998 | 0.4998 | 0.4998 | 0.4998 |
+| db | XP5 | 24 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| clkpos | XP17 | 8 states | 0.2498 | 0.2498 | 0.2498 | 0.4990 | 0.0005 |
+| net5 | XP18 XP20 XP21 | 32 states | 0.5005 | 0.5005 | 0.5005 | 0.5005 | 0.5005 |
+| reset_b | XP19 XP6 XP13 | 16 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| clkpos_XP10 | XP10 | 16 states | 0.2503 | 0.2503 | 0.2503 | 0.5000 | 0.0005 |
+| dbb | XP7 | 24 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| net4 | XP11 | 32 states | 0.5005 | 0.5005 | 0.5005 | 0.5005 | 0.5005 |
+| clkneg | XP12 | 16 states | 0.2503 | 0.2503 | 0.2503 | 0.0005 | 0.5000 |
+| clk | XP8 | 24 states | 0.5000 | 0.5000 | 0.5000 | 0.9990 | 0.0010 |
+| clkneg_XP9 | XP9 | 24 states | 0.5000 | 0.5000 | 0.5000 | 0.0010 | 0.9990 |
+| net6 | XP14 | 16 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+| clkneg_XP15 | XP15 | 8 states | 0.2498 | 0.2498 | 0.2498 | 0.0005 | 0.4990 |
+| net1 | XP22 XP16 | 16 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+
+| group | shift reset_idle_36mv (mV) | shift reset_idle_69mv (mV) | shift reset_idle_100mv (mV) | shift clock_parked_low (mV) | shift clock_parked_high (mV) |
+|---|---|---|---|---|---|
+| sce | 36.0 | 69.0 | 100.0 | 60.0 | 60.0 |
+| sceb | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| scd | 25.5 | 48.8 | 70.7 | 42.4 | 42.4 |
+| d | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| db | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| clkpos | 25.4 | 48.8 | 70.7 | 50.4 | 9.0 |
+| net5 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| reset_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| clkpos_XP10 | 25.5 | 48.8 | 70.7 | 50.5 | 9.0 |
+| dbb | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| net4 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| clkneg | 25.5 | 48.8 | 70.7 | 9.0 | 50.5 |
+| clk | 30.3 | 58.0 | 84.1 | 60.0 | 10.7 |
+| clkneg_XP9 | 30.3 | 58.0 | 84.1 | 10.7 | 60.0 |
+| net6 | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| clkneg_XP15 | 25.4 | 48.8 | 70.7 | 9.0 | 50.4 |
+| net1 | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+
+Constraints at 0.0186/0.0186 ns, measured directly on the aged netlists, in ps, with the move from fresh in parentheses.
+
+| arc | state | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | clock_parked_low | clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| clock_high | capture0_d | 89.17 | 91.55 (+2.38) | 93.87 (+4.70) | 96.12 (+6.96) | 89.17 (+0.00) | 97.96 (+8.79) |
+| clock_low | capture0_d | 149.47 | 156.55 (+7.08) | 163.87 (+14.40) | 171.56 (+22.09) | 166.07 (+16.60) | 153.56 (+4.09) |
+| recovery | d1_clocked | 128.11 | 131.04 (+2.93) | 133.91 (+5.80) | 136.78 (+8.67) | 134.89 (+6.77) | 132.26 (+4.15) |
+| removal | d1_clocked | -105.96 | -107.97 (-2.01) | -109.92 (-3.97) | -111.88 (-5.92) | -110.60 (-4.64) | -108.64 (-2.69) |
+| reset_b_pulse | clk0 | 107.54 | 108.45 (+0.92) | 109.25 (+1.71) | 109.98 (+2.44) | 109.00 (+1.46) | 109.13 (+1.59) |
+
+recovery (d1_clocked) along the series, against the 3 ps that each step must pass on the cell that sets the series:
+
+| step | move (ps) | passes |
+|---|---|---|
+| fresh to reset_idle_36mv | +2.93 | no |
+| reset_idle_36mv to reset_idle_69mv | +2.87 | no |
+| reset_idle_69mv to reset_idle_100mv | +2.87 | no |
+
+## sg13g2_sdfbbp_1
+
+24 PMOS in 16 groups over 80 static states.
+
+| group | devices | stressed in | beta reset_idle_36mv | beta reset_idle_69mv | beta reset_idle_100mv | beta clock_parked_low | beta clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| reset_b | XP1 | 32 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| dbblatch2 | XP19 XP23 | 48 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| set_b | XP20 XP11 | 32 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| clkb | XP3 | 40 states | 0.5000 | 0.5000 | 0.5000 | 0.0010 | 0.9990 |
+| sce | XP0 XP6 | 40 states | 0.9990 | 0.9990 | 0.9990 | 0.9990 | 0.9990 |
+| d | XP7 | 30 states | 0.4998 | 0.4998 | 0.4998 | 0.4998 | 0.4998 |
+| clkb_XP13 | XP13 XP15 | 16 states | 0.2500 | 0.2500 | 0.2500 | 0.0005 | 0.4995 |
+| dblatchm | XP12 XP14 | 32 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| pre_q | XP21 XP22 XP16 | 32 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| resetbb | XP18 XP9 | 48 states | 0.9990 | 0.9990 | 0.9990 | 0.9990 | 0.9990 |
+| scd | XP4 | 40 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| clk | XP2 | 40 states | 0.5000 | 0.5000 | 0.5000 | 0.9990 | 0.0010 |
+| dbbtg | XP10 | 40 states | 0.4998 | 0.4998 | 0.4998 | 0.4995 | 0.5000 |
+| clkbb | XP8 | 20 states | 0.2500 | 0.2500 | 0.2500 | 0.4995 | 0.0005 |
+| sceb | XP5 | 20 states | 0.0005 | 0.0005 | 0.0005 | 0.0005 | 0.0005 |
+| clkbb_XP17 | XP17 | 16 states | 0.2500 | 0.2500 | 0.2500 | 0.4995 | 0.0005 |
+
+| group | shift reset_idle_36mv (mV) | shift reset_idle_69mv (mV) | shift reset_idle_100mv (mV) | shift clock_parked_low (mV) | shift clock_parked_high (mV) |
+|---|---|---|---|---|---|
+| reset_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| dbblatch2 | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| set_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| clkb | 30.3 | 58.0 | 84.1 | 10.7 | 60.0 |
+| sce | 36.0 | 69.0 | 100.0 | 60.0 | 60.0 |
+| d | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| clkb_XP13 | 25.5 | 48.8 | 70.7 | 9.0 | 50.4 |
+| dblatchm | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| pre_q | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| resetbb | 36.0 | 69.0 | 100.0 | 60.0 | 60.0 |
+| scd | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| clk | 30.3 | 58.0 | 84.1 | 60.0 | 10.7 |
+| dbbtg | 30.3 | 58.0 | 84.1 | 50.4 | 50.5 |
+| clkbb | 25.5 | 48.8 | 70.7 | 50.4 | 9.0 |
+| sceb | 5.4 | 10.3 | 15.0 | 9.0 | 9.0 |
+| clkbb_XP17 | 25.5 | 48.8 | 70.7 | 50.4 | 9.0 |
+
+Constraints at 0.0186/0.0186 ns, measured directly on the aged netlists, in ps, with the move from fresh in parentheses.
+
+| arc | state | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | clock_parked_low | clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| clock_high | capture0_d | 105.52 | 108.82 (+3.30) | 112.12 (+6.59) | 115.53 (+10.01) | 106.32 (+0.79) | 114.62 (+9.09) |
+| clock_low | capture0_d | 177.42 | 185.85 (+8.42) | 194.45 (+17.03) | 203.49 (+26.06) | 194.70 (+17.27) | 185.91 (+8.48) |
+| reset_b_pulse | clk0 | 145.93 | 148.13 (+2.20) | 150.32 (+4.39) | 152.52 (+6.59) | 150.02 (+4.09) | 148.61 (+2.69) |
+| reset_b_recovery | d1_clocked | 76.72 | 81.12 (+4.39) | 85.63 (+8.91) | 90.39 (+13.67) | 86.79 (+10.07) | 83.74 (+7.02) |
+| reset_b_removal | d1_clocked | -44.80 | -47.36 (-2.56) | -49.87 (-5.07) | -52.49 (-7.69) | -50.60 (-5.80) | -48.89 (-4.09) |
+| set_b_pulse | clk0 | 92.52 | 93.56 (+1.04) | 94.54 (+2.01) | 95.39 (+2.87) | 94.23 (+1.71) | 94.35 (+1.83) |
+| set_b_recovery | d0_clocked | 37.84 | 38.88 (+1.04) | 39.86 (+2.01) | 40.77 (+2.93) | 40.65 (+2.81) | 39.18 (+1.34) |
+| set_b_removal | d0_clocked | 22.28 | 24.05 (+1.77) | 25.70 (+3.42) | 27.40 (+5.13) | 22.03 (-0.24) | 26.79 (+4.52) |
+
+reset_b_recovery (d1_clocked) along the series, against the 3 ps that each step must pass on the cell that sets the series:
+
+| step | move (ps) | passes |
+|---|---|---|
+| fresh to reset_idle_36mv | +4.39 | yes |
+| reset_idle_36mv to reset_idle_69mv | +4.52 | yes |
+| reset_idle_69mv to reset_idle_100mv | +4.76 | yes |
+
+## sg13g2_dllrq_1
+
+10 PMOS in 9 groups over 10 static states.
+
+| group | devices | stressed in | beta reset_idle_36mv | beta reset_idle_69mv | beta reset_idle_100mv | beta clock_parked_low | beta clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| db | XP3 | 5 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| reset_b | XP8 | 4 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| gate_n | XP0 | 4 states | 0.5000 | 0.5000 | 0.5000 | 0.9990 | 0.0010 |
+| qint_b | XP5 XP9 | 3 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+| qint | XP7 | 6 states | 0.5002 | 0.5002 | 0.5002 | 0.5000 | 0.5005 |
+| gnbb | XP4 | 2 states | 0.2500 | 0.2500 | 0.2500 | 0.4995 | 0.0005 |
+| d | XP2 | 5 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| gnb | XP1 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.0010 | 0.9990 |
+| gnb_XP6 | XP6 | 2 states | 0.2497 | 0.2497 | 0.2497 | 0.0005 | 0.4990 |
+
+| group | shift reset_idle_36mv (mV) | shift reset_idle_69mv (mV) | shift reset_idle_100mv (mV) | shift clock_parked_low (mV) | shift clock_parked_high (mV) |
+|---|---|---|---|---|---|
+| db | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| reset_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| gate_n | 30.3 | 58.0 | 84.1 | 60.0 | 10.7 |
+| qint_b | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| qint | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| gnbb | 25.5 | 48.8 | 70.7 | 50.4 | 9.0 |
+| d | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| gnb | 30.3 | 58.0 | 84.1 | 10.7 | 60.0 |
+| gnb_XP6 | 25.4 | 48.8 | 70.7 | 9.0 | 50.4 |
+
+Constraints at 0.0186/0.0186 ns, measured directly on the aged netlists, in ps, with the move from fresh in parentheses.
+
+| arc | state | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | clock_parked_low | clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| enable_low | capture0 | 87.03 | 90.81 (+3.78) | 94.66 (+7.63) | 98.63 (+11.60) | 95.33 (+8.30) | 89.53 (+2.50) |
+| recovery | d1_clocked | -11.41 | -12.33 (-0.92) | -13.49 (-2.08) | -14.77 (-3.36) | -6.04 (+5.37) | -16.97 (-5.55) |
+| removal | d1_clocked | 35.22 | 37.23 (+2.01) | 39.18 (+3.97) | 41.26 (+6.04) | 35.40 (+0.18) | 39.98 (+4.76) |
+| reset_b_pulse | gate_n1 | 76.41 | 77.26 (+0.85) | 78.00 (+1.59) | 78.73 (+2.32) | 77.88 (+1.46) | 77.81 (+1.40) |
+
+recovery (d1_clocked) along the series, against the 3 ps that each step must pass on the cell that sets the series:
+
+| step | move (ps) | passes |
+|---|---|---|
+| fresh to reset_idle_36mv | -0.92 | no |
+| reset_idle_36mv to reset_idle_69mv | -1.16 | no |
+| reset_idle_69mv to reset_idle_100mv | -1.28 | no |
+
+## sg13g2_dlhrq_1
+
+10 PMOS in 9 groups over 10 static states.
+
+| group | devices | stressed in | beta reset_idle_36mv | beta reset_idle_69mv | beta reset_idle_100mv | beta clock_parked_low | beta clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| db | XP3 | 5 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| reset_b | XP8 | 4 states | 0.0010 | 0.0010 | 0.0010 | 0.0010 | 0.0010 |
+| gate_bb | XP6 | 2 states | 0.2497 | 0.2497 | 0.2497 | 0.4990 | 0.0005 |
+| qint_b | XP9 XP5 | 3 states | 0.4995 | 0.4995 | 0.4995 | 0.4995 | 0.4995 |
+| gate | XP0 | 6 states | 0.5000 | 0.5000 | 0.5000 | 0.9990 | 0.0010 |
+| d | XP2 | 5 states | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| gate_b | XP4 | 2 states | 0.2500 | 0.2500 | 0.2500 | 0.0005 | 0.4995 |
+| gate_b_XP1 | XP1 | 4 states | 0.5000 | 0.5000 | 0.5000 | 0.0010 | 0.9990 |
+| qint | XP7 | 6 states | 0.5002 | 0.5002 | 0.5002 | 0.5005 | 0.5000 |
+
+| group | shift reset_idle_36mv (mV) | shift reset_idle_69mv (mV) | shift reset_idle_100mv (mV) | shift clock_parked_low (mV) | shift clock_parked_high (mV) |
+|---|---|---|---|---|---|
+| db | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| reset_b | 6.4 | 12.3 | 17.8 | 10.7 | 10.7 |
+| gate_bb | 25.4 | 48.8 | 70.7 | 50.4 | 9.0 |
+| qint_b | 30.3 | 58.0 | 84.1 | 50.4 | 50.4 |
+| gate | 30.3 | 58.0 | 84.1 | 60.0 | 10.7 |
+| d | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+| gate_b | 25.5 | 48.8 | 70.7 | 9.0 | 50.4 |
+| gate_b_XP1 | 30.3 | 58.0 | 84.1 | 10.7 | 60.0 |
+| qint | 30.3 | 58.0 | 84.1 | 50.5 | 50.5 |
+
+Constraints at 0.0186/0.0186 ns, measured directly on the aged netlists, in ps, with the move from fresh in parentheses.
+
+| arc | state | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | clock_parked_low | clock_parked_high |
+|---|---|---|---|---|---|---|---|
+| enable_high | capture0 | 62.07 | 62.86 (+0.79) | 63.65 (+1.59) | 64.39 (+2.32) | 60.24 (-1.83) | 67.99 (+5.92) |
+| recovery | d1_clocked | -9.03 | -10.19 (-1.16) | -11.35 (-2.32) | -12.63 (-3.60) | -12.15 (-3.11) | -8.12 (+0.92) |
+| removal | d1_clocked | 19.53 | 21.97 (+2.44) | 24.41 (+4.88) | 26.98 (+7.45) | 24.96 (+5.43) | 20.32 (+0.79) |
+| reset_b_pulse | gate0 | 76.29 | 77.14 (+0.85) | 77.88 (+1.59) | 78.61 (+2.32) | 77.69 (+1.40) | 77.75 (+1.46) |
+
+recovery (d1_clocked) along the series, against the 3 ps that each step must pass on the cell that sets the series:
+
+| step | move (ps) | passes |
+|---|---|---|
+| fresh to reset_idle_36mv | -1.16 | no |
+| reset_idle_36mv to reset_idle_69mv | -1.16 | no |
+| reset_idle_69mv to reset_idle_100mv | -1.28 | no |
