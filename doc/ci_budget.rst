@@ -126,6 +126,10 @@ sg13g2_dfrbpq_2 again. The run of commit e8f6327 (run ``e8f6327-1f67106d``) meas
    * - total
      - 2485
 
+The run of commit 8b2ee10 (run ``8b2ee10-1f67106d``), with the new cells' code and their tests,
+took 2520 s in all. Its characterisation took 1718 s, its tests 198 s, its results check 353 s and
+``signoff run`` with its eight planted faults 130 s.
+
 The characterisation took 1.9 s of wall time a point. Planned at that rate from the points that run
 ``9249ac4-e23b4a9e`` counted at their committed index, sg13g2_dlhrq_1 (420 points) would add about
 13 minutes of characterisation and sg13g2_sdfbbp_1 (1690 points, four states of each of its two

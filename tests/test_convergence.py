@@ -59,7 +59,7 @@ def search_both_steps(make_characteriser, cell, header, arc_state):
     fine = {}
     for case, task, row in zip(CASES, coarse, coarse_rows):
         if row["error"] is None:
-            low, high = task.search.low, task.search.high
+            low, high = task.search.interval()
             fine[label(case)] = characterise.new_task(cell, task.arc, task.state, task.point, header,
                                                       around=(low + high) / 2, span=(high - low) / 2)
     print(f"searching {len(fine)} points at half the step")
