@@ -76,9 +76,9 @@ First review
      - Recovery and pulse-width slack must fall along the series, and the direction of removal
        is reported and held to direct runs. The steps of A are set so that direct runs move
        recovery of sg13g2_dfrbp_1 by more than 3 ps at each step. At 30, 60 and 90 mV they moved
-       it by 2.62, 2.75 and 2.93 ps at (0.0186, 0.0186) ns, so the series became 36, 69 and
-       100 mV, which moved it by 3.12, 3.11 and 3.11 ps. The STA series itself needs aged
-       libraries and is not built yet.
+       it by 2.62, 2.75 and 2.93 ps at (0.0186, 0.0186) ns in run ``da6ed1f+-1f67106d``, so the
+       series became 36, 69 and 100 mV, which moved it by 3.11 ps at each step in run
+       ``f012533-e23b4a9e``. The STA series itself needs aged libraries and is not built yet.
      - ``reports/ageing_tt.md`` (the steps of the series against 3 ps, from ``yagelib age``),
        ``tests/test_ageing.py`` (steps just past and just inside 3 ps), and pending row
        ``check:sta_series``

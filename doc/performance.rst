@@ -53,15 +53,20 @@ commit 98e6b09 gave these ratios.
 .. list-table::
    :header-rows: 1
 
-   * - ratio
+   * - run
+     - ratio
      - cores 2 and 3 shared with
-   * - 3.32
+   * - ``ed80e88+-bench``, the sessions and late ends not yet committed
+     - 3.32
      - nothing
-   * - 2.85
+   * - ``98e6b09-bench``
+     - 2.85
      - ``yagelib check grid`` on six other cores
-   * - 3.12
+   * - ``98e6b09+-bench``, the cell descriptions of the next commit not yet committed
+     - 3.12
      - nothing
-   * - 3.15
+   * - ``98e6b09+-bench``, the same
+     - 3.15
      - nothing
 
 The goal of 3 is met on a quiet machine, and missed by 5% while six other cores ran ngspice. Three

@@ -104,3 +104,23 @@ def test_planted_failure_stays_in_its_point(recovery, header, cell, netlist_path
         for (time, direction), (lone_time, lone_direction) in zip(first, second):
             assert direction == lone_direction
             assert time == pytest.approx(lone_time, abs=1e-6)
+
+
+# a circuit that does not load cleanly
+def test_load_error_fails_every_point_of_the_session(recovery, header, cell, netlist_path, work_folder):
+    characteriser, deck, arc, state = recovery
+    jobs = recovery_jobs(header, cell, arc, state, [((SLEWS[0], SLEWS[0]), HIGH), ((SLEWS[0], SLEWS[0]), LOW)])
+
+    # give the circuit an element whose value names no parameter
+    broken = spice.Deck.__new__(spice.Deck)
+    broken.name, broken.output_net = deck.name, deck.output_net
+    broken.text = deck.text.replace("* supply and cell", "* supply and cell\nCbroken vdd 0 {nosuchvalue}", 1)
+    assert broken.text != deck.text
+    runner = spice.Runner(characteriser.kit, work_folder("load_error"), 1)
+
+    outcomes = runner.run_batch(broken, netlist_path, [job for _, job in jobs])
+    runner.close()
+
+    for outcome in outcomes:
+        print(f"outcome: {outcome.error}")
+        assert outcome.trace is None and outcome.error

@@ -275,6 +275,7 @@ def read_trace(path):
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 DONE = "@@done"
+LOADED = "@@loaded"
 SESSIONS_PER_WORKER = 16
 
 
@@ -293,7 +294,10 @@ class Session:
         shutil.copy(netlist_path, self.folder / Path(netlist_path).name)
         (self.folder / "circuit.sp").write_text(deck.circuit(job))
         self.count = 0
-        self.ended = None
+        self.ended = self._load_check(kit, deck, job)
+        if self.ended:
+            self.process = None
+            return
         try:
             self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", "circuit.sp"], cwd=self.folder,
                                             env=kit.environment(), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -301,6 +305,24 @@ class Session:
         except FileNotFoundError:
             self.process = None
             self.ended = "ngspice or stdbuf is not on PATH"
+
+    def _load_check(self, kit, deck, job):
+        """Why the circuit does not load cleanly, or None. In pipe mode ngspice asks on stdin
+        whether to run a circuit with parameter errors and reads the points' commands as answers,
+        so the circuit is first loaded in batch mode with one operating point."""
+        text = deck.circuit(job).replace(".control\n", f".control\nop\necho {LOADED}\n", 1)
+        (self.folder / "load_check.sp").write_text(text)
+        try:
+            result = subprocess.run(["ngspice", "-b", "load_check.sp"], cwd=self.folder, env=kit.environment(),
+                                    stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        except FileNotFoundError:
+            return "ngspice is not on PATH"
+        log = result.stdout + result.stderr
+        (self.folder / "load_check.log").write_text(log)
+        failure = point_failure(log)
+        if result.returncode != 0 or failure or LOADED not in log.splitlines():
+            return f"the circuit did not load cleanly (exit {result.returncode}): {failure or 'no load marker'}"
+        return None
 
     def run(self, deck, job):
         """The outcome of one point and the log text that ngspice wrote for it."""
