@@ -1,10 +1,10 @@
 # NBTI ageing at the typical corner
 
-This report was written by `yagelib age` from run f012533-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
+This report was written by `yagelib age` from run b3829dc-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
 
 Each group holds the PMOS devices that are stressed in exactly the same static states, a device being stressed where its gate sits more than half the supply below the higher of its source and drain. The shift of a group is A (beta t / 10 years)^(1/4), where beta is its stress probability.
 
-The series that STA walks is fresh, then reset_idle_36mv, reset_idle_69mv, reset_idle_100mv. A was first set to 30, 60 and 90 mV. Direct runs of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns moved recovery by 2.62, 2.75 and 2.93 ps at those steps, under the 3 ps bound. The series ends at 100 mV because the scan flops hold a group on SCE that is stressed 99.9% of the time, whose shift equals A. Recovery moves by 9.34 ps from fresh to 100 mV in all, so three steps above 3 ps leave about 0.1 ps each, and 36, 69 and 100 mV gave 3.12, 3.11 and 3.11 ps.
+The series that STA walks is fresh, then reset_idle_36mv, reset_idle_69mv, reset_idle_100mv. A was first set to 30, 60 and 90 mV. Direct runs of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns moved recovery by 2.62, 2.75 and 2.93 ps at those steps in run da6ed1f+-1f67106d, under the 3 ps bound. The series ends at 100 mV because the scan flops hold a group on SCE that is stressed 99.9% of the time, whose shift equals A. Recovery moves by 9.34 ps from fresh to 100 mV in all (run f012533-e23b4a9e), so three steps above 3 ps leave about 0.1 ps each, and 36, 69 and 100 mV gave 3.11 ps at each step in that run.
 
 ## sg13g2_dfrbp_1
 
