@@ -207,3 +207,40 @@ def test_series_with_a_missing_value_fails():
     with pytest.raises(ageing_report.AgeingReportError, match="reset_idle_69mv"):
         ageing_report.series_steps({"fresh": 0.1, "reset_idle_36mv": 0.103, "reset_idle_69mv": None},
                                    ["reset_idle_36mv", "reset_idle_69mv"])
+
+
+# whole aged tables against fresh
+def table_rows(values):
+    """Rows of one arc from {(state, point): value}."""
+    return [{"cell": "c", "arc": "recovery", "state": state, "point": list(point), "value": value}
+            for (state, point), value in values.items()]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_table_moves_take_the_worst_state_at_each_point(order):
+    fresh = {("a", (1,)): 0.100, ("b", (1,)): 0.104, ("a", (2,)): 0.200, ("b", (2,)): 0.195}
+    aged = {("a", (1,)): 0.107, ("b", (1,)): 0.106, ("a", (2,)): 0.203, ("b", (2,)): 0.199}
+    fresh_rows, aged_rows = table_rows(fresh), table_rows(aged)
+    if order:
+        fresh_rows.reverse()
+        aged_rows.reverse()
+    least, median, greatest, count, failed = ageing_report.table_moves(fresh_rows, aged_rows)[("c", "recovery")]
+
+    # worst fresh 0.104 and 0.200, worst aged 0.107 and 0.203
+    assert (least, greatest, count, failed) == (pytest.approx(0.003), pytest.approx(0.003), 2, 0)
+    assert median == pytest.approx(0.003)
+
+
+def test_table_moves_count_a_failed_point():
+    fresh = {("a", (1,)): 0.100, ("a", (2,)): 0.200, ("a", (3,)): 0.300}
+    aged = {("a", (1,)): 0.101, ("a", (2,)): None, ("a", (3,)): 0.305}
+    least, median, greatest, count, failed = ageing_report.table_moves(table_rows(fresh), table_rows(aged))[("c", "recovery")]
+    assert (count, failed) == (2, 1)
+    assert (least, greatest) == (pytest.approx(0.001), pytest.approx(0.005))
+
+
+@pytest.mark.parametrize("aged", [{("a", (1,)): 0.1}, {("a", (1,)): None, ("a", (2,)): None}])
+def test_table_moves_refuse_other_points_or_nothing_measured(aged):
+    fresh = {("a", (1,)): 0.100, ("a", (2,)): 0.200}
+    with pytest.raises(ageing_report.AgeingReportError):
+        ageing_report.table_moves(table_rows(fresh), table_rows(aged))

@@ -241,6 +241,76 @@ def test_failed_seed_releases_its_table(kit_cell, header):
     assert all(task.search.value is not None for task in tasks if not task.error)
 
 
+# schedule an aged condition from another condition's values
+def aged_boundary(task):
+    """The made-up table moved by 2 ps plus 1 ps per ns of the constrained slew."""
+    return made_up_boundary(task) + 0.002 + 0.001 * task.point[0]
+
+
+@pytest.fixture(scope="module")
+def aged_scheduled(kit_cell, header, scheduled):
+    _, fresh = scheduled
+    prior = {(task.cell.name, task.arc.name, task.state.name, task.point): task.search.value for task in fresh}
+    runner = TableRunner(aged_boundary)
+    return runner, characterise.characterise_cells(runner, [kit_cell], header, prior=prior), prior
+
+
+def test_aged_points_found_from_the_prior(aged_scheduled):
+    runner, tasks, prior = aged_scheduled
+    print(f"{len(tasks)} points in {runner.rounds} rounds")
+    assert len(tasks) == len(prior)
+    for task in tasks:
+        assert task.error is None
+        boundary = aged_boundary(task)
+        assert boundary <= task.search.value <= boundary + 1e-4, task.label()
+
+
+def test_aged_first_corner_starts_around_the_prior_and_the_rest_add_a_residual(aged_scheduled):
+    runner, tasks, prior = aged_scheduled
+
+    # the first corner of every table starts at once, around the other condition's value
+    first = set(runner.order[0])
+    corners = {(task.arc.name, task.state.name, task.point) for task in tasks if all(s == 0.0186 for s in task.point)}
+    assert first == corners
+    for task in tasks:
+        key = (task.cell.name, task.arc.name, task.state.name, task.point)
+        if task.arc.kind in ("recovery", "removal"):
+            middle = (task.search.low + task.search.high) / 2
+            if (task.arc.name, task.state.name, task.point) in first:
+                assert middle == pytest.approx(prior[key])
+            elif 0.51636 in task.point:
+                # a point off the coarse grid interpolates the residual of its finished neighbours,
+                # exact here but for the bisection's 0.1 ps
+                assert middle - prior[key] == pytest.approx(0.002 + 0.001 * task.point[0], abs=0.0003), task.label()
+            else:
+                # a coarse point takes the residual of the coarse points nearer the first corner
+                assert middle - prior[key] == pytest.approx(0.002 + 0.001 * task.point[0], abs=0.0015), task.label()
+        assert task.search.doublings == 0, task.label()
+
+
+def test_aged_points_take_no_more_runs_than_fresh(scheduled, aged_scheduled):
+    _, fresh = scheduled
+    runner, aged, _ = aged_scheduled
+
+    def mean_runs(tasks):
+        return statistics.mean(task.search.runs + (task.nominal is not None) for task in tasks if not task.search.edge_limited)
+
+    print(f"fresh {mean_runs(fresh):.2f}, aged {mean_runs(aged):.2f} runs per bisected point in {runner.rounds} rounds")
+    assert mean_runs(aged) <= mean_runs(fresh)
+
+
+def test_failed_prior_point_starts_from_its_own_bracket(kit_cell, header, scheduled):
+    _, fresh = scheduled
+    prior = {(task.cell.name, task.arc.name, task.state.name, task.point): task.search.value for task in fresh}
+    missing = (CELL, "recovery", "d1_clocked", (1.263, 1.263))
+    prior[missing] = None
+    runner = TableRunner(aged_boundary)
+    tasks = characterise.characterise_cells(runner, [kit_cell], header, prior=prior)
+    task = next(task for task in tasks if (task.cell.name, task.arc.name, task.state.name, task.point) == missing)
+    assert task.search.fallback is None and (task.search.low, task.search.high) == characterise.BRACKET
+    assert task.search.value is not None
+
+
 # split a round into batches
 @pytest.mark.parametrize("counts, workers, sizes", [
     ({("a", "deck"): 20}, 2, [8, 8, 4]),

@@ -148,3 +148,22 @@ def read_series(path, conditions):
     if unknown:
         raise AgeingError(f"{path}: the series names unknown conditions {', '.join(unknown)}")
     return list(series["conditions"]), series["reason"]
+
+
+def aged_netlists(kit, corner, header, cells, conditions, build, fresh_netlists):
+    """Stress groups of every cell and its aged netlist at every condition. Returns the netlists as
+    {condition: {cell: path}} and each cell's saved stress data. conditions maps names to Condition."""
+    from . import stress
+
+    netlists = {name: {} for name in conditions}
+    stress_data = {}
+    for cell in cells:
+        fresh = fresh_netlists[cell.name]
+        states, groups = stress.analyse(kit, Path(build) / "stress" / "runs" / cell.name, cell, fresh, corner.section,
+                                        header.temperature, header.voltage)
+        shifts = {name: group_shifts(cell, states, groups, condition) for name, condition in conditions.items()}
+        stress_data[cell.name] = stress.save(Path(build) / "stress" / f"{cell.name}.json", cell, states, groups, shifts)
+        for name in conditions:
+            netlists[name][cell.name] = write_aged(kit, cell.name, corner, build, fresh,
+                                                   device_shifts(groups, shifts[name]), name)
+    return netlists, stress_data

@@ -1,5 +1,6 @@
 # Ageing report
 
+import statistics
 from pathlib import Path
 
 # The bound that each step of the reset_idle series must pass in recovery
@@ -19,9 +20,80 @@ def series_steps(values, series):
     return [(before, after, values[after] - values[before]) for before, after in zip(names, names[1:])]
 
 
-def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason=""):
+def worst_tables(rows):
+    """{(cell, arc): {point: worst value over the states}} of result rows; a point with a failed
+    state holds None."""
+    tables = {}
+    for row in rows:
+        table = tables.setdefault((row["cell"], row["arc"]), {})
+        point = tuple(row["point"])
+        value = row["value"]
+        if value is None or table.get(point, 0.0) is None:
+            table[point] = None
+        elif point not in table or value > table[point]:
+            table[point] = value
+    return tables
+
+
+def table_moves(fresh_rows, aged_rows):
+    """{(cell, arc): (least, median, greatest move in ns, points compared, points failed)} of the
+    worst-state tables of an aged condition against fresh, over every grid point."""
+    fresh, aged = worst_tables(fresh_rows), worst_tables(aged_rows)
+    if set(fresh) != set(aged):
+        raise AgeingReportError(f"the aged results hold other arcs: {sorted(set(fresh) ^ set(aged))}")
+    moves = {}
+    for key, table in fresh.items():
+        if set(table) != set(aged[key]):
+            raise AgeingReportError(f"{' '.join(key)}: the aged table has other points")
+        differences = [aged[key][point] - value for point, value in table.items()
+                       if value is not None and aged[key][point] is not None]
+        failed = len(table) - len(differences)
+        if not differences:
+            raise AgeingReportError(f"{' '.join(key)}: no point was measured at both conditions")
+        moves[key] = (min(differences), statistics.median(differences), max(differences), len(differences), failed)
+    return moves
+
+
+def _tables_section(tables, cells):
+    """Lines on the whole tables of each directly characterised condition. tables maps each aged
+    condition to (its run, its moves)."""
+    lines = ["", "## Directly measured aged libraries", "",
+             "Each condition below was characterised at every grid point of every arc and state on its aged netlists, "
+             "and written as its own Liberty file. The move of each arc's unconditional table, the worst state at each "
+             "point, is taken from fresh at every grid point, in ps.", ""]
+    for name, (run, moves) in tables.items():
+        lines += [f"### {name} (run {run})", "", "| cell | arc | least | median | greatest | points | failed |",
+                  "|---|---|---|---|---|---|---|"]
+        for (cell, arc), (least, median, greatest, count, failed) in sorted(moves.items()):
+            if cell in cells:
+                lines.append(f"| {cell} | {arc} | {least * 1e3:+.2f} | {median * 1e3:+.2f} | {greatest * 1e3:+.2f} | "
+                             f"{count} | {failed} |")
+        lines.append("")
+    return lines
+
+
+def _sta_section(sta):
+    """Lines on OpenSTA's slacks along the series, from the saved yagelib check sta."""
+    lines = ["## OpenSTA along the series", "",
+             f"`yagelib check sta` read each library of {', '.join(sta['series'])} on the reset-heavy design, with "
+             f"{sta['slew']:g} ns slews, a {sta['period']:g} ns clock and releases {sta['input_delay']:g} ns after the "
+             "clock edge. Each slack is held to the one that the condition's direct values give by hand. Recovery and "
+             "pulse-width slack must fall at every step; the direction of removal slack is reported. Slacks in ps:", "",
+             "| pin | check | " + " | ".join(sta["series"]) + " | direction | passes |",
+             "|---|---|" + "---|" * len(sta["series"]) + "---|---|"]
+    for check in sta["checks"]:
+        slacks = " | ".join("-" if value is None else f"{value * 1e3:.1f}" for value in check["slacks"])
+        lines.append(f"| {check['instance']}/{check['pin']} | {check['kind']} | {slacks} | {check['direction']} | "
+                     f"{'no: ' + '; '.join(check['problems']) if check['problems'] else 'yes'} |")
+    return lines + ["", "Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on clock pins only."]
+
+
+def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason="", tables=None,
+          sta=None):
     """reports/ageing_tt.md. stress_data maps cell to the saved stress file's content, measured maps
-    (cell, arc, state, condition) to a value in ns or None."""
+    (cell, arc, state, condition) to a value in ns or None. tables, where given, maps each directly
+    characterised aged condition to (its run, its table_moves), and sta holds the saved result of
+    yagelib check sta."""
     lines = ["# NBTI ageing at the typical corner", "",
              f"This report was written by `yagelib age` from run {run} with the configuration `{config}` and the "
              "conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress "
@@ -80,6 +152,10 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
             continue
         for before, after, move in steps:
             lines.append(f"| {before} to {after} | {move * 1e3:+.2f} | {'yes' if move > STEP_BOUND else 'no'} |")
+    if tables:
+        lines += _tables_section(tables, cells)
+    if sta:
+        lines += _sta_section(sta)
     text = "\n".join(lines) + "\n"
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)

@@ -324,9 +324,11 @@ class Scheduler:
     from a bracket of +-5 ps. A point whose prediction can never be made, because the points it
     waits for failed, starts from the arc's own bracket."""
 
-    def __init__(self, cells, header, only=None):
-        """only, where given, maps (arc name, state name) to the points of the only tables to run."""
+    def __init__(self, cells, header, only=None, prior=None):
+        """only, where given, maps (arc name, state name) to the points of the only tables to run.
+        prior, where given, maps (cell, arc, state, point) to the value of another condition."""
         self.header = header
+        self.prior = prior
         self.waiting = []
         self.plans = {}
         self.points = {}
@@ -357,6 +359,8 @@ class Scheduler:
     def prediction(self, cell, arc, state, point):
         """('own', None) for the arc's own bracket, ('around', value), or None to wait."""
         table = (cell.name, arc.name, state.name)
+        if self.prior is not None:
+            return self._from_prior(table, point)
         plan = self.plans[table]
         if plan.base is None:
             if point in plan.seeds:
@@ -395,6 +399,44 @@ class Scheduler:
             residual = plan.residual
         return "around", plan.sign * base + residual
 
+    def _from_prior(self, table, point):
+        """Another condition's value at the point plus the residual of this table, the difference
+        between the two conditions, predicted from finished points. A coarse grid, every other index
+        value of each axis and the last, runs first, each point waiting for the coarse points nearer
+        the first corner. Then the points off the coarse grid in one axis run, whose neighbours along
+        that axis are coarse, and last the points off it in both axes, so that every residual is
+        interpolated between finished neighbours. In run 4ff4ec6+-625bf15e the residual of recovery
+        moved by 41 ps across a table at reset_idle_36mv, which the first corner alone cannot
+        predict."""
+        base = self.prior.get((*table, point))
+        if base is None:
+            return "own", None
+        points = self.points[table]
+        axes = [sorted({other[axis] for other in points}) for axis in range(len(point))]
+        coarse_axes = [axis[::2] + ([axis[-1]] if len(axis) % 2 == 0 else []) for axis in axes]
+
+        def off(other):
+            return sum(coordinate not in axis for coordinate, axis in zip(other, coarse_axes))
+
+        if off(point) == 0:
+            order = self._order(point, coarse_axes)
+            earlier = [other for other in points if off(other) == 0 and self._order(other, coarse_axes) < order]
+            within = [other for other in points if off(other) == 0]
+        else:
+            earlier = [other for other in points if off(other) < off(point)]
+            within = points
+        if any((*table, other) not in self.values for other in earlier):
+            return None
+        residuals = {}
+        for other in earlier:
+            value, before = self.values[(*table, other)], self.prior.get((*table, other))
+            if value is not None and before is not None:
+                residuals[other] = value - before
+        residual = predict(residuals, point, within) if residuals else None
+        if residual is None:
+            residual = sum(residuals.values()) / len(residuals) if residuals else 0.0
+        return "around", base + residual
+
     def __call__(self, tasks, idle):
         """New tasks that can start now. When nothing runs and nothing can start, every waiting
         point starts from its own bracket."""
@@ -416,9 +458,10 @@ class Scheduler:
         return started
 
 
-def characterise_cells(measurer, cells, header):
-    """Every arc, state and grid point of the cells, each point started once it has a prediction."""
-    scheduler = Scheduler(cells, header)
+def characterise_cells(measurer, cells, header, prior=None):
+    """Every arc, state and grid point of the cells, each point started once it has a prediction.
+    prior, where given, holds another condition's values, from which every point is predicted."""
+    scheduler = Scheduler(cells, header, prior=prior)
     measurer.run([], feed=scheduler)
     return scheduler.started
 
@@ -440,6 +483,11 @@ def records(tasks):
             "error": task.error,
         })
     return rows
+
+
+def values_of(rows):
+    """{(cell, arc, state, point): value} of saved result rows."""
+    return {(row["cell"], row["arc"], row["state"], tuple(row["point"])): row["value"] for row in rows}
 
 
 def save(rows, path):

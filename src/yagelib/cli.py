@@ -13,12 +13,14 @@ from . import characterise, liberty, netlist, spice
 from .cells import CellError, load_cell
 from .arcs import MeasurementError
 from .ageing import AgeingError
+from .ageing_report import AgeingReportError
 from .refine import RefineError
 from .stress import StressError
 from .report import ReportError
 from .kit import CORNERS, KitError, cell_area, find_kit, read_header
 
 BUILD = Path("build")
+AGEING = "config/ageing.toml"
 
 # The STA design's pins see the smallest slew of the index
 AGE_SLEW = 0.0186
@@ -41,9 +43,47 @@ def load_config(path):
             raise ConfigError(f"{path} has no {key}")
     if config["corner"] not in CORNERS:
         raise ConfigError(f"{path}: unknown corner {config['corner']}")
-    if config["conditions"] != ["fresh"]:
-        raise ConfigError(f"{path}: only the condition fresh is built yet")
+    conditions = config["conditions"]
+    if (not isinstance(conditions, list) or not conditions or conditions[0] != "fresh"
+            or len(set(conditions)) != len(conditions)):
+        raise ConfigError(f"{path}: conditions must start with fresh and name each condition once")
+    if len(conditions) > 1:
+        unknown = [name for name in conditions[1:] if name not in ageing_conditions(config, path)]
+        if unknown:
+            raise ConfigError(f"{path}: {', '.join(unknown)} is not a condition of {config.get('ageing', AGEING)}")
     return config, hashlib.sha256(text.encode()).hexdigest()[:8]
+
+
+def ageing_conditions(config, path="the configuration"):
+    """Every condition of the ageing file that a configuration names, as {name: Condition}."""
+    from .ageing import read_conditions
+
+    try:
+        return read_conditions(config.get("ageing", AGEING))
+    except AgeingError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+
+def results_path(corner, condition):
+    return BUILD / "results" / f"{corner.name}_{condition}.json"
+
+
+def library_path(corner, condition):
+    return BUILD / "lib" / f"{corner.library_name}_{condition}.lib"
+
+
+def condition_netlists(kit, corner, header, cells, config):
+    """The netlists of every condition of a configuration, {condition: {cell: path}}, and the stress
+    data of each cell where a condition is aged."""
+    from .ageing import aged_netlists
+
+    fresh = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
+    aged = config["conditions"][1:]
+    if not aged:
+        return {"fresh": fresh}, {}
+    known = ageing_conditions(config)
+    netlists, stress_data = aged_netlists(kit, corner, header, cells, {name: known[name] for name in aged}, BUILD, fresh)
+    return {"fresh": fresh, **netlists}, stress_data
 
 
 def run_identifier(config_hash):
@@ -58,20 +98,21 @@ def run_identifier(config_hash):
 def command_run(arguments):
     config, config_hash = load_config(arguments.config)
     run = run_identifier(config_hash)
-    print(f"run {run}: corner {config['corner']}, cells {', '.join(config['cells'])}")
+    print(f"run {run}: corner {config['corner']}, conditions {', '.join(config['conditions'])}, "
+          f"cells {', '.join(config['cells'])}")
+    if arguments.refine and len(config["conditions"]) > 1:
+        raise ConfigError(f"{arguments.config}: an index is refined fresh only, and this configuration names aged conditions")
 
     kit = find_kit()
     corner = CORNERS[config["corner"]]
     header = read_header(kit.liberty(corner))
     cells = [load_cell(name) for name in config["cells"]]
+    netlists, stress_data = condition_netlists(kit, corner, header, cells, config)
 
-    # fresh netlists
-    netlists = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
-
-    # characterise
+    # characterise fresh
     runner = spice.Runner(kit, BUILD, arguments.workers)
     cache = spice.Cache(BUILD / "cache")
-    measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists)
+    measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists["fresh"])
     refinement = {}
     if arguments.refine:
         tasks, refinement = refine_index(measurer, cells, header, run)
@@ -86,11 +127,28 @@ def command_run(arguments):
     results = {"run": run, "config": str(arguments.config), "corner": corner.name, "condition": "fresh", "runs": runner.runs,
                "run_seconds": runner.seconds, "cache_hits": measurer.hits, "index": index, "refinement": refinement,
                "points": rows}
-    characterise.save(results, BUILD / "results" / f"{corner.name}_fresh.json")
-
+    characterise.save(results, results_path(corner, "fresh"))
     failed = [row for row in rows if row["error"]]
-    print(f"{len(rows) - len(failed)} points measured, {len(failed)} failed")
-    return write_libraries(config, kit, header, cells)
+    print(f"fresh: {len(rows) - len(failed)} points measured, {len(failed)} failed")
+
+    # characterise each aged condition on its own netlists, each point predicted from the condition before
+    for before, name in zip(config["conditions"], config["conditions"][1:]):
+        runs, seconds = runner.runs, runner.seconds
+        measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists[name])
+        tasks = characterise.characterise_cells(measurer, cells, header, prior=characterise.values_of(rows))
+        rows = characterise.records(tasks)
+        shifts = {cell: {group["name"]: group["shift_mv"][name] for group in data["groups"]}
+                  for cell, data in stress_data.items()}
+        characterise.save({"run": run, "config": str(arguments.config), "corner": corner.name, "condition": name,
+                           "predicted_from": before, "runs": runner.runs - runs,
+                           "run_seconds": runner.seconds - seconds, "cache_hits": measurer.hits, "index": index,
+                           "shifts_mv": shifts, "points": rows}, results_path(corner, name))
+        failed = [row for row in rows if row["error"]]
+        print(f"{name}: {len(rows) - len(failed)} points measured, {len(failed)} failed")
+    status = 0
+    for name in config["conditions"]:
+        status |= write_libraries(config, kit, header, cells, condition=name)
+    return status
 
 
 def refine_index(measurer, cells, header, run):
@@ -122,24 +180,25 @@ def refine_index(measurer, cells, header, run):
     return tasks, summary
 
 
-def write_libraries(config, kit, header, cells, leave_out=()):
+def write_libraries(config, kit, header, cells, leave_out=(), condition="fresh"):
     corner = CORNERS[config["corner"]]
-    source = BUILD / "results" / f"{corner.name}_fresh.json"
+    source = results_path(corner, condition)
     try:
         results = json.loads(source.read_text())
         rows, run = results["points"], results["run"]
+        if results["condition"] != condition:
+            raise ValueError(f"it holds the condition {results['condition']}")
     except (OSError, ValueError, KeyError) as error:
         raise ConfigError(f"cannot read results {source}: {error}") from None
-    name = f"{corner.library_name}_fresh"
     areas = {cell.name: cell_area(kit, cell.name) for cell in cells}
     cell_arcs = [(cell, [arc for arc in arcmodule.cell_arcs(cell) if (cell.name, arc.name) not in leave_out])
                  for cell in cells]
-    path = BUILD / "lib" / f"{name}.lib"
-    left_out = liberty.write(path, name, header, run, "fresh", cell_arcs, rows, areas)
+    path = library_path(corner, condition)
+    left_out = liberty.write(path, path.stem, header, run, condition, cell_arcs, rows, areas)
     print(f"wrote {path}")
     for cell_name, reason in left_out.items():
         print(f"left out {cell_name}: {reason}")
-    (BUILD / "results" / "left_out.json").write_text(json.dumps(left_out, indent=1))
+    (BUILD / "results" / f"left_out_{condition}.json").write_text(json.dumps(left_out, indent=1))
     return 1 if left_out else 0
 
 
@@ -147,7 +206,11 @@ def command_write(arguments):
     config, _ = load_config(arguments.config)
     kit = find_kit()
     header = read_header(kit.liberty(CORNERS[config["corner"]]))
-    return write_libraries(config, kit, header, [load_cell(name) for name in config["cells"]])
+    cells = [load_cell(name) for name in config["cells"]]
+    status = 0
+    for condition in config["conditions"]:
+        status |= write_libraries(config, kit, header, cells, condition=condition)
+    return status
 
 
 def command_check_results(arguments):
@@ -156,32 +219,36 @@ def command_check_results(arguments):
 
     config, _ = load_config(arguments.config)
     corner = CORNERS[config["corner"]]
-    source = BUILD / "results" / f"{corner.name}_fresh.json"
-    try:
-        rows = json.loads(source.read_text())["points"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        print(f"FAIL cannot read {source}: {error}")
-        return 1
-
-    # pair recovery with removal
-    errors = check_capture_window(rows)
-    print(f"{len(rows)} points checked for their capture window, {len(errors)} errors")
-
-    # measure the written values again
     kit = find_kit()
     header = read_header(kit.liberty(corner))
     cells = [load_cell(name) for name in config["cells"]]
-    netlists = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
-    runner = spice.Runner(kit, BUILD / "checks" / "written", arguments.workers)
-    measurer = characterise.Characteriser(kit, corner, header, runner, written.NoCache(), netlists)
-    library = BUILD / "lib" / f"{corner.library_name}_fresh.lib"
-    problems = written.check(library, cells, rows, measurer, header)
-    print(f"written values of {library} measured again, {len(problems)} errors")
-    errors += problems
+    netlists, _ = condition_netlists(kit, corner, header, cells, config)
+    failures = 0
+    for condition in config["conditions"]:
+        source = results_path(corner, condition)
+        try:
+            rows = json.loads(source.read_text())["points"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            print(f"FAIL cannot read {source}: {error}")
+            failures += 1
+            continue
 
-    for error in errors:
-        print(f"FAIL {error}")
-    return 1 if errors or not rows else 0
+        # pair recovery with removal
+        errors = check_capture_window(rows)
+        print(f"{condition}: {len(rows)} points checked for their capture window, {len(errors)} errors")
+
+        # measure the written values again
+        runner = spice.Runner(kit, BUILD / "checks" / "written", arguments.workers)
+        measurer = characterise.Characteriser(kit, corner, header, runner, written.NoCache(), netlists[condition])
+        library = library_path(corner, condition)
+        problems = written.check(library, cells, rows, measurer, header)
+        runner.close()
+        print(f"written values of {library} measured again, {len(problems)} errors")
+        errors += problems
+        for error in errors:
+            print(f"FAIL {condition}: {error}")
+        failures += len(errors) + (0 if rows else 1)
+    return 1 if failures else 0
 
 
 def command_check_grid(arguments):
@@ -192,26 +259,83 @@ def command_check_grid(arguments):
     kit = find_kit()
     header = read_header(kit.liberty(corner))
     cells = [load_cell(name) for name in config["cells"]]
-    netlists = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
-    runner = spice.Runner(kit, BUILD / "checks" / "grid", arguments.workers)
-    measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"), netlists)
-    library = BUILD / "lib" / f"{corner.library_name}_fresh.lib"
+    netlists, _ = condition_netlists(kit, corner, header, cells, config)
+    status = 0
+    for condition in config["conditions"]:
+        runner = spice.Runner(kit, BUILD / "checks" / "grid", arguments.workers)
+        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"), netlists[condition])
+        library = library_path(corner, condition)
+        try:
+            comparisons, misses = grid.check(library, cells, measurer, header,
+                                             BUILD / "results" / f"grid_check_{condition}.json")
+        except grid.GridError as error:
+            print(f"FAIL {condition}: {error}")
+            status = 1
+            continue
+        finally:
+            runner.close()
+        print(f"{condition}: {len(comparisons)} table values between grid points compared with direct runs, "
+              f"{sum(not comparison.passed for comparison in comparisons)} past their bound")
+        if not misses:
+            continue
+
+        # leave every arc that misses out of the library, with all its states
+        for (cell, arc), worst in sorted(misses.items()):
+            print(f"FAIL {condition} {cell} {arc} is left out: {worst.error * 1e3:.2f} ps against "
+                  f"{worst.bound * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in worst.point)} ns "
+                  f"({worst.when or 'unconditional'})")
+        write_libraries(config, kit, header, cells, leave_out=set(misses), condition=condition)
+        status = 1
+    return status
+
+
+def command_check_sta(arguments):
+    from .ageing import read_series
+    from .checks import sta
+    from .checks.tools import CheckError
+
+    config, _ = load_config(arguments.config)
+    corner = CORNERS[config["corner"]]
+    conditions = ageing_conditions(config, arguments.config)
+    series, _ = read_series(config.get("ageing", AGEING), conditions)
+    walked = ["fresh", *series]
+    absent = [name for name in walked if name not in config["conditions"]]
+    if absent:
+        print(f"FAIL {arguments.config} does not build {', '.join(absent)} of the series, so it cannot be walked")
+        return 1
+    cells = [load_cell(name) for name in config["cells"]]
+    pins = {(cell.name, arc.name): arc.pin for cell in cells for arc in arcmodule.cell_arcs(cell)}
+    slacks, values = {}, {}
     try:
-        comparisons, misses = grid.check(library, cells, measurer, header, BUILD / "results" / "grid_check.json")
-    except grid.GridError as error:
+        for name in walked:
+            source = results_path(corner, name)
+            try:
+                rows = json.loads(source.read_text())["points"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise CheckError(f"cannot read {source}: {error}") from None
+            values[name] = sta.direct_values(rows, pins)
+            slacks[name], _ = sta.run(library_path(corner, name), BUILD / "checks" / "sta" / name)
+        comparisons = sta.judge(walked, slacks, values)
+    except CheckError as error:
         print(f"FAIL {error}")
         return 1
-    print(f"{len(comparisons)} table values between grid points compared with direct runs, "
-          f"{sum(not comparison.passed for comparison in comparisons)} past their bound")
-    if not misses:
-        return 0
 
-    # leave every arc that misses out of the library, with all its states
-    for (cell, arc), worst in sorted(misses.items()):
-        print(f"FAIL {cell} {arc} is left out: {worst.error * 1e3:.2f} ps against {worst.bound * 1e3:.2f} ps "
-              f"at {'/'.join(f'{slew:g}' for slew in worst.point)} ns ({worst.when or 'unconditional'})")
-    write_libraries(config, kit, header, cells, leave_out=set(misses))
-    return 1
+    print(f"slack (ps) of every check along {', '.join(walked)}, at {sta.SLEW:g} ns slews, period {sta.PERIOD:g} ns "
+          f"and releases {sta.INPUT_DELAY:g} ns after the clock")
+    failures = 0
+    for comparison in comparisons:
+        text = " ".join("-" if slack is None else f"{slack * 1e3:.2f}" for slack in comparison.slacks)
+        verdict = "FAIL" if comparison.problems else "pass"
+        print(f"{verdict} {comparison.instance}/{comparison.pin} {comparison.kind}: {text}, {comparison.direction()}"
+              + (f"; {'; '.join(comparison.problems)}" if comparison.problems else ""))
+        failures += bool(comparison.problems)
+    print("Asynchronous pulse widths are not timed: OpenSTA checks pulse width on clock pins only.")
+    (BUILD / "results").mkdir(parents=True, exist_ok=True)
+    (BUILD / "results" / "sta_series.json").write_text(json.dumps(
+        {"series": walked, "slew": sta.SLEW, "period": sta.PERIOD, "input_delay": sta.INPUT_DELAY,
+         "checks": [{"instance": c.instance, "pin": c.pin, "kind": c.kind, "slacks": c.slacks, "expected": c.expected,
+                     "direction": c.direction(), "problems": c.problems} for c in comparisons]}, indent=1))
+    return 1 if failures else 0
 
 
 def command_check_pending():
@@ -259,7 +383,7 @@ def command_check(arguments):
 
 
 def command_age(arguments):
-    from . import ageing, ageing_report, stress
+    from . import ageing, ageing_report
 
     config, config_hash = load_config(arguments.config)
     run = run_identifier(config_hash)
@@ -273,20 +397,13 @@ def command_age(arguments):
     point = (AGE_SLEW, AGE_SLEW)
 
     # stress, groups and aged netlists of each cell
-    netlists = {"fresh": {}}
-    stress_data = {}
+    fresh = {cell.name: netlist.write_fresh(kit, cell.name, corner, BUILD) for cell in cells}
+    aged, stress_data = ageing.aged_netlists(kit, corner, header, cells, conditions, BUILD, fresh)
+    netlists = {"fresh": fresh, **aged}
     for cell in cells:
-        fresh = netlist.write_fresh(kit, cell.name, corner, BUILD)
-        netlists["fresh"][cell.name] = fresh
-        states, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh, corner.section,
-                                        header.temperature, header.voltage)
-        shifts = {name: ageing.group_shifts(cell, states, groups, condition) for name, condition in conditions.items()}
-        stress_data[cell.name] = stress.save(BUILD / "stress" / f"{cell.name}.json", cell, states, groups, shifts)
-        print(f"{cell.name}: {sum(len(group.devices) for group in groups)} PMOS in {len(groups)} groups over "
-              f"{len(states)} static states, written to {BUILD / 'stress' / cell.name}.json")
-        for name in conditions:
-            netlists.setdefault(name, {})[cell.name] = ageing.write_aged(
-                kit, cell.name, corner, BUILD, fresh, ageing.device_shifts(groups, shifts[name]), name)
+        data = stress_data[cell.name]
+        print(f"{cell.name}: {sum(len(group['devices']) for group in data['groups'])} PMOS in {len(data['groups'])} "
+              f"groups over {len(data['states'])} static states, written to {BUILD / 'stress' / cell.name}.json")
 
     # the first state of every arc at the point, fresh and at every condition
     measured = {}
@@ -307,8 +424,20 @@ def command_age(arguments):
                 print(f"failed at {name}: {task.label()}: {task.error}")
         print(f"{name}: {len(tasks)} points measured")
 
+    # the whole tables of every directly characterised condition, and OpenSTA along the series
+    tables, sta = {}, None
+    if len(config["conditions"]) > 1:
+        fresh_results = json.loads(results_path(corner, "fresh").read_text())
+        for name in config["conditions"][1:]:
+            aged_results = json.loads(results_path(corner, name).read_text())
+            tables[name] = (aged_results["run"], ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
+        sta_path = BUILD / "results" / "sta_series.json"
+        if not sta_path.exists():
+            raise ConfigError(f"{sta_path} is missing: run yagelib check sta --config {arguments.config} first")
+        sta = json.loads(sta_path.read_text())
+
     ageing_report.write(arguments.output, run, arguments.config, point, [cell.name for cell in cells], conditions,
-                        stress_data, measured, series, reason)
+                        stress_data, measured, series, reason, tables, sta)
     print(f"wrote {arguments.output}")
     return 1 if any(value is None for value in measured.values()) else 0
 
@@ -327,7 +456,7 @@ def command_report(arguments):
                                    Path(arguments.folder))
         print(f"wrote {', '.join(map(str, written))} from {results} and the sign-off {name}")
         return 0
-    grid = BUILD / "results" / "grid_check.json"
+    grid = BUILD / "results" / "grid_check_fresh.json"
     write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output,
                  arguments.against, grid if grid.exists() else None)
     print(f"wrote {arguments.output} from {results} and the sign-off {name}")
@@ -368,7 +497,7 @@ def main(argv=None):
     age.add_argument("--workers", type=int, default=2)
     age.add_argument("--output", default=str(BUILD / "reports" / "ageing_tt.md"))
     check = commands.add_parser("check", help="own checks of the written Liberty")
-    check.add_argument("what", choices=["tools", "results", "pending", "grid"])
+    check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta"])
     check.add_argument("--config", default="config/ci.toml")
     check.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -389,9 +518,11 @@ def main(argv=None):
             return command_check_pending()
         if arguments.what == "grid":
             return command_check_grid(arguments)
+        if arguments.what == "sta":
+            return command_check_sta(arguments)
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
-            MeasurementError, AgeingError, StressError) as error:
+            MeasurementError, AgeingError, StressError, AgeingReportError) as error:
         print(f"yagelib: {error}", file=sys.stderr)
         return 2
 

@@ -237,7 +237,8 @@ def cell_text(cell, arcs, rows, area):
 
 
 def _timing(arcs_groups):
-    """Timing groups of one pin. Pulse arcs that share a pin and a when go into one group."""
+    """Timing groups of one pin. Pulse arcs that share a pin and a when go into one group, and the
+    unconditional pulse group comes last."""
     lines = []
     pulses = {}
     for arc, groups in arcs_groups:
@@ -248,7 +249,9 @@ def _timing(arcs_groups):
                 lines.append("      }")
             else:
                 pulses.setdefault((arc.related, when), []).append((arc, table))
-    for (related, when), entries in pulses.items():
+    # OpenSTA 3.1.0 keeps only the last min_pulse_width group of a pin, whatever its when, so the
+    # unconditional group with the worst state comes after the conditional ones
+    for (related, when), entries in sorted(pulses.items(), key=lambda item: item[0][1] == ""):
         lines += _open(related, when) + ["        timing_type : min_pulse_width;"]
         for arc, table in sorted(entries, key=lambda entry: entry[0].edge != "rise"):
             lines += _table_1d(f"{arc.edge}_constraint", table)

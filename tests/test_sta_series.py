@@ -1,0 +1,256 @@
+# OpenSTA along the series of ageing conditions: slacks by hand, parsing and the series verdict
+
+import re
+
+import pytest
+
+from yagelib import arcs, cells, liberty
+from yagelib.checks import sta
+from yagelib.checks.tools import CheckError
+
+CELL = "sg13g2_dfrbp_1"
+INDEX = (0.0186, 0.51636, 1.263, 2.5074)
+
+# Made-up values at the smallest slews (ns), each state's own, so that the worst state is known
+AT_SMALLEST = {
+    ("recovery", "d1_clocked"): 0.1234, ("recovery", "d1_quiet"): 0.1201,
+    ("removal", "d1_clocked"): -0.0987, ("removal", "d1_quiet"): -0.1012,
+    ("clock_high", "capture0"): 0.1111, ("clock_high", "capture1"): 0.1022,
+    ("clock_low", "capture0"): 0.1500, ("clock_low", "capture1"): 0.1300,
+}
+
+
+def made_up_rows(cell_arcs, shift=0.0):
+    """Rows of every arc and state, with AT_SMALLEST at the smallest slews and larger values
+    elsewhere, every value moved by shift."""
+    rows = []
+    for arc in cell_arcs:
+        for number, state in enumerate(arc.states):
+            grid = ([(a, b) for a in INDEX for b in INDEX] if arc.kind in ("recovery", "removal")
+                    else [(slew,) for slew in INDEX])
+            for point in grid:
+                base = AT_SMALLEST.get((arc.name, state.name), 0.09 + 0.001 * number)
+                value = base + 0.01 * sum(point) + shift
+                rows.append({"cell": CELL, "arc": arc.name, "kind": arc.kind, "state": state.name,
+                             "point": list(point), "value": round(value, 6), "edge_limited": False, "nominal": 0.2,
+                             "delay_at_value": 0.21, "runs": 8, "error": None})
+    return rows
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, header):
+    """A library of sg13g2_dfrbp_1 from the made-up rows, and its pin map."""
+    cell = cells.load_cell(CELL)
+    cell_arcs = arcs.cell_arcs(cell)
+    rows = made_up_rows(cell_arcs)
+    path = tmp_path_factory.mktemp("sta") / "made_up.lib"
+    left_out = liberty.write(path, "made_up", header, "test", "fresh", [(cell, cell_arcs)], rows, {CELL: 40.0})
+    assert not left_out
+    pins = {(CELL, arc.name): arc.pin for arc in cell_arcs}
+    return path, rows, pins
+
+
+# slacks against a hand calculation
+def test_slacks_match_hand_calculation(written, tmp_path):
+    path, rows, pins = written
+    slacks, _ = sta.run(path, tmp_path)
+    found = {(slack.pin, slack.kind): slack.slack for slack in slacks}
+    print(found)
+
+    # the smallest slews add 0.01 * 0.0372 ns to every table value; the worst state counts
+    extra = 0.01 * 2 * 0.0186
+    assert found[("RESET_B", "recovery")] == pytest.approx(2.0 - 0.5 - (0.1234 + extra), abs=1e-4)
+    assert found[("RESET_B", "removal")] == pytest.approx(0.5 - (-0.0987 + extra), abs=1e-4)
+    assert found[("CLK", "clock_high")] == pytest.approx(1.0 - (0.1111 + extra / 2), abs=1e-4)
+
+    # the low pulse of capture1 is shorter and its group is written before the unconditional one
+    assert found[("CLK", "clock_low")] == pytest.approx(1.0 - (0.1500 + extra / 2), abs=1e-4)
+
+
+def test_slacks_held_to_direct_values(written, tmp_path):
+    path, rows, pins = written
+    slacks, _ = sta.run(path, tmp_path)
+    comparisons = sta.judge(["fresh"], {"fresh": slacks}, {"fresh": sta.direct_values(rows, pins)})
+    for comparison in comparisons:
+        print(comparison)
+    assert {(c.pin, c.kind) for c in comparisons} == {("RESET_B", "recovery"), ("RESET_B", "removal"),
+                                                      ("CLK", "clock_high"), ("CLK", "clock_low")}
+    assert not any(comparison.problems for comparison in comparisons)
+
+
+def test_aged_library_tightens(written, header, tmp_path):
+    """A library whose every value is 3 ps larger gives 3 ps less slack for recovery and pulses, and
+    3 ps more for removal."""
+    path, rows, pins = written
+    cell = cells.load_cell(CELL)
+    aged_rows = made_up_rows(arcs.cell_arcs(cell), shift=0.003)
+    aged = tmp_path / "aged.lib"
+    liberty.write(aged, "aged", header, "test", "aged", [(cell, arcs.cell_arcs(cell))], aged_rows, {CELL: 40.0})
+    slacks = {"fresh": sta.run(path, tmp_path / "fresh")[0], "aged": sta.run(aged, tmp_path / "aged")[0]}
+    values = {"fresh": sta.direct_values(rows, pins), "aged": sta.direct_values(aged_rows, pins)}
+    comparisons = sta.judge(["fresh", "aged"], slacks, values)
+    for comparison in comparisons:
+        print(comparison, comparison.direction())
+        assert not comparison.problems
+        move = comparison.slacks[1] - comparison.slacks[0]
+        assert move == pytest.approx(-0.003, abs=1e-4)
+    assert {c.kind: c.direction() for c in comparisons}["removal"] == "falls"
+
+
+# the series verdict on made-up slacks
+def slack(kind, value, pin="RESET_B"):
+    return sta.Slack(f"u_{CELL}", pin, kind, value)
+
+
+def values_for(kind, value, pin="RESET_B"):
+    return {(CELL, pin, kind): value}
+
+
+SERIES = ["fresh", "a", "b"]
+
+
+def judged(kind, slacks, pin="RESET_B"):
+    expected = {name: values_for(kind, _value(kind, value), pin) for name, value in zip(SERIES, slacks)}
+    return sta.judge(SERIES, {name: [slack(kind, value, pin)] for name, value in zip(SERIES, slacks)}, expected)[0]
+
+
+def _value(kind, slack_value):
+    """The constraint value that gives a slack, the inverse of expected_slack."""
+    return {"recovery": 1.5 - slack_value, "removal": 0.5 - slack_value}.get(kind, 1.0 - slack_value)
+
+
+def test_recovery_falling_passes():
+    comparison = judged("recovery", [1.37, 1.367, 1.364])
+    assert not comparison.problems and comparison.direction() == "falls"
+
+
+@pytest.mark.parametrize("slacks", [[1.37, 1.37, 1.367], [1.37, 1.367, 1.37], [1.364, 1.367, 1.37]])
+def test_recovery_not_falling_fails(slacks):
+    comparison = judged("recovery", slacks)
+    print(comparison.problems)
+    assert any("does not fall" in problem for problem in comparison.problems)
+
+
+@pytest.mark.parametrize("slacks", [[0.86, 0.8599, 0.8598], [0.80, 0.79, 0.78]])
+def test_pulse_falling_by_a_little_passes(slacks):
+    comparison = judged("clock_low", slacks, pin="CLK")
+    assert not comparison.problems
+
+
+def test_pulse_rising_fails():
+    comparison = judged("clock_high", [0.85, 0.86, 0.87], pin="CLK")
+    assert comparison.problems
+
+
+@pytest.mark.parametrize("slacks, direction", [([0.60, 0.602, 0.604], "rises"), ([0.604, 0.602, 0.60], "falls"),
+                                               ([0.60, 0.602, 0.601], "moves both ways")])
+def test_removal_direction_reported_not_judged(slacks, direction):
+    comparison = judged("removal", slacks)
+    assert not comparison.problems and comparison.direction() == direction
+
+
+@pytest.mark.parametrize("offset, fails", [(0.00011, True), (-0.00011, True), (0.00009, False), (-0.00009, False)])
+def test_slack_held_to_direct_value(offset, fails):
+    slacks = {name: [slack("recovery", 1.37 - 0.003 * index)] for index, name in enumerate(SERIES)}
+    values = {name: values_for("recovery", 1.5 - (1.37 - 0.003 * index)) for index, name in enumerate(SERIES)}
+    values["b"] = values_for("recovery", values["b"][(CELL, "RESET_B", "recovery")] + offset)
+    comparison = sta.judge(SERIES, slacks, values)[0]
+    print(comparison.problems)
+    assert bool(comparison.problems) == fails
+
+
+@pytest.mark.parametrize("value", [None, "absent"])
+def test_missing_or_failed_direct_value_fails(value):
+    slacks = {name: [slack("recovery", 1.37 - 0.003 * index)] for index, name in enumerate(SERIES)}
+    values = {name: values_for("recovery", 0.13 + 0.003 * index) for index, name in enumerate(SERIES)}
+    values["a"] = {} if value == "absent" else values_for("recovery", None)
+    comparison = sta.judge(SERIES, slacks, values)[0]
+    assert any("no direct recovery" in problem for problem in comparison.problems)
+
+
+def test_missing_slack_at_one_condition_fails():
+    slacks = {"fresh": [slack("recovery", 1.37)], "a": [], "b": [slack("recovery", 1.364)]}
+    values = {name: values_for("recovery", 0.13 + 0.003 * index) for index, name in enumerate(SERIES)}
+    comparison = sta.judge(SERIES, slacks, values)[0]
+    assert any("0 slacks" in problem for problem in comparison.problems)
+
+
+def test_direct_check_that_sta_omits_fails():
+    slacks = {name: [slack("recovery", 1.37 - 0.003 * index)] for index, name in enumerate(SERIES)}
+    values = {name: {**values_for("recovery", 0.13 + 0.003 * index), **values_for("removal", -0.1)}
+              for index, name in enumerate(SERIES)}
+    with pytest.raises(CheckError, match="no removal check"):
+        sta.judge(SERIES, slacks, values)
+
+
+def test_no_checks_fails():
+    with pytest.raises(CheckError, match="no recovery"):
+        sta.judge(["fresh"], {"fresh": []}, {"fresh": {}})
+
+
+# the worst state of the direct runs
+def rows_of(values, kind="recovery", point=(0.0186, 0.0186)):
+    return [{"cell": CELL, "arc": kind, "kind": kind, "state": f"s{index}", "point": list(point), "value": value}
+            for index, value in enumerate(values)]
+
+
+PINS = {(CELL, "recovery"): "RESET_B", (CELL, "clock_low"): "CLK"}
+
+
+@pytest.mark.parametrize("values", [[0.12, 0.13], [0.13, 0.12]])
+def test_direct_value_is_the_worst_state(values):
+    assert sta.direct_values(rows_of(values), PINS) == {(CELL, "RESET_B", "recovery"): 0.13}
+
+
+@pytest.mark.parametrize("values", [[None, 0.13], [0.13, None]])
+def test_failed_state_leaves_no_direct_value(values):
+    assert sta.direct_values(rows_of(values), PINS) == {(CELL, "RESET_B", "recovery"): None}
+
+
+def test_direct_values_read_the_design_slews_only():
+    rows = rows_of([0.2], point=(0.0186, 0.51636)) + rows_of([0.15], kind="clock_low", point=(0.0186,))
+    assert sta.direct_values(rows, PINS) == {(CELL, "CLK", "clock_low"): 0.15}
+
+
+# reading OpenSTA's report, as OpenSTA wrote it for the made-up library
+@pytest.fixture(scope="module")
+def report(written, tmp_path_factory):
+    out = tmp_path_factory.mktemp("report")
+    sta.run(written[0], out)
+    return (out / "check_types.log").read_text()
+
+
+def test_report_parses(report):
+    slacks = sta.parse(report)
+    print(slacks)
+    assert {(s.pin, s.kind) for s in slacks} == {("RESET_B", "recovery"), ("RESET_B", "removal"),
+                                                 ("CLK", "clock_high"), ("CLK", "clock_low")}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("== pulse width checks\n", ""), "missing"),
+    (lambda text: text.replace("== end\n", ""), "missing"),
+    (lambda text: text.replace("(MET)", "(MET?)", 1), "does not parse"),
+    (lambda text: text.replace("(high)", "(hi)", 1), "does not parse"),
+    (lambda text: "Warning: made_up.lib line 3, unknown attribute.\n" + text, "warned"),
+    (lambda text: text + "one more line\n", "after the end"),
+])
+def test_garbled_report_fails(report, change, message):
+    with pytest.raises(CheckError, match=message):
+        sta.parse(change(report))
+
+
+def test_worst_that_disagrees_with_endpoints_fails(report):
+    head, tail = report.split("== worst asynchronous checks\n")
+    worst, rest = tail.split("== pulse width checks\n")
+    lines = worst.splitlines()
+    changed = [re.sub(r"(\S+) \(MET\)", lambda match: f"{float(match.group(1)) - 0.001:.4f} (MET)", line)
+               for line in lines]
+    assert changed != lines
+    with pytest.raises(CheckError, match="report_check_types gives the worst"):
+        sta.parse(head + "== worst asynchronous checks\n" + "\n".join(changed) + "\n== pulse width checks\n" + rest)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises((CheckError, OSError)):
+        sta.run(tmp_path / "absent.lib", tmp_path)
