@@ -140,3 +140,17 @@ the 50 minute plan beside the two flops. The CI sample keeps the two flops, and
 
 If the total passes 50 minutes again, the sample shrinks by count once more. No bound is loosened
 to save time.
+
+Aged conditions
+---------------
+
+``config/aged.toml`` holds the CI sample fresh and at the three conditions of the reset_idle
+series, each measured directly at every grid point on its aged netlists. Run ``703c7cf-625bf15e``
+took 6508, 6515 and 6515 runs for the 886 points of each condition, 7.35 runs a point against
+7.68 fresh, counting the runs that the cache answered, since the nominal runs of an earlier run
+that was stopped were found there. Its runs took 0.42 s of batch wall time each, so the three
+conditions would add about 68 minutes of characterisation on two cores, and their results
+checks about a fifth as much again. That is far past the 50 minute plan beside the fresh sample,
+so CI keeps the fresh sample and the aged build runs outside CI. ``signoff/pending`` says so in
+the row ``ci:reset_idle_series``. The plan brings the series into CI through the surrogate, whose
+fit is made once for all conditions.

@@ -384,3 +384,38 @@ characterisation.
        ``de4018f-84fbd0bb``.
      - ``tests/test_search.py`` (ends run late, a boundary just past an end, a fail above a
        pass refused), ``reports/fresh_tt.md``
+
+Found while building the aged libraries
+---------------------------------------
+
+These were found by runs and probes while the directly measured aged libraries and their OpenSTA
+check were built, not by a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - OpenSTA 3.1.0 keeps only the last ``min_pulse_width`` group of a pin, whatever its
+       ``when``. The writer put the unconditional group, the worst state, first, so OpenSTA read
+       134.0 ps for the low clock pulse of sg13g2_dfrbp_1 at 0.0186 ns, where the worst state
+       needs 149.3 ps, and 130.3 ps against 149.5 ps for sg13g2_sdfrbp_2. The kit's own Liberty
+       orders its groups the same way.
+     - high
+     - The unconditional pulse group is written after the conditional ones.
+     - ``tests/test_sta_series.py`` (OpenSTA's low-pulse slack on a made-up library whose
+       conditional group is shorter, against the hand calculation), ``yagelib check sta``
+   * - A2
+     - An aged point predicted from the condition before it plus the residual of its table's
+       first corner missed by a median of 3 ps and up to 38 ps, because a 36 mV shift moved
+       recovery by 3 ps at the smallest slews and by 41 ps at the largest. The condition took
+       9.97 runs a point against 7.68 fresh (run 4ff4ec6+-625bf15e).
+     - low
+     - A coarse grid runs first and the residual is interpolated between finished neighbours.
+     - ``tests/test_predict.py`` (made-up aged tables, no more runs a point than fresh), the runs
+       a point of run 703c7cf-625bf15e

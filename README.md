@@ -1,6 +1,6 @@
 # yagelib
 
-yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models, at the typical corner (`mos_tt`, 1.2 V, 25 °C). One Liberty file is written for each ageing condition as `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. This release writes the condition `fresh` for six cells. Each cell holds its area from the kit's LEF, its `ff` or `latch` group, the pin functions and its `recovery_rising` or `recovery_falling`, `removal_rising` or `removal_falling` and `min_pulse_width` groups. Delay arcs are not written yet.
+yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models, at the typical corner (`mos_tt`, 1.2 V, 25 °C). One Liberty file is written for each ageing condition as `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. This release writes the condition `fresh` for six cells, and the three conditions of the reset_idle series (below) for sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, each measured directly on its aged netlists. Each cell holds its area from the kit's LEF, its `ff` or `latch` group, the pin functions and its `recovery_rising` or `recovery_falling`, `removal_rising` or `removal_falling` and `min_pulse_width` groups. Delay arcs are not written yet.
 
 | cell | storage | reference edge | asynchronous pins | data paths |
 |---|---|---|---|---|
@@ -34,20 +34,21 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, and its build is signed off with `signoff run signoff/yagelib.toml`. `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file.
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
 | command | does |
 |---|---|
-| `yagelib run` | writes the fresh netlists to `build/netlists/tt/`, characterises every arc at every point of its committed index, saves `build/results/tt_fresh.json` and writes the Liberty files. With `--refine` it refines each index from the kit's first and writes it to `build/index/CELL.toml` |
-| `yagelib write` | writes the Liberty files again from the saved results |
+| `yagelib run` | writes the fresh netlists to `build/netlists/tt/` and the aged ones of every other condition of the configuration to `build/netlists/CONDITION/`, characterises every arc at every point of its committed index at each condition, saves `build/results/tt_CONDITION.json` and writes one Liberty file per condition. With `--refine` it refines each index from the kit's first and writes it to `build/index/CELL.toml`, for the condition fresh only |
+| `yagelib write` | writes the Liberty files of every condition again from the saved results |
 | `yagelib check tools` | maps a small design onto each flop and latch of each library with Yosys and links it in OpenSTA |
 | `yagelib check grid` | reads every written table between its grid points as STA does and compares it with direct runs of every state |
 | `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
+| `yagelib check sta` | reads the library of each condition of the reset_idle series, fresh first, in OpenSTA on a reset-heavy design, holds every slack to the direct values, and requires recovery and clock pulse-width slack to fall at every step |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
-| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml` and measures every arc at one point on them |
+| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--config config/aged.toml` the report adds the moves of every directly measured table and the slacks of `yagelib check sta` |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
@@ -102,7 +103,9 @@ Ageing enters as a threshold shift of PMOS groups. `yagelib age` runs every stat
 
 after equation 10 of the reference survey (section 4.1). A is the shift of a device under continuous stress for 10 years. It stands in for foundry reliability data, and every report says so. The shift domain is 0 to 100 mV per group, so a condition whose continuous-stress shift after its years passes 100 mV is refused, as is any shift of a group past it.
 
-An aged netlist keeps the kit's subcircuit name and ports. Each shifted PMOS has its gate moved to a node of its own behind a DC source of the shift, positive at the device, so the PSP models stay untouched and no NMOS changes. `yagelib age` writes the groups to `build/stress/CELL.json`, the aged netlists to `build/netlists/CONDITION/CELL.sp`, and measures the first state of every arc at (0.0186, 0.0186) ns fresh and at every condition into `build/reports/ageing_tt.md`. Aged Liberty files are not written yet.
+An aged netlist keeps the kit's subcircuit name and ports. Each shifted PMOS has its gate moved to a node of its own behind a DC source of the shift, positive at the device, so the PSP models stay untouched and no NMOS changes. `yagelib age` writes the groups to `build/stress/CELL.json`, the aged netlists to `build/netlists/CONDITION/CELL.sp`, and measures the first state of every arc at (0.0186, 0.0186) ns fresh and at every condition into `build/reports/ageing_tt.md`.
+
+`yagelib run` characterises every condition that a configuration lists after `fresh` on that condition's aged netlists, at every grid point of every arc and state, and writes its own Liberty file. Each point starts from a bracket of ±5 ps around the value of the condition before it in the list, plus the residual of its table, the difference between the two conditions that its finished neighbours give. A coarse grid of every other index value and the last runs first, each point waiting for the coarse points nearer the first corner. The points off the coarse grid in one axis then interpolate the residual between their coarse neighbours, and the points off it in both axes between those. The move is not flat across a table: a 36 mV shift moved recovery by 3 ps at the smallest slews and by 41 ps at the largest (run 703c7cf-625bf15e), because a slow ramp crosses a moved threshold later. `yagelib check grid` and `yagelib check results` check every condition's library on its own netlists, and `signoff/yagelib-aged.toml` gives each aged condition its own corner, with `unlike_kit` saying why the kit's fresh tables are not its reference.
 
 ## Checks
 
@@ -113,6 +116,8 @@ The cell fails when a storage element is left unmapped or cells outside the libr
 `yagelib check results` first pairs every measured recovery with the removal of the same state and point, and fails when their sum is not positive, because no release time would then violate both. It then reads every value of the written Liberty and measures it again in ngspice, for every state that its group covers. These runs are never answered from the cache, and a recovery or removal run is placed as the search's first bracket would place it, not where the search's last runs stood. Every state must pass 0.1 ps above the written value, a recovery or pulse with its delay within 1.1 times the point's nominal delay, and at least one state must fail 0.2 ps below it. The two margins are the bisection width and the half-step bound of the time step. A pulse whose width is its own ramp gets only the run above, because no shorter full-swing pulse exists.
 
 `tests/test_hand_check.py` brackets the product's recovery and removal at (0.0186, 0.0186), (0.0186, 2.5074) and (2.5074, 0.0186) ns and its low clock pulse at 0.0186 ns with decks of its own in `tests/cases/`, 0.5 ps to either side. For recovery and the pulse it measures the nominal delay in its own deck too, and the product's must lie within 1% of it. `tests/test_hand_check_latch.py` does the same for the recovery of sg13g2_dlhrq_1 at (0.0186, 0.0186) ns, timed from the release, in a deck of its own that closes the latch on a falling GATE. `tests/test_scan_paths.py` runs a scan flop's recovery and removal again with the deselected data input at the loaded level instead of the opposite one, and requires the same value within 0.2 ps.
+
+`yagelib check sta` writes a reset-heavy design for each library: one instance of every flop and latch, all on one clock and one port for each asynchronous pin, scan enables low. `sta/check_types.tcl` constrains it with a 2 ns clock, every other input launched 0.5 ns after the clock edge and every slew at 0.0186 ns, a grid point of every table. It lists the recovery and removal slack of every endpoint, which `report_check_types` gives only for the worst, and checks that `report_check_types` names that worst, and it lists every clock pulse-width check. Every slack must equal the one that the condition's directly measured worst state gives by hand, within 0.1 ps (recovery: period minus release time minus recovery; removal: release time minus removal; pulse: half the period minus the width). Along fresh and the reset_idle series, recovery and pulse-width slack must fall at every step. Removal slack is held to the direct values and its direction is printed, because the capture window stays near zero. OpenSTA checks pulse width on clock pins only, so the asynchronous pulse is not timed there. OpenSTA 3.1.0 keeps only the last `min_pulse_width` group of a pin, whatever its `when`, so the writer puts the unconditional group, the worst state, after the conditional ones. With the conditional groups last, OpenSTA read 134.0 ps for the low clock pulse of sg13g2_dfrbp_1 where the worst state needs 149.3 ps. `tests/test_sta_series.py` compares OpenSTA's slacks on a library of made-up values with the hand calculation.
 
 Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries with OpenSTA and Yosys, simulates the logic against the transistors, checks that each cell works at its constraints and is disturbed 30% short of them, and compares the constraints with the kit's typical tables, whose median error must stay within the specification's 25%.
 
