@@ -123,4 +123,4 @@ Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries wi
 
 ## Continuous integration
 
-`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, runs the tests, the grid, tool and results checks, `signoff run` and both reports (`yagelib report` and `yagelib report kit`, into `build/reports`), and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`.
+`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, runs the tests, the grid, tool and results checks, `signoff run` and both reports (`yagelib report` and `yagelib report kit`, into `build/reports`), and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`. The aged build of `config/aged.toml`, its checks, `yagelib check sta` and `signoff run signoff/yagelib-aged.toml` run outside CI, because the three aged conditions would add about 68 minutes on two cores, and `signoff/pending` says so. CI runs the tests of the aged schedule, of the series check and of the ageing code.
