@@ -244,3 +244,14 @@ def test_table_moves_refuse_other_points_or_nothing_measured(aged):
     fresh = {("a", (1,)): 0.100, ("a", (2,)): 0.200}
     with pytest.raises(ageing_report.AgeingReportError):
         ageing_report.table_moves(table_rows(fresh), table_rows(aged))
+
+
+def test_table_moves_read_only_the_cells_of_the_aged_results():
+    fresh = table_rows({("a", (1,)): 0.100}) + [{"cell": "other", "arc": "recovery", "state": "a", "point": [1],
+                                                  "value": 0.2}]
+    moves = ageing_report.table_moves(fresh, table_rows({("a", (1,)): 0.102}))
+    assert list(moves) == [("c", "recovery")]
+
+    # an aged cell that the fresh results lack fails
+    with pytest.raises(ageing_report.AgeingReportError, match="other arcs"):
+        ageing_report.table_moves(fresh[1:], table_rows({("a", (1,)): 0.102}))

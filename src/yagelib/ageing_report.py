@@ -37,8 +37,11 @@ def worst_tables(rows):
 
 def table_moves(fresh_rows, aged_rows):
     """{(cell, arc): (least, median, greatest move in ns, points compared, points failed)} of the
-    worst-state tables of an aged condition against fresh, over every grid point."""
-    fresh, aged = worst_tables(fresh_rows), worst_tables(aged_rows)
+    worst-state tables of an aged condition against fresh, over every grid point of the cells that
+    the aged results hold."""
+    aged = worst_tables(aged_rows)
+    cells = {cell for cell, _ in aged}
+    fresh = worst_tables([row for row in fresh_rows if row["cell"] in cells])
     if set(fresh) != set(aged):
         raise AgeingReportError(f"the aged results hold other arcs: {sorted(set(fresh) ^ set(aged))}")
     moves = {}
@@ -54,13 +57,14 @@ def table_moves(fresh_rows, aged_rows):
     return moves
 
 
-def _tables_section(tables, cells):
+def _tables_section(tables, cells, source):
     """Lines on the whole tables of each directly characterised condition. tables maps each aged
-    condition to (its run, its moves)."""
+    condition to (its run, its moves), and source names the configuration that built them and
+    its fresh run."""
     lines = ["", "## Directly measured aged libraries", "",
-             "Each condition below was characterised at every grid point of every arc and state on its aged netlists, "
-             "and written as its own Liberty file. The move of each arc's unconditional table, the worst state at each "
-             "point, is taken from fresh at every grid point, in ps.", ""]
+             f"Each condition below was characterised by {source} at every grid point of every arc and state on its "
+             "aged netlists, and written as its own Liberty file. The move of each arc's unconditional table, the worst "
+             "state at each point, is taken from fresh at every grid point, in ps.", ""]
     for name, (run, moves) in tables.items():
         lines += [f"### {name} (run {run})", "", "| cell | arc | least | median | greatest | points | failed |",
                   "|---|---|---|---|---|---|---|"]
@@ -89,11 +93,11 @@ def _sta_section(sta):
 
 
 def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason="", tables=None,
-          sta=None):
+          sta=None, source=""):
     """reports/ageing_tt.md. stress_data maps cell to the saved stress file's content, measured maps
     (cell, arc, state, condition) to a value in ns or None. tables, where given, maps each directly
-    characterised aged condition to (its run, its table_moves), and sta holds the saved result of
-    yagelib check sta."""
+    characterised aged condition to (its run, its table_moves), sta holds the saved result of
+    yagelib check sta, and source names the configuration and fresh run of the tables."""
     lines = ["# NBTI ageing at the typical corner", "",
              f"This report was written by `yagelib age` from run {run} with the configuration `{config}` and the "
              "conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress "
@@ -153,7 +157,7 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
         for before, after, move in steps:
             lines.append(f"| {before} to {after} | {move * 1e3:+.2f} | {'yes' if move > STEP_BOUND else 'no'} |")
     if tables:
-        lines += _tables_section(tables, cells)
+        lines += _tables_section(tables, cells, source)
     if sta:
         lines += _sta_section(sta)
     text = "\n".join(lines) + "\n"

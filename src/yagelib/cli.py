@@ -425,19 +425,22 @@ def command_age(arguments):
         print(f"{name}: {len(tasks)} points measured")
 
     # the whole tables of every directly characterised condition, and OpenSTA along the series
-    tables, sta = {}, None
-    if len(config["conditions"]) > 1:
-        fresh_results = json.loads(results_path(corner, "fresh").read_text())
-        for name in config["conditions"][1:]:
-            aged_results = json.loads(results_path(corner, name).read_text())
-            tables[name] = (aged_results["run"], ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
-        sta_path = BUILD / "results" / "sta_series.json"
-        if not sta_path.exists():
-            raise ConfigError(f"{sta_path} is missing: run yagelib check sta --config {arguments.config} first")
-        sta = json.loads(sta_path.read_text())
+    tables, sta, source = {}, None, ""
+    if arguments.aged:
+        aged_config, _ = load_config(arguments.aged)
+        try:
+            fresh_results = json.loads(results_path(corner, "fresh").read_text())
+            for name in aged_config["conditions"][1:]:
+                aged_results = json.loads(results_path(corner, name).read_text())
+                tables[name] = (aged_results["run"],
+                                ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
+            sta = json.loads((BUILD / "results" / "sta_series.json").read_text())
+        except (OSError, ValueError, KeyError) as error:
+            raise ConfigError(f"cannot read the results of {arguments.aged} or its yagelib check sta: {error}") from None
+        source = f"`{arguments.aged}` (fresh from run {fresh_results['run']})"
 
     ageing_report.write(arguments.output, run, arguments.config, point, [cell.name for cell in cells], conditions,
-                        stress_data, measured, series, reason, tables, sta)
+                        stress_data, measured, series, reason, tables, sta, source)
     print(f"wrote {arguments.output}")
     return 1 if any(value is None for value in measured.values()) else 0
 
@@ -496,6 +499,8 @@ def main(argv=None):
     age.add_argument("--ageing", default="config/ageing.toml")
     age.add_argument("--workers", type=int, default=2)
     age.add_argument("--output", default=str(BUILD / "reports" / "ageing_tt.md"))
+    age.add_argument("--aged", help="a configuration of aged conditions, whose directly measured tables and "
+                                    "yagelib check sta the report adds")
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta"])
     check.add_argument("--config", default="config/ci.toml")

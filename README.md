@@ -48,7 +48,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib check sta` | reads the library of each condition of the reset_idle series, fresh first, in OpenSTA on a reset-heavy design, holds every slack to the direct values, and requires recovery and clock pulse-width slack to fall at every step |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
-| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--config config/aged.toml` the report adds the moves of every directly measured table and the slacks of `yagelib check sta` |
+| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta` |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
