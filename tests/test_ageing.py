@@ -255,3 +255,32 @@ def test_table_moves_read_only_the_cells_of_the_aged_results():
     # an aged cell that the fresh results lack fails
     with pytest.raises(ageing_report.AgeingReportError, match="other arcs"):
         ageing_report.table_moves(fresh[1:], table_rows({("a", (1,)): 0.102}))
+
+
+# the sign-off that the report names
+@pytest.mark.parametrize("case", ["matching", "changed", "missing"])
+def test_aged_signoff_named_only_on_its_own_libraries(tmp_path, monkeypatch, case):
+    import hashlib
+    import json
+
+    from yagelib import cli
+    from yagelib.kit import CORNERS
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    corner = CORNERS["tt"]
+    config = {"conditions": ["fresh", "reset_idle_36mv"]}
+    inputs = {}
+    for condition in config["conditions"]:
+        library = cli.library_path(corner, condition)
+        library.parent.mkdir(parents=True, exist_ok=True)
+        library.write_text(f"library ({condition}) {{ }}\n")
+        inputs[library.as_posix()] = hashlib.sha256(library.read_bytes()).hexdigest()
+    if case == "changed":
+        cli.library_path(corner, "reset_idle_36mv").write_text("library (other) { }\n")
+    if case != "missing":
+        folder = tmp_path / "signoff" / "yagelib-aged"
+        folder.mkdir(parents=True)
+        (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": inputs}))
+    sentence = cli.aged_signoff(corner, config, "config/aged.toml")
+    print(sentence)
+    assert ("gave the verdict PASS" in sentence) == (case == "matching")

@@ -438,11 +438,37 @@ def command_age(arguments):
         except (OSError, ValueError, KeyError) as error:
             raise ConfigError(f"cannot read the results of {arguments.aged} or its yagelib check sta: {error}") from None
         source = f"`{arguments.aged}` (fresh from run {fresh_results['run']})"
+        source += ". " + aged_signoff(corner, aged_config, arguments.aged)
 
     ageing_report.write(arguments.output, run, arguments.config, point, [cell.name for cell in cells], conditions,
                         stress_data, measured, series, reason, tables, sta, source)
     print(f"wrote {arguments.output}")
     return 1 if any(value is None for value in measured.values()) else 0
+
+
+def aged_signoff(corner, config, path):
+    """A sentence on the last sign-off of an aged build, naming its verdict only where it read the
+    very libraries that the build wrote."""
+    import hashlib as digests
+
+    from .report import _signoff_of
+
+    name = _signoff_of(path)
+    report = BUILD / "signoff" / name / "report.json"
+    try:
+        signoff = json.loads(report.read_text())
+        verdict, inputs = signoff["verdict"], signoff["inputs"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return f"No readable sign-off of `signoff/{name}.toml` was found in {report}."
+    for condition in config["conditions"]:
+        library = library_path(corner, condition)
+        try:
+            digest = digests.sha256(library.read_bytes()).hexdigest()
+        except OSError:
+            return f"{library} is missing, so the sign-off of `signoff/{name}.toml` is not named here."
+        if inputs.get(library.as_posix()) != digest:
+            return f"The last sign-off of `signoff/{name}.toml` did not read {library} as written, so it is not named here."
+    return f"`signoff run signoff/{name}.toml` read these libraries and gave the verdict {verdict}."
 
 
 def command_report(arguments):

@@ -17,6 +17,7 @@ PICOSECOND_BINS = (1, 3, 5, 10, 25)
 SIGNOFF_NAMES = {
     "config/ci.toml": "yagelib",
     "config/full.toml": "yagelib-full",
+    "config/aged.toml": "yagelib-aged",
 }
 
 
