@@ -1,4 +1,4 @@
-# OpenSTA along the series of ageing conditions: slacks by hand, parsing and the series verdict
+# OpenSTA series check
 
 import re
 

@@ -1,12 +1,4 @@
-"""OpenSTA along the series of ageing conditions
-
-Every library of the series is read by OpenSTA on a reset-heavy design: one instance of each flop
-and latch of the library, all sharing the clock and each asynchronous pin. The slack of every
-recovery, removal and clock pulse-width check is held to the slack that the directly measured
-values of that condition give by hand, and recovery and pulse-width slack must fall at every step
-of the series. Removal slack is not held to a direction: its direction is printed, and the slack
-itself is held to the direct runs as every other slack is.
-"""
+# OpenSTA along the ageing series
 
 from __future__ import annotations
 
