@@ -402,6 +402,14 @@ def test_garbled_earlier_report_raises(tmp_path, damage, message):
         read_report_tables(path)
 
 
+def test_earlier_tables_end_at_the_next_section(tmp_path):
+    path = tmp_path / "earlier.md"
+    path.write_text(EARLIER + "\n## Difference from run 0000000-00000000\n\n| cell | arc |\n|---|---|\n| c | a |\n")
+
+    run, values = read_report_tables(path)
+    assert len(values) == 4
+
+
 def test_missing_earlier_report_raises(tmp_path):
     with pytest.raises(ReportError, match="missing"):
         read_report_tables(tmp_path / "absent.md")

@@ -168,6 +168,8 @@ def read_report_tables(path):
         raise ReportError(f"earlier report {path} names no run")
     values = {}
     for block in text.split("\n### ")[1:]:
+        # end the last table of a section at the next section, whose own tables are no value tables
+        block = block.split("\n## ")[0]
         title, *lines = block.strip().splitlines()
         names = title.split()
         rows = [line for line in lines if line.startswith("| ")]
