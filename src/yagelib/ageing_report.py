@@ -59,14 +59,14 @@ def table_moves(fresh_rows, aged_rows):
 
 def _tables_section(tables, cells, source):
     """Lines on the whole tables of each directly characterised condition. tables maps each aged
-    condition to (its run, its moves), and source names the configuration that built them and
-    its fresh run."""
+    condition to (a label naming its run, its moves), and source names the configuration that
+    built them and its fresh run."""
     lines = ["", "## Directly measured aged libraries", "",
              f"Each condition below was characterised by {source} at every grid point of every arc and state on its "
              "aged netlists, and written as its own Liberty file. The move of each arc's unconditional table, the worst "
              "state at each point, is taken from fresh at every grid point, in ps.", ""]
     for name, (run, moves) in tables.items():
-        lines += [f"### {name} (run {run})", "", "| cell | arc | least | median | greatest | points | failed |",
+        lines += [f"### {name} ({run})", "", "| cell | arc | least | median | greatest | points | failed |",
                   "|---|---|---|---|---|---|---|"]
         for (cell, arc), (least, median, greatest, count, failed) in sorted(moves.items()):
             if cell in cells:

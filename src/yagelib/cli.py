@@ -432,8 +432,9 @@ def command_age(arguments):
             fresh_results = json.loads(results_path(corner, "fresh").read_text())
             for name in aged_config["conditions"][1:]:
                 aged_results = json.loads(results_path(corner, name).read_text())
-                tables[name] = (aged_results["run"],
-                                ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
+                label = (f"run {aged_results['run']}, {aged_results['runs']} ngspice runs and "
+                         f"{aged_results['cache_hits']} answered from the cache")
+                tables[name] = (label, ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
             sta = json.loads((BUILD / "results" / "sta_series.json").read_text())
         except (OSError, ValueError, KeyError) as error:
             raise ConfigError(f"cannot read the results of {arguments.aged} or its yagelib check sta: {error}") from None
