@@ -284,3 +284,22 @@ def test_aged_signoff_named_only_on_its_own_libraries(tmp_path, monkeypatch, cas
     sentence = cli.aged_signoff(corner, config, "config/aged.toml")
     print(sentence)
     assert ("gave the verdict PASS" in sentence) == (case == "matching")
+
+
+def test_report_lists_aged_tables_and_the_sta_series(tmp_path):
+    series = ["reset_idle_36mv"]
+    data = {"c": {"states": ["s"], "groups": [{"name": "clk", "devices": ["XP2"], "stressed_in": ["s"],
+                                                "probability": {"reset_idle_36mv": 0.5},
+                                                "shift_mv": {"reset_idle_36mv": 25.0}}]}}
+    measured = {("c", "recovery", "d1", "fresh"): 0.130, ("c", "recovery", "d1", "reset_idle_36mv"): 0.1335}
+    tables = {"reset_idle_36mv": ("run r, 5 ngspice runs", {("c", "recovery"): (0.001, 0.002, 0.0031, 4, 1)})}
+    sta = {"series": ["fresh", "reset_idle_36mv"], "slew": 0.0186, "period": 2.0, "input_delay": 0.5,
+           "checks": [{"instance": "u_c", "pin": "RESET_B", "kind": "recovery", "slacks": [1.37, 1.3665],
+                       "direction": "falls", "problems": []}]}
+    text = ageing_report.write(tmp_path / "ageing.md", "nocommit-00000000", "config/full.toml", (0.0186, 0.0186),
+                               ["c"], {"reset_idle_36mv": None}, data, measured, series, "", tables, sta,
+                               "`config/aged.toml`", "The sign-off said PASS.")
+    print(text)
+    assert "| c | recovery | +1.00 | +2.00 | +3.10 | 4 | 1 |" in text
+    assert "in ps. The sign-off said PASS." in text
+    assert "| u_c/RESET_B | recovery | 1370.0 | 1366.5 | falls | yes |" in text

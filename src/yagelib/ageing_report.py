@@ -57,14 +57,14 @@ def table_moves(fresh_rows, aged_rows):
     return moves
 
 
-def _tables_section(tables, cells, source):
+def _tables_section(tables, cells, source, signoff):
     """Lines on the whole tables of each directly characterised condition. tables maps each aged
     condition to (a label naming its run, its moves), and source names the configuration that
     built them and its fresh run."""
     lines = ["", "## Directly measured aged libraries", "",
              f"Each condition below was characterised by {source} at every grid point of every arc and state on its "
              "aged netlists, and written as its own Liberty file. The move of each arc's unconditional table, the worst "
-             "state at each point, is taken from fresh at every grid point, in ps.", ""]
+             f"state at each point, is taken from fresh at every grid point, in ps. {signoff}".rstrip(), ""]
     for name, (run, moves) in tables.items():
         lines += [f"### {name} ({run})", "", "| cell | arc | least | median | greatest | points | failed |",
                   "|---|---|---|---|---|---|---|"]
@@ -93,11 +93,12 @@ def _sta_section(sta):
 
 
 def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason="", tables=None,
-          sta=None, source=""):
+          sta=None, source="", signoff=""):
     """reports/ageing_tt.md. stress_data maps cell to the saved stress file's content, measured maps
     (cell, arc, state, condition) to a value in ns or None. tables, where given, maps each directly
     characterised aged condition to (its run, its table_moves), sta holds the saved result of
-    yagelib check sta, and source names the configuration and fresh run of the tables."""
+    yagelib check sta, source names the configuration and fresh run of the tables, and signoff
+    says what its sign-off found."""
     lines = ["# NBTI ageing at the typical corner", "",
              f"This report was written by `yagelib age` from run {run} with the configuration `{config}` and the "
              "conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress "
@@ -157,7 +158,7 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
         for before, after, move in steps:
             lines.append(f"| {before} to {after} | {move * 1e3:+.2f} | {'yes' if move > STEP_BOUND else 'no'} |")
     if tables:
-        lines += _tables_section(tables, cells, source)
+        lines += _tables_section(tables, cells, source, signoff)
     if sta:
         lines += _sta_section(sta)
     text = "\n".join(lines) + "\n"

@@ -425,7 +425,7 @@ def command_age(arguments):
         print(f"{name}: {len(tasks)} points measured")
 
     # the whole tables of every directly characterised condition, and OpenSTA along the series
-    tables, sta, source = {}, None, ""
+    tables, sta, source, signoff = {}, None, "", ""
     if arguments.aged:
         aged_config, _ = load_config(arguments.aged)
         try:
@@ -439,10 +439,10 @@ def command_age(arguments):
         except (OSError, ValueError, KeyError) as error:
             raise ConfigError(f"cannot read the results of {arguments.aged} or its yagelib check sta: {error}") from None
         source = f"`{arguments.aged}` (fresh from run {fresh_results['run']})"
-        source += ". " + aged_signoff(corner, aged_config, arguments.aged)
+        signoff = aged_signoff(corner, aged_config, arguments.aged)
 
     ageing_report.write(arguments.output, run, arguments.config, point, [cell.name for cell in cells], conditions,
-                        stress_data, measured, series, reason, tables, sta, source)
+                        stress_data, measured, series, reason, tables, sta, source, signoff)
     print(f"wrote {arguments.output}")
     return 1 if any(value is None for value in measured.values()) else 0
 
