@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 703c7cf-625bf15e, ageing condition reset_idle_100mv";
+  comment : "Written by yagelib from its own ngspice runs, run 6bd279c-625bf15e, ageing condition reset_idle_100mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,6 +1,6 @@
 # NBTI ageing at the typical corner
 
-This report was written by `yagelib age` from run b3829dc-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
+This report was written by `yagelib age` from run 6bd279c-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
 
 Each group holds the PMOS devices that are stressed in exactly the same static states, a device being stressed where its gate sits more than half the supply below the higher of its source and drain. The shift of a group is A (beta t / 10 years)^(1/4), where beta is its stress probability.
 
@@ -324,3 +324,69 @@ recovery (d1_clocked) along the series, against the 3 ps that each step must pas
 | fresh to reset_idle_36mv | -1.16 | no |
 | reset_idle_36mv to reset_idle_69mv | -1.16 | no |
 | reset_idle_69mv to reset_idle_100mv | -1.28 | no |
+
+## Directly measured aged libraries
+
+Each condition below was characterised by `config/aged.toml` (fresh from run 6bd279c-625bf15e) at every grid point of every arc and state on its aged netlists, and written as its own Liberty file. The move of each arc's unconditional table, the worst state at each point, is taken from fresh at every grid point, in ps. `signoff run signoff/yagelib-aged.toml` read these libraries and gave the verdict PASS.
+
+### reset_idle_36mv (run 6bd279c-625bf15e, 0 ngspice runs and 6508 answered from the cache)
+
+| cell | arc | least | median | greatest | points | failed |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | clock_high | +0.00 | +1.56 | +3.44 | 7 | 0 |
+| sg13g2_dfrbp_1 | clock_low | +0.00 | +7.11 | +8.13 | 7 | 0 |
+| sg13g2_dfrbp_1 | recovery | -0.35 | +5.86 | +40.93 | 100 | 0 |
+| sg13g2_dfrbp_1 | removal | -39.83 | -5.04 | +1.93 | 100 | 0 |
+| sg13g2_dfrbp_1 | reset_b_pulse | +0.00 | +1.48 | +1.87 | 7 | 0 |
+| sg13g2_dfrbpq_2 | clock_high | +0.00 | +0.70 | +2.58 | 7 | 0 |
+| sg13g2_dfrbpq_2 | clock_low | +0.00 | +6.79 | +7.97 | 7 | 0 |
+| sg13g2_dfrbpq_2 | recovery | +0.32 | +6.04 | +41.39 | 100 | 0 |
+| sg13g2_dfrbpq_2 | removal | -39.73 | -4.98 | +2.04 | 100 | 0 |
+| sg13g2_dfrbpq_2 | reset_b_pulse | +0.00 | +1.52 | +1.70 | 8 | 0 |
+
+### reset_idle_69mv (run 6bd279c-625bf15e, 0 ngspice runs and 6515 answered from the cache)
+
+| cell | arc | least | median | greatest | points | failed |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | clock_high | +0.00 | +3.83 | +7.34 | 7 | 0 |
+| sg13g2_dfrbp_1 | clock_low | +0.00 | +14.38 | +16.25 | 7 | 0 |
+| sg13g2_dfrbp_1 | recovery | -0.34 | +10.98 | +77.27 | 100 | 0 |
+| sg13g2_dfrbp_1 | removal | -75.05 | -9.37 | +3.51 | 100 | 0 |
+| sg13g2_dfrbp_1 | reset_b_pulse | +0.00 | +2.89 | +3.59 | 7 | 0 |
+| sg13g2_dfrbpq_2 | clock_high | +0.00 | +1.95 | +5.16 | 7 | 0 |
+| sg13g2_dfrbpq_2 | clock_low | +0.00 | +14.14 | +15.94 | 7 | 0 |
+| sg13g2_dfrbpq_2 | recovery | +1.02 | +11.37 | +78.26 | 100 | 0 |
+| sg13g2_dfrbpq_2 | removal | -74.69 | -9.30 | +3.67 | 100 | 0 |
+| sg13g2_dfrbpq_2 | reset_b_pulse | +0.00 | +2.89 | +3.33 | 8 | 0 |
+
+### reset_idle_100mv (run 6bd279c-625bf15e, 0 ngspice runs and 6515 answered from the cache)
+
+| cell | arc | least | median | greatest | points | failed |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | clock_high | +0.00 | +6.46 | +11.48 | 7 | 0 |
+| sg13g2_dfrbp_1 | clock_low | +0.00 | +22.03 | +24.61 | 7 | 0 |
+| sg13g2_dfrbp_1 | recovery | +0.01 | +15.59 | +110.24 | 100 | 0 |
+| sg13g2_dfrbp_1 | removal | -106.79 | -13.22 | +4.72 | 100 | 0 |
+| sg13g2_dfrbp_1 | reset_b_pulse | +0.00 | +4.30 | +5.43 | 7 | 0 |
+| sg13g2_dfrbpq_2 | clock_high | +0.00 | +3.36 | +7.81 | 7 | 0 |
+| sg13g2_dfrbpq_2 | clock_low | +0.00 | +21.72 | +24.22 | 7 | 0 |
+| sg13g2_dfrbpq_2 | recovery | +2.04 | +16.21 | +111.81 | 100 | 0 |
+| sg13g2_dfrbpq_2 | removal | -106.35 | -13.13 | +5.04 | 100 | 0 |
+| sg13g2_dfrbpq_2 | reset_b_pulse | +0.00 | +4.26 | +4.90 | 8 | 0 |
+
+## OpenSTA along the series
+
+`yagelib check sta` read each library of fresh, reset_idle_36mv, reset_idle_69mv, reset_idle_100mv on the reset-heavy design, with 0.0186 ns slews, a 2 ns clock and releases 0.5 ns after the clock edge. Each slack is held to the one that the condition's direct values give by hand. Recovery and pulse-width slack must fall at every step; the direction of removal slack is reported. Slacks in ps:
+
+| pin | check | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | direction | passes |
+|---|---|---|---|---|---|---|---|
+| u_sg13g2_dfrbpq_2/RESET_B | removal | 599.3 | 601.0 | 602.7 | 604.3 | rises | yes |
+| u_sg13g2_dfrbp_1/RESET_B | removal | 601.6 | 603.5 | 605.2 | 607.0 | rises | yes |
+| u_sg13g2_dfrbpq_2/RESET_B | recovery | 1367.6 | 1364.0 | 1360.5 | 1356.9 | falls | yes |
+| u_sg13g2_dfrbp_1/RESET_B | recovery | 1370.1 | 1366.9 | 1363.8 | 1360.7 | falls | yes |
+| u_sg13g2_dfrbp_1/CLK | clock_low | 850.7 | 843.5 | 836.3 | 828.6 | falls | yes |
+| u_sg13g2_dfrbpq_2/CLK | clock_low | 852.9 | 846.0 | 838.8 | 831.2 | falls | yes |
+| u_sg13g2_dfrbp_1/CLK | clock_high | 891.0 | 887.5 | 883.6 | 879.5 | falls | yes |
+| u_sg13g2_dfrbpq_2/CLK | clock_high | 917.2 | 914.6 | 912.1 | 909.4 | falls | yes |
+
+Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on clock pins only.
