@@ -79,9 +79,10 @@ def read_conditions(path):
     return conditions
 
 
-def aged_subcircuit(subckt, shifts_mv):
+def aged_subcircuit(subckt, shifts_mv, keep_zero=False):
     """The subcircuit with the same name and ports, each shifted PMOS's gate moved to a node of its
-    own behind a DC source of the shift, positive at the device. shifts_mv maps device names to mV."""
+    own behind a DC source of the shift, positive at the device. shifts_mv maps device names to mV.
+    With keep_zero, a device of no shift gets its source too, so that a run can set it."""
     devices = {device.name: device for device in pmos_devices(subckt)}
     unknown = sorted(set(shifts_mv) - set(devices))
     if unknown:
@@ -91,7 +92,7 @@ def aged_subcircuit(subckt, shifts_mv):
     for line in lines:
         fields = line.split()
         name = fields[0] if fields else ""
-        if name in shifts_mv and shifts_mv[name] != 0:
+        if name in shifts_mv and (shifts_mv[name] != 0 or keep_zero):
             if shifts_mv[name] < 0 or shifts_mv[name] > DOMAIN_MV:
                 raise AgeingError(f"{name}: shift {shifts_mv[name]} mV lies outside 0 to {DOMAIN_MV:g} mV")
             node = f"aged_{name}"
@@ -111,6 +112,21 @@ def write_aged(kit, cell_name, corner, build, fresh_path, shifts_mv, condition):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell_name}.sp"
     path.write_text(aged_subcircuit(Path(fresh_path).read_text(), shifts_mv))
+    return path
+
+
+def source_name(device):
+    """The shift source of a device, as a run sets it inside the cell."""
+    return f"vage_{device.lower()}"
+
+
+def write_shiftable(kit, cell_name, corner, build, fresh_path, devices):
+    """build/netlists/shiftable/CELL.sp, with a source of 0 V on the gate of every listed PMOS,
+    which each run sets by alter."""
+    folder = Path(build) / "netlists" / "shiftable"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell_name}.sp"
+    path.write_text(aged_subcircuit(Path(fresh_path).read_text(), {device: 0.0 for device in devices}, keep_zero=True))
     return path
 
 

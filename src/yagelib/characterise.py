@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import arcs as arcmodule
 from . import spice
+from .ageing import source_name
 from .arcs import MeasurementError
 from .predict import predict
 from .search import Bisection, SearchError
@@ -41,6 +42,7 @@ class Task:
     error: str | None = None
     summaries: dict = field(default_factory=dict)
     lines: dict = field(default_factory=dict)
+    shifts: dict = field(default_factory=dict)
 
     @property
     def needs_nominal(self):
@@ -132,7 +134,11 @@ def _reach(task, x):
 
 
 class Characteriser:
-    def __init__(self, kit, corner, header, runner, cache, netlists, log=None, step_scale=1.0, steps=None):
+    def __init__(self, kit, corner, header, runner, cache, netlists, log=None, step_scale=1.0, steps=None,
+                 shiftable=None):
+        """shiftable, where given, maps each cell whose netlist carries a shift source on every listed
+        PMOS to those devices, and every run then sets every one of them."""
+        self.shiftable = shiftable or {}
         self.kit = kit
         self.corner = corner
         self.header = header
@@ -188,11 +194,25 @@ class Characteriser:
         result = []
         for x in wanted:
             line = arcmodule.timeline(task.arc, task.state, task.cell, self.header, task.point, x, _reach(task, x))
-            job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, self.steps[task.arc.deck])
+            job = spice.Job(f"{task.label()} x={x:.6f}", line.params, line.stop, self.steps[task.arc.deck],
+                            self._shifts(task))
             single = self._deck(task.cell, task.arc, task.state).single(job)
             key = self._context(task.cell).key(single)
             result.append((x, line, job, key))
         return result
+
+    def _shifts(self, task):
+        """Volts of every shift source of the cell's netlist. A session keeps the last value of a
+        source, so every run sets every source, unshifted ones to 0 V."""
+        devices = self.shiftable.get(task.cell.name)
+        if devices is None:
+            if task.shifts:
+                raise MeasurementError(f"{task.label()}: shifts asked of a netlist with no shift sources")
+            return {}
+        unknown = sorted(set(task.shifts) - set(devices))
+        if unknown:
+            raise MeasurementError(f"{task.label()}: no shift source on {', '.join(unknown)}")
+        return {source_name(device): task.shifts.get(device, 0.0) * 1e-3 for device in devices}
 
     def run(self, tasks, feed=None):
         """Run the tasks to the end. feed, where given, is asked before every round for tasks to add,

@@ -9,7 +9,7 @@ import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 from string import Template
@@ -55,6 +55,7 @@ class Job:
     params: dict
     stop: float
     steps: StepControl
+    shifts: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -122,6 +123,11 @@ class Deck:
             return seconds[match.group(1)] * (float(match.group(2)) if match.group(2) else 1.0)
 
         lines = []
+
+        # set each shift source of the cell, which a shiftable netlist holds at 0 V
+        for name, volts in sorted(job.shifts.items()):
+            lines.append(f"alter @v.xdut.{name.lower()}[dc] = {_number(volts)}")
+
         for name, kind, fields in self._sources():
             values = [field(text) for text in fields]
             if kind == "pwl":
