@@ -472,6 +472,67 @@ def aged_signoff(corner, config, path):
     return f"`signoff run signoff/{name}.toml` read these libraries and gave the verdict {verdict}."
 
 
+def command_fit(arguments):
+    from . import stress
+    from .ageing import write_shiftable
+    from .sampling import SamplingError, fit_arc
+    from .surrogate import SurrogateError
+
+    config, config_hash = load_config(arguments.config)
+    run = run_identifier(config_hash)
+    kit = find_kit()
+    corner = CORNERS[config["corner"]]
+    header = read_header(kit.liberty(corner))
+    cell = load_cell(arguments.cell)
+    arc = next((arc for arc in arcmodule.cell_arcs(cell) if arc.name == arguments.arc), None)
+    state = None if arc is None else next((state for state in arc.states if state.name == arguments.state), None)
+    if state is None:
+        raise ConfigError(f"{cell.name} has no arc {arguments.arc} with a state {arguments.state}")
+    try:
+        rows = json.loads(results_path(corner, "fresh").read_text())["points"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ConfigError(f"cannot read the fresh results: {error}") from None
+    fresh = {tuple(row["point"]): row["value"] for row in rows
+             if (row["cell"], row["arc"], row["state"]) == (cell.name, arc.name, state.name)}
+    if not fresh or any(value is None for value in fresh.values()):
+        raise ConfigError(f"the fresh results hold no complete table of {cell.name} {arc.name} {state.name}")
+    print(f"run {run}: fit of {cell.name} {arc.name} {state.name} on {len(fresh)} fresh points")
+
+    # shiftable netlist with a source on every PMOS of every group
+    fresh_netlist = netlist.write_fresh(kit, cell.name, corner, BUILD)
+    _, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh_netlist, corner.section,
+                               header.temperature, header.voltage)
+    devices = [device for group in groups for device in group.devices]
+    shiftable = write_shiftable(kit, cell.name, corner, BUILD, fresh_netlist, devices)
+
+    # screen, sample and fit
+    runner = spice.Runner(kit, BUILD / "fit", arguments.workers)
+    measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
+                                          {cell.name: shiftable}, log=lambda message: None,
+                                          shiftable={cell.name: devices})
+    try:
+        result = fit_arc(measurer, cell, arc, state, header, fresh, {group.name: group.devices for group in groups})
+    except (SamplingError, SurrogateError) as error:
+        print(f"FAIL {error}")
+        return 1
+    finally:
+        runner.close()
+    passed = result.loo_worst_ps < result.bound_ps / 4
+    print(f"{'pass' if passed else 'FAIL'} {cell.name} {arc.name} {state.name}: {len(result.kept)} groups kept of "
+          f"{len(groups)}, {result.screening_points} screening points and {len(result.samples)} fit points, "
+          f"{result.runs} runs ({runner.runs} not from the cache), leave-one-out worst {result.loo_worst_ps:.2f} ps "
+          f"against {result.bound_ps / 4:.2f} ps")
+    folder = BUILD / "fits"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell.name}_{arc.name}_{state.name}.json").write_text(json.dumps(
+        {"run": run, "effects_ps": result.effects, "kept": result.kept, "inert": result.inert,
+         "axes": [list(axis) for axis in result.domain.axes], "loo_worst_ps": result.loo_worst_ps,
+         "bound_ps": result.bound_ps, "runs": result.runs, "screening_points": result.screening_points,
+         "samples": [{"inputs": list(raw), "value": value, "residual_ps": residual}
+                     for raw, value, residual in result.samples]}, indent=1))
+    return 0 if passed else 1
+
+
 def command_report(arguments):
     from .report import signoff_name, write_report
 
@@ -528,6 +589,12 @@ def main(argv=None):
     age.add_argument("--output", default=str(BUILD / "reports" / "ageing_tt.md"))
     age.add_argument("--aged", help="a configuration of aged conditions, whose directly measured tables and "
                                     "yagelib check sta the report adds")
+    fit = commands.add_parser("fit", help="screen, sample and fit one arc and state over slews and group shifts")
+    fit.add_argument("cell")
+    fit.add_argument("arc")
+    fit.add_argument("state")
+    fit.add_argument("--config", default="config/ci.toml")
+    fit.add_argument("--workers", type=int, default=2)
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta"])
     check.add_argument("--config", default="config/ci.toml")
@@ -544,6 +611,8 @@ def main(argv=None):
             return command_bench()
         if arguments.command == "age":
             return command_age(arguments)
+        if arguments.command == "fit":
+            return command_fit(arguments)
         if arguments.what == "results":
             return command_check_results(arguments)
         if arguments.what == "pending":
