@@ -49,6 +49,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
 | `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta` |
+| `yagelib fit CELL ARC STATE` | screens the PMOS groups of one arc and state, samples it over its slews and the shifts of the groups it keeps, and fits a Gaussian process to the move from the fresh table, as far as the point budget allows (below). It prints the leave-one-out worst error against a quarter of the bound and writes `build/fits/CELL_ARC_STATE.json` |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
@@ -106,6 +107,12 @@ after equation 10 of the reference survey (section 4.1). A is the shift of a dev
 An aged netlist keeps the kit's subcircuit name and ports. Each shifted PMOS has its gate moved to a node of its own behind a DC source of the shift, positive at the device, so the PSP models stay untouched and no NMOS changes. `yagelib age` writes the groups to `build/stress/CELL.json`, the aged netlists to `build/netlists/CONDITION/CELL.sp`, and measures the first state of every arc at (0.0186, 0.0186) ns fresh and at every condition into `build/reports/ageing_tt.md`.
 
 `yagelib run` characterises every condition that a configuration lists after `fresh` on that condition's aged netlists, at every grid point of every arc and state, and writes its own Liberty file. Each point starts from a bracket of ±5 ps around the value of the condition before it in the list, plus the residual of its table, the difference between the two conditions that its finished neighbours give. A coarse grid of every other index value and the last runs first, each point waiting for the coarse points nearer the first corner. The points off the coarse grid in one axis then interpolate the residual between their coarse neighbours, and the points off it in both axes between those. The move is not flat across a table: a 36 mV shift moved recovery by 3 ps at the smallest slews and by 41 ps at the largest (run 703c7cf-625bf15e), because a slow ramp crosses a moved threshold later. `yagelib check grid` and `yagelib check results` check every condition's library on its own netlists, and `signoff/yagelib-aged.toml` gives each aged condition its own corner, with `unlike_kit` saying why the kit's fresh tables are not its reference.
+
+## Surrogate
+
+The surrogate is being built and writes no library yet. Its runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a source of 0 V on the gate of every PMOS of every group, and each run sets every source by `alter`, because a session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
+
+`yagelib fit` works on one arc and state. Each group is shifted alone to 100 mV at the two extreme slew corners, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. The kept groups and the slews are the inputs of a scrambled Sobol sample (seed 1, 8 points per input). A Gaussian process (anisotropic RBF plus white noise, `random_state=0`) is fitted, in the logarithms of the slews and in the shifts, to the move from the fresh table read as STA reads it. Batches of 8 points of the largest predictive deviation are added until the largest leave-one-out error is under a quarter of the bound or the arc holds 8·d + 32 points for d inputs. Every shifted point starts from ±20 ps around its prediction.
 
 ## Checks
 
