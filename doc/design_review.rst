@@ -419,3 +419,22 @@ check were built, not by a review of the plan.
      - A coarse grid runs first and the residual is interpolated between finished neighbours.
      - ``tests/test_predict.py`` (made-up aged tables, no more runs a point than fresh), the runs
        a point of run 703c7cf-625bf15e
+   * - A3
+     - The plan's Gaussian process in the logarithms of the slews cannot follow recovery and
+       removal at the largest slews, where one group at 100 mV moves them by up to 110 ps. The
+       first fits of sg13g2_dfrbp_1 stopped at 120 and 112 points with leave-one-out errors of
+       15.2 and 24.8 ps against 0.75 ps.
+     - high
+     - None yet. The inputs of the fit remain to be chosen, and until then no library is written
+       from it. Linear slews gave a ten-fold error of 10.3 ps on the same sample.
+     - ``yagelib fit`` in runs ``55abf7d-1f67106d`` and ``4688e4f-1f67106d``
+       (``doc/surrogate.rst``)
+   * - A4
+     - A pulse width is its own ramp above a slew that the shifts move, so the move of a pulse
+       falls from 10 to 16 ps to zero within a few tens of picoseconds of slew, and the fits of
+       the three pulses of sg13g2_dfrbp_1 missed by a factor of 2 to 3.5 just below that slew.
+     - medium
+     - None yet. A fit of the bisected width alone, with the ramp taken where it is larger, is
+       the next step.
+     - ``yagelib fit`` in runs ``55abf7d-1f67106d`` and ``4688e4f-1f67106d``
+       (``doc/surrogate.rst``)
