@@ -77,6 +77,11 @@ rule. Two features of the cell cause most of it:
   The worst errors of every pulse lie just below that slew (0.05 to 0.13 ns), where the move falls
   from 10 to 16 ps to zero.
 
+The Sobol sample spreads the slews evenly in their logarithms, so most pulse points fell where the
+width is its own ramp: 40 of 64 for reset_b_pulse, 66 of 96 for clock_high and 74 of 112 for
+clock_low. A fit of the remaining points alone, read from the same samples, still gave worst
+leave-one-out errors of 8.74, 5.18 and 4.61 ps.
+
 A ten-fold cross-validation of the recovery sample with the slews taken linearly instead of as
 logarithms gave a worst error of 10.3 ps and a median of 1.05 ps, against 24.0 and 2.93 ps in
 logarithms. Neither meets the stop rule, so the inputs and the handling of the ramp-limited
