@@ -75,19 +75,21 @@ def test_shifts_on_a_netlist_without_sources_fail(kit, corner, header, cell, net
         measurer._shifts(recovery_task(cell, header, {"XP0": 10.0}))
 
 
-def test_shift_of_an_unknown_device_fails(kit, corner, header, cell, netlists, cache, make_runner):
+@pytest.fixture(scope="module")
+def shift_measurer(kit, corner, header, cell, netlists, cache, make_runner):
     _, _, shiftable, devices = netlists
-    measurer = characterise.Characteriser(kit, corner, header, make_runner("shift_unknown"), cache,
-                                          {cell.name: shiftable}, shiftable={cell.name: devices})
+    return characterise.Characteriser(kit, corner, header, make_runner("shift_plain"), cache, {cell.name: shiftable},
+                                      shiftable={cell.name: devices})
+
+
+def test_shift_of_an_unknown_device_fails(header, cell, shift_measurer):
     with pytest.raises(MeasurementError, match="no shift source on XN0"):
-        measurer._shifts(recovery_task(cell, header, {"XN0": 10.0}))
+        shift_measurer._shifts(recovery_task(cell, header, {"XN0": 10.0}))
 
 
-def test_every_source_is_set_by_every_run(kit, corner, header, cell, netlists, cache, make_runner):
-    _, _, shiftable, devices = netlists
-    measurer = characterise.Characteriser(kit, corner, header, make_runner("shift_all"), cache,
-                                          {cell.name: shiftable}, shiftable={cell.name: devices})
-    volts = measurer._shifts(recovery_task(cell, header, {"XP0": 25.0}))
+def test_every_source_is_set_by_every_run(header, cell, netlists, shift_measurer):
+    devices = netlists[3]
+    volts = shift_measurer._shifts(recovery_task(cell, header, {"XP0": 25.0}))
     assert set(volts) == {ageing.source_name(device) for device in devices}
     assert volts["vage_xp0"] == pytest.approx(0.025)
     assert sum(volts.values()) == pytest.approx(0.025)
