@@ -154,3 +154,9 @@ checks about a fifth as much again. That is far past the 50 minute plan beside t
 so CI keeps the fresh sample and the aged build runs outside CI. ``signoff/pending`` says so in
 the row ``ci:reset_idle_series``. The plan brings the series into CI through the surrogate, whose
 fit is made once for all conditions.
+
+The run of commit fd82c22 (run ``fd82c22-1f67106d``) took 2764 s in all, with the surrogate's
+first parts and their tests. Its characterisation took 1729 s, its tests 430 s, its grid check
+95 s and its results check 338 s. Its ``signoff run`` stopped after 111 s, because the planted
+``nmos_shift.patch`` no longer applied to the aged netlist writer. The patch was written again,
+and a whole sign-off with its eight faults takes about 130 s, so CI stands at about 47 minutes.
