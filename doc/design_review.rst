@@ -404,7 +404,8 @@ check were built, not by a review of the plan.
      - OpenSTA 3.1.0 keeps only the last ``min_pulse_width`` group of a pin, whatever its
        ``when``. The writer put the unconditional group, the worst state, first, so OpenSTA read
        134.0 ps for the low clock pulse of sg13g2_dfrbp_1 at 0.0186 ns, where the worst state
-       needs 149.3 ps, and 130.3 ps against 149.5 ps for sg13g2_sdfrbp_2. The kit's own Liberty
+       needs 149.3 ps, and 130.3 ps against 149.5 ps for sg13g2_sdfrbp_2, in the library of run
+       ``9249ac4-e23b4a9e``. The kit's own Liberty
        orders its groups the same way.
      - high
      - The unconditional pulse group is written after the conditional ones.

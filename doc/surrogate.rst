@@ -70,19 +70,20 @@ the smallest value of its fresh table.
 Every fit stopped at its point budget, with a leave-one-out error two to thirty times the stop
 rule. Two features of the cell cause most of it:
 
-- A shifted group moves recovery and removal by up to 121 ps at the largest slews, where the clk
-  and reset_b groups alone move them by 110 and 83 ps at 100 mV, against a few picoseconds at the
-  smallest slews. The worst leave-one-out errors lie at constrained or related slews above 1.8 ns.
+- The shifts move recovery by up to 121 ps at the largest slews in the sample of run
+  ``55abf7d-1f67106d``, where the clk and reset_b groups alone moved it by 110 and 83 ps at 100 mV
+  in its screening, against a few picoseconds at the smallest slews. The worst leave-one-out errors lie at constrained or related slews above 1.8 ns.
 - A pulse width is its own ramp above a slew that the shifts move, where the shifts move nothing.
   The worst errors of every pulse lie just below that slew (0.05 to 0.13 ns), where the move falls
   from 10 to 16 ps to zero.
 
 The Sobol sample spreads the slews evenly in their logarithms, so most pulse points fell where the
 width is its own ramp: 40 of 64 for reset_b_pulse, 66 of 96 for clock_high and 74 of 112 for
-clock_low. A fit of the remaining points alone, read from the same samples, still gave worst
-leave-one-out errors of 8.74, 5.18 and 4.61 ps.
+clock_low. A fit of the remaining points alone, read from the same samples by a script outside the
+tree, still gave worst leave-one-out errors of 8.74, 5.18 and 4.61 ps.
 
-A ten-fold cross-validation of the recovery sample with the slews taken linearly instead of as
-logarithms gave a worst error of 10.3 ps and a median of 1.05 ps, against 24.0 and 2.93 ps in
-logarithms. Neither meets the stop rule, so the inputs and the handling of the ramp-limited
+A ten-fold cross-validation of the recovery sample of run ``55abf7d-1f67106d``, with the same
+kernel and the slews taken linearly instead of as logarithms, gave a worst error of 10.3 ps and a
+median of 1.05 ps, against 24.0 and 2.93 ps in logarithms. It was run by a short script outside
+the tree on the saved sample in ``build/fits``. Neither meets the stop rule, so the inputs and the handling of the ramp-limited
 region remain to be chosen before the writer and the unseen-point check are built.

@@ -303,3 +303,19 @@ def test_report_lists_aged_tables_and_the_sta_series(tmp_path):
     assert "| c | recovery | +1.00 | +2.00 | +3.10 | 4 | 1 |" in text
     assert "in ps. The sign-off said PASS." in text
     assert "| u_c/RESET_B | recovery | 1370.0 | 1366.5 | falls | yes |" in text
+
+
+@pytest.mark.parametrize("case", ["same", "changed", "gone"])
+def test_stale_libraries_found_by_digest(tmp_path, case):
+    import hashlib
+
+    from yagelib import cli
+
+    library = tmp_path / "a.lib"
+    library.write_text("library (a) { }\n")
+    recorded = {library.as_posix(): hashlib.sha256(library.read_bytes()).hexdigest()}
+    if case == "changed":
+        library.write_text("library (b) { }\n")
+    if case == "gone":
+        library.unlink()
+    assert cli.stale_libraries(recorded) == ([] if case == "same" else [library.as_posix()])

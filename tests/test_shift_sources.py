@@ -38,7 +38,7 @@ def test_shiftable_netlist_holds_a_source_on_every_pmos(netlists):
     assert text.count(" DC 0.000000e+00") == len(devices)
 
 
-def test_run_shifts_equal_a_static_aged_netlist(kit, corner, header, cell, netlists, cache, make_runner):
+def test_run_shifts_equal_a_static_aged_netlist(kit, corner, header, cell, netlists, cache, make_runner, work_folder):
     fresh, static, shiftable, devices = netlists
 
     # the static aged netlist and the fresh one, each on its own
@@ -53,7 +53,7 @@ def test_run_shifts_equal_a_static_aged_netlist(kit, corner, header, cell, netli
 
     # the shiftable netlist, shifted then unshifted in one session, so that a source left at its
     # last value would move the second point
-    runner = spice.Runner(kit, make_runner("shift_session").folders[0].parent.parent / "shift_one", 1)
+    runner = spice.Runner(kit, work_folder("shift_one"), 1)
     measurer = characterise.Characteriser(kit, corner, header, runner, cache, {cell.name: shiftable}, log=print,
                                           shiftable={cell.name: devices})
     shifted, unshifted = recovery_task(cell, header, SHIFTS), recovery_task(cell, header)

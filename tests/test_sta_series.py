@@ -251,6 +251,13 @@ def test_worst_that_disagrees_with_endpoints_fails(report):
         sta.parse(head + "== worst asynchronous checks\n" + "\n".join(changed) + "\n== pulse width checks\n" + rest)
 
 
+def test_worst_section_without_paths_fails(report):
+    head, tail = report.split("== worst asynchronous checks\n")
+    _, rest = tail.split("== pulse width checks\n")
+    with pytest.raises(CheckError, match="names no worst recovery or removal path"):
+        sta.parse(head + "== worst asynchronous checks\nNo paths found.\n== pulse width checks\n" + rest)
+
+
 def test_missing_library_fails(tmp_path):
-    with pytest.raises((CheckError, OSError)):
+    with pytest.raises(CheckError, match="does not exist"):
         sta.run(tmp_path / "absent.lib", tmp_path)

@@ -333,6 +333,8 @@ def command_check_sta(arguments):
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
     (BUILD / "results" / "sta_series.json").write_text(json.dumps(
         {"series": walked, "slew": sta.SLEW, "period": sta.PERIOD, "input_delay": sta.INPUT_DELAY,
+         "libraries": {library_path(corner, name).as_posix(): file_digest(library_path(corner, name))
+                       for name in walked},
          "checks": [{"instance": c.instance, "pin": c.pin, "kind": c.kind, "slacks": c.slacks, "expected": c.expected,
                      "direction": c.direction(), "problems": c.problems} for c in comparisons]}, indent=1))
     return 1 if failures else 0
@@ -436,8 +438,12 @@ def command_age(arguments):
                          f"{aged_results['cache_hits']} answered from the cache")
                 tables[name] = (label, ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
             sta = json.loads((BUILD / "results" / "sta_series.json").read_text())
-        except (OSError, ValueError, KeyError) as error:
+            stale = stale_libraries(sta["libraries"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
             raise ConfigError(f"cannot read the results of {arguments.aged} or its yagelib check sta: {error}") from None
+        if stale or sta["series"] != ["fresh", *aged_config["conditions"][1:]]:
+            raise ConfigError(f"the last yagelib check sta did not read the libraries of {arguments.aged} as they are "
+                              f"now ({', '.join(stale) or 'another series'}); run it again")
         source = f"`{arguments.aged}` (fresh from run {fresh_results['run']})"
         signoff = aged_signoff(corner, aged_config, arguments.aged)
 
@@ -447,11 +453,25 @@ def command_age(arguments):
     return 1 if any(value is None for value in measured.values()) else 0
 
 
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def stale_libraries(recorded):
+    """Libraries whose content differs from the SHA-256 recorded for them, or that are gone."""
+    stale = []
+    for path, digest in sorted(recorded.items()):
+        try:
+            if file_digest(path) != digest:
+                stale.append(path)
+        except OSError:
+            stale.append(path)
+    return stale
+
+
 def aged_signoff(corner, config, path):
     """A sentence on the last sign-off of an aged build, naming its verdict only where it read the
     very libraries that the build wrote."""
-    import hashlib as digests
-
     from .report import _signoff_of
 
     name = _signoff_of(path)
@@ -464,7 +484,7 @@ def aged_signoff(corner, config, path):
     for condition in config["conditions"]:
         library = library_path(corner, condition)
         try:
-            digest = digests.sha256(library.read_bytes()).hexdigest()
+            digest = file_digest(library)
         except OSError:
             return f"{library} is missing, so the sign-off of `signoff/{name}.toml` is not named here."
         if inputs.get(library.as_posix()) != digest:

@@ -46,6 +46,8 @@ def design(path, liberty):
     """The reset-heavy design of a library: every storage cell once, its clock on clk, each
     asynchronous pin on a port of its own name shared by every cell, scan enables low and every
     other input on a port of its own."""
+    if not Path(liberty).is_file():
+        raise CheckError(f"Liberty file {liberty} does not exist")
     cells = storage_cells(Path(liberty))
     if not cells:
         raise CheckError(f"{liberty} holds no flop or latch")
@@ -95,7 +97,7 @@ def parse(text, log="the OpenSTA report"):
         raise CheckError(f"OpenSTA warned or failed reading the library: {messages[0]}")
 
     slacks = []
-    for name, kinds_of in (("asynchronous checks", True), ("worst asynchronous checks", True)):
+    for name in ("asynchronous checks", "worst asynchronous checks"):
         kind = None
         found = []
         for line in sections[name].splitlines():
@@ -124,7 +126,10 @@ def parse(text, log="the OpenSTA report"):
     if sections["end"].strip():
         raise CheckError(f"OpenSTA printed after the end of the report: {sections['end'].strip().splitlines()[0]}")
 
-    # report_check_types must name the worst of every endpoint
+    # report_check_types must name the worst of every kind that the endpoints hold
+    missing = sorted({slack.kind for slack in slacks if slack.kind in GROUPS.values()} - {entry.kind for entry in worst})
+    if missing:
+        raise CheckError(f"report_check_types names no worst {' or '.join(missing)} path")
     for entry in worst:
         same = [slack.slack for slack in slacks if slack.kind == entry.kind]
         if not same or abs(min(same) - entry.slack) > TOLERANCE / 2:

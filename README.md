@@ -124,7 +124,7 @@ The cell fails when a storage element is left unmapped or cells outside the libr
 
 `tests/test_hand_check.py` brackets the product's recovery and removal at (0.0186, 0.0186), (0.0186, 2.5074) and (2.5074, 0.0186) ns and its low clock pulse at 0.0186 ns with decks of its own in `tests/cases/`, 0.5 ps to either side. For recovery and the pulse it measures the nominal delay in its own deck too, and the product's must lie within 1% of it. `tests/test_hand_check_latch.py` does the same for the recovery of sg13g2_dlhrq_1 at (0.0186, 0.0186) ns, timed from the release, in a deck of its own that closes the latch on a falling GATE. `tests/test_scan_paths.py` runs a scan flop's recovery and removal again with the deselected data input at the loaded level instead of the opposite one, and requires the same value within 0.2 ps.
 
-`yagelib check sta` writes a reset-heavy design for each library: one instance of every flop and latch, all on one clock and one port for each asynchronous pin, scan enables low. `sta/check_types.tcl` constrains it with a 2 ns clock, every other input launched 0.5 ns after the clock edge and every slew at 0.0186 ns, a grid point of every table. It lists the recovery and removal slack of every endpoint, which `report_check_types` gives only for the worst, and checks that `report_check_types` names that worst, and it lists every clock pulse-width check. Every slack must equal the one that the condition's directly measured worst state gives by hand, within 0.1 ps (recovery: period minus release time minus recovery; removal: release time minus removal; pulse: half the period minus the width). Along fresh and the reset_idle series, recovery and pulse-width slack must fall at every step. Removal slack is held to the direct values and its direction is printed, because the capture window stays near zero. OpenSTA checks pulse width on clock pins only, so the asynchronous pulse is not timed there. OpenSTA 3.1.0 keeps only the last `min_pulse_width` group of a pin, whatever its `when`, so the writer puts the unconditional group, the worst state, after the conditional ones. With the conditional groups last, OpenSTA read 134.0 ps for the low clock pulse of sg13g2_dfrbp_1 where the worst state needs 149.3 ps. `tests/test_sta_series.py` compares OpenSTA's slacks on a library of made-up values with the hand calculation.
+`yagelib check sta` writes a reset-heavy design for each library: one instance of every flop and latch, all on one clock and one port for each asynchronous pin, scan enables low. `sta/check_types.tcl` constrains it with a 2 ns clock, every other input launched 0.5 ns after the clock edge and every slew at 0.0186 ns, a grid point of every table. It lists the recovery and removal slack of every endpoint, which `report_check_types` gives only for the worst, and checks that `report_check_types` names that worst, and it lists every clock pulse-width check. Every slack must equal the one that the condition's directly measured worst state gives by hand, within 0.1 ps (recovery: period minus release time minus recovery; removal: release time minus removal; pulse: half the period minus the width). Along fresh and the reset_idle series, recovery and pulse-width slack must fall at every step. Removal slack is held to the direct values and its direction is printed, because the capture window stays near zero. OpenSTA checks pulse width on clock pins only, so the asynchronous pulse is not timed there. OpenSTA 3.1.0 keeps only the last `min_pulse_width` group of a pin, whatever its `when`, so the writer puts the unconditional group, the worst state, after the conditional ones. With the conditional groups last, OpenSTA read 134.0 ps for the low clock pulse of sg13g2_dfrbp_1 in the library of run 9249ac4-e23b4a9e, where the worst state needs 149.3 ps. `tests/test_sta_series.py` compares OpenSTA's slacks on a library of made-up values with the hand calculation.
 
 Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries with OpenSTA and Yosys, simulates the logic against the transistors, checks that each cell works at its constraints and is disturbed 30% short of them, and compares the constraints with the kit's typical tables, whose median error must stay within the specification's 25%.
 
