@@ -160,3 +160,8 @@ first parts and their tests. Its characterisation took 1729 s, its tests 430 s, 
 95 s and its results check 338 s. Its ``signoff run`` stopped after 111 s, because the planted
 ``nmos_shift.patch`` no longer applied to the aged netlist writer. The patch was written again,
 and a whole sign-off with its eight faults takes about 130 s, so CI stands at about 47 minutes.
+
+The same code took 2842 s on commit 884d58b and 3304 s (55.1 minutes) on commit 6031014. The
+characterisation alone took 1532 s and 1943 s, with the same 886 points, while the machine's other
+cores were quiet. The later run passed the 50 minute plan, though not the 60 minute limit, so the
+CI sample must shrink by count when the surrogate's points are planned into it.
