@@ -73,6 +73,7 @@ def test_flop_groups_are_unique_and_cover_every_pmos(kit, corner, work_folder):
     assert len(set(names)) == len(names)
     assert devices == sorted(device.name for device in stress.pmos_devices(path.read_text()))
     assert len(devices) == 17
+    assert len(groups) == 12
 
 
 def test_flop_state_probabilities_sum_to_one():
@@ -121,3 +122,78 @@ def test_gate_just_below_half_the_supply_is_stressed():
     assert stress.stressed(device, {"d": 0.0, "s": 1.2, "g": 0.599}, VDD)
     assert not stress.stressed(device, {"d": 0.0, "s": 1.2, "g": 0.601}, VDD)
     assert stress.stressed(device, {"d": 1.2, "s": 0.0, "g": 0.599}, VDD)
+
+
+# the state each run claims
+def flop_state(label):
+    """The static state of sg13g2_dfrbp_1 with the given label."""
+    cell = cells.load_cell("sg13g2_dfrbp_1")
+    return cell, next(state for state in stress.static_states(cell) if state.label() == label)
+
+
+FLOP_PORTS = ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS")
+
+
+@pytest.mark.parametrize("label, q, net5", [
+    ("CLK=1 D=0 RESET_B=1 Q=1", 1.2, 1.2),
+    ("CLK=1 D=0 RESET_B=1 Q=1", 1.081, 1.2),
+    ("CLK=0 D=1 RESET_B=0 Q=0", 0.119, 0.0),
+], ids=["high", "high_just_inside", "low_just_inside"])
+def test_held_state_passes(label, q, net5):
+    cell, state = flop_state(label)
+    row = {"time": 3e-9, "q": q, "xdut.net5": net5}
+    print(f"{label}: Q {q} V, net5 {net5} V")
+    stress.check_held(cell, state, row, FLOP_PORTS, VDD)
+
+
+@pytest.mark.parametrize("label, q, net5, net", [
+    ("CLK=1 D=0 RESET_B=1 Q=1", 1.079, 1.2, "Q"),
+    ("CLK=0 D=1 RESET_B=0 Q=0", 0.121, 0.0, "Q"),
+    ("CLK=0 D=0 RESET_B=1 Q=1", 0.0, 0.0, "Q"),
+    ("CLK=0 D=0 RESET_B=1 Q=1", 1.2, 0.0, "net5"),
+], ids=["high_just_past", "low_just_past", "bit_lost", "stored_node_low"])
+def test_state_that_did_not_hold_fails(label, q, net5, net):
+    cell, state = flop_state(label)
+    row = {"time": 3e-9, "q": q, "xdut.net5": net5}
+    print(f"{label}: Q {q} V, net5 {net5} V, {net} must be named")
+    with pytest.raises(StressError, match=f"{label} did not hold: {net} ends"):
+        stress.check_held(cell, state, row, FLOP_PORTS, VDD)
+
+
+@pytest.mark.parametrize("row, net", [({"time": 3e-9, "xdut.net5": 1.2}, "Q"), ({"time": 3e-9, "q": 1.2}, "net5")],
+                         ids=["no_q", "no_stored_node"])
+def test_missing_held_voltage_fails(row, net):
+    cell, state = flop_state("CLK=1 D=1 RESET_B=1 Q=1")
+    with pytest.raises(StressError, match=f"CLK=1 D=1 RESET_B=1 Q=1: no voltage for net {net}"):
+        stress.check_held(cell, state, row, FLOP_PORTS, VDD)
+
+
+@pytest.mark.parametrize("qint_b, holds", [(0.0, True), (1.2, False)])
+def test_latch_stored_node_holds_the_complement(qint_b, holds):
+    cell = cells.load_cell("sg13g2_dlhrq_1")
+    state = next(state for state in stress.static_states(cell) if state.label() == "D=1 GATE=0 RESET_B=1 Q=1")
+    row = {"time": 3e-9, "q": 1.2, "xdut.qint_b": qint_b}
+    print(f"{cell.name} {state.label()}: qint_b {qint_b} V, {'holds' if holds else 'must fail'}")
+    if holds:
+        stress.check_held(cell, state, row, ("Q", "D", "GATE", "RESET_B", "VDD", "VSS"), VDD)
+    else:
+        with pytest.raises(StressError, match="did not hold: qint_b ends at 1.200 V"):
+            stress.check_held(cell, state, row, ("Q", "D", "GATE", "RESET_B", "VDD", "VSS"), VDD)
+
+
+def test_cell_without_a_stored_node_fails():
+    cell, state = flop_state("CLK=1 D=1 RESET_B=1 Q=1")
+    cell = cells.Cell(**{**cell.__dict__, "stored": ""})
+    with pytest.raises(StressError, match="names no stored node"):
+        stress.check_held(cell, state, {"time": 3e-9, "q": 1.2}, FLOP_PORTS, VDD)
+
+
+@pytest.mark.parametrize("line, message", [("", "garbled: 'stored'"), ('stored = "net 5"\n', "is not a net name")],
+                         ids=["missing", "garbled"])
+def test_description_without_a_good_stored_node_fails(tmp_path, monkeypatch, line, message):
+    text = (CASES.parents[1] / "src" / "yagelib" / "cells" / "sg13g2_dfrbp_1.toml").read_text()
+    assert 'stored = "net5"\n' in text
+    (tmp_path / "sg13g2_dfrbp_1.toml").write_text(text.replace('stored = "net5"\n', line))
+    monkeypatch.setattr(cells.resources, "files", lambda package: tmp_path)
+    with pytest.raises(cells.CellError, match=message):
+        cells.load_cell("sg13g2_dfrbp_1")

@@ -16,6 +16,8 @@ SETTLE_INPUTS = 1.0
 SETTLE_CLOCK = 1.5
 STOP = 3.0
 RAMP = 0.03
+# share of the supply that a held node may sit off its rail
+HELD = 0.1
 
 
 class StressError(Exception):
@@ -229,6 +231,25 @@ def net_voltage(row, net, ports):
     return row[name]
 
 
+def check_held(cell, state, row, ports, vdd):
+    """Raise unless Q and the stored node end a state's run at its bit. A stored node written as
+    !NET holds the complement of the bit."""
+    if state.bit is None:
+        return
+    if not cell.stored:
+        raise StressError(f"{cell.name}: the description names no stored node")
+    stored = cell.stored.lstrip("!")
+    stored_level = 1 - state.bit if cell.stored.startswith("!") else state.bit
+    for net, level in ((cell.output, state.bit), (stored, stored_level)):
+        try:
+            voltage = net_voltage(row, net, ports)
+        except StressError as error:
+            raise StressError(f"{cell.name} state {state.label()}: {error}") from None
+        if abs(voltage - level * vdd) > HELD * vdd:
+            raise StressError(f"{cell.name} state {state.label()} did not hold: {net} ends at {voltage:.3f} V, "
+                              f"not within {HELD * vdd:.3f} V of {level * vdd:g} V")
+
+
 def stressed(device, voltages, vdd):
     """A PMOS is stressed when its gate sits more than half the supply below the higher of its
     source and drain."""
@@ -236,7 +257,8 @@ def stressed(device, voltages, vdd):
 
 
 def run_states(kit, folder, cell, netlist_path, section, temperature, vdd, states):
-    """Node voltages of every state, keyed by subcircuit net."""
+    """Node voltages of every state, keyed by subcircuit net. A state whose bit did not hold
+    at the end of its run fails."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -259,6 +281,7 @@ def run_states(kit, folder, cell, netlist_path, section, temperature, vdd, state
     voltages = []
     for index in range(len(states)):
         row = read_last_row(folder / f"state{index}.txt")
+        check_held(cell, states[index], row, ports, vdd)
         voltages.append({net: net_voltage(row, net, ports) for net in nets})
     return voltages
 

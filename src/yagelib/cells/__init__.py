@@ -1,5 +1,6 @@
 # Cell descriptions
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from importlib import resources
@@ -46,6 +47,7 @@ class Cell:
     index: dict = field(default_factory=dict)
     latch: dict = field(default_factory=dict)
     scan: dict = field(default_factory=dict)
+    stored: str = ""
 
     @property
     def clock_pin(self):
@@ -93,6 +95,7 @@ def load_cell(name):
                    for arc, axes in data.get("index", {}).items()},
             latch=dict(data.get("latch", {})),
             scan=dict(data.get("scan", {})),
+            stored=data["stored"],
         )
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise CellError(f"description of {name} is garbled: {error}") from None
@@ -106,6 +109,8 @@ def load_cell(name):
         raise CellError(f"{name}: clock edge {cell.clock.get('edge')} is not supported")
     if cell.scan and (set(cell.scan) != {"data", "enable"} or not {cell.scan["data"], cell.scan["enable"]} <= set(cell.inputs)):
         raise CellError(f"{name}: scan needs a data and an enable input")
+    if not isinstance(cell.stored, str) or not re.fullmatch(r"!?[A-Za-z_]\w*", cell.stored):
+        raise CellError(f"{name}: stored node {cell.stored!r} is not a net name")
     if not cell.asynchronous:
         raise CellError(f"{name}: no asynchronous pin")
     for asynchronous in cell.asynchronous:
