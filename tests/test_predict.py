@@ -51,6 +51,53 @@ def test_plane_through_each_adjacent_cell(corner):
     assert predict(finished, point, POINTS) == pytest.approx(0.30 + 0.20 - 0.25)
 
 
+def bent(point):
+    """A table whose corners all differ, bent along both axes."""
+    return 0.1 + 0.2 * point[0] ** 0.5 - 0.05 * point[1] ** 0.5
+
+
+def along(axis, coordinate, other=0.51636):
+    return (coordinate, other) if axis == 0 else (other, coordinate)
+
+
+@pytest.mark.parametrize("nearest_first", [True, False], ids=["nearest_first", "farthest_first"])
+@pytest.mark.parametrize("axis", [0, 1], ids=["constrained", "related"])
+def test_interpolation_takes_the_nearest_lower_point(axis, nearest_first):
+    lower = [0.51636, 0.0186] if nearest_first else [0.0186, 0.51636]
+    line = [along(axis, coordinate) for coordinate in lower + [2.5074]]
+    finished = {point: bent(point) for point in line}
+
+    value = predict(finished, along(axis, 1.263), POINTS)
+
+    near, high = along(axis, 0.51636), along(axis, 2.5074)
+    expected = bent(near) + (bent(high) - bent(near)) * (1.263 - 0.51636) / (2.5074 - 0.51636)
+    far = along(axis, 0.0186)
+    through_far = bent(far) + (bent(high) - bent(far)) * (1.263 - 0.0186) / (2.5074 - 0.0186)
+    print(f"axis {axis}: predicted {value * 1e3:.2f} ps, line from 0.51636 ns {expected * 1e3:.2f} ps, "
+          f"line from 0.0186 ns {through_far * 1e3:.2f} ps, table {bent(along(axis, 1.263)) * 1e3:.2f} ps")
+    assert abs(expected - through_far) > 0.005
+    assert value == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("nearest_first", [True, False], ids=["nearest_first", "farthest_first"])
+@pytest.mark.parametrize("axis", [0, 1], ids=["constrained", "related"])
+def test_interpolation_takes_the_nearest_upper_point(axis, nearest_first):
+    upper = [1.263, 2.5074] if nearest_first else [2.5074, 1.263]
+    line = [along(axis, coordinate, 1.263) for coordinate in [0.0186] + upper]
+    finished = {point: bent(point) for point in line}
+
+    value = predict(finished, along(axis, 0.51636, 1.263), POINTS)
+
+    low, near = along(axis, 0.0186, 1.263), along(axis, 1.263, 1.263)
+    expected = bent(low) + (bent(near) - bent(low)) * (0.51636 - 0.0186) / (1.263 - 0.0186)
+    far = along(axis, 2.5074, 1.263)
+    through_far = bent(low) + (bent(far) - bent(low)) * (0.51636 - 0.0186) / (2.5074 - 0.0186)
+    print(f"axis {axis}: predicted {value * 1e3:.2f} ps, line to 1.263 ns {expected * 1e3:.2f} ps, "
+          f"line to 2.5074 ns {through_far * 1e3:.2f} ps")
+    assert abs(expected - through_far) > 0.005
+    assert value == pytest.approx(expected, abs=1e-9)
+
+
 def test_extrapolation_in_the_last_interval():
     finished = {(0.0186, 0.51636): 0.06, (0.0186, 1.263): 0.02}
 

@@ -97,6 +97,50 @@ def test_quarter_bound_just_past_the_limit():
     assert refinement.axes == [list(KIT), list(KIT)]
 
 
+# choose among failing midpoints
+FIRST_MIDDLE = round((KIT[0] + KIT[1]) / 2, 6)
+MIDDLE_MIDDLE = round((KIT[1] + KIT[2]) / 2, 6)
+LAST_MIDDLE = round((KIT[2] + KIT[3]) / 2, 6)
+
+
+def bumps_along_related(bumps):
+    """Flat at 100 ps but for a bump at each related midpoint in bumps, in both states."""
+    def table(state, point):
+        return 0.1 + bumps.get(point[1], 0.0), False
+    return table
+
+
+@pytest.mark.parametrize("bumps", [(0.0010, 0.0016), (0.0016, 0.0010)], ids=["larger_last", "larger_first"])
+def test_room_for_one_takes_the_larger_failing_midpoint(bumps):
+    # Both bumps lie past the quarter of 3 ps, and a cap one above the kit's index leaves room for one.
+    table = bumps_along_related({FIRST_MIDDLE: bumps[0], LAST_MIDDLE: bumps[1]})
+
+    refinement, values, requests = drive(refine_arc("recovery", [KIT, KIT], ["first", "second"], cap=len(KIT) + 1),
+                                         table)
+
+    larger = FIRST_MIDDLE if bumps[0] > bumps[1] else LAST_MIDDLE
+    print(f"bumps {bumps[0] * 1e3:.1f} and {bumps[1] * 1e3:.1f} ps: added {refinement.added}, "
+          f"residual {refinement.residual * 1e3:.2f} ps")
+    assert refinement.added == [(1, larger)]
+    assert refinement.axes[0] == list(KIT)
+    assert refinement.residual == pytest.approx(min(bumps))
+
+
+@pytest.mark.parametrize("order", [0, 1, 2])
+def test_one_pass_adds_the_two_largest_of_three(order):
+    sizes = [0.0010, 0.0013, 0.0016]
+    sizes = sizes[order:] + sizes[:order]
+    middles = (FIRST_MIDDLE, MIDDLE_MIDDLE, LAST_MIDDLE)
+    table = bumps_along_related(dict(zip(middles, sizes)))
+
+    refinement, values, requests = drive(refine_arc("recovery", [KIT, KIT], ["first", "second"]), table)
+
+    largest = {middle for middle, size in zip(middles, sizes) if size > min(sizes)}
+    print(f"bumps {[f'{size * 1e3:.1f}' for size in sizes]} ps: first pass added {refinement.added[:2]}")
+    assert {middle for _, middle in refinement.added[:2]} == largest
+    assert all(axis == 1 for axis, _ in refinement.added[:2])
+
+
 def test_pulse_gains_the_slew_where_the_width_meets_the_ramp():
     # bisected widths of 109 ps (first) and 120 ps (second) meet the ramp at 65.4 and 72 ps of slew
     widths = {"first": 0.109, "second": 0.120}

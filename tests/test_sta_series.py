@@ -1,6 +1,7 @@
 # OpenSTA series check
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -149,6 +150,15 @@ def test_removal_direction_reported_not_judged(slacks, direction):
     assert not comparison.problems and comparison.direction() == direction
 
 
+@pytest.mark.parametrize("slacks", [[0.599, 0.599, 0.5987], [0.5993, 0.599, 0.599], [0.599, 0.599, 0.5993],
+                                    [0.5987, 0.599, 0.599], [0.599, 0.599, 0.599]],
+                         ids=["flat_then_falls", "falls_then_flat", "flat_then_rises", "rises_then_flat", "flat"])
+def test_removal_with_a_flat_step_moves_both_ways(slacks):
+    comparison = judged("removal", slacks)
+    print(f"removal slacks {slacks}: {comparison.direction()}")
+    assert not comparison.problems and comparison.direction() == "moves both ways"
+
+
 @pytest.mark.parametrize("offset, fails", [(0.00011, True), (-0.00011, True), (0.00009, False), (-0.00009, False)])
 def test_slack_held_to_direct_value(offset, fails):
     slacks = {name: [slack("recovery", 1.37 - 0.003 * index)] for index, name in enumerate(SERIES)}
@@ -261,3 +271,73 @@ def test_worst_section_without_paths_fails(report):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(CheckError, match="does not exist"):
         sta.run(tmp_path / "absent.lib", tmp_path)
+
+
+# two endpoints of each kind, from OpenSTA on the two-flop library
+TINY = Path(__file__).parent / "cases" / "tiny_ff.lib"
+ENDPOINTS = ("u_sg13g2_dfrbp_1/RESET_B", "u_sg13g2_dfrbpq_2/RESET_B")
+
+
+@pytest.fixture(scope="module")
+def tiny_report(tmp_path_factory):
+    # Keep the report even where run fails to read it, so that the tests below fail on the reader
+    # rather than erroring in this fixture.
+    out = tmp_path_factory.mktemp("tiny")
+    try:
+        sta.run(TINY, out)
+    except CheckError as error:
+        print(f"reading the report of {TINY.name} failed: {error}")
+    return (out / "check_types.log").read_text()
+
+
+def endpoint_lines(section, kind):
+    """The endpoint lines of one kind in a section of the report, in the order printed."""
+    lines, current = [], None
+    for line in section.splitlines():
+        current = sta.GROUPS.get(line.strip(), current)
+        if current == kind and line.startswith(ENDPOINTS):
+            lines.append(line)
+    return lines
+
+
+def split_report(report):
+    head, tail = report.split("== worst asynchronous checks\n")
+    worst, rest = tail.split("== pulse width checks\n")
+    return head, worst, rest
+
+
+def joined(head, worst, rest):
+    return head + "== worst asynchronous checks\n" + worst + "== pulse width checks\n" + rest
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+@pytest.mark.parametrize("swap", [False, True], ids=["as_printed", "swapped"])
+def test_two_endpoints_of_a_kind_take_the_smallest_slack(tiny_report, kind, swap):
+    head, worst, rest = split_report(tiny_report)
+    lines = endpoint_lines(head, kind)
+    assert len(lines) == 2
+    if swap:
+        head = head.replace(lines[0], "first endpoint").replace(lines[1], lines[0]).replace("first endpoint", lines[1])
+        assert endpoint_lines(head, kind) == lines[::-1]
+
+    slacks = sta.parse(joined(head, worst, rest))
+
+    printed = [slack.slack for slack in slacks if slack.kind == kind]
+    found = sorted(printed)
+    (named,) = endpoint_lines(worst, kind)
+    print(f"{kind} endpoints in order {printed}, report_check_types names {named.split()[-2]}")
+    assert len(found) == 2 and found[1] - found[0] > 0.005
+    assert float(named.split()[-2]) == pytest.approx(found[0], abs=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_worst_naming_the_larger_endpoint_fails(tiny_report, kind):
+    head, worst, rest = split_report(tiny_report)
+    lines = endpoint_lines(head, kind)
+    (named,) = endpoint_lines(worst, kind)
+    (other,) = [line for line in lines if line != named]
+    larger = float(other.split()[-2])
+    print(f"{kind}: worst changed from {named.split()[-2]} to {larger:.4f} ns")
+
+    with pytest.raises(CheckError, match=f"report_check_types gives the worst {kind} slack {larger:.4f}"):
+        sta.parse(joined(head, worst.replace(named, other), rest))

@@ -1,5 +1,7 @@
 # Written value check tests
 
+import re
+
 import pytest
 
 from test_worst import CELL, INDEX, made_up_rows
@@ -50,6 +52,41 @@ def test_entries_hold_the_written_values(written_cell):
         assert entry.value == pytest.approx(measured[(entry.arc, entry.states[0], entry.point)], abs=1e-6)
 
 
+# compare the recovery and removal tables with the worst state's rows
+def worst_row(rows, arc, point):
+    values = [row["value"] for row in rows if row["arc"] == arc and tuple(row["point"]) == point]
+    assert len(values) == len(STATES)
+    return max(values)
+
+
+@pytest.mark.parametrize("arc", ["recovery", "removal"])
+@pytest.mark.parametrize("point", [(0.0186, 2.5074), (2.5074, 0.0186)], ids=["fast_constrained", "slow_constrained"])
+def test_two_axis_value_is_read_at_its_own_point(written_cell, arc, point):
+    cell, cell_arcs, rows, text = written_cell
+
+    entries = written.read_entries(text, [(cell, cell_arcs)])
+
+    (entry,) = [entry for entry in entries if entry.arc == arc and entry.point == point]
+    own, transposed = worst_row(rows, arc, point), worst_row(rows, arc, point[::-1])
+    print(f"{arc} at {point[0]:g}/{point[1]:g} ns: read {entry.value * 1e3:.1f} ps, worst state "
+          f"{own * 1e3:.1f} ps, worst state at {point[1]:g}/{point[0]:g} ns {transposed * 1e3:.1f} ps")
+    assert abs(own - transposed) > 0.05
+    assert entry.value == pytest.approx(own, abs=1e-6)
+
+
+@pytest.mark.parametrize("arc", ["recovery", "removal"])
+def test_two_axis_table_matches_the_worst_state_everywhere(written_cell, arc):
+    cell, cell_arcs, rows, text = written_cell
+
+    entries = written.read_entries(text, [(cell, cell_arcs)])
+
+    table = {entry.point: entry.value for entry in entries if entry.arc == arc and not entry.when}
+    print(f"{arc}: {len(table)} values read")
+    assert set(table) == {(constrained, related) for constrained in INDEX for related in INDEX}
+    for point, value in table.items():
+        assert value == pytest.approx(worst_row(rows, arc, point), abs=1e-6), point
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("when : \"!D\";", "when : \"!SCE\";", 1), "groups with when"),
     (lambda text: text.replace("timing_type : removal_rising;", "timing_type : hold_rising;"), "groups with when"),
@@ -57,7 +94,8 @@ def test_entries_hold_the_written_values(written_cell):
                                "0.0186, 0.51636, 1.263\");\n          values (\"", 1), "values for"),
     (lambda text: text.replace("cell (sg13g2_dfrbp_1)", "cell (sg13g2_dfrbp_2)"), "not written once"),
     (lambda text: text[: len(text) // 2], "does not parse"),
-], ids=["unknown_when", "missing_group", "short_index", "missing_cell", "truncated"])
+    (lambda text: re.sub(r'(values \( \\\n\s+")[^,]+', r"\1nan", text, count=1), "not finite"),
+], ids=["unknown_when", "missing_group", "short_index", "missing_cell", "truncated", "not_finite"])
 def test_damaged_library_raises(written_cell, damage, message):
     cell, cell_arcs, rows, text = written_cell
     damaged = damage(text)
