@@ -8,6 +8,8 @@ from yagelib.checks.grid import Comparison, GridError
 CELL = "sg13g2_dfrbp_1"
 INDEX = (0.0186, 0.2, 0.51636, 2.5074)
 KINDS = {"recovery": "recovery", "clock_high": "clock_high"}
+# 20 to 80% of the swing, so a ramp from rail to rail lasts slew / 0.6
+FRACTION = 0.6
 
 
 def plane(point):
@@ -45,7 +47,7 @@ def test_check_points_lie_in_the_first_and_last_intervals():
 
 
 def test_tables_on_their_direct_values_pass():
-    comparisons = grid.compare(TABLES, directs(), KINDS)
+    comparisons = grid.compare(TABLES, directs(), KINDS, FRACTION)
 
     assert len(comparisons) == 6
     assert all(comparison.error < 1e-12 for comparison in comparisons)
@@ -60,7 +62,7 @@ def test_recovery_bound_of_three_ps(offset, passed):
         if key[1] == "recovery" and key[3] == LAST:
             values[key] += offset
 
-    comparisons = [c for c in grid.compare(TABLES, values, KINDS) if c.arc == "recovery" and c.point == LAST]
+    comparisons = [c for c in grid.compare(TABLES, values, KINDS, FRACTION) if c.arc == "recovery" and c.point == LAST]
 
     assert [comparison.passed for comparison in comparisons] == [passed]
 
@@ -74,7 +76,7 @@ def test_pulse_bound_is_five_percent_of_a_long_width(share, passed):
         if key[1] == "clock_high" and key[3] == last:
             values[key] = (0.1 + 1.5 * last[0]) / share
 
-    comparisons = [c for c in grid.compare(TABLES, values, KINDS) if c.point == last]
+    comparisons = [c for c in grid.compare(TABLES, values, KINDS, FRACTION) if c.point == last]
 
     assert [comparison.passed for comparison in comparisons] == [passed, passed]
 
@@ -85,7 +87,7 @@ def test_pulse_bound_is_two_ps_for_a_short_width(error, passed):
     tables = {(CELL, "clock_high", ""): (("capture0",), {(0.0186,): 0.03, (0.2,): 0.03})}
     values = {(CELL, "clock_high", "capture0", point): 0.03 + error for point in grid.check_points([(0.0186, 0.2)])}
 
-    comparisons = grid.compare(tables, values, KINDS)
+    comparisons = grid.compare(tables, values, KINDS, FRACTION)
 
     assert [comparison.passed for comparison in comparisons] == [passed, passed]
 
@@ -94,7 +96,7 @@ def test_pulse_bound_is_two_ps_for_a_short_width(error, passed):
 def test_unconditional_table_is_held_to_the_worst_state(worse):
     values = directs(state_offsets={worse: 0.004})
 
-    comparisons = [c for c in grid.compare(TABLES, values, KINDS) if c.arc == "recovery"]
+    comparisons = [c for c in grid.compare(TABLES, values, KINDS, FRACTION) if c.arc == "recovery"]
 
     # the worse state lies 4 ps above the table in either order, so both points miss
     assert [round(comparison.error * 1e3, 6) for comparison in comparisons] == [4.0, 4.0]
@@ -103,7 +105,7 @@ def test_unconditional_table_is_held_to_the_worst_state(worse):
 def test_when_table_is_held_to_its_own_state():
     values = directs(state_offsets={"capture0": 0.02})
 
-    comparisons = {(c.when, c.point): c for c in grid.compare(TABLES, values, KINDS) if c.arc == "clock_high"}
+    comparisons = {(c.when, c.point): c for c in grid.compare(TABLES, values, KINDS, FRACTION) if c.arc == "clock_high"}
 
     assert comparisons[("D", (FIRST[0],))].passed
     assert not comparisons[("", (FIRST[0],))].passed
@@ -114,7 +116,7 @@ def test_missing_direct_value_raises():
     del values[(CELL, "recovery", "d1_quiet", LAST)]
 
     with pytest.raises(GridError, match="no direct value for d1_quiet"):
-        grid.compare(TABLES, values, KINDS)
+        grid.compare(TABLES, values, KINDS, FRACTION)
 
 
 @pytest.mark.parametrize("first, second", [(0.004, 0.005), (0.005, 0.004)])

@@ -38,7 +38,8 @@ def worst_tables(rows):
 def table_moves(fresh_rows, aged_rows):
     """{(cell, arc): (least, median, greatest move in ns, points compared, points failed)} of the
     worst-state tables of an aged condition against fresh, over every grid point of the cells that
-    the aged results hold."""
+    the aged results hold. The slews that an aged pulse table adds where its widths meet the ramp
+    have no fresh value, so they are not compared."""
     aged = worst_tables(aged_rows)
     cells = {cell for cell, _ in aged}
     fresh = worst_tables([row for row in fresh_rows if row["cell"] in cells])
@@ -46,8 +47,8 @@ def table_moves(fresh_rows, aged_rows):
         raise AgeingReportError(f"the aged results hold other arcs: {sorted(set(fresh) ^ set(aged))}")
     moves = {}
     for key, table in fresh.items():
-        if set(table) != set(aged[key]):
-            raise AgeingReportError(f"{' '.join(key)}: the aged table has other points")
+        if not set(table) <= set(aged[key]):
+            raise AgeingReportError(f"{' '.join(key)}: the aged table lacks points of the fresh one")
         differences = [aged[key][point] - value for point, value in table.items()
                        if value is not None and aged[key][point] is not None]
         failed = len(table) - len(differences)
@@ -76,6 +77,31 @@ def _tables_section(tables, cells, source, signoff):
     return lines
 
 
+def meets_added(fresh_index, aged_index):
+    """{(cell, arc): slews} that an aged condition's index holds beyond the fresh one."""
+    added = {}
+    for cell, arcs in aged_index.items():
+        for arc, axes in arcs.items():
+            fresh = [value for axis in fresh_index.get(cell, {}).get(arc, []) for value in axis]
+            extra = [value for axis in axes for value in axis if not any(abs(value - other) < 1e-9 for other in fresh)]
+            if extra:
+                added[(cell, arc)] = extra
+    return added
+
+
+def _meets_section(meets):
+    """Lines on the slews where an aged pulse table's widths meet the ramp off the fresh index."""
+    lines = ["Each aged pulse table gains the slews where its own widths meet the ramp, found by bisection on the "
+             "slew as the fresh index found its meets, because a shift moves them between fresh index values.", "",
+             "| condition | cell | arc | slews added (ns) |", "|---|---|---|---|"]
+    for name, added in meets.items():
+        for (cell, arc), slews in sorted(added.items()):
+            lines.append(f"| {name} | {cell} | {arc} | {', '.join(f'{slew:g}' for slew in slews)} |")
+        if not added:
+            lines.append(f"| {name} | none | | |")
+    return lines + [""]
+
+
 def _sta_section(sta):
     """Lines on OpenSTA's slacks along the series, from the saved yagelib check sta."""
     lines = ["## OpenSTA along the series", "",
@@ -93,12 +119,12 @@ def _sta_section(sta):
 
 
 def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason="", tables=None,
-          sta=None, source="", signoff=""):
+          sta=None, source="", signoff="", meets=None):
     """reports/ageing_tt.md. stress_data maps cell to the saved stress file's content, measured maps
     (cell, arc, state, condition) to a value in ns or None. tables, where given, maps each directly
     characterised aged condition to (its run, its table_moves), sta holds the saved result of
     yagelib check sta, source names the configuration and fresh run of the tables, and signoff
-    says what its sign-off found."""
+    says what its sign-off found. meets maps each aged condition to its meets_added."""
     lines = ["# NBTI ageing at the typical corner", "",
              f"This report was written by `yagelib age` from run {run} with the configuration `{config}` and the "
              "conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress "
@@ -159,6 +185,8 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
             lines.append(f"| {before} to {after} | {move * 1e3:+.2f} | {'yes' if move > STEP_BOUND else 'no'} |")
     if tables:
         lines += _tables_section(tables, cells, source, signoff)
+    if meets:
+        lines += _meets_section(meets)
     if sta:
         lines += _sta_section(sta)
     text = "\n".join(lines) + "\n"

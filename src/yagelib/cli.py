@@ -14,7 +14,7 @@ from .cells import CellError, load_cell
 from .arcs import MeasurementError
 from .ageing import AgeingError
 from .ageing_report import AgeingReportError
-from .refine import RefineError
+from .refine import RefineError, add_meets
 from .stress import StressError
 from .report import ReportError
 from .kit import CORNERS, KitError, cell_area, find_kit, read_header
@@ -136,12 +136,21 @@ def command_run(arguments):
         runs, seconds = runner.runs, runner.seconds
         measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists[name])
         tasks = characterise.characterise_cells(measurer, cells, header, prior=characterise.values_of(rows))
+
+        # add each pulse table's own meets with its ramp
+        meets, tasks = add_meets(measurer, cells, header, tasks)
+        aged_index = {}
+        for (cell_name, arc_name), refinement in sorted(meets.items()):
+            axes = [[round(value, 6) for value in axis] for axis in refinement.axes]
+            aged_index.setdefault(cell_name, {})[arc_name] = axes
+            for _, slew in refinement.added:
+                print(f"{name}: {cell_name} {arc_name} meets its ramp at {slew:g} ns, added to its index")
         rows = characterise.records(tasks)
         shifts = {cell: {group["name"]: group["shift_mv"][name] for group in data["groups"]}
                   for cell, data in stress_data.items()}
         characterise.save({"run": run, "config": str(arguments.config), "corner": corner.name, "condition": name,
                            "predicted_from": before, "runs": runner.runs - runs,
-                           "run_seconds": runner.seconds - seconds, "cache_hits": measurer.hits, "index": index,
+                           "run_seconds": runner.seconds - seconds, "cache_hits": measurer.hits, "index": aged_index,
                            "shifts_mv": shifts, "points": rows}, results_path(corner, name))
         failed = [row for row in rows if row["error"]]
         print(f"{name}: {len(rows) - len(failed)} points measured, {len(failed)} failed")
@@ -427,7 +436,7 @@ def command_age(arguments):
         print(f"{name}: {len(tasks)} points measured")
 
     # the whole tables of every directly characterised condition, and OpenSTA along the series
-    tables, sta, source, signoff = {}, None, "", ""
+    tables, meets, sta, source, signoff = {}, {}, None, "", ""
     if arguments.aged:
         aged_config, _ = load_config(arguments.aged)
         try:
@@ -437,6 +446,7 @@ def command_age(arguments):
                 label = (f"run {aged_results['run']}, {aged_results['runs']} ngspice runs and "
                          f"{aged_results['cache_hits']} answered from the cache")
                 tables[name] = (label, ageing_report.table_moves(fresh_results["points"], aged_results["points"]))
+                meets[name] = ageing_report.meets_added(fresh_results["index"], aged_results["index"])
             sta = json.loads((BUILD / "results" / "sta_series.json").read_text())
             stale = stale_libraries(sta["libraries"])
         except (OSError, ValueError, KeyError, TypeError) as error:
@@ -448,7 +458,7 @@ def command_age(arguments):
         signoff = aged_signoff(corner, aged_config, arguments.aged)
 
     ageing_report.write(arguments.output, run, arguments.config, point, [cell.name for cell in cells], conditions,
-                        stress_data, measured, series, reason, tables, sta, source, signoff)
+                        stress_data, measured, series, reason, tables, sta, source, signoff, meets)
     print(f"wrote {arguments.output}")
     return 1 if any(value is None for value in measured.values()) else 0
 
@@ -521,7 +531,7 @@ def command_fit(arguments):
     # shiftable netlist with a source on every PMOS of every group
     fresh_netlist = netlist.write_fresh(kit, cell.name, corner, BUILD)
     _, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh_netlist, corner.section,
-                               header.temperature, header.voltage)
+                               temperature=header.temperature, vdd=header.voltage)
     devices = [device for group in groups for device in group.devices]
     shiftable = write_shiftable(kit, cell.name, corner, BUILD, fresh_netlist, devices)
 

@@ -48,11 +48,12 @@ def _with(point, axis, value):
     return tuple(value if position == axis else coordinate for position, coordinate in enumerate(point))
 
 
-def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
+def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None, midpoints=True):
     """Refine the index of one arc, one axis at a time, as a generator. It yields the points that it
     needs measured in every state, and is sent back {state: {point: (value, edge_limited)}} for
     them. values may hold the points measured already. It returns the Refinement and every
-    measured value. A width limited by its edges is slew / edge_fraction wide.
+    measured value. A width limited by its edges is slew / edge_fraction wide. Without midpoints,
+    a pulse table only gains the slews where its widths meet the ramp.
 
     For each interval of an axis, the midpoint is measured at every index value of the other axis
     and compared with linear interpolation along the axis. Where any state differs by more than a
@@ -85,9 +86,19 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
             for low, high in zip(slews, slews[1:]):
                 if table[(low,)][1] or not table[(high,)][1]:
                     continue
+
+                # try just below the limited end first, because an aged table's meet often moves
+                # by less than the resolution and one run then settles it
+                below = round(high - SHARE * bound(kind, high / edge_fraction) * edge_fraction, DIGITS)
+                if low < below:
+                    yield from measure([(below,)])
+                    if values[state][(below,)][1]:
+                        high = below
+                    else:
+                        low = below
                 while True:
                     resolution = SHARE * bound(kind, high / edge_fraction) * edge_fraction
-                    if high - low <= resolution:
+                    if high - low <= resolution + 10 ** -DIGITS:
                         break
                     middle = round((low + high) / 2, DIGITS)
                     yield from measure([(middle,)])
@@ -101,7 +112,7 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
                     yield from measure(_grid(axes))
 
     # add midpoints, one axis at a time
-    while True:
+    while midpoints:
         grew = False
         residual = 0.0
         for axis in range(len(axes)):
@@ -131,28 +142,31 @@ def refine_arc(kind, axes, states, values=None, cap=CAP, edge_fraction=None):
         if not grew:
             result.residual = residual
             break
+    if not midpoints:
+        result.residual = None
     result.axes = axes
     return result, values
 
 
-def refine_cells(measurer, cells, header, initial, log=print, keep=None):
+def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=None, midpoints=True):
     """Refine the index of every arc of the cells, all arcs at once, from the tasks of a
-    characterisation at the kit's index. An arc in keep, {(cell, arc): axes}, keeps that index and
-    is not refined. Returns {(cell, arc): Refinement} and the tasks of every point of the refined
-    grids."""
+    characterisation at the kit's index, or at start(cell, arc) where given. An arc in keep,
+    {(cell, arc): axes}, keeps that index and is not refined. Without midpoints only the pulse
+    tables gain their meets. Returns {(cell, arc): Refinement} and the tasks of every point of
+    the refined grids."""
     from . import arcs as arcmodule
     from .characterise import new_task
     from .predict import predict
 
+    keep = keep or {}
     tasks = {(task.cell.name, task.arc.name, task.state.name, task.point): task for task in initial}
-    failed = [task for task in initial if task.error]
+    failed = [task for task in initial if task.error and (task.cell.name, task.arc.name) not in keep]
     if failed:
         raise RefineError(f"{len(failed)} points failed at the kit's index, first {failed[0].label()}: {failed[0].error}")
 
     # start one generator per arc
     generators, requests, arcs_of = {}, {}, {}
     results = {}
-    keep = keep or {}
     for cell in cells:
         for arc in arcmodule.cell_arcs(cell):
             key = (cell.name, arc.name)
@@ -161,12 +175,16 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None):
                 results[key] = Refinement([tuple(axis) for axis in keep[key]], residual=None, kept=True)
                 continue
             states = [state.name for state in arc.states]
-            kit = [tuple(header.constraint_index)] * (2 if arc.kind in ("recovery", "removal") else 1)
+            if start is None:
+                first = [tuple(header.constraint_index)] * (2 if arc.kind in ("recovery", "removal") else 1)
+            else:
+                first = [tuple(axis) for axis in start(cell, arc)]
             values = {state: {point: (task.search.value, task.search.edge_limited)
                               for (name, arc_name, state_name, point), task in tasks.items()
                               if (name, arc_name, state_name) == (cell.name, arc.name, state)} for state in states}
-            fraction = header.slew_fraction if len(kit) == 1 else None
-            generators[key] = refine_arc(arc.kind, kit, states, values=values, edge_fraction=fraction)
+            fraction = header.slew_fraction if len(first) == 1 else None
+            generators[key] = refine_arc(arc.kind, first, states, values=values, edge_fraction=fraction,
+                                         midpoints=midpoints)
 
     for key, generator in generators.items():
         try:
@@ -211,3 +229,15 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None):
         for state in arc.states:
             kept += [tasks[(cell.name, arc.name, state.name, point)] for point in _grid(refinement.axes)]
     return results, kept
+
+
+def add_meets(measurer, cells, header, tasks, log=print):
+    """Refine nothing but the slews where each pulse table's widths meet the ramp, on the tasks of a
+    characterisation at the committed index. An aged condition moves its meets off the fresh
+    index, and a table read across a meet that is not in its index misses by up to 8.4%. An arc
+    with a failed point keeps its index."""
+    from .characterise import axes
+
+    keep = {(task.cell.name, task.arc.name): axes(header, task.arc, task.cell) for task in tasks if task.error}
+    return refine_cells(measurer, cells, header, tasks, log=log, keep=keep,
+                        start=lambda cell, arc: axes(header, arc, cell), midpoints=False)

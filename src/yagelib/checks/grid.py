@@ -16,6 +16,12 @@ from .written import WrittenError, read_tables
 FIRST_SHARE = 0.37
 LAST_SHARE = 0.63
 
+# A written width within 0.01 ps of its ramp is limited by its edges
+EDGE_TOLERANCE = 1e-5
+
+# A point read below a meet stays 2% of the interval off either index value
+MEET_MARGIN = 0.02
+
 
 class GridError(Exception):
     pass
@@ -52,14 +58,43 @@ def check_points(axes):
     return points
 
 
-def compare(tables, directs, kinds):
+def meet_points(values, fraction):
+    """Off-grid points of a pulse table around each written meet, where a bisected width gives way
+    to one limited by its edges (slew / fraction). Below the meet, the point is the slew whose ramp
+    equals the last bisected width, where a meet that the index lacks misses most, kept 2% of the
+    interval off either end. Above it, the point lies 37% into the next interval."""
+    slews = sorted(point[0] for point in values)
+    limited = [abs(values[(slew,)] - slew / fraction) <= EDGE_TOLERANCE for slew in slews]
+    points = []
+    for position in range(1, len(slews)):
+        if limited[position - 1] or not limited[position]:
+            continue
+        low, high = slews[position - 1], slews[position]
+        margin = MEET_MARGIN * (high - low)
+        points.append((round(min(max(values[(low,)] * fraction, low + margin), high - margin), 6),))
+        if position + 1 < len(slews):
+            above = slews[position + 1]
+            points.append((round(high + FIRST_SHARE * (above - high), 6),))
+    return points
+
+
+def table_points(values, fraction):
+    """Every point at which a table is read: the first and last intervals, and around each meet of
+    a pulse table."""
+    axes = [sorted({point[axis] for point in values}) for axis in range(len(next(iter(values))))]
+    points = check_points(axes)
+    if len(axes) == 1:
+        points += [point for point in meet_points(values, fraction) if point not in points]
+    return points
+
+
+def compare(tables, directs, kinds, fraction):
     """Comparisons of each table at its check points. tables maps (cell, arc, when) to (states,
     values); directs maps (cell, arc, state, point) to the direct value. The unconditional table is
     held to the worst of its states, as the writer makes it."""
     result = []
     for (cell, arc, when), (states, values) in sorted(tables.items()):
-        axes = [sorted({point[axis] for point in values}) for axis in range(len(next(iter(values))))]
-        for point in check_points(axes):
+        for point in table_points(values, fraction):
             missing = [state for state in states if (cell, arc, state, point) not in directs]
             if missing:
                 raise GridError(f"{cell} {arc} has no direct value for {', '.join(missing)} at {point}")
@@ -85,18 +120,20 @@ def worst_by_arc(comparisons):
 
 
 def measure(measurer, cells, tables, header):
-    """Direct values of every state at every check point, each searched from the unconditional
-    table's value there."""
+    """Direct values of every state of an arc at the check points of every table of the arc, each
+    searched from the value of the table that asked for the point. Each table of a pulse has meets
+    of its own, so a when table can ask for points that the unconditional one does not."""
     arcs_of = {(cell.name, arc.name): (cell, arc) for cell in cells for arc in arcmodule.cell_arcs(cell)}
+    guesses = {}
+    for (cell_name, arc_name, when), (states, values) in sorted(tables.items(), key=lambda item: bool(item[0][2])):
+        if (cell_name, arc_name) not in arcs_of:
+            raise GridError(f"{cell_name} {arc_name} is no arc of the checked cells")
+        for point in table_points(values, header.slew_fraction):
+            guesses.setdefault((cell_name, arc_name, point), interpolate(values, point))
     tasks = []
-    for (cell_name, arc_name, when), (states, values) in tables.items():
-        if when:
-            continue
+    for (cell_name, arc_name, point), guess in guesses.items():
         cell, arc = arcs_of[(cell_name, arc_name)]
-        axes = [sorted({point[axis] for point in values}) for axis in range(len(next(iter(values))))]
-        for point in check_points(axes):
-            guess = interpolate(values, point)
-            tasks += [characterise.new_task(cell, arc, state, point, header, around=guess) for state in arc.states]
+        tasks += [characterise.new_task(cell, arc, state, point, header, around=guess) for state in arc.states]
     measurer.run(tasks)
     failed = [task for task in tasks if task.error]
     if failed:
@@ -121,7 +158,7 @@ def check(library_path, cells, measurer, header, output, log=print):
 
     directs = measure(measurer, cells, tables, header)
     kinds = {arc.name: arc.kind for _, arcs in cell_arcs for arc in arcs}
-    comparisons = compare(tables, directs, kinds)
+    comparisons = compare(tables, directs, kinds, header.slew_fraction)
     for comparison in comparisons:
         point = "/".join(f"{slew:g}" for slew in comparison.point)
         log(f"{'pass' if comparison.passed else 'FAIL'} {comparison.cell} {comparison.arc} "

@@ -34,13 +34,13 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`.
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (`doc/ci_budget.rst`). `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
 | command | does |
 |---|---|
-| `yagelib run` | writes the fresh netlists to `build/netlists/tt/` and the aged ones of every other condition of the configuration to `build/netlists/CONDITION/`, characterises every arc at every point of its committed index at each condition, saves `build/results/tt_CONDITION.json` and writes one Liberty file per condition. With `--refine` it refines each index from the kit's first and writes it to `build/index/CELL.toml`, for the condition fresh only |
+| `yagelib run` | writes the fresh netlists to `build/netlists/tt/` and the aged ones of every other condition of the configuration to `build/netlists/CONDITION/`, characterises every arc at every point of its committed index at each condition, adds to each aged pulse table the slews where its widths meet the ramp, saves `build/results/tt_CONDITION.json` and writes one Liberty file per condition. With `--refine` it refines each index from the kit's first and writes it to `build/index/CELL.toml`, for the condition fresh only |
 | `yagelib write` | writes the Liberty files of every condition again from the saved results |
 | `yagelib check tools` | maps a small design onto each flop and latch of each library with Yosys and links it in OpenSTA |
 | `yagelib check grid` | reads every written table between its grid points as STA does and compares it with direct runs of every state |
@@ -92,11 +92,11 @@ The kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns) is too coarse 
 
 `yagelib run --refine` makes the index by direct runs, one axis at a time. For each interval of an axis, the midpoint is run at every index value of the other axis and compared with linear interpolation along the axis. Where any state differs by more than a quarter of the bound (0.75 ps for recovery and removal, the larger of 1.25% and 0.5 ps for a pulse), the midpoint joins that axis only. This repeats until every midpoint agrees or the axis holds 10 values. A residual left at the cap is reported with the arc. A pulse table first gains, for each state, the slew where its bisected width meets the ramp, found by bisection on the slew to a quarter of the bound in width. CI measures at the committed index and does not refine.
 
-`yagelib check grid` reads every written table as STA does, linear in each slew between index values, at two points that are no index value: 37% into the first interval and 63% into the last interval of every axis. It runs every state there directly, holds the unconditional table to the worst state and each `when` table to its own state, and fails when any differs by more than the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses is left out of the library with all its states, and the check fails. This is an accuracy gate, so it never stands on `signoff/pending`.
+`yagelib check grid` reads every written table as STA does, linear in each slew between index values, at two points that are no index value: 37% into the first interval and 63% into the last interval of every axis. A pulse table is also read around each meet that it holds, where a bisected width is followed by one limited by its edges: below the meet at the slew whose ramp equals the last bisected width (kept 2% of the interval off either index value), because a table that lacks the meet misses most there, and 37% into the interval above it. It runs every state of the arc at the points of every table of the arc, holds the unconditional table to the worst state and each `when` table to its own state, and fails when any differs by more than the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses is left out of the library with all its states, and the check fails. This is an accuracy gate, so it never stands on `signoff/pending`.
 
 ## Ageing
 
-Ageing enters as a threshold shift of PMOS groups. `yagelib age` runs every static state of a cell's inputs and stored bit, where a state is reached by loading the bit with a clock edge or an open enable and then settling the inputs at their levels. A state whose bit an asserted asynchronous pin or an open latch contradicts cannot be held, so it is not run. A PMOS is stressed in a state when its gate sits more than half the supply below the higher of its source and drain at the end of that run. Devices stressed in exactly the same states form a group, named after its gate net, with the first device added where several groups share a gate net. sg13g2_dfrbp_1 has 17 PMOS in 12 groups (run f012533-e23b4a9e, and `tests/test_stress.py`).
+Ageing enters as a threshold shift of PMOS groups. `yagelib age` runs every static state of a cell's inputs and stored bit, where a state is reached by loading the bit with a clock edge or an open enable and then settling the inputs at their levels. A state whose bit an asserted asynchronous pin or an open latch contradicts cannot be held, so it is not run. A PMOS is stressed in a state when its gate sits more than half the supply below the higher of its source and drain at the end of that run. Each run must end with Q and the stored node named in the cell's description (`stored`) within a tenth of the supply of the state's bit, or the analysis fails with the state's name, because a state that was not held stresses other devices. Devices stressed in exactly the same states form a group, named after its gate net, with the first device added where several groups share a gate net. sg13g2_dfrbp_1 has 17 PMOS in 12 groups (run f012533-e23b4a9e, and `tests/test_stress.py`).
 
 `config/ageing.toml` gives each condition the static probability that each input is high, the inputs being independent, and A and the years. The stored bit is high with the probability that the next-state function is high, unless a pin forces it. A group's stress probability is the sum of the probabilities of its states, and its shift is
 
@@ -106,7 +106,9 @@ after equation 10 of the reference survey (section 4.1). A is the shift of a dev
 
 An aged netlist keeps the kit's subcircuit name and ports. Each shifted PMOS has its gate moved to a node of its own behind a DC source of the shift, positive at the device, so the PSP models stay untouched and no NMOS changes. `yagelib age` writes the groups to `build/stress/CELL.json`, the aged netlists to `build/netlists/CONDITION/CELL.sp`, and measures the first state of every arc at (0.0186, 0.0186) ns fresh and at every condition into `build/reports/ageing_tt.md`.
 
-`yagelib run` characterises every condition that a configuration lists after `fresh` on that condition's aged netlists, at every grid point of every arc and state, and writes its own Liberty file. Each point starts from a bracket of ±5 ps around the value of the condition before it in the list, plus the residual of its table, the difference between the two conditions that its finished neighbours give. A coarse grid of every other index value and the last runs first, each point waiting for the coarse points nearer the first corner. The points off the coarse grid in one axis then interpolate the residual between their coarse neighbours, and the points off it in both axes between those. The move is not flat across a table: a 36 mV shift moved recovery by 3 ps at the smallest slews and by 41 ps at the largest (run 703c7cf-625bf15e), because a slow ramp crosses a moved threshold later. `yagelib check grid` and `yagelib check results` check every condition's library on its own netlists, and `signoff/yagelib-aged.toml` gives each aged condition its own corner, with `unlike_kit` saying why the kit's fresh tables are not its reference.
+`yagelib run` characterises every condition that a configuration lists after `fresh` on that condition's aged netlists, at every grid point of every arc and state, and writes its own Liberty file. Each point starts from a bracket of ±5 ps around the value of the condition before it in the list, plus the residual of its table, the difference between the two conditions that its finished neighbours give. A coarse grid of every other index value and the last runs first, each point waiting for the coarse points nearer the first corner. The points off the coarse grid in one axis then interpolate the residual between their coarse neighbours, and the points off it in both axes between those. The move is not flat across a table: a 36 mV shift moved recovery by 3 ps at the smallest slews and by 41 ps at the largest (run 703c7cf-625bf15e), because a slow ramp crosses a moved threshold later.
+
+A shift also moves the slew where a pulse width meets its own ramp, and the fresh index holds only the fresh meets. At reset_idle_100mv the low clock pulse of sg13g2_dfrbp_1 was bisected at 0.089569 ns and limited by its edges at the next index value, 0.51636 ns, so its table read about 190 ps at 0.1 ns where a direct run gives 175.4 ps. After the grid points of an aged condition, each pulse table therefore gains, for each state, the slew where its bisected width meets the ramp, found by bisection on the slew as the fresh refinement finds it, and every state is measured there. Such a slew is only in that condition's index, and the ageing report lists it. The moves of the ageing report are taken at the fresh index values only. `yagelib check grid` and `yagelib check results` check every condition's library on its own netlists, and `signoff/yagelib-aged.toml` gives each aged condition its own corner, with `unlike_kit` saying why the kit's fresh tables are not its reference.
 
 ## Surrogate
 
