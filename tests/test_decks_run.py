@@ -1,5 +1,7 @@
 # Recovery deck runs in ngspice
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from yagelib import arcs, characterise, spice
@@ -30,19 +32,27 @@ def recovery(make_characteriser, cell, arc_state):
 
 
 # extreme slews
-def test_extreme_slews_run_clean(recovery, header, cell, netlist_path):
+def test_extreme_slews_run_clean(recovery, header, cell, netlist_path, work_folder):
     characteriser, deck, arc, state = recovery
     points = [(constrained, related) for constrained in SLEWS for related in SLEWS]
     entries = [(point, x) for point in points for x in (LOW, HIGH)]
     jobs = recovery_jobs(header, cell, arc, state, entries)
 
-    # split the jobs over two workers, after clearing logs of earlier runs
-    for folder in characteriser.runner.folders:
-        (folder / "batch.log").unlink(missing_ok=True)
+    # Give each batch a one-worker runner of its own, so that its log stays in its own folder
+    # however many cores there are and whichever batch ends first.
     batches = [jobs[0::2], jobs[1::2]]
-    print(f"running {len(jobs)} recovery points in {len(batches)} batches")
-    results = characteriser.runner.map(
-        lambda batch: characteriser.runner.run_batch(deck, netlist_path, [job for _, job in batch]), batches)
+    runners = [spice.Runner(characteriser.kit, work_folder(f"extreme_slews{index}"), 1) for index in range(2)]
+
+    def run(runner, batch):
+        return runner.run_batch(deck, netlist_path, [job for _, job in batch])
+
+    print(f"running {len(jobs)} recovery points in {len(batches)} batches side by side")
+    try:
+        with ThreadPoolExecutor(max_workers=len(batches)) as pool:
+            results = list(pool.map(run, runners, batches))
+    finally:
+        for runner in runners:
+            runner.close()
     outcomes = [None] * len(jobs)
     outcomes[0::2], outcomes[1::2] = results
 
@@ -55,9 +65,10 @@ def test_extreme_slews_run_clean(recovery, header, cell, netlist_path):
 
     # Scan each whole log as well, because ngspice prints a parse warning of the first job
     # before the first point's marker.
-    logs = [folder / "batch.log" for folder in characteriser.runner.folders if (folder / "batch.log").exists()]
-    assert len(logs) == len(batches)
-    for log in logs:
+    for runner, batch in zip(runners, batches):
+        log = runner.folders[0] / "batch.log"
+        print(f"{log}: {len(batch)} points")
+        assert log.is_file(), f"{log} is missing"
         assert "warning" not in log.read_text().lower(), f"{log} holds a warning"
 
 

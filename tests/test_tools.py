@@ -8,6 +8,7 @@ import pytest
 
 from yagelib.checks import CheckError, map_design, sta_link
 from yagelib.checks.tools import (
+    TIME_LIMITS_S,
     check_library,
     flop_cells,
     judge_link,
@@ -408,21 +409,29 @@ def test_report_on_unlisted_instance_fails(tmp_path):
     assert "OpenSTA reported a recovery check on stage3/SET_B, which is no listed instance" in result.problems
 
 
-@pytest.mark.parametrize("script", ["exit 139", "exec sleep 5"])
-def test_broken_sta_fails_cell(tmp_path, monkeypatch, script):
+# The hung case gives the short limit to the fake OpenSTA alone, and it sleeps far past it, so that
+# Yosys keeps its own limit however busy the machine is.
+@pytest.mark.parametrize("script, limit, message", [
+    ("exit 139", None, "sta exited with 139"),
+    ("exec sleep 600", 0.2, "sta timed out after 0.2 s"),
+])
+def test_broken_sta_fails_cell(tmp_path, monkeypatch, script, limit, message):
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "sta"
     fake.write_text(f"#!/bin/sh\n{script}\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setattr("yagelib.checks.tools.TIME_LIMIT_S", 0.2)
+    if limit is not None:
+        monkeypatch.setitem(TIME_LIMITS_S, "sta", limit)
+    print(f"{script}: limits {TIME_LIMITS_S}")
 
     # Check one cell only, so that the time-out is paid once
     liberty = variant(tmp_path, r"\n  cell \(sg13g2_dfrbpq_2\) \{.*?\n  \}\n", "\n", flags=re.DOTALL)
     results = check_library(liberty, tmp_path / "out")
     result = results["sg13g2_dfrbp_1"]
-    print(f"{script}: {result.problems}")
+    log = (tmp_path / "out" / "sg13g2_dfrbp_1" / "sta_link.log").resolve()
+    print(f"{script}: {result.problems}, expected {message}")
     assert not result.passed
     assert result.link is None
-    assert re.match(r"sta (exited with 139|timed out after 0.2 s)", result.problems[0])
+    assert result.problems == [f"{message}, see {log}"]

@@ -134,21 +134,40 @@ class Kit:
         names = re.findall(r"^\s*osdi\s+'?([^'\s]+)'?", self.expanded_spiceinit(), re.M)
         return [Path(name) for name in names]
 
+    def source_folders(self):
+        """Folders of the .spiceinit's sourcepath, in the order that ngspice searches them."""
+        folders = []
+        for listing in re.findall(r"^\s*setc?s?\s+sourcepath\s*=\s*\((.*?)\)", self.expanded_spiceinit(), re.M):
+            folders += [Path(word) for word in listing.split() if word != "$sourcepath" and Path(word) not in folders]
+        return folders
+
+    def _resolve(self, name, including):
+        """The file that ngspice loads for an include or library line of another file. ngspice 45
+        looks in every sourcepath folder before the including file's own folder, so a file of the
+        same name in the kit's top model folder wins over one beside the including file."""
+        name = name.strip("'\"")
+        if Path(name).is_absolute():
+            return Path(name)
+        for folder in self.source_folders():
+            if (folder / name).is_file():
+                return folder / name
+        return Path(including).parent / name
+
     def model_files(self, section):
-        """Model library and the files that its section includes."""
+        """Model library and the files that its section includes, and those that they include or
+        name in a library line."""
         text = _read(self.model_library)
         match = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
         if not match:
             raise KitError(f"section {section} not found in {self.model_library}")
         files = [self.model_library]
-        queue = [self.models / name.strip("'\"") for name in re.findall(r"^\s*\.include\s+(\S+)", match.group(1), re.M | re.I)]
+        queue = [self._resolve(name, self.model_library) for name in _included(match.group(1))]
         while queue:
             path = queue.pop(0)
             if path in files:
                 continue
             files.append(path)
-            included = re.findall(r"^\s*\.include\s+(\S+)", _read(path), re.M | re.I)
-            queue += [path.parent / name.strip("'\"") for name in included]
+            queue += [self._resolve(name, path) for name in _included(_read(path))]
         return files
 
 
@@ -163,6 +182,12 @@ def find_kit(name="ihp-sg13g2", root=None):
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
     return kit
+
+
+def _included(text):
+    """File names of the include lines and of the library lines that name a file and a section."""
+    names = re.findall(r"^\s*\.include\s+(\S+)", text, re.M | re.I)
+    return names + re.findall(r"^\s*\.lib\s+(\S+)\s+\S+\s*$", text, re.M | re.I)
 
 
 def _read(path):

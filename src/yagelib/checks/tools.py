@@ -18,6 +18,7 @@ STAGES = 4
 
 # Both runs take well under a second, so this only stops a hung tool.
 TIME_LIMIT_S = 120
+TIME_LIMITS_S = {"yosys": TIME_LIMIT_S, "sta": TIME_LIMIT_S}
 
 STORAGE_TYPE = re.compile(r"dff|dlatch|_sr_", re.IGNORECASE)
 LIBERTY_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z_][A-Za-z0-9_]*)\"?\s*\)", re.MULTILINE)
@@ -153,6 +154,7 @@ def _require_file(path: Path, what: str) -> Path:
 
 def _run(command: list[str], log: Path, variables: dict[str, str]) -> str:
     tool = command[0]
+    limit = TIME_LIMITS_S.get(tool, TIME_LIMIT_S)
     if shutil.which(tool) is None:
         raise CheckError(f"{tool} is not on PATH")
 
@@ -171,14 +173,14 @@ def _run(command: list[str], log: Path, variables: dict[str, str]) -> str:
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,
-            timeout=TIME_LIMIT_S,
+            timeout=limit,
         )
     except subprocess.TimeoutExpired as error:
         output = error.stdout or ""
         if isinstance(output, bytes):
             output = output.decode(errors="replace")
         log.write_text(output)
-        raise CheckError(f"{tool} timed out after {TIME_LIMIT_S} s, see {log}") from None
+        raise CheckError(f"{tool} timed out after {limit} s, see {log}") from None
     except OSError as error:
         raise CheckError(f"{tool} could not start: {error}") from None
 
