@@ -252,6 +252,115 @@ faults went through, and each is now caught. The planted patches under ``tests/f
        between 3.8 and 70.4 ps, not 4 and 70 ps, and the other figures held.
      - ``tests/test_report.py``
 
+Probes of the ageing chain and the own checks
+---------------------------------------------
+
+Two more seeded draws of one-line mutants ran against the tests on copies of the project. Of the
+first draw, five survived, three of them in the chain that turns stress states into aged
+netlists, whose tests had rebuilt their expected shifts through the same code. Of the second,
+weighted towards the writer, the refinement, the prediction and the own checks, eight survived.
+Each now fails a test, and the patches named below are ``[[fault]]`` entries of
+``signoff/yagelib.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - The aged netlist writer took each group's stress probability as its shift, so every
+       source carried at most 1 mV and the aged tables came out optimistic by 6 to 76 ps.
+     - high
+     - A test holds the written sources of sg13g2_dfrbp_1 at a made-up condition to shifts
+       worked by hand from equation 10 of the reference survey, from literal state weights.
+     - ``tests/test_stress_hand.py``, with the patch ``shift_index.patch``
+   * - P7
+     - Supply and temperature swapped on the way to the stress runs gave a deck at 25 V and
+       ``.temp 1.2`` with no complaint, and 10 groups instead of 12.
+     - medium
+     - A test holds the stress deck to the kit header's 1.2 V and 25 °C, and the groups to a
+       derivation from the transistor netlist with a reason for every PMOS. Every state's run
+       must now end with Q and the stored node at its bit.
+     - ``tests/test_stress_hand.py``, with the patch ``stress_supply_swapped.patch``
+   * - P8
+     - The stress stimulus loaded the bit with the asynchronous pin asserted, so a stored 1 was
+       never held, and 9 groups came out instead of 12.
+     - high
+     - ``stress.check_held`` fails the analysis when a state's Q or stored node (``stored`` in
+       the cell's description) ends off its bit by more than a tenth of the supply.
+     - ``tests/test_stress.py`` (just inside and just past the limit, a missing voltage),
+       ``tests/test_stress_hand.py``, with the patch ``async_start_asserted.patch``
+   * - P9
+     - A pulse's stop rule taken at the largest fresh value instead of the smallest grew from
+       0.86 to 52.2 ps, so a rippled made-up pulse stopped at 24 points and passed.
+     - medium
+     - A test works the bound by hand on a fresh table from 0.069 to 4.18 ns, in both orders,
+       and just past the 2 ps floor.
+     - ``tests/test_sampling.py``
+   * - P10
+     - A model file included from a subfolder was resolved from the top model folder. While
+       testing it, ngspice 45 was seen to search every sourcepath folder before the including
+       file's own folder, so the old code hashed the subfolder file where ngspice loads a
+       same-named file of the top folder. A file named by a library line in an included file
+       was not hashed at all. Neither happens in this kit.
+     - low
+     - Model files are resolved in ngspice's order, sourcepath folders of the ``.spiceinit``
+       first, and library lines that name a file are followed.
+     - ``tests/test_cache_key.py`` (nested folders, a same-named top file, a missing file, a
+       library line)
+   * - P11
+     - ``checks/written.py`` read every 2-D table transposed, and no test compared a read
+       table with its rows.
+     - high
+     - A test reads a library that the writer wrote from made-up rows with differing corners,
+       at (0.0186, 2.5074) and (2.5074, 0.0186) ns.
+     - ``tests/test_written.py``, with the patch ``transposed_read.patch``
+   * - P12
+     - Refinement added the least-bad failing midpoint once the cap bound.
+     - medium
+     - A test gives two failing midpoints of different size with room for one, in both
+       orders.
+     - ``tests/test_refine.py``, with the patch ``refine_least_bad.patch``
+   * - P13
+     - ``checks/grid.py`` measured only the unconditional groups, and ``measure`` had no test.
+     - medium
+     - ``measure`` now runs every state at the points of every table, because each pulse
+       table has meets of its own. A test drives it with a stand-in measurer on every arc of
+       sg13g2_dfrbp_1.
+     - ``tests/test_meets.py``
+   * - P14
+     - The series check took the largest slack of two endpoints of one kind, and raised on
+       every library with two such endpoints.
+     - medium
+     - A test runs OpenSTA on ``tests/cases/tiny_ff.lib`` and swaps the two endpoints.
+     - ``tests/test_sta_series.py``, with the patch ``series_largest_slack.patch``
+   * - P15
+     - A prediction sorted its lower points farthest first and missed a bent line by 15.8 ps,
+       outside the ±5 ps bracket.
+     - low
+     - A test predicts at 1.263 ns from 0.0186, 0.51636 and 2.5074 ns on both axes, in both
+       orders.
+     - ``tests/test_predict.py``
+   * - P16
+     - The ageing report printed fresh minus aged as the move.
+     - medium
+     - A test reads the signed move of one row beside the step table.
+     - ``tests/test_ageing_report.py``
+   * - P17
+     - The tools check accepted more linked instances than mapped flops.
+     - medium
+     - A test links five instances for four mapped flops, and three.
+     - ``tests/test_tools_count.py``
+   * - P18
+     - The series check took a flat removal step as falling.
+     - low
+     - A test requires a series with a flat step to read as moving both ways.
+     - ``tests/test_sta_series.py``
+
 Review of the refined index, step limits and predicted brackets
 ---------------------------------------------------------------
 
@@ -439,3 +548,93 @@ check were built, not by a review of the plan.
        the next step.
      - ``yagelib fit`` in runs ``55abf7d-1f67106d`` and ``4688e4f-1f67106d``
        (``doc/surrogate.rst``)
+
+Review of the surrogate on the reachable set
+--------------------------------------------
+
+The first fits missed their stop rule, and a probe of the recovery of sg13g2_dfrbp_1 led to a
+new form of the surrogate: samples drawn where the conditions can lie, the move taken from an
+unshifted value at the same slews, and linear slews. One reviewer read the specification and
+the changed plan, worked from its figures, the code and reports and a count of Sobol points.
+A second reviewer read the CI part after a committed sample was proposed. Only the fix of row 20
+for the directly measured aged libraries is built. The other rows belong to the surrogate and
+its CI sample, which stand on ``signoff/pending`` as ``surrogate`` and ``ci:reset_idle_series``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The CI sample that the written groups and checks force cannot fit. Recovery and removal
+       need both clock histories and the series check needs both clock pulses in both data
+       states, so 8 arcs and states of sg13g2_dfrbp_1, about 1,340 bisected points and 43
+       minutes on two cores beside 29 minutes for the fresh flop.
+     - high
+     - The aged conditions stay out of CI by count until a counted sample fits 50 minutes.
+     - Not built yet. The row ``ci:reset_idle_series`` of ``signoff/pending`` gives the count,
+       and ``doc/ci_budget.rst`` is to count the surrogate's sample with its fits.
+   * - 19
+     - A uniform draw of pin probabilities almost never reaches P(RESET_B = 1) = 0.999 or a
+       parked clock, so no sampled or unseen point lies near a configured condition.
+     - high
+     - Half of the first sample and of the unseen points at the conditions' probability
+       vectors, the rest uniform in probability between 0.001 and 0.999. A condition outside
+       that range is refused.
+     - Not built yet (``surrogate`` on ``signoff/pending``). A sampling test that counts points
+       near each condition is to come with it.
+   * - 20
+     - A pulse's aged meet with its ramp lies between index values. The low clock pulse of
+       sg13g2_dfrbp_1 at reset_idle_100mv is bisected at 0.089569 ns and limited by its edges
+       at 0.51636 ns, so its directly measured table read about 190 ps at 0.1 ns against about
+       175 ps. ``yagelib check grid`` read only the first and last intervals and missed it.
+     - high
+     - Each aged pulse table gains the slews where its own widths meet the ramp, found by
+       bisection on the slew. ``yagelib check grid`` also reads every pulse table around each
+       written meet, below it where the ramp equals the last bisected width and above it. The
+       surrogate's part, a fit only where the fresh width was bisected, comes with the
+       surrogate.
+     - ``tests/test_meets.py`` (a made-up table with and without its meet, the meet search on
+       a made-up pulse), and ``yagelib check grid`` on the aged libraries in ``libs/``
+       (``reports/ageing_tt.md``)
+   * - 21
+     - The stop rule is tighter than the form reaches within its budget, so recovery would be
+       left out of every aged library although no gate missed.
+     - high
+     - The stop rule only ends the sampling. ``yagelib check unseen`` and ``yagelib check grid``
+       decide whether an arc is written, and the leave-one-out error is reported beside them.
+     - Not built yet (``surrogate`` on ``signoff/pending``).
+   * - 22
+     - Errors that the gates allow can reverse the STA series, because recovery at the design's
+       slews moves 3.11 ps a step. The series check also needs results files that a surrogate
+       build does not write.
+     - medium
+     - The series point is measured directly at every condition, and each written value there
+       is held to it within half the smallest step of the series.
+     - Not built yet (``surrogate`` on ``signoff/pending``). The check of the directly measured
+       libraries stands as it is.
+   * - 23
+     - A committed sample that CI only refits is bulk results that CI never simulates, about
+       190 KB for eight arcs and states.
+     - high
+     - Refused. The surrogate joins CI only when a sample that CI measures fits the counted 50
+       minutes.
+     - The row ``ci:reset_idle_series`` of ``signoff/pending``. No sample is committed.
+   * - 24
+     - A cap of 8·d + 32 points stops recovery at 120 and a clock pulse at 96, while the probes
+       needed about 200.
+     - high
+     - The cap is 16·d + 32.
+     - Not built yet (``surrogate`` on ``signoff/pending``). The code still holds 8·d + 32.
+   * - 25
+     - ``yagelib check results`` measures each written value again as a bisection boundary
+       within 0.2 ps, so it cannot pass a value that the surrogate predicted within 3 ps.
+     - medium
+     - That check holds measured tables only, and refuses a surrogate library with a plain
+       message.
+     - Not built yet (``surrogate`` on ``signoff/pending``). No library is written by the
+       surrogate yet.
