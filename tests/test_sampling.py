@@ -1,17 +1,22 @@
 # Screening and adaptive sample of one arc against made-up runs
 
+import json
 import math
 
+import numpy as np
 import pytest
 
-from yagelib import arcs, cells
+from test_reach import AXIS, GROUPS, made_up_cell, made_up_reach
+from yagelib import arcs
+from yagelib.checks.unseen import unseen_draws
 from yagelib.liberty import LibertyError, interpolate
-from yagelib.sampling import SamplingError, fit_arc, screen_arc, Sampler
-from yagelib.surrogate import SurrogateError
+from yagelib.sampling import (ArcFit, Sampler, SamplingError, arc_bound_ps, device_shifts, fit_arc, fit_axes,
+                              fresh_table, load_fit, screen_arc)
+from yagelib.surrogate import SurrogateError, budget, finished
 
-CELL = "sg13g2_dfrbp_1"
-AXIS = (0.0186, 0.2, 0.51636, 1.263, 2.5074)
-GROUPS = {"strong": ["XP0", "XP1"], "weak": ["XP2"], "faint": ["XP3"], "idle": ["XP4"]}
+FRACTION = 0.6
+RECOVERY = arcs.Arc("recovery", "recovery", "recovery.sp", "RESET_B", "CLK", states=(arcs.State("made_up", ""),))
+CLOCK_HIGH = arcs.Arc("clock_high", "clock_high", "pulse.sp", "CLK", "CLK", states=(arcs.State("made_up", ""),))
 
 # A fresh high clock pulse (ns), from the fast corner to the slow one, where it is 1 ps past its
 # 4.179 ns ramp
@@ -23,13 +28,18 @@ def fresh_value(slews):
     return 0.13 + 0.02 * constrained - 0.01 * math.sqrt(related)
 
 
+def group_shifts(shifts):
+    """Shift of each made-up group from the shifts of its devices."""
+    return {name: shifts.get(devices[0], 0.0) for name, devices in GROUPS.items()}
+
+
 def made_up(slews, shifts):
     """Recovery (ns) of made-up physics: the strong group moves it by up to 12 ps, more at slow
     slews, the weak one by 4 ps, and the faint and idle ones by 0.1 ps together."""
-    device = {name: shifts.get(devices[0], 0.0) for name, devices in GROUPS.items()}
+    group = group_shifts(shifts)
     constrained, related = slews
-    move = (0.08 * (1 + 0.2 * constrained) * device["strong"] + 0.04 * device["weak"]
-            + 0.0006 * device["faint"] + 0.0004 * device["idle"])
+    move = (0.08 * (1 + 0.2 * constrained) * group["strong"] + 0.04 * group["weak"]
+            + 0.0006 * group["faint"] + 0.0004 * group["idle"])
     return fresh_value(slews) + move * 1e-3
 
 
@@ -40,10 +50,12 @@ class MadeUpMeasurer:
         self.function = function
         self.fail = fail
         self.points = 0
+        self.asked = set()
 
     def run(self, tasks):
         self.points += len(tasks)
         for task in tasks:
+            self.asked.add(task.point)
             if self.fail and self.fail(task):
                 task.error = "made-up failed run"
                 continue
@@ -55,103 +67,37 @@ class MadeUpMeasurer:
                 task.search.update({x: x >= boundary for x in task.search.pending()})
 
 
-@pytest.fixture(scope="module")
-def cell():
-    return cells.load_cell(CELL)
+class LineFit:
+    """Stands in for a fitted surrogate. Its move (ps) is a fixed line in the raw inputs."""
+
+    def __init__(self, offset, weights):
+        self.offset = offset
+        self.weights = weights
+
+    def predict(self, raws):
+        mean = [self.offset + sum(weight * value for weight, value in zip(self.weights, raw)) for raw in raws]
+        return np.array(mean), np.zeros(len(raws))
 
 
-@pytest.fixture(scope="module")
-def recovery(cell):
-    arc = next(arc for arc in arcs.cell_arcs(cell) if arc.name == "recovery")
-    return arc, arc.states[0]
+def recovery_table():
+    return {(constrained, related): (fresh_value((constrained, related)), False) for constrained in AXIS
+            for related in AXIS}
 
 
-def fresh_table():
-    return {(constrained, related): fresh_value((constrained, related)) for constrained in AXIS for related in AXIS}
+def pulse_table(widths, limited=()):
+    return {point: (value, point in limited) for point, value in widths.items()}
 
 
-def test_screening_keeps_the_strong_groups(cell, recovery, header):
-    arc, state = recovery
-    sampler = Sampler(MadeUpMeasurer(made_up), cell, arc, state, header, fresh_table(), GROUPS)
-    effects, kept, inert, points = screen_arc(sampler)
-    print(effects, kept, inert, points)
-    assert kept == ["strong", "weak"]
-    assert sorted(inert) == ["faint", "idle"]
-    assert effects["strong"] == pytest.approx(8.0 * (1 + 0.2 * 2.5074), abs=0.11)
-    assert effects["weak"] == pytest.approx(4.0, abs=0.11)
-
-    # four groups at two corners, and the inert pair together at both
-    assert points == 4 * 2 + 2
-
-
-def test_inert_groups_that_add_past_the_limit_are_kept(cell, recovery, header):
-    arc, state = recovery
-
-    def heavier(slews, shifts):
-        return made_up(slews, shifts) + (0.0009 * shifts.get("XP3", 0.0) + 0.0014 * shifts.get("XP4", 0.0)) * 1e-3
-
-    measurer = MadeUpMeasurer(heavier)
-    sampler = Sampler(measurer, cell, arc, state, header, fresh_table(), GROUPS)
-    effects, kept, inert, points = screen_arc(sampler)
-    print(effects, kept, inert)
-
-    # faint alone moves it by 0.15 ps and idle by 0.18 ps, each under 0.3 ps but not together, so
-    # the stronger of the two is kept and the pair and then faint alone are run together
-    assert effects["faint"] <= 0.3 and effects["idle"] <= 0.3
-    assert kept == ["strong", "weak", "idle"] and inert == ["faint"]
-    assert points == 4 * 2 + 2 + 2
-
-
-def test_fit_stops_within_a_quarter_of_the_bound(cell, recovery, header):
-    arc, state = recovery
-    measurer = MadeUpMeasurer(made_up)
-    result = fit_arc(measurer, cell, arc, state, header, fresh_table(), GROUPS, log=print)
-    dimensions = 2 + len(result.kept)
-    print(f"{len(result.samples)} points, leave-one-out worst {result.loo_worst_ps:.3f} ps")
-    assert result.loo_worst_ps < result.bound_ps / 4
-    assert 8 * dimensions <= len(result.samples) <= 8 * dimensions + 32
-
-    # an unseen point with every group shifted, inert ones too
-    slews, shifts = (0.9, 0.07), {"strong": 73.0, "weak": 12.0, "faint": 55.0, "idle": 90.0}
-    devices = {device: shifts[name] for name, members in GROUPS.items() for device in members}
-    predicted = result.predict(fresh_table(), slews, shifts)
-    assert predicted == pytest.approx(made_up(slews, devices), abs=0.00075)
-
-
-def test_rough_arc_stops_at_the_point_budget(cell, recovery, header):
-    arc, state = recovery
-
-    def rough(slews, shifts):
-        return made_up(slews, shifts) + 0.004 * math.sin(0.9 * shifts.get("XP0", 0.0))
-
-    result = fit_arc(MadeUpMeasurer(rough), cell, arc, state, header, fresh_table(), GROUPS, log=print)
-    dimensions = 2 + len(result.kept)
-    assert len(result.samples) == 8 * dimensions + 32
-    assert result.loo_worst_ps >= result.bound_ps / 4
-
-
-def test_failed_point_fails_the_arc(cell, recovery, header):
-    arc, state = recovery
-    measurer = MadeUpMeasurer(made_up, fail=lambda task: task.shifts.get("XP2") == 100.0)
-    with pytest.raises(SamplingError, match="made-up failed run"):
-        fit_arc(measurer, cell, arc, state, header, fresh_table(), GROUPS, log=print)
-
-
-@pytest.fixture(scope="module")
-def clock_high(cell):
-    arc = next(arc for arc in arcs.cell_arcs(cell) if arc.name == "clock_high")
-    return arc, arc.states[0]
-
-
-def made_up_pulse(fresh, ripple_ps=0.0):
+def made_up_pulse(fresh, weak_ps=0.01, ripple_ps=0.0):
     """Pulse width (ns) of made-up physics: the fresh table read as STA reads it, widened by up to
-    3 ps by the strong group and 1 ps by the weak one, with an optional ripple along the strong
-    shift."""
+    3 ps by the strong group, moved by weak_ps per mV of the weak one, with an optional ripple
+    along the strong shift. No width is shorter than its ramp, which the bisection finds."""
+    widths = {point: value for point, (value, _) in fresh.items()}
 
     def width(slews, shifts):
-        strong, weak = shifts.get("XP0", 0.0), shifts.get("XP2", 0.0)
-        move = 0.03 * strong + 0.01 * weak + ripple_ps * math.sin(0.9 * strong)
-        return interpolate(fresh, tuple(slews)) + move * 1e-3
+        group = group_shifts(shifts)
+        move = 0.03 * group["strong"] + weak_ps * group["weak"] + ripple_ps * math.sin(0.9 * group["strong"])
+        return interpolate(widths, tuple(slews)) + move * 1e-3
 
     return width
 
@@ -160,11 +106,240 @@ def ordered(table, order):
     return dict(sorted(table.items(), reverse=order == "slow first"))
 
 
+def fit_recovery(function, header, **options):
+    return fit_arc(MadeUpMeasurer(function, **options), made_up_cell(), RECOVERY, RECOVERY.states[0], header,
+                   recovery_table(), GROUPS, made_up_reach(), log=print)
+
+
+@pytest.fixture(scope="module")
+def smooth(header):
+    return fit_recovery(made_up, header)
+
+
+# fresh tables
+def fresh_rows(table, arc="recovery", state="made_up"):
+    return [{"cell": "made_up", "arc": arc, "state": state, "point": list(point), "value": value,
+             "edge_limited": limited} for point, (value, limited) in table.items()]
+
+
+def test_fresh_table_keeps_one_arc_and_state():
+    rows = fresh_rows(pulse_table(PULSE, limited=[(2.5074,)]), arc="clock_high")
+    rows += fresh_rows({(0.2,): (9.9, False)}, arc="clock_high", state="other")
+    rows += fresh_rows({(0.2,): (8.8, False)}, arc="clock_low")
+    table = fresh_table(rows, "made_up", "clock_high", "made_up")
+    print(table)
+    assert table == pulse_table(PULSE, limited=[(2.5074,)])
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "hold no table"),
+    (fresh_rows({(0.2,): (0.41, False)}, state="other"), "hold no table"),
+    ([{"cell": "made_up", "arc": "recovery", "state": "made_up", "point": [0.2], "value": None,
+       "error": "made-up failed run"}], "no fresh value at \\[0.2\\]: made-up failed run"),
+], ids=["empty", "other_state", "failed_point"])
+def test_garbled_fresh_table_fails(rows, message):
+    with pytest.raises(SamplingError, match=message) as raised:
+        fresh_table(rows, "made_up", "recovery", "made_up")
+    print(raised.value)
+
+
+# axes of a fit
+def test_recovery_fits_every_index_slew():
+    axes = fit_axes("recovery", recovery_table())
+    print(axes)
+    assert axes == [AXIS, AXIS]
+
+
 @pytest.mark.parametrize("order", ["fast first", "slow first"])
-def test_pulse_bound_is_taken_at_the_smallest_width(cell, clock_high, header, order):
-    arc, state = clock_high
-    fresh = ordered(PULSE, order)
-    result = fit_arc(MadeUpMeasurer(made_up_pulse(fresh)), cell, arc, state, header, fresh, GROUPS, log=print)
+def test_pulse_fits_only_its_bisected_slews(order):
+    fresh = ordered(pulse_table(PULSE, limited=[(1.263,), (2.5074,)]), order)
+    axes = fit_axes("clock_high", fresh)
+    print(f"{order}: {axes}")
+    assert axes == [(0.0186, 0.2, 0.51636)]
+
+
+def test_pulse_with_one_bisected_slew_fails():
+    fresh = pulse_table(PULSE, limited=[(0.2,), (0.51636,), (1.263,), (2.5074,)])
+    with pytest.raises(SamplingError, match="needs two bisected fresh widths to fit, and has 1") as raised:
+        fit_axes("clock_high", fresh)
+    print(raised.value)
+
+
+# bounds
+@pytest.mark.parametrize("order", ["fast first", "slow first"])
+@pytest.mark.parametrize("smallest, expected_ps", [(0.069, 3.45), (0.041, 2.05), (0.039, 2.0)])
+def test_pulse_bound_is_taken_at_the_smallest_width(order, smallest, expected_ps):
+    # 41 ps is just past the 40 ps width where 5% meets the 2 ps floor, and 39 ps just inside it
+    fresh = ordered(pulse_table({**PULSE, (0.0186,): smallest}), order)
+    found = arc_bound_ps("clock_high", fresh)
+    print(f"{order}, smallest width {smallest} ns: bound {found:.4f} ps, expected {expected_ps} ps")
+    assert found == pytest.approx(expected_ps, abs=1e-9)
+
+
+def test_pulse_bound_skips_widths_limited_by_their_edges():
+    fresh = pulse_table(PULSE, limited=[(0.0186,)])
+    found = arc_bound_ps("clock_high", fresh)
+
+    # 5% of the 0.41 ns width, because the 0.069 ns one is its ramp
+    print(f"bound {found:.4f} ps, expected 20.5 ps")
+    assert found == pytest.approx(20.5, abs=1e-9)
+
+
+def test_recovery_bound_is_3_ps():
+    found = arc_bound_ps("recovery", recovery_table())
+    print(f"bound {found} ps, expected 3 ps")
+    assert found == pytest.approx(3.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("fresh, message", [
+    (pulse_table({**PULSE, (0.2,): math.nan}), "not finite"),
+    (pulse_table(PULSE, limited=list(PULSE)), "no bisected fresh value"),
+], ids=["nan", "all_limited"])
+def test_garbled_bound_fails(fresh, message):
+    with pytest.raises(SamplingError, match=message) as raised:
+        arc_bound_ps("clock_high", fresh)
+    print(raised.value)
+
+
+# screening
+def test_screening_keeps_the_strong_groups(header):
+    measurer = MadeUpMeasurer(made_up)
+    sampler = Sampler(measurer, made_up_cell(), RECOVERY, RECOVERY.states[0], header, GROUPS)
+    effects, kept, inert, points = screen_arc(sampler, [AXIS, AXIS], recovery_table())
+    print(effects, kept, inert, points)
+    assert kept == ["strong", "weak"]
+    assert sorted(inert) == ["faint", "idle"]
+    assert effects["strong"] == pytest.approx(8.0 * (1 + 0.2 * 2.5074), abs=0.11)
+    assert effects["weak"] == pytest.approx(4.0, abs=0.11)
+
+    # four groups at two corners, and the inert pair together at both
+    assert points == 4 * 2 + 2
+    assert measurer.points == points
+
+
+def test_inert_groups_that_add_past_the_limit_are_kept(header):
+    def heavier(slews, shifts):
+        return made_up(slews, shifts) + (0.0009 * shifts.get("XP3", 0.0) + 0.0014 * shifts.get("XP4", 0.0)) * 1e-3
+
+    sampler = Sampler(MadeUpMeasurer(heavier), made_up_cell(), RECOVERY, RECOVERY.states[0], header, GROUPS)
+    effects, kept, inert, points = screen_arc(sampler, [AXIS, AXIS], recovery_table())
+    print(effects, kept, inert)
+
+    # Faint alone moves it by 0.15 ps and idle by 0.18 ps, each under 0.3 ps but not together, so
+    # the stronger of the two is kept and the pair and then faint alone are run together.
+    assert effects["faint"] <= 0.3 and effects["idle"] <= 0.3
+    assert kept == ["strong", "weak", "idle"] and inert == ["faint"]
+    assert points == 4 * 2 + 2 + 2
+
+
+def test_pulse_screens_at_its_bisected_ends(header):
+    measurer = MadeUpMeasurer(made_up_pulse(pulse_table(PULSE)))
+    fresh = pulse_table({**PULSE, (2.5074,): 4.179}, limited=[(2.5074,)])
+    sampler = Sampler(measurer, made_up_cell(), CLOCK_HIGH, CLOCK_HIGH.states[0], header, GROUPS)
+    effects, kept, inert, points = screen_arc(sampler, fit_axes("clock_high", fresh), fresh)
+
+    # 3 ps of strong and 1 ps of weak at 1.263 ns, the last bisected slew
+    print(effects, kept, inert, f"at {sorted(measurer.asked)}")
+    assert measurer.asked == {(0.0186,), (1.263,)}
+    assert effects["strong"] == pytest.approx(3.0, abs=0.11)
+    assert effects["weak"] == pytest.approx(1.0, abs=0.11)
+    assert kept == ["strong", "weak"]
+
+
+# fits
+def test_smooth_fit_stops_within_a_third_of_the_bound(smooth):
+    dimensions = 2 + len(smooth.kept)
+    print(f"{len(smooth.samples)} points, leave-one-out worst {smooth.loo_worst_ps:.3f} ps, "
+          f"{smooth.screening_points} screening points")
+    assert smooth.kept == ["strong", "weak"]
+    assert smooth.loo_worst_ps < smooth.bound_ps / 3
+    assert 8 * dimensions <= len(smooth.samples) < budget(dimensions)
+    assert smooth.edge_limited == 0
+
+
+def test_smooth_fit_samples_at_the_conditions(smooth):
+    at = [sample["condition"] for sample in smooth.samples[::2]]
+    print(f"conditions of the first sample: {at[:6]}")
+    assert set(at) == {"reset_idle_36mv", "clock_parked_low", "clock_parked_high"}
+    assert all(sample["condition"] is None for sample in smooth.samples[1::2])
+
+
+def test_smooth_fit_recovers_unseen_points(smooth):
+    reach = made_up_reach()
+    errors = []
+    for draw in unseen_draws(reach, smooth.axes):
+        shifts = reach.shifts(draw.probabilities, draw.scale_mv)
+        predicted = smooth.value(draw.slews, shifts, fresh_value(draw.slews), FRACTION)
+        direct = made_up(draw.slews, device_shifts(GROUPS, shifts))
+        errors.append(abs(predicted - direct) * 1e3)
+        print(f"{'/'.join(f'{slew:g}' for slew in draw.slews)} ns, K {draw.scale_mv:.1f} mV: "
+              f"predicted {predicted:.6f} ns, made-up {direct:.6f} ns")
+
+    # half the stop rule's 1 ps
+    print(f"worst error {max(errors):.3f} ps at 16 unseen points")
+    assert len(errors) == 16
+    assert max(errors) < 0.5
+
+
+def test_given_screening_runs_no_screening_point(smooth, header):
+    measurer = MadeUpMeasurer(made_up)
+    screening = (smooth.effects, smooth.kept, smooth.inert, smooth.screening_points)
+    result = fit_arc(measurer, made_up_cell(), RECOVERY, RECOVERY.states[0], header, recovery_table(), GROUPS,
+                     made_up_reach(), screening=screening, log=print)
+    print(f"{measurer.points} runs for {len(result.samples)} points, {result.screening_points} screening points")
+    assert measurer.points == len(result.samples)
+    assert (result.kept, result.screening_points) == (smooth.kept, smooth.screening_points)
+
+
+def test_rough_arc_runs_to_the_point_budget(header):
+    def rough(slews, shifts):
+        return made_up(slews, shifts) + 0.004 * math.sin(0.9 * shifts.get("XP0", 0.0))
+
+    result = fit_recovery(rough, header)
+    dimensions = 2 + len(result.kept)
+    print(f"{len(result.samples)} points against a budget of {budget(dimensions)}, "
+          f"leave-one-out worst {result.loo_worst_ps:.3f} ps")
+    assert len(result.samples) == 16 * dimensions + 32
+    assert result.loo_worst_ps >= result.bound_ps / 3
+
+
+@pytest.mark.parametrize("dimensions", [3, 5])
+def test_point_budget_of_other_dimensions(dimensions):
+    # A pulse with two kept groups has 3 inputs and a recovery with three 5.
+    print(f"{dimensions} inputs: budget {budget(dimensions)}")
+    assert budget(dimensions) == 16 * dimensions + 32
+    assert finished(5.0, 3.45, 16 * dimensions + 31, dimensions) is False
+    assert finished(5.0, 3.45, 16 * dimensions + 32, dimensions) is True
+
+
+def test_error_limit_of_a_pulse_bound():
+    bound = 3.45
+    at, under = bound / 3, np.nextafter(bound / 3, 0.0)
+    print(f"loo {at!r} ps gives {finished(at, bound, 10, 3)}, loo {under!r} ps gives {finished(under, bound, 10, 3)}")
+    assert finished(at, bound, 10, 3) is False
+    assert finished(under, bound, 10, 3) is True
+
+
+@pytest.mark.parametrize("where", ["screening", "sampling"])
+def test_failed_point_fails_the_arc(header, where):
+    if where == "screening":
+        def fail(task):
+            return task.shifts.get("XP2") == 100.0
+    else:
+        def fail(task):
+            return any(0.0 < shift < 100.0 for shift in task.shifts.values())
+
+    with pytest.raises(SamplingError, match="made-up failed run") as raised:
+        fit_recovery(made_up, header, fail=fail)
+    print(f"{where}: {raised.value}")
+
+
+# pulses
+@pytest.mark.parametrize("order", ["fast first", "slow first"])
+def test_pulse_fit_takes_its_bound_at_the_smallest_width(header, order):
+    fresh = ordered(pulse_table(PULSE), order)
+    result = fit_arc(MadeUpMeasurer(made_up_pulse(fresh)), made_up_cell(), CLOCK_HIGH, CLOCK_HIGH.states[0], header,
+                     fresh, GROUPS, made_up_reach(), log=print)
 
     # 5% of the 0.069 ns width, not of the 4.18 ns one
     print(f"{order}: bound {result.bound_ps:.4f} ps, expected 3.45 ps, {len(result.samples)} points")
@@ -173,44 +348,195 @@ def test_pulse_bound_is_taken_at_the_smallest_width(cell, clock_high, header, or
     # a smooth arc stops at its first sample of 8 points for each of 3 inputs
     assert result.kept == ["strong", "weak"]
     assert len(result.samples) == 24
-    assert result.loo_worst_ps < 0.8625
+    assert result.loo_worst_ps < 1.15
 
 
-# 41 ps is just past the 40 ps width where 5% meets the 2 ps floor, and 39 ps just inside it
-@pytest.mark.parametrize("order", ["fast first", "slow first"])
-@pytest.mark.parametrize("smallest, expected_ps", [(0.041, 2.05), (0.039, 2.0)])
-def test_pulse_bound_floor_of_2_ps(cell, clock_high, header, order, smallest, expected_ps):
-    arc, state = clock_high
-    fresh = ordered({**PULSE, (0.0186,): smallest}, order)
-    result = fit_arc(MadeUpMeasurer(made_up_pulse(fresh)), cell, arc, state, header, fresh, GROUPS, log=print)
-    print(f"{order}, smallest width {smallest} ns: bound {result.bound_ps:.4f} ps, expected {expected_ps} ps")
-    assert result.bound_ps == pytest.approx(expected_ps, abs=1e-9)
+def test_pulse_point_limited_by_its_edges_stays_out_of_the_fit(header):
+    fresh = pulse_table(PULSE)
+
+    # The weak group shortens the width by 0.05 ps per mV, which takes the slowest width, 1 ps past
+    # its ramp, onto the ramp wherever it outweighs the strong group by 1 ps.
+    width = made_up_pulse(fresh, weak_ps=-0.05)
+    result = fit_arc(MadeUpMeasurer(width), made_up_cell(), CLOCK_HIGH, CLOCK_HIGH.states[0], header, fresh, GROUPS,
+                     made_up_reach(), log=print)
+
+    limited = [sample for sample in result.samples if sample["edge_limited"]]
+    expected = [sample for sample in result.samples
+                if width(sample["slews"], device_shifts(GROUPS, sample["shifts_mv"])) <= sample["slews"][0] / FRACTION]
+    print(f"{len(limited)} of {len(result.samples)} points limited by their edges, {len(expected)} expected, "
+          f"{len(result.fit.raws)} fitted")
+    assert len(limited) == len(expected) > 0
+    assert result.edge_limited == len(limited)
+    assert all(sample["slews"] == [2.5074] for sample in limited)
+    assert all(sample["value"] == pytest.approx(2.5074 / FRACTION) for sample in limited)
+    assert len(result.fit.raws) == len(result.samples) - len(limited)
+    fitted = set(result.fit.raws)
+    for sample in limited:
+        assert tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in result.kept) not in fitted
 
 
-def test_rippled_pulse_runs_to_the_point_budget(cell, clock_high, header):
-    arc, state = clock_high
-
-    # A 2 ps ripple leaves a leave-one-out error of a few ps. That is past a quarter of the 3.45 ps
-    # bound of the narrowest width but far inside a quarter of the 209 ps bound of the widest one.
-    result = fit_arc(MadeUpMeasurer(made_up_pulse(PULSE, ripple_ps=2.0)), cell, arc, state, header, PULSE, GROUPS,
-                     log=print)
-    print(f"{len(result.samples)} points, leave-one-out worst {result.loo_worst_ps:.3f} ps against 0.8625 ps")
-    assert result.kept == ["strong", "weak"]
-    assert len(result.samples) == 8 * 3 + 32
-    assert 0.8625 <= result.loo_worst_ps < 52.25
+@pytest.mark.parametrize("slews", [(0.0186,), (0.2,)])
+def test_garbled_pulse_width_fails_the_arc(header, slews):
+    fresh = pulse_table({**PULSE, slews: math.nan})
+    with pytest.raises((SamplingError, SurrogateError), match="not finite") as raised:
+        fit_arc(MadeUpMeasurer(made_up_pulse(pulse_table(PULSE))), made_up_cell(), CLOCK_HIGH, CLOCK_HIGH.states[0],
+                header, fresh, GROUPS, made_up_reach(), log=print)
+    print(f"NaN width at {slews}: {raised.type.__name__} {raised.value}")
 
 
-def test_garbled_pulse_width_fails_the_arc(cell, clock_high, header):
-    arc, state = clock_high
-    for slews in [(0.0186,), (0.2,)]:
-        fresh = {**PULSE, slews: math.nan}
-        with pytest.raises(SurrogateError, match="not finite") as raised:
-            fit_arc(MadeUpMeasurer(made_up_pulse(PULSE)), cell, arc, state, header, fresh, GROUPS, log=print)
-        print(f"NaN width at {slews}: {raised.value}")
+@pytest.mark.parametrize("arc, error, message", [(CLOCK_HIGH, SamplingError, "needs two bisected"),
+                                                 (RECOVERY, LibertyError, "empty table")],
+                         ids=["pulse", "recovery"])
+def test_empty_fresh_table_fails_the_arc(header, arc, error, message):
+    measurer = MadeUpMeasurer(made_up)
+    with pytest.raises(error, match=message) as raised:
+        fit_arc(measurer, made_up_cell(), arc, arc.states[0], header, {}, GROUPS, made_up_reach(), log=print)
+    print(f"empty {arc.name} table: {raised.value}")
+    assert measurer.points == 0
 
 
-def test_empty_pulse_table_fails_the_arc(cell, clock_high, header):
-    arc, state = clock_high
-    with pytest.raises(LibertyError, match="empty table") as raised:
-        fit_arc(MadeUpMeasurer(made_up_pulse(PULSE)), cell, arc, state, header, {}, GROUPS, log=print)
-    print(f"empty table: {raised.value}")
+def test_recovery_table_short_of_a_point_fails(header):
+    fresh = recovery_table()
+    del fresh[(0.2, 1.263)]
+    with pytest.raises(LibertyError, match="holds 24 points of a grid of 25") as raised:
+        fit_arc(MadeUpMeasurer(made_up), made_up_cell(), RECOVERY, RECOVERY.states[0], header, fresh, GROUPS,
+                made_up_reach(), log=print)
+    print(raised.value)
+
+
+# the surrogate's constraint
+SHIFTS = {"strong": 50.0, "weak": 20.0}
+
+
+def pulse_fit():
+    """A pulse fit of hand numbers. The fresh widths all differ and the slowest is its ramp, so the
+    last bisected slew is 1.263 ns. The move is 2 + 1.5 slew + 0.04 strong + 0.01 weak ps, which is
+    4.2 + 1.5 slew ps at SHIFTS."""
+    fresh = pulse_table({(0.0186,): 0.069, (0.2,): 0.41, (0.51636,): 0.95, (1.263,): 2.13, (2.5074,): 4.179},
+                        limited=[(2.5074,)])
+    return ArcFit("made_up", "clock_high", "made_up", "clock_high", {}, ["strong", "weak"], [],
+                  fit_axes("clock_high", fresh), fresh, 3.45, fit=LineFit(2.0, (1.5, 0.04, 0.01)))
+
+
+@pytest.mark.parametrize("slew, unshifted, expected", [
+    # below the first slew, the move at 0.0186 ns: 0.05 + 4.2279 ps
+    (0.01, 0.05, 0.0542279),
+    # below the last bisected slew: 1.2345 ns + 5.25 ps
+    (0.7, 1.2345, 1.23975),
+    # there the ramp of 1.5 ns outweighs 1.4 ns + 5.55 ps
+    (0.9, 1.4, 1.5),
+    # at the last bisected slew: 2.13 + 6.0945 ps
+    (1.263, 2.13, 2.1360945),
+    # above it, 2.13 + 1.18 * 0.137 / 0.74664 ns on the line through 0.95 ns at 0.51636 ns and
+    # 2.13 ns at 1.263 ns, plus the 6.0945 ps move at 1.263 ns, whatever the unshifted value
+    (1.4, 9.99, 2.3526112),
+    # and the ramp of 3.6667 ns outweighs the line's 3.6169 ns at 2.2 ns
+    (2.2, 9.99, 2.2 / 0.6),
+], ids=["below_first", "below_last", "ramp_below_last", "at_last", "line", "ramp_above_last"])
+def test_pulse_value_by_hand(slew, unshifted, expected):
+    found = pulse_fit().value((slew,), SHIFTS, unshifted, FRACTION)
+    print(f"{slew} ns: {found:.7f} ns, expected {expected:.7f} ns")
+    assert found == pytest.approx(expected, abs=1e-7)
+
+
+def test_pulse_value_continues_from_the_last_two_bisected_widths():
+    fit = pulse_fit()
+
+    # The line must not run through the limited 4.179 ns width at 2.5074 ns, which would give
+    # 2.13 + 2.049 * 0.137 / 1.2444 ns at 1.4 ns.
+    found = fit.value((1.4,), SHIFTS, 9.99, FRACTION)
+    through_ramp = 2.13 + (4.179 - 2.13) * 0.137 / 1.2444 + 0.0060945
+    print(f"{found:.7f} ns against {through_ramp:.7f} ns through the ramp")
+    assert found != pytest.approx(through_ramp, abs=1e-4)
+
+
+@pytest.mark.parametrize("slews, expected_ps", [
+    # off the grid in both axes, 1 + 2 * 0.3 + 0.5 * 0.7 + 0.04 * 50 + 0.01 * 20
+    ((0.3, 0.7), 4.15),
+    # in the last interval of both axes
+    ((2.0, 1.9), 1 + 4.0 + 0.95 + 2.2),
+    # past both ends, the move taken at the nearest corner
+    ((3.0, 0.01), 1 + 2 * 2.5074 + 0.5 * 0.0186 + 2.2),
+], ids=["off_grid", "last_interval", "past_the_ends"])
+def test_recovery_value_by_hand(slews, expected_ps):
+    fit = ArcFit("made_up", "recovery", "made_up", "recovery", {}, ["strong", "weak"], [], [AXIS, AXIS],
+                 recovery_table(), 3.0, fit=LineFit(1.0, (2.0, 0.5, 0.04, 0.01)))
+    found = fit.value(slews, SHIFTS, 0.1234, FRACTION)
+    print(f"{slews}: {found:.7f} ns, expected 0.1234 ns + {expected_ps:.4f} ps")
+    assert found == pytest.approx(0.1234 + expected_ps * 1e-3, abs=1e-9)
+
+
+# saved fits
+def saved(smooth, tmp_path, change=None, text=None):
+    path = tmp_path / "fit.json"
+    data = json.loads(json.dumps(smooth.record("made_up_run")))
+    if change:
+        change(data)
+    path.write_text(text if text is not None else json.dumps(data))
+    return path
+
+
+def test_saved_fit_predicts_the_same_moves(smooth, tmp_path):
+    loaded = load_fit(saved(smooth, tmp_path))
+    reach = made_up_reach()
+    draws = unseen_draws(reach, smooth.axes)
+    points = [(draw.slews, reach.shifts(draw.probabilities, draw.scale_mv)) for draw in draws]
+    points += [(tuple(sample["slews"]), sample["shifts_mv"]) for sample in smooth.samples[:8]]
+    worst = max(abs(loaded.move_ps(slews, shifts) - smooth.move_ps(slews, shifts)) for slews, shifts in points)
+    print(f"worst difference {worst:.3e} ps at {len(points)} points")
+    assert worst < 1e-9
+    assert (loaded.cell, loaded.arc, loaded.state, loaded.kind) == ("made_up", "recovery", "made_up", "recovery")
+    assert (loaded.kept, loaded.inert, loaded.axes) == (smooth.kept, smooth.inert, smooth.axes)
+    assert loaded.fresh == smooth.fresh
+    assert loaded.bound_ps == smooth.bound_ps and loaded.loo_worst_ps == smooth.loo_worst_ps
+    assert loaded.fit.theta == pytest.approx(smooth.fit.theta, abs=1e-12)
+
+
+# Each garbled file replaces one entry of a good one, or drops it where no value is given
+MISSING = object()
+GARBLED = {
+    "no_theta": (("theta",), MISSING),
+    "no_kept": (("kept",), MISSING),
+    "no_samples": (("samples",), MISSING),
+    "sample_without_move": (("samples", 3, "move_ps"), MISSING),
+    "kept_group_unknown": (("kept",), ["strong", "weak", "absent"]),
+    "theta_short": (("theta",), [0.0] * 5),
+    "theta_long": (("theta",), [0.0] * 7),
+    "theta_nan": (("theta", 0), math.nan),
+    "move_nan": (("samples", 5, "move_ps"), math.nan),
+    "fresh_nan": (("fresh", 7, 1), math.nan),
+    "bound_nan": (("bound_ps",), math.nan),
+}
+
+
+def garble(keys, value):
+    def change(data):
+        target = data
+        for key in keys[:-1]:
+            target = target[key]
+        if value is MISSING:
+            del target[keys[-1]]
+        else:
+            target[keys[-1]] = value
+
+    return change
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_fit_file_fails(smooth, tmp_path, name):
+    with pytest.raises(SamplingError, match="garbled") as raised:
+        load_fit(saved(smooth, tmp_path, change=garble(*GARBLED[name])))
+    print(f"{name}: {raised.value}")
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", '{"cell": "made_up"'], ids=["empty", "open", "list", "cut"])
+def test_unreadable_fit_text_fails(smooth, tmp_path, text):
+    with pytest.raises(SamplingError, match="garbled") as raised:
+        load_fit(saved(smooth, tmp_path, text=text))
+    print(f"{text!r}: {raised.value}")
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(SamplingError, match="cannot read the fit") as raised:
+        load_fit(tmp_path / "absent.json")
+    print(raised.value)

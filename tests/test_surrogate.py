@@ -14,16 +14,15 @@ GROUPS = ["clock", "reset"]
 
 
 def arc(raw):
-    """A smooth made-up recovery time in ps over two slews and two shifts."""
+    """A smooth made-up move in ps over two slews and two shifts, growing with the slews."""
     constrained, related, clock, reset = raw
-    constrained_log, related_log = math.log(constrained / INDEX[0]), math.log(related / INDEX[0])
-    return (35 + 3.0 * constrained_log - 1.5 * related_log + 0.2 * constrained_log * related_log
-            + 0.06 * clock + 0.02 * reset + 0.0002 * clock * reset + 0.5 * math.sin(constrained_log))
+    return ((0.06 * clock + 0.02 * reset) * (1 + 0.8 * constrained + 0.4 * related) + 0.0002 * clock * reset
+            + 0.5 * math.sin(constrained))
 
 
 def rough(raw):
     """A less smooth arc, so that the fitted noise stays well clear of its floor."""
-    return arc(raw) + 0.3 * math.sin(3 * math.log(raw[0]))
+    return arc(raw) + 0.3 * math.sin(3 * raw[0])
 
 
 @pytest.fixture(scope="module")
@@ -45,8 +44,8 @@ def small_fit(domain):
 
 # stop rule
 def test_finished_at_the_error_limit():
-    bound = 2.0
-    at, under = bound / 4, np.nextafter(bound / 4, 0.0)
+    bound = 3.0
+    at, under = bound / 3, np.nextafter(bound / 3, 0.0)
 
     print(f"loo {at!r} ps gives {finished(at, bound, 10, 4)}, loo {under!r} ps gives {finished(under, bound, 10, 4)}")
     assert finished(at, bound, 10, 4) is False
@@ -56,10 +55,10 @@ def test_finished_at_the_error_limit():
 def test_finished_at_the_point_budget():
     dimensions = 4
 
-    print(f"{8 * dimensions + 31} points give {finished(5.0, 2.0, 8 * dimensions + 31, dimensions)}, "
-          f"{8 * dimensions + 32} give {finished(5.0, 2.0, 8 * dimensions + 32, dimensions)}")
-    assert finished(5.0, 2.0, 8 * dimensions + 31, dimensions) is False
-    assert finished(5.0, 2.0, 8 * dimensions + 32, dimensions) is True
+    print(f"{16 * dimensions + 31} points give {finished(5.0, 2.0, 16 * dimensions + 31, dimensions)}, "
+          f"{16 * dimensions + 32} give {finished(5.0, 2.0, 16 * dimensions + 32, dimensions)}")
+    assert finished(5.0, 2.0, 16 * dimensions + 31, dimensions) is False
+    assert finished(5.0, 2.0, 16 * dimensions + 32, dimensions) is True
 
 
 @pytest.mark.parametrize("loo, bound", [(math.nan, 2.0), (0.1, math.nan), (None, 2.0), (0.1, 0.0)])

@@ -502,10 +502,57 @@ def aged_signoff(corner, config, path):
     return f"`signoff run signoff/{name}.toml` read these libraries and gave the verdict {verdict}."
 
 
-def command_fit(arguments):
+def surrogate_inputs(config, kit, corner, header, cell):
+    """The shiftable netlist of a cell, its groups as {name: devices}, the reach of the configured
+    conditions and the fresh result rows."""
     from . import stress
     from .ageing import write_shiftable
-    from .sampling import SamplingError, fit_arc
+    from .reach import Reach, ReachError
+
+    try:
+        rows = json.loads(results_path(corner, "fresh").read_text())["points"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ConfigError(f"cannot read the fresh results: {error}") from None
+    fresh_netlist = netlist.write_fresh(kit, cell.name, corner, BUILD)
+    states, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh_netlist, corner.section,
+                                    temperature=header.temperature, vdd=header.voltage)
+    devices = [device for group in groups for device in group.devices]
+    shiftable = write_shiftable(kit, cell.name, corner, BUILD, fresh_netlist, devices)
+    try:
+        reach = Reach(cell, states, groups, ageing_conditions(config))
+    except ReachError as error:
+        raise ConfigError(str(error)) from None
+    return shiftable, devices, {group.name: group.devices for group in groups}, reach, rows
+
+
+def selected_arcs(cell, arguments):
+    """Arcs and states of a cell that the command line names, all where it names none."""
+    chosen = []
+    for arc in arcmodule.cell_arcs(cell):
+        if arguments.arc and arc.name != arguments.arc:
+            continue
+        states = [state for state in arc.states if not arguments.state or state.name == arguments.state]
+        if states:
+            chosen.append((arc, states))
+    if not chosen:
+        raise ConfigError(f"{cell.name} has no arc {arguments.arc or ''} with a state {arguments.state or ''}")
+    return chosen
+
+
+def fit_path(cell, arc, state):
+    return BUILD / "fits" / f"{cell}_{arc}_{state}.json"
+
+
+def command_fit(arguments):
+    from threadpoolctl import threadpool_limits
+
+    # Keep the fits to one thread, because the cores belong to the ngspice workers
+    with threadpool_limits(limits=1):
+        return fit_cells(arguments)
+
+
+def fit_cells(arguments):
+    from .sampling import SamplingError, fit_arc, fresh_table, screen_arc, fit_axes, Sampler
     from .surrogate import SurrogateError
 
     config, config_hash = load_config(arguments.config)
@@ -513,54 +560,90 @@ def command_fit(arguments):
     kit = find_kit()
     corner = CORNERS[config["corner"]]
     header = read_header(kit.liberty(corner))
-    cell = load_cell(arguments.cell)
-    arc = next((arc for arc in arcmodule.cell_arcs(cell) if arc.name == arguments.arc), None)
-    state = None if arc is None else next((state for state in arc.states if state.name == arguments.state), None)
-    if state is None:
-        raise ConfigError(f"{cell.name} has no arc {arguments.arc} with a state {arguments.state}")
-    try:
-        rows = json.loads(results_path(corner, "fresh").read_text())["points"]
-    except (OSError, ValueError, KeyError) as error:
-        raise ConfigError(f"cannot read the fresh results: {error}") from None
-    fresh = {tuple(row["point"]): row["value"] for row in rows
-             if (row["cell"], row["arc"], row["state"]) == (cell.name, arc.name, state.name)}
-    if not fresh or any(value is None for value in fresh.values()):
-        raise ConfigError(f"the fresh results hold no complete table of {cell.name} {arc.name} {state.name}")
-    print(f"run {run}: fit of {cell.name} {arc.name} {state.name} on {len(fresh)} fresh points")
+    status = 0
+    for name in [arguments.cell] if arguments.cell else config["cells"]:
+        cell = load_cell(name)
+        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
+        runner = spice.Runner(kit, BUILD / "fit", arguments.workers)
+        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
+                                              {cell.name: shiftable}, log=lambda message: None,
+                                              shiftable={cell.name: devices})
+        print(f"run {run}: fits of {cell.name}, {len(groups)} groups, sampled at "
+              f"{', '.join(name for name, _ in reach.vectors())} and uniformly")
+        try:
+            for arc, states in selected_arcs(cell, arguments):
+                # screen once for every state of the arc
+                first = fresh_table(rows, cell.name, arc.name, arc.states[0].name)
+                sampler = Sampler(measurer, cell, arc, arc.states[0], header, groups)
+                screening = screen_arc(sampler, fit_axes(arc.kind, first), first)
+                screen_runs = sampler.runs
+                for state in states:
+                    fresh = fresh_table(rows, cell.name, arc.name, state.name)
+                    result = fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=screening)
+                    if state is arc.states[0]:
+                        result.runs += screen_runs
+                    met = result.loo_worst_ps < result.bound_ps / 3
+                    print(f"{cell.name} {arc.name} {state.name}: {len(result.kept)} groups kept of {len(groups)}, "
+                          f"{len(result.samples)} fit points ({result.edge_limited} limited by their edges), "
+                          f"{result.runs} runs, leave-one-out worst {result.loo_worst_ps:.2f} ps "
+                          f"{'under' if met else 'not under'} the stop rule of {result.bound_ps / 3:.2f} ps")
+                    path = fit_path(cell.name, arc.name, state.name)
+                    path.parent.mkdir(parents=True, exist_ok=True)
+                    path.write_text(json.dumps(result.record(run), indent=1))
+        except (SamplingError, SurrogateError) as error:
+            print(f"FAIL {error}")
+            status = 1
+        finally:
+            print(f"{cell.name}: {runner.runs} ngspice runs, {measurer.hits} answered from the cache")
+            runner.close()
+    return status
 
-    # shiftable netlist with a source on every PMOS of every group
-    fresh_netlist = netlist.write_fresh(kit, cell.name, corner, BUILD)
-    _, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh_netlist, corner.section,
-                               temperature=header.temperature, vdd=header.voltage)
-    devices = [device for group in groups for device in group.devices]
-    shiftable = write_shiftable(kit, cell.name, corner, BUILD, fresh_netlist, devices)
 
-    # screen, sample and fit
-    runner = spice.Runner(kit, BUILD / "fit", arguments.workers)
-    measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
-                                          {cell.name: shiftable}, log=lambda message: None,
-                                          shiftable={cell.name: devices})
-    try:
-        result = fit_arc(measurer, cell, arc, state, header, fresh, {group.name: group.devices for group in groups})
-    except (SamplingError, SurrogateError) as error:
-        print(f"FAIL {error}")
-        return 1
-    finally:
-        runner.close()
-    passed = result.loo_worst_ps < result.bound_ps / 4
-    print(f"{'pass' if passed else 'FAIL'} {cell.name} {arc.name} {state.name}: {len(result.kept)} groups kept of "
-          f"{len(groups)}, {result.screening_points} screening points and {len(result.samples)} fit points, "
-          f"{result.runs} runs ({runner.runs} not from the cache), leave-one-out worst {result.loo_worst_ps:.2f} ps "
-          f"against {result.bound_ps / 4:.2f} ps")
-    folder = BUILD / "fits"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{cell.name}_{arc.name}_{state.name}.json").write_text(json.dumps(
-        {"run": run, "effects_ps": result.effects, "kept": result.kept, "inert": result.inert,
-         "axes": [list(axis) for axis in result.domain.axes], "loo_worst_ps": result.loo_worst_ps,
-         "bound_ps": result.bound_ps, "runs": result.runs, "screening_points": result.screening_points,
-         "samples": [{"inputs": list(raw), "value": value, "residual_ps": residual}
-                     for raw, value, residual in result.samples]}, indent=1))
-    return 0 if passed else 1
+def command_check_unseen(arguments):
+    from .checks import unseen
+    from .sampling import SamplingError, fresh_table, load_fit
+
+    config, config_hash = load_config(arguments.config)
+    run = run_identifier(config_hash)
+    kit = find_kit()
+    corner = CORNERS[config["corner"]]
+    header = read_header(kit.liberty(corner))
+    status = 0
+    for name in [arguments.cell] if arguments.cell else config["cells"]:
+        cell = load_cell(name)
+        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
+        runner = spice.Runner(kit, BUILD / "checks" / "unseen", arguments.workers)
+        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
+                                              {cell.name: shiftable}, log=lambda message: None,
+                                              shiftable={cell.name: devices})
+        comparisons, runs = [], 0
+        try:
+            for arc, states in selected_arcs(cell, arguments):
+                axes = characterise.axes(header, arc, cell)
+                for state in states:
+                    fit = load_fit(fit_path(cell.name, arc.name, state.name))
+                    fresh = {point: value for point, (value, _) in
+                             fresh_table(rows, cell.name, arc.name, state.name).items()}
+                    found, used = unseen.check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh)
+                    comparisons += found
+                    runs += used
+                    worst = max(found, key=lambda comparison: comparison.error - comparison.bound)
+                    print(f"{'pass' if all(c.passed for c in found) else 'FAIL'} {cell.name} {arc.name} {state.name}: "
+                          f"{len(found)} unseen points, worst {worst.error * 1e3:.2f} ps against "
+                          f"{worst.bound * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in worst.slews)} ns "
+                          f"({worst.condition or 'uniform'}, K {worst.scale_mv:.1f} mV)")
+        except (SamplingError, unseen.UnseenError) as error:
+            print(f"FAIL {cell.name}: {error}")
+            status = 1
+            continue
+        finally:
+            runner.close()
+        misses = unseen.save(BUILD / "results" / f"unseen_{cell.name}.json", run, comparisons, runs, measurer.hits)
+        for (cell_name, arc_name), worst in sorted(misses.items()):
+            print(f"FAIL {cell_name} {arc_name} is left out with all its states: {worst.error * 1e3:.2f} ps against "
+                  f"{worst.bound * 1e3:.2f} ps ({worst.state})")
+            status = 1
+    return status
 
 
 def command_report(arguments):
@@ -619,16 +702,19 @@ def main(argv=None):
     age.add_argument("--output", default=str(BUILD / "reports" / "ageing_tt.md"))
     age.add_argument("--aged", help="a configuration of aged conditions, whose directly measured tables and "
                                     "yagelib check sta the report adds")
-    fit = commands.add_parser("fit", help="screen, sample and fit one arc and state over slews and group shifts")
-    fit.add_argument("cell")
-    fit.add_argument("arc")
-    fit.add_argument("state")
+    fit = commands.add_parser("fit", help="screen, sample and fit each arc and state over slews and group shifts")
+    fit.add_argument("--cell", help="one cell of the configuration, every cell where none is named")
+    fit.add_argument("--arc", help="one arc, every arc where none is named")
+    fit.add_argument("--state", help="one state, every state where none is named")
     fit.add_argument("--config", default="config/ci.toml")
     fit.add_argument("--workers", type=int, default=2)
     check = commands.add_parser("check", help="own checks of the written Liberty")
-    check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta"])
+    check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta", "unseen"])
     check.add_argument("--config", default="config/ci.toml")
     check.add_argument("--workers", type=int, default=2)
+    check.add_argument("--cell", help="with unseen: one cell")
+    check.add_argument("--arc", help="with unseen: one arc")
+    check.add_argument("--state", help="with unseen: one state")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
@@ -651,6 +737,8 @@ def main(argv=None):
             return command_check_grid(arguments)
         if arguments.what == "sta":
             return command_check_sta(arguments)
+        if arguments.what == "unseen":
+            return command_check_unseen(arguments)
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
             MeasurementError, AgeingError, StressError, AgeingReportError) as error:

@@ -1,31 +1,81 @@
 # Adaptive sample of each arc
 
+import json
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import characterise
 from .liberty import interpolate, table_axes
 from .refine import bound
-from .surrogate import Domain, Fit, SHIFT_MAX_MV, SurrogateError, finished, next_batch, screen, sobol_points
+from .surrogate import Domain, Fit, SHIFT_MAX_MV, SurrogateError, _finite, budget, finished, next_batch, screen
 
 FIT_SEED = 1
-UNSEEN_SEED = 2
 PER_INPUT = 8
 BATCH = 8
-UNSEEN_POINTS = 16
-CANDIDATES = 512
+CANDIDATES = 1024
 
-# A shifted point starts from +-20 ps around its prediction, the fresh table before the fit and the
-# surrogate after it, and widens as any other search.
-SPAN = 0.020
+# A point of the first sample starts from +-20 ps around its fresh value, because the shifts move
+# recovery by up to 110 ps at the largest slews. Later points start from +-5 ps around the fresh
+# value plus the predicted move.
+FIRST_SPAN = 0.020
 
 
 class SamplingError(Exception):
     pass
 
 
+def fresh_table(rows, cell, arc, state):
+    """{point: (value, edge_limited)} of one arc and state of fresh result rows. A failed point
+    fails the table."""
+    table = {}
+    for row in rows:
+        if (row["cell"], row["arc"], row["state"]) != (cell, arc, state):
+            continue
+        if row["value"] is None:
+            raise SamplingError(f"{cell} {arc} {state} has no fresh value at {row['point']}: {row.get('error')}")
+        try:
+            value = _finite(row["value"], f"{cell} {arc} {state} at {row['point']}")
+        except SurrogateError as error:
+            raise SamplingError(str(error)) from None
+        table[tuple(row["point"])] = (value, bool(row.get("edge_limited")))
+    if not table:
+        raise SamplingError(f"the fresh results hold no table of {cell} {arc} {state}")
+    return table
+
+
+def fit_axes(kind, fresh):
+    """Slew axes of a fit. A pulse's move is fitted only at index slews where its fresh width was
+    bisected, because above its meet with the ramp the fresh width is the ramp and tells nothing
+    of the width that the shifts move."""
+    if kind in ("recovery", "removal"):
+        return [tuple(axis) for axis in table_axes({point: value for point, (value, _) in fresh.items()})]
+    slews = sorted(point[0] for point, (_, limited) in fresh.items() if not limited)
+    if len(slews) < 2:
+        raise SamplingError(f"a pulse needs two bisected fresh widths to fit, and has {len(slews)}")
+    return [tuple(slews)]
+
+
+def arc_bound_ps(kind, fresh):
+    """The specification's bound of an arc (ps): 3 ps for recovery and removal, the larger of 5%
+    and 2 ps at the smallest bisected fresh width for a pulse."""
+    values = [value for value, limited in fresh.values() if not limited]
+    if not values:
+        raise SamplingError("no bisected fresh value to take a bound from")
+    for value in values:
+        if not math.isfinite(value):
+            raise SamplingError(f"fresh value {value} is not finite")
+    return bound(kind, min(values)) * 1e3
+
+
+def device_shifts(groups, shifts_mv):
+    """Shift (mV) of every device from shifts of its groups."""
+    return {device: shifts_mv[name] for name, devices in groups.items() if name in shifts_mv for device in devices}
+
+
 @dataclass
 class ArcFit:
-    """The sample and fit of one arc and state."""
+    """The sample and fit of one arc and state, and the surrogate that they make."""
 
     cell: str
     arc: str
@@ -34,54 +84,95 @@ class ArcFit:
     effects: dict
     kept: list
     inert: list
-    domain: Domain
+    axes: list
+    fresh: dict
+    bound_ps: float
     samples: list = field(default_factory=list)
+    edge_limited: int = 0
     fit: Fit | None = None
     loo_worst_ps: float | None = None
-    bound_ps: float | None = None
     runs: int = 0
     screening_points: int = 0
 
-    def predict(self, fresh, slews, shifts_mv):
-        """Constraint (ns) at slews and group shifts (mV): the fresh table read as STA reads it plus
-        the fitted difference."""
+    @property
+    def domain(self):
+        return Domain(self.axes, self.kept)
+
+    def move_ps(self, slews, shifts_mv):
+        """Predicted move (ps) at slews on the fit's axes and group shifts (mV)."""
         raw = tuple(slews) + tuple(shifts_mv.get(name, 0.0) for name in self.kept)
         mean, _ = self.fit.predict([raw])
-        return interpolate(fresh, tuple(slews)) + float(mean[0]) * 1e-3
+        return float(mean[0])
+
+    def value(self, slews, shifts_mv, unshifted, fraction):
+        """The surrogate's constraint (ns) at slews and group shifts, from the unshifted value at
+        the same slews. A pulse above its last bisected fresh slew continues its width along the
+        line through the last two bisected fresh values plus the move there, and no pulse is
+        shorter than its own ramp."""
+        if self.kind in ("recovery", "removal"):
+            inside = tuple(min(max(slew, axis[0]), axis[-1]) for slew, axis in zip(slews, self.axes))
+            return unshifted + self.move_ps(inside, shifts_mv) * 1e-3
+        slew, axis = slews[0], self.axes[0]
+        if slew <= axis[-1]:
+            width = unshifted + self.move_ps((max(slew, axis[0]),), shifts_mv) * 1e-3
+        else:
+            (low, below), (high, above) = [(point, self.fresh[(point,)][0]) for point in axis[-2:]]
+            width = above + (above - below) * (slew - high) / (high - low) + self.move_ps((high,), shifts_mv) * 1e-3
+        return max(width, slew / fraction)
+
+    def record(self, run):
+        return {"run": run, "cell": self.cell, "arc": self.arc, "state": self.state, "kind": self.kind,
+                "effects_ps": self.effects, "kept": self.kept, "inert": self.inert,
+                "axes": [list(axis) for axis in self.axes],
+                "fresh": [[list(point), value, limited] for point, (value, limited) in sorted(self.fresh.items())],
+                "bound_ps": self.bound_ps, "loo_worst_ps": self.loo_worst_ps, "theta": self.fit.theta,
+                "runs": self.runs, "screening_points": self.screening_points, "edge_limited": self.edge_limited,
+                "samples": self.samples}
 
 
-def corners(axes):
-    """The two extreme slew corners of a table."""
-    return [tuple(axis[0] for axis in axes), tuple(axis[-1] for axis in axes)]
-
-
-def device_shifts(groups, shifts_mv):
-    """Shift (mV) of every device from shifts of its groups."""
-    return {device: shifts_mv[name] for name, devices in groups.items() if name in shifts_mv for device in devices}
+def load_fit(path):
+    """An ArcFit from its saved file, its kernel held as it was fitted."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SamplingError(f"cannot read the fit {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise SamplingError(f"the fit {path} is garbled: {error}") from None
+    try:
+        fresh = {tuple(point): (_finite(value, "fresh value"), bool(limited)) for point, value, limited in data["fresh"]}
+        result = ArcFit(data["cell"], data["arc"], data["state"], data["kind"], data["effects_ps"], list(data["kept"]),
+                        list(data["inert"]), [tuple(axis) for axis in data["axes"]], fresh,
+                        _finite(data["bound_ps"], "bound"),
+                        samples=data["samples"], edge_limited=data["edge_limited"], runs=data["runs"],
+                        screening_points=data["screening_points"])
+        used = [sample for sample in result.samples if not sample["edge_limited"]]
+        raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in result.kept) for sample in used]
+        result.fit = Fit.held(result.domain, raws, [sample["move_ps"] for sample in used], data["theta"])
+        result.loo_worst_ps = _finite(data["loo_worst_ps"], "leave-one-out error")
+    except (KeyError, TypeError, ValueError, SurrogateError) as error:
+        raise SamplingError(f"the fit {path} is garbled: {error!r}") from None
+    return result
 
 
 class Sampler:
     """Measures shifted points of one arc and state on the shiftable netlist."""
 
-    def __init__(self, measurer, cell, arc, state, header, fresh, groups, log=print):
+    def __init__(self, measurer, cell, arc, state, header, groups):
         self.measurer = measurer
         self.cell = cell
         self.arc = arc
         self.state = state
         self.header = header
-        self.fresh = fresh
         self.groups = groups
-        self.log = log
-        self.axes = table_axes(fresh)
         self.runs = 0
 
     def measure(self, points):
-        """Values (ns) of (slews, group shifts in mV, predicted value in ns) points. A failed point
-        fails the arc, because no failed run gets a value."""
+        """(value in ns, edge_limited) of (slews, group shifts in mV, predicted value in ns, span)
+        points. A failed point fails the arc, because no failed run gets a value."""
         tasks = []
-        for slews, shifts, around in points:
+        for slews, shifts, around, span in points:
             task = characterise.new_task(self.cell, self.arc, self.state, tuple(slews), self.header, around=around,
-                                         span=SPAN)
+                                         span=span)
             task.shifts = device_shifts(self.groups, shifts)
             tasks.append(task)
         self.measurer.run(tasks)
@@ -89,72 +180,84 @@ class Sampler:
         if failed:
             raise SamplingError(f"{failed[0].label()} with shifts {points[tasks.index(failed[0])][1]}: {failed[0].error}")
         self.runs += sum(task.search.runs + (task.nominal is not None) for task in tasks)
-        return [task.search.value for task in tasks]
-
-    def fresh_at(self, slews):
-        return interpolate(self.fresh, tuple(slews))
+        return [(task.search.value, task.search.edge_limited) for task in tasks]
 
 
-def screen_arc(sampler):
-    """Effects (ps) of each group alone at 100 mV at both extreme slew corners, and the kept and
-    inert groups."""
-    ends = corners(sampler.axes)
+def screen_arc(sampler, axes, fresh):
+    """Effects (ps) of each group alone at 100 mV at both extreme slew corners of the fit's axes,
+    and the kept and inert groups."""
+    ends = [tuple(axis[0] for axis in axes), tuple(axis[-1] for axis in axes)]
     names = sorted(sampler.groups)
-    points = [(corner, {name: SHIFT_MAX_MV}, sampler.fresh[corner]) for name in names for corner in ends]
-    values = sampler.measure(points)
+    points = [(corner, {name: SHIFT_MAX_MV}, fresh[corner][0], FIRST_SPAN) for name in names for corner in ends]
     effects = {}
-    for (corner, shifts, fresh), value in zip(points, values):
+    for (corner, shifts, value, _), (shifted, _) in zip(points, sampler.measure(points)):
         name = next(iter(shifts))
-        effects[name] = max(effects.get(name, 0.0), abs(value - fresh) * 1e3)
+        effects[name] = max(effects.get(name, 0.0), abs(shifted - value) * 1e3)
     count = [len(points)]
 
     def combined(together):
-        both = [(corner, {name: SHIFT_MAX_MV for name in together}, sampler.fresh[corner]) for corner in ends]
+        both = [(corner, {name: SHIFT_MAX_MV for name in together}, fresh[corner][0], FIRST_SPAN) for corner in ends]
         count[0] += len(both)
-        return max(abs(value - fresh) * 1e3 for (_, _, fresh), value in zip(both, sampler.measure(both)))
+        return max(abs(shifted - value) * 1e3 for (_, _, value, _), (shifted, _) in zip(both, sampler.measure(both)))
 
     kept, inert = screen(effects, combined)
     return effects, kept, inert, count[0]
 
 
-def fit_arc(measurer, cell, arc, state, header, fresh, groups, log=print):
-    """Screen, sample and fit one arc and state. fresh maps grid points to the fresh values (ns)
-    and groups maps group names to their devices."""
-    sampler = Sampler(measurer, cell, arc, state, header, fresh, groups, log)
-    effects, kept, inert, screened = screen_arc(sampler)
-    log(f"{cell.name} {arc.name} {state.name}: kept {', '.join(kept) or 'no group'}, "
-        f"{len(inert)} inert, effects {', '.join(f'{name} {effects[name]:.2f}' for name in kept)} ps")
-    domain = Domain(sampler.axes, kept)
-    result = ArcFit(cell.name, arc.name, state.name, arc.kind, effects, kept, inert, domain,
+def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=None, log=print):
+    """Sample and fit one arc and state. fresh maps grid points to (value in ns, edge_limited),
+    groups maps group names to their devices, and reach turns pin probabilities and K into group
+    shifts. screening, where given, is (effects, kept, inert, points) of the arc's first state,
+    which the states of an arc share."""
+    sampler = Sampler(measurer, cell, arc, state, header, groups)
+    axes = fit_axes(arc.kind, fresh)
+    bound_ps = arc_bound_ps(arc.kind, fresh)
+    if screening is None:
+        screening = screen_arc(sampler, axes, fresh)
+    effects, kept, inert, screened = screening
+    log(f"{cell.name} {arc.name} {state.name}: kept {', '.join(kept) or 'no group'}, {len(inert)} inert")
+    result = ArcFit(cell.name, arc.name, state.name, arc.kind, effects, kept, inert, axes,
+                    {point: entry for point, entry in fresh.items()}, bound_ps,
                     screening_points=screened)
-    result.bound_ps = min(bound(arc.kind, value) for value in fresh.values()) * 1e3
+    domain = result.domain
+    size = budget(domain.dimensions)
 
-    # the first Sobol sample, predicted from the fresh table
-    def run(raws, predictor):
+    # measure draws, keeping the move from the fresh grid value
+    def run(draws, span):
         points = []
-        for raw in raws:
-            slews, shifts = raw[:len(sampler.axes)], dict(zip(kept, raw[len(sampler.axes):]))
-            points.append((slews, shifts, predictor(raw)))
-        values = sampler.measure(points)
-        for raw, value in zip(raws, values):
-            result.samples.append((raw, value, (value - sampler.fresh_at(raw[:len(sampler.axes)])) * 1e3))
+        for draw in draws:
+            shifts = reach.shifts(draw.probabilities, draw.scale_mv)
+            guess = fresh[draw.slews][0]
+            if result.fit is not None:
+                guess += result.move_ps(draw.slews, shifts) * 1e-3
+            points.append((draw.slews, shifts, guess, span))
+        for (slews, shifts, _, _), draw, (value, limited) in zip(points, draws, sampler.measure(points)):
+            result.edge_limited += limited
+            result.samples.append({"slews": list(slews), "probabilities": list(draw.probabilities),
+                                   "scale_mv": draw.scale_mv, "condition": draw.condition, "shifts_mv": shifts,
+                                   "value": value, "move_ps": (value - fresh[slews][0]) * 1e3,
+                                   "edge_limited": limited})
 
-    first = sobol_points(domain, PER_INPUT * domain.dimensions, FIT_SEED)
-    run(first, lambda raw: sampler.fresh_at(raw[:len(sampler.axes)]))
-    candidates = sobol_points(domain, CANDIDATES, FIT_SEED, skip=len(first))
+    first = reach.draw(PER_INPUT * domain.dimensions, FIT_SEED, axes)
+    run(first, FIRST_SPAN)
+    candidates = {}
+    for draw in reach.draw(CANDIDATES, FIT_SEED, axes, skip=len(first)):
+        shifts = reach.shifts(draw.probabilities, draw.scale_mv)
+        candidates.setdefault(tuple(draw.slews) + tuple(shifts[name] for name in kept), draw)
 
     # batches at the largest deviation until the leave-one-out error or the point budget stops
     while True:
-        result.fit = Fit(domain, [raw for raw, _, _ in result.samples], [residual for _, _, residual in result.samples])
+        used = [sample for sample in result.samples if not sample["edge_limited"]]
+        raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in kept) for sample in used]
+        result.fit = Fit(domain, raws, [sample["move_ps"] for sample in used])
         result.loo_worst_ps = result.fit.loo_worst()
-        log(f"{cell.name} {arc.name} {state.name}: {len(result.samples)} points, leave-one-out worst "
-            f"{result.loo_worst_ps:.3f} ps against {result.bound_ps / 4:.3f} ps")
+        log(f"{cell.name} {arc.name} {state.name}: {len(used)} points fitted, {result.edge_limited} limited by "
+            f"their edges, leave-one-out worst {result.loo_worst_ps:.3f} ps against {result.bound_ps / 3:.3f} ps")
         if finished(result.loo_worst_ps, result.bound_ps, len(result.samples), domain.dimensions):
             break
-        batch = next_batch(result.fit, candidates, min(BATCH, 8 * domain.dimensions + 32 - len(result.samples)))
+        batch = next_batch(result.fit, list(candidates), min(BATCH, size - len(result.samples)))
         if not batch:
             raise SurrogateError(f"{cell.name} {arc.name} {state.name}: no candidate left")
-        fit = result.fit
-        run(batch, lambda raw: sampler.fresh_at(raw[:len(sampler.axes)]) + float(fit.predict([raw])[0][0]) * 1e-3)
+        run([candidates.pop(raw) for raw in batch], characterise.SPAN)
     result.runs = sampler.runs
     return result

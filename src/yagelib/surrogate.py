@@ -34,7 +34,8 @@ def _finite(value, what):
 
 
 class Domain:
-    """Inputs of one arc and state: the slews of its table followed by the kept group shifts."""
+    """Inputs of one arc and state: the slews of its table followed by the kept group shifts. Slews
+    are taken linearly, because the move grows with the slew and logarithms crowd the slow end."""
 
     def __init__(self, index, groups):
         if len(index) not in (1, 2):
@@ -67,7 +68,7 @@ class Domain:
                 low, high = self.axes[position]
                 if not low <= value <= high:
                     raise SurrogateError(f"slew {value} ns is off its axis {low} to {high} ns")
-                unit.append((math.log(value) - math.log(low)) / (math.log(high) - math.log(low)))
+                unit.append((value - low) / (high - low))
             else:
                 if not 0.0 <= value <= SHIFT_MAX_MV:
                     raise SurrogateError(f"shift {value} mV is outside 0 to {SHIFT_MAX_MV:g} mV")
@@ -84,14 +85,7 @@ class Domain:
                 raise SurrogateError(f"unit input {position} is {value}, outside 0 to 1")
             if position < len(self.axes):
                 low, high = self.axes[position]
-                # Pin the ends and clip the rest, because exp(log(x)) can land a rounding step off the axis.
-                if value == 0.0:
-                    raw.append(low)
-                elif value == 1.0:
-                    raw.append(high)
-                else:
-                    slew = math.exp(math.log(low) + value * (math.log(high) - math.log(low)))
-                    raw.append(min(max(slew, low), high))
+                raw.append(min(max(low + value * (high - low), low), high))
             else:
                 raw.append(value * SHIFT_MAX_MV)
         return tuple(raw)
@@ -145,10 +139,36 @@ class Fit:
             if not issubclass(warning.category, ConvergenceWarning):
                 warnings.warn_explicit(warning.message, warning.category, warning.filename, warning.lineno)
 
+    @classmethod
+    def held(cls, domain, raws, values_ps, theta):
+        """A fit whose kernel is given by its log hyperparameters, as a saved fit holds them, and
+        not optimised again, so that it predicts exactly as the fit that was saved."""
+        fit = cls.__new__(cls)
+        fit.domain = domain
+        fit.units = _units(domain, raws)
+        fit.raws = [tuple(float(value) for value in raw) for raw in raws]
+        fit.values = np.array([_finite(value, "training value") for value in values_ps], dtype=float)
+        if len(fit.values) != len(fit.raws) or len(fit.raws) < 2:
+            raise SurrogateError(f"{len(fit.raws)} inputs and {len(fit.values)} values cannot make a fit")
+        kernel = (ConstantKernel(1.0) * RBF(length_scale=np.ones(domain.dimensions), length_scale_bounds=(1e-2, 1e2))
+                  + WhiteKernel(noise_level=1e-4, noise_level_bounds=(1e-8, 1e-1)))
+        theta = np.array([_finite(value, "kernel hyperparameter") for value in theta], dtype=float)
+        if theta.shape != kernel.theta.shape:
+            raise SurrogateError(f"{len(theta)} kernel hyperparameters for a kernel of {len(kernel.theta)}")
+        fit.model = GaussianProcessRegressor(kernel=kernel.clone_with_theta(theta), optimizer=None, normalize_y=True)
+        fit.model.fit(fit.units, fit.values)
+        fit.warnings = []
+        return fit
+
     @property
     def kernel(self):
         """Fitted kernel."""
         return self.model.kernel_
+
+    @property
+    def theta(self):
+        """Log hyperparameters of the fitted kernel."""
+        return [float(value) for value in self.model.kernel_.theta]
 
     def predict(self, raws):
         """Mean and standard deviation in ps at each raw input."""
@@ -204,13 +224,19 @@ def next_batch(fit, candidates, size=8):
     return [raws[position] for position in chosen]
 
 
+def budget(dimensions):
+    """Most points of one arc and state. The probes of sg13g2_dfrbp_1 recovery needed about 200."""
+    return 16 * dimensions + 32
+
+
 def finished(loo_worst_ps, bound_ps, points, dimensions):
-    """True once the leave-one-out error is within a quarter of the bound or the point budget is spent."""
+    """True once the leave-one-out error is under a third of the bound or the point budget is spent.
+    This only ends the sampling, and the unseen-point and grid checks decide what is written."""
     loo_worst_ps = _finite(loo_worst_ps, "worst leave-one-out error")
     bound_ps = _finite(bound_ps, "error bound")
     if bound_ps <= 0 or loo_worst_ps < 0:
         raise SurrogateError(f"error bound {bound_ps} ps and worst error {loo_worst_ps} ps must be positive")
-    return loo_worst_ps < bound_ps / 4 or points >= 8 * dimensions + 32
+    return loo_worst_ps < bound_ps / 3 or points >= budget(dimensions)
 
 
 def screen(effects, combined):

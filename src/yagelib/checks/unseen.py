@@ -1,0 +1,104 @@
+# Surrogate against direct runs at unseen points
+
+import json
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+from ..liberty import interpolate
+from ..refine import DIGITS, bound
+from ..sampling import SamplingError, Sampler
+
+SEED = 2
+POINTS = 16
+SPAN = 0.005
+
+
+class UnseenError(Exception):
+    pass
+
+
+@dataclass
+class Comparison:
+    cell: str
+    arc: str
+    state: str
+    slews: tuple
+    condition: str | None
+    scale_mv: float
+    shifted: float
+    unshifted: float
+    predicted: float
+    error: float
+    bound: float
+
+    @property
+    def passed(self):
+        return self.error <= self.bound
+
+
+def unseen_draws(reach, axes, count=POINTS, seed=SEED):
+    """Draws of a second Sobol stream with slews anywhere between the ends of each axis, and the
+    first draws moved into the last interval of each axis in turn, at the share of the axis that
+    they had."""
+    draws = reach.draw(count, seed, axes, on_index=False)
+    if count < len(axes):
+        raise UnseenError(f"{count} points cannot place one in the last interval of each of {len(axes)} axes")
+    for position, axis in enumerate(axes):
+        slews = list(draws[position].slews)
+        share = (slews[position] - axis[0]) / (axis[-1] - axis[0])
+        slews[position] = axis[-2] + share * (axis[-1] - axis[-2])
+        draws[position] = replace(draws[position], slews=tuple(slews))
+    return [replace(draw, slews=tuple(round(slew, DIGITS) for slew in draw.slews)) for draw in draws]
+
+
+def judge(fit, draws, shifted, unshifted, shifts, fraction):
+    """Comparisons of the surrogate with the shifted runs. shifted and unshifted hold (value,
+    edge_limited) of every draw, and shifts the group shifts of each."""
+    if not len(draws) == len(shifted) == len(unshifted) == len(shifts):
+        raise UnseenError(f"{len(draws)} draws, {len(shifted)} shifted, {len(unshifted)} unshifted runs and "
+                          f"{len(shifts)} shifts")
+    result = []
+    for draw, (direct, _), (base, _), moved in zip(draws, shifted, unshifted, shifts):
+        predicted = fit.value(draw.slews, moved, base, fraction)
+        result.append(Comparison(fit.cell, fit.arc, fit.state, draw.slews, draw.condition, draw.scale_mv, direct, base,
+                                 predicted, abs(predicted - direct), bound(fit.kind, direct)))
+    return result
+
+
+def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh):
+    """Run every unseen point of one arc and state shifted, every group included, and unshifted at
+    the same slews, and compare the surrogate with the shifted run."""
+    if (fit.cell, fit.arc, fit.state) != (cell.name, arc.name, state.name):
+        raise UnseenError(f"the fit of {fit.cell} {fit.arc} {fit.state} cannot judge {cell.name} {arc.name} {state.name}")
+    draws = unseen_draws(reach, axes)
+    shifts = [reach.shifts(draw.probabilities, draw.scale_mv) for draw in draws]
+    sampler = Sampler(measurer, cell, arc, state, header, groups)
+    try:
+        unshifted = sampler.measure([(draw.slews, {}, interpolate(fresh, draw.slews), SPAN) for draw in draws])
+        guesses = [fit.value(draw.slews, moved, base, header.slew_fraction)
+                   for draw, moved, (base, _) in zip(draws, shifts, unshifted)]
+        shifted = sampler.measure([(draw.slews, moved, guess, SPAN) for draw, moved, guess in zip(draws, shifts, guesses)])
+    except SamplingError as error:
+        raise UnseenError(str(error)) from None
+    return judge(fit, draws, shifted, unshifted, shifts, header.slew_fraction), sampler.runs
+
+
+def worst_by_arc(comparisons):
+    """The comparison that passes its bound by most, for each arc that misses in any state."""
+    worst = {}
+    for comparison in comparisons:
+        if comparison.passed:
+            continue
+        key = (comparison.cell, comparison.arc)
+        if key not in worst or comparison.error - comparison.bound > worst[key].error - worst[key].bound:
+            worst[key] = comparison
+    return worst
+
+
+def save(path, run, comparisons, runs, hits):
+    misses = worst_by_arc(comparisons)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps({"run": run, "runs": runs, "cache_hits": hits,
+                                      "left_out": sorted(f"{cell} {arc}" for cell, arc in misses),
+                                      "comparisons": [asdict(comparison) for comparison in comparisons]}, indent=1))
+    return misses

@@ -49,7 +49,8 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
 | `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta` |
-| `yagelib fit CELL ARC STATE` | screens the PMOS groups of one arc and state, samples it over its slews and the shifts of the groups it keeps, and fits a Gaussian process to the move from the fresh table, as far as the point budget allows (below). It prints the leave-one-out worst error against a quarter of the bound and writes `build/fits/CELL_ARC_STATE.json` |
+| `yagelib fit` | screens the PMOS groups of each arc, samples each arc and state over its slews and the shifts that the pin probabilities reach, and fits a Gaussian process to the move from the fresh grid value (below). It prints the leave-one-out worst error beside a third of the bound and writes `build/fits/CELL_ARC_STATE.json` |
+| `yagelib check unseen` | runs 16 unseen points of every fitted arc and state shifted and unshifted and holds the surrogate to the shifted runs |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
@@ -112,9 +113,15 @@ A shift also moves the slew where a pulse width meets its own ramp, and the fres
 
 ## Surrogate
 
-The surrogate is being built and writes no library yet. Its runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a source of 0 V on the gate of every PMOS of every group, and each run sets every source by `alter`, because a session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
+The surrogate writes no library yet. Its runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a source of 0 V on the gate of every PMOS of every group, and each run sets every source by `alter`, because a session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
 
-`yagelib fit` works on one arc and state. Each group is shifted alone to 100 mV at the two extreme slew corners, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. The kept groups and the slews are the inputs of a scrambled Sobol sample (seed 1, 8 points per input). A Gaussian process (anisotropic RBF plus white noise, `random_state=0`) is fitted, in the logarithms of the slews and in the shifts, to the move from the fresh table read as STA reads it. Batches of 8 points of the largest predictive deviation are added until the largest leave-one-out error is under a quarter of the bound or the arc holds 8·d + 32 points for d inputs. Every shifted point starts from ±20 ps around its prediction.
+A condition's group shifts are not free. They follow from the static probability of each input pin and one scale, K = A (t / 10 years)^(1/4), because a group of stress probability beta shifts by K beta^(1/4). Every condition therefore lies in a set of one dimension more than the cell has input pins (four for sg13g2_dfrbp_1), while the groups span twelve. The sample is drawn in the pin probabilities, K (0 to 100 mV) and the slews, and each draw is turned into group shifts by the stress groups. Every other draw sits at the probability vector of a condition of `config/ageing.toml`, the conditions taken in turn, with K and the slews drawn, and the others draw each probability uniformly between 0.001 and 0.999. A condition whose probabilities lie outside that range, or whose K passes 100 mV, is refused.
+
+`yagelib fit` screens, samples and fits every arc and state of the cells of a configuration (`--cell`, `--arc` and `--state` narrow it). Each group is shifted alone to 100 mV at the two extreme slew corners of the arc's first state, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. Screening is shared by the states of an arc. The inputs of the fit are the slews, taken linearly, and the shifts of the kept groups, and inert groups are shifted in every run all the same. Slews are drawn from the committed index values, so the move of a point is taken from the measured fresh grid value, which carries no interpolation error. A scrambled Sobol sample (seed 1, 8 points per input) starts the fit, each point from ±20 ps around its fresh value. A Gaussian process (constant times anisotropic RBF plus white noise, `normalize_y`, `random_state=0`) is fitted to the moves in ps. Batches of 8 points of the largest predictive deviation, from later draws of the same stream, are added, each from ±5 ps around its predicted value, until the largest leave-one-out error is under a third of the bound (1 ps for recovery and removal) or the arc holds 16·d + 32 points for d inputs. The stop rule only ends the sampling. Whether an arc is written is decided by `yagelib check unseen` and, once the writer exists, `yagelib check grid`. Each fit is written to `build/fits/CELL_ARC_STATE.json` with its sample and kernel.
+
+A pulse width is the larger of its own ramp and an intrinsic width that the shifts move, and above its fresh meet with the ramp no fresh value tells the intrinsic width. A pulse's move is therefore fitted only at index slews where the fresh width was bisected, and its bound is taken at the smallest of them. Above the last bisected slew, the width continues along the line through the last two bisected fresh values, the move at the last bisected slew is added, and the larger of that and the ramp is taken. A sampled point that comes out limited by its edges stays out of the fit and is counted.
+
+`yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. Each point is run with every group shifted, inert ones included, and unshifted at the same slews, and the surrogate's value, the unshifted run plus the predicted move, is held to the shifted run within the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
 ## Checks
 
