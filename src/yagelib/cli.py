@@ -525,6 +525,23 @@ def surrogate_inputs(config, kit, corner, header, cell):
     return shiftable, devices, {group.name: group.devices for group in groups}, reach, rows
 
 
+def surrogate_context(arguments):
+    """Configuration, run, kit, corner and header of a command of the surrogate."""
+    config, config_hash = load_config(arguments.config)
+    kit = find_kit()
+    corner = CORNERS[config["corner"]]
+    return config, run_identifier(config_hash), kit, corner, read_header(kit.liberty(corner))
+
+
+def shifted_measurer(kit, corner, header, cell, shiftable, devices, folder, workers):
+    """A runner and a measurer on a cell's shiftable netlist, which set every shift source."""
+    runner = spice.Runner(kit, folder, workers)
+    measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
+                                          {cell.name: shiftable}, log=lambda message: None,
+                                          shiftable={cell.name: devices})
+    return runner, measurer
+
+
 def selected_arcs(cell, arguments):
     """Arcs and states of a cell that the command line names, all where it names none."""
     chosen = []
@@ -555,19 +572,13 @@ def fit_cells(arguments):
     from .sampling import SamplingError, fit_arc, fresh_table, screen_arc, fit_axes, Sampler
     from .surrogate import SurrogateError
 
-    config, config_hash = load_config(arguments.config)
-    run = run_identifier(config_hash)
-    kit = find_kit()
-    corner = CORNERS[config["corner"]]
-    header = read_header(kit.liberty(corner))
+    config, run, kit, corner, header = surrogate_context(arguments)
     status = 0
     for name in [arguments.cell] if arguments.cell else config["cells"]:
         cell = load_cell(name)
         shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
-        runner = spice.Runner(kit, BUILD / "fit", arguments.workers)
-        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
-                                              {cell.name: shiftable}, log=lambda message: None,
-                                              shiftable={cell.name: devices})
+        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, BUILD / "fit",
+                                            arguments.workers)
         print(f"run {run}: fits of {cell.name}, {len(groups)} groups, sampled at "
               f"{', '.join(name for name, _ in reach.vectors())} and uniformly")
         try:
@@ -603,19 +614,13 @@ def command_check_unseen(arguments):
     from .checks import unseen
     from .sampling import SamplingError, fresh_table, load_fit
 
-    config, config_hash = load_config(arguments.config)
-    run = run_identifier(config_hash)
-    kit = find_kit()
-    corner = CORNERS[config["corner"]]
-    header = read_header(kit.liberty(corner))
+    config, run, kit, corner, header = surrogate_context(arguments)
     status = 0
     for name in [arguments.cell] if arguments.cell else config["cells"]:
         cell = load_cell(name)
         shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
-        runner = spice.Runner(kit, BUILD / "checks" / "unseen", arguments.workers)
-        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
-                                              {cell.name: shiftable}, log=lambda message: None,
-                                              shiftable={cell.name: devices})
+        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, BUILD / "checks" / "unseen",
+                                            arguments.workers)
         comparisons, runs = [], 0
         try:
             for arc, states in selected_arcs(cell, arguments):

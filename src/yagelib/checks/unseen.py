@@ -7,6 +7,7 @@ from pathlib import Path
 from ..liberty import interpolate
 from ..refine import DIGITS, bound
 from ..sampling import SamplingError, Sampler
+from .grid import worst_by_arc
 
 SEED = 2
 POINTS = 16
@@ -81,18 +82,6 @@ def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fr
     except SamplingError as error:
         raise UnseenError(str(error)) from None
     return judge(fit, draws, shifted, unshifted, shifts, header.slew_fraction), sampler.runs
-
-
-def worst_by_arc(comparisons):
-    """The comparison that passes its bound by most, for each arc that misses in any state."""
-    worst = {}
-    for comparison in comparisons:
-        if comparison.passed:
-            continue
-        key = (comparison.cell, comparison.arc)
-        if key not in worst or comparison.error - comparison.bound > worst[key].error - worst[key].bound:
-            worst[key] = comparison
-    return worst
 
 
 def save(path, run, comparisons, runs, hits):
