@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise
-from .liberty import interpolate, table_axes
+from .liberty import table_axes
 from .refine import bound
 from .surrogate import Domain, Fit, SHIFT_MAX_MV, SurrogateError, _finite, budget, finished, next_batch, screen
 
