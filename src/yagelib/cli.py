@@ -132,7 +132,11 @@ def command_run(arguments):
     print(f"fresh: {len(rows) - len(failed)} points measured, {len(failed)} failed")
 
     # characterise each aged condition on its own netlists, each point predicted from the condition before
-    for before, name in zip(config["conditions"], config["conditions"][1:]):
+    measured = ["fresh"] if config.get("surrogate") else config["conditions"]
+    if len(measured) < len(config["conditions"]):
+        print(f"{', '.join(config['conditions'][1:])}: written from the surrogate by yagelib write after yagelib fit "
+              "and yagelib check unseen")
+    for before, name in zip(measured, measured[1:]):
         runs, seconds = runner.runs, runner.seconds
         measurer = characterise.Characteriser(kit, corner, header, runner, cache, netlists[name])
         tasks = characterise.characterise_cells(measurer, cells, header, prior=characterise.values_of(rows))
@@ -155,7 +159,7 @@ def command_run(arguments):
         failed = [row for row in rows if row["error"]]
         print(f"{name}: {len(rows) - len(failed)} points measured, {len(failed)} failed")
     status = 0
-    for name in config["conditions"]:
+    for name in measured:
         status |= write_libraries(config, kit, header, cells, condition=name)
     return status
 
@@ -212,14 +216,64 @@ def write_libraries(config, kit, header, cells, leave_out=(), condition="fresh")
 
 
 def command_write(arguments):
-    config, _ = load_config(arguments.config)
+    config, config_hash = load_config(arguments.config)
     kit = find_kit()
-    header = read_header(kit.liberty(CORNERS[config["corner"]]))
+    corner = CORNERS[config["corner"]]
+    header = read_header(kit.liberty(corner))
     cells = [load_cell(name) for name in config["cells"]]
     status = 0
     for condition in config["conditions"]:
-        status |= write_libraries(config, kit, header, cells, condition=condition)
+        leave_out = ()
+        if condition != "fresh" and config.get("surrogate"):
+            leave_out = predict_condition(config, run_identifier(config_hash), kit, corner, header, cells, condition)
+        status |= write_libraries(config, kit, header, cells, leave_out=leave_out, condition=condition)
     return status
+
+
+def predict_condition(config, run, kit, corner, header, cells, condition):
+    """Save the results of an aged condition as the surrogate predicts them, and return the arcs
+    that yagelib check unseen left out."""
+    from .predicted import PredictionError, condition_rows, meets_of
+    from .sampling import SamplingError, load_fit
+    from . import stress
+    from .reach import Reach, ReachError
+
+    try:
+        fresh = json.loads(results_path(corner, "fresh").read_text())
+        fresh_rows = fresh["points"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ConfigError(f"cannot read the fresh results: {error}") from None
+    fits, shifts, leave_out, fit_runs = {}, {}, set(), set()
+    try:
+        for cell in cells:
+            source = BUILD / "results" / f"unseen_{cell.name}.json"
+            try:
+                unseen = json.loads(source.read_text())
+                leave_out |= {tuple(entry.split()) for entry in unseen["left_out"]}
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise ConfigError(f"cannot read {source}, so the fits of {cell.name} are not checked: {error}") from None
+            for arc in arcmodule.cell_arcs(cell):
+                if (cell.name, arc.name) in leave_out:
+                    continue
+                for state in arc.states:
+                    fit = load_fit(fit_path(cell.name, arc.name, state.name))
+                    fits[(cell.name, arc.name, state.name)] = fit
+                    fit_runs.add(fit.run)
+            netlist_path = netlist.write_fresh(kit, cell.name, corner, BUILD)
+            states, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, netlist_path,
+                                            corner.section, temperature=header.temperature, vdd=header.voltage)
+            shifts[cell.name] = Reach(cell, states, groups, ageing_conditions(config)).condition_shifts(condition)
+        rows = condition_rows(fits, fresh_rows, shifts, header.slew_fraction, condition)
+    except (SamplingError, PredictionError, ReachError) as error:
+        raise ConfigError(f"{condition}: {error}") from None
+    for (cell_name, arc_name), slews in sorted(meets_of(rows, fresh_rows).items()):
+        print(f"{condition}: {cell_name} {arc_name} meets its ramp at {', '.join(f'{slew:g}' for slew in slews)} ns")
+    characterise.save({"run": run, "corner": corner.name, "condition": condition, "surrogate": sorted(fit_runs),
+                       "fresh": fresh["run"], "shifts_mv": shifts, "left_out": sorted(" ".join(key) for key in leave_out),
+                       "points": rows}, results_path(corner, condition))
+    for cell_name, arc_name in sorted(leave_out):
+        print(f"{condition}: {cell_name} {arc_name} left out, because yagelib check unseen found it past its bound")
+    return leave_out
 
 
 def command_check_results(arguments):
@@ -236,9 +290,16 @@ def command_check_results(arguments):
     for condition in config["conditions"]:
         source = results_path(corner, condition)
         try:
-            rows = json.loads(source.read_text())["points"]
+            results = json.loads(source.read_text())
+            rows = results["points"]
         except (OSError, ValueError, KeyError, TypeError) as error:
             print(f"FAIL cannot read {source}: {error}")
+            failures += 1
+            continue
+        if results.get("surrogate"):
+            print(f"FAIL {condition}: refused, because the surrogate wrote this library and a written value is not a "
+                  "bisection boundary; yagelib check unseen, yagelib check grid and the comparison with directly "
+                  "measured tables hold it")
             failures += 1
             continue
 
@@ -295,6 +356,43 @@ def command_check_grid(arguments):
                   f"({worst.when or 'unconditional'})")
         write_libraries(config, kit, header, cells, leave_out=set(misses), condition=condition)
         status = 1
+    return status
+
+
+def command_check_direct(arguments):
+    from .checks import direct
+
+    config, _ = load_config(arguments.config)
+    if not config.get("surrogate"):
+        raise ConfigError(f"{arguments.config} writes no condition from the surrogate, so there is nothing to compare")
+    corner = CORNERS[config["corner"]]
+    kit = find_kit()
+    header = read_header(kit.liberty(corner))
+    cells = [load_cell(name) for name in config["cells"]]
+    cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
+    status = 0
+    for condition in config["conditions"][1:]:
+        library = library_path(corner, condition)
+        measured = Path(arguments.direct) / library.name
+        if not measured.exists():
+            print(f"{condition}: not compared, because {arguments.direct} holds no directly measured {library.name}")
+            continue
+        try:
+            largest, misses = direct.check(library, measured, cell_arcs, BUILD / "results" / f"direct_{condition}.json")
+        except direct.DirectError as error:
+            print(f"FAIL {condition}: {error}")
+            status = 1
+            continue
+        for (cell, arc), difference in sorted(largest.items()):
+            print(f"{'pass' if (cell, arc) not in misses else 'FAIL'} {condition} {cell} {arc}: largest difference "
+                  f"{difference.error * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in difference.point)} ns "
+                  f"({difference.when or 'unconditional'}), bound there {difference.bound * 1e3:.2f} ps")
+        if misses:
+            for (cell, arc), worst in sorted(misses.items()):
+                print(f"FAIL {condition} {cell} {arc} is left out: {worst.error * 1e3:.2f} ps against "
+                      f"{worst.bound * 1e3:.2f} ps")
+            write_libraries(config, kit, header, cells, leave_out=set(misses), condition=condition)
+            status = 1
     return status
 
 
@@ -714,12 +812,13 @@ def main(argv=None):
     fit.add_argument("--config", default="config/ci.toml")
     fit.add_argument("--workers", type=int, default=2)
     check = commands.add_parser("check", help="own checks of the written Liberty")
-    check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta", "unseen"])
+    check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta", "unseen", "direct"])
     check.add_argument("--config", default="config/ci.toml")
     check.add_argument("--workers", type=int, default=2)
     check.add_argument("--cell", help="with unseen: one cell")
     check.add_argument("--arc", help="with unseen: one arc")
     check.add_argument("--state", help="with unseen: one state")
+    check.add_argument("--direct", default="libs", help="with direct: the folder of the directly measured libraries")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
@@ -744,6 +843,8 @@ def main(argv=None):
             return command_check_sta(arguments)
         if arguments.what == "unseen":
             return command_check_unseen(arguments)
+        if arguments.what == "direct":
+            return command_check_direct(arguments)
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
             MeasurementError, AgeingError, StressError, AgeingReportError) as error:

@@ -18,6 +18,7 @@ SIGNOFF_NAMES = {
     "config/ci.toml": "yagelib",
     "config/full.toml": "yagelib-full",
     "config/aged.toml": "yagelib-aged",
+    "config/surrogate.toml": "yagelib-surrogate",
 }
 
 

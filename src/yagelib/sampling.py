@@ -93,6 +93,7 @@ class ArcFit:
     loo_worst_ps: float | None = None
     runs: int = 0
     screening_points: int = 0
+    run: str | None = None
 
     @property
     def domain(self):
@@ -144,7 +145,7 @@ def load_fit(path):
                         list(data["inert"]), [tuple(axis) for axis in data["axes"]], fresh,
                         _finite(data["bound_ps"], "bound"),
                         samples=data["samples"], edge_limited=data["edge_limited"], runs=data["runs"],
-                        screening_points=data["screening_points"])
+                        screening_points=data["screening_points"], run=data["run"])
         used = [sample for sample in result.samples if not sample["edge_limited"]]
         raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in result.kept) for sample in used]
         result.fit = Fit.held(result.domain, raws, [sample["move_ps"] for sample in used], data["theta"])
