@@ -556,9 +556,8 @@ The first fits missed their stop rule, and a probe of the recovery of sg13g2_dfr
 new form of the surrogate: samples drawn where the conditions can lie, the move taken from an
 unshifted value at the same slews, and linear slews. One reviewer read the specification and
 the changed plan, worked from its figures, the code and reports and a count of Sobol points.
-A second reviewer read the CI part after a committed sample was proposed. Only the fix of row 20
-for the directly measured aged libraries is built. The other rows belong to the surrogate and
-its CI sample, which stand on ``signoff/pending`` as ``surrogate`` and ``ci:reset_idle_series``.
+A second reviewer read the CI part after a committed sample was proposed. The rows whose fix
+is not built yet stand on ``signoff/pending`` under ``surrogate`` and ``ci:reset_idle_series``.
 
 .. list-table::
    :header-rows: 1
@@ -585,8 +584,9 @@ its CI sample, which stand on ``signoff/pending`` as ``surrogate`` and ``ci:rese
      - Half of the first sample and of the unseen points at the conditions' probability
        vectors, the rest uniform in probability between 0.001 and 0.999. A condition outside
        that range is refused.
-     - Not built yet (``surrogate`` on ``signoff/pending``). A sampling test that counts points
-       near each condition is to come with it.
+     - ``tests/test_reach.py`` (a draw of 64 holds 32 points at the conditions' vectors and
+       none of the uniform half near one, and each limit of the range just past and just
+       inside), and ``yagelib check unseen`` at the conditions (``doc/surrogate.rst``)
    * - 20
      - A pulse's aged meet with its ramp lies between index values. The low clock pulse of
        sg13g2_dfrbp_1 at reset_idle_100mv is bisected at 0.089569 ns and limited by its edges
@@ -596,18 +596,21 @@ its CI sample, which stand on ``signoff/pending`` as ``surrogate`` and ``ci:rese
      - Each aged pulse table gains the slews where its own widths meet the ramp, found by
        bisection on the slew. ``yagelib check grid`` also reads every pulse table around each
        written meet, below it where the ramp equals the last bisected width and above it. The
-       surrogate's part, a fit only where the fresh width was bisected, comes with the
-       surrogate.
+       surrogate fits a pulse's move only where the fresh width was bisected, continues the
+       width above that along the line through the last two bisected values, and gives each
+       condition the slew where that width meets the ramp.
      - ``tests/test_meets.py`` (a made-up table with and without its meet, the meet search on
-       a made-up pulse), and ``yagelib check grid`` on the aged libraries in ``libs/``
-       (``reports/ageing_tt.md``)
+       a made-up pulse), ``tests/test_sampling.py`` and ``tests/test_predicted.py`` (the
+       continued width and each condition's meet by hand), and ``yagelib check grid`` on the
+       aged libraries in ``libs/`` (``reports/ageing_tt.md``)
    * - 21
      - The stop rule is tighter than the form reaches within its budget, so recovery would be
        left out of every aged library although no gate missed.
      - high
      - The stop rule only ends the sampling. ``yagelib check unseen`` and ``yagelib check grid``
        decide whether an arc is written, and the leave-one-out error is reported beside them.
-     - Not built yet (``surrogate`` on ``signoff/pending``).
+     - The table of ``doc/surrogate.rst``, with the leave-one-out and unseen errors of every
+       arc and state
    * - 22
      - Errors that the gates allow can reverse the STA series, because recovery at the design's
        slews moves 3.11 ps a step. The series check also needs results files that a surrogate
@@ -629,12 +632,12 @@ its CI sample, which stand on ``signoff/pending`` as ``surrogate`` and ``ci:rese
        needed about 200.
      - high
      - The cap is 16·d + 32.
-     - Not built yet (``surrogate`` on ``signoff/pending``). The code still holds 8·d + 32.
+     - ``tests/test_surrogate.py`` and ``tests/test_sampling.py`` (16·d + 31 points go on, 16·d
+       + 32 stop), and the points of every fit in ``doc/surrogate.rst``
    * - 25
      - ``yagelib check results`` measures each written value again as a bisection boundary
        within 0.2 ps, so it cannot pass a value that the surrogate predicted within 3 ps.
      - medium
      - That check holds measured tables only, and refuses a surrogate library with a plain
        message.
-     - Not built yet (``surrogate`` on ``signoff/pending``). No library is written by the
-       surrogate yet.
+     - ``tests/test_predicted.py``

@@ -1,14 +1,21 @@
 Surrogate fit
 =============
 
-The surrogate fits one Gaussian process per arc and state to the move of the constraint from the
-fresh table, over the logarithms of the slews and the shifts of the PMOS groups that screening
-keeps. ``yagelib fit`` runs the screening, the first Sobol sample and the batches of one arc and
-state, and stops when the largest leave-one-out error is under a quarter of the bound or the arc
-holds 8·d + 32 points. No library is written from a fit yet.
+The surrogate fits one Gaussian process per arc and state to the move of the constraint from its
+fresh grid value, over the slews, taken linearly, and the shifts of the PMOS groups that screening
+keeps. The sample is drawn in the pin probabilities and the scale K, half of it at the probability
+vectors of the conditions of ``config/ageing.toml``, and each draw is turned into group shifts by
+the stress groups. The README gives the method. ``yagelib fit`` stops an arc and state when the
+largest leave-one-out error is under a third of the bound or the arc holds 16·d + 32 points, and
+``yagelib check unseen`` decides whether its fit is kept. No library is written from a fit yet.
 
 First fits of sg13g2_dfrbp_1
 ----------------------------
+
+These fits used the first form of the surrogate: group shifts drawn independently over 0 to 100
+mV, slews in their logarithms, the move taken from the fresh table read between grid points, a
+stop rule of a quarter of the bound and a budget of 8·d + 32 points. They are kept as the record
+of that form.
 
 ``yagelib fit`` was run on the first state of every arc of sg13g2_dfrbp_1 with six workers. The
 recovery fit of run ``55abf7d-1f67106d`` took its runs from the cache, where an earlier run of the

@@ -341,3 +341,49 @@ def test_worst_naming_the_larger_endpoint_fails(tiny_report, kind):
 
     with pytest.raises(CheckError, match=f"report_check_types gives the worst {kind} slack {larger:.4f}"):
         sta.parse(joined(head, worst.replace(named, other), rest))
+
+
+# written surrogate values at the design's slews against direct runs
+WALK = ["fresh", "a", "b", "c"]
+KEY = ("u1", "RESET_B", "recovery")
+
+
+def direct_walk(values):
+    return {name: {KEY: value} for name, value in zip(WALK, values)}
+
+
+@pytest.mark.parametrize("offset, passes", [(0.00154, True), (0.00156, False), (-0.00156, False)],
+                         ids=["inside", "just_past_above", "just_past_below"])
+def test_series_point_within_half_the_smallest_step(offset, passes):
+    # steps of 3.2, 3.1 and 3.3 ps, so half the smallest is 1.55 ps
+    direct = direct_walk([0.1300, 0.1332, 0.1363, 0.1396])
+    written = direct_walk([0.1300, 0.1332 + offset, 0.1363, 0.1396])
+
+    result, problems = sta.series_point(WALK, written, direct)
+
+    print(f"offset {offset * 1e3:+.2f} ps: {result}, {problems}")
+    assert result[KEY][0] == pytest.approx(0.00155)
+    assert (not problems) == passes
+
+
+@pytest.mark.parametrize("steps", [[0.0032, 0.0031, 0.0033], [0.0033, 0.0032, 0.0031]])
+def test_series_point_takes_the_smallest_step_in_any_order(steps):
+    values = [0.13]
+    for step in steps:
+        values.append(values[-1] + step)
+
+    result, _ = sta.series_point(WALK, direct_walk(values), direct_walk(values))
+
+    assert result[KEY][0] == pytest.approx(0.00155)
+
+
+@pytest.mark.parametrize("which", ["direct", "written"])
+def test_series_point_with_a_missing_value_fails(which):
+    direct = direct_walk([0.1300, 0.1332, 0.1363, 0.1396])
+    written = direct_walk([0.1300, 0.1332, 0.1363, 0.1396])
+    (direct if which == "direct" else written)["b"][KEY] = None
+
+    _, problems = sta.series_point(WALK, written, direct)
+
+    print(problems)
+    assert problems and "no" in problems[0]

@@ -423,9 +423,20 @@ def command_check_sta(arguments):
             values[name] = sta.direct_values(rows, pins)
             slacks[name], _ = sta.run(library_path(corner, name), BUILD / "checks" / "sta" / name)
         comparisons = sta.judge(walked, slacks, values)
+        point, point_problems = {}, []
+        if config.get("surrogate"):
+            direct = series_direct(config, corner, cells, pins, walked, arguments.workers)
+            point, point_problems = sta.series_point(walked, values, direct)
     except CheckError as error:
         print(f"FAIL {error}")
         return 1
+
+    # written values of the surrogate at the design's slews against direct runs
+    for (cell, pin, kind), (tolerance, largest) in sorted(point.items()):
+        print(f"{cell}/{pin} {kind}: written within {largest * 1e3:.2f} ps of direct runs at every condition, "
+              f"against half the smallest step, {tolerance * 1e3:.2f} ps")
+    for problem in point_problems:
+        print(f"FAIL {problem}")
 
     print(f"slack (ps) of every check along {', '.join(walked)}, at {sta.SLEW:g} ns slews, period {sta.PERIOD:g} ns "
           f"and releases {sta.INPUT_DELAY:g} ns after the clock")
@@ -436,6 +447,7 @@ def command_check_sta(arguments):
         print(f"{verdict} {comparison.instance}/{comparison.pin} {comparison.kind}: {text}, {comparison.direction()}"
               + (f"; {'; '.join(comparison.problems)}" if comparison.problems else ""))
         failures += bool(comparison.problems)
+    failures += len(point_problems)
     print("Asynchronous pulse widths are not timed: OpenSTA checks pulse width on clock pins only.")
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
     (BUILD / "results" / "sta_series.json").write_text(json.dumps(
@@ -443,8 +455,46 @@ def command_check_sta(arguments):
          "libraries": {library_path(corner, name).as_posix(): file_digest(library_path(corner, name))
                        for name in walked},
          "checks": [{"instance": c.instance, "pin": c.pin, "kind": c.kind, "slacks": c.slacks, "expected": c.expected,
-                     "direction": c.direction(), "problems": c.problems} for c in comparisons]}, indent=1))
+                     "direction": c.direction(), "problems": c.problems} for c in comparisons],
+         "series_point": [{"check": "/".join(key), "tolerance": tolerance, "largest": largest}
+                          for key, (tolerance, largest) in sorted(point.items())],
+         "series_point_problems": point_problems}, indent=1))
     return 1 if failures else 0
+
+
+def series_direct(config, corner, cells, pins, walked, workers):
+    """{condition: {(cell, pin, kind): worst value}} at the design's slews, measured directly on each
+    condition's netlists in every state of recovery, removal and both clock pulses. Fresh comes
+    from its own results, which are measured."""
+    from .checks import sta
+    from .checks.tools import CheckError
+
+    kit = find_kit()
+    header = read_header(kit.liberty(corner))
+    netlists, _ = condition_netlists(kit, corner, header, cells, config)
+    direct = {}
+    for name in walked:
+        if name == "fresh":
+            direct[name] = sta.direct_values(json.loads(results_path(corner, name).read_text())["points"], pins)
+            continue
+        runner = spice.Runner(kit, BUILD / "checks" / "series" / name, workers)
+        measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"), netlists[name],
+                                              log=lambda message: None)
+        tasks = []
+        for cell in cells:
+            for arc in arcmodule.cell_arcs(cell):
+                if arc.kind not in ("recovery", "removal", "clock_high", "clock_low"):
+                    continue
+                point = (sta.SLEW, sta.SLEW) if arc.kind in ("recovery", "removal") else (sta.SLEW,)
+                tasks += [characterise.new_task(cell, arc, state, point, header) for state in arc.states]
+        measurer.run(tasks)
+        runner.close()
+        failed = [task for task in tasks if task.error]
+        if failed:
+            raise CheckError(f"{name}: the direct run of {failed[0].label()} failed: {failed[0].error}")
+        print(f"{name}: {len(tasks)} points measured directly at the design's slews")
+        direct[name] = sta.direct_values(characterise.records(tasks), pins)
+    return direct
 
 
 def command_check_pending():

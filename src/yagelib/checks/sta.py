@@ -183,6 +183,32 @@ def direct_values(rows, pins, point_2d=(SLEW, SLEW)):
     return values
 
 
+def series_point(walked, written, direct):
+    """Written worst values at the design's slews held to direct runs at every condition. written
+    and direct map each condition to {(cell, pin, kind): value}. A value written within its bound
+    could still reverse the series, so each must lie within half the smallest step that the direct
+    values take along it. Returns {key: (tolerance, largest difference)} and the problems."""
+    result, problems = {}, []
+    for key in sorted(direct[walked[0]]):
+        series = [direct[name].get(key) for name in walked]
+        if any(value is None for value in series):
+            problems.append(f"{'/'.join(key)} has no direct value at {walked[series.index(None)]}")
+            continue
+        tolerance = min(abs(after - before) for before, after in zip(series, series[1:])) / 2
+        largest = 0.0
+        for name, measured in zip(walked, series):
+            value = written[name].get(key)
+            if value is None:
+                problems.append(f"{'/'.join(key)} has no written value at {name}")
+                continue
+            largest = max(largest, abs(value - measured))
+            if abs(value - measured) > tolerance:
+                problems.append(f"{'/'.join(key)} at {name}: written {value * 1e3:.2f} ps, direct {measured * 1e3:.2f} ps, "
+                                f"more than half the smallest step ({tolerance * 1e3:.2f} ps) apart")
+        result[key] = (tolerance, largest)
+    return result, problems
+
+
 @dataclass
 class Comparison:
     instance: str
