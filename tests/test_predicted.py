@@ -1,12 +1,13 @@
 # Aged tables from the surrogate
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from yagelib import cli, spice
+from yagelib import cli, predicted, spice
 from yagelib.checks import written
 from yagelib.predicted import PredictionError, check_shifts, condition_rows, meet, meets_of, sampled_range
 from yagelib.sampling import ArcFit
@@ -35,6 +36,10 @@ REMOVAL = {
 # slew is 1.263 ns, and capture0 is bisected everywhere.
 CAPTURE1 = {(0.0186,): 0.069, (0.2,): 0.41, (0.51636,): 0.95, (1.263,): 2.13, (2.5074,): 4.179}
 CAPTURE0 = {(0.0186,): 0.072, (0.2,): 0.43, (0.51636,): 0.98, (1.263,): 2.2, (2.5074,): 4.31}
+
+# A capture1 whose last bisected slew is 0.51636 ns, so that its meet falls inside the interval
+# from 0.51636 to 1.263 ns of capture0
+EARLY = {(0.0186,): 0.069, (0.2,): 0.3638, (0.51636,): 0.87, (1.263,): 2.105, (2.5074,): 4.179}
 
 
 class LineFit:
@@ -83,10 +88,10 @@ def fresh_rows(arc, state, table):
             for point, (value, limited) in table.items()]
 
 
-def pulse_fits():
+def pulse_fits(widths=CAPTURE1, limited=((2.5074,),)):
     """Two states of one pulse arc. capture1 moves by 2 + 1.5 slew + 0.04 strong + 0.01 weak ps and
     capture0 by 1 + 0.5 slew + 0.02 strong + 0.03 weak ps."""
-    first = pulse_table(CAPTURE1, limited=[(2.5074,)])
+    first = pulse_table(widths, limited=limited)
     second = pulse_table(CAPTURE0)
     fits = {(CELL, "clock_high", "capture1"): made_up_fit("clock_high", "clock_high", "capture1", first,
                                                           LineFit(2.0, (1.5, 0.04, 0.01))),
@@ -176,6 +181,21 @@ def test_pulse_above_its_meet_is_its_ramp():
     assert found["edge_limited"] is True
 
 
+@pytest.mark.parametrize("move_ps, limited", [(10.0099, True), (10.0101, False)], ids=["inside", "past"])
+def test_width_within_a_hundredth_of_a_picosecond_of_its_ramp_is_limited(move_ps, limited):
+    fresh = pulse_table({(0.3,): 0.6, (0.6,): 0.99, (1.2,): 2.1})
+    fits = {(CELL, "clock_low", "capture1"): made_up_fit("clock_low", "clock_low", "capture1", fresh,
+                                                         LineFit(move_ps, (0.0, 0.0, 0.0)))}
+
+    found = row_at(condition_rows(fits, fresh_rows("clock_low", "capture1", fresh), {CELL: SHIFTS}, FRACTION,
+                                  "made_up_condition"), "clock_low", "capture1", (0.6,))
+
+    # 0.99 ns + 10.01 ps lies 0.01 ps above the 1 ns ramp, where the grid check reads a width as limited
+    print(f"{move_ps} ps: written {found['value']:.7f} ns against the 1 ns ramp, limited {found['edge_limited']}")
+    assert found["value"] == pytest.approx(0.99 + move_ps * 1e-3, abs=1e-12)
+    assert found["edge_limited"] is limited
+
+
 # meets with the ramp
 @pytest.mark.parametrize("strong, expected", [(50.0, 1.6235031), (40.0, 1.6188656)],
                          ids=["meet_rounded_down", "meet_rounded_up"])
@@ -207,17 +227,22 @@ def test_meet_between_index_values_joins_every_state(strong, expected):
     assert crossing["edge_limited"] is True
 
 
-def test_other_state_at_a_meet_reads_its_last_interval():
-    fits, rows = pulse_fits()
+@pytest.mark.parametrize("widths, limited, slew, expected", [
+    # 2.2 + 2.11 * 0.360503 / 1.2444 ns, plus 1 + 0.8117515 + 1 + 0.6 ps
+    (CAPTURE1, ((2.5074,),), 1.623503, 2.8112675 + 3.4117515e-3),
+    # 0.98 + 1.22 * 0.215864 / 0.74664 ns, plus 1 + 0.366112 + 1 + 0.6 ps
+    (EARLY, ((1.263,), (2.5074,)), 0.732224, 1.332719 + 2.966112e-3),
+], ids=["last_interval", "inner_interval"])
+def test_other_state_at_a_meet_reads_its_own_table(widths, limited, slew, expected):
+    fits, rows = pulse_fits(widths, limited)
 
-    found = row_at(condition_rows(fits, rows, {CELL: SHIFTS}, FRACTION, "made_up_condition"), "clock_high",
-                   "capture0", (1.623503,))
+    found = condition_rows(fits, rows, {CELL: SHIFTS}, FRACTION, "made_up_condition")
 
-    # 2.2 + 2.11 * 0.360503 / 1.2444 ns between 1.263 and 2.5074 ns, plus 1 + 0.8117515 + 1 + 0.6 ps
-    expected = 2.8112675 + 3.4117515e-3
-    print(f"capture0 at 1.623503 ns: written {found['value']:.7f} ns, expected {expected:.7f} ns")
-    assert found["value"] == pytest.approx(expected, abs=1e-7)
-    assert found["edge_limited"] is False
+    other = row_at(found, "clock_high", "capture0", (slew,))
+    print(f"capture0 at the meet of capture1, {slew} ns: written {other['value']:.7f} ns, expected {expected:.7f} ns")
+    assert meets_of(found, rows) == {(CELL, "clock_high"): [slew]}
+    assert other["value"] == pytest.approx(expected, abs=1e-7)
+    assert other["edge_limited"] is False
 
 
 def test_width_steeper_than_its_ramp_never_meets():
@@ -301,9 +326,9 @@ def test_group_without_a_used_sample_fails():
 @pytest.mark.parametrize("group, shift, shown", [
     ("strong", 12.499, "12.499"),
     ("strong", 80.251, "80.251"),
-    ("strong", float(np.nextafter(12.5, 0.0)), "12.500"),
-    ("strong", float(np.nextafter(80.25, 100.0)), "80.250"),
-    ("strong", 3.75, "3.750"),
+    ("strong", float(np.nextafter(12.5, 0.0)), repr(float(np.nextafter(12.5, 0.0)))),
+    ("strong", float(np.nextafter(80.25, 100.0)), repr(float(np.nextafter(80.25, 100.0)))),
+    ("strong", 3.75, "3.75"),
     ("weak", 0.499, "0.499"),
     ("weak", 40.001, "40.001"),
 ], ids=["strong_below", "strong_above", "strong_next_below", "strong_next_above", "strong_at_limited_sample",
@@ -313,7 +338,7 @@ def test_shift_outside_the_sample_is_refused(group, shift, shown, arcs):
     fits, rows = recovery_fits() if arcs == "recovery" else pulse_fits()
     shifts = {**SHIFTS, group: shift}
 
-    with pytest.raises(PredictionError, match=f"group {group} shifts by {shown} mV") as raised:
+    with pytest.raises(PredictionError, match=re.escape(f"group {group} shifts by {shown} mV")) as raised:
         condition_rows(fits, rows, {CELL: shifts}, FRACTION, "made_up_condition")
     print(f"{arcs}, {group} at {shift!r} mV: {raised.value}")
     assert str(raised.value).startswith("made_up_condition: made_up ")
@@ -433,3 +458,17 @@ def test_check_results_measures_results_of_direct_runs(tmp_path, monkeypatch, ca
     assert status == 0
     assert "refused" not in output
     assert len(checked) == 2
+
+
+@pytest.mark.parametrize("slew, added", [(2.5073, True), (2.5074, False), (79.625, False)],
+                         ids=["inside", "at_the_last_value", "far_past"])
+def test_meet_past_the_last_index_value_is_left_out(monkeypatch, slew, added):
+    fits, rows = pulse_fits()
+    last = max(row["point"][0] for row in rows)
+    monkeypatch.setattr(predicted, "meet", lambda fit, shifts, fraction: slew)
+
+    found = condition_rows(fits, rows, {CELL: SHIFTS}, FRACTION, "made_up_condition")
+
+    print(f"meet at {slew} ns against the last index value {last} ns: {meets_of(found, rows)}")
+    assert last == 2.5074
+    assert (meets_of(found, rows) == {(CELL, "clock_high"): [slew]}) == added

@@ -297,9 +297,8 @@ def command_check_results(arguments):
             failures += 1
             continue
         if results.get("surrogate"):
-            print(f"FAIL {condition}: refused, because the surrogate wrote this library and a written value is not a "
-                  "bisection boundary; yagelib check unseen, yagelib check grid and the comparison with directly "
-                  "measured tables hold it")
+            print(f"FAIL {condition}: refused, because the surrogate wrote this library. A written value is not a "
+                  "bisection boundary, and yagelib check unseen, grid and direct hold it instead.")
             failures += 1
             continue
 

@@ -4,7 +4,7 @@ from .liberty import interpolate
 from .refine import DIGITS
 
 # A written width within this of its ramp is limited by its edges, as the grid check reads it
-EDGE = 1e-9
+EDGE = 1e-5
 
 
 class PredictionError(Exception):
@@ -28,7 +28,7 @@ def check_shifts(fit, shifts, condition):
         low, high = sampled_range(fit, group)
         if not low <= shifts[group] <= high:
             raise PredictionError(f"{condition}: {fit.cell} {fit.arc} {fit.state} group {group} shifts by "
-                                  f"{shifts[group]:.3f} mV, outside the {low:.3f} to {high:.3f} mV that its fit sampled")
+                                  f"{shifts[group]!r} mV, outside the {low:.3f} to {high:.3f} mV that its fit sampled")
 
 
 def meet(fit, shifts, fraction):
@@ -63,13 +63,18 @@ def condition_rows(fits, fresh_rows, shifts, fraction, condition):
     # gather each arc's points, its states' meets included
     points = {}
     for key, fit in fits.items():
+        if fit.cell not in shifts:
+            raise PredictionError(f"{condition} gives no shifts for {fit.cell}")
         check_shifts(fit, shifts[fit.cell], condition)
-        arc_points = points.setdefault(key[:2], set())
-        arc_points.update(fresh[key])
+        points.setdefault(key[:2], set()).update(fresh[key])
+
+    # A meet past the last index value is left out, because STA reads that interval as a line
+    # and the meets of the direct build lie between index values too.
+    for key, fit in fits.items():
         if fit.kind not in ("recovery", "removal"):
             slew = meet(fit, shifts[fit.cell], fraction)
-            if slew is not None:
-                arc_points.add((slew,))
+            if slew is not None and slew < max(point[0] for point in points[key[:2]]):
+                points[key[:2]].add((slew,))
 
     rows = []
     for key, fit in sorted(fits.items()):

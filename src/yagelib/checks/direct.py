@@ -32,12 +32,14 @@ class Difference:
 def compare(surrogate, direct, kinds):
     """Differences of every table of the surrogate's library from the directly measured one, at
     every grid point that both hold. A pulse table of either may hold meets that the other lacks,
-    which are not compared."""
+    which are not compared, while a two-axis table must lie on the same grid in both."""
     result = []
     for key, (_, values) in sorted(surrogate.items()):
         if key not in direct:
             raise DirectError(f"the directly measured library has no table of {' '.join(filter(None, key))}")
         measured = direct[key][1]
+        if len(next(iter(values))) == 2 and set(values) != set(measured):
+            raise DirectError(f"{' '.join(filter(None, key))}: the two tables lie on different grids")
         common = sorted(set(values) & set(measured))
         if not common:
             raise DirectError(f"{' '.join(filter(None, key))}: the two tables share no grid point")
