@@ -798,8 +798,39 @@ def command_check_unseen(arguments):
     return status
 
 
+def command_report_surrogate(arguments):
+    from . import surrogate_report
+
+    config, config_hash = load_config(arguments.config)
+    if not config.get("surrogate") or len(config["cells"]) != 1:
+        raise ConfigError(f"{arguments.config} must write one cell from the surrogate")
+    corner = CORNERS[config["corner"]]
+    cell = load_cell(config["cells"][0])
+    read = surrogate_report._read
+    try:
+        fits = [read(fit_path(cell.name, arc.name, state.name)) for arc in arcmodule.cell_arcs(cell) for state in arc.states]
+        unseen = read(BUILD / "results" / f"unseen_{cell.name}.json")
+        comparisons = {name: read(BUILD / "results" / f"direct_{name}.json") for name in config["conditions"][1:]
+                       if (BUILD / "results" / f"direct_{name}.json").exists()}
+        series_path = BUILD / "results" / "sta_series.json"
+        series = read(series_path) if series_path.exists() else None
+        fresh_rows = read(results_path(corner, "fresh"))["points"]
+        direct_results = {path.stem.removeprefix(f"{corner.name}_"): read(path)
+                          for path in sorted(Path(arguments.direct_results).glob(f"{corner.name}_*.json"))
+                          if path.stem != f"{corner.name}_fresh"}
+        surrogate_report.write(arguments.output, run_identifier(config_hash), arguments.config, cell.name, fits, unseen,
+                               comparisons, series, fresh_rows, direct_results, config["conditions"][1:])
+    except (surrogate_report.SurrogateReportError, KeyError, TypeError) as error:
+        raise ConfigError(f"cannot write the surrogate report: {error}") from None
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def command_report(arguments):
     from .report import signoff_name, write_report
+
+    if arguments.what == "surrogate":
+        return command_report_surrogate(arguments)
 
     # read the sign-off of the configuration that made the results
     results = BUILD / "results" / "tt_fresh.json"
@@ -841,8 +872,11 @@ def main(argv=None):
     write = commands.add_parser("write", help="write Liberty from the measured results")
     write.add_argument("--config", default="config/ci.toml")
     report = commands.add_parser("report", help="write the characterisation report after signoff run")
-    report.add_argument("what", nargs="?", choices=["fresh", "kit"], default="fresh",
-                        help="the fresh report, or the error against the kit by arc class with its plots")
+    report.add_argument("what", nargs="?", choices=["fresh", "kit", "surrogate"], default="fresh",
+                        help="the fresh report, the error against the kit by arc class with its plots, or the surrogate")
+    report.add_argument("--config", default="config/surrogate.toml", help="with surrogate: its configuration")
+    report.add_argument("--direct-results", default="build/results",
+                        help="with surrogate: the folder of the results of the directly measured conditions")
     report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
     report.add_argument("--folder", default="reports", help="folder of the kit report and its plots")
     report.add_argument("--against", help="an earlier report, whose values the new ones are compared with")
