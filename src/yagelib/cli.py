@@ -250,12 +250,15 @@ def predict_condition(config, run, kit, corner, header, cells, condition):
             try:
                 unseen = json.loads(source.read_text())
                 leave_out |= {tuple(entry.split()) for entry in unseen["left_out"]}
+                checked = {(entry["arc"], entry["state"]) for entry in unseen["comparisons"]}
             except (OSError, ValueError, KeyError, TypeError) as error:
                 raise ConfigError(f"cannot read {source}, so the fits of {cell.name} are not checked: {error}") from None
             for arc in arcmodule.cell_arcs(cell):
                 if (cell.name, arc.name) in leave_out:
                     continue
                 for state in arc.states:
+                    if (arc.name, state.name) not in checked:
+                        raise ConfigError(f"{source} holds no unseen point of {cell.name} {arc.name} {state.name}")
                     fit = load_fit(fit_path(cell.name, arc.name, state.name))
                     fits[(cell.name, arc.name, state.name)] = fit
                     fit_runs.add(fit.run)

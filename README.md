@@ -51,6 +51,8 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta` |
 | `yagelib fit` | screens the PMOS groups of each arc, samples each arc and state over its slews and the shifts that the pin probabilities reach, and fits a Gaussian process to the move from the fresh grid value (below). It prints the leave-one-out worst error beside a third of the bound and writes `build/fits/CELL_ARC_STATE.json` |
 | `yagelib check unseen` | runs 16 unseen points of every fitted arc and state shifted and unshifted and holds the surrogate to the shifted runs |
+| `yagelib check direct` | compares each library that the surrogate wrote with the directly measured library of the same condition (`--direct`, `libs` by default) at every grid point that both hold |
+| `yagelib report surrogate` | writes the fits, unseen points, comparisons, series point and cost of a surrogate configuration (`--output reports/surrogate_tt.md`) |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 
 ## Method
@@ -113,13 +115,15 @@ A shift also moves the slew where a pulse width meets its own ramp, and the fres
 
 ## Surrogate
 
-The surrogate writes no library yet. Its runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a source of 0 V on the gate of every PMOS of every group, and each run sets every source by `alter`, because a session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
+The surrogate's runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a source of 0 V on the gate of every PMOS of every group, and each run sets every source by `alter`, because a session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
 
 A condition's group shifts are not free. They follow from the static probability of each input pin and one scale, K = A (t / 10 years)^(1/4), because a group of stress probability beta shifts by K beta^(1/4). Every condition therefore lies in a set of one dimension more than the cell has input pins (four for sg13g2_dfrbp_1), while the groups span twelve. The sample is drawn in the pin probabilities, K (0 to 100 mV) and the slews, and each draw is turned into group shifts by the stress groups. Every other draw sits at the probability vector of a condition of `config/ageing.toml`, the conditions taken in turn, with K and the slews drawn, and the others draw each probability uniformly between 0.001 and 0.999. A condition whose probabilities lie outside that range, or whose K passes 100 mV, is refused.
 
 `yagelib fit` screens, samples and fits every arc and state of the cells of a configuration (`--cell`, `--arc` and `--state` narrow it). Each group is shifted alone to 100 mV at the two extreme slew corners of the arc's first state, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. Screening is shared by the states of an arc. The inputs of the fit are the slews, taken linearly, and the shifts of the kept groups, and inert groups are shifted in every run all the same. Slews are drawn from the committed index values, so the move of a point is taken from the measured fresh grid value, which carries no interpolation error. A scrambled Sobol sample (seed 1, 8 points per input) starts the fit, each point from ±20 ps around its fresh value. A Gaussian process (constant times anisotropic RBF plus white noise, `normalize_y`, `random_state=0`) is fitted to the moves in ps. Batches of 8 points of the largest predictive deviation, from later draws of the same stream, are added, each from ±5 ps around its predicted value, until the largest leave-one-out error is under a third of the bound (1 ps for recovery and removal) or the arc holds 16·d + 32 points for d inputs. The stop rule only ends the sampling. Whether an arc is written is decided by `yagelib check unseen` and, once the writer exists, `yagelib check grid`. Each fit is written to `build/fits/CELL_ARC_STATE.json` with its sample and kernel.
 
 A pulse width is the larger of its own ramp and an intrinsic width that the shifts move, and above its fresh meet with the ramp no fresh value tells the intrinsic width. A pulse's move is therefore fitted only at index slews where the fresh width was bisected, and its bound is taken at the smallest of them. Above the last bisected slew, the width continues along the line through the last two bisected fresh values, the move at the last bisected slew is added, and the larger of that and the ramp is taken. A sampled point that comes out limited by its edges stays out of the fit and is counted.
+
+A configuration with `surrogate = true` (`config/surrogate.toml`) characterises only fresh. After `yagelib fit` and `yagelib check unseen`, `yagelib write` gives every other condition of it the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, `yagelib check direct` to the directly measured library of the same condition, and `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. An arc that misses any of them is left out of that library with all its states. `signoff/yagelib-surrogate.toml` signs the libraries off, one corner for each condition.
 
 `yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. Each point is run with every group shifted, inert ones included, and unshifted at the same slews, and the surrogate's value, the unshifted run plus the predicted move, is held to the shifted run within the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
