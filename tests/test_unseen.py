@@ -9,7 +9,8 @@ from test_reach import AXIS, GROUPS, made_up_cell, made_up_reach
 from test_sampling import (FRACTION, RECOVERY, LineFit, MadeUpMeasurer, fit_recovery, fresh_value, made_up,
                            pulse_table, recovery_table)
 from yagelib import arcs, cells
-from yagelib.checks.unseen import Comparison, UnseenError, check_state, judge, save, unseen_draws, worst_by_arc
+from yagelib.checks.unseen import (Comparison, UnseenError, check_state, judge, pulse_range, save, unseen_draws,
+                                   worst_by_arc)
 from yagelib.reach import Draw
 from yagelib.refine import DIGITS
 from yagelib.sampling import ArcFit, SamplingError, device_shifts, load_fit
@@ -250,3 +251,19 @@ def test_garbled_or_missing_fit_file_fails(tmp_path, text):
     with pytest.raises(SamplingError) as raised:
         load_fit(path)
     print(raised.value)
+
+
+def test_pulse_points_lie_where_the_width_is_bisected_or_an_aged_meet_can_fall():
+    # the fit's last bisected slew is 0.0739 ns, so points are drawn up to 0.147716 ns, and the
+    # first is moved into the last interval of the whole axis
+    fit = replace(pulse_fit(), axes=[PULSE_AXIS[:4]])
+    ranges = pulse_range(fit, PULSE_AXIS)
+
+    draws = unseen_draws(made_up_reach(), [PULSE_AXIS], ranges=ranges)
+
+    slews = [draw.slews[0] for draw in draws]
+    print(f"range {ranges}, slews {slews}")
+    assert ranges == [(0.0186, 2 * 0.073858)]
+    assert PULSE_AXIS[-2] < slews[0] < PULSE_AXIS[-1]
+    assert all(0.0186 < slew < 2 * 0.073858 for slew in slews[1:])
+    assert sum(slew > 0.073858 for slew in slews[1:]) >= 4

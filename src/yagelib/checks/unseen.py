@@ -37,19 +37,27 @@ class Comparison:
         return self.error <= self.bound
 
 
-def unseen_draws(reach, axes, count=POINTS, seed=SEED):
-    """Draws of a second Sobol stream with slews anywhere between the ends of each axis, and the
-    first draws moved into the last interval of each axis in turn, at the share of the axis that
-    they had."""
-    draws = reach.draw(count, seed, axes, on_index=False)
+def unseen_draws(reach, axes, count=POINTS, seed=SEED, ranges=None):
+    """Draws of a second Sobol stream with slews anywhere in ranges, the ends of each axis where
+    none are given, and the first draws moved into the last interval of each axis in turn, at the
+    share of the range that they had."""
+    ranges = ranges or [(axis[0], axis[-1]) for axis in axes]
     if count < len(axes):
         raise UnseenError(f"{count} points cannot place one in the last interval of each of {len(axes)} axes")
-    for position, axis in enumerate(axes):
+    draws = reach.draw(count, seed, ranges, on_index=False)
+    for position, (axis, (low, high)) in enumerate(zip(axes, ranges)):
         slews = list(draws[position].slews)
-        share = (slews[position] - axis[0]) / (axis[-1] - axis[0])
+        share = (slews[position] - low) / (high - low)
         slews[position] = axis[-2] + share * (axis[-1] - axis[-2])
         draws[position] = replace(draws[position], slews=tuple(slews))
     return [replace(draw, slews=tuple(round(slew, DIGITS) for slew in draw.slews)) for draw in draws]
+
+
+def pulse_range(fit, axis):
+    """Slews where a pulse's unseen points are drawn: from the first index value to twice the last
+    bisected fresh slew. Above that every width is its own ramp, which a uniform draw over the
+    whole axis would hit fifteen times in sixteen, while an aged meet lies within it."""
+    return [(axis[0], min(2 * fit.axes[0][-1], axis[-1]))]
 
 
 def judge(fit, draws, shifted, unshifted, shifts, fraction):
@@ -71,7 +79,8 @@ def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fr
     the same slews, and compare the surrogate with the shifted run."""
     if (fit.cell, fit.arc, fit.state) != (cell.name, arc.name, state.name):
         raise UnseenError(f"the fit of {fit.cell} {fit.arc} {fit.state} cannot judge {cell.name} {arc.name} {state.name}")
-    draws = unseen_draws(reach, axes)
+    ranges = None if fit.kind in ("recovery", "removal") else pulse_range(fit, axes[0])
+    draws = unseen_draws(reach, axes, ranges=ranges)
     shifts = [reach.shifts(draw.probabilities, draw.scale_mv) for draw in draws]
     sampler = Sampler(measurer, cell, arc, state, header, groups)
     try:

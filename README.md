@@ -125,7 +125,7 @@ A pulse width is the larger of its own ramp and an intrinsic width that the shif
 
 A configuration with `surrogate = true` (`config/surrogate.toml`) characterises only fresh. After `yagelib fit` and `yagelib check unseen`, `yagelib write` gives every other condition of it the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, `yagelib check direct` to the directly measured library of the same condition, and `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. An arc that misses any of them is left out of that library with all its states. `signoff/yagelib-surrogate.toml` signs the libraries off, one corner for each condition.
 
-`yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. Each point is run with every group shifted, inert ones included, and unshifted at the same slews, and the surrogate's value, the unshifted run plus the predicted move, is held to the shifted run within the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
+`yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. A pulse draws its slews between the first index value and twice its last bisected fresh slew instead, where an aged meet can fall, because above that its width is its own ramp and a draw over the whole axis put 15 of 16 points there (run 3b336ee-717acd21). Each point is run with every group shifted, inert ones included, and unshifted at the same slews, and the surrogate's value, the unshifted run plus the predicted move, is held to the shifted run within the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
 ## Checks
 
