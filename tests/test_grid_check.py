@@ -132,3 +132,20 @@ def test_worst_miss_of_an_arc_in_both_orders(first, second):
 def test_missing_library_raises(tmp_path):
     with pytest.raises(GridError, match="cannot read"):
         grid.check(tmp_path / "absent.lib", [], None, None, tmp_path / "out.json")
+
+
+# arcs that a library leaves out
+def test_left_out_arcs_are_read_from_the_last_writing(tmp_path, monkeypatch):
+    from yagelib import cli
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / "left_out_a.json").write_text('{"sg13g2_dfrbp_1 recovery": "missed", '
+                                                          '"sg13g2_dfrbp_1 reset_b_pulse": "missed"}')
+    (tmp_path / "results" / "left_out_b.json").write_text('{"sg13g2_dfrbp_1": "no arc left"}')
+
+    assert cli.left_out_arcs("a") == {(CELL, "recovery"), (CELL, "reset_b_pulse")}
+    with pytest.raises(cli.ConfigError, match="left out whole"):
+        cli.left_out_arcs("b")
+    with pytest.raises(cli.ConfigError, match="cannot read"):
+        cli.left_out_arcs("c")

@@ -258,10 +258,23 @@ def test_smooth_fit_stops_within_a_third_of_the_bound(smooth):
 
 
 def test_smooth_fit_samples_at_the_conditions(smooth):
-    at = [sample["condition"] for sample in smooth.samples[::2]]
+    first = smooth.samples[:8 * smooth.domain.dimensions]
+    at = [sample["condition"] for sample in first[::2]]
     print(f"conditions of the first sample: {at[:6]}")
     assert set(at) == {"reset_idle_36mv", "clock_parked_low", "clock_parked_high"}
-    assert all(sample["condition"] is None for sample in smooth.samples[1::2])
+    assert all(sample["condition"] is None for sample in first[1::2])
+
+
+def test_sample_covers_every_condition_at_100_mv_and_at_zero(smooth):
+    covering = smooth.samples[8 * smooth.domain.dimensions:][:7]
+    top = sorted((sample["condition"], tuple(sample["slews"])) for sample in covering if sample["scale_mv"] == 100.0)
+    zero = [sample for sample in covering if sample["scale_mv"] == 0.0]
+
+    print(f"at 100 mV: {top}, at zero: {[sample['shifts_mv'] for sample in zero]}")
+    ends = [tuple(axis[0] for axis in smooth.axes), tuple(axis[-1] for axis in smooth.axes)]
+    assert top == sorted((name, end) for name in ("reset_idle_36mv", "clock_parked_low", "clock_parked_high")
+                         for end in ends)
+    assert len(zero) == 1 and set(zero[0]["shifts_mv"].values()) == {0.0}
 
 
 def test_smooth_fit_recovers_unseen_points(smooth):
@@ -345,9 +358,10 @@ def test_pulse_fit_takes_its_bound_at_the_smallest_width(header, order):
     print(f"{order}: bound {result.bound_ps:.4f} ps, expected 3.45 ps, {len(result.samples)} points")
     assert result.bound_ps == pytest.approx(3.45, abs=1e-9)
 
-    # a smooth arc stops at its first sample of 8 points for each of 3 inputs
+    # A smooth arc stops at its first sample of 8 points for each of 3 inputs, and the 7 that
+    # cover the three conditions' vectors at 100 mV at both slew ends and every shift at zero.
     assert result.kept == ["strong", "weak"]
-    assert len(result.samples) == 24
+    assert len(result.samples) == 24 + 7
     assert result.loo_worst_ps < 1.15
 
 

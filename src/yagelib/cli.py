@@ -208,11 +208,26 @@ def write_libraries(config, kit, header, cells, leave_out=(), condition="fresh")
                  for cell in cells]
     path = library_path(corner, condition)
     left_out = liberty.write(path, path.stem, header, run, condition, cell_arcs, rows, areas)
+    left_out.update({f"{cell} {arc}": "left out by a yagelib check" for cell, arc in sorted(leave_out)})
     print(f"wrote {path}")
     for cell_name, reason in left_out.items():
         print(f"left out {cell_name}: {reason}")
     (BUILD / "results" / f"left_out_{condition}.json").write_text(json.dumps(left_out, indent=1))
     return 1 if left_out else 0
+
+
+def left_out_arcs(condition):
+    """(cell, arc) of every arc that the last writing of a condition's library left out. A check
+    reads the library without them and says so, because the library holds no table of theirs."""
+    source = BUILD / "results" / f"left_out_{condition}.json"
+    try:
+        entries = json.loads(source.read_text())
+    except (OSError, ValueError) as error:
+        raise ConfigError(f"cannot read {source}, so the arcs of the library are not known: {error}") from None
+    whole = [entry for entry in entries if " " not in entry]
+    if whole:
+        raise ConfigError(f"{condition}: {', '.join(whole)} left out whole, so its library cannot be checked")
+    return {tuple(entry.split()) for entry in entries}
 
 
 def command_write(arguments):
@@ -337,9 +352,12 @@ def command_check_grid(arguments):
         runner = spice.Runner(kit, BUILD / "checks" / "grid", arguments.workers)
         measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"), netlists[condition])
         library = library_path(corner, condition)
+        left_out = left_out_arcs(condition)
+        for cell_name, arc_name in sorted(left_out):
+            print(f"{condition}: {cell_name} {arc_name} not checked, because the library leaves it out")
         try:
             comparisons, misses = grid.check(library, cells, measurer, header,
-                                             BUILD / "results" / f"grid_check_{condition}.json")
+                                             BUILD / "results" / f"grid_check_{condition}.json", leave_out=left_out)
         except grid.GridError as error:
             print(f"FAIL {condition}: {error}")
             status = 1
@@ -356,7 +374,7 @@ def command_check_grid(arguments):
             print(f"FAIL {condition} {cell} {arc} is left out: {worst.error * 1e3:.2f} ps against "
                   f"{worst.bound * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in worst.point)} ns "
                   f"({worst.when or 'unconditional'})")
-        write_libraries(config, kit, header, cells, leave_out=set(misses), condition=condition)
+        write_libraries(config, kit, header, cells, leave_out=set(misses) | left_out, condition=condition)
         status = 1
     return status
 
@@ -371,7 +389,6 @@ def command_check_direct(arguments):
     kit = find_kit()
     header = read_header(kit.liberty(corner))
     cells = [load_cell(name) for name in config["cells"]]
-    cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
     status = 0
     for condition in config["conditions"][1:]:
         library = library_path(corner, condition)
@@ -379,6 +396,11 @@ def command_check_direct(arguments):
         if not measured.exists():
             print(f"{condition}: not compared, because {arguments.direct} holds no directly measured {library.name}")
             continue
+        left_out = left_out_arcs(condition)
+        for cell_name, arc_name in sorted(left_out):
+            print(f"{condition}: {cell_name} {arc_name} not compared, because the library leaves it out")
+        cell_arcs = [(cell, [arc for arc in arcmodule.cell_arcs(cell) if (cell.name, arc.name) not in left_out])
+                     for cell in cells]
         try:
             largest, misses = direct.check(library, measured, cell_arcs, BUILD / "results" / f"direct_{condition}.json")
         except direct.DirectError as error:
@@ -393,7 +415,7 @@ def command_check_direct(arguments):
             for (cell, arc), worst in sorted(misses.items()):
                 print(f"FAIL {condition} {cell} {arc} is left out: {worst.error * 1e3:.2f} ps against "
                       f"{worst.bound * 1e3:.2f} ps")
-            write_libraries(config, kit, header, cells, leave_out=set(misses), condition=condition)
+            write_libraries(config, kit, header, cells, leave_out=set(misses) | left_out, condition=condition)
             status = 1
     return status
 

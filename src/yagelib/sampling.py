@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise
+from .reach import Draw
 from .liberty import table_axes
 from .refine import bound
 from .surrogate import Domain, Fit, SHIFT_MAX_MV, SurrogateError, _finite, budget, finished, next_batch, screen
@@ -205,6 +206,18 @@ def screen_arc(sampler, axes, fresh):
     return effects, kept, inert, count[0]
 
 
+def covering(reach, axes):
+    """Draws that make the sample span every condition's group shifts: K at 100 mV at each
+    condition's probability vector at both extreme slew corners, and every shift at zero once. At
+    a fixed vector a shift grows with K, so a Sobol draw of K alone stops short of the largest
+    condition (84.1 mV against 83.1 mV sampled for a group of sg13g2_dfrbp_1 in run
+    3b336ee-717acd21), and the writer refuses a condition outside the sample."""
+    ends = [tuple(axis[0] for axis in axes), tuple(axis[-1] for axis in axes)]
+    draws = [Draw(corner, vector, SHIFT_MAX_MV, name) for name, vector in reach.vectors() for corner in ends]
+    name, vector = reach.vectors()[0]
+    return draws + [Draw(ends[0], vector, 0.0, name)]
+
+
 def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=None, log=print):
     """Sample and fit one arc and state. fresh maps grid points to (value in ns, edge_limited),
     groups maps group names to their devices, and reach turns pin probabilities and K into group
@@ -240,7 +253,7 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
                                    "edge_limited": limited})
 
     first = reach.draw(PER_INPUT * domain.dimensions, FIT_SEED, axes)
-    run(first, FIRST_SPAN)
+    run(first + covering(reach, axes), FIRST_SPAN)
     candidates = {}
     for draw in reach.draw(CANDIDATES, FIT_SEED, axes, skip=len(first)):
         shifts = reach.shifts(draw.probabilities, draw.scale_mv)

@@ -141,14 +141,16 @@ def measure(measurer, cells, tables, header):
     return {(task.cell.name, task.arc.name, task.state.name, task.point): task.search.value for task in tasks}
 
 
-def check(library_path, cells, measurer, header, output, log=print):
-    """Compare every written table between its grid points with direct runs. Returns the
-    comparisons and the worst miss of each arc that misses."""
+def check(library_path, cells, measurer, header, output, log=print, leave_out=()):
+    """Compare every written table between its grid points with direct runs, but for the arcs
+    (cell, arc) that the library leaves out. Returns the comparisons and the worst miss of each arc
+    that misses."""
     try:
         text = Path(library_path).read_text()
     except OSError as error:
         raise GridError(f"cannot read {library_path}: {error.strerror}") from None
-    cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
+    cell_arcs = [(cell, [arc for arc in arcmodule.cell_arcs(cell) if (cell.name, arc.name) not in leave_out])
+                 for cell in cells]
     try:
         tables = read_tables(text, cell_arcs)
     except WrittenError as error:
