@@ -535,8 +535,9 @@ check were built, not by a review of the plan.
        first fits of sg13g2_dfrbp_1 stopped at 120 and 112 points with leave-one-out errors of
        15.2 and 24.8 ps against 0.75 ps.
      - high
-     - None yet. The inputs of the fit remain to be chosen, and until then no library is written
-       from it. Linear slews gave a ten-fold error of 10.3 ps on the same sample.
+     - The fit takes linear slews and the move from the fresh grid value, and draws its sample
+       where the conditions can lie (design review rows 19 to 24). Recovery and removal then met
+       the stop rule or came within 1.10 ps of it, and still missed the unseen gate (row A7).
      - ``yagelib fit`` in runs ``55abf7d-1f67106d`` and ``4688e4f-1f67106d``
        (``doc/surrogate.rst``)
    * - A4
@@ -544,10 +545,61 @@ check were built, not by a review of the plan.
        falls from 10 to 16 ps to zero within a few tens of picoseconds of slew, and the fits of
        the three pulses of sg13g2_dfrbp_1 missed by a factor of 2 to 3.5 just below that slew.
      - medium
-     - None yet. A fit of the bisected width alone, with the ramp taken where it is larger, is
-       the next step.
-     - ``yagelib fit`` in runs ``55abf7d-1f67106d`` and ``4688e4f-1f67106d``
+     - A pulse's move is fitted only at slews where its fresh width was bisected, and the width
+       above them is continued along a line (design review row 20). Every pulse fit of run
+       ``a70b453-717acd21`` met its stop rule with its first sample.
+     - ``yagelib fit`` in runs ``55abf7d-1f67106d`` and ``4688e4f-1f67106d``, and in run
+       ``a70b453-717acd21`` (``doc/surrogate.rst``)
+   * - A5
+     - The unseen points of a pulse were drawn over the whole slew axis, so 15 of 16 fell where
+       the width is its own ramp and every one passed at 0.00 ps in run ``3b336ee-717acd21``.
+       Only one point in each state tested a bisected width.
+     - medium
+     - A pulse draws its unseen slews between the first index value and twice its last
+       bisected fresh slew, where an aged meet can fall, and keeps one point in the last
+       interval of its axis.
+     - ``tests/test_unseen.py``, and the unseen check of run ``a70b453-717acd21``
        (``doc/surrogate.rst``)
+   * - A6
+     - The writer refused reset_idle_100mv, because the group net5 of the high clock pulse
+       shifts by 84.11 mV there while the fit of run ``3b336ee-717acd21`` had sampled it up to
+       83.08 mV. At a fixed probability vector a shift grows with K, and a Sobol draw of K
+       alone seldom reaches 100 mV.
+     - medium
+     - Every fit also runs each condition's vector at K = 100 mV at both extreme slew corners,
+       and every shift at zero once, so its sample spans every condition.
+     - ``tests/test_sampling.py`` (the covering points), ``tests/test_predicted.py`` (the
+       refusal just past each end)
+   * - A7
+     - Recovery and removal of sg13g2_dfrbp_1 missed ``yagelib check unseen`` by up to 26.41
+       and 30.39 ps at points drawn uniformly in probability (run ``a70b453-717acd21``), while
+       every point at a condition's vector lay within 0.25 ps. Direct runs at the four index
+       corners around two of the worst points, by a short script outside the tree, missed by
+       the same 24 to 30 ps, so the miss lies in the shifts and not between index slews. The
+       fits had met their stop rule with leave-one-out errors under 1 ps, or reached their
+       budget.
+     - high
+     - None yet. Recovery and removal are left out of every library that the surrogate writes
+       and stand on ``signoff/pending`` with their errors. The sample covers a uniform range of
+       probabilities that 16·d + 32 points cannot fill in ten inputs, so the plan must narrow
+       that range or change the fit's inputs.
+     - ``yagelib check unseen`` in run ``a70b453-717acd21``
+   * - A8
+     - The first asynchronous pulse state (clk0) has only two bisected fresh slews, 0.0186 and
+       0.046064 ns, so its width above them follows a line through two far points. At 0.068214
+       ns and K = 89.7 mV the surrogate missed a direct run by 7.97 ps against a bound of 6.62
+       ps.
+     - medium
+     - None yet. The arc is left out of every surrogate library and stands on
+       ``signoff/pending`` with its error.
+     - ``yagelib check unseen`` in run ``a70b453-717acd21``
+   * - A9
+     - ``yagelib check grid`` failed on every library that left an arc out, because it expected
+       the groups of every arc of the cell.
+     - medium
+     - The checks read only the arcs that the last writing of a library kept, and print each
+       arc that they skip with its reason.
+     - ``tests/test_grid_check.py``
 
 Review of the surrogate on the reachable set
 --------------------------------------------
