@@ -165,3 +165,18 @@ The same code took 2842 s on commit 884d58b and 3304 s (55.1 minutes) on commit 
 characterisation alone took 1532 s and 1943 s, with the same 886 points, while the machine's other
 cores were quiet. The later run passed the 50 minute plan, though not the 60 minute limit, so the
 CI sample must shrink by count when the surrogate's points are planned into it.
+
+The surrogate's sample
+----------------------
+
+The written groups and the checks force 8 arcs and states of sg13g2_dfrbp_1 into a CI sample of
+the surrogate: recovery and removal in both clock histories, because their unconditional groups
+take the worst of the two, and both clock pulses in both data states, which ``yagelib check sta``
+and ``yagelib check tools`` need. Their fits of runs ``3b336ee-717acd21`` and ``a70b453-717acd21``
+(``doc/surrogate.rst``) took 10,771 runs, screening included, and the unseen check of all 10 arcs
+and states took 2,369 runs in run ``a70b453-aa656da5``, about 1,900 of them for these 8. At the
+0.48 s of batch wall time a run of run ``98e6b09-84fbd0bb`` on two cores, that is about 51 minutes
+before any grid check or sign-off of the aged libraries, beside the fresh flop. The surrogate
+therefore stays out of CI by count, and ``signoff/pending`` says so in the row
+``ci:reset_idle_series``. A committed sample that CI would only fit again is no way out, because
+CI would then write moves that no CI run simulated.

@@ -387,3 +387,9 @@ def test_series_point_with_a_missing_value_fails(which):
 
     print(problems)
     assert problems and "no" in problems[0]
+
+
+def test_direction_of_a_check_missing_at_one_condition():
+    comparison = sta.Comparison("u1", "RESET_B", "recovery", [0.5, None, 0.49], [0.5, 0.495, 0.49], ["b: 0 slacks"])
+
+    assert comparison.direction() == "not reported at every condition"

@@ -219,6 +219,8 @@ class Comparison:
     problems: list
 
     def direction(self):
+        if any(slack is None for slack in self.slacks):
+            return "not reported at every condition"
         moves = [after - before for before, after in zip(self.slacks, self.slacks[1:])]
         if all(move < 0 for move in moves):
             return "falls"
