@@ -600,6 +600,17 @@ check were built, not by a review of the plan.
      - The checks read only the arcs that the last writing of a library kept, and print each
        arc that they skip with its reason.
      - ``tests/test_grid_check.py``
+   * - A10
+     - OpenSTA 3.1.0 reports a clock pin's ``min_pulse_width`` only where a timing check of the
+       cell refers to that pin. In the surrogate's libraries, which leave recovery and removal
+       out, it read a required width of zero on CLK, so every clock pulse-width slack was half
+       the period. Removing only the recovery and removal groups from the fresh library showed
+       the same, while removing only the asynchronous pulse did not.
+     - medium
+     - None is needed in the writer. ``yagelib check sta`` holds every slack to the direct
+       values and failed on those libraries, and ``yagelib check tools`` requires recovery and
+       removal of every flop, so no library without them is signed off.
+     - ``yagelib check sta`` on the surrogate's libraries (``reports/surrogate_tt.md``)
 
 Review of the surrogate on the reachable set
 --------------------------------------------

@@ -76,7 +76,8 @@ def write(path, run, config, cell, fits, unseen, comparisons, series, fresh_rows
     runs = sorted({fit["run"] for fit in fits})
     lines = ["# Surrogate of the typical corner", "",
              f"This report was written by `yagelib report surrogate` from run {run} with `{config}`. The fits of "
-             f"{cell} come from run {', '.join(runs)} and the unseen check from run {unseen['run']}. Each condition's "
+             f"{cell} come from {'run' if len(runs) == 1 else 'runs'} {', '.join(runs)} and the unseen check from run "
+             f"{unseen['run']}. Each condition's "
              "A stands in for foundry reliability data, as in the ageing report.", "",
              "## Fits and unseen points", "",
              "Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities "
