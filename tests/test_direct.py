@@ -6,7 +6,8 @@ import pytest
 
 from yagelib import arcs, cells, liberty
 from yagelib.checks import direct
-from yagelib.checks.direct import DirectError, Difference, compare, largest_by_arc
+from yagelib.checks.direct import DirectError, compare, largest_by_arc
+from yagelib.checks.grid import Comparison
 from yagelib.checks.written import read_tables
 
 CELL = "sg13g2_dfrbp_1"
@@ -111,7 +112,7 @@ def test_moved_table_against_its_bound(tmp_path, cell_arcs, header, arc, point, 
           f"misses {sorted(misses)}")
     assert worst.point == point
     assert worst.error == pytest.approx(abs(delta), abs=1e-9)
-    assert worst.surrogate - worst.direct == pytest.approx(delta, abs=1e-9)
+    assert worst.table - worst.direct == pytest.approx(delta, abs=1e-9)
     assert set(misses) == ({(CELL, arc)} if fails else set())
     if fails:
         assert misses[(CELL, arc)].point == point
@@ -219,7 +220,7 @@ def test_garbled_library_fails(tmp_path, cell_arcs, header, garbled, damage):
 
 # the largest difference of each arc
 def difference(arc, when, point, error):
-    return Difference(CELL, arc, when, point, 0.1 + error, 0.1, error, 0.003)
+    return Comparison(CELL, arc, when, point, 0.1 + error, 0.1, error, 0.003)
 
 
 @pytest.mark.parametrize("order", ["smaller_first", "larger_first"])

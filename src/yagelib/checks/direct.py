@@ -1,32 +1,16 @@
 # Surrogate tables against directly measured ones
 
 import json
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 from ..refine import bound
-from .grid import worst_by_arc
+from .grid import Comparison, worst_by_arc
 from .written import WrittenError, read_tables
 
 
 class DirectError(Exception):
     pass
-
-
-@dataclass
-class Difference:
-    cell: str
-    arc: str
-    when: str
-    point: tuple
-    surrogate: float
-    direct: float
-    error: float
-    bound: float
-
-    @property
-    def passed(self):
-        return self.error <= self.bound
 
 
 def compare(surrogate, direct, kinds):
@@ -45,7 +29,7 @@ def compare(surrogate, direct, kinds):
             raise DirectError(f"{' '.join(filter(None, key))}: the two tables share no grid point")
         cell, arc, when = key
         for point in common:
-            result.append(Difference(cell, arc, when, point, values[point], measured[point],
+            result.append(Comparison(cell, arc, when, point, values[point], measured[point],
                                      abs(values[point] - measured[point]), bound(kinds[arc], measured[point])))
     return result
 
