@@ -619,8 +619,8 @@ The first fits missed their stop rule, and a probe of the recovery of sg13g2_dfr
 new form of the surrogate: samples drawn where the conditions can lie, the move taken from an
 unshifted value at the same slews, and linear slews. One reviewer read the specification and
 the changed plan, worked from its figures, the code and reports and a count of Sobol points.
-A second reviewer read the CI part after a committed sample was proposed. The rows whose fix
-is not built yet stand on ``signoff/pending`` under ``surrogate`` and ``ci:reset_idle_series``.
+A second reviewer read the CI part after a committed sample was proposed. What the fixes leave
+unmet stands on ``signoff/pending`` under ``surrogate:*`` and ``ci:reset_idle_series``.
 
 .. list-table::
    :header-rows: 1
@@ -638,8 +638,8 @@ is not built yet stand on ``signoff/pending`` under ``surrogate`` and ``ci:reset
        minutes on two cores beside 29 minutes for the fresh flop.
      - high
      - The aged conditions stay out of CI by count until a counted sample fits 50 minutes.
-     - Not built yet. The row ``ci:reset_idle_series`` of ``signoff/pending`` gives the count,
-       and ``doc/ci_budget.rst`` is to count the surrogate's sample with its fits.
+     - ``doc/ci_budget.rst``, which counts the forced sample from the runs of the fits, about
+       51 minutes of two cores, and the row ``ci:reset_idle_series`` of ``signoff/pending``
    * - 19
      - A uniform draw of pin probabilities almost never reaches P(RESET_B = 1) = 0.999 or a
        parked clock, so no sampled or unseen point lies near a configured condition.
@@ -681,8 +681,9 @@ is not built yet stand on ``signoff/pending`` under ``surrogate`` and ``ci:reset
      - medium
      - The series point is measured directly at every condition, and each written value there
        is held to it within half the smallest step of the series.
-     - Not built yet (``surrogate`` on ``signoff/pending``). The check of the directly measured
-       libraries stands as it is.
+     - ``tests/test_sta_series.py`` (a written value just past half the smallest step in both
+       directions, the smallest step in either order, a missing value), and ``yagelib check sta``
+       on the surrogate's libraries (``reports/surrogate_tt.md``)
    * - 23
      - A committed sample that CI only refits is bulk results that CI never simulates, about
        190 KB for eight arcs and states.
