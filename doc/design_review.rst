@@ -78,10 +78,10 @@ First review
        recovery of sg13g2_dfrbp_1 by more than 3 ps at each step. At 30, 60 and 90 mV they moved
        it by 2.62, 2.75 and 2.93 ps at (0.0186, 0.0186) ns in run ``da6ed1f+-1f67106d``, so the
        series became 36, 69 and 100 mV, which moved it by 3.11 ps at each step in run
-       ``f012533-e23b4a9e``. The STA series itself needs aged libraries and is not built yet.
-     - ``reports/ageing_tt.md`` (the steps of the series against 3 ps, from ``yagelib age``),
-       ``tests/test_ageing.py`` (steps just past and just inside 3 ps), and pending row
-       ``check:sta_series``
+       ``f012533-e23b4a9e``. ``yagelib check sta`` walks the series on the aged libraries.
+     - ``reports/ageing_tt.md`` (the steps of the series against 3 ps, from ``yagelib age``, and
+       the slacks of ``yagelib check sta``), ``tests/test_ageing.py`` (steps just past and just
+       inside 3 ps), ``tests/test_sta_series.py``
    * - 7
      - The accuracy allowances add up to more than the 3 ps bound, and nothing checks the
        written table off the grid.
