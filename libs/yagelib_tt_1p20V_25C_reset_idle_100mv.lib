@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 6bd279c-625bf15e, ageing condition reset_idle_100mv";
+  comment : "Written by yagelib from its own ngspice runs, run 847f52d-625bf15e, ageing condition reset_idle_100mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.073339, 0.07633, 0.083993, 0.123097, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.051446, 0.073858, 0.078967, 0.51636, 1.263, 2.5074");
+          values ("0.073339, 0.07633, 0.083993, 0.085743, 0.123097, 0.131612, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.171378, 0.171374, 0.172621, 0.173341, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.099509, 0.106809, 0.51636, 1.263, 2.5074");
+          values ("0.171378, 0.171374, 0.172621, 0.173341, 0.175214, 0.178015, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.120526, 0.121212, 0.123212, 0.129556, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.051446, 0.073858, 0.078967, 0.51636, 1.263, 2.5074");
+          values ("0.120526, 0.121212, 0.123212, 0.123594, 0.129556, 0.131612, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.150753, 0.150828, 0.158167, 0.160608, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.099509, 0.106809, 0.51636, 1.263, 2.5074");
+          values ("0.150753, 0.150828, 0.158167, 0.160608, 0.165848, 0.178015, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.120526, 0.121212, 0.123212, 0.129556, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.051446, 0.073858, 0.078967, 0.51636, 1.263, 2.5074");
+          values ("0.120526, 0.121212, 0.123212, 0.123594, 0.129556, 0.131612, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.171378, 0.171374, 0.172621, 0.173341, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.099509, 0.106809, 0.51636, 1.263, 2.5074");
+          values ("0.171378, 0.171374, 0.172621, 0.173341, 0.175214, 0.178015, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.099347, 0.108546, 0.125673, 0.21048, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.077527, 0.126288, 0.13528, 0.51636, 1.263, 2.5074");
+          values ("0.099347, 0.108546, 0.125673, 0.129212, 0.21048, 0.225467, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.117472, 0.141866, 0.166611, 0.21591, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.077527, 0.126288, 0.13528, 0.51636, 1.263, 2.5074");
+          values ("0.117472, 0.141866, 0.166611, 0.170267, 0.21591, 0.225467, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.117472, 0.141866, 0.166611, 0.21591, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.077527, 0.126288, 0.13528, 0.51636, 1.263, 2.5074");
+          values ("0.117472, 0.141866, 0.166611, 0.170267, 0.21591, 0.225467, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.064337, 0.069683, 0.078664, 0.100898, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047992, 0.060539, 0.064049, 0.51636, 1.263, 2.5074");
+          values ("0.064337, 0.069683, 0.078664, 0.079987, 0.100898, 0.106748, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.168808, 0.168685, 0.170136, 0.170698, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.100902, 0.105054, 0.51636, 1.263, 2.5074");
+          values ("0.168808, 0.168685, 0.170136, 0.170698, 0.173353, 0.17509, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.090587, 0.093043, 0.097492, 0.104258, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047992, 0.060539, 0.064049, 0.51636, 1.263, 2.5074");
+          values ("0.090587, 0.093043, 0.097492, 0.098171, 0.104258, 0.106748, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.154433, 0.153959, 0.160058, 0.161745, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.100902, 0.105054, 0.51636, 1.263, 2.5074");
+          values ("0.154433, 0.153959, 0.160058, 0.161745, 0.16817, 0.17509, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.090587, 0.093043, 0.097492, 0.104258, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047992, 0.060539, 0.064049, 0.51636, 1.263, 2.5074");
+          values ("0.090587, 0.093043, 0.097492, 0.098171, 0.104258, 0.106748, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.168808, 0.168685, 0.170136, 0.170698, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.100902, 0.105054, 0.51636, 1.263, 2.5074");
+          values ("0.168808, 0.168685, 0.170136, 0.170698, 0.173353, 0.17509, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.084228, 0.088998, 0.095957, 0.114097, 0.206343, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070194, 0.123806, 0.131348, 0.51636, 1.263, 2.5074");
+          values ("0.084228, 0.088998, 0.095957, 0.114097, 0.11699, 0.206343, 0.218913, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.114462, 0.125053, 0.135801, 0.157543, 0.211245, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070194, 0.123806, 0.131348, 0.51636, 1.263, 2.5074");
+          values ("0.114462, 0.125053, 0.135801, 0.157543, 0.160744, 0.211245, 0.218913, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.114462, 0.125053, 0.135801, 0.157543, 0.211245, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070194, 0.123806, 0.131348, 0.51636, 1.263, 2.5074");
+          values ("0.114462, 0.125053, 0.135801, 0.157543, 0.160744, 0.211245, 0.218913, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 6bd279c-625bf15e, ageing condition reset_idle_36mv";
+  comment : "Written by yagelib from its own ngspice runs, run 847f52d-625bf15e, ageing condition reset_idle_36mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.070448, 0.07422, 0.082665, 0.123097, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.049965, 0.073858, 0.075561, 0.51636, 1.263, 2.5074");
+          values ("0.070448, 0.07422, 0.082665, 0.083275, 0.123097, 0.125935, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.156457, 0.155515, 0.156136, 0.156756, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.095316, 0.51636, 1.263, 2.5074");
+          values ("0.156457, 0.155515, 0.156136, 0.156756, 0.15886, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.112479, 0.113751, 0.116493, 0.124659, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.049965, 0.073858, 0.075561, 0.51636, 1.263, 2.5074");
+          values ("0.112479, 0.113751, 0.116493, 0.11669, 0.124659, 0.125935, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.139503, 0.138953, 0.145823, 0.149282, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.095316, 0.51636, 1.263, 2.5074");
+          values ("0.139503, 0.138953, 0.145823, 0.149282, 0.15886, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.112479, 0.113751, 0.116493, 0.124659, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.049965, 0.073858, 0.075561, 0.51636, 1.263, 2.5074");
+          values ("0.112479, 0.113751, 0.116493, 0.11669, 0.124659, 0.125935, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.156457, 0.155515, 0.156136, 0.156756, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.095316, 0.51636, 1.263, 2.5074");
+          values ("0.156457, 0.155515, 0.156136, 0.156756, 0.15886, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.097628, 0.106554, 0.123564, 0.21048, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075129, 0.126288, 0.129285, 0.51636, 1.263, 2.5074");
+          values ("0.097628, 0.106554, 0.123564, 0.125215, 0.21048, 0.215475, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.11466, 0.138624, 0.163251, 0.212277, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075129, 0.126288, 0.129285, 0.51636, 1.263, 2.5074");
+          values ("0.11466, 0.138624, 0.163251, 0.164709, 0.212277, 0.215475, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.11466, 0.138624, 0.163251, 0.212277, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075129, 0.126288, 0.129285, 0.51636, 1.263, 2.5074");
+          values ("0.11466, 0.138624, 0.163251, 0.164709, 0.212277, 0.215475, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.062306, 0.068199, 0.077571, 0.100898, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.04715, 0.060539, 0.061416, 0.51636, 1.263, 2.5074");
+          values ("0.062306, 0.068199, 0.077571, 0.078583, 0.100898, 0.10236, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.154042, 0.1531, 0.153886, 0.154456, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.089539, 0.093534, 0.51636, 1.263, 2.5074");
+          values ("0.154042, 0.1531, 0.153886, 0.154456, 0.154621, 0.15589, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.085353, 0.088433, 0.093664, 0.101601, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.04715, 0.060539, 0.061416, 0.51636, 1.263, 2.5074");
+          values ("0.085353, 0.088433, 0.093664, 0.094072, 0.101601, 0.10236, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.142245, 0.141146, 0.146933, 0.148597, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.089539, 0.093534, 0.51636, 1.263, 2.5074");
+          values ("0.142245, 0.141146, 0.146933, 0.148597, 0.149232, 0.15589, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.085353, 0.088433, 0.093664, 0.101601, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.04715, 0.060539, 0.061416, 0.51636, 1.263, 2.5074");
+          values ("0.085353, 0.088433, 0.093664, 0.094072, 0.101601, 0.10236, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.154042, 0.1531, 0.153886, 0.154456, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.089539, 0.093534, 0.51636, 1.263, 2.5074");
+          values ("0.154042, 0.1531, 0.153886, 0.154456, 0.154621, 0.15589, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.082431, 0.087202, 0.094004, 0.112066, 0.206343, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068025, 0.123806, 0.126823, 0.51636, 1.263, 2.5074");
+          values ("0.082431, 0.087202, 0.094004, 0.112066, 0.113375, 0.206343, 0.211372, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.111806, 0.122241, 0.132832, 0.154387, 0.207906, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068025, 0.123806, 0.126823, 0.51636, 1.263, 2.5074");
+          values ("0.111806, 0.122241, 0.132832, 0.154387, 0.155578, 0.207906, 0.211372, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.111806, 0.122241, 0.132832, 0.154387, 0.207906, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068025, 0.123806, 0.126823, 0.51636, 1.263, 2.5074");
+          values ("0.111806, 0.122241, 0.132832, 0.154387, 0.155578, 0.207906, 0.211372, 0.8606, 2.105, 4.179");
         }
       }
     }

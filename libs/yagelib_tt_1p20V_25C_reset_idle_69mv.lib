@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 6bd279c-625bf15e, ageing condition reset_idle_69mv";
+  comment : "Written by yagelib from its own ngspice runs, run 847f52d-625bf15e, ageing condition reset_idle_69mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.071933, 0.075275, 0.08329, 0.123097, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.050706, 0.073858, 0.077264, 0.51636, 1.263, 2.5074");
+          values ("0.071933, 0.075275, 0.08329, 0.08451, 0.123097, 0.128773, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.163722, 0.163289, 0.164261, 0.164933, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.094279, 0.100242, 0.51636, 1.263, 2.5074");
+          values ("0.163722, 0.163289, 0.164261, 0.164933, 0.165692, 0.16707, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.116386, 0.117345, 0.119774, 0.126925, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.050706, 0.073858, 0.077264, 0.51636, 1.263, 2.5074");
+          values ("0.116386, 0.117345, 0.119774, 0.120092, 0.126925, 0.128773, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.14505, 0.144812, 0.151995, 0.154359, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.094279, 0.100242, 0.51636, 1.263, 2.5074");
+          values ("0.14505, 0.144812, 0.151995, 0.154359, 0.157132, 0.16707, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.116386, 0.117345, 0.119774, 0.126925, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.050706, 0.073858, 0.077264, 0.51636, 1.263, 2.5074");
+          values ("0.116386, 0.117345, 0.119774, 0.120092, 0.126925, 0.128773, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.51636, 1.263, 2.5074");
-          values ("0.163722, 0.163289, 0.164261, 0.164933, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.094279, 0.100242, 0.51636, 1.263, 2.5074");
+          values ("0.163722, 0.163289, 0.164261, 0.164933, 0.165692, 0.16707, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.098488, 0.107608, 0.124658, 0.21048, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075929, 0.126288, 0.132283, 0.51636, 1.263, 2.5074");
+          values ("0.098488, 0.107608, 0.124658, 0.126548, 0.21048, 0.220472, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.116066, 0.140265, 0.16497, 0.214074, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075929, 0.126288, 0.132283, 0.51636, 1.263, 2.5074");
+          values ("0.116066, 0.140265, 0.16497, 0.16716, 0.214074, 0.220472, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.126288, 0.51636, 1.263, 2.5074");
-          values ("0.116066, 0.140265, 0.16497, 0.214074, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075929, 0.126288, 0.132283, 0.51636, 1.263, 2.5074");
+          values ("0.116066, 0.140265, 0.16497, 0.16716, 0.214074, 0.220472, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.063322, 0.068902, 0.078118, 0.100898, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047571, 0.060539, 0.062732, 0.51636, 1.263, 2.5074");
+          values ("0.063322, 0.068902, 0.078118, 0.079285, 0.100898, 0.104553, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.161229, 0.160756, 0.161854, 0.1625, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.09569, 0.099295, 0.51636, 1.263, 2.5074");
+          values ("0.161229, 0.160756, 0.161854, 0.1625, 0.163858, 0.165492, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.087931, 0.090699, 0.095461, 0.102851, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047571, 0.060539, 0.062732, 0.51636, 1.263, 2.5074");
+          values ("0.087931, 0.090699, 0.095461, 0.096028, 0.102851, 0.104553, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.148261, 0.147435, 0.153495, 0.155093, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.09569, 0.099295, 0.51636, 1.263, 2.5074");
+          values ("0.148261, 0.147435, 0.153495, 0.155093, 0.159483, 0.165492, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.087931, 0.090699, 0.095461, 0.102851, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047571, 0.060539, 0.062732, 0.51636, 1.263, 2.5074");
+          values ("0.087931, 0.090699, 0.095461, 0.096028, 0.102851, 0.104553, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.51636, 1.263, 2.5074");
-          values ("0.161229, 0.160756, 0.161854, 0.1625, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.09569, 0.099295, 0.51636, 1.263, 2.5074");
+          values ("0.161229, 0.160756, 0.161854, 0.1625, 0.163858, 0.165492, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.083368, 0.088178, 0.095019, 0.113082, 0.206343, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069327, 0.123806, 0.129839, 0.51636, 1.263, 2.5074");
+          values ("0.083368, 0.088178, 0.095019, 0.113082, 0.115545, 0.206343, 0.216398, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.113134, 0.123647, 0.134316, 0.156019, 0.209625, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069327, 0.123806, 0.129839, 0.51636, 1.263, 2.5074");
+          values ("0.113134, 0.123647, 0.134316, 0.156019, 0.158381, 0.209625, 0.216398, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.123806, 0.51636, 1.263, 2.5074");
-          values ("0.113134, 0.123647, 0.134316, 0.156019, 0.209625, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069327, 0.123806, 0.129839, 0.51636, 1.263, 2.5074");
+          values ("0.113134, 0.123647, 0.134316, 0.156019, 0.158381, 0.209625, 0.216398, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -111,7 +111,7 @@ An aged netlist keeps the kit's subcircuit name and ports. Each shifted PMOS has
 
 `yagelib run` characterises every condition that a configuration lists after `fresh` on that condition's aged netlists, at every grid point of every arc and state, and writes its own Liberty file. Each point starts from a bracket of ±5 ps around the value of the condition before it in the list, plus the residual of its table, the difference between the two conditions that its finished neighbours give. A coarse grid of every other index value and the last runs first, each point waiting for the coarse points nearer the first corner. The points off the coarse grid in one axis then interpolate the residual between their coarse neighbours, and the points off it in both axes between those. The move is not flat across a table: a 36 mV shift moved recovery by 3 ps at the smallest slews and by 41 ps at the largest (run 703c7cf-625bf15e), because a slow ramp crosses a moved threshold later.
 
-A shift also moves the slew where a pulse width meets its own ramp, and the fresh index holds only the fresh meets. At reset_idle_100mv the low clock pulse of sg13g2_dfrbp_1 was bisected at 0.089569 ns and limited by its edges at the next index value, 0.51636 ns, so its table read about 190 ps at 0.1 ns where a direct run gives 175.4 ps. After the grid points of an aged condition, each pulse table therefore gains, for each state, the slew where its bisected width meets the ramp, found by bisection on the slew as the fresh refinement finds it, and every state is measured there. Such a slew is only in that condition's index, and the ageing report lists it. The moves of the ageing report are taken at the fresh index values only. `yagelib check grid` and `yagelib check results` check every condition's library on its own netlists, and `signoff/yagelib-aged.toml` gives each aged condition its own corner, with `unlike_kit` saying why the kit's fresh tables are not its reference.
+A shift also moves the slew where a pulse width meets its own ramp, and the fresh index holds only the fresh meets. In the aged libraries of run 703c7cf-625bf15e, the low clock pulse of sg13g2_dfrbp_1 was bisected at 0.089569 ns and limited by its edges at the next index value, 0.51636 ns, so at reset_idle_69mv its table read 180.24 ps at 0.09896 ns, where a direct run gives 166.72 ps (`yagelib check grid` of commit 311425c on those libraries). After the grid points of an aged condition, each pulse table therefore gains, for each state, the slew where its bisected width meets the ramp, found by bisection on the slew as the fresh refinement finds it, and every state is measured there. Such a slew is only in that condition's index, and the ageing report lists it. The moves of the ageing report are taken at the fresh index values only. `yagelib check grid` and `yagelib check results` check every condition's library on its own netlists, and `signoff/yagelib-aged.toml` gives each aged condition its own corner, with `unlike_kit` saying why the kit's fresh tables are not its reference.
 
 ## Surrogate
 

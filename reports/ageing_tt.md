@@ -1,6 +1,6 @@
 # NBTI ageing at the typical corner
 
-This report was written by `yagelib age` from run 6bd279c-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
+This report was written by `yagelib age` from run 9d3c917-e23b4a9e with the configuration `config/full.toml` and the conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every shift below scales with it.
 
 Each group holds the PMOS devices that are stressed in exactly the same static states, a device being stressed where its gate sits more than half the supply below the higher of its source and drain. The shift of a group is A (beta t / 10 years)^(1/4), where beta is its stress probability.
 
@@ -327,9 +327,9 @@ recovery (d1_clocked) along the series, against the 3 ps that each step must pas
 
 ## Directly measured aged libraries
 
-Each condition below was characterised by `config/aged.toml` (fresh from run 6bd279c-625bf15e) at every grid point of every arc and state on its aged netlists, and written as its own Liberty file. The move of each arc's unconditional table, the worst state at each point, is taken from fresh at every grid point, in ps. `signoff run signoff/yagelib-aged.toml` read these libraries and gave the verdict PASS.
+Each condition below was characterised by `config/aged.toml` (fresh from run 847f52d-625bf15e) at every grid point of every arc and state on its aged netlists, and written as its own Liberty file. The move of each arc's unconditional table, the worst state at each point, is taken from fresh at every grid point, in ps. `signoff run signoff/yagelib-aged.toml` read these libraries and gave the verdict PASS.
 
-### reset_idle_36mv (run 6bd279c-625bf15e, 0 ngspice runs and 6508 answered from the cache)
+### reset_idle_36mv (run 847f52d-625bf15e, 7187 ngspice runs and 0 answered from the cache)
 
 | cell | arc | least | median | greatest | points | failed |
 |---|---|---|---|---|---|---|
@@ -344,7 +344,7 @@ Each condition below was characterised by `config/aged.toml` (fresh from run 6bd
 | sg13g2_dfrbpq_2 | removal | -39.73 | -4.98 | +2.04 | 100 | 0 |
 | sg13g2_dfrbpq_2 | reset_b_pulse | +0.00 | +1.52 | +1.70 | 8 | 0 |
 
-### reset_idle_69mv (run 6bd279c-625bf15e, 0 ngspice runs and 6515 answered from the cache)
+### reset_idle_69mv (run 847f52d-625bf15e, 7294 ngspice runs and 0 answered from the cache)
 
 | cell | arc | least | median | greatest | points | failed |
 |---|---|---|---|---|---|---|
@@ -359,7 +359,7 @@ Each condition below was characterised by `config/aged.toml` (fresh from run 6bd
 | sg13g2_dfrbpq_2 | removal | -74.69 | -9.30 | +3.67 | 100 | 0 |
 | sg13g2_dfrbpq_2 | reset_b_pulse | +0.00 | +2.89 | +3.33 | 8 | 0 |
 
-### reset_idle_100mv (run 6bd279c-625bf15e, 0 ngspice runs and 6515 answered from the cache)
+### reset_idle_100mv (run 847f52d-625bf15e, 7334 ngspice runs and 0 answered from the cache)
 
 | cell | arc | least | median | greatest | points | failed |
 |---|---|---|---|---|---|---|
@@ -373,6 +373,29 @@ Each condition below was characterised by `config/aged.toml` (fresh from run 6bd
 | sg13g2_dfrbpq_2 | recovery | +2.04 | +16.21 | +111.81 | 100 | 0 |
 | sg13g2_dfrbpq_2 | removal | -106.35 | -13.13 | +5.04 | 100 | 0 |
 | sg13g2_dfrbpq_2 | reset_b_pulse | +0.00 | +4.26 | +4.90 | 8 | 0 |
+
+Each aged pulse table gains the slews where its own widths meet the ramp, found by bisection on the slew as the fresh index found its meets, because a shift moves them between fresh index values.
+
+| condition | cell | arc | slews added (ns) |
+|---|---|---|---|
+| reset_idle_36mv | sg13g2_dfrbp_1 | clock_high | 0.049965, 0.075561 |
+| reset_idle_36mv | sg13g2_dfrbp_1 | clock_low | 0.095316 |
+| reset_idle_36mv | sg13g2_dfrbp_1 | reset_b_pulse | 0.075129, 0.129285 |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | clock_high | 0.04715, 0.061416 |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | clock_low | 0.089539, 0.093534 |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | reset_b_pulse | 0.068025, 0.126823 |
+| reset_idle_69mv | sg13g2_dfrbp_1 | clock_high | 0.050706, 0.077264 |
+| reset_idle_69mv | sg13g2_dfrbp_1 | clock_low | 0.094279, 0.100242 |
+| reset_idle_69mv | sg13g2_dfrbp_1 | reset_b_pulse | 0.075929, 0.132283 |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | clock_high | 0.047571, 0.062732 |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | clock_low | 0.09569, 0.099295 |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | reset_b_pulse | 0.069327, 0.129839 |
+| reset_idle_100mv | sg13g2_dfrbp_1 | clock_high | 0.051446, 0.078967 |
+| reset_idle_100mv | sg13g2_dfrbp_1 | clock_low | 0.099509, 0.106809 |
+| reset_idle_100mv | sg13g2_dfrbp_1 | reset_b_pulse | 0.077527, 0.13528 |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | clock_high | 0.047992, 0.064049 |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | clock_low | 0.100902, 0.105054 |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | reset_b_pulse | 0.070194, 0.131348 |
 
 ## OpenSTA along the series
 
