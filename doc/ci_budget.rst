@@ -166,6 +166,52 @@ characterisation alone took 1532 s and 1943 s, with the same 886 points, while t
 cores were quiet. The later run passed the 50 minute plan, though not the 60 minute limit, so the
 CI sample must shrink by count when the surrogate's points are planned into it.
 
+sg13g2_dfrbp_1 alone
+--------------------
+
+The CI sample now holds sg13g2_dfrbp_1 fresh only, and ``signoff/pending`` gives sg13g2_dfrbpq_2
+the row ``ci:sg13g2_dfrbpq_2``. The run of commit f3884e1 (run ``f3884e1-717acd21``) measured these
+times on a quiet machine, 57.5 minutes in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - install
+     - 67
+   * - characterise (442 points, 3388 runs in 207 rounds)
+     - 1622
+   * - tests
+     - 902
+   * - grid check (40 table values)
+     - 179
+   * - tool checks
+     - 2
+   * - results check
+     - 388
+   * - pending check
+     - 2
+   * - ``signoff run``, 14 planted faults included
+     - 281
+   * - reports
+     - 5
+   * - total
+     - 3448
+
+That is under the 60 minute limit but past the 50 minute plan. The run of commit 5e232e1 (run ``5e232e1-717acd21``) took
+4068 s while the machine's other six cores ran fits and an aged build, with 1822 s of
+characterisation and 1089 s of tests.
+
+Halving the sample did not halve the characterisation. Its 442 points took 1622 s, while both
+flops took 1532 to 1943 s for 886 points in runs of the same code. A point of a 10 by 10 table waits
+for the points nearer its first corner, so the 207 rounds are set by the depth of the first tables
+and not by the number of cells, and each round lasts as long as its longest batch. The half-step
+test of the latch and the set-and-reset flop, whose cells CI does not characterise, took about 9
+of the 15 minutes of tests, because none of its runs is in the cache. ``signoff/pending`` holds the
+row ``ci:budget`` until CI is back under 50 minutes. The lever is the number of rounds, not the
+number of cells, so no bound or check is cut for it.
+
 The surrogate's sample
 ----------------------
 
