@@ -204,11 +204,12 @@ That is under the 60 minute limit but past the 50 minute plan. The run of commit
 characterisation and 1089 s of tests.
 
 Halving the sample did not halve the characterisation. Its 442 points took 1622 s, while both
-flops took 1532 to 1943 s for 886 points in runs of the same code. A point of a 10 by 10 table waits
+flops took 1532 to 1943 s for 886 points in the runs of commits 884d58b and 6031014. A point of a 10 by 10 table waits
 for the points nearer its first corner, so the 207 rounds are set by the depth of the first tables
 and not by the number of cells, and each round lasts as long as its longest batch. The half-step
 test of the latch and the set-and-reset flop, whose cells CI does not characterise, took about 9
-of the 15 minutes of tests, because none of its runs is in the cache. ``signoff/pending`` holds the
+minutes of the 15 minutes of tests in run ``f3884e1-717acd21``, read from the times of its run
+folders, because none of its runs is in the cache. ``signoff/pending`` holds the
 row ``ci:budget`` until CI is back under 50 minutes. The lever is the number of rounds, not the
 number of cells, so no bound or check is cut for it.
 

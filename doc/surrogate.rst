@@ -191,11 +191,12 @@ is until then.
 
 The first state of reset_b_pulse has only two bisected fresh slews, 0.0186 and 0.046064 ns, so its
 width above them follows a line through two far points, and at 0.068214 ns it missed by 7.97 ps.
-The writer's meets of the low clock pulse in its data-high state came out 5 to 10 ps of slew early
-at reset_idle_69mv, reset_idle_100mv and clock_parked_low, because the aged width rises faster
-near the fresh meet than the move at the last bisected slew, and ``yagelib check grid`` left
-clock_low out of those three libraries with errors of 8.98, 10.93 and 9.20 ps against 7.64, 8.04
-and 7.71 ps.
+The lower of the two meets that the writer gave the low clock pulse came out early, because the
+aged width rises faster near the fresh meet than the move at the last bisected slew. At
+reset_idle_100mv it lay at 0.089871 ns, where the direct build of run ``847f52d-625bf15e`` found
+0.099509 ns. In run ``a70b453-aa656da5``, ``yagelib check grid`` left clock_low out of the
+reset_idle_69mv, reset_idle_100mv and clock_parked_low libraries with errors of 8.98, 10.93 and
+9.20 ps against 7.64, 8.04 and 7.71 ps just below that meet.
 
 First fits of sg13g2_dfrbp_1
 ----------------------------

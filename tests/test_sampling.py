@@ -554,3 +554,10 @@ def test_missing_fit_file_fails(tmp_path):
     with pytest.raises(SamplingError, match="cannot read the fit") as raised:
         load_fit(tmp_path / "absent.json")
     print(raised.value)
+
+
+def test_fresh_row_without_its_edge_flag_fails():
+    rows = [{"cell": "c", "arc": "clock_high", "state": "s", "point": [0.0186], "value": 0.069}]
+
+    with pytest.raises(SamplingError, match="limited by its edges"):
+        fresh_table(rows, "c", "clock_high", "s")

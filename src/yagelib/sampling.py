@@ -37,9 +37,13 @@ def fresh_table(rows, cell, arc, state):
             raise SamplingError(f"{cell} {arc} {state} has no fresh value at {row['point']}: {row.get('error')}")
         try:
             value = _finite(row["value"], f"{cell} {arc} {state} at {row['point']}")
+            limited = row["edge_limited"]
         except SurrogateError as error:
             raise SamplingError(str(error)) from None
-        table[tuple(row["point"])] = (value, bool(row.get("edge_limited")))
+        except KeyError:
+            raise SamplingError(f"{cell} {arc} {state} at {row['point']} does not say whether it is limited by its "
+                                "edges") from None
+        table[tuple(row["point"])] = (value, bool(limited))
     if not table:
         raise SamplingError(f"the fresh results hold no table of {cell} {arc} {state}")
     return table
