@@ -358,14 +358,65 @@ def test_failed_prior_point_starts_from_its_own_bracket(kit_cell, header, schedu
     assert task.search.value is not None
 
 
+# narrow a predicted bracket by the misses of finished neighbours
+TABLE = (CELL, "recovery", "d1_clocked")
+MIDDLE = (0.51636, 0.51636)
+
+
+def span_with(kit_cell, header, misses):
+    scheduler = characterise.Scheduler([kit_cell], header)
+    for table, point, miss in misses:
+        scheduler.misses.setdefault(table, {})[point] = miss
+    return scheduler.span(TABLE, MIDDLE)
+
+
+@pytest.mark.parametrize("misses, span", [
+    ([], characterise.SPAN),
+    ([(0.0186, 0.0186, 0.00001)], characterise.SPAN),
+    ([(0.0186, 0.0186, 0.00005), (0.0186, 0.51636, 0.0003)], 0.0006),
+    ([(0.0186, 0.0186, 0.0003), (0.0186, 0.51636, 0.00005)], 0.0006),
+    ([(0.0186, 0.0186, 0.0001), (1.263, 1.263, 0.0001)], characterise.LEAST_SPAN),
+    ([(0.0186, 0.0186, 0.00013), (1.263, 1.263, 0.0001)], 0.00026),
+    ([(0.0186, 0.0186, 0.0024), (1.263, 0.0186, 0.0001)], 0.0048),
+    ([(0.0186, 0.0186, 0.0026), (1.263, 0.0186, 0.0001)], characterise.SPAN),
+    ([(0.0186, 0.0186, 0.0001), (0.0186, 0.51636, 0.0001), (2.5074, 0.51636, 0.004)], characterise.LEAST_SPAN),
+], ids=["none", "one_neighbour", "larger_second", "larger_first", "least", "just_past_least", "just_inside_most",
+        "just_past_most", "two_steps_away"])
+def test_span_from_the_misses_of_neighbours(kit_cell, header, misses, span):
+    entries = [(TABLE, (constrained, related), miss) for constrained, related, miss in misses]
+
+    found = span_with(kit_cell, header, entries)
+
+    print(f"misses {[round(miss * 1e3, 3) for *_, miss in misses]} ps: span {found * 1e3:.3f} ps")
+    assert found == pytest.approx(span)
+
+
+def test_span_ignores_other_tables(kit_cell, header):
+    other = (CELL, "recovery", "d1_quiet")
+    entries = [(other, (0.0186, 0.0186), 0.0001), (other, (0.0186, 0.51636), 0.0001)]
+
+    assert span_with(kit_cell, header, entries) == characterise.SPAN
+
+
+def test_later_points_start_from_narrow_brackets(scheduled):
+    runner, tasks = scheduled
+    narrow = [task for task in tasks if task.search.fallback is not None
+              and task.search.high - task.search.low < 2 * characterise.SPAN - 1e-12]
+    print(f"{len(narrow)} of {len(tasks)} points started from a bracket narrower than +-5 ps")
+    assert narrow
+
+
 # split a round into batches
 @pytest.mark.parametrize("counts, workers, sizes", [
-    ({("a", "deck"): 20}, 2, [8, 8, 4]),
-    ({("a", "deck"): 8}, 2, [4, 4]),
+    ({("a", "deck"): 20}, 2, [4, 4, 4, 4, 2, 2]),
+    ({("a", "deck"): 30}, 2, [8, 6, 4, 4, 4, 4]),
+    ({("a", "deck"): 8}, 2, [2, 2, 1, 1, 1, 1]),
     ({("a", "deck"): 3}, 6, [1, 1, 1]),
-    ({("a", "deck"): 1, ("b", "deck"): 7}, 2, [7, 1]),
-    ({("a", "deck"): 5, ("b", "deck"): 1}, 4, [2, 2, 1, 1]),
-], ids=["long_group", "one_group_two_workers", "fewer_runs_than_workers", "unequal_groups", "split_the_longest"])
+    ({("a", "deck"): 1, ("b", "deck"): 7}, 2, [2, 2, 1, 1, 1, 1]),
+    ({("a", "deck"): 7, ("b", "deck"): 1}, 2, [2, 2, 1, 1, 1, 1]),
+    ({("a", "deck"): 5, ("b", "deck"): 1}, 4, [1, 1, 1, 1, 1, 1]),
+], ids=["long_group", "spread_reached", "one_group_two_workers", "fewer_runs_than_workers", "unequal_groups",
+        "unequal_groups_reversed", "split_to_single_runs"])
 def test_batches_keep_every_run_and_fill_the_workers(counts, workers, sizes):
     misses = {key: [f"{key[0]}{index}" for index in range(count)] for key, count in counts.items()}
 

@@ -17,9 +17,20 @@ BRACKET = (-1.0, 1.0)
 PULSE_SPAN = 2.0
 NOMINAL_AHEAD = 1.0
 
-# A predicted bracket is +-5 ps wide. One that misses is widened as any other, and after three
-# widenings the search starts again from the arc's own bracket.
+# A predicted bracket is +-5 ps wide at most. One that misses is widened as any other, and after
+# three widenings the search starts again from the arc's own bracket.
 SPAN = 0.005
+
+# A point whose finished neighbours (within one index step on every axis) missed their own
+# predictions by little takes twice their largest miss, but never less than +-0.25 ps. A later
+# state follows its first state closely, while the first state's planes miss most where the table
+# bends, so the bracket follows the misses nearby rather than one width for every table.
+LEAST_SPAN = 0.00025
+SPAN_MARGIN = 2.0
+SPAN_NEIGHBOURS = 2
+
+# Batches a worker in a round, where there are runs enough
+SPREAD = 3
 
 # Removal starts from 20 ps past minus recovery at the same point until a neighbour has finished,
 # because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
@@ -101,14 +112,15 @@ def new_task(cell, arc, state, point, header, around=None, span=SPAN):
 
 
 def split_batches(misses, workers):
-    """Batches of at most BATCH runs of one deck, split further until every worker has one where
-    there are runs enough, and longest first. A round lasts as long as its longest batch, so a
-    worker left idle while another runs eight points doubles the round."""
+    """Batches of at most BATCH runs of one deck, split further until every worker has SPREAD of
+    them where there are runs enough, and longest first. A round lasts as long as its busiest
+    worker, and the workers take the next batch as each comes free, so short batches at the end of
+    a round fill the gaps that long ones leave."""
     batches = []
     for group, entries in misses.items():
         for start in range(0, len(entries), BATCH):
             batches.append((group, entries[start:start + BATCH]))
-    while len(batches) < workers:
+    while len(batches) < SPREAD * workers:
         longest = max(batches, key=lambda batch: len(batch[1]), default=None)
         if longest is None or len(longest[1]) < 2:
             break
@@ -341,8 +353,8 @@ def table_plans(cell, header, points_of=None):
 
 class Scheduler:
     """Starts each grid point once a prediction for it can be made, so that most points start
-    from a bracket of +-5 ps. A point whose prediction can never be made, because the points it
-    waits for failed, starts from the arc's own bracket."""
+    from a bracket of +-0.25 to +-5 ps. A point whose prediction can never be made, because the
+    points it waits for failed, starts from the arc's own bracket."""
 
     def __init__(self, cells, header, only=None, prior=None):
         """only, where given, maps (arc name, state name) to the points of the only tables to run.
@@ -364,13 +376,30 @@ class Scheduler:
                     self.points[table] = grid(header, arc, cell) if only is None else list(only[(arc.name, state.name)])
                     self.waiting += [(cell, arc, state, point) for point in self.points[table]]
         self.values = {}
+        self.centres = {}
+        self.misses = {}
         self.started = []
 
     def _record(self, tasks):
         for task in tasks:
             if task.done:
                 key = (task.cell.name, task.arc.name, task.state.name, task.point)
-                self.values[key] = task.search.value if task.error is None else None
+                value = task.search.value if task.error is None else None
+                self.values[key] = value
+                centre = self.centres.get(key)
+                if centre is not None and value is not None:
+                    self.misses.setdefault(key[:3], {})[task.point] = abs(value - centre)
+
+    def span(self, table, point):
+        """Half-width of a point's predicted bracket, from the misses of its finished neighbours."""
+        points = self.points[table]
+        axes = [sorted({other[axis] for other in points}) for axis in range(len(point))]
+        position = [axis.index(coordinate) for axis, coordinate in zip(axes, point)]
+        near = [miss for other, miss in self.misses.get(table, {}).items()
+                if all(abs(axis.index(coordinate) - at) <= 1 for axis, coordinate, at in zip(axes, other, position))]
+        if len(near) < SPAN_NEIGHBOURS:
+            return SPAN
+        return min(SPAN, max(LEAST_SPAN, SPAN_MARGIN * max(near)))
 
     @staticmethod
     def _order(point, axes):
@@ -473,7 +502,9 @@ class Scheduler:
             if kind == "own":
                 started.append(new_task(cell, arc, state, point, self.header))
             else:
-                started.append(new_task(cell, arc, state, point, self.header, around=value))
+                table = (cell.name, arc.name, state.name)
+                started.append(new_task(cell, arc, state, point, self.header, around=value, span=self.span(table, point)))
+                self.centres[(*table, point)] = value
         self.started += started
         return started
 
