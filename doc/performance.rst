@@ -6,7 +6,8 @@ the runs of one point. Five changes cut it. ngspice's own truncation-error contr
 step instead of a forced small step, and each point is set by ``alter`` instead of ``alterparam``
 and ``reset``. Each worker keeps an ngspice session in pipe mode for every deck it runs, so the
 kit's models are parsed once per worker and deck and not once per batch. Most points start from
-a predicted bracket of +-5 ps, and the search runs an end of its bracket only once the interval
+a predicted bracket of at most +-5 ps, narrowed to twice the largest miss of the finished
+neighbours' own predictions, and the search runs an end of its bracket only once the interval
 that touches it has shrunk to an eighth of the bracket. The reference edge of recovery and
 removal is also placed closer to the preset, so that the largest slews no longer leave up to
 4 ns of idle run before the ramps.

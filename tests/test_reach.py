@@ -4,7 +4,9 @@ import pytest
 
 from yagelib import cells, stress
 from yagelib.ageing import Condition
+from yagelib.checks.unseen import SEED as UNSEEN_SEED
 from yagelib.reach import HIGH, LOW, Reach, ReachError, scale_mv
+from yagelib.sampling import FIT_SEED
 
 AXIS = (0.0186, 0.2, 0.51636, 1.263, 2.5074)
 PINS = ("CLK", "D", "RESET_B")
@@ -231,3 +233,18 @@ def test_pulse_draws_take_one_slew():
     draws = made_up_reach().draw(8, 1, [AXIS])
     print([draw.slews for draw in draws])
     assert all(len(draw.slews) == 1 and draw.slews[0] in AXIS for draw in draws)
+
+
+@pytest.mark.parametrize("count", [16, 64])
+@pytest.mark.parametrize("seed", [FIT_SEED, UNSEEN_SEED], ids=["fit_seed", "unseen_seed"])
+@pytest.mark.parametrize("axes", [[AXIS, AXIS], [AXIS]], ids=["two_slews", "one_slew"])
+def test_each_half_spreads_over_both_halves_of_every_axis(axes, seed, count):
+    draws = made_up_reach().draw(count, seed, axes, on_index=False)
+    for name, half in (("conditions", draws[::2]), ("uniform", draws[1::2])):
+        columns = [[draw.slews[position] for draw in half] for position in range(len(axes))]
+        columns.append([draw.scale_mv for draw in half])
+        middles = [(axis[0] + axis[-1]) / 2 for axis in axes] + [50.0]
+        for position, (column, middle) in enumerate(zip(columns, middles)):
+            lower = sum(value < middle for value in column)
+            print(f"seed {seed}, {name} half, dimension {position}: {lower} of {len(column)} in the lower half")
+            assert len(column) / 4 <= lower <= 3 * len(column) / 4

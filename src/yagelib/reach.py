@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
 from scipy.stats import qmc
 
 from .ageing import DOMAIN_MV, EXPONENT, REFERENCE_YEARS
@@ -77,18 +78,27 @@ class Reach:
         return self.shifts(vector, scale)
 
     def draw(self, count, seed, slew_axes, skip=0, on_index=True):
-        """Draws from a scrambled Sobol stream. Every other draw sits at a condition's probability
+        """Draws from scrambled Sobol streams. Every other draw sits at a condition's probability
         vector, the conditions taken in turn, and the others draw every probability uniformly
         between LOW and HIGH. On the index, each slew is one of its axis's values, otherwise it
-        lies anywhere between the axis's ends."""
+        lies anywhere between the axis's ends.
+
+        Each half takes consecutive points of its own stream. Consecutive points of one Sobol
+        stream fall in opposite halves of every dimension, so alternate points of a single stream
+        gave the uniform half of the fit only the fast half of the clock slew axis, and the unseen
+        check's uniform half only the slow half."""
         if count < 1 or skip < 0:
             raise ReachError(f"cannot draw {count} points after {skip}")
-        dimensions = len(slew_axes) + 1 + len(self.pins)
-        power = max(0, math.ceil(math.log2(skip + count)))
-        units = qmc.Sobol(d=dimensions, scramble=True, seed=seed).random_base2(power)[skip:skip + count]
+        numbers = range(skip, skip + count)
+        length = (skip + count + AT_CONDITIONS - 1) // AT_CONDITIONS
+        power = max(0, math.ceil(math.log2(length)))
+        streams = [qmc.Sobol(d=len(slew_axes) + 1 + len(self.pins), scramble=True,
+                             seed=np.random.default_rng([seed, half])).random_base2(power)
+                   for half in range(AT_CONDITIONS)]
         vectors = self.vectors()
         draws = []
-        for number, unit in enumerate(units, start=skip):
+        for number in numbers:
+            unit = streams[number % AT_CONDITIONS][number // AT_CONDITIONS]
             slews = []
             for axis, value in zip(slew_axes, unit):
                 if on_index:
