@@ -204,14 +204,53 @@ That is under the 60 minute limit but past the 50 minute plan. The run of commit
 characterisation and 1089 s of tests.
 
 Halving the sample did not halve the characterisation. Its 442 points took 1622 s, while both
-flops took 1532 to 1943 s for 886 points in the runs of commits 884d58b and 6031014. A point of a 10 by 10 table waits
-for the points nearer its first corner, so the 207 rounds are set by the depth of the first tables
-and not by the number of cells, and each round lasts as long as its longest batch. The half-step
-test of the latch and the set-and-reset flop, whose cells CI does not characterise, took about 9
-minutes of the 15 minutes of tests in run ``f3884e1-717acd21``, read from the times of its run
-folders, because none of its runs is in the cache. ``signoff/pending`` holds the
-row ``ci:budget`` until CI is back under 50 minutes. The lever is the number of rounds, not the
-number of cells, so no bound or check is cut for it.
+flops took 1532 to 1943 s for 886 points in the runs of commits 884d58b and 6031014. The results of
+run ``f3884e1-717acd21`` record 2830 s of batch wall time over its 1622 s on two workers, so both
+workers ran ngspice for 87% of the characterisation, and its 3388 runs, not the wait for
+neighbouring points, set its time. The half-step test of the latch and the set-and-reset flop,
+whose cells CI does not characterise, took about 9 minutes of the 15 minutes of tests in run
+``f3884e1-717acd21``, read from the times of its run folders, because none of its runs is in the
+cache. No bound or check was cut for it.
+
+Narrowed brackets
+-----------------
+
+The predicted brackets now narrow to twice the misses of their finished neighbours, and a round's
+runs are spread over three batches a worker (``doc/performance.rst``). The half-step test of the
+latch and the set-and-reset flop searches again at half the step from its first search's last
+bracket, as the half-step test of sg13g2_dfrbp_1 does, and no longer searches both steps from
+the arc's own bracket. The run of commit 0d1b79f (run ``0d1b79f-717acd21``) measured these times,
+44.0 minutes in all, while other work used up to four of the machine's other cores for about
+five minutes of the characterisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - install
+     - 65
+   * - characterise (442 points, 2510 runs in 202 rounds)
+     - 1205
+   * - tests
+     - 568
+   * - grid check
+     - 138
+   * - tool checks
+     - 1
+   * - results check
+     - 373
+   * - pending check
+     - 1
+   * - ``signoff run``, 14 planted faults included
+     - 284
+   * - reports
+     - 5
+   * - total
+     - 2640
+
+CI is back under the 50 minute plan. The characterisation made 26% fewer runs than in run
+``f3884e1-717acd21``, and both workers ran ngspice for 94% of it, against 87%.
 
 The surrogate's sample
 ----------------------

@@ -116,6 +116,54 @@ moved by more than 0.08 ps from that run. ``reports/fresh_tt.md`` compares it wi
 The plan's mean of 10 runs per bisected point is met. A bisected pulse has few bisected
 neighbours, because most pulse points are limited by their edges.
 
+Narrowed brackets
+-----------------
+
+A point's predicted bracket is twice the largest miss of the finished points within one index step
+on every axis, once two of them exist, and lies between +-0.25 ps and +-5 ps. A later state
+follows its first state within a fraction of a picosecond, while the planes of a first state
+miss by several picoseconds where the table bends, so the bracket follows the misses nearby. A
+round's runs are also spread over three batches a worker where there are runs enough, so that
+short batches fill the gaps at the end of a round.
+
+CI characterised sg13g2_dfrbp_1 with both changes in run ``0d1b79f-717acd21``, against run
+``f3884e1-717acd21`` before them, each on two cores with an empty cache. No value moved by more
+than 0.085 ps.
+
+.. list-table:: Runs per bisected point of sg13g2_dfrbp_1 on two cores
+   :header-rows: 1
+
+   * - arc and state
+     - run f3884e1-717acd21
+     - run 0d1b79f-717acd21
+   * - recovery, clocked history
+     - 8.76
+     - 8.06
+   * - recovery, quiet history
+     - 8.00
+     - 4.66
+   * - removal, clocked history
+     - 7.15
+     - 5.80
+   * - removal, quiet history
+     - 7.00
+     - 3.61
+   * - pulses, both states
+     - 14.3 to 17.7
+     - 14.3 to 17.7
+   * - all 442 points, runs
+     - 3388
+     - 2510
+   * - rounds
+     - 207
+     - 202
+   * - share of the time that both workers ran ngspice
+     - 87%
+     - 94%
+   * - characterisation, s
+     - 1621
+     - 1203
+
 Step control
 ------------
 
