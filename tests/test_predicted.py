@@ -32,14 +32,18 @@ REMOVAL = {
     2.5074: (-0.1452, -0.1405, -0.1337, -0.1241),
 }
 
-# Fresh high clock pulses (ns). The slowest width of capture1 is its ramp, so its last bisected
-# slew is 1.263 ns, and capture0 is bisected everywhere.
-CAPTURE1 = {(0.0186,): 0.069, (0.2,): 0.41, (0.51636,): 0.95, (1.263,): 2.13, (2.5074,): 4.179}
-CAPTURE0 = {(0.0186,): 0.072, (0.2,): 0.43, (0.51636,): 0.98, (1.263,): 2.2, (2.5074,): 4.31}
+# Fresh high clock pulses (ns). capture1 meets its ramp at 1.6 ns, where its width is the ramp, as
+# is its slowest, so its last bisected slew is 1.263 ns. capture0 is bisected everywhere.
+CAPTURE1 = {(0.0186,): 0.069, (0.2,): 0.41, (0.51636,): 0.95, (1.263,): 2.13, (1.6,): 1.6 / FRACTION,
+            (2.5074,): 4.179}
+CAPTURE1_LIMITED = ((1.6,), (2.5074,))
+CAPTURE0 = {(0.0186,): 0.072, (0.2,): 0.43, (0.51636,): 0.98, (1.263,): 2.2, (1.6,): 2.75, (2.5074,): 4.31}
 
-# A capture1 whose last bisected slew is 0.51636 ns, so that its meet falls inside the interval
-# from 0.51636 to 1.263 ns of capture0
-EARLY = {(0.0186,): 0.069, (0.2,): 0.3638, (0.51636,): 0.87, (1.263,): 2.105, (2.5074,): 4.179}
+# A capture1 whose last bisected slew is 0.51636 ns and whose fresh meet is 0.6 ns, so that its
+# aged meet falls inside the interval from 0.51636 to 1.263 ns of capture0
+EARLY = {(0.0186,): 0.069, (0.2,): 0.3638, (0.51636,): 0.87, (0.6,): 0.6 / FRACTION, (1.263,): 2.105,
+         (2.5074,): 4.179}
+EARLY_LIMITED = ((0.6,), (1.263,), (2.5074,))
 
 
 class LineFit:
@@ -88,7 +92,7 @@ def fresh_rows(arc, state, table):
             for point, (value, limited) in table.items()]
 
 
-def pulse_fits(widths=CAPTURE1, limited=((2.5074,),)):
+def pulse_fits(widths=CAPTURE1, limited=CAPTURE1_LIMITED):
     """Two states of one pulse arc. capture1 moves by 2 + 1.5 slew + 0.04 strong + 0.01 weak ps and
     capture0 by 1 + 0.5 slew + 0.02 strong + 0.03 weak ps."""
     first = pulse_table(widths, limited=limited)
@@ -175,7 +179,8 @@ def test_pulse_above_its_meet_is_its_ramp():
     found = row_at(condition_rows(fits, rows, {CELL: SHIFTS}, FRACTION, "made_up_condition"), "clock_high",
                    "capture1", (2.5074,))
 
-    # The line through 0.95 and 2.13 ns gives 4.0967 ns + 6.0945 ps at 2.5074 ns, under the 4.179 ns ramp
+    # The line from 2.13 ns at 1.263 ns to the 2.6666667 ns ramp at 1.6 ns gives 4.1116855 ns + 6.0945 ps
+    # at 2.5074 ns, under the 4.179 ns ramp
     print(f"capture1 at 2.5074 ns: written {found['value']:.7f} ns, limited {found['edge_limited']}")
     assert found["value"] == pytest.approx(2.5074 / FRACTION, abs=1e-12)
     assert found["edge_limited"] is True
@@ -197,16 +202,16 @@ def test_width_within_a_hundredth_of_a_picosecond_of_its_ramp_is_limited(move_ps
 
 
 # meets with the ramp
-@pytest.mark.parametrize("strong, expected", [(50.0, 1.6235031), (40.0, 1.6188656)],
+@pytest.mark.parametrize("strong, expected", [(50.5, 1.6824235), (40.0, 1.6767619)],
                          ids=["meet_rounded_down", "meet_rounded_up"])
 def test_meet_between_index_values_joins_every_state(strong, expected):
     fits, rows = pulse_fits()
     shifts = {**SHIFTS, "strong": strong}
 
-    # The line through 0.95 ns at 0.51636 ns and 2.13 ns at 1.263 ns rises by 1.18 / 0.74664 per
-    # ns. At 50 mV its move at 1.263 ns is 6.0945 ps, and 2.1360945 + 1.5804136 (s - 1.263) = s / 0.6
-    # gives s = 1.6235031 ns. At 40 mV the move is 5.6945 ps and s = 1.6188656 ns.
-    slope = 1.18 / 0.74664
+    # The line from 2.13 ns at 1.263 ns to the 2.6666667 ns ramp at 1.6 ns rises by 0.5366667 / 0.337
+    # per ns. At 50.5 mV its move at 1.263 ns is 6.1145 ps, and 2.1361145 + 1.5924827 (s - 1.263) =
+    # s / 0.6 gives s = 1.6824235 ns. At 40 mV the move is 5.6945 ps and s = 1.6767619 ns.
+    slope = (1.6 / FRACTION - 2.13) / 0.337
     move = (2 + 1.5 * 1.263 + 0.04 * strong + 0.2) * 1e-3
     assert 2.13 + move + slope * (expected - 1.263) == pytest.approx(expected / FRACTION, abs=1e-6)
 
@@ -217,7 +222,7 @@ def test_meet_between_index_values_joins_every_state(strong, expected):
     print(f"strong {strong} mV: meet at {slew} ns, hand solution {expected} ns, rows there "
           f"{[(row['state'], round(row['value'], 7), row['edge_limited']) for row in at_meet]}")
     assert slew == pytest.approx(expected, abs=1e-6)
-    assert 1.263 < slew < 2.5074
+    assert 1.6 < slew < 2.5074
     assert sorted(row["state"] for row in at_meet) == ["capture0", "capture1"]
     assert meets_of(found, rows) == {(CELL, "clock_high"): [slew]}
 
@@ -228,10 +233,11 @@ def test_meet_between_index_values_joins_every_state(strong, expected):
 
 
 @pytest.mark.parametrize("widths, limited, slew, expected", [
-    # 2.2 + 2.11 * 0.360503 / 1.2444 ns, plus 1 + 0.8117515 + 1 + 0.6 ps
-    (CAPTURE1, ((2.5074,),), 1.623503, 2.8112675 + 3.4117515e-3),
-    # 0.98 + 1.22 * 0.215864 / 0.74664 ns, plus 1 + 0.366112 + 1 + 0.6 ps
-    (EARLY, ((1.263,), (2.5074,)), 0.732224, 1.332719 + 2.966112e-3),
+    # 2.75 + 1.56 * 0.082154 / 0.9074 ns, plus 1 + 0.841077 + 1 + 0.6 ps
+    (CAPTURE1, CAPTURE1_LIMITED, 1.682154, 2.8912390 + 3.441077e-3),
+    # 0.98 + 1.22 * 0.127903 / 0.74664 ns, plus 1 + 0.3221315 + 1 + 0.6 ps, at the meet of
+    # 0.87 + 4.97454e-3 + 0.13 / 0.08364 (s - 0.51636) = s / 0.6
+    (EARLY, EARLY_LIMITED, 0.644263, 1.1889918 + 2.9221315e-3),
 ], ids=["last_interval", "inner_interval"])
 def test_other_state_at_a_meet_reads_its_own_table(widths, limited, slew, expected):
     fits, rows = pulse_fits(widths, limited)
@@ -248,7 +254,8 @@ def test_other_state_at_a_meet_reads_its_own_table(widths, limited, slew, expect
 def test_width_steeper_than_its_ramp_never_meets():
     fits, _ = pulse_fits()
 
-    # capture0 rises by 2.11 / 1.2444 = 1.6956 per ns over its last interval, steeper than 1 / 0.6
+    # capture0 has no limited width, and rises by 1.56 / 0.9074 = 1.7192 per ns over its last
+    # interval, steeper than 1 / 0.6
     found = meet(fits[(CELL, "clock_high", "capture0")], SHIFTS, FRACTION)
 
     print(f"capture0: meet {found}")

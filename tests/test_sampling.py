@@ -422,12 +422,16 @@ def test_recovery_table_short_of_a_point_fails(header):
 SHIFTS = {"strong": 50.0, "weak": 20.0}
 
 
-def pulse_fit():
-    """A pulse fit of hand numbers. The fresh widths all differ and the slowest is its ramp, so the
-    last bisected slew is 1.263 ns. The move is 2 + 1.5 slew + 0.04 strong + 0.01 weak ps, which is
-    4.2 + 1.5 slew ps at SHIFTS."""
-    fresh = pulse_table({(0.0186,): 0.069, (0.2,): 0.41, (0.51636,): 0.95, (1.263,): 2.13, (2.5074,): 4.179},
-                        limited=[(2.5074,)])
+# Fresh widths of a pulse whose last bisected slew is 1.263 ns and whose meet with its ramp was
+# placed at 1.6 ns, where the width is its 2.6666667 ns ramp, as is the slowest
+MEET_WIDTHS = {(0.0186,): 0.069, (0.2,): 0.41, (0.51636,): 0.95, (1.263,): 2.13, (1.6,): 1.6 / 0.6, (2.5074,): 4.179}
+MEET_LIMITED = [(1.6,), (2.5074,)]
+
+
+def pulse_fit(widths=MEET_WIDTHS, limited=MEET_LIMITED):
+    """A pulse fit of hand numbers. The fresh widths all differ. The move is 2 + 1.5 slew + 0.04
+    strong + 0.01 weak ps, which is 4.2 + 1.5 slew ps at SHIFTS."""
+    fresh = pulse_table(widths, limited=limited)
     return ArcFit("made_up", "clock_high", "made_up", "clock_high", {}, ["strong", "weak"], [],
                   fit_axes("clock_high", fresh), fresh, 3.45, fit=LineFit(2.0, (1.5, 0.04, 0.01)))
 
@@ -441,10 +445,10 @@ def pulse_fit():
     (0.9, 1.4, 1.5),
     # at the last bisected slew: 2.13 + 6.0945 ps
     (1.263, 2.13, 2.1360945),
-    # above it, 2.13 + 1.18 * 0.137 / 0.74664 ns on the line through 0.95 ns at 0.51636 ns and
-    # 2.13 ns at 1.263 ns, plus the 6.0945 ps move at 1.263 ns, whatever the unshifted value
-    (1.4, 9.99, 2.3526112),
-    # and the ramp of 3.6667 ns outweighs the line's 3.6169 ns at 2.2 ns
+    # above it, 2.13 + 0.5366667 * 0.137 / 0.337 ns on the line from 2.13 ns at 1.263 ns to the
+    # 2.6666667 ns ramp at the meet, plus the 6.0945 ps move at 1.263 ns, whatever the unshifted value
+    (1.4, 9.99, 2.3542646),
+    # and the ramp of 3.6667 ns outweighs the line's 3.6283 ns at 2.2 ns
     (2.2, 9.99, 2.2 / 0.6),
 ], ids=["below_first", "below_last", "ramp_below_last", "at_last", "line", "ramp_above_last"])
 def test_pulse_value_by_hand(slew, unshifted, expected):
@@ -453,15 +457,30 @@ def test_pulse_value_by_hand(slew, unshifted, expected):
     assert found == pytest.approx(expected, abs=1e-7)
 
 
-def test_pulse_value_continues_from_the_last_two_bisected_widths():
-    fit = pulse_fit()
+@pytest.mark.parametrize("order", [MEET_LIMITED, MEET_LIMITED[::-1]], ids=["meet_first", "meet_last"])
+def test_pulse_value_continues_to_the_meet(order):
+    widths = {point: MEET_WIDTHS[point] for point in [point for point in MEET_WIDTHS if point not in order] + order}
+    fit = pulse_fit(widths)
 
-    # The line must not run through the limited 4.179 ns width at 2.5074 ns, which would give
-    # 2.13 + 2.049 * 0.137 / 1.2444 ns at 1.4 ns.
+    # Neither the line through the last two bisected widths (2.13 + 1.18 * 0.137 / 0.74664 ns) nor
+    # the one to the ramp at 2.5074 ns (2.13 + 2.049 * 0.137 / 1.2444 ns) may be taken at 1.4 ns.
     found = fit.value((1.4,), SHIFTS, 9.99, FRACTION)
-    through_ramp = 2.13 + (4.179 - 2.13) * 0.137 / 1.2444 + 0.0060945
-    print(f"{found:.7f} ns against {through_ramp:.7f} ns through the ramp")
-    assert found != pytest.approx(through_ramp, abs=1e-4)
+    bisected = 2.13 + 1.18 * 0.137 / 0.74664 + 0.0060945
+    farther = 2.13 + 2.049 * 0.137 / 1.2444 + 0.0060945
+    print(f"{found:.7f} ns against {bisected:.7f} ns through two bisected widths and {farther:.7f} ns to the far ramp")
+    assert found == pytest.approx(2.3542646, abs=1e-7)
+    assert abs(found - bisected) > 1e-3 and abs(found - farther) > 1e-3
+
+
+def test_pulse_value_without_a_limited_width_above_takes_the_last_two_bisected():
+    widths = {point: value for point, value in MEET_WIDTHS.items() if point not in MEET_LIMITED}
+    fit = pulse_fit(widths, limited=[])
+    fit.axes = [(0.0186, 0.2, 0.51636, 1.263)]
+
+    # 2.13 + 1.18 * 0.137 / 0.74664 ns plus the 6.0945 ps move at 1.263 ns
+    found = fit.value((1.4,), SHIFTS, 9.99, FRACTION)
+    print(f"{found:.7f} ns")
+    assert found == pytest.approx(2.3526112, abs=1e-7)
 
 
 @pytest.mark.parametrize("slews, expected_ps", [

@@ -33,11 +33,9 @@ def check_shifts(fit, shifts, condition):
 
 def meet(fit, shifts, fraction):
     """The slew above the last bisected fresh slew where the predicted width meets the ramp, or
-    None where it never does. The width there follows the line through the last two bisected fresh
-    values plus the move at the last bisected slew."""
-    low, high = fit.axes[0][-2:]
-    below, above = fit.fresh[(low,)][0], fit.fresh[(high,)][0]
-    slope = (above - below) / (high - low)
+    None where it never does. The width there follows the fit's fresh line plus the move at the
+    last bisected slew."""
+    high, above, slope = fit.fresh_line()
     start = above + fit.move_ps((high,), shifts) * 1e-3
     if slope >= 1 / fraction:
         return None

@@ -112,9 +112,8 @@ class ArcFit:
 
     def value(self, slews, shifts_mv, unshifted, fraction):
         """The surrogate's constraint (ns) at slews and group shifts, from the unshifted value at
-        the same slews. A pulse above its last bisected fresh slew continues its width along the
-        line through the last two bisected fresh values plus the move there, and no pulse is
-        shorter than its own ramp."""
+        the same slews. A pulse above its last bisected fresh slew continues its fresh width along
+        fresh_line plus the move there, and no pulse is shorter than its own ramp."""
         if self.kind in ("recovery", "removal"):
             inside = tuple(min(max(slew, axis[0]), axis[-1]) for slew, axis in zip(slews, self.axes))
             return unshifted + self.move_ps(inside, shifts_mv) * 1e-3
@@ -122,9 +121,27 @@ class ArcFit:
         if slew <= axis[-1]:
             width = unshifted + self.move_ps((max(slew, axis[0]),), shifts_mv) * 1e-3
         else:
-            (low, below), (high, above) = [(point, self.fresh[(point,)][0]) for point in axis[-2:]]
-            width = above + (above - below) * (slew - high) / (high - low) + self.move_ps((high,), shifts_mv) * 1e-3
+            high, above, slope = self.fresh_line()
+            width = above + slope * (slew - high) + self.move_ps((high,), shifts_mv) * 1e-3
         return max(width, slew / fraction)
+
+    def fresh_line(self):
+        """The fresh width above a pulse's last bisected slew, as (that slew, its width, slope).
+
+        The line runs to the first fresh width above it that its ramp limits, because there the
+        width meets the ramp, as the refined index places each state's meet. Where no limited
+        width lies above, it runs through the last two bisected widths. Between the last bisected
+        slew and the meet the fresh width still climbs to its ramp, so a line through two bisected
+        widths far below the meet came out too flat, and aged meets came out early."""
+        axis = self.axes[0]
+        high = axis[-1]
+        above = self.fresh[(high,)][0]
+        limited = sorted(point[0] for point, (_, edge) in self.fresh.items() if edge and point[0] > high)
+        if limited:
+            meet = limited[0]
+            return high, above, (self.fresh[(meet,)][0] - above) / (meet - high)
+        low = axis[-2]
+        return high, above, (above - self.fresh[(low,)][0]) / (high - low)
 
     def record(self, run):
         return {"run": run, "cell": self.cell, "arc": self.arc, "state": self.state, "kind": self.kind,
