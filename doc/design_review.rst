@@ -573,26 +573,21 @@ check were built, not by a review of the plan.
    * - A7
      - Recovery and removal of sg13g2_dfrbp_1 missed ``yagelib check unseen`` by up to 26.41
        and 30.39 ps at points drawn uniformly in probability (run ``a70b453-717acd21``), while
-       every point at a condition's vector lay within 0.25 ps. Direct runs at the four index
-       corners around two of the worst points, by a short script outside the tree, missed by
-       the same 24 to 30 ps, so the miss lies in the shifts and not between index slews. The
-       fits had met their stop rule with leave-one-out errors under 1 ps, or reached their
-       budget.
+       every point at a condition's vector lay within 0.25 ps. The fits had met their stop rule
+       with leave-one-out errors under 1 ps, or reached their budget.
      - high
-     - None yet. Recovery and removal are left out of every library that the surrogate writes
-       and stand on ``signoff/pending`` with their errors. The sample covers a uniform range of
-       probabilities that 16·d + 32 points cannot fill in ten inputs, so the plan must narrow
-       that range or change the fit's inputs.
-     - ``yagelib check unseen`` in run ``a70b453-717acd21``
+     - The cause was the draw (row A11). With each half drawn from its own stream, recovery and
+       removal lie within 1.02 and 1.09 ps of direct runs at every unseen point.
+     - ``yagelib check unseen`` in run ``703630b-aa656da5`` (``doc/surrogate.rst``)
    * - A8
      - The first asynchronous pulse state (clk0) has only two bisected fresh slews, 0.0186 and
-       0.046064 ns, so its width above them follows a line through two far points. At 0.068214
+       0.046064 ns, so its width above them followed a line through two far points. At 0.068214
        ns and K = 89.7 mV the surrogate missed a direct run by 7.97 ps against a bound of 6.62
        ps.
      - medium
-     - None yet. The arc is left out of every surrogate library and stands on
-       ``signoff/pending`` with its error.
-     - ``yagelib check unseen`` in run ``a70b453-717acd21``
+     - The fresh width above the last bisected slew runs to the state's own meet (row A12).
+       reset_b_pulse then lies within 1.02 ps of direct runs at every unseen point.
+     - ``yagelib check unseen`` in run ``703630b-aa656da5``
    * - A9
      - ``yagelib check grid`` failed on every library that left an arc out, because it expected
        the groups of every arc of the cell.
@@ -611,6 +606,37 @@ check were built, not by a review of the plan.
        values and failed on those libraries, and ``yagelib check tools`` requires recovery and
        removal of every flop, so no library without them is signed off.
      - ``yagelib check sta`` on the surrogate's libraries (``reports/surrogate_tt.md``)
+   * - A11
+     - ``Reach.draw`` put every other point of one scrambled Sobol stream at the conditions.
+       Consecutive points of a Sobol stream fall in opposite halves of every dimension, so the
+       uniform half of the fit's stream (seed 1) held only clock slews below 0.52 ns and the
+       uniform half of the unseen stream (seed 2) only clock slews above 1.4 ns. No training
+       point had a clock slew of 1.8852 ns or more with the reset group shifted by 50 mV or
+       more, and the fit extrapolated there. The pulses' uniform halves held K below 50 mV in
+       the fit and above 55 mV in the unseen check.
+     - high
+     - Each half takes consecutive points of its own stream, seeded by the seed and the half.
+     - ``tests/test_reach.py`` (each half of a draw of 16 and of 64, with the fit's and the
+       unseen check's seeds, holds a quarter to three quarters of its points in each half of
+       every slew axis and of K, which the old draw fails), and ``yagelib check unseen`` in run
+       ``703630b-aa656da5``
+   * - A12
+     - Above the last bisected fresh slew, a pulse's width followed the line through the last
+       two bisected fresh values. Between the last bisected slew and the meet the fresh width
+       still climbs to its ramp, so that line was too flat and every aged meet came out early,
+       by up to 9.7 ps of slew. ``yagelib check grid`` left clock_low out of three surrogate
+       libraries for it (``doc/surrogate.rst``). Read against the direct aged tables of run
+       ``847f52d-625bf15e`` with the measured moves, by a short script outside the tree, the
+       old line missed clock_low capture1 of both flops by up to 10.84 ps against 8.03 ps,
+       and a line continued in the move as well by up to 9.69 ps.
+     - high
+     - The fresh width runs from the last bisected value to the first fresh width above it that
+       its ramp limits, which the refined index places at the state's own meet. Where none lies
+       above, the line through the last two bisected values stays. In the same reading every
+       pulse of both flops at the three conditions stayed within half its bound.
+     - ``tests/test_sampling.py`` (the value by hand, with the limited widths in both orders,
+       and without a limited width), ``tests/test_predicted.py`` (meets by hand), and
+       ``yagelib check grid`` on the surrogate's libraries of run ``703630b-aa656da5``
 
 Review of the surrogate on the reachable set
 --------------------------------------------
