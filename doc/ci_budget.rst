@@ -258,11 +258,12 @@ The surrogate's sample
 The written groups and the checks force 8 arcs and states of sg13g2_dfrbp_1 into a CI sample of
 the surrogate: recovery and removal in both clock histories, because their unconditional groups
 take the worst of the two, and both clock pulses in both data states, which ``yagelib check sta``
-and ``yagelib check tools`` need. Their fits of runs ``3b336ee-717acd21`` and ``a70b453-717acd21``
-(``doc/surrogate.rst``) took 10,771 runs, screening included, and the unseen check of all 10 arcs
-and states took 2,369 runs in run ``a70b453-aa656da5``, about 1,900 of them for these 8. At the
-0.48 s of batch wall time a run of run ``98e6b09-84fbd0bb`` on two cores, that is about 51 minutes
-before any grid check or sign-off of the aged libraries, beside the fresh flop. The surrogate
-therefore stays out of CI by count, and ``signoff/pending`` says so in the row
-``ci:reset_idle_series``. A committed sample that CI would only fit again is no way out, because
-CI would then write moves that no CI run simulated.
+and ``yagelib check tools`` need. Their fits of run ``a7d43f5-aa656da5`` (``doc/surrogate.rst``)
+took 11,812 runs, screening included, and the unseen check of all 10 arcs and states took 2,205
+runs in run ``703630b-aa656da5``, about 1,760 of them for these 8. Recovery and removal now reach
+their budget of 16·d + 32 points, so the sample is larger than in the first fits on the reachable
+set. At the 0.90 s of batch wall time a run of run ``0d1b79f-717acd21`` on two workers, that is
+about 102 minutes before any grid check or sign-off of the aged libraries, beside the 44 minutes
+of CI. The surrogate therefore stays out of CI by count, and ``signoff/pending`` says so in the
+row ``ci:reset_idle_series``. A committed sample that CI would only fit again is no way out,
+because CI would then write moves that no CI run simulated.

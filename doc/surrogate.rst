@@ -7,196 +7,147 @@ keeps. The sample is drawn in the pin probabilities and the scale K, half of it 
 vectors of the conditions of ``config/ageing.toml``, and each draw is turned into group shifts by
 the stress groups. The README gives the method. ``yagelib fit`` stops an arc and state when the
 largest leave-one-out error is under a third of the bound or the arc holds 16·d + 32 points, and
-``yagelib check unseen`` decides whether its fit is kept. No library is written from a fit yet.
+``yagelib check unseen`` decides whether its fit is kept.
 
 Fits on the reachable set
 -------------------------
 
-``yagelib fit`` fitted every arc and state of sg13g2_dfrbp_1 on the fresh results of run
-``847f52d-625bf15e``, one process an arc with two workers each. Recovery and removal come from run
-``3b336ee-717acd21``. The pulses were fitted again in run ``a70b453-717acd21``, which added the
-points that cover every condition at 100 mV, because the writer had refused reset_idle_100mv. The
-runs count the screening in the first state of each arc, and the runs that the cache answered.
-``yagelib check unseen`` ran in run ``a70b453-aa656da5``, where the cache answered all 2369 of its
-runs from the unseen checks of the fit runs. The bound of the unseen check is that of the worst
-point, the larger of 5% and 2 ps of its own width for a pulse. No point of any fit was limited by
-its edges.
+``yagelib fit`` fitted every arc and state of sg13g2_dfrbp_1 in run ``a7d43f5-aa656da5``, one
+process an arc with one or two workers, on the fresh results of run ``a7d43f5-aa656da5``, each half
+of the sample drawn from its own Sobol stream. ``yagelib check unseen`` ran in run
+``703630b-aa656da5``, with a pulse's fresh width above its last bisected slew running to its own
+meet, and the cache answered all 2205 of its runs from the unseen checks of each arc run just
+before. The runs count the screening in the first state of each arc and the runs that the cache
+answered. The bound of the unseen check is that of the worst point, the larger of 5% and 2 ps of
+its own width for a pulse. No point of any fit was limited by its edges.
 
 .. list-table::
    :header-rows: 1
 
    * - arc and state
-     - run
      - groups kept of 12
      - fit points
      - runs
      - leave-one-out worst (ps)
      - stop rule (ps)
-     - unseen worst at the conditions (ps)
-     - unseen worst elsewhere (ps)
+     - unseen worst (ps)
      - unseen bound (ps)
      - kept
    * - recovery d1_clocked
-     - ``3b336ee-717acd21``
      - 9
-     - 168
-     - 1925
-     - 0.99
+     - 208
+     - 2281
+     - 1.38
      - 1.00
-     - 0.23
-     - 26.41
+     - 1.02
      - 3.00
-     - no
+     - yes
    * - recovery d1_quiet
-     - ``3b336ee-717acd21``
      - 9
-     - 152
-     - 1517
-     - 0.96
+     - 208
+     - 2005
+     - 1.36
      - 1.00
-     - 0.23
-     - 22.66
+     - 1.02
      - 3.00
-     - no
+     - yes
    * - removal d1_clocked
-     - ``3b336ee-717acd21``
      - 8
      - 192
-     - 1884
-     - 1.10
+     - 1893
+     - 1.75
      - 1.00
-     - 0.23
-     - 7.11
+     - 1.09
      - 3.00
-     - no
+     - yes
    * - removal d1_quiet
-     - ``3b336ee-717acd21``
      - 8
-     - 168
-     - 1459
-     - 0.89
+     - 192
+     - 1650
+     - 1.11
      - 1.00
-     - 0.23
-     - 30.39
+     - 1.09
      - 3.00
-     - no
+     - yes
    * - clock_high capture0
-     - ``a70b453-717acd21``
      - 6
      - 63
      - 979
-     - 0.08
+     - 0.12
      - 1.15
-     - 2.83
-     - 2.63
-     - 3.98
+     - 0.86
+     - 4.02
      - yes
    * - clock_high capture1
-     - ``a70b453-717acd21``
      - 6
      - 63
      - 693
-     - 0.10
+     - 0.20
      - 1.82
-     - 1.41
-     - 1.68
-     - 5.92
+     - 2.34
+     - 6.35
      - yes
    * - clock_low capture0
-     - ``a70b453-717acd21``
      - 9
      - 87
-     - 1320
-     - 0.09
+     - 1329
+     - 0.14
      - 2.46
-     - 0.00
-     - 0.23
-     - 7.51
+     - 1.25
+     - 8.57
      - yes
    * - clock_low capture1
-     - ``a70b453-717acd21``
      - 9
      - 87
-     - 994
-     - 0.06
+     - 982
+     - 0.12
      - 2.22
-     - 7.26
-     - 6.87
-     - 7.39
+     - 1.41
+     - 7.06
      - yes
    * - reset_b_pulse clk0
-     - ``a70b453-717acd21``
      - 3
      - 39
      - 715
-     - 0.08
+     - 0.16
      - 1.61
-     - 2.89
-     - 7.97
-     - 6.62
-     - no
+     - 1.02
+     - 5.74
+     - yes
    * - reset_b_pulse clk1
-     - ``a70b453-717acd21``
      - 3
-     - 39
-     - 429
-     - 0.36
+     - 47
+     - 508
+     - 0.59
      - 1.89
-     - 1.72
-     - 5.63
-     - 5.71
-     - no
+     - 0.23
+     - 6.19
+     - yes
 
-The pulses clock_high and clock_low pass in both states. Recovery, removal and reset_b_pulse miss,
-so they are left out of every library that the surrogate writes, and ``signoff/pending`` lists
-them with these errors.
+Every arc and state passes, so every library that the surrogate writes holds every arc of the
+cell. Recovery and removal now reach their budget of 16·d + 32 points with leave-one-out errors of
+1.1 to 1.8 ps, over their stop rule, and lie within 1.1 ps of direct runs at every unseen point.
+Their stop rule only ends the sampling, and the unseen check decides.
 
-Recovery and removal lie within 0.23 ps of direct runs at every unseen point at a condition's
-probability vector, and miss by up to 30.4 ps at points drawn uniformly in probability. A short
-script outside the tree ran the four index corners around two of the worst points directly, at
-the same shifts. The fit missed there by 24 to 30 ps as well, so the miss lies in the shifts and
-not between index slews. Those points hold P(RESET_B = 1) at 0.26 and 0.06, far from every
-condition, where the reset group shifts by nearly K. The same script wrote the recovery and
-removal tables of the reset_idle series from these fits and compared them with the directly
-measured tables of run ``847f52d-625bf15e`` at all 200 grid values of each arc.
+The libraries of run ``703630b-aa656da5`` are in ``libs/surrogate/``. In the same run,
+``yagelib check grid`` read 40 table values between grid points at every condition and found none
+past its bound, ``yagelib check direct`` compared every grid value with the directly measured
+libraries of run ``847f52d-625bf15e`` (``reports/surrogate_tt.md``), with 3.12 ps against 6.48 ps
+for clock_high at reset_idle_100mv as the largest against its bound, ``yagelib check sta`` held the
+series point within 0.18 ps of direct runs, and ``signoff run signoff/yagelib-surrogate.toml``
+gave SIGNOFF PASS for the fresh library and all five conditions.
 
-.. list-table::
-   :header-rows: 1
+Earlier fits
+------------
 
-   * - condition
-     - recovery, largest (ps)
-     - recovery, median (ps)
-     - removal, largest (ps)
-     - removal, median (ps)
-   * - reset_idle_36mv
-     - 0.57
-     - 0.08
-     - 0.72
-     - 0.08
-   * - reset_idle_69mv
-     - 0.94
-     - 0.12
-     - 0.93
-     - 0.08
-   * - reset_idle_100mv
-     - 1.35
-     - 0.20
-     - 1.34
-     - 0.15
-
-The form therefore holds where the libraries are written, while a uniform range of probabilities
-is more than 16·d + 32 points fill in ten inputs. Narrowing that range, or fitting in the pin
-probabilities and K, is a change of the plan that needs its own review, and the gate stays as it
-is until then.
-
-The first state of reset_b_pulse has only two bisected fresh slews, 0.0186 and 0.046064 ns, so its
-width above them follows a line through two far points, and at 0.068214 ns it missed by 7.97 ps.
-The lower of the two meets that the writer gave the low clock pulse came out early, because the
-aged width rises faster near the fresh meet than the move at the last bisected slew. At
-reset_idle_100mv it lay at 0.089871 ns, where the direct build of run ``847f52d-625bf15e`` found
-0.099509 ns. In run ``a70b453-aa656da5``, ``yagelib check grid`` left clock_low out of the
-reset_idle_69mv, reset_idle_100mv and clock_parked_low libraries with errors of 8.98, 10.93 and
-9.20 ps against 7.64, 8.04 and 7.71 ps just below that meet.
+The fits of runs ``3b336ee-717acd21`` and ``a70b453-717acd21`` drew every other point of one Sobol
+stream at the conditions. Consecutive Sobol points fall in opposite halves of every dimension, so
+their uniform half held only clock slews below 0.52 ns, while the uniform half of the unseen check
+held only clock slews above 1.4 ns. Recovery and removal then missed by up to 26.41 and 30.39 ps at
+uniform points (design review rows A7 and A11). Their pulse widths above the last bisected slew
+followed the line through the last two bisected values, so the low clock pulse's meets came out
+early and ``yagelib check grid`` left clock_low out of three libraries, and reset_b_pulse clk0
+missed by 7.97 ps against 6.62 ps (rows A8 and A12).
 
 First fits of sg13g2_dfrbp_1
 ----------------------------
