@@ -637,6 +637,18 @@ check were built, not by a review of the plan.
      - ``tests/test_sampling.py`` (the value by hand, with the limited widths in both orders,
        and without a limited width), ``tests/test_predicted.py`` (meets by hand), and
        ``yagelib check grid`` on the surrogate's libraries of run ``703630b-aa656da5``
+   * - A13
+     - CharLib 1.0.0 with PySpice 1.5 from the package registry stops on both flops before it
+       writes any table. PySpice fails a command on ngspice's notes on stderr, and with those
+       notes passed CharLib stops at its first settling time, because PySpice 1.5 does not
+       return the results of ngspice's ``.meas`` lines. Its source also shows a setup and hold
+       probe that reads an undefined name, and no recovery or removal in its writer.
+     - medium
+     - None in yagelib. The peer step writes CharLib's configuration, runs it in its own
+       environment under ``build/``, and reports what it printed, and ``signoff/pending``
+       keeps ``peer:charlib`` with the reason.
+     - ``tests/test_peer.py`` (the configuration held to the kit's header, a CharLib Liberty
+       with an arc missing and a garbled table), and the peer run of ``reports/peer_charlib.md``
 
 Review of the surrogate on the reachable set
 --------------------------------------------

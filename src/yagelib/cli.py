@@ -17,7 +17,8 @@ from .ageing_report import AgeingReportError
 from .refine import RefineError, add_meets
 from .stress import StressError
 from .report import ReportError
-from .kit import CORNERS, KitError, cell_area, find_kit, read_header
+from .kit import CORNERS, KitError, cell_area, find_kit, ngspice_version, read_header
+from .peer import PeerError
 
 BUILD = Path("build")
 AGEING = "config/ageing.toml"
@@ -887,6 +888,69 @@ def command_bench():
     return 0
 
 
+def command_peer(arguments):
+    from . import peer
+    from .peer_report import write_report
+
+    kit = find_kit()
+    corner = CORNERS["tt"]
+    header = read_header(kit.liberty(corner))
+    folder = Path(arguments.folder)
+    python = peer.check_tools(folder)
+    versions = peer.versions(python)
+    kit_text = kit.liberty(corner).read_text()
+
+    # write each cell's configuration on the kit's delay grid and constraint index
+    configurations, grids = {}, {}
+    for name in arguments.cells:
+        cell = load_cell(name)
+        kit_tables = peer.read_tables(kit_text, name, peer.arc_kinds(cell), kit.liberty(corner))
+        if "clock-to-Q delay" not in kit_tables:
+            raise peer.PeerError(f"the kit's Liberty has no clock-to-Q delay table of {name}")
+        delay = kit_tables["clock-to-Q delay"]["cell_rise"]
+        slews = sorted({point[0] for point in delay} | set(header.constraint_index))
+        loads = sorted({point[1] for point in delay})
+        grids[name] = {"slews": slews, "loads": loads}
+        configurations[name] = peer.write_configuration(kit, corner, header, cell, slews, loads,
+                                                         folder / "runs" / name)
+        print(f"{name}: wrote {configurations[name]}")
+    digest = hashlib.sha256(b"".join(path.read_bytes() for path in configurations.values())).hexdigest()[:8]
+    run = run_identifier(digest)
+    print(f"run {run}, CharLib {versions.get('charlib')}, PySpice {versions.get('PySpice')}")
+
+    # run CharLib as installed, and once more with ngspice's notes passed where that fails
+    environment = peer.environment(kit)
+    cells = {}
+    for name, path in configurations.items():
+        print(f"{name}: CharLib")
+        attempts = [peer.run_attempt(python, path.parent.parent, True, environment)]
+        if attempts[-1]["failure"]:
+            print(f"  plain: stopped: {(attempts[-1]['printed'] or ['nothing printed'])[-1]}")
+            attempts.append(peer.run_attempt(python, path.parent.parent, False, environment))
+        last = attempts[-1]
+        print(f"  {last['mode']}: {'stopped: ' + (last['printed'] or ['nothing printed'])[-1] if last['failure'] else 'wrote ' + str(last['library'])}")
+        cells[name] = {"configuration": str(path), **grids[name], "attempts": attempts}
+
+    failed = [name for name, entry in cells.items() if not entry["attempts"][-1]["library"]]
+    not_run = ["The patched PySpice that CharLib's README names was not installed, and CharLib's Xyce back end was "
+               "not tried."]
+    if failed:
+        not_run.append(f"CharLib wrote no Liberty file for {', '.join(failed)}, so no table of CharLib's could be "
+                       "held to the kit's there, and its cost per value is left open.")
+    record = {"run": run, "versions": versions, "shared_library": peer.SHARED_LIBRARY,
+              "ngspice": ngspice_version(), "corner": corner.section, "kit_liberty": str(kit.liberty(corner)),
+              "yagelib_results": arguments.yagelib_results, "yagelib_library": arguments.yagelib_library,
+              "clock_slew": min(header.constraint_index), "cells": cells, "not_run": not_run}
+    record_path = folder / "peer.json"
+    record_path.write_text(json.dumps(record, indent=1) + "\n")
+    write_report(record_path, arguments.output)
+    print(f"wrote {arguments.output} and {record_path}")
+    if failed:
+        print(f"CharLib produced no Liberty for {', '.join(failed)}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="yagelib")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -919,6 +983,13 @@ def main(argv=None):
     fit.add_argument("--state", help="one state, every state where none is named")
     fit.add_argument("--config", default="config/ci.toml")
     fit.add_argument("--workers", type=int, default=2)
+    peer = commands.add_parser("peer", help="run a peer characteriser on fresh flops beside yagelib and the kit")
+    peer.add_argument("tool", choices=["charlib"])
+    peer.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2"])
+    peer.add_argument("--folder", default=str(BUILD / "charlib"), help="CharLib's environment and runs")
+    peer.add_argument("--yagelib-results", default=str(BUILD / "results" / "tt_fresh.json"))
+    peer.add_argument("--yagelib-library", default=str(BUILD / "lib" / "yagelib_tt_1p20V_25C_fresh.lib"))
+    peer.add_argument("--output", default=str(BUILD / "reports" / "peer_charlib.md"))
     check = commands.add_parser("check", help="own checks of the written Liberty")
     check.add_argument("what", choices=["tools", "results", "pending", "grid", "sta", "unseen", "direct"])
     check.add_argument("--config", default="config/ci.toml")
@@ -941,6 +1012,8 @@ def main(argv=None):
             return command_age(arguments)
         if arguments.command == "fit":
             return command_fit(arguments)
+        if arguments.command == "peer":
+            return command_peer(arguments)
         if arguments.what == "results":
             return command_check_results(arguments)
         if arguments.what == "pending":
@@ -955,7 +1028,7 @@ def main(argv=None):
             return command_check_direct(arguments)
         return command_check(arguments)
     except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
-            MeasurementError, AgeingError, StressError, AgeingReportError) as error:
+            MeasurementError, AgeingError, StressError, AgeingReportError, PeerError) as error:
         print(f"yagelib: {error}", file=sys.stderr)
         return 2
 

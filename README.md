@@ -54,6 +54,18 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib check direct` | compares each library that the surrogate wrote with the directly measured library of the same condition (`--direct`, `libs` by default) at every grid point that both hold |
 | `yagelib report surrogate` | writes the fits, unseen points, comparisons, series point and cost of a surrogate configuration (`--output reports/surrogate_tt.md`) |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
+| `yagelib peer charlib` | writes CharLib's configuration for both flops, runs CharLib in `build/charlib` and writes the peer report (below) |
+
+## Peer characteriser
+
+`yagelib peer charlib` runs CharLib 1.0.0 on sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, at the corner `tt`, and writes a report that sets the arcs it produced beside yagelib's, each held to the kit's tables. It writes CharLib's configuration for each cell from the kit's netlist, models and Liberty header, with the kit's thresholds, supply and temperature, the kit's delay index with its constraint index as slews and the kit's loads of the cell. CharLib runs in `build/charlib/runs/CELL/`, beside the kit's `.spiceinit` with one ngspice thread, and `reports/peer_charlib.md` is the report of such a run. The peer run is recorded outside CI, and CI runs only the tests of its configuration writer and report (`tests/test_peer.py`).
+
+CharLib pins numpy below 2, so it has an environment of its own under `build/`, and it is no dependency of yagelib. CharLib imports PySpice without declaring it, and its README asks for a patched PySpice from a source repository, which is not a registry package. The peer step uses the registry's PySpice 1.5 and the machine's ngspice shared library, `/usr/local/lib/libngspice.so`, instead:
+
+    python3 -m venv build/charlib/venv && build/charlib/venv/bin/pip install charlib==1.0.0 PySpice
+    build/venv/bin/yagelib peer charlib --yagelib-results RESULTS --yagelib-library LIBRARY --output reports/peer_charlib.md
+
+`RESULTS` and `LIBRARY` are the fresh results and Liberty file of one `yagelib run` of both flops (`build/results/tt_fresh.json` and `build/lib/yagelib_tt_1p20V_25C_fresh.lib` by default). The command refuses a library that another run wrote. CharLib is started through `src/yagelib/charlib_launcher.py`, which counts its ngspice analyses and its CPU time. The launcher runs CharLib as installed first. Where that stops, it runs CharLib once more with ngspice's notes on stderr (such as `Note: Starting dynamic gmin stepping`) no longer failing a command, because PySpice 1.5 takes any such line for an error. The command exits with 1 when CharLib writes no Liberty file for a cell, after writing the report.
 
 ## Method
 
