@@ -1,6 +1,6 @@
 # CharLib as a peer characteriser
 
-This report comes from run 8e1322e+-1fe7bdbb of `yagelib peer charlib`. It writes CharLib's configuration for each cell from the kit's netlist, models and Liberty header, runs CharLib in its own environment with one ngspice thread, and reads the Liberty file that CharLib writes. Each kind of arc of CharLib and of yagelib is held to the kit's own table at every point of that table.
+This report comes from run 6f301f6-1fe7bdbb of `yagelib peer charlib`. It writes CharLib's configuration for each cell from the kit's netlist, models and Liberty header, runs CharLib in its own environment with one ngspice thread, and reads the Liberty file that CharLib writes. Each kind of arc of CharLib and of yagelib is held to the kit's own table at every point of that table.
 
 CharLib 1.0.0 ran with PySpice 1.5 from the package registry and numpy 1.26.4, on the machine's ngspice shared library `/usr/local/lib/libngspice.so` (ngspice-45). The patched PySpice that CharLib's README asks for is not a registry package and was not used. yagelib's values and runs are those of its run 847f52d-625bf15e.
 
@@ -42,14 +42,14 @@ CharLib's runs are the ngspice analyses that its launcher counted, and its CPU t
 
 | cell | characteriser | runs | CPU or batch time (s) | values | runs per value | s per value |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CharLib as installed | 1 | 3.3 | 0 | none produced | none produced |
-| sg13g2_dfrbp_1 | CharLib, ngspice notes passed | 4 | 7.9 | 0 | none produced | none produced |
+| sg13g2_dfrbp_1 | CharLib as installed | 1 | 3.1 | 0 | none produced | none produced |
+| sg13g2_dfrbp_1 | CharLib, ngspice notes passed | 4 | 7.4 | 0 | none produced | none produced |
 | sg13g2_dfrbp_1 | yagelib, RESET_B pulse width | 101 | 95 | 7 | 14.43 | 13.62 |
 | sg13g2_dfrbp_1 | yagelib, clock pulse width | 196 | 185 | 14 | 14.00 | 13.21 |
 | sg13g2_dfrbp_1 | yagelib, recovery | 1676 | 1582 | 100 | 16.76 | 15.82 |
 | sg13g2_dfrbp_1 | yagelib, removal | 1415 | 1335 | 100 | 14.15 | 13.35 |
-| sg13g2_dfrbpq_2 | CharLib as installed | 1 | 2.8 | 0 | none produced | none produced |
-| sg13g2_dfrbpq_2 | CharLib, ngspice notes passed | 4 | 5.5 | 0 | none produced | none produced |
+| sg13g2_dfrbpq_2 | CharLib as installed | 1 | 2.4 | 0 | none produced | none produced |
+| sg13g2_dfrbpq_2 | CharLib, ngspice notes passed | 4 | 6.7 | 0 | none produced | none produced |
 | sg13g2_dfrbpq_2 | yagelib, RESET_B pulse width | 130 | 123 | 8 | 16.25 | 15.34 |
 | sg13g2_dfrbpq_2 | yagelib, clock pulse width | 190 | 179 | 14 | 13.57 | 12.81 |
 | sg13g2_dfrbpq_2 | yagelib, recovery | 1681 | 1586 | 100 | 16.81 | 15.86 |
