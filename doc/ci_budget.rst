@@ -250,7 +250,9 @@ five minutes of the characterisation.
      - 2640
 
 CI is back under the 50 minute plan. The characterisation made 26% fewer runs than in run
-``f3884e1-717acd21``, and both workers ran ngspice for 94% of it, against 87%.
+``f3884e1-717acd21``, and both workers ran ngspice for 94% of it, against 87%. The run of commit
+34f5e70 (run ``34f5e70-717acd21``) took 2996 s while the machine's other six cores ran the
+surrogate's fits and checks, with 1363 s of characterisation and 691 s of tests.
 
 The surrogate's sample
 ----------------------

@@ -129,13 +129,120 @@ cell. Recovery and removal now reach their budget of 16·d + 32 points with leav
 1.1 to 1.8 ps, over their stop rule, and lie within 1.1 ps of direct runs at every unseen point.
 Their stop rule only ends the sampling, and the unseen check decides.
 
-The libraries of run ``703630b-aa656da5`` are in ``libs/surrogate/``. In the same run,
-``yagelib check grid`` read 40 table values between grid points at every condition and found none
-past its bound, ``yagelib check direct`` compared every grid value with the directly measured
+In run ``703630b-aa656da5``, ``yagelib check grid`` read 40 table values between grid points at
+every condition and found none past its bound, ``yagelib check direct`` compared every grid value with the directly measured
 libraries of run ``847f52d-625bf15e`` (``reports/surrogate_tt.md``), with 3.12 ps against 6.48 ps
 for clock_high at reset_idle_100mv as the largest against its bound, ``yagelib check sta`` held the
 series point within 0.18 ps of direct runs, and ``signoff run signoff/yagelib-surrogate.toml``
 gave SIGNOFF PASS for the fresh library and all five conditions.
+
+Both flops
+----------
+
+``config/surrogate_full.toml`` adds sg13g2_dfrbpq_2. Its fresh results and fits come from run
+``8e1322e-08dac12e``, with the same code as the fits above, and its unseen check and every check
+below from run ``34f5e70-08dac12e``. Every arc and state of it passes as well.
+
+.. list-table:: Fits of sg13g2_dfrbpq_2
+   :header-rows: 1
+
+   * - arc and state
+     - groups kept of 12
+     - fit points
+     - runs
+     - leave-one-out worst (ps)
+     - stop rule (ps)
+     - unseen worst (ps)
+     - unseen bound (ps)
+   * - recovery d1_clocked
+     - 10
+     - 224
+     - 2444
+     - 1.14
+     - 1.00
+     - 0.86
+     - 3.00
+   * - recovery d1_quiet
+     - 10
+     - 224
+     - 2164
+     - 1.10
+     - 1.00
+     - 0.86
+     - 3.00
+   * - removal d1_clocked
+     - 8
+     - 192
+     - 1902
+     - 1.52
+     - 1.00
+     - 0.94
+     - 3.00
+   * - removal d1_quiet
+     - 8
+     - 192
+     - 1637
+     - 1.52
+     - 1.00
+     - 1.09
+     - 3.00
+   * - clock_high capture0
+     - 6
+     - 63
+     - 979
+     - 0.08
+     - 1.02
+     - 0.08
+     - 3.03
+   * - clock_high capture1
+     - 6
+     - 63
+     - 693
+     - 0.14
+     - 1.38
+     - 0.88
+     - 4.96
+   * - clock_low capture0
+     - 9
+     - 87
+     - 1320
+     - 0.12
+     - 2.43
+     - 3.52
+     - 8.46
+   * - clock_low capture1
+     - 9
+     - 87
+     - 988
+     - 0.11
+     - 2.25
+     - 1.17
+     - 7.13
+   * - reset_b_pulse clk0
+     - 3
+     - 39
+     - 715
+     - 0.21
+     - 1.36
+     - 0.08
+     - 4.32
+   * - reset_b_pulse clk1
+     - 3
+     - 47
+     - 507
+     - 0.71
+     - 1.84
+     - 0.31
+     - 6.01
+
+The fits took 13,349 runs, screening included. In run ``34f5e70-08dac12e``, ``yagelib check grid``
+read 80 table values between grid points at every condition and found none past its bound, and
+``yagelib check direct`` found 2.19 ps against 5.21 ps for clock_high at reset_idle_100mv as the
+largest of sg13g2_dfrbpq_2 against its bound. ``yagelib check sta`` held the series point of both
+flops within 0.18 ps of direct runs, and ``signoff run signoff/yagelib-surrogate-full.toml`` gave
+SIGNOFF PASS for both flops, fresh and at all five conditions. ``libs/surrogate/`` holds the
+libraries of that run. Their tables of sg13g2_dfrbp_1 come from the same fits and code as those
+of run ``703630b-aa656da5``.
 
 Earlier fits
 ------------

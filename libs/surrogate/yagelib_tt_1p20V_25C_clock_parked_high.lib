@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_clock_parked_high) {
-  comment : "Written by yagelib from its own ngspice runs, run 703630b-aa656da5, ageing condition clock_parked_high";
+  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition clock_parked_high";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -166,6 +166,137 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.075411, 0.126288, 0.130419, 0.51636, 1.263, 2.5074");
           values ("0.115596, 0.139745, 0.164417, 0.166169, 0.213521, 0.217365, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+  }
+  cell (sg13g2_dfrbpq_2) {
+    area : 50.8032;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.049779, 0.060539, 0.06587, 0.51636, 1.263, 2.5074");
+          values ("0.066094, 0.070806, 0.080529, 0.082965, 0.100898, 0.109783, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088326, 0.088597, 0.09181, 0.51636, 1.263, 2.5074");
+          values ("0.15106, 0.149724, 0.14999, 0.151627, 0.151735, 0.153017, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.049779, 0.060539, 0.06587, 0.51636, 1.263, 2.5074");
+          values ("0.089855, 0.092681, 0.097477, 0.099661, 0.10643, 0.109783, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088326, 0.088597, 0.09181, 0.51636, 1.263, 2.5074");
+          values ("0.142291, 0.140833, 0.146502, 0.147211, 0.147662, 0.153017, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.049779, 0.060539, 0.06587, 0.51636, 1.263, 2.5074");
+          values ("0.089855, 0.092681, 0.097477, 0.099661, 0.10643, 0.109783, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088326, 0.088597, 0.09181, 0.51636, 1.263, 2.5074");
+          values ("0.15106, 0.149724, 0.14999, 0.151627, 0.151735, 0.153017, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.137827, 0.112037, 0.098246, 0.082262, 0.071657, 0.063237, 0.043051, 0.027573, 0.007624, -0.007541", \
+            "0.182493, 0.156721, 0.142864, 0.1265, 0.115584, 0.106932, 0.086552, 0.07106, 0.050964, 0.0356", \
+            "0.223503, 0.197899, 0.183499, 0.166173, 0.154705, 0.145702, 0.124733, 0.109136, 0.088818, 0.073263", \
+            "0.259823, 0.233756, 0.218603, 0.200182, 0.188012, 0.178562, 0.156972, 0.141031, 0.120548, 0.104823", \
+            "0.291279, 0.26498, 0.249257, 0.229865, 0.217051, 0.207144, 0.18469, 0.168456, 0.147719, 0.131878", \
+            "0.332695, 0.30616, 0.289645, 0.26908, 0.255428, 0.244877, 0.221403, 0.204541, 0.183141, 0.167", \
+            "0.36963, 0.342777, 0.325664, 0.304127, 0.289701, 0.278596, 0.254089, 0.236761, 0.214789, 0.198267", \
+            "0.434614, 0.40729, 0.389348, 0.366166, 0.350543, 0.338448, 0.312353, 0.294142, 0.271288, 0.254074", \
+            "0.526308, 0.498489, 0.479651, 0.454854, 0.437754, 0.424604, 0.396612, 0.377489, 0.353542, 0.3355", \
+            "0.605657, 0.577388, 0.558039, 0.532192, 0.514264, 0.500447, 0.471083, 0.451045, 0.426376, 0.40783" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.101552, -0.083721, -0.073939, -0.061145, -0.051929, -0.044483, -0.026941, -0.013549, 0.003334, 0.016396", \
+            "-0.146314, -0.128394, -0.118372, -0.10502, -0.0956, -0.088029, -0.07036, -0.05691, -0.039848, -0.026554", \
+            "-0.186905, -0.168329, -0.157668, -0.143681, -0.133879, -0.12601, -0.108105, -0.094618, -0.077387, -0.064014", \
+            "-0.220653, -0.201424, -0.190232, -0.175623, -0.165426, -0.157415, -0.139283, -0.125743, -0.108485, -0.095187", \
+            "-0.249816, -0.23015, -0.218442, -0.203176, -0.192669, -0.184371, -0.165799, -0.152164, -0.134931, -0.121649", \
+            "-0.287979, -0.267764, -0.255461, -0.239446, -0.228382, -0.219795, -0.200628, -0.18663, -0.169175, -0.155832", \
+            "-0.32154, -0.300956, -0.288229, -0.271662, -0.260187, -0.251273, -0.23153, -0.217197, -0.199462, -0.186117", \
+            "-0.379907, -0.358868, -0.345496, -0.328136, -0.316114, -0.306764, -0.286268, -0.271492, -0.253388, -0.23971", \
+            "-0.46145, -0.440148, -0.426311, -0.408348, -0.395954, -0.386206, -0.365186, -0.349998, -0.331402, -0.317278", \
+            "-0.530749, -0.509528, -0.495608, -0.477552, -0.46513, -0.455368, -0.43412, -0.418834, -0.400179, -0.386261" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.06885, 0.123806, 0.127703, 0.51636, 1.263, 2.5074");
+          values ("0.083203, 0.087976, 0.094837, 0.113133, 0.11475, 0.206343, 0.212838, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.06885, 0.123806, 0.127703, 0.51636, 1.263, 2.5074");
+          values ("0.112682, 0.123227, 0.133882, 0.155523, 0.157522, 0.209176, 0.212838, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.06885, 0.123806, 0.127703, 0.51636, 1.263, 2.5074");
+          values ("0.112682, 0.123227, 0.133882, 0.155523, 0.157522, 0.209176, 0.212838, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_clock_parked_low) {
-  comment : "Written by yagelib from its own ngspice runs, run 703630b-aa656da5, ageing condition clock_parked_low";
+  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition clock_parked_low";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -166,6 +166,137 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.075288, 0.126288, 0.130756, 0.51636, 1.263, 2.5074");
           values ("0.115827, 0.139986, 0.164665, 0.166302, 0.213768, 0.217927, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+  }
+  cell (sg13g2_dfrbpq_2) {
+    area : 50.8032;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.045738, 0.046308, 0.060269, 0.060539, 0.51636, 1.263, 2.5074");
+          values ("0.060332, 0.066907, 0.07623, 0.07718, 0.100448, 0.100898, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.093044, 0.103065, 0.51636, 1.263, 2.5074");
+          values ("0.163442, 0.163051, 0.16426, 0.166005, 0.167778, 0.171775, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.045738, 0.046308, 0.060269, 0.060539, 0.51636, 1.263, 2.5074");
+          values ("0.083097, 0.086237, 0.091442, 0.091665, 0.100448, 0.100898, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.093044, 0.103065, 0.51636, 1.263, 2.5074");
+          values ("0.148666, 0.147881, 0.15355, 0.154305, 0.155074, 0.171775, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.045738, 0.046308, 0.060269, 0.060539, 0.51636, 1.263, 2.5074");
+          values ("0.083097, 0.086237, 0.091442, 0.091665, 0.100448, 0.100898, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.093044, 0.103065, 0.51636, 1.263, 2.5074");
+          values ("0.163442, 0.163051, 0.16426, 0.166005, 0.167778, 0.171775, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.139482, 0.113892, 0.100501, 0.085848, 0.07716, 0.071092, 0.059294, 0.052789, 0.049703, 0.052483", \
+            "0.183935, 0.158354, 0.14489, 0.129855, 0.120865, 0.114584, 0.102681, 0.096252, 0.093083, 0.095692", \
+            "0.224776, 0.199351, 0.185337, 0.169331, 0.159791, 0.153171, 0.14075, 0.13429, 0.130952, 0.133394", \
+            "0.260967, 0.235067, 0.220288, 0.203175, 0.192931, 0.18587, 0.172881, 0.166138, 0.162676, 0.164968", \
+            "0.292334, 0.266187, 0.250826, 0.232725, 0.22183, 0.214311, 0.200493, 0.193507, 0.189823, 0.192018", \
+            "0.33368, 0.307274, 0.291102, 0.271795, 0.260041, 0.251871, 0.237058, 0.229496, 0.225185, 0.227102", \
+            "0.370616, 0.343867, 0.327073, 0.306757, 0.2942, 0.285458, 0.269606, 0.26161, 0.256754, 0.258309", \
+            "0.43576, 0.408489, 0.390816, 0.368764, 0.354936, 0.345143, 0.327628, 0.318774, 0.31308, 0.313977", \
+            "0.527922, 0.50008, 0.481435, 0.457613, 0.442162, 0.431189, 0.411557, 0.4018, 0.395144, 0.395254", \
+            "0.607538, 0.579207, 0.560002, 0.535021, 0.518625, 0.506876, 0.485693, 0.475099, 0.468, 0.467591" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.103102, -0.085796, -0.076669, -0.065544, -0.058407, -0.053374, -0.044332, -0.040303, -0.040077, -0.044329", \
+            "-0.147616, -0.130216, -0.120849, -0.10917, -0.101846, -0.09671, -0.087642, -0.083653, -0.08334, -0.087427", \
+            "-0.188009, -0.169946, -0.159934, -0.14762, -0.139922, -0.134505, -0.125278, -0.121332, -0.120926, -0.124996", \
+            "-0.22161, -0.202883, -0.192332, -0.179387, -0.171297, -0.165747, -0.15635, -0.152414, -0.152042, -0.156244", \
+            "-0.250674, -0.231497, -0.22042, -0.206804, -0.198398, -0.192564, -0.182764, -0.178783, -0.178482, -0.182752", \
+            "-0.288773, -0.269024, -0.257332, -0.242938, -0.233956, -0.227826, -0.217454, -0.213157, -0.212683, -0.216961", \
+            "-0.322362, -0.302218, -0.290077, -0.275091, -0.265671, -0.259196, -0.248237, -0.243628, -0.242902, -0.247235", \
+            "-0.380997, -0.360338, -0.347499, -0.331624, -0.321579, -0.314608, -0.302806, -0.297742, -0.296658, -0.300744", \
+            "-0.463217, -0.442206, -0.428817, -0.41218, -0.401623, -0.394134, -0.381584, -0.376035, -0.374436, -0.378105", \
+            "-0.53274, -0.511767, -0.49825, -0.481432, -0.470765, -0.463191, -0.450289, -0.44464, -0.443, -0.446708" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068717, 0.123806, 0.128049, 0.51636, 1.263, 2.5074");
+          values ("0.083084, 0.087856, 0.094716, 0.113013, 0.114528, 0.206343, 0.213415, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068717, 0.123806, 0.128049, 0.51636, 1.263, 2.5074");
+          values ("0.112938, 0.123483, 0.134137, 0.155775, 0.157648, 0.209427, 0.213415, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068717, 0.123806, 0.128049, 0.51636, 1.263, 2.5074");
+          values ("0.112938, 0.123483, 0.134137, 0.155775, 0.157648, 0.209427, 0.213415, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 703630b-aa656da5, ageing condition reset_idle_36mv";
+  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition reset_idle_36mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -166,6 +166,137 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.074597, 0.126288, 0.128862, 0.51636, 1.263, 2.5074");
           values ("0.114663, 0.138701, 0.163271, 0.164265, 0.212374, 0.21477, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+  }
+  cell (sg13g2_dfrbpq_2) {
+    area : 50.8032;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047068, 0.060539, 0.062177, 0.51636, 1.263, 2.5074");
+          values ("0.062267, 0.06819, 0.077913, 0.078447, 0.100898, 0.103628, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088519, 0.088597, 0.094874, 0.51636, 1.263, 2.5074");
+          values ("0.154064, 0.153119, 0.153875, 0.155588, 0.155619, 0.158123, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047068, 0.060539, 0.062177, 0.51636, 1.263, 2.5074");
+          values ("0.085326, 0.088408, 0.093645, 0.094123, 0.102598, 0.103628, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088519, 0.088597, 0.094874, 0.51636, 1.263, 2.5074");
+          values ("0.142242, 0.14112, 0.146789, 0.147532, 0.147662, 0.158123, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047068, 0.060539, 0.062177, 0.51636, 1.263, 2.5074");
+          values ("0.085326, 0.088408, 0.093645, 0.094123, 0.102598, 0.103628, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088519, 0.088597, 0.094874, 0.51636, 1.263, 2.5074");
+          values ("0.154064, 0.153119, 0.153875, 0.155588, 0.155619, 0.158123, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.135915, 0.11039, 0.096914, 0.081684, 0.071964, 0.064518, 0.047498, 0.035362, 0.022057, 0.013965", \
+            "0.180429, 0.154923, 0.141381, 0.125777, 0.115756, 0.108092, 0.090923, 0.078805, 0.065351, 0.05707", \
+            "0.221321, 0.195981, 0.181897, 0.165335, 0.154769, 0.146766, 0.12905, 0.116855, 0.103177, 0.094712", \
+            "0.257555, 0.23175, 0.216912, 0.199256, 0.187997, 0.179555, 0.161257, 0.148745, 0.134898, 0.12627", \
+            "0.288956, 0.262917, 0.247507, 0.228882, 0.216983, 0.208093, 0.188963, 0.176183, 0.16208, 0.153341", \
+            "0.330346, 0.304065, 0.287862, 0.268062, 0.25533, 0.245806, 0.225699, 0.212325, 0.197557, 0.188525", \
+            "0.367319, 0.340716, 0.323909, 0.303135, 0.289629, 0.279558, 0.258453, 0.244644, 0.229306, 0.219899", \
+            "0.432548, 0.40546, 0.387813, 0.365378, 0.350672, 0.339615, 0.316974, 0.302341, 0.286142, 0.276055", \
+            "0.525011, 0.497401, 0.478835, 0.454746, 0.438538, 0.426415, 0.401923, 0.386484, 0.36929, 0.358391", \
+            "0.605311, 0.577227, 0.558124, 0.532941, 0.515868, 0.503056, 0.477213, 0.460978, 0.443234, 0.431822" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.100947, -0.083356, -0.073859, -0.061754, -0.053366, -0.046862, -0.032591, -0.022826, -0.012503, -0.006161", \
+            "-0.145506, -0.127831, -0.1181, -0.105449, -0.096873, -0.09026, -0.075913, -0.066127, -0.055655, -0.049122", \
+            "-0.185941, -0.167615, -0.157248, -0.143975, -0.13503, -0.128133, -0.113594, -0.103802, -0.093183, -0.08661", \
+            "-0.219581, -0.200603, -0.189709, -0.175824, -0.166496, -0.159469, -0.14474, -0.134921, -0.124293, -0.117828", \
+            "-0.248679, -0.229267, -0.217861, -0.203326, -0.193698, -0.186395, -0.171257, -0.161364, -0.150772, -0.144353", \
+            "-0.286827, -0.266869, -0.254871, -0.239598, -0.229423, -0.221845, -0.206148, -0.195915, -0.185109, -0.17867", \
+            "-0.320462, -0.300139, -0.287719, -0.2719, -0.261325, -0.253428, -0.237181, -0.226628, -0.215544, -0.209135", \
+            "-0.379209, -0.358433, -0.345373, -0.328769, -0.317656, -0.309334, -0.292362, -0.281376, -0.269912, -0.263219", \
+            "-0.461808, -0.440773, -0.427253, -0.410053, -0.398574, -0.38986, -0.372375, -0.360976, -0.348997, -0.34189", \
+            "-0.532205, -0.511261, -0.497665, -0.480385, -0.468886, -0.460164, -0.442468, -0.430988, -0.418953, -0.41201" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067937, 0.123806, 0.126267, 0.51636, 1.263, 2.5074");
+          values ("0.082434, 0.087178, 0.094009, 0.112306, 0.113228, 0.206343, 0.210445, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067937, 0.123806, 0.126267, 0.51636, 1.263, 2.5074");
+          values ("0.111832, 0.122324, 0.132929, 0.154479, 0.155619, 0.208132, 0.210445, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067937, 0.123806, 0.126267, 0.51636, 1.263, 2.5074");
+          values ("0.111832, 0.122324, 0.132929, 0.154479, 0.155619, 0.208132, 0.210445, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 703630b-aa656da5, ageing condition reset_idle_69mv";
+  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition reset_idle_69mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -166,6 +166,137 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.046064, 0.073529, 0.075581, 0.126288, 0.131336, 0.51636, 1.263, 2.5074");
           values ("0.116168, 0.140372, 0.165092, 0.167002, 0.214195, 0.218894, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+  }
+  cell (sg13g2_dfrbpq_2) {
+    area : 50.8032;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.04781, 0.060539, 0.063946, 0.51636, 1.263, 2.5074");
+          values ("0.063295, 0.068906, 0.078629, 0.079683, 0.100898, 0.106577, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092757, 0.101167, 0.51636, 1.263, 2.5074");
+          values ("0.161238, 0.160761, 0.161854, 0.163599, 0.165258, 0.168612, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.04781, 0.060539, 0.063946, 0.51636, 1.263, 2.5074");
+          values ("0.087911, 0.090686, 0.09548, 0.096425, 0.104433, 0.106577, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092757, 0.101167, 0.51636, 1.263, 2.5074");
+          values ("0.148237, 0.147451, 0.15312, 0.153876, 0.154595, 0.168612, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.032454, 0.046308, 0.04781, 0.060539, 0.063946, 0.51636, 1.263, 2.5074");
+          values ("0.087911, 0.090686, 0.09548, 0.096425, 0.104433, 0.106577, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092757, 0.101167, 0.51636, 1.263, 2.5074");
+          values ("0.161238, 0.160761, 0.161854, 0.163599, 0.165258, 0.168612, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.139378, 0.11382, 0.100464, 0.085893, 0.077289, 0.0713, 0.059616, 0.052942, 0.049011, 0.050734", \
+            "0.183856, 0.158307, 0.144879, 0.129925, 0.121018, 0.114814, 0.103019, 0.096423, 0.09243, 0.093998", \
+            "0.224713, 0.199321, 0.185343, 0.169417, 0.159959, 0.153414, 0.141094, 0.134467, 0.130323, 0.131739", \
+            "0.260911, 0.235044, 0.220302, 0.203268, 0.193105, 0.186116, 0.173221, 0.166308, 0.162054, 0.163338", \
+            "0.292275, 0.266162, 0.250838, 0.232816, 0.222, 0.214552, 0.200819, 0.193657, 0.189195, 0.190397", \
+            "0.333601, 0.307228, 0.291094, 0.271866, 0.260189, 0.252085, 0.237343, 0.229598, 0.224521, 0.225469", \
+            "0.370493, 0.34378, 0.327025, 0.306788, 0.294306, 0.285626, 0.26983, 0.261638, 0.256024, 0.256635", \
+            "0.435487, 0.408257, 0.390626, 0.368656, 0.3549, 0.345165, 0.327673, 0.318595, 0.312146, 0.31215", \
+            "0.527235, 0.499445, 0.480851, 0.457124, 0.441751, 0.430832, 0.411187, 0.401156, 0.393732, 0.39304", \
+            "0.60629, 0.578029, 0.558891, 0.534031, 0.517732, 0.506051, 0.484854, 0.473961, 0.466091, 0.464987" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.102545, -0.085234, -0.0761, -0.06495, -0.057776, -0.05269, -0.043389, -0.038947, -0.037793, -0.0412", \
+            "-0.147056, -0.12965, -0.120274, -0.108567, -0.101203, -0.096013, -0.086681, -0.082274, -0.081024, -0.084251", \
+            "-0.187436, -0.169365, -0.159342, -0.146998, -0.139256, -0.133783, -0.124287, -0.119919, -0.118567, -0.121762", \
+            "-0.221012, -0.202275, -0.191712, -0.178734, -0.170597, -0.164988, -0.155317, -0.150956, -0.149631, -0.152942", \
+            "-0.250042, -0.230852, -0.219761, -0.206109, -0.197654, -0.191758, -0.181678, -0.177268, -0.176007, -0.179373", \
+            "-0.288072, -0.268307, -0.256597, -0.242161, -0.233126, -0.22693, -0.21627, -0.211539, -0.210095, -0.213451", \
+            "-0.321572, -0.301409, -0.289248, -0.274215, -0.264736, -0.25819, -0.246935, -0.241887, -0.240181, -0.243576", \
+            "-0.379986, -0.359303, -0.346437, -0.330502, -0.320388, -0.313337, -0.301221, -0.295708, -0.293629, -0.296748", \
+            "-0.461776, -0.44073, -0.427302, -0.410586, -0.399943, -0.392361, -0.379467, -0.373455, -0.37084, -0.37351", \
+            "-0.530907, -0.509888, -0.496325, -0.479412, -0.468644, -0.460965, -0.447697, -0.441575, -0.438906, -0.441602" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069046, 0.123806, 0.128629, 0.51636, 1.263, 2.5074");
+          values ("0.083359, 0.088142, 0.095014, 0.113311, 0.115077, 0.206343, 0.214382, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069046, 0.123806, 0.128629, 0.51636, 1.263, 2.5074");
+          values ("0.113284, 0.12385, 0.134524, 0.156196, 0.158379, 0.209849, 0.214382, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069046, 0.123806, 0.128629, 0.51636, 1.263, 2.5074");
+          values ("0.113284, 0.12385, 0.134524, 0.156196, 0.158379, 0.209849, 0.214382, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -34,7 +34,7 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (`doc/ci_budget.rst`). `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`. `reports/surrogate_tt.md` gives the fits of `config/surrogate.toml`, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost, and `libs/surrogate/` holds the libraries that it wrote for every condition, signed off with `signoff run signoff/yagelib-surrogate.toml`. `config/surrogate_full.toml` adds sg13g2_dfrbpq_2 to it.
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (`doc/ci_budget.rst`). `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`. `reports/surrogate_tt.md` gives the fits of `config/surrogate.toml`, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost. `config/surrogate_full.toml` adds sg13g2_dfrbpq_2, and `libs/surrogate/` holds the libraries that it wrote for both flops at every condition, signed off with `signoff run signoff/yagelib-surrogate-full.toml`.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
@@ -135,7 +135,7 @@ A condition's group shifts are not free. They follow from the static probability
 
 A pulse width is the larger of its own ramp and an intrinsic width that the shifts move, and above its fresh meet with the ramp no fresh value tells the intrinsic width. A pulse's move is therefore fitted only at index slews where the fresh width was bisected, and its bound is taken at the smallest of them. Above the last bisected slew, the fresh width continues along the line to the first fresh width above it that its ramp limits, which the refined index places at the state's own meet, where the width equals the ramp. Where no limited width lies above, the line runs through the last two bisected fresh values. The move at the last bisected slew is added, and the larger of that and the ramp is taken. A sampled point that comes out limited by its edges stays out of the fit and is counted.
 
-A configuration with `surrogate = true` (`config/surrogate.toml`) characterises only fresh. After `yagelib fit` and `yagelib check unseen`, `yagelib write` gives every other condition of it the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, `yagelib check direct` to the directly measured library of the same condition, and `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. An arc that misses any of them is left out of that library with all its states. `signoff/yagelib-surrogate.toml` signs the libraries off, one corner for each condition.
+A configuration with `surrogate = true` (`config/surrogate.toml`) characterises only fresh. After `yagelib fit` and `yagelib check unseen`, `yagelib write` gives every other condition of it the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, `yagelib check direct` to the directly measured library of the same condition, and `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. An arc that misses any of them is left out of that library with all its states. `signoff/yagelib-surrogate.toml` signs the libraries off, one corner for each condition, and `signoff/yagelib-surrogate-full.toml` those of both flops.
 
 `yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. A pulse draws its slews between the first index value and twice its last bisected fresh slew instead, where an aged meet can fall, because above that its width is its own ramp and a draw over the whole axis put 15 of 16 points there (run 3b336ee-717acd21). Each point is run with every group shifted, inert ones included, and unshifted at the same slews, and the surrogate's value, the unshifted run plus the predicted move, is held to the shifted run within the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
