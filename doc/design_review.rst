@@ -608,9 +608,11 @@ check were built, not by a review of the plan.
      - ``yagelib check sta`` on the surrogate's libraries (``reports/surrogate_tt.md``)
    * - A11
      - ``Reach.draw`` put every other point of one scrambled Sobol stream at the conditions.
-       Consecutive points of a Sobol stream fall in opposite halves of every dimension, so the
-       uniform half of the fit's stream (seed 1) held only clock slews below 0.52 ns and the
-       uniform half of the unseen stream (seed 2) only clock slews above 1.4 ns. No training
+       Consecutive points of a Sobol stream fall in opposite halves of every dimension, so in
+       the fits of runs ``3b336ee-717acd21`` and ``a70b453-717acd21`` and the unseen check of run
+       ``a70b453-aa656da5`` the uniform half of the fit's stream (seed 1) held only clock slews
+       below 0.52 ns and the uniform half of the unseen stream (seed 2) only clock slews above
+       1.4 ns. No training
        point had a clock slew of 1.8852 ns or more with the reset group shifted by 50 mV or
        more, and the fit extrapolated there. The pulses' uniform halves held K below 50 mV in
        the fit and above 55 mV in the unseen check.
@@ -623,12 +625,13 @@ check were built, not by a review of the plan.
    * - A12
      - Above the last bisected fresh slew, a pulse's width followed the line through the last
        two bisected fresh values. Between the last bisected slew and the meet the fresh width
-       still climbs to its ramp, so that line was too flat and every aged meet came out early,
-       by up to 9.7 ps of slew. ``yagelib check grid`` left clock_low out of three surrogate
-       libraries for it (``doc/surrogate.rst``). Read against the direct aged tables of run
-       ``847f52d-625bf15e`` with the measured moves, by a short script outside the tree, the
-       old line missed clock_low capture1 of both flops by up to 10.84 ps against 8.03 ps,
-       and a line continued in the move as well by up to 9.69 ps.
+       still climbs to its ramp, so that line was too flat and every aged meet came out early.
+       ``yagelib check grid`` left clock_low out of three surrogate libraries of run
+       ``a70b453-aa656da5`` for it (``doc/surrogate.rst``). Read against the direct aged tables
+       of run ``847f52d-625bf15e`` with the measured moves, by a short script outside the tree,
+       the old line put every meet 1.1 to 9.7 ps of slew early and missed clock_low capture1 of
+       both flops by up to 10.84 ps against 8.03 ps, and a line continued in the move as well by
+       up to 9.69 ps.
      - high
      - The fresh width runs from the last bisected value to the first fresh width above it that
        its ramp limits, which the refined index places at the state's own meet. Where none lies

@@ -112,9 +112,11 @@ def test_constraints_meet_the_kit_at_the_clock_slew():
         peer.compare({"rise_constraint": {(0.0186, 0.0186): 0.1}}, kit, "recovery")
 
 
-def record(tmp_path, kit, corner, library):
+def record(tmp_path, kit, corner, library, drop=()):
     attempt = {"mode": "plain", "failure": None, "runs": {"_measure_cell_delays": 8}, "cpu_seconds": 4.0,
                "printed": ["Running sequential delay"], "library": str(library)}
+    for key in drop:
+        del attempt[key]
     path = tmp_path / "peer.json"
     path.write_text(json.dumps({
         "run": "abc1234-00000000", "versions": {"charlib": "1.0.0", "PySpice": "1.5", "numpy": "1.26.4"},
@@ -149,3 +151,13 @@ def test_report_fails_on_garbled_or_missing_library(kit, corner, tmp_path):
     with pytest.raises(peer.PeerError, match="peer record .* is garbled"):
         peer_report.write_report(path, tmp_path / "peer.md")
     print("garbled and missing inputs refused")
+
+
+@pytest.mark.parametrize("drop", [("runs",), ("cpu_seconds",)], ids=["runs", "cpu_seconds"])
+def test_attempt_without_its_counts_is_not_counted_as_zero(kit, corner, tmp_path, drop):
+    output = peer_report.write_report(record(tmp_path, kit, corner, CASES / "charlib_dfrbp_1.lib", drop),
+                                      tmp_path / "peer.md")
+    text = Path(output).read_text()
+    row = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | CharLib as installed |"))
+    print(row)
+    assert row == f"| {CELL} | CharLib as installed | not counted | not counted | 204 | not counted | not counted |"

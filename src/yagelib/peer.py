@@ -373,7 +373,7 @@ def versions(python):
     script = ("import importlib.metadata as m\n"
               "print(' '.join(f'{n}={m.version(n)}' for n in ('charlib', 'PySpice', 'numpy')))")
     try:
-        result = subprocess.run([str(python), "-P", "-c", script], capture_output=True, text=True, timeout=120)
+        result = subprocess.run([str(python), "-P", "-c", script], capture_output=True, text=True)
     except OSError as error:
         raise PeerError(f"cannot start {python}: {error.strerror}") from None
     if result.returncode != 0:

@@ -173,10 +173,15 @@ def write_report(record_path, output):
     for name, data in cells.items():
         values = sum(value_count(tables) for tables in data["charlib"].values())
         for attempt in record["cells"][name]["attempts"]:
-            runs = sum(attempt.get("runs", {}).values())
-            cpu = float(attempt.get("cpu_seconds", 0.0))
             label = "CharLib as installed" if attempt["mode"] == "plain" else "CharLib, ngspice notes passed"
             produced = values if attempt is record["cells"][name]["attempts"][-1] else 0
+
+            # a launcher that wrote no summary counted nothing, which is not a count of zero
+            if "runs" not in attempt or "cpu_seconds" not in attempt:
+                cost_rows.append((name, label, "not counted", "not counted", produced, "not counted", "not counted"))
+                continue
+            runs = sum(attempt["runs"].values())
+            cpu = float(attempt["cpu_seconds"])
             per_value = (f"{runs / produced:.2f}", f"{cpu / produced:.2f}") if produced else ("none produced",) * 2
             cost_rows.append((name, label, runs, f"{cpu:.1f}", produced, *per_value))
         for kind, (runs, count) in sorted(data["costs"].items()):
