@@ -10,8 +10,8 @@ from test_reach import AXIS, GROUPS, made_up_cell, made_up_reach
 from yagelib import arcs
 from yagelib.checks.unseen import unseen_draws
 from yagelib.liberty import LibertyError, interpolate
-from yagelib.sampling import (ArcFit, Sampler, SamplingError, arc_bound_ps, device_shifts, fit_arc, fit_axes,
-                              fresh_table, load_fit, screen_arc)
+from yagelib.sampling import (ArcFit, Sampler, SamplingError, arc_bound_ps, batch_span, device_shifts, fit_arc,
+                              fit_axes, fresh_table, load_fit, screen_arc)
 from yagelib.surrogate import SurrogateError, budget, finished
 
 FRACTION = 0.6
@@ -580,3 +580,164 @@ def test_fresh_row_without_its_edge_flag_fails():
 
     with pytest.raises(SamplingError, match="limited by its edges"):
         fresh_table(rows, "c", "clock_high", "s")
+
+
+# brackets of later batches
+@pytest.mark.parametrize("misses, loo, expected", [
+    ([0.1, 0.3], None, 0.0006),
+    ([0.3, 0.1], None, 0.0006),
+    ([0.3], 0.4, 0.0008),
+    ([0.4], 0.3, 0.0008),
+    # just under and just past the least span of 0.25 ps
+    ([0.12], None, 0.00025),
+    ([0.13], None, 0.00026),
+    # just under and just past the widest of 5 ps
+    ([2.49], None, 0.00498),
+    ([2.51], None, 0.005),
+    ([], 2.51, 0.005),
+    ([], None, 0.005),
+], ids=["misses", "misses_reversed", "loo_larger", "miss_larger", "under_least", "past_least", "under_widest",
+        "past_widest", "loo_alone", "no_evidence"])
+def test_batch_span_by_hand(misses, loo, expected):
+    found = batch_span(misses, loo)
+    print(f"misses {misses} ps, leave-one-out {loo} ps: +-{found * 1e3:.3f} ps")
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("misses, loo", [([math.nan], None), ([0.2], math.inf), ([-0.1], None)],
+                         ids=["nan", "inf", "negative"])
+def test_garbled_miss_fails(misses, loo):
+    with pytest.raises(SamplingError, match="cannot size") as raised:
+        batch_span(misses, loo)
+    print(raised.value)
+
+
+# later states on the first state's fit
+LATER = arcs.State("later", "")
+
+
+def later_state(slews, shifts):
+    """The made-up recovery of a second clock history: 0.2 ps later, and 0.3 ps more at 100 mV of
+    the strong group."""
+    return made_up(slews, shifts) + (0.2 + 0.003 * group_shifts(shifts)["strong"]) * 1e-3
+
+
+def screening_of(fit):
+    return fit.effects, fit.kept, fit.inert, fit.screening_points
+
+
+@pytest.fixture(scope="module")
+def based(smooth, header):
+    return fit_arc(MadeUpMeasurer(later_state), made_up_cell(), RECOVERY, LATER, header, recovery_table(), GROUPS,
+                   made_up_reach(), screening=screening_of(smooth), base=smooth, log=print)
+
+
+def test_later_state_on_its_base_stops_at_its_first_sample(smooth, based, header):
+    alone = fit_arc(MadeUpMeasurer(later_state), made_up_cell(), RECOVERY, LATER, header, recovery_table(), GROUPS,
+                    made_up_reach(), screening=screening_of(smooth), log=print)
+    first = 8 * based.domain.dimensions + 7
+    print(f"on its base: {len(based.samples)} points, {based.runs} runs; alone: {len(alone.samples)} points, "
+          f"{alone.runs} runs")
+    assert based.base is smooth and alone.base is None
+    assert len(based.samples) == first
+    assert based.runs / len(based.samples) < 0.75 * alone.runs / len(alone.samples)
+
+
+def test_later_state_brackets_follow_the_misses_of_its_first_batch(based):
+    spans = [sample["span_ps"] for sample in based.samples]
+    misses = [abs(sample["move_ps"] - based.base.move_ps(sample["slews"], sample["shifts_mv"])) for sample in
+              based.samples[:8]]
+    print(f"spans {sorted(set(round(span, 6) for span in spans))} ps, first batch missed by up to {max(misses):.3f} ps")
+    assert spans[:8] == [5.0] * 8
+    assert spans[8:] == pytest.approx([batch_span(misses) * 1e3] * (len(spans) - 8), abs=1e-9)
+    assert 0.25 <= spans[8] < 1.0
+
+
+def test_later_state_recovers_unseen_points(based):
+    reach = made_up_reach()
+    errors = []
+    for draw in unseen_draws(reach, based.axes):
+        shifts = reach.shifts(draw.probabilities, draw.scale_mv)
+        predicted = based.value(draw.slews, shifts, fresh_value(draw.slews), FRACTION)
+        errors.append(abs(predicted - later_state(draw.slews, device_shifts(GROUPS, shifts))) * 1e3)
+    print(f"worst error {max(errors):.3f} ps at {len(errors)} unseen points")
+    assert max(errors) < 0.5
+
+
+def test_pulse_state_with_other_slews_is_fitted_alone(header):
+    later = dict(PULSE)
+    later[(0.51636,)] = 0.5163 / FRACTION
+    first = pulse_table(PULSE)
+    second = pulse_table(later, limited=[(0.51636,), (1.263,), (2.5074,)])
+    logged = []
+    reach = made_up_reach()
+    lead = fit_arc(MadeUpMeasurer(made_up_pulse(first)), made_up_cell(), CLOCK_HIGH, CLOCK_HIGH.states[0], header,
+                   first, GROUPS, reach, log=print)
+    result = fit_arc(MadeUpMeasurer(made_up_pulse(second)), made_up_cell(), CLOCK_HIGH, LATER, header, second,
+                     GROUPS, reach, screening=screening_of(lead), base=lead, log=logged.append)
+    print(logged[0], f"axes {lead.axes} and {result.axes}")
+    assert result.base is None and "fitted on its own" in logged[0]
+    assert result.record("made_up_run")["base"] is None
+
+
+def test_based_move_adds_the_base_by_hand():
+    lead = ArcFit("made_up", "recovery", "made_up", "recovery", {}, ["strong", "weak"], [], [AXIS, AXIS],
+                  recovery_table(), 3.0, fit=LineFit(1.0, (2.0, 0.5, 0.04, 0.01)))
+    later = ArcFit("made_up", "recovery", "later", "recovery", {}, ["strong", "weak"], [], [AXIS, AXIS],
+                   recovery_table(), 3.0, fit=LineFit(0.25, (0.0, 0.1, 0.002, 0.0)), base=lead)
+
+    # 4.15 ps of the base at (0.3, 0.7) ns, 0.25 + 0.07 + 0.1 ps of its own
+    found = later.value((0.3, 0.7), SHIFTS, 0.1234, FRACTION)
+    print(f"{found:.7f} ns")
+    assert later.move_ps((0.3, 0.7), SHIFTS) == pytest.approx(4.57, abs=1e-9)
+    assert found == pytest.approx(0.1234 + 4.57e-3, abs=1e-9)
+
+
+# saved fits on a base
+def save_pair(smooth, based, folder, change=None):
+    lead = folder / "made_up_recovery_made_up.json"
+    later = folder / "made_up_recovery_later.json"
+    lead.write_text(json.dumps(smooth.record("made_up_run")))
+    data = json.loads(json.dumps(based.record("made_up_run")))
+    if change:
+        change(data)
+    later.write_text(json.dumps(data))
+    return lead, later
+
+
+def test_saved_fit_on_a_base_predicts_the_same_moves(smooth, based, tmp_path):
+    _, later = save_pair(smooth, based, tmp_path)
+    loaded = load_fit(later)
+    reach = made_up_reach()
+    points = [(draw.slews, reach.shifts(draw.probabilities, draw.scale_mv)) for draw in unseen_draws(reach, based.axes)]
+    worst = max(abs(loaded.move_ps(slews, shifts) - based.move_ps(slews, shifts)) for slews, shifts in points)
+    print(f"worst difference {worst:.3e} ps, base {loaded.base.state}")
+    assert loaded.base.state == "made_up" and worst < 1e-9
+
+
+def test_fit_whose_base_is_missing_fails(smooth, based, tmp_path):
+    lead, later = save_pair(smooth, based, tmp_path)
+    lead.unlink()
+    with pytest.raises(SamplingError, match="cannot read the fit") as raised:
+        load_fit(later)
+    print(raised.value)
+
+
+def test_fit_whose_base_was_fitted_again_fails(smooth, based, tmp_path):
+    lead, later = save_pair(smooth, based, tmp_path)
+    data = json.loads(lead.read_text())
+    data["theta"][0] += 0.01
+    lead.write_text(json.dumps(data))
+    with pytest.raises(SamplingError, match="fitted again") as raised:
+        load_fit(later)
+    print(raised.value)
+
+
+@pytest.mark.parametrize("change", [garble(("base", "state"), "later"), garble(("base",), MISSING),
+                                    garble(("base", "theta"), [0.0, math.nan])],
+                         ids=["names_itself", "no_base_entry", "theta_nan"])
+def test_garbled_base_entry_fails(smooth, based, tmp_path, change):
+    _, later = save_pair(smooth, based, tmp_path, change=change)
+    with pytest.raises(SamplingError) as raised:
+        load_fit(later)
+    print(raised.value)

@@ -742,7 +742,7 @@ def command_fit(arguments):
 
 
 def fit_cells(arguments):
-    from .sampling import SamplingError, fit_arc, fresh_table, screen_arc, fit_axes, Sampler
+    from .sampling import SamplingError, fit_arc, fresh_table, load_fit, screen_arc, fit_axes, Sampler
     from .surrogate import SurrogateError
 
     config, run, kit, corner, header = surrogate_context(arguments)
@@ -761,11 +761,18 @@ def fit_cells(arguments):
                 sampler = Sampler(measurer, cell, arc, arc.states[0], header, groups)
                 screening = screen_arc(sampler, fit_axes(arc.kind, first), first)
                 screen_runs = sampler.runs
+
+                # later states start from the first state's fit, its saved one where it is not refitted
+                base = None
+                if arc.states[0] not in states:
+                    base = load_fit(fit_path(cell.name, arc.name, arc.states[0].name))
                 for state in states:
                     fresh = fresh_table(rows, cell.name, arc.name, state.name)
-                    result = fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=screening)
+                    result = fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=screening,
+                                     base=base)
                     if state is arc.states[0]:
                         result.runs += screen_runs
+                        base = result
                     met = result.loo_worst_ps < result.bound_ps / 3
                     print(f"{cell.name} {arc.name} {state.name}: {len(result.kept)} groups kept of {len(groups)}, "
                           f"{len(result.samples)} fit points ({result.edge_limited} limited by their edges), "

@@ -17,8 +17,9 @@ BATCH = 8
 CANDIDATES = 1024
 
 # A point of the first sample starts from +-20 ps around its fresh value, because the shifts move
-# recovery by up to 110 ps at the largest slews. Later points start from +-5 ps around the fresh
-# value plus the predicted move.
+# recovery by up to 110 ps at the largest slews. Later points start from the fresh value plus the
+# predicted move, +- twice the larger of the fit's worst leave-one-out error and the largest miss of
+# the batch before, kept between +-0.25 and +-5 ps as the fresh scheduler keeps its brackets.
 FIRST_SPAN = 0.020
 
 
@@ -73,6 +74,18 @@ def arc_bound_ps(kind, fresh):
     return bound(kind, min(values)) * 1e3
 
 
+def batch_span(misses_ps, loo_worst_ps=None):
+    """Half width (ns) of the brackets of a batch from the misses (ps) of the batch before and the
+    fit's worst leave-one-out error (ps). With neither, the widest predicted bracket."""
+    evidence = list(misses_ps) + ([] if loo_worst_ps is None else [loo_worst_ps])
+    for value in evidence:
+        if not (math.isfinite(value) and value >= 0):
+            raise SamplingError(f"a miss of {value} ps cannot size a bracket")
+    if not evidence:
+        return characterise.SPAN
+    return min(characterise.SPAN, max(characterise.LEAST_SPAN, characterise.SPAN_MARGIN * max(evidence) * 1e-3))
+
+
 def device_shifts(groups, shifts_mv):
     """Shift (mV) of every device from shifts of its groups."""
     return {device: shifts_mv[name] for name, devices in groups.items() if name in shifts_mv for device in devices}
@@ -99,16 +112,27 @@ class ArcFit:
     runs: int = 0
     screening_points: int = 0
     run: str | None = None
+    base: "ArcFit | None" = None
 
     @property
     def domain(self):
         return Domain(self.axes, self.kept)
 
     def move_ps(self, slews, shifts_mv):
-        """Predicted move (ps) at slews on the fit's axes and group shifts (mV)."""
+        """Predicted move (ps) at slews on the fit's axes and group shifts (mV). A fit on a base
+        adds its own fit of the difference to the base's move."""
+        move = 0.0 if self.base is None else self.base.move_ps(slews, shifts_mv)
+        if self.fit is None:
+            return move
         raw = tuple(slews) + tuple(shifts_mv.get(name, 0.0) for name in self.kept)
         mean, _ = self.fit.predict([raw])
-        return float(mean[0])
+        return move + float(mean[0])
+
+    def targets(self, samples):
+        """Training values (ps) of samples: their moves, less the base's move where there is one."""
+        if self.base is None:
+            return [sample["move_ps"] for sample in samples]
+        return [sample["move_ps"] - self.base.move_ps(sample["slews"], sample["shifts_mv"]) for sample in samples]
 
     def value(self, slews, shifts_mv, unshifted, fraction):
         """The surrogate's constraint (ns) at slews and group shifts, from the unshifted value at
@@ -150,13 +174,23 @@ class ArcFit:
                 "fresh": [[list(point), value, limited] for point, (value, limited) in sorted(self.fresh.items())],
                 "bound_ps": self.bound_ps, "loo_worst_ps": self.loo_worst_ps, "theta": self.fit.theta,
                 "runs": self.runs, "screening_points": self.screening_points, "edge_limited": self.edge_limited,
+                "base": None if self.base is None else {"state": self.base.state, "theta": self.base.fit.theta,
+                                                        "points": len(self.base.samples)},
                 "samples": self.samples}
 
 
+def shares_base(base, axes, kept):
+    """True where a later state can be fitted on the first state's move: both have the same slew
+    axes and kept groups. Pulse states that meet their ramps at other slews do not."""
+    return base is not None and base.axes == [tuple(axis) for axis in axes] and base.kept == list(kept)
+
+
 def load_fit(path):
-    """An ArcFit from its saved file, its kernel held as it was fitted."""
+    """An ArcFit from its saved file, its kernel held as it was fitted. A fit on a base reads the
+    base's file beside it, and fails where that fit is not the one it was made on."""
+    path = Path(path)
     try:
-        data = json.loads(Path(path).read_text())
+        data = json.loads(path.read_text())
     except OSError as error:
         raise SamplingError(f"cannot read the fit {path}: {error.strerror}") from None
     except ValueError as error:
@@ -168,13 +202,31 @@ def load_fit(path):
                         _finite(data["bound_ps"], "bound"),
                         samples=data["samples"], edge_limited=data["edge_limited"], runs=data["runs"],
                         screening_points=data["screening_points"], run=data["run"])
+        if data["base"] is not None:
+            result.base = _load_base(path, result, data["base"])
         used = [sample for sample in result.samples if not sample["edge_limited"]]
         raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in result.kept) for sample in used]
-        result.fit = Fit.held(result.domain, raws, [sample["move_ps"] for sample in used], data["theta"])
+        result.fit = Fit.held(result.domain, raws, result.targets(used), data["theta"])
         result.loo_worst_ps = _finite(data["loo_worst_ps"], "leave-one-out error")
-    except (KeyError, TypeError, ValueError, SurrogateError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError, SurrogateError) as error:
         raise SamplingError(f"the fit {path} is garbled: {error!r}") from None
     return result
+
+
+def _load_base(path, fit, entry):
+    """The first state's fit that a later state's fit was made on, from the file beside it."""
+    name = path.name.replace(f"_{fit.arc}_{fit.state}.json", f"_{fit.arc}_{entry['state']}.json")
+    if name == path.name or entry["state"] == fit.state:
+        raise SamplingError(f"the fit {path} names no other state as its base")
+    base = load_fit(path.with_name(name))
+    theta = [_finite(value, "base hyperparameter") for value in entry["theta"]]
+    if (len(base.samples) != entry["points"] or len(theta) != len(base.fit.theta)
+            or any(abs(a - b) > 1e-12 for a, b in zip(theta, base.fit.theta))):
+        raise SamplingError(f"the fit {path} was made on another fit of {fit.arc} {entry['state']} than "
+                            f"{path.with_name(name)}, so it must be fitted again")
+    if not shares_base(base, fit.axes, fit.kept):
+        raise SamplingError(f"the fit {path} and its base {path.with_name(name)} have other axes or groups")
+    return base
 
 
 class Sampler:
@@ -239,44 +291,59 @@ def covering(reach, axes):
     return draws + [Draw(ends[0], vector, 0.0, name)]
 
 
-def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=None, log=print):
+def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=None, base=None, log=print):
     """Sample and fit one arc and state. fresh maps grid points to (value in ns, edge_limited),
     groups maps group names to their devices, and reach turns pin probabilities and K into group
     shifts. screening, where given, is (effects, kept, inert, points) of the arc's first state,
-    which the states of an arc share."""
+    which the states of an arc share. base, where given, is the first state's fit. A later state
+    with the same axes is fitted to its difference from that fit's move, which the clock histories
+    of recovery and removal keep within about 1 ps, so its first sample starts from narrow brackets
+    and its stop rule is met with fewer points."""
     sampler = Sampler(measurer, cell, arc, state, header, groups)
     axes = fit_axes(arc.kind, fresh)
     bound_ps = arc_bound_ps(arc.kind, fresh)
     if screening is None:
         screening = screen_arc(sampler, axes, fresh)
     effects, kept, inert, screened = screening
-    log(f"{cell.name} {arc.name} {state.name}: kept {', '.join(kept) or 'no group'}, {len(inert)} inert")
+    if base is not None and not shares_base(base, axes, kept):
+        log(f"{cell.name} {arc.name} {state.name}: fitted on its own, because its slews differ from {base.state}'s")
+        base = None
+    log(f"{cell.name} {arc.name} {state.name}: kept {', '.join(kept) or 'no group'}, {len(inert)} inert"
+        + (f", fitted on the move of {base.state}" if base else ""))
     result = ArcFit(cell.name, arc.name, state.name, arc.kind, effects, kept, inert, axes,
                     {point: entry for point, entry in fresh.items()}, bound_ps,
-                    screening_points=screened)
+                    screening_points=screened, base=base)
     domain = result.domain
     size = budget(domain.dimensions)
 
-    # measure draws, keeping the move from the fresh grid value
+    # measure draws, keeping the move from the fresh grid value and the miss of a predicted one
     def run(draws, span):
+        predicted = result.fit is not None or result.base is not None
         points = []
         for draw in draws:
             shifts = reach.shifts(draw.probabilities, draw.scale_mv)
-            guess = fresh[draw.slews][0]
-            if result.fit is not None:
-                guess += result.move_ps(draw.slews, shifts) * 1e-3
+            guess = fresh[draw.slews][0] + result.move_ps(draw.slews, shifts) * 1e-3
             points.append((draw.slews, shifts, guess, span))
-        for (slews, shifts, _, _), draw, (value, limited) in zip(points, draws, sampler.measure(points)):
+        misses = []
+        for (slews, shifts, guess, _), draw, (value, limited) in zip(points, draws, sampler.measure(points)):
             result.edge_limited += limited
+            if predicted and not limited:
+                misses.append(abs(value - guess) * 1e3)
             result.samples.append({"slews": list(slews), "probabilities": list(draw.probabilities),
                                    "scale_mv": draw.scale_mv, "condition": draw.condition, "shifts_mv": shifts,
                                    "value": value, "move_ps": (value - fresh[slews][0]) * 1e3,
-                                   "edge_limited": limited})
+                                   "edge_limited": limited, "span_ps": span * 1e3})
+        return misses
 
-    first = reach.draw(PER_INPUT * domain.dimensions, FIT_SEED, axes)
-    run(first + covering(reach, axes), FIRST_SPAN)
+    # first sample, a later state's first batch sizing the brackets of the rest
+    first = reach.draw(PER_INPUT * domain.dimensions, FIT_SEED, axes) + covering(reach, axes)
+    if base is None:
+        misses = run(first, FIRST_SPAN)
+    else:
+        misses = run(first[:BATCH], characterise.SPAN)
+        misses = run(first[BATCH:], batch_span(misses))
     candidates = {}
-    for draw in reach.draw(CANDIDATES, FIT_SEED, axes, skip=len(first)):
+    for draw in reach.draw(CANDIDATES, FIT_SEED, axes, skip=PER_INPUT * domain.dimensions):
         shifts = reach.shifts(draw.probabilities, draw.scale_mv)
         candidates.setdefault(tuple(draw.slews) + tuple(shifts[name] for name in kept), draw)
 
@@ -284,7 +351,7 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
     while True:
         used = [sample for sample in result.samples if not sample["edge_limited"]]
         raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in kept) for sample in used]
-        result.fit = Fit(domain, raws, [sample["move_ps"] for sample in used])
+        result.fit = Fit(domain, raws, result.targets(used))
         result.loo_worst_ps = result.fit.loo_worst()
         log(f"{cell.name} {arc.name} {state.name}: {len(used)} points fitted, {result.edge_limited} limited by "
             f"their edges, leave-one-out worst {result.loo_worst_ps:.3f} ps against {result.bound_ps / 3:.3f} ps")
@@ -293,6 +360,6 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
         batch = next_batch(result.fit, list(candidates), min(BATCH, size - len(result.samples)))
         if not batch:
             raise SurrogateError(f"{cell.name} {arc.name} {state.name}: no candidate left")
-        run([candidates.pop(raw) for raw in batch], characterise.SPAN)
+        misses = run([candidates.pop(raw) for raw in batch], batch_span(misses, result.loo_worst_ps))
     result.runs = sampler.runs
     return result
