@@ -605,7 +605,8 @@ check were built, not by a review of the plan.
      - None is needed in the writer. ``yagelib check sta`` holds every slack to the direct
        values and failed on those libraries, and ``yagelib check tools`` requires recovery and
        removal of every flop, so no library without them is signed off.
-     - ``yagelib check sta`` on the surrogate's libraries (``reports/surrogate_tt.md``)
+     - ``yagelib check sta`` on the surrogate's libraries (``reports/ageing_tt.md``, section
+       Surrogate)
    * - A11
      - ``Reach.draw`` put every other point of one scrambled Sobol stream at the conditions.
        Consecutive points of a Sobol stream fall in opposite halves of every dimension, so in
@@ -724,7 +725,7 @@ unmet stands on ``signoff/pending`` under ``surrogate:*`` and ``ci:reset_idle_se
        is held to it within half the smallest step of the series.
      - ``tests/test_sta_series.py`` (a written value just past half the smallest step in both
        directions, the smallest step in either order, a missing value), and ``yagelib check sta``
-       on the surrogate's libraries (``reports/surrogate_tt.md``)
+       on the surrogate's libraries (``reports/ageing_tt.md``, section Surrogate)
    * - 23
      - A committed sample that CI only refits is bulk results that CI never simulates, about
        190 KB for eight arcs and states.

@@ -131,7 +131,7 @@ Their stop rule only ends the sampling, and the unseen check decides.
 
 In run ``703630b-aa656da5``, ``yagelib check grid`` read 40 table values between grid points at
 every condition and found none past its bound, ``yagelib check direct`` compared every grid value with the directly measured
-libraries of run ``847f52d-625bf15e`` (``reports/surrogate_tt.md``), with 3.12 ps against 6.48 ps
+libraries of run ``847f52d-625bf15e`` (``reports/ageing_tt.md``, section Surrogate), with 3.12 ps against 6.48 ps
 for clock_high at reset_idle_100mv as the largest against its bound, ``yagelib check sta`` held the
 series point within 0.18 ps of direct runs, and ``signoff run signoff/yagelib-surrogate.toml``
 gave SIGNOFF PASS for the fresh library and all five conditions.

@@ -58,3 +58,29 @@ def test_missing_value_prints_failed(tmp_path, missing):
     print(f"without {missing}: {row}")
     assert row[3] == "failed"
     assert row[2] == ("failed" if missing == "fresh" else "130.00")
+
+
+MEASURED = {("recovery", "d1_clocked", "fresh"): 0.1300, ("recovery", "d1_clocked", SERIES[0]): 0.1335}
+KEPT_NOTE = "The Surrogate section at the end is kept unchanged"
+
+
+def test_surrogate_section_of_the_earlier_report_is_kept(tmp_path):
+    section = "## Surrogate\n\nWritten by yagelib report surrogate.\n\n### Cost\n\n| a | b |\n"
+    (tmp_path / "ageing.md").write_text("# NBTI ageing at the typical corner\n\nOlder opening.\n\n" + section)
+
+    text = report(tmp_path, MEASURED)
+
+    print(text)
+    assert text.endswith("|\n\n" + section)
+    assert "Older opening" not in text
+    assert KEPT_NOTE in text.split("\n\n")[1]
+
+
+def test_report_without_a_surrogate_section_gains_none(tmp_path):
+    (tmp_path / "ageing.md").write_text("# NBTI ageing at the typical corner\n\nOlder opening.\n\n## c\n")
+
+    text = report(tmp_path, MEASURED)
+
+    print(f"headings: {[line for line in text.splitlines() if line.startswith('#')]}")
+    assert "## Surrogate" not in text
+    assert KEPT_NOTE not in text

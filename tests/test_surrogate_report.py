@@ -74,3 +74,62 @@ def test_empty_comparison_or_missing_direct_results_fail(tmp_path):
     (tmp_path / "garbled.json").write_text("{")
     with pytest.raises(SurrogateReportError, match="garbled"):
         surrogate_report._read(tmp_path / "garbled.json")
+
+
+def write(path):
+    comparisons = {"a": {"differences": [{"arc": "recovery", "point": [0.1, 0.2], "error": 0.0011, "bound": 0.003}]}}
+    return surrogate_report.write(path, "nocommit-00000002", "config/surrogate.toml", CELL, FITS, UNSEEN, comparisons,
+                                  None, FRESH, DIRECT, ["a", "b"])
+
+
+AGEING = "# NBTI ageing at the typical corner\n\nOpening.\n\n## c\n\n| group | devices |\n|---|---|\n"
+STA = "## OpenSTA along the series\n\n| pin | check |\n|---|---|\n"
+
+
+def test_section_is_appended_to_a_report_without_one(tmp_path):
+    (tmp_path / "ageing.md").write_text(AGEING)
+
+    text = write(tmp_path / "ageing.md")
+
+    print(text)
+    assert text.startswith(AGEING + "\n## Surrogate\n\nThis section was written by `yagelib report surrogate` from run "
+                           "nocommit-00000002 with `config/surrogate.toml`.")
+    assert [line for line in text.splitlines() if line.startswith("##")] == [
+        "## c", "## Surrogate", "### Fits and unseen points", "### Against the directly measured libraries", "### Cost"]
+    assert (tmp_path / "ageing.md").read_text() == text
+
+
+def test_older_section_is_replaced_and_its_neighbours_kept(tmp_path):
+    older = "## Surrogate\n\nOlder section.\n\n### Cost\n\nOlder cost.\n"
+    (tmp_path / "ageing.md").write_text(AGEING + "\n" + older + "\n" + STA)
+
+    text = write(tmp_path / "ageing.md")
+
+    print(text)
+    assert text.startswith(AGEING + "\n## Surrogate\n\nThis section was written")
+    assert text.endswith("### Cost\n\nThe surrogate of c took 800 runs (screening, fits and unseen points), "
+                         "against 200 for its fresh characterisation, 4.00 times as many. A direct characterisation of all 2 "
+                         "conditions would take about 280 runs, counted from the mean of a, b (runs r1).\n\n" + STA)
+    assert "Older" not in text
+    assert text.count("## Surrogate\n") == 1
+
+
+def test_missing_report_fails_and_nothing_is_written(tmp_path):
+    with pytest.raises(SurrogateReportError, match="cannot read the ageing report"):
+        write(tmp_path / "ageing.md")
+
+    print(f"files after the failure: {list(tmp_path.iterdir())}")
+    assert not (tmp_path / "ageing.md").exists()
+
+
+@pytest.mark.parametrize("content", [AGEING + "\n## Surrogate\n\nOne.\n\n## Surrogate\n\nTwo.\n",
+                                     "# Characterisation at the typical corner\n\nOpening.\n"],
+                         ids=["two_sections", "other_report"])
+def test_report_that_cannot_take_the_section_fails_unchanged(tmp_path, content):
+    (tmp_path / "ageing.md").write_text(content)
+
+    with pytest.raises(SurrogateReportError, match="2 ## Surrogate headings|does not begin") as error:
+        write(tmp_path / "ageing.md")
+
+    print(f"refused: {error.value}")
+    assert (tmp_path / "ageing.md").read_text() == content

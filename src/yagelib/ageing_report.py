@@ -6,6 +6,10 @@ from pathlib import Path
 # The bound that each step of the reset_idle series must pass in recovery
 STEP_BOUND = 0.003
 
+# headings that yagelib report surrogate looks for
+TITLE = "# NBTI ageing at the typical corner"
+SURROGATE = "## Surrogate"
+
 
 class AgeingReportError(Exception):
     pass
@@ -118,6 +122,18 @@ def _sta_section(sta):
     return lines + ["", "Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on clock pins only."]
 
 
+def surrogate_span(lines):
+    """(first, end) indices of the Surrogate section among the lines of a report, up to the next
+    second-level heading or the end, or None where the report has none."""
+    starts = [index for index, line in enumerate(lines) if line.rstrip("\n") == SURROGATE]
+    if len(starts) > 1:
+        raise AgeingReportError(f"the report holds {len(starts)} {SURROGATE} headings")
+    if not starts:
+        return None
+    end = next((index for index in range(starts[0] + 1, len(lines)) if lines[index].startswith("## ")), len(lines))
+    return starts[0], end
+
+
 def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason="", tables=None,
           sta=None, source="", signoff="", meets=None):
     """reports/ageing_tt.md. stress_data maps cell to the saved stress file's content, measured maps
@@ -125,11 +141,24 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
     characterised aged condition to (its run, its table_moves), sta holds the saved result of
     yagelib check sta, source names the configuration and fresh run of the tables, and signoff
     says what its sign-off found. meets maps each aged condition to its meets_added."""
-    lines = ["# NBTI ageing at the typical corner", "",
+
+    # keep the surrogate's section of the report already there
+    try:
+        old = Path(path).read_text().splitlines(keepends=True)
+    except FileNotFoundError:
+        old = []
+    except OSError as error:
+        raise AgeingReportError(f"cannot read the earlier {path}: {error.strerror}") from None
+    span = surrogate_span(old)
+    kept = "".join(old[span[0]:span[1]]) if span else ""
+
+    lines = [TITLE, "",
              f"This report was written by `yagelib age` from run {run} with the configuration `{config}` and the "
              "conditions of `config/ageing.toml`. Each condition's A, the shift of a device under continuous stress "
              "for 10 years, stands in for foundry reliability data. It is an assumption, not a measurement, and every "
-             "shift below scales with it.", "",
+             "shift below scales with it."
+             + (" The Surrogate section at the end is kept unchanged from the earlier report, as `yagelib report "
+                "surrogate` wrote it." if kept else ""), "",
              "Each group holds the PMOS devices that are stressed in exactly the same static states, a device being "
              "stressed where its gate sits more than half the supply below the higher of its source and drain. The "
              "shift of a group is A (beta t / 10 years)^(1/4), where beta is its stress probability.", "",
@@ -190,6 +219,8 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
     if sta:
         lines += _sta_section(sta)
     text = "\n".join(lines) + "\n"
+    if kept:
+        text += ("" if text.endswith("\n\n") else "\n") + kept
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return text

@@ -840,6 +840,7 @@ def command_report_surrogate(arguments):
     corner = CORNERS[config["corner"]]
     cell = load_cell(config["cells"][0])
     read = surrogate_report._read
+    output = arguments.output or str(BUILD / "reports" / "ageing_tt.md")
     try:
         fits = [read(fit_path(cell.name, arc.name, state.name)) for arc in arcmodule.cell_arcs(cell) for state in arc.states]
         unseen = read(BUILD / "results" / f"unseen_{cell.name}.json")
@@ -851,11 +852,11 @@ def command_report_surrogate(arguments):
         direct_results = {path.stem.removeprefix(f"{corner.name}_"): read(path)
                           for path in sorted(Path(arguments.direct_results).glob(f"{corner.name}_*.json"))
                           if path.stem != f"{corner.name}_fresh"}
-        surrogate_report.write(arguments.output, run_identifier(config_hash), arguments.config, cell.name, fits, unseen,
+        surrogate_report.write(output, run_identifier(config_hash), arguments.config, cell.name, fits, unseen,
                                comparisons, series, fresh_rows, direct_results, config["conditions"][1:])
     except (surrogate_report.SurrogateReportError, KeyError, TypeError) as error:
-        raise ConfigError(f"cannot write the surrogate report: {error}") from None
-    print(f"wrote {arguments.output}")
+        raise ConfigError(f"cannot write the Surrogate section: {error}") from None
+    print(f"wrote the Surrogate section of {output}")
     return 0
 
 
@@ -877,9 +878,10 @@ def command_report(arguments):
         print(f"wrote {', '.join(map(str, written))} from {results} and the sign-off {name}")
         return 0
     grid = BUILD / "results" / "grid_check_fresh.json"
-    write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", arguments.output,
+    output = arguments.output or str(BUILD / "reports" / "fresh_tt.md")
+    write_report(results, signoff / "report.json", signoff / "models" / "reference.tt.csv", output,
                  arguments.against, grid if grid.exists() else None)
-    print(f"wrote {arguments.output} from {results} and the sign-off {name}")
+    print(f"wrote {output} from {results} and the sign-off {name}")
     return 0
 
 
@@ -973,7 +975,8 @@ def main(argv=None):
     report.add_argument("--config", default="config/surrogate.toml", help="with surrogate: its configuration")
     report.add_argument("--direct-results", default="build/results",
                         help="with surrogate: the folder of the results of the directly measured conditions")
-    report.add_argument("--output", default=str(BUILD / "reports" / "fresh_tt.md"))
+    report.add_argument("--output", help="the fresh report (build/reports/fresh_tt.md by default), or with surrogate "
+                                         "the ageing report that takes its section (build/reports/ageing_tt.md)")
     report.add_argument("--folder", default="reports", help="folder of the kit report and its plots")
     report.add_argument("--against", help="an earlier report, whose values the new ones are compared with")
     commands.add_parser("bench", help="CPU time per bisected point, old and new settings side by side")

@@ -3,6 +3,8 @@
 import json
 from pathlib import Path
 
+from .ageing_report import SURROGATE, TITLE, AgeingReportError, surrogate_span
+
 
 class SurrogateReportError(Exception):
     pass
@@ -69,28 +71,42 @@ def cost(fits, unseen, fresh_rows, direct_rows_by_condition, cell, conditions):
 
 
 def write(path, run, config, cell, fits, unseen, comparisons, series, fresh_rows, direct_results, conditions):
-    """reports/surrogate_tt.md from the saved fits, unseen check, comparisons, series check and
-    results. direct_results maps each directly measured condition to its results."""
+    """The Surrogate section of the ageing report at path, from the saved fits, unseen check,
+    comparisons, series check and results. direct_results maps each directly measured condition to
+    its results."""
+
+    # read the ageing report that takes the section
+    try:
+        old = Path(path).read_text().splitlines(keepends=True)
+    except OSError as error:
+        raise SurrogateReportError(f"cannot read the ageing report {path} ({error.strerror}), which yagelib age "
+                                   "writes") from None
+    if not old or old[0].rstrip("\n") != TITLE:
+        raise SurrogateReportError(f"{path} does not begin with the ageing report's title {TITLE!r}")
+    try:
+        span = surrogate_span(old)
+    except AgeingReportError as error:
+        raise SurrogateReportError(f"{path}: {error}") from None
+
     surrogate, fresh, direct = cost(fits, unseen, fresh_rows, {name: data["points"] for name, data in
                                                                   direct_results.items()}, cell, len(conditions))
     runs = sorted({fit["run"] for fit in fits})
-    lines = ["# Surrogate of the typical corner", "",
-             f"This report was written by `yagelib report surrogate` from run {run} with `{config}`. The fits of "
+    lines = [SURROGATE, "",
+             f"This section was written by `yagelib report surrogate` from run {run} with `{config}`. The fits of "
              f"{cell} come from {'run' if len(runs) == 1 else 'runs'} {', '.join(runs)} and the unseen check from run "
-             f"{unseen['run']}. Each condition's "
-             "A stands in for foundry reliability data, as in the ageing report.", "",
-             "## Fits and unseen points", "",
+             f"{unseen['run']}.", "",
+             "### Fits and unseen points", "",
              "Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities "
              "and K, and checked at 16 points that no fit saw, each run shifted and unshifted. An arc that misses "
              "in any state is kept out of every library.", ""]
     lines += fit_rows(fits, unseen)
-    lines += ["", "## Against the directly measured libraries", "",
+    lines += ["", "### Against the directly measured libraries", "",
               "Each surrogate library is compared with the directly measured library of the same condition at every "
               "grid point that both hold. Conditions that have no directly measured library are not compared: "
               f"{', '.join(name for name in conditions if name not in comparisons) or 'none'}.", ""]
     lines += direct_rows(comparisons)
     if series is not None:
-        lines += ["", "## Along the reset_idle series", "",
+        lines += ["", "### Along the reset_idle series", "",
                   f"`yagelib check sta` read the libraries of {', '.join(series['series'])} on the reset-heavy design. "
                   "Each written worst value at the design's slews is held to direct runs at every condition within "
                   "half the smallest step that the direct values take along the series.", "",
@@ -104,13 +120,24 @@ def write(path, run, config, cell, fits, unseen, comparisons, series, fresh_rows
             slacks = " | ".join("-" if value is None else f"{value * 1e3:.1f}" for value in check["slacks"])
             lines.append(f"| {check['instance']}/{check['pin']} | {check['kind']} | {slacks} | {check['direction']} | "
                          f"{'no' if check['problems'] else 'yes'} |")
-    lines += ["", "## Cost", "",
+    lines += ["", "### Cost", "",
               f"The surrogate of {cell} took {surrogate} runs (screening, fits and unseen points), against {fresh} for "
               f"its fresh characterisation, {surrogate / fresh:.2f} times as many. A direct characterisation of all "
               f"{len(conditions)} conditions would take about {direct:.0f} runs, counted from the mean of "
               f"{', '.join(direct_results)} (runs {', '.join(sorted({data['run'] for data in direct_results.values()}))}).",
               ""]
-    text = "\n".join(lines) + "\n"
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    section = "\n".join(lines)
+
+    # replace the old section, or append the new one after a blank line
+    if span:
+        after = "".join(old[span[1]:])
+        text = "".join(old[:span[0]]) + section + ("\n" + after if after else "")
+    else:
+        text = "".join(old)
+        if not text.endswith("\n"):
+            text += "\n"
+        if not text.endswith("\n\n"):
+            text += "\n"
+        text += section
     Path(path).write_text(text)
     return text

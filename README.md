@@ -34,7 +34,7 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (`doc/ci_budget.rst`). `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`. `reports/surrogate_tt.md` gives the fits of `config/surrogate.toml`, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost. `config/surrogate_full.toml` adds sg13g2_dfrbpq_2, and `libs/surrogate/` holds the libraries that it wrote for both flops at every condition, signed off with `signoff run signoff/yagelib-surrogate-full.toml`.
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (`doc/ci_budget.rst`). `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`. Its Surrogate section gives the fits of `config/surrogate.toml`, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost. `config/surrogate_full.toml` adds sg13g2_dfrbpq_2, and `libs/surrogate/` holds the libraries that it wrote for both flops at every condition, signed off with `signoff run signoff/yagelib-surrogate-full.toml`.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
@@ -48,11 +48,11 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib check sta` | reads the library of each condition of the reset_idle series, fresh first, in OpenSTA on a reset-heavy design, holds every slack to the direct values, and requires recovery and clock pulse-width slack to fall at every step |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
-| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta` |
+| `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta`. The Surrogate section of the earlier report at that path is kept at the end |
 | `yagelib fit` | screens the PMOS groups of each arc, samples each arc and state over its slews and the shifts that the pin probabilities reach, and fits a Gaussian process to the move from the fresh grid value (below). It prints the leave-one-out worst error beside a third of the bound and writes `build/fits/CELL_ARC_STATE.json` |
 | `yagelib check unseen` | runs 16 unseen points of every fitted arc and state shifted and unshifted and holds the surrogate to the shifted runs |
 | `yagelib check direct` | compares each library that the surrogate wrote with the directly measured library of the same condition (`--direct`, `libs` by default) at every grid point that both hold |
-| `yagelib report surrogate` | writes the fits, unseen points, comparisons, series point and cost of a surrogate configuration (`--output reports/surrogate_tt.md`) |
+| `yagelib report surrogate` | writes the fits, unseen points, comparisons, series point and cost of a surrogate configuration as the Surrogate section of the ageing report (`--output`, `build/reports/ageing_tt.md` by default). It replaces an earlier Surrogate section, or appends the section, and leaves every other line as it was. It refuses a report that `yagelib age` has not written and one with two Surrogate sections |
 | `yagelib bench` | characterises recovery of sg13g2_dfrbp_1 at four points with the code of commit 95eec18 and with this tree, side by side on one worker each, and prints the CPU time per bisected point of both |
 | `yagelib peer charlib` | writes CharLib's configuration for both flops, runs CharLib in `build/charlib` and writes the peer report (below) |
 
