@@ -8,16 +8,17 @@ from yagelib.surrogate_report import SurrogateReportError
 CELL = "c"
 
 
-def fit(arc, state, runs):
+def fit(arc, state, runs, base=None):
     return {"run": "nocommit-00000000", "cell": CELL, "arc": arc, "state": state, "kept": ["a", "b"],
-            "samples": [{}] * 40, "edge_limited": 1, "runs": runs, "loo_worst_ps": 0.8, "bound_ps": 3.0}
+            "samples": [{}] * 40, "edge_limited": 1, "runs": runs, "loo_worst_ps": 0.8, "bound_ps": 3.0,
+            "base": None if base is None else {"state": base, "theta": [0.0], "points": 40}}
 
 
 def comparison(arc, state, error, bound=0.003):
     return {"arc": arc, "state": state, "error": error, "bound": bound}
 
 
-FITS = [fit("recovery", "s1", 400), fit("recovery", "s2", 300)]
+FITS = [fit("recovery", "s1", 400), fit("recovery", "s2", 300, base="s1")]
 UNSEEN = {"run": "nocommit-00000001", "runs": 100, "left_out": [],
           "comparisons": [comparison("recovery", "s1", 0.0012), comparison("recovery", "s1", 0.0021),
                           comparison("recovery", "s2", 0.0009)]}
@@ -43,7 +44,8 @@ def test_fit_rows_take_the_worst_unseen_point_in_any_order(order):
     lines = surrogate_report.fit_rows(FITS, unseen)
 
     print("\n".join(lines))
-    assert "| recovery | s1 | 2 | 40 | 1 | 400 | 0.80 | 1.00 | 2.10 | 3.00 | yes |" in lines
+    assert "| recovery | s1 | its move | 2 | 40 | 1 | 400 | 0.80 | 1.00 | 2.10 | 3.00 | yes |" in lines
+    assert "| recovery | s2 | its difference from s1 | 2 | 40 | 1 | 300 | 0.80 | 1.00 | 0.90 | 3.00 | yes |" in lines
 
 
 def test_fit_without_unseen_points_fails():

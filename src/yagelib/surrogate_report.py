@@ -26,15 +26,17 @@ def fit_rows(fits, unseen):
         key = (comparison["arc"], comparison["state"])
         if key not in worst or comparison["error"] - comparison["bound"] > worst[key]["error"] - worst[key]["bound"]:
             worst[key] = comparison
-    lines = ["| arc | state | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | "
-             "stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | "
+             "stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for fit in fits:
         key = (fit["arc"], fit["state"])
         if key not in worst:
             raise SurrogateReportError(f"the unseen check holds no point of {fit['arc']} {fit['state']}")
         found = worst[key]
         kept = f"{fit['cell']} {fit['arc']}" not in unseen["left_out"]
-        lines.append(f"| {fit['arc']} | {fit['state']} | {len(fit['kept'])} | {len(fit['samples'])} | "
+        target = "its move" if fit["base"] is None else f"its difference from {fit['base']['state']}"
+        lines.append(f"| {fit['arc']} | {fit['state']} | {target} | {len(fit['kept'])} | {len(fit['samples'])} | "
                      f"{fit['edge_limited']} | {fit['runs']} | {fit['loo_worst_ps']:.2f} | {fit['bound_ps'] / 3:.2f} | "
                      f"{found['error'] * 1e3:.2f} | {found['bound'] * 1e3:.2f} | {'yes' if kept else 'no'} |")
     return lines
@@ -97,8 +99,9 @@ def write(path, run, config, cell, fits, unseen, comparisons, series, fresh_rows
              f"{unseen['run']}.", "",
              "### Fits and unseen points", "",
              "Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities "
-             "and K, and checked at 16 points that no fit saw, each run shifted and unshifted. An arc that misses "
-             "in any state is kept out of every library.", ""]
+             "and K, and checked at 16 points that no fit saw, each run shifted and unshifted. A later state with "
+             "the first state's slew axes is fitted to the difference between its move and the first state's "
+             "predicted move. An arc that misses in any state is kept out of every library.", ""]
     lines += fit_rows(fits, unseen)
     lines += ["", "### Against the directly measured libraries", "",
               "Each surrogate library is compared with the directly measured library of the same condition at every "
