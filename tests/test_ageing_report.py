@@ -5,6 +5,7 @@ import re
 import pytest
 
 from yagelib import ageing_report
+from yagelib.ageing_report import AgeingReportError
 
 SERIES = ["reset_idle_36mv"]
 
@@ -84,3 +85,16 @@ def test_report_without_a_surrogate_section_gains_none(tmp_path):
     print(f"headings: {[line for line in text.splitlines() if line.startswith('#')]}")
     assert "## Surrogate" not in text
     assert KEPT_NOTE not in text
+
+
+def test_kept_section_of_a_missing_report_is_empty(tmp_path):
+    print(repr(ageing_report.kept_section(tmp_path / "absent.md")))
+    assert ageing_report.kept_section(tmp_path / "absent.md") == ""
+
+
+def test_report_with_two_surrogate_sections_is_refused_before_any_run(tmp_path):
+    path = tmp_path / "ageing_tt.md"
+    path.write_text("# NBTI ageing at the typical corner\n\n## Surrogate\n\nold\n\n## Surrogate\n\nolder\n")
+    with pytest.raises(AgeingReportError, match="2 ## Surrogate headings") as raised:
+        ageing_report.kept_section(path)
+    print(raised.value)

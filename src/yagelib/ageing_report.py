@@ -134,6 +134,19 @@ def surrogate_span(lines):
     return starts[0], end
 
 
+def kept_section(path):
+    """The Surrogate section of the report at path, which a new report keeps, or "" where the report
+    or its section is missing."""
+    try:
+        old = Path(path).read_text().splitlines(keepends=True)
+    except FileNotFoundError:
+        return ""
+    except OSError as error:
+        raise AgeingReportError(f"cannot read the earlier {path}: {error.strerror}") from None
+    span = surrogate_span(old)
+    return "".join(old[span[0]:span[1]]) if span else ""
+
+
 def write(path, run, config, point, cells, conditions, stress_data, measured, series, reason="", tables=None,
           sta=None, source="", signoff="", meets=None):
     """reports/ageing_tt.md. stress_data maps cell to the saved stress file's content, measured maps
@@ -141,16 +154,7 @@ def write(path, run, config, point, cells, conditions, stress_data, measured, se
     characterised aged condition to (its run, its table_moves), sta holds the saved result of
     yagelib check sta, source names the configuration and fresh run of the tables, and signoff
     says what its sign-off found. meets maps each aged condition to its meets_added."""
-
-    # keep the surrogate's section of the report already there
-    try:
-        old = Path(path).read_text().splitlines(keepends=True)
-    except FileNotFoundError:
-        old = []
-    except OSError as error:
-        raise AgeingReportError(f"cannot read the earlier {path}: {error.strerror}") from None
-    span = surrogate_span(old)
-    kept = "".join(old[span[0]:span[1]]) if span else ""
+    kept = kept_section(path)
 
     lines = [TITLE, "",
              f"This report was written by `yagelib age` from run {run} with the configuration `{config}` and the "

@@ -574,6 +574,9 @@ def command_age(arguments):
     conditions = ageing.read_conditions(arguments.ageing)
     series, reason = ageing.read_series(arguments.ageing, conditions)
     print(f"run {run}: stress and direct aged runs of {', '.join(config['cells'])} at {', '.join(conditions)}")
+
+    # refuse a report that cannot keep its Surrogate section before any run
+    ageing_report.kept_section(arguments.output)
     kit = find_kit()
     corner = CORNERS[config["corner"]]
     header = read_header(kit.liberty(corner))
