@@ -10,8 +10,8 @@ from test_reach import AXIS, GROUPS, made_up_cell, made_up_reach
 from yagelib import arcs
 from yagelib.checks.unseen import unseen_draws
 from yagelib.liberty import LibertyError, interpolate
-from yagelib.sampling import (ArcFit, Sampler, SamplingError, arc_bound_ps, batch_span, device_shifts, fit_arc,
-                              fit_axes, fresh_table, load_fit, screen_arc)
+from yagelib.sampling import (ArcFit, Sampler, SamplingError, arc_bound_ps, device_shifts, fit_arc,
+                              fit_axes, fresh_table, load_fit, point_span, screen_arc)
 from yagelib.surrogate import SurrogateError, budget, finished
 
 FRACTION = 0.6
@@ -304,11 +304,17 @@ def test_given_screening_runs_no_screening_point(smooth, header):
     assert (result.kept, result.screening_points) == (smooth.kept, smooth.screening_points)
 
 
-def test_rough_arc_runs_to_the_point_budget(header):
-    def rough(slews, shifts):
-        return made_up(slews, shifts) + 0.004 * math.sin(0.9 * shifts.get("XP0", 0.0))
+def rough(slews, shifts):
+    return made_up(slews, shifts) + 0.004 * math.sin(0.9 * shifts.get("XP0", 0.0))
 
-    result = fit_recovery(rough, header)
+
+@pytest.fixture(scope="module")
+def rough_fit(header):
+    return fit_recovery(rough, header)
+
+
+def test_rough_arc_runs_to_the_point_budget(rough_fit):
+    result = rough_fit
     dimensions = 2 + len(result.kept)
     print(f"{len(result.samples)} points against a budget of {budget(dimensions)}, "
           f"leave-one-out worst {result.loo_worst_ps:.3f} ps")
@@ -582,34 +588,41 @@ def test_fresh_row_without_its_edge_flag_fails():
         fresh_table(rows, "c", "clock_high", "s")
 
 
-# brackets of later batches
-@pytest.mark.parametrize("misses, loo, expected", [
-    ([0.1, 0.3], None, 0.0006),
-    ([0.3, 0.1], None, 0.0006),
-    ([0.3], 0.4, 0.0008),
-    ([0.4], 0.3, 0.0008),
+# brackets of shifted points
+@pytest.mark.parametrize("deviation, based, expected", [
+    (0.5, False, 0.0015),
+    (0.5, True, 0.0015),
     # just under and just past the least span of 0.25 ps
-    ([0.12], None, 0.00025),
-    ([0.13], None, 0.00026),
-    # just under and just past the widest of 5 ps
-    ([2.49], None, 0.00498),
-    ([2.51], None, 0.005),
-    ([], 2.51, 0.005),
-    ([], None, 0.005),
-], ids=["misses", "misses_reversed", "loo_larger", "miss_larger", "under_least", "past_least", "under_widest",
-        "past_widest", "loo_alone", "no_evidence"])
-def test_batch_span_by_hand(misses, loo, expected):
-    found = batch_span(misses, loo)
-    print(f"misses {misses} ps, leave-one-out {loo} ps: +-{found * 1e3:.3f} ps")
+    (0.08, False, 0.00025),
+    (0.09, False, 0.00027),
+    # just under and just past the widest of 20 ps
+    (6.6, False, 0.0198),
+    (6.7, True, 0.020),
+    # before the state has a fit of its own
+    (None, False, 0.020),
+    (None, True, 0.005),
+], ids=["first_state", "later_state", "under_least", "past_least", "under_widest", "past_widest", "no_fit",
+        "no_fit_on_a_base"])
+def test_point_span_by_hand(deviation, based, expected):
+    found = point_span(deviation, based)
+    print(f"deviation {deviation} ps, on a base {based}: +-{found * 1e3:.3f} ps")
     assert found == pytest.approx(expected, abs=1e-12)
 
 
-@pytest.mark.parametrize("misses, loo", [([math.nan], None), ([0.2], math.inf), ([-0.1], None)],
-                         ids=["nan", "inf", "negative"])
-def test_garbled_miss_fails(misses, loo):
+@pytest.mark.parametrize("deviation", [math.nan, math.inf, -0.1], ids=["nan", "inf", "negative"])
+def test_garbled_deviation_fails(deviation):
     with pytest.raises(SamplingError, match="cannot size") as raised:
-        batch_span(misses, loo)
+        point_span(deviation, False)
     print(raised.value)
+
+
+def test_first_round_is_wide_and_later_rounds_follow_the_fit(smooth):
+    step = 2 * smooth.domain.dimensions
+    spans = [sample["span_ps"] for sample in smooth.samples]
+    print(f"first round {sorted(set(spans[:step]))} ps, later points {min(spans[step:]):.3f} to "
+          f"{max(spans[step:]):.3f} ps")
+    assert spans[:step] == [20.0] * step
+    assert all(0.25 <= span < 20.0 for span in spans[step:])
 
 
 # later states on the first state's fit
@@ -632,25 +645,27 @@ def based(smooth, header):
                    made_up_reach(), screening=screening_of(smooth), base=smooth, log=print)
 
 
-def test_later_state_on_its_base_stops_at_its_first_sample(smooth, based, header):
-    alone = fit_arc(MadeUpMeasurer(later_state), made_up_cell(), RECOVERY, LATER, header, recovery_table(), GROUPS,
-                    made_up_reach(), screening=screening_of(smooth), log=print)
-    first = 8 * based.domain.dimensions + 7
-    print(f"on its base: {len(based.samples)} points, {based.runs} runs; alone: {len(alone.samples)} points, "
-          f"{alone.runs} runs")
-    assert based.base is smooth and alone.base is None
-    assert len(based.samples) == first
-    assert based.runs / len(based.samples) < 0.75 * alone.runs / len(alone.samples)
+def test_later_state_on_a_rough_base_stops_at_its_first_sample(rough_fit, header):
+    def later_rough(slews, shifts):
+        return rough(slews, shifts) + (0.2 + 0.003 * group_shifts(shifts)["strong"]) * 1e-3
+
+    fits = {}
+    for name, base in (("on its base", rough_fit), ("alone", None)):
+        fits[name] = fit_arc(MadeUpMeasurer(later_rough), made_up_cell(), RECOVERY, LATER, header, recovery_table(),
+                             GROUPS, made_up_reach(), screening=screening_of(rough_fit), base=base, log=print)
+        print(f"{name}: {len(fits[name].samples)} points, {fits[name].runs} runs")
+    first = 8 * rough_fit.domain.dimensions + 7
+    assert fits["on its base"].base is rough_fit and fits["alone"].base is None
+    assert len(fits["on its base"].samples) == first < len(fits["alone"].samples)
+    assert fits["on its base"].runs < 0.5 * fits["alone"].runs
 
 
-def test_later_state_brackets_follow_the_misses_of_its_first_batch(based):
+def test_later_state_starts_from_its_base(based):
+    step = 2 * based.domain.dimensions
     spans = [sample["span_ps"] for sample in based.samples]
-    misses = [abs(sample["move_ps"] - based.base.move_ps(sample["slews"], sample["shifts_mv"])) for sample in
-              based.samples[:8]]
-    print(f"spans {sorted(set(round(span, 6) for span in spans))} ps, first batch missed by up to {max(misses):.3f} ps")
-    assert spans[:8] == [5.0] * 8
-    assert spans[8:] == pytest.approx([batch_span(misses) * 1e3] * (len(spans) - 8), abs=1e-9)
-    assert 0.25 <= spans[8] < 1.0
+    print(f"first round {sorted(set(spans[:step]))} ps, later points up to {max(spans[step:]):.3f} ps")
+    assert spans[:step] == [5.0] * step
+    assert all(0.25 <= span < 1.0 for span in spans[step:])
 
 
 def test_later_state_recovers_unseen_points(based):

@@ -16,11 +16,14 @@ PER_INPUT = 8
 BATCH = 8
 CANDIDATES = 1024
 
-# A point of the first sample starts from +-20 ps around its fresh value, because the shifts move
-# recovery by up to 110 ps at the largest slews. Later points start from the fresh value plus the
-# predicted move, +- twice the larger of the fit's worst leave-one-out error and the largest miss of
-# the batch before, kept between +-0.25 and +-5 ps as the fresh scheduler keeps its brackets.
+# The first sample is measured in rounds of 2·d points. A point of the first round starts from
+# +-20 ps around its fresh value, because the shifts move recovery by up to 110 ps at the largest
+# slews, or from +-5 ps around the first state's predicted move in a later state. Every later point
+# starts from the predicted move, +- three predictive deviations of a fit of the points before it,
+# kept between +-0.25 and +-20 ps. A bracket that misses is widened as any other.
+ROUND_PER_INPUT = 2
 FIRST_SPAN = 0.020
+SIGMAS = 3.0
 
 
 class SamplingError(Exception):
@@ -74,16 +77,15 @@ def arc_bound_ps(kind, fresh):
     return bound(kind, min(values)) * 1e3
 
 
-def batch_span(misses_ps, loo_worst_ps=None):
-    """Half width (ns) of the brackets of a batch from the misses (ps) of the batch before and the
-    fit's worst leave-one-out error (ps). With neither, the widest predicted bracket."""
-    evidence = list(misses_ps) + ([] if loo_worst_ps is None else [loo_worst_ps])
-    for value in evidence:
-        if not (math.isfinite(value) and value >= 0):
-            raise SamplingError(f"a miss of {value} ps cannot size a bracket")
-    if not evidence:
-        return characterise.SPAN
-    return min(characterise.SPAN, max(characterise.LEAST_SPAN, characterise.SPAN_MARGIN * max(evidence) * 1e-3))
+def point_span(deviation_ps, based):
+    """Half width (ns) of a shifted point's bracket from the predictive deviation (ps) of the
+    state's own fit, or None before it has one. based says that the state has a first state's fit
+    to start from."""
+    if deviation_ps is None:
+        return characterise.SPAN if based else FIRST_SPAN
+    if not (math.isfinite(deviation_ps) and deviation_ps >= 0):
+        raise SamplingError(f"a predictive deviation of {deviation_ps} ps cannot size a bracket")
+    return min(FIRST_SPAN, max(characterise.LEAST_SPAN, SIGMAS * deviation_ps * 1e-3))
 
 
 def device_shifts(groups, shifts_mv):
@@ -128,6 +130,16 @@ class ArcFit:
         mean, _ = self.fit.predict([raw])
         return move + float(mean[0])
 
+    def prediction(self, slews, shifts_mv):
+        """Predicted move (ps) and the predictive deviation (ps) of the state's own fit, None before
+        it has one."""
+        move = self.move_ps(slews, shifts_mv)
+        if self.fit is None:
+            return move, None
+        raw = tuple(slews) + tuple(shifts_mv.get(name, 0.0) for name in self.kept)
+        _, deviation = self.fit.predict([raw])
+        return move, float(deviation[0])
+
     def targets(self, samples):
         """Training values (ps) of samples: their moves, less the base's move where there is one."""
         if self.base is None:
@@ -139,15 +151,18 @@ class ArcFit:
         the same slews. A pulse above its last bisected fresh slew continues its fresh width along
         fresh_line plus the move there, and no pulse is shorter than its own ramp."""
         if self.kind in ("recovery", "removal"):
-            inside = tuple(min(max(slew, axis[0]), axis[-1]) for slew, axis in zip(slews, self.axes))
-            return unshifted + self.move_ps(inside, shifts_mv) * 1e-3
+            return unshifted + self.move_ps(self.move_slews(slews), shifts_mv) * 1e-3
         slew, axis = slews[0], self.axes[0]
         if slew <= axis[-1]:
-            width = unshifted + self.move_ps((max(slew, axis[0]),), shifts_mv) * 1e-3
+            width = unshifted + self.move_ps(self.move_slews(slews), shifts_mv) * 1e-3
         else:
             high, above, slope = self.fresh_line()
             width = above + slope * (slew - high) + self.move_ps((high,), shifts_mv) * 1e-3
         return max(width, slew / fraction)
+
+    def move_slews(self, slews):
+        """Slews where the move of a point at slews is taken, each kept on its fit axis."""
+        return tuple(min(max(slew, axis[0]), axis[-1]) for slew, axis in zip(slews, self.axes))
 
     def fresh_line(self):
         """The fresh width above a pulse's last bisected slew, as (that slew, its width, slope).
@@ -297,8 +312,8 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
     shifts. screening, where given, is (effects, kept, inert, points) of the arc's first state,
     which the states of an arc share. base, where given, is the first state's fit. A later state
     with the same axes is fitted to its difference from that fit's move, which the clock histories
-    of recovery and removal keep within about 1 ps, so its first sample starts from narrow brackets
-    and its stop rule is met with fewer points."""
+    of recovery and removal keep within about 1 ps, so its brackets are narrow and its stop rule is
+    met with fewer points."""
     sampler = Sampler(measurer, cell, arc, state, header, groups)
     axes = fit_axes(arc.kind, fresh)
     bound_ps = arc_bound_ps(arc.kind, fresh)
@@ -316,32 +331,38 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
     domain = result.domain
     size = budget(domain.dimensions)
 
-    # measure draws, keeping the move from the fresh grid value and the miss of a predicted one
-    def run(draws, span):
-        predicted = result.fit is not None or result.base is not None
+    # fit the points so far, where they are enough
+    def refit():
+        used = [sample for sample in result.samples if not sample["edge_limited"]]
+        if len(used) < domain.dimensions + 2:
+            return False
+        raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in kept) for sample in used]
+        result.fit = Fit(domain, raws, result.targets(used))
+        result.loo_worst_ps = result.fit.loo_worst()
+        return True
+
+    # measure draws, keeping the move from the fresh grid value
+    def run(draws):
         points = []
         for draw in draws:
             shifts = reach.shifts(draw.probabilities, draw.scale_mv)
-            guess = fresh[draw.slews][0] + result.move_ps(draw.slews, shifts) * 1e-3
-            points.append((draw.slews, shifts, guess, span))
-        misses = []
-        for (slews, shifts, guess, _), draw, (value, limited) in zip(points, draws, sampler.measure(points)):
+            move, deviation = result.prediction(draw.slews, shifts)
+            points.append((draw.slews, shifts, fresh[draw.slews][0] + move * 1e-3,
+                           point_span(deviation, result.base is not None)))
+        for (slews, shifts, _, span), draw, (value, limited) in zip(points, draws, sampler.measure(points)):
             result.edge_limited += limited
-            if predicted and not limited:
-                misses.append(abs(value - guess) * 1e3)
             result.samples.append({"slews": list(slews), "probabilities": list(draw.probabilities),
                                    "scale_mv": draw.scale_mv, "condition": draw.condition, "shifts_mv": shifts,
                                    "value": value, "move_ps": (value - fresh[slews][0]) * 1e3,
                                    "edge_limited": limited, "span_ps": span * 1e3})
-        return misses
 
-    # first sample, a later state's first batch sizing the brackets of the rest
+    # first sample in rounds, each bracketed by a fit of the rounds before
     first = reach.draw(PER_INPUT * domain.dimensions, FIT_SEED, axes) + covering(reach, axes)
-    if base is None:
-        misses = run(first, FIRST_SPAN)
-    else:
-        misses = run(first[:BATCH], characterise.SPAN)
-        misses = run(first[BATCH:], batch_span(misses))
+    step = ROUND_PER_INPUT * domain.dimensions
+    for start in range(0, len(first), step):
+        if start:
+            refit()
+        run(first[start:start + step])
     candidates = {}
     for draw in reach.draw(CANDIDATES, FIT_SEED, axes, skip=PER_INPUT * domain.dimensions):
         shifts = reach.shifts(draw.probabilities, draw.scale_mv)
@@ -349,17 +370,17 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
 
     # batches at the largest deviation until the leave-one-out error or the point budget stops
     while True:
-        used = [sample for sample in result.samples if not sample["edge_limited"]]
-        raws = [tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in kept) for sample in used]
-        result.fit = Fit(domain, raws, result.targets(used))
-        result.loo_worst_ps = result.fit.loo_worst()
-        log(f"{cell.name} {arc.name} {state.name}: {len(used)} points fitted, {result.edge_limited} limited by "
-            f"their edges, leave-one-out worst {result.loo_worst_ps:.3f} ps against {result.bound_ps / 3:.3f} ps")
+        if not refit():
+            raise SamplingError(f"{cell.name} {arc.name} {state.name}: {result.edge_limited} of "
+                                f"{len(result.samples)} points are limited by their edges, too few are left to fit")
+        log(f"{cell.name} {arc.name} {state.name}: {len(result.samples) - result.edge_limited} points fitted, "
+            f"{result.edge_limited} limited by their edges, leave-one-out worst {result.loo_worst_ps:.3f} ps against "
+            f"{result.bound_ps / 3:.3f} ps")
         if finished(result.loo_worst_ps, result.bound_ps, len(result.samples), domain.dimensions):
             break
         batch = next_batch(result.fit, list(candidates), min(BATCH, size - len(result.samples)))
         if not batch:
             raise SurrogateError(f"{cell.name} {arc.name} {state.name}: no candidate left")
-        misses = run([candidates.pop(raw) for raw in batch], batch_span(misses, result.loo_worst_ps))
+        run([candidates.pop(raw) for raw in batch])
     result.runs = sampler.runs
     return result

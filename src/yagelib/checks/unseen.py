@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..liberty import interpolate
 from ..refine import DIGITS, bound
-from ..sampling import SamplingError, Sampler
+from ..sampling import SamplingError, Sampler, point_span
 from .grid import worst_by_arc
 
 SEED = 2
@@ -83,11 +83,16 @@ def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fr
     draws = unseen_draws(reach, axes, ranges=ranges)
     shifts = [reach.shifts(draw.probabilities, draw.scale_mv) for draw in draws]
     sampler = Sampler(measurer, cell, arc, state, header, groups)
+
+    # A shifted run starts from the surrogate's value, +- three predictive deviations of its fit as
+    # a fit point does, and a bracket that misses is widened, so the bracket moves no verdict.
     try:
         unshifted = sampler.measure([(draw.slews, {}, interpolate(fresh, draw.slews), SPAN) for draw in draws])
         guesses = [fit.value(draw.slews, moved, base, header.slew_fraction)
                    for draw, moved, (base, _) in zip(draws, shifts, unshifted)]
-        shifted = sampler.measure([(draw.slews, moved, guess, SPAN) for draw, moved, guess in zip(draws, shifts, guesses)])
+        spans = [point_span(fit.prediction(fit.move_slews(draw.slews), moved)[1], False)
+                 for draw, moved in zip(draws, shifts)]
+        shifted = sampler.measure(list(zip([draw.slews for draw in draws], shifts, guesses, spans)))
     except SamplingError as error:
         raise UnseenError(str(error)) from None
     return judge(fit, draws, shifted, unshifted, shifts, header.slew_fraction), sampler.runs
