@@ -277,19 +277,25 @@ def test_sample_covers_every_condition_at_100_mv_and_at_zero(smooth):
     assert len(zero) == 1 and set(zero[0]["shifts_mv"].values()) == {0.0}
 
 
-def test_smooth_fit_recovers_unseen_points(smooth):
+def unseen_errors(fit, function):
+    """Errors (ps) of a fit against a made-up function at the unseen check's 16 points."""
     reach = made_up_reach()
     errors = []
-    for draw in unseen_draws(reach, smooth.axes):
+    for draw in unseen_draws(reach, fit.axes):
         shifts = reach.shifts(draw.probabilities, draw.scale_mv)
-        predicted = smooth.value(draw.slews, shifts, fresh_value(draw.slews), FRACTION)
-        direct = made_up(draw.slews, device_shifts(GROUPS, shifts))
+        predicted = fit.value(draw.slews, shifts, fresh_value(draw.slews), FRACTION)
+        direct = function(draw.slews, device_shifts(GROUPS, shifts))
         errors.append(abs(predicted - direct) * 1e3)
         print(f"{'/'.join(f'{slew:g}' for slew in draw.slews)} ns, K {draw.scale_mv:.1f} mV: "
               f"predicted {predicted:.6f} ns, made-up {direct:.6f} ns")
+    print(f"worst error {max(errors):.3f} ps at {len(errors)} unseen points")
+    return errors
+
+
+def test_smooth_fit_recovers_unseen_points(smooth):
+    errors = unseen_errors(smooth, made_up)
 
     # half the stop rule's 1 ps
-    print(f"worst error {max(errors):.3f} ps at 16 unseen points")
     assert len(errors) == 16
     assert max(errors) < 0.5
 
@@ -669,14 +675,7 @@ def test_later_state_starts_from_its_base(based):
 
 
 def test_later_state_recovers_unseen_points(based):
-    reach = made_up_reach()
-    errors = []
-    for draw in unseen_draws(reach, based.axes):
-        shifts = reach.shifts(draw.probabilities, draw.scale_mv)
-        predicted = based.value(draw.slews, shifts, fresh_value(draw.slews), FRACTION)
-        errors.append(abs(predicted - later_state(draw.slews, device_shifts(GROUPS, shifts))) * 1e3)
-    print(f"worst error {max(errors):.3f} ps at {len(errors)} unseen points")
-    assert max(errors) < 0.5
+    assert max(unseen_errors(based, later_state)) < 0.5
 
 
 def test_pulse_state_with_other_slews_is_fitted_alone(header):
