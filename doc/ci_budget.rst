@@ -260,12 +260,41 @@ The surrogate's sample
 The written groups and the checks force 8 arcs and states of sg13g2_dfrbp_1 into a CI sample of
 the surrogate: recovery and removal in both clock histories, because their unconditional groups
 take the worst of the two, and both clock pulses in both data states, which ``yagelib check sta``
-and ``yagelib check tools`` need. Their fits of run ``a7d43f5-aa656da5`` (``doc/surrogate.rst``)
-took 11,812 runs, screening included, and the unseen check of all 10 arcs and states took 2,205
-runs in run ``703630b-aa656da5``, about 1,760 of them for these 8. Recovery and removal now reach
-their budget of 16·d + 32 points, so the sample is larger than in the first fits on the reachable
-set. At the 0.90 s of batch wall time a run of run ``0d1b79f-717acd21`` on two workers, that is
-about 102 minutes before any grid check or sign-off of the aged libraries, beside the 44 minutes
-of CI. The surrogate therefore stays out of CI by count, and ``signoff/pending`` says so in the
-row ``ci:reset_idle_series``. A committed sample that CI would only fit again is no way out,
-because CI would then write moves that no CI run simulated.
+and ``yagelib check tools`` need.
+
+.. list-table:: Runs of the forced sample
+   :header-rows: 1
+
+   * - part
+     - run ``a7d43f5-aa656da5``
+     - run ``3077083-aa656da5``
+   * - recovery, both clock histories
+     - 4,286
+     - 2,463
+   * - removal, both clock histories
+     - 3,543
+     - 2,012
+   * - clock_high, both data states
+     - 1,672
+     - 1,116
+   * - clock_low, both data states
+     - 2,311
+     - 1,463
+   * - unseen check, about 8 of 10 arcs and states
+     - about 1,760
+     - about 1,540
+   * - total
+     - about 13,570
+     - about 8,590
+
+The runs include screening. The unseen check counts its runs for all 10 arcs and states together
+(2,205 in run ``703630b-aa656da5`` and 1,922 in run ``187f356-aa656da5``), so the share of these 8
+is taken by their number of points. The later fits measure the first sample in rounds, start each
+later point from three predictive deviations around its prediction and fit the second clock
+history to its difference from the first (``doc/surrogate.rst``). At the 0.90 s of batch wall
+time a run of run ``0d1b79f-717acd21`` on two workers, the sample now needs about 64 minutes of
+two cores before any grid check or sign-off of the aged libraries, against about 102 before,
+beside the 44 minutes of CI. It still does not fit the 50 minute plan, so the surrogate stays out
+of CI by count, and ``signoff/pending`` gives the count in the row ``ci:reset_idle_series``. A
+committed sample that CI would only fit again is no way out, because CI would then write moves
+that no CI run simulated.

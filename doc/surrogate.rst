@@ -7,134 +7,168 @@ keeps. The sample is drawn in the pin probabilities and the scale K, half of it 
 vectors of the conditions of ``config/ageing.toml``, and each draw is turned into group shifts by
 the stress groups. The README gives the method. ``yagelib fit`` stops an arc and state when the
 largest leave-one-out error is under a third of the bound or the arc holds 16·d + 32 points, and
-``yagelib check unseen`` decides whether its fit is kept.
+``yagelib check unseen`` decides whether its fit is kept. The first sample is measured in rounds,
+each bracketed by a fit of the rounds before, and the second clock history of recovery and removal
+is fitted to its difference from the first.
 
 Fits on the reachable set
 -------------------------
 
-``yagelib fit`` fitted every arc and state of sg13g2_dfrbp_1 in run ``a7d43f5-aa656da5``, one
-process an arc with one or two workers, on the fresh results of run ``a7d43f5-aa656da5``, each half
-of the sample drawn from its own Sobol stream. ``yagelib check unseen`` ran in run
-``703630b-aa656da5``, with a pulse's fresh width above its last bisected slew running to its own
-meet, and the cache answered all 2205 of its runs from the unseen checks of each arc run just
-before. The runs count the screening in the first state of each arc and the runs that the cache
-answered. The bound of the unseen check is that of the worst point, the larger of 5% and 2 ps of
-its own width for a pulse. No point of any fit was limited by its edges.
+``yagelib fit`` fitted every arc and state of sg13g2_dfrbp_1 in run ``3077083-aa656da5``, one
+process an arc with one or two workers, on the fresh results of the same run. ``yagelib check
+unseen``, ``yagelib write`` and every check below ran in run ``187f356-aa656da5``. The runs count
+the screening in the first state of each arc and the runs that the cache answered. The column
+"runs before" gives the runs of the same arc and state in run ``a7d43f5-aa656da5``, where every
+state was fitted on its own, the first sample ran from ±20 ps brackets and every later point from
+±5 ps. The bound of the unseen check is that of the worst point, the larger of 5% and 2 ps of its
+own width for a pulse. No point of any fit was limited by its edges.
 
 .. list-table::
    :header-rows: 1
 
    * - arc and state
+     - fitted to
      - groups kept of 12
      - fit points
      - runs
+     - runs before
      - leave-one-out worst (ps)
      - stop rule (ps)
      - unseen worst (ps)
      - unseen bound (ps)
      - kept
    * - recovery d1_clocked
+     - its move
      - 9
      - 208
+     - 1935
      - 2281
-     - 1.38
+     - 1.28
      - 1.00
-     - 1.02
+     - 0.95
      - 3.00
      - yes
    * - recovery d1_quiet
+     - difference from d1_clocked
      - 9
-     - 208
+     - 95
+     - 528
      - 2005
-     - 1.36
+     - 0.51
      - 1.00
-     - 1.02
+     - 1.04
      - 3.00
      - yes
    * - removal d1_clocked
+     - its move
      - 8
      - 192
+     - 1606
      - 1893
      - 1.75
      - 1.00
-     - 1.09
+     - 1.14
      - 3.00
      - yes
    * - removal d1_quiet
+     - difference from d1_clocked
      - 8
-     - 192
+     - 87
+     - 406
      - 1650
-     - 1.11
+     - 0.56
      - 1.00
-     - 1.09
+     - 1.40
      - 3.00
      - yes
    * - clock_high capture0
+     - its move
      - 6
      - 63
+     - 699
      - 979
-     - 0.12
+     - 0.13
      - 1.15
-     - 0.86
+     - 0.88
      - 4.02
      - yes
    * - clock_high capture1
+     - its move
      - 6
      - 63
+     - 417
      - 693
-     - 0.20
+     - 0.16
      - 1.82
-     - 2.34
+     - 2.38
      - 6.35
      - yes
    * - clock_low capture0
+     - its move
      - 9
      - 87
+     - 905
      - 1329
-     - 0.14
+     - 0.19
      - 2.46
      - 1.25
      - 8.57
      - yes
    * - clock_low capture1
+     - its move
      - 9
      - 87
+     - 558
      - 982
-     - 0.12
+     - 0.08
      - 2.22
-     - 1.41
+     - 1.37
      - 7.06
      - yes
    * - reset_b_pulse clk0
+     - its move
      - 3
      - 39
+     - 542
      - 715
-     - 0.16
+     - 0.21
      - 1.61
-     - 1.02
+     - 1.00
      - 5.74
      - yes
    * - reset_b_pulse clk1
+     - its move
      - 3
      - 47
+     - 371
      - 508
-     - 0.59
+     - 0.60
      - 1.89
-     - 0.23
+     - 0.22
      - 6.19
      - yes
 
 Every arc and state passes, so every library that the surrogate writes holds every arc of the
-cell. Recovery and removal now reach their budget of 16·d + 32 points with leave-one-out errors of
-1.1 to 1.8 ps, over their stop rule, and lie within 1.1 ps of direct runs at every unseen point.
-Their stop rule only ends the sampling, and the unseen check decides.
+cell. The first states of recovery and removal reach their budget of 16·d + 32 points with
+leave-one-out errors of 1.3 and 1.8 ps, over their stop rule. Their stop rule only ends the
+sampling, and the unseen check decides. The second clock history of recovery and removal moved
+within 0.16 and 0.85 ps of the first at the 207 and 185 points that both states shared in run
+``a7d43f5-aa656da5`` (read from its saved fits by a script outside the tree), so its fit of the difference met the stop rule with its first sample of
+8·d + 7 points.
 
-In run ``703630b-aa656da5``, ``yagelib check grid`` read 40 table values between grid points at
-every condition and found none past its bound, ``yagelib check direct`` compared every grid value with the directly measured
-libraries of run ``847f52d-625bf15e`` (``reports/ageing_tt.md``, section Surrogate), with 3.12 ps against 6.48 ps
-for clock_high at reset_idle_100mv as the largest against its bound, ``yagelib check sta`` held the
-series point within 0.18 ps of direct runs, and ``signoff run signoff/yagelib-surrogate.toml``
-gave SIGNOFF PASS for the fresh library and all five conditions.
+The fits took 7,967 runs against 13,035, and the unseen check 1,922 runs against 2,205. The
+pulses gained most from the rounds, because their moves are smooth and a fit of 2·d points
+already predicts them within a fraction of a picosecond. Their second states, which screen
+nothing, took 2.9 to 4.9 runs a point fewer than with the ±20 ps brackets of the whole first
+sample.
+
+In run ``187f356-aa656da5``, ``yagelib check grid`` read 40 table values between grid points at
+every condition and found none past its bound, and ``yagelib check direct`` compared every grid
+value with the directly measured libraries of run ``847f52d-625bf15e``, with 3.11 ps against
+6.48 ps for clock_high at reset_idle_100mv as the largest against its bound. ``yagelib check sta``
+held the series point within 0.26 ps of direct runs, and ``signoff run
+signoff/yagelib-surrogate.toml`` gave SIGNOFF PASS for the fresh library and all five conditions.
+``reports/ageing_tt.md`` (section Surrogate) gives every comparison, the series and the cost.
 
 Both flops
 ----------

@@ -413,3 +413,69 @@ Each aged pulse table gains the slews where its own widths meet the ramp, found 
 | u_sg13g2_dfrbpq_2/CLK | clock_high | 917.2 | 914.6 | 912.1 | 909.4 | falls | yes |
 
 Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on clock pins only.
+
+## Surrogate
+
+This section was written by `yagelib report surrogate` from run 187f356-aa656da5 with `config/surrogate.toml`. The fits of sg13g2_dfrbp_1 come from run 3077083-aa656da5 and the unseen check from run 187f356-aa656da5.
+
+### Fits and unseen points
+
+Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities and K, and checked at 16 points that no fit saw, each run shifted and unshifted. A later state with the first state's slew axes is fitted to the difference between its move and the first state's predicted move. An arc that misses in any state is kept out of every library.
+
+| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| recovery | d1_clocked | its move | 9 | 208 | 0 | 1935 | 1.28 | 1.00 | 0.95 | 3.00 | yes |
+| recovery | d1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 528 | 0.51 | 1.00 | 1.04 | 3.00 | yes |
+| removal | d1_clocked | its move | 8 | 192 | 0 | 1606 | 1.75 | 1.00 | 1.14 | 3.00 | yes |
+| removal | d1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 406 | 0.56 | 1.00 | 1.40 | 3.00 | yes |
+| clock_high | capture0 | its move | 6 | 63 | 0 | 699 | 0.13 | 1.15 | 0.88 | 4.02 | yes |
+| clock_high | capture1 | its move | 6 | 63 | 0 | 417 | 0.16 | 1.82 | 2.38 | 6.35 | yes |
+| clock_low | capture0 | its move | 9 | 87 | 0 | 905 | 0.19 | 2.46 | 1.25 | 8.57 | yes |
+| clock_low | capture1 | its move | 9 | 87 | 0 | 558 | 0.08 | 2.22 | 1.37 | 7.06 | yes |
+| reset_b_pulse | clk0 | its move | 3 | 39 | 0 | 542 | 0.21 | 1.61 | 1.00 | 5.74 | yes |
+| reset_b_pulse | clk1 | its move | 3 | 47 | 0 | 371 | 0.60 | 1.89 | 0.22 | 6.19 | yes |
+
+### Against the directly measured libraries
+
+Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high.
+
+| condition | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |
+|---|---|---|---|---|---|
+| reset_idle_36mv | clock_high | 1.32 | 0.073858 | 6.23 | yes |
+| reset_idle_36mv | clock_low | 0.62 | 0.089569 | 7.84 | yes |
+| reset_idle_36mv | recovery | 0.26 | 0.70302/0.0186 | 3.00 | yes |
+| reset_idle_36mv | removal | 0.45 | 1.8852/2.5074 | 3.00 | yes |
+| reset_idle_36mv | reset_b_pulse | 0.09 | 0.126288 | 10.61 | yes |
+| reset_idle_69mv | clock_high | 2.35 | 0.073858 | 6.35 | yes |
+| reset_idle_69mv | clock_low | 1.34 | 0.089569 | 7.72 | yes |
+| reset_idle_69mv | recovery | 0.51 | 0.70302/0.0186 | 3.00 | yes |
+| reset_idle_69mv | removal | 0.91 | 2.5074/0.26748 | 3.00 | yes |
+| reset_idle_69mv | reset_b_pulse | 0.13 | 0.073529 | 8.25 | yes |
+| reset_idle_100mv | clock_high | 3.11 | 0.073858 | 6.48 | yes |
+| reset_idle_100mv | clock_low | 1.60 | 0.089569 | 8.03 | yes |
+| reset_idle_100mv | recovery | 0.83 | 0.26748/0.14304 | 3.00 | yes |
+| reset_idle_100mv | removal | 1.30 | 2.5074/0.26748 | 3.00 | yes |
+| reset_idle_100mv | reset_b_pulse | 0.31 | 0.073529 | 8.33 | yes |
+
+### Along the reset_idle series
+
+`yagelib check sta` read the libraries of fresh, reset_idle_36mv, reset_idle_69mv, reset_idle_100mv on the reset-heavy design. Each written worst value at the design's slews is held to direct runs at every condition within half the smallest step that the direct values take along the series.
+
+| check | half the smallest step (ps) | largest difference (ps) |
+|---|---|---|
+| sg13g2_dfrbp_1/CLK/clock_high | 1.69 | 0.04 |
+| sg13g2_dfrbp_1/CLK/clock_low | 3.54 | 0.04 |
+| sg13g2_dfrbp_1/RESET_B/recovery | 1.56 | 0.17 |
+| sg13g2_dfrbp_1/RESET_B/removal | 0.85 | 0.26 |
+
+
+| pin | check | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | direction | passes |
+|---|---|---|---|---|---|---|---|
+| u_sg13g2_dfrbp_1/RESET_B | removal | 601.6 | 603.3 | 605.0 | 606.9 | rises | yes |
+| u_sg13g2_dfrbp_1/RESET_B | recovery | 1370.1 | 1367.0 | 1364.0 | 1360.8 | falls | yes |
+| u_sg13g2_dfrbp_1/CLK | clock_low | 850.7 | 843.6 | 836.3 | 828.6 | falls | yes |
+| u_sg13g2_dfrbp_1/CLK | clock_high | 891.0 | 887.5 | 883.6 | 879.5 | falls | yes |
+
+### Cost
+
+The surrogate of sg13g2_dfrbp_1 took 9889 runs (screening, fits and unseen points), against 2510 for its fresh characterisation, 3.94 times as many. A direct characterisation of all 5 conditions would take about 16438 runs, counted from the mean of reset_idle_100mv, reset_idle_36mv, reset_idle_69mv (runs 847f52d-625bf15e).
