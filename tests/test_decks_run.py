@@ -103,6 +103,13 @@ def test_planted_failure_stays_in_its_point(recovery, header, cell, netlist_path
     assert "non-increasing PWL" in together[1].error
     assert together[1].trace is None
 
+    # the failed point's log outlives the worker's next batch
+    runner.run_batch(deck, netlist_path, [jobs[0][1]])
+    kept = (runner.folders[0] / "failed.log").read_text()
+    print(f"failed.log: {len(kept)} characters")
+    assert jobs[1][1].key in kept and "non-increasing PWL" in kept
+    assert jobs[0][1].key not in kept
+
     # compare the clean points with their lone runs
     for (line, job), batched, single in zip([jobs[0], jobs[2]], [together[0], together[2]], alone):
         assert batched.error is None, f"{job.key} in the batch: {batched.error}"

@@ -114,6 +114,34 @@ def test_missing_file_fails(tmp_path, written_cell):
     assert "cannot read" in errors[0]
 
 
+# the written index against the measured points
+def library_file(tmp_path, text):
+    path = tmp_path / "check.lib"
+    path.write_text(text)
+    return path
+
+
+def test_index_of_the_results_passes(written_cell):
+    cell, cell_arcs, rows, text = written_cell
+    tables = written.read_tables(text, [(cell, cell_arcs)])
+    print(f"{len(tables)} tables on the measured index")
+    assert written.index_errors(tables, rows) == []
+
+
+@pytest.mark.parametrize("change, counts", [
+    (lambda rows: rows[1:], "0 of them not written and 1"),
+    (lambda rows: rows + [{**rows[0], "point": [9.9, 9.9]}], "1 of them not written and 0"),
+], ids=["written_point_not_measured", "measured_point_not_written"])
+def test_table_off_the_measured_index_fails(tmp_path, written_cell, change, counts):
+    cell, cell_arcs, rows, text = written_cell
+
+    # no characteriser is given, so a check that went on to measure would crash
+    errors = written.check(library_file(tmp_path, text), [cell], change(rows), None, None, log=print)
+    print("\n".join(errors))
+    assert errors and all("written index" in error for error in errors)
+    assert any(counts in error for error in errors)
+
+
 # plan the runs
 def test_runs_straddle_the_written_value():
     entry = Entry(CELL, "recovery", "", POINT, 0.1299, STATES)

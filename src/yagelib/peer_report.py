@@ -1,19 +1,14 @@
 # Peer report
 
-import json
 from pathlib import Path
 
 from .cells import CellError, load_cell
+from .files import read_json
 from .peer import PeerError, arc_kinds, compare, median_and_worst, read_tables, value_count, yagelib_costs
 
 
 def _load_json(path, what):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise PeerError(f"cannot read the {what} {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise PeerError(f"the {what} {path} is garbled: {error}") from None
+    return read_json(path, PeerError, what)
 
 
 def _read(path, what):

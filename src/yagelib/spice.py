@@ -432,11 +432,19 @@ class Runner:
         for job in jobs:
             if session.ended:
                 outcomes.append(Outcome(None, f"{session.ended} before this point"))
+                logs.append("")
                 continue
             outcome, log = session.run(deck, job)
             outcomes.append(outcome)
             logs.append(log)
         (folder / "batch.log").write_text("".join(logs))
+
+        # keep the log of every failed point, because the worker's next batch overwrites batch.log
+        failed = [f"* {deck.name} {netlist_path} {job.key}: {outcome.error}\n{log}"
+                  for job, outcome, log in zip(jobs, outcomes, logs) if outcome.error]
+        if failed:
+            with open(folder / "failed.log", "a") as stream:
+                stream.write("".join(failed))
         with self.lock:
             self.runs += len(jobs)
             self.seconds += time.monotonic() - started

@@ -1,9 +1,9 @@
 # Surrogate report
 
-import json
 from pathlib import Path
 
 from .ageing_report import SURROGATE, TITLE, AgeingReportError, surrogate_span
+from .files import read_json
 
 
 class SurrogateReportError(Exception):
@@ -11,12 +11,7 @@ class SurrogateReportError(Exception):
 
 
 def _read(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SurrogateReportError(f"cannot read {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise SurrogateReportError(f"{path} is garbled: {error}") from None
+    return read_json(path, SurrogateReportError)
 
 
 def fit_rows(fits, unseen):

@@ -137,11 +137,31 @@ def read_tables(text, cell_arcs):
     return found
 
 
+def entries_of(tables):
+    return [Entry(cell, arc, when, point, value, states)
+            for (cell, arc, when), (states, values) in tables.items() for point, value in values.items()]
+
+
 def read_entries(text, cell_arcs):
     """Every written value of the cells' arcs with the states that its group covers."""
-    return [Entry(cell, arc, when, point, value, states)
-            for (cell, arc, when), (states, values) in read_tables(text, cell_arcs).items()
-            for point, value in values.items()]
+    return entries_of(read_tables(text, cell_arcs))
+
+
+def index_errors(tables, rows):
+    """Tables whose points are not exactly the measured points of every state that they cover."""
+    measured = {}
+    for row in rows:
+        measured.setdefault((row["cell"], row["arc"], row["state"]), set()).add(tuple(row["point"]))
+    errors = []
+    for (cell, arc, when), (states, values) in tables.items():
+        for state in states:
+            points = measured.get((cell, arc, state), set())
+            missing, extra = points - set(values), set(values) - points
+            if missing or extra:
+                errors.append(f"{cell} {arc} when {when!r}: the written index holds {len(values)} points and the "
+                              f"results of {state} {len(points)}, {len(missing)} of them not written and {len(extra)} "
+                              "written points not measured")
+    return errors
 
 
 def is_pulse(arc_kind):
@@ -237,11 +257,17 @@ def check(library_path, cells, rows, characteriser, header, log=print):
         return [f"cannot read {library_path}: {error.strerror}"]
     cell_arcs = [(cell, arcmodule.cell_arcs(cell)) for cell in cells]
     try:
-        entries = read_entries(text, cell_arcs)
+        tables = read_tables(text, cell_arcs)
     except WrittenError as error:
         return [f"{library_path}: {error}"]
+    entries = entries_of(tables)
     if not entries:
         return [f"{library_path}: no written value to check"]
+
+    # refuse a table that is not written on the measured index
+    errors = index_errors(tables, rows)
+    if errors:
+        return [f"{library_path}: {error}" for error in errors]
 
     kinds = {arc.name: arc.kind for _, arcs in cell_arcs for arc in arcs}
     above, below = plan(entries, kinds, lambda slew: arcmodule.ramp(slew, header.slew_fraction))
