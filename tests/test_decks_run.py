@@ -105,7 +105,8 @@ def test_planted_failure_stays_in_its_point(recovery, header, cell, netlist_path
 
     # the failed point's log outlives the worker's next batch
     runner.run_batch(deck, netlist_path, [jobs[0][1]])
-    kept = (runner.folders[0] / "failed.log").read_text()
+    kept = "".join((folder / "failed.log").read_text() for folder in runner.folders
+                   if (folder / "failed.log").is_file())
     print(f"failed.log: {len(kept)} characters")
     assert jobs[1][1].key in kept and "non-increasing PWL" in kept
     assert jobs[0][1].key not in kept
