@@ -174,112 +174,152 @@ Both flops
 ----------
 
 ``config/surrogate_full.toml`` adds sg13g2_dfrbpq_2. Its fresh results and fits come from run
-``8e1322e-08dac12e``, with the same code as the fits above, and its unseen check and every check
-below from run ``34f5e70-08dac12e``. Every arc and state of it passes as well.
+``3077083-08dac12e``, with the same code as the fits above, and its unseen check and every
+check below from run ``187f356-08dac12e``, which read the fits of sg13g2_dfrbp_1 above. The
+column "runs before" gives the runs of run ``8e1322e-08dac12e``. Every arc and state passes as
+well.
 
 .. list-table:: Fits of sg13g2_dfrbpq_2
    :header-rows: 1
 
    * - arc and state
+     - fitted to
      - groups kept of 12
      - fit points
      - runs
+     - runs before
      - leave-one-out worst (ps)
      - stop rule (ps)
      - unseen worst (ps)
      - unseen bound (ps)
+     - kept
    * - recovery d1_clocked
+     - its move
      - 10
      - 224
+     - 2010
      - 2444
-     - 1.14
+     - 1.26
      - 1.00
-     - 0.86
+     - 0.89
      - 3.00
+     - yes
    * - recovery d1_quiet
+     - difference from d1_clocked
      - 10
-     - 224
+     - 103
+     - 533
      - 2164
-     - 1.10
+     - 0.33
      - 1.00
-     - 0.86
+     - 0.85
      - 3.00
+     - yes
    * - removal d1_clocked
+     - its move
      - 8
      - 192
+     - 1601
      - 1902
-     - 1.52
+     - 1.65
      - 1.00
-     - 0.94
+     - 0.90
      - 3.00
+     - yes
    * - removal d1_quiet
+     - difference from d1_clocked
      - 8
-     - 192
+     - 87
+     - 397
      - 1637
-     - 1.52
+     - 0.46
      - 1.00
-     - 1.09
+     - 1.38
      - 3.00
+     - yes
    * - clock_high capture0
+     - its move
      - 6
      - 63
+     - 696
      - 979
-     - 0.08
+     - 0.05
      - 1.02
-     - 0.08
+     - 0.00
      - 3.03
+     - yes
    * - clock_high capture1
+     - its move
      - 6
      - 63
+     - 435
      - 693
-     - 0.14
+     - 0.21
      - 1.38
      - 0.88
      - 4.96
+     - yes
    * - clock_low capture0
+     - its move
      - 9
      - 87
+     - 884
      - 1320
-     - 0.12
+     - 0.10
      - 2.43
-     - 3.52
+     - 3.50
      - 8.46
+     - yes
    * - clock_low capture1
+     - its move
      - 9
      - 87
+     - 563
      - 988
-     - 0.11
+     - 0.07
      - 2.25
-     - 1.17
-     - 7.13
+     - 2.06
+     - 7.99
+     - yes
    * - reset_b_pulse clk0
+     - its move
      - 3
      - 39
+     - 540
      - 715
-     - 0.21
+     - 0.28
      - 1.36
-     - 0.08
-     - 4.32
+     - 0.00
+     - 4.26
+     - yes
    * - reset_b_pulse clk1
+     - its move
      - 3
      - 47
+     - 357
      - 507
-     - 0.71
+     - 0.69
      - 1.84
-     - 0.31
+     - 0.27
      - 6.01
+     - yes
 
-The fits took 13,349 runs, screening included. In run ``34f5e70-08dac12e``, ``yagelib check grid``
-read 80 table values between grid points at every condition and found none past its bound, and
-``yagelib check direct`` found 2.19 ps against 5.21 ps for clock_high at reset_idle_100mv as the
-largest of sg13g2_dfrbpq_2 against its bound. ``yagelib check sta`` held the series point of both
-flops within 0.18 ps of direct runs, and ``signoff run signoff/yagelib-surrogate-full.toml`` gave
-SIGNOFF PASS for both flops, fresh and at all five conditions. ``libs/surrogate/`` holds the
-libraries of that run. Their tables of sg13g2_dfrbp_1 come from the same fits and code as those
-of run ``703630b-aa656da5``.
+The fits took 8,016 runs against 13,349, and the unseen check 1,888 runs. In run
+``187f356-08dac12e``, ``yagelib check grid`` read 80 table values between grid points at every
+condition and found none past its bound, and ``yagelib check direct`` found 2.16 ps against
+5.21 ps for clock_high at reset_idle_100mv as the largest of sg13g2_dfrbpq_2 against its bound.
+``yagelib check sta`` held the series point of both flops within 0.26 ps of direct runs, and
+``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for both flops, fresh and at
+all five conditions. ``libs/surrogate/`` holds the libraries of that run.
 
 Earlier fits
 ------------
+
+The fits of run ``a7d43f5-aa656da5`` for sg13g2_dfrbp_1, and of run ``8e1322e-08dac12e`` for
+sg13g2_dfrbpq_2, fitted every state on its own, ran the whole first sample from ±20 ps brackets and
+every later point from ±5 ps. Their points were those above for every first state and pulse, and
+every arc and state passed its checks in runs ``703630b-aa656da5`` and ``34f5e70-08dac12e``. Their
+runs are the column "runs before" of the tables above.
 
 The fits of runs ``3b336ee-717acd21`` and ``a70b453-717acd21`` drew every other point of one Sobol
 stream at the conditions. Consecutive Sobol points fall in opposite halves of every dimension, so

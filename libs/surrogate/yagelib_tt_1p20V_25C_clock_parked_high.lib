@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_clock_parked_high) {
-  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition clock_parked_high";
+  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition clock_parked_high";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.053556, 0.073858, 0.081076, 0.51636, 1.263, 2.5074");
-          values ("0.07535, 0.077975, 0.086771, 0.08926, 0.123097, 0.135127, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.053549, 0.073858, 0.081081, 0.51636, 1.263, 2.5074");
+          values ("0.075361, 0.077967, 0.086764, 0.089248, 0.123097, 0.135135, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.087566, 0.089569, 0.092519, 0.51636, 1.263, 2.5074");
-          values ("0.153428, 0.152179, 0.152252, 0.153063, 0.153522, 0.154198, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.087564, 0.089569, 0.092518, 0.51636, 1.263, 2.5074");
+          values ("0.153407, 0.15219, 0.15225, 0.153061, 0.153521, 0.154197, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.053556, 0.073858, 0.081076, 0.51636, 1.263, 2.5074");
-          values ("0.11858, 0.119988, 0.12285, 0.12452, 0.132344, 0.135127, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.053549, 0.073858, 0.081081, 0.51636, 1.263, 2.5074");
+          values ("0.118561, 0.119981, 0.122857, 0.124523, 0.132351, 0.135135, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.087566, 0.089569, 0.092519, 0.51636, 1.263, 2.5074");
-          values ("0.139136, 0.1382, 0.145187, 0.145944, 0.149282, 0.154198, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.087564, 0.089569, 0.092518, 0.51636, 1.263, 2.5074");
+          values ("0.139141, 0.138196, 0.145184, 0.14594, 0.149282, 0.154197, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.053556, 0.073858, 0.081076, 0.51636, 1.263, 2.5074");
-          values ("0.11858, 0.119988, 0.12285, 0.12452, 0.132344, 0.135127, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.053549, 0.073858, 0.081081, 0.51636, 1.263, 2.5074");
+          values ("0.118561, 0.119981, 0.122857, 0.124523, 0.132351, 0.135135, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.087566, 0.089569, 0.092519, 0.51636, 1.263, 2.5074");
-          values ("0.153428, 0.152179, 0.152252, 0.153063, 0.153522, 0.154198, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.087564, 0.089569, 0.092518, 0.51636, 1.263, 2.5074");
+          values ("0.153407, 0.15219, 0.15225, 0.153061, 0.153521, 0.154197, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.134564, 0.109907, 0.096763, 0.081258, 0.070948, 0.06257, 0.042321, 0.026888, 0.007389, -0.007317", \
-            "0.179224, 0.15459, 0.141386, 0.125514, 0.114828, 0.10623, 0.08588, 0.070431, 0.05073, 0.035819", \
-            "0.220288, 0.195669, 0.18191, 0.165131, 0.153872, 0.144985, 0.124016, 0.108452, 0.088477, 0.073421", \
-            "0.256571, 0.231568, 0.217038, 0.199107, 0.187189, 0.177806, 0.156189, 0.140259, 0.120061, 0.104875", \
-            "0.288296, 0.262904, 0.24779, 0.228839, 0.216252, 0.206362, 0.183836, 0.167546, 0.147132, 0.131849", \
-            "0.33019, 0.304404, 0.288478, 0.268295, 0.254763, 0.244267, 0.220519, 0.203531, 0.182382, 0.166747", \
-            "0.367533, 0.341425, 0.324883, 0.303607, 0.289269, 0.278159, 0.253246, 0.235625, 0.213746, 0.197755", \
-            "0.433453, 0.406784, 0.38931, 0.366239, 0.350618, 0.338454, 0.311695, 0.292881, 0.269688, 0.253002", \
-            "0.52686, 0.499522, 0.481035, 0.456145, 0.438994, 0.425572, 0.396408, 0.376175, 0.351285, 0.333346", \
-            "0.607857, 0.580006, 0.560956, 0.534917, 0.516709, 0.502444, 0.471427, 0.450015, 0.423738, 0.405055" \
+            "0.134539, 0.109899, 0.096764, 0.081262, 0.070946, 0.062566, 0.042342, 0.026907, 0.007384, -0.007346", \
+            "0.179213, 0.154593, 0.141394, 0.125522, 0.114829, 0.106227, 0.085904, 0.07045, 0.050716, 0.035784", \
+            "0.220284, 0.195676, 0.181922, 0.165138, 0.153872, 0.144983, 0.124041, 0.108471, 0.088458, 0.073386", \
+            "0.256571, 0.231577, 0.217049, 0.199113, 0.187188, 0.177802, 0.156217, 0.140279, 0.120039, 0.104846", \
+            "0.288297, 0.262913, 0.2478, 0.228843, 0.216248, 0.206357, 0.183865, 0.167567, 0.147111, 0.131828", \
+            "0.330192, 0.304411, 0.288486, 0.268296, 0.254758, 0.244261, 0.220551, 0.203556, 0.182364, 0.166742", \
+            "0.367534, 0.341432, 0.32489, 0.303607, 0.289264, 0.278155, 0.253281, 0.235655, 0.213734, 0.197768", \
+            "0.433462, 0.406798, 0.389325, 0.366249, 0.350622, 0.338459, 0.311735, 0.292916, 0.269684, 0.253041", \
+            "0.526888, 0.499557, 0.481072, 0.456176, 0.439013, 0.425583, 0.396428, 0.376194, 0.35127, 0.333373", \
+            "0.607832, 0.579994, 0.56095, 0.534905, 0.51668, 0.502397, 0.471375, 0.450001, 0.423721, 0.405067" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.104027, -0.085856, -0.075899, -0.063137, -0.054084, -0.046766, -0.029569, -0.016239, 0.000467, 0.013527", \
-            "-0.148828, -0.130563, -0.120361, -0.107121, -0.097819, -0.090343, -0.073037, -0.059602, -0.042709, -0.029504", \
-            "-0.189514, -0.17059, -0.159797, -0.145811, -0.136068, -0.12837, -0.110798, -0.097333, -0.080304, -0.066925", \
-            "-0.223503, -0.203985, -0.192592, -0.177957, -0.16784, -0.159889, -0.142058, -0.12858, -0.111576, -0.098218", \
-            "-0.252902, -0.232906, -0.221019, -0.205747, -0.195191, -0.187067, -0.16879, -0.15514, -0.138078, -0.124758", \
-            "-0.291468, -0.270894, -0.258341, -0.242269, -0.231247, -0.222709, -0.203783, -0.18983, -0.172498, -0.159161", \
-            "-0.325345, -0.304422, -0.291431, -0.274798, -0.263286, -0.254416, -0.234893, -0.220576, -0.202979, -0.189493", \
-            "-0.384369, -0.36301, -0.349441, -0.331884, -0.319736, -0.310372, -0.289995, -0.275229, -0.257162, -0.243372", \
-            "-0.466783, -0.445292, -0.431227, -0.413012, -0.400412, -0.390663, -0.369502, -0.354283, -0.335688, -0.32146", \
-            "-0.536998, -0.515647, -0.501577, -0.483225, -0.470508, -0.46059, -0.439175, -0.42375, -0.404981, -0.390828" \
+            "-0.104092, -0.085944, -0.075988, -0.063174, -0.054057, -0.046695, -0.029509, -0.016095, 0.00049, 0.013684", \
+            "-0.148863, -0.130627, -0.120431, -0.107145, -0.097783, -0.090264, -0.072967, -0.059443, -0.042664, -0.029368", \
+            "-0.189525, -0.170636, -0.159853, -0.145829, -0.136031, -0.128292, -0.110728, -0.097171, -0.080244, -0.066804", \
+            "-0.223496, -0.204019, -0.192642, -0.177978, -0.16781, -0.159821, -0.141998, -0.128423, -0.111506, -0.098108", \
+            "-0.252884, -0.232936, -0.221071, -0.205777, -0.195175, -0.187016, -0.168747, -0.154995, -0.138002, -0.124656", \
+            "-0.291447, -0.270931, -0.258408, -0.242326, -0.231266, -0.222695, -0.203773, -0.18971, -0.172418, -0.159068", \
+            "-0.325338, -0.304481, -0.291527, -0.274895, -0.263349, -0.254446, -0.234919, -0.220481, -0.202897, -0.189408", \
+            "-0.384427, -0.363147, -0.349625, -0.33208, -0.319898, -0.310496, -0.290076, -0.275164, -0.257069, -0.243313", \
+            "-0.466955, -0.445555, -0.431543, -0.413339, -0.400691, -0.390876, -0.36958, -0.35418, -0.335544, -0.321457", \
+            "-0.537093, -0.515853, -0.501853, -0.483536, -0.470783, -0.460804, -0.439257, -0.423689, -0.40487, -0.390845" \
           );
         }
       }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075411, 0.126288, 0.130419, 0.51636, 1.263, 2.5074");
-          values ("0.098393, 0.107425, 0.124514, 0.125685, 0.21048, 0.217365, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075404, 0.126288, 0.130407, 0.51636, 1.263, 2.5074");
+          values ("0.098368, 0.107419, 0.124507, 0.125674, 0.21048, 0.217345, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075411, 0.126288, 0.130419, 0.51636, 1.263, 2.5074");
-          values ("0.115596, 0.139745, 0.164417, 0.166169, 0.213521, 0.217365, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075404, 0.126288, 0.130407, 0.51636, 1.263, 2.5074");
+          values ("0.115596, 0.139737, 0.164408, 0.166153, 0.213512, 0.217345, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075411, 0.126288, 0.130419, 0.51636, 1.263, 2.5074");
-          values ("0.115596, 0.139745, 0.164417, 0.166169, 0.213521, 0.217365, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075404, 0.126288, 0.130407, 0.51636, 1.263, 2.5074");
+          values ("0.115596, 0.139737, 0.164408, 0.166153, 0.213512, 0.217345, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.049779, 0.060539, 0.06587, 0.51636, 1.263, 2.5074");
-          values ("0.066094, 0.070806, 0.080529, 0.082965, 0.100898, 0.109783, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.049776, 0.060539, 0.065851, 0.51636, 1.263, 2.5074");
+          values ("0.066084, 0.070803, 0.080526, 0.08296, 0.100898, 0.109752, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088326, 0.088597, 0.09181, 0.51636, 1.263, 2.5074");
-          values ("0.15106, 0.149724, 0.14999, 0.151627, 0.151735, 0.153017, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088328, 0.088597, 0.091811, 0.51636, 1.263, 2.5074");
+          values ("0.151019, 0.149746, 0.149992, 0.151629, 0.151736, 0.153018, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.049779, 0.060539, 0.06587, 0.51636, 1.263, 2.5074");
-          values ("0.089855, 0.092681, 0.097477, 0.099661, 0.10643, 0.109783, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.049776, 0.060539, 0.065851, 0.51636, 1.263, 2.5074");
+          values ("0.089819, 0.092651, 0.097457, 0.099639, 0.10641, 0.109752, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088326, 0.088597, 0.09181, 0.51636, 1.263, 2.5074");
-          values ("0.142291, 0.140833, 0.146502, 0.147211, 0.147662, 0.153017, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088328, 0.088597, 0.091811, 0.51636, 1.263, 2.5074");
+          values ("0.142293, 0.140835, 0.146504, 0.147213, 0.147662, 0.153018, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.049779, 0.060539, 0.06587, 0.51636, 1.263, 2.5074");
-          values ("0.089855, 0.092681, 0.097477, 0.099661, 0.10643, 0.109783, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.049776, 0.060539, 0.065851, 0.51636, 1.263, 2.5074");
+          values ("0.089819, 0.092651, 0.097457, 0.099639, 0.10641, 0.109752, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088326, 0.088597, 0.09181, 0.51636, 1.263, 2.5074");
-          values ("0.15106, 0.149724, 0.14999, 0.151627, 0.151735, 0.153017, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088328, 0.088597, 0.091811, 0.51636, 1.263, 2.5074");
+          values ("0.151019, 0.149746, 0.149992, 0.151629, 0.151736, 0.153018, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.137827, 0.112037, 0.098246, 0.082262, 0.071657, 0.063237, 0.043051, 0.027573, 0.007624, -0.007541", \
-            "0.182493, 0.156721, 0.142864, 0.1265, 0.115584, 0.106932, 0.086552, 0.07106, 0.050964, 0.0356", \
-            "0.223503, 0.197899, 0.183499, 0.166173, 0.154705, 0.145702, 0.124733, 0.109136, 0.088818, 0.073263", \
-            "0.259823, 0.233756, 0.218603, 0.200182, 0.188012, 0.178562, 0.156972, 0.141031, 0.120548, 0.104823", \
-            "0.291279, 0.26498, 0.249257, 0.229865, 0.217051, 0.207144, 0.18469, 0.168456, 0.147719, 0.131878", \
-            "0.332695, 0.30616, 0.289645, 0.26908, 0.255428, 0.244877, 0.221403, 0.204541, 0.183141, 0.167", \
-            "0.36963, 0.342777, 0.325664, 0.304127, 0.289701, 0.278596, 0.254089, 0.236761, 0.214789, 0.198267", \
-            "0.434614, 0.40729, 0.389348, 0.366166, 0.350543, 0.338448, 0.312353, 0.294142, 0.271288, 0.254074", \
-            "0.526308, 0.498489, 0.479651, 0.454854, 0.437754, 0.424604, 0.396612, 0.377489, 0.353542, 0.3355", \
-            "0.605657, 0.577388, 0.558039, 0.532192, 0.514264, 0.500447, 0.471083, 0.451045, 0.426376, 0.40783" \
+            "0.137893, 0.112108, 0.098308, 0.08229, 0.07165, 0.063211, 0.043073, 0.027602, 0.007615, -0.007504", \
+            "0.182548, 0.156785, 0.142924, 0.126532, 0.115585, 0.106916, 0.086578, 0.07109, 0.050953, 0.035625", \
+            "0.223548, 0.197956, 0.183555, 0.166207, 0.154711, 0.145693, 0.124763, 0.109167, 0.088808, 0.07328", \
+            "0.259857, 0.233806, 0.218654, 0.200216, 0.188023, 0.178559, 0.157005, 0.141063, 0.120539, 0.104835", \
+            "0.291303, 0.265022, 0.249303, 0.229899, 0.217066, 0.207146, 0.184725, 0.168488, 0.147712, 0.131889", \
+            "0.332705, 0.30619, 0.289684, 0.269113, 0.255447, 0.244886, 0.221441, 0.204574, 0.183137, 0.167011", \
+            "0.369628, 0.342798, 0.325696, 0.30416, 0.289723, 0.278611, 0.254128, 0.236794, 0.214787, 0.19828", \
+            "0.4346, 0.407301, 0.389372, 0.366197, 0.35057, 0.338469, 0.31239, 0.294172, 0.271284, 0.254087", \
+            "0.526306, 0.498503, 0.479675, 0.454883, 0.437779, 0.424623, 0.396632, 0.377509, 0.353525, 0.335496", \
+            "0.605687, 0.577417, 0.558062, 0.532202, 0.514259, 0.50043, 0.47107, 0.451072, 0.426389, 0.407841" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.101552, -0.083721, -0.073939, -0.061145, -0.051929, -0.044483, -0.026941, -0.013549, 0.003334, 0.016396", \
-            "-0.146314, -0.128394, -0.118372, -0.10502, -0.0956, -0.088029, -0.07036, -0.05691, -0.039848, -0.026554", \
-            "-0.186905, -0.168329, -0.157668, -0.143681, -0.133879, -0.12601, -0.108105, -0.094618, -0.077387, -0.064014", \
-            "-0.220653, -0.201424, -0.190232, -0.175623, -0.165426, -0.157415, -0.139283, -0.125743, -0.108485, -0.095187", \
-            "-0.249816, -0.23015, -0.218442, -0.203176, -0.192669, -0.184371, -0.165799, -0.152164, -0.134931, -0.121649", \
-            "-0.287979, -0.267764, -0.255461, -0.239446, -0.228382, -0.219795, -0.200628, -0.18663, -0.169175, -0.155832", \
-            "-0.32154, -0.300956, -0.288229, -0.271662, -0.260187, -0.251273, -0.23153, -0.217197, -0.199462, -0.186117", \
-            "-0.379907, -0.358868, -0.345496, -0.328136, -0.316114, -0.306764, -0.286268, -0.271492, -0.253388, -0.23971", \
-            "-0.46145, -0.440148, -0.426311, -0.408348, -0.395954, -0.386206, -0.365186, -0.349998, -0.331402, -0.317278", \
-            "-0.530749, -0.509528, -0.495608, -0.477552, -0.46513, -0.455368, -0.43412, -0.418834, -0.400179, -0.386261" \
+            "-0.101609, -0.083807, -0.074032, -0.061198, -0.051912, -0.044425, -0.02696, -0.013506, 0.003374, 0.01644", \
+            "-0.146382, -0.128468, -0.11844, -0.105057, -0.095597, -0.08799, -0.070351, -0.056879, -0.039841, -0.026564", \
+            "-0.186969, -0.168375, -0.157691, -0.14368, -0.133875, -0.12599, -0.108055, -0.094556, -0.077388, -0.063976", \
+            "-0.220752, -0.201493, -0.190267, -0.175627, -0.165439, -0.157417, -0.139214, -0.125659, -0.108477, -0.095049", \
+            "-0.24994, -0.230248, -0.218507, -0.203207, -0.192703, -0.184388, -0.165733, -0.152086, -0.134907, -0.121451", \
+            "-0.288035, -0.267811, -0.255492, -0.239466, -0.228406, -0.219803, -0.200582, -0.186578, -0.169137, -0.155645", \
+            "-0.321528, -0.300945, -0.288211, -0.271643, -0.260179, -0.251262, -0.231511, -0.217165, -0.199399, -0.185948", \
+            "-0.379939, -0.358886, -0.345491, -0.328121, -0.316137, -0.306812, -0.286259, -0.271449, -0.253265, -0.239631", \
+            "-0.461426, -0.440198, -0.426428, -0.408535, -0.396092, -0.386275, -0.365289, -0.349972, -0.33133, -0.317394", \
+            "-0.530727, -0.509495, -0.495529, -0.47743, -0.465136, -0.455528, -0.434188, -0.418903, -0.400228, -0.386241" \
           );
         }
       }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.06885, 0.123806, 0.127703, 0.51636, 1.263, 2.5074");
-          values ("0.083203, 0.087976, 0.094837, 0.113133, 0.11475, 0.206343, 0.212838, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068837, 0.123806, 0.12768, 0.51636, 1.263, 2.5074");
+          values ("0.083209, 0.087979, 0.094825, 0.113121, 0.114728, 0.206343, 0.2128, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.06885, 0.123806, 0.127703, 0.51636, 1.263, 2.5074");
-          values ("0.112682, 0.123227, 0.133882, 0.155523, 0.157522, 0.209176, 0.212838, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068837, 0.123806, 0.12768, 0.51636, 1.263, 2.5074");
+          values ("0.112695, 0.123232, 0.133879, 0.155507, 0.157493, 0.209159, 0.2128, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.06885, 0.123806, 0.127703, 0.51636, 1.263, 2.5074");
-          values ("0.112682, 0.123227, 0.133882, 0.155523, 0.157522, 0.209176, 0.212838, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068837, 0.123806, 0.12768, 0.51636, 1.263, 2.5074");
+          values ("0.112695, 0.123232, 0.133879, 0.155507, 0.157493, 0.209159, 0.2128, 0.8606, 2.105, 4.179");
         }
       }
     }

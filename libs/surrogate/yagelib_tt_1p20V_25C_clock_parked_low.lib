@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_clock_parked_low) {
-  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition clock_parked_low";
+  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition clock_parked_low";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.048646, 0.049224, 0.073621, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.068217, 0.072613, 0.081077, 0.08204, 0.122702, 0.123097, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.048615, 0.049224, 0.073602, 0.073858, 0.51636, 1.263, 2.5074");
+          values ("0.068223, 0.072579, 0.081025, 0.08204, 0.12267, 0.123097, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.09289, 0.102511, 0.51636, 1.263, 2.5074");
-          values ("0.165927, 0.165595, 0.166615, 0.167886, 0.168647, 0.170852, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092885, 0.102507, 0.51636, 1.263, 2.5074");
+          values ("0.165944, 0.165588, 0.16661, 0.16788, 0.16864, 0.170845, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.048646, 0.049224, 0.073621, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.109727, 0.110772, 0.113201, 0.113299, 0.122702, 0.123097, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.048615, 0.049224, 0.073602, 0.073858, 0.51636, 1.263, 2.5074");
+          values ("0.109725, 0.110755, 0.11317, 0.113274, 0.12267, 0.123097, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.09289, 0.102511, 0.51636, 1.263, 2.5074");
-          values ("0.14621, 0.145936, 0.152923, 0.154107, 0.154817, 0.170852, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092885, 0.102507, 0.51636, 1.263, 2.5074");
+          values ("0.146194, 0.145929, 0.152916, 0.1541, 0.154809, 0.170845, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.048646, 0.049224, 0.073621, 0.073858, 0.51636, 1.263, 2.5074");
-          values ("0.109727, 0.110772, 0.113201, 0.113299, 0.122702, 0.123097, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.048615, 0.049224, 0.073602, 0.073858, 0.51636, 1.263, 2.5074");
+          values ("0.109725, 0.110755, 0.11317, 0.113274, 0.12267, 0.123097, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.09289, 0.102511, 0.51636, 1.263, 2.5074");
-          values ("0.165927, 0.165595, 0.166615, 0.167886, 0.168647, 0.170852, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092885, 0.102507, 0.51636, 1.263, 2.5074");
+          values ("0.165944, 0.165588, 0.16661, 0.16788, 0.16864, 0.170845, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.136594, 0.112154, 0.099416, 0.085227, 0.076797, 0.070728, 0.058764, 0.052273, 0.049517, 0.052322", \
-            "0.181086, 0.156653, 0.14384, 0.129268, 0.120458, 0.114174, 0.10217, 0.095736, 0.092856, 0.095529", \
-            "0.222023, 0.197586, 0.184205, 0.168704, 0.159312, 0.152742, 0.140159, 0.133669, 0.130577, 0.133169", \
-            "0.258218, 0.233379, 0.21921, 0.202535, 0.192471, 0.185399, 0.172196, 0.165383, 0.162113, 0.164633", \
-            "0.289893, 0.264646, 0.249876, 0.232154, 0.221404, 0.213816, 0.199714, 0.192572, 0.18912, 0.19159", \
-            "0.331775, 0.306104, 0.290496, 0.271497, 0.25977, 0.251556, 0.236221, 0.228406, 0.224246, 0.226424", \
-            "0.369172, 0.34315, 0.326898, 0.306757, 0.294187, 0.28533, 0.268793, 0.260347, 0.255464, 0.257329", \
-            "0.435348, 0.408708, 0.391469, 0.369432, 0.355489, 0.345504, 0.326988, 0.317305, 0.311079, 0.312294", \
-            "0.529353, 0.501966, 0.483636, 0.459622, 0.443995, 0.432612, 0.411386, 0.400154, 0.392141, 0.392051", \
-            "0.610703, 0.582767, 0.563831, 0.538562, 0.521762, 0.509419, 0.486076, 0.47358, 0.464136, 0.463074" \
+            "0.136523, 0.11211, 0.099389, 0.085216, 0.076788, 0.070719, 0.058769, 0.052269, 0.049516, 0.05232", \
+            "0.181031, 0.156621, 0.143823, 0.129261, 0.12045, 0.114163, 0.102169, 0.095721, 0.092846, 0.095532", \
+            "0.221978, 0.197561, 0.184192, 0.168698, 0.159303, 0.152728, 0.140152, 0.133645, 0.130562, 0.133183", \
+            "0.258178, 0.233357, 0.219199, 0.202527, 0.192459, 0.185382, 0.172183, 0.165352, 0.162098, 0.164663", \
+            "0.289855, 0.264625, 0.249863, 0.232144, 0.221388, 0.213795, 0.199697, 0.192536, 0.189108, 0.191639", \
+            "0.331738, 0.306082, 0.290482, 0.271484, 0.259751, 0.251531, 0.2362, 0.228367, 0.224242, 0.226503", \
+            "0.369135, 0.343127, 0.326882, 0.306743, 0.294167, 0.285305, 0.268771, 0.260308, 0.25547, 0.257438", \
+            "0.435317, 0.408691, 0.391459, 0.369425, 0.355477, 0.345487, 0.326969, 0.31727, 0.311103, 0.312443", \
+            "0.529335, 0.501966, 0.483645, 0.459636, 0.444001, 0.432607, 0.411363, 0.400123, 0.392174, 0.392198", \
+            "0.610639, 0.582727, 0.563806, 0.538547, 0.521741, 0.509385, 0.486029, 0.473567, 0.464197, 0.463216" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.105631, -0.087967, -0.078649, -0.067526, -0.060531, -0.055613, -0.046921, -0.042964, -0.04273, -0.04689", \
-            "-0.150185, -0.132419, -0.122852, -0.111251, -0.104017, -0.098959, -0.090244, -0.086277, -0.085965, -0.090066", \
-            "-0.190676, -0.172241, -0.162074, -0.149721, -0.14205, -0.136781, -0.127866, -0.123947, -0.123591, -0.127592", \
-            "-0.224518, -0.205477, -0.194701, -0.181687, -0.173639, -0.168123, -0.158995, -0.155125, -0.154867, -0.158955", \
-            "-0.253817, -0.234284, -0.223003, -0.209335, -0.200841, -0.195151, -0.185607, -0.181611, -0.181351, -0.185533", \
-            "-0.292315, -0.27218, -0.260214, -0.245713, -0.236732, -0.230618, -0.22044, -0.216185, -0.215712, -0.219944", \
-            "-0.326213, -0.305703, -0.293274, -0.278174, -0.268673, -0.262205, -0.251414, -0.246814, -0.246108, -0.25024", \
-            "-0.385485, -0.364482, -0.351421, -0.335303, -0.325088, -0.318066, -0.306321, -0.301254, -0.300082, -0.303963", \
-            "-0.468569, -0.447348, -0.433707, -0.416772, -0.405964, -0.398434, -0.38566, -0.380041, -0.378286, -0.381698", \
-            "-0.539145, -0.518014, -0.504318, -0.487143, -0.47612, -0.468335, -0.455131, -0.449262, -0.447331, -0.450649" \
+            "-0.10564, -0.087916, -0.078541, -0.067504, -0.060658, -0.055699, -0.046955, -0.043233, -0.042753, -0.046857", \
+            "-0.150195, -0.132375, -0.122753, -0.111242, -0.104156, -0.099054, -0.090275, -0.086536, -0.085981, -0.09006", \
+            "-0.190684, -0.1722, -0.161985, -0.149725, -0.142204, -0.13689, -0.127902, -0.124206, -0.123605, -0.127604", \
+            "-0.224525, -0.205441, -0.19462, -0.181706, -0.17381, -0.168248, -0.159041, -0.15539, -0.154882, -0.158978", \
+            "-0.253823, -0.234254, -0.222932, -0.209371, -0.201031, -0.195295, -0.185666, -0.181886, -0.18137, -0.185562", \
+            "-0.292324, -0.272162, -0.260162, -0.245777, -0.236954, -0.230795, -0.220521, -0.216478, -0.21574, -0.219976", \
+            "-0.326232, -0.305702, -0.293246, -0.278269, -0.268929, -0.262415, -0.251516, -0.247122, -0.246143, -0.250269", \
+            "-0.385546, -0.364533, -0.351454, -0.335467, -0.32541, -0.318332, -0.306438, -0.301563, -0.300117, -0.303986", \
+            "-0.468723, -0.447499, -0.43384, -0.417029, -0.406356, -0.398737, -0.385712, -0.380262, -0.37828, -0.381729", \
+            "-0.539309, -0.518185, -0.50448, -0.487438, -0.476551, -0.468669, -0.455187, -0.449515, -0.447395, -0.450717" \
           );
         }
       }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075288, 0.126288, 0.130756, 0.51636, 1.263, 2.5074");
-          values ("0.098247, 0.107297, 0.124386, 0.12548, 0.21048, 0.217927, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075274, 0.126288, 0.130765, 0.51636, 1.263, 2.5074");
+          values ("0.098229, 0.107283, 0.124371, 0.125457, 0.21048, 0.217942, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075288, 0.126288, 0.130756, 0.51636, 1.263, 2.5074");
-          values ("0.115827, 0.139986, 0.164665, 0.166302, 0.213768, 0.217927, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075274, 0.126288, 0.130765, 0.51636, 1.263, 2.5074");
+          values ("0.115835, 0.139991, 0.164672, 0.166296, 0.213775, 0.217942, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075288, 0.126288, 0.130756, 0.51636, 1.263, 2.5074");
-          values ("0.115827, 0.139986, 0.164665, 0.166302, 0.213768, 0.217927, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075274, 0.126288, 0.130765, 0.51636, 1.263, 2.5074");
+          values ("0.115835, 0.139991, 0.164672, 0.166296, 0.213775, 0.217942, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.045738, 0.046308, 0.060269, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.060332, 0.066907, 0.07623, 0.07718, 0.100448, 0.100898, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.045724, 0.046308, 0.060239, 0.060539, 0.51636, 1.263, 2.5074");
+          values ("0.060353, 0.066893, 0.076207, 0.07718, 0.100398, 0.100898, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.093044, 0.103065, 0.51636, 1.263, 2.5074");
-          values ("0.163442, 0.163051, 0.16426, 0.166005, 0.167778, 0.171775, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.09307, 0.103049, 0.51636, 1.263, 2.5074");
+          values ("0.163451, 0.163042, 0.16424, 0.165985, 0.167768, 0.171748, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.045738, 0.046308, 0.060269, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.083097, 0.086237, 0.091442, 0.091665, 0.100448, 0.100898, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.045724, 0.046308, 0.060239, 0.060539, 0.51636, 1.263, 2.5074");
+          values ("0.083131, 0.086218, 0.091405, 0.091634, 0.100398, 0.100898, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.093044, 0.103065, 0.51636, 1.263, 2.5074");
-          values ("0.148666, 0.147881, 0.15355, 0.154305, 0.155074, 0.171775, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.09307, 0.103049, 0.51636, 1.263, 2.5074");
+          values ("0.148689, 0.147918, 0.153587, 0.154343, 0.155117, 0.171748, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.045738, 0.046308, 0.060269, 0.060539, 0.51636, 1.263, 2.5074");
-          values ("0.083097, 0.086237, 0.091442, 0.091665, 0.100448, 0.100898, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.045724, 0.046308, 0.060239, 0.060539, 0.51636, 1.263, 2.5074");
+          values ("0.083131, 0.086218, 0.091405, 0.091634, 0.100398, 0.100898, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.093044, 0.103065, 0.51636, 1.263, 2.5074");
-          values ("0.163442, 0.163051, 0.16426, 0.166005, 0.167778, 0.171775, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.09307, 0.103049, 0.51636, 1.263, 2.5074");
+          values ("0.163451, 0.163042, 0.16424, 0.165985, 0.167768, 0.171748, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.139482, 0.113892, 0.100501, 0.085848, 0.07716, 0.071092, 0.059294, 0.052789, 0.049703, 0.052483", \
-            "0.183935, 0.158354, 0.14489, 0.129855, 0.120865, 0.114584, 0.102681, 0.096252, 0.093083, 0.095692", \
-            "0.224776, 0.199351, 0.185337, 0.169331, 0.159791, 0.153171, 0.14075, 0.13429, 0.130952, 0.133394", \
-            "0.260967, 0.235067, 0.220288, 0.203175, 0.192931, 0.18587, 0.172881, 0.166138, 0.162676, 0.164968", \
-            "0.292334, 0.266187, 0.250826, 0.232725, 0.22183, 0.214311, 0.200493, 0.193507, 0.189823, 0.192018", \
-            "0.33368, 0.307274, 0.291102, 0.271795, 0.260041, 0.251871, 0.237058, 0.229496, 0.225185, 0.227102", \
-            "0.370616, 0.343867, 0.327073, 0.306757, 0.2942, 0.285458, 0.269606, 0.26161, 0.256754, 0.258309", \
-            "0.43576, 0.408489, 0.390816, 0.368764, 0.354936, 0.345143, 0.327628, 0.318774, 0.31308, 0.313977", \
-            "0.527922, 0.50008, 0.481435, 0.457613, 0.442162, 0.431189, 0.411557, 0.4018, 0.395144, 0.395254", \
-            "0.607538, 0.579207, 0.560002, 0.535021, 0.518625, 0.506876, 0.485693, 0.475099, 0.468, 0.467591" \
+            "0.13945, 0.11389, 0.100514, 0.08586, 0.077157, 0.071082, 0.059329, 0.052822, 0.049685, 0.052492", \
+            "0.183903, 0.158353, 0.144905, 0.129869, 0.120864, 0.114572, 0.102705, 0.096275, 0.093069, 0.095701", \
+            "0.224743, 0.19935, 0.185351, 0.169346, 0.15979, 0.153158, 0.140765, 0.134305, 0.130945, 0.133407", \
+            "0.260931, 0.235063, 0.220301, 0.203189, 0.19293, 0.185856, 0.172888, 0.166147, 0.162674, 0.164988", \
+            "0.292294, 0.26618, 0.250836, 0.232738, 0.221829, 0.214297, 0.200495, 0.19351, 0.189829, 0.192045", \
+            "0.333635, 0.307262, 0.291108, 0.271808, 0.260041, 0.251858, 0.237053, 0.229494, 0.2252, 0.227143", \
+            "0.370566, 0.343851, 0.327076, 0.306769, 0.294202, 0.285447, 0.269598, 0.261606, 0.256776, 0.258361", \
+            "0.435705, 0.408468, 0.390817, 0.36878, 0.354946, 0.345144, 0.327621, 0.318768, 0.313104, 0.314041", \
+            "0.527884, 0.500072, 0.481447, 0.457646, 0.442197, 0.431216, 0.411565, 0.401799, 0.395145, 0.3953", \
+            "0.607544, 0.57923, 0.560039, 0.535071, 0.518676, 0.506922, 0.485716, 0.475122, 0.467999, 0.467636" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.103102, -0.085796, -0.076669, -0.065544, -0.058407, -0.053374, -0.044332, -0.040303, -0.040077, -0.044329", \
-            "-0.147616, -0.130216, -0.120849, -0.10917, -0.101846, -0.09671, -0.087642, -0.083653, -0.08334, -0.087427", \
-            "-0.188009, -0.169946, -0.159934, -0.14762, -0.139922, -0.134505, -0.125278, -0.121332, -0.120926, -0.124996", \
-            "-0.22161, -0.202883, -0.192332, -0.179387, -0.171297, -0.165747, -0.15635, -0.152414, -0.152042, -0.156244", \
-            "-0.250674, -0.231497, -0.22042, -0.206804, -0.198398, -0.192564, -0.182764, -0.178783, -0.178482, -0.182752", \
-            "-0.288773, -0.269024, -0.257332, -0.242938, -0.233956, -0.227826, -0.217454, -0.213157, -0.212683, -0.216961", \
-            "-0.322362, -0.302218, -0.290077, -0.275091, -0.265671, -0.259196, -0.248237, -0.243628, -0.242902, -0.247235", \
-            "-0.380997, -0.360338, -0.347499, -0.331624, -0.321579, -0.314608, -0.302806, -0.297742, -0.296658, -0.300744", \
-            "-0.463217, -0.442206, -0.428817, -0.41218, -0.401623, -0.394134, -0.381584, -0.376035, -0.374436, -0.378105", \
-            "-0.53274, -0.511767, -0.49825, -0.481432, -0.470765, -0.463191, -0.450289, -0.44464, -0.443, -0.446708" \
+            "-0.103152, -0.085841, -0.076716, -0.065605, -0.058429, -0.053303, -0.044435, -0.040489, -0.040116, -0.044466", \
+            "-0.147716, -0.130283, -0.120898, -0.109234, -0.101893, -0.096672, -0.087723, -0.083841, -0.08344, -0.087622", \
+            "-0.188122, -0.16999, -0.159928, -0.14761, -0.139955, -0.134523, -0.125344, -0.121511, -0.121072, -0.125151", \
+            "-0.221778, -0.202961, -0.192336, -0.179363, -0.171362, -0.165862, -0.15642, -0.152612, -0.152219, -0.156319", \
+            "-0.25091, -0.231651, -0.220502, -0.206856, -0.198547, -0.192767, -0.182841, -0.179006, -0.178676, -0.182786", \
+            "-0.289018, -0.269223, -0.25749, -0.243085, -0.234152, -0.228014, -0.217521, -0.213355, -0.212891, -0.217009", \
+            "-0.322552, -0.302374, -0.290199, -0.275184, -0.265763, -0.259264, -0.248311, -0.243785, -0.243086, -0.247283", \
+            "-0.381071, -0.360353, -0.34746, -0.331567, -0.321588, -0.314664, -0.302869, -0.297903, -0.296736, -0.300794", \
+            "-0.463175, -0.442232, -0.428898, -0.412309, -0.401703, -0.394161, -0.381707, -0.376151, -0.374552, -0.378183", \
+            "-0.532818, -0.511898, -0.498397, -0.481592, -0.47097, -0.46343, -0.450416, -0.444764, -0.443185, -0.446522" \
           );
         }
       }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068717, 0.123806, 0.128049, 0.51636, 1.263, 2.5074");
-          values ("0.083084, 0.087856, 0.094716, 0.113013, 0.114528, 0.206343, 0.213415, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068691, 0.123806, 0.128014, 0.51636, 1.263, 2.5074");
+          values ("0.083084, 0.087851, 0.094693, 0.112989, 0.114485, 0.206343, 0.213357, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_low) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068717, 0.123806, 0.128049, 0.51636, 1.263, 2.5074");
-          values ("0.112938, 0.123483, 0.134137, 0.155775, 0.157648, 0.209427, 0.213415, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068691, 0.123806, 0.128014, 0.51636, 1.263, 2.5074");
+          values ("0.112935, 0.123474, 0.134122, 0.15575, 0.157598, 0.209402, 0.213357, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068717, 0.123806, 0.128049, 0.51636, 1.263, 2.5074");
-          values ("0.112938, 0.123483, 0.134137, 0.155775, 0.157648, 0.209427, 0.213415, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.068691, 0.123806, 0.128014, 0.51636, 1.263, 2.5074");
+          values ("0.112935, 0.123474, 0.134122, 0.15575, 0.157598, 0.209402, 0.213357, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition reset_idle_100mv";
+  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition reset_idle_100mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.052027, 0.073858, 0.081338, 0.51636, 1.263, 2.5074");
-          values ("0.07334, 0.076305, 0.085101, 0.086712, 0.123097, 0.135563, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.052029, 0.073858, 0.081326, 0.51636, 1.263, 2.5074");
+          values ("0.073349, 0.076307, 0.085103, 0.086715, 0.123097, 0.135543, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.096268, 0.106689, 0.51636, 1.263, 2.5074");
-          values ("0.171368, 0.171391, 0.172622, 0.173892, 0.175427, 0.177816, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.096266, 0.106662, 0.51636, 1.263, 2.5074");
+          values ("0.171358, 0.171342, 0.172582, 0.173853, 0.175387, 0.17777, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.052027, 0.073858, 0.081338, 0.51636, 1.263, 2.5074");
-          values ("0.120486, 0.121105, 0.123187, 0.124267, 0.132681, 0.135564, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.052029, 0.073858, 0.081326, 0.51636, 1.263, 2.5074");
+          values ("0.120457, 0.121089, 0.123171, 0.124252, 0.132665, 0.135543, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.096268, 0.106689, 0.51636, 1.263, 2.5074");
-          values ("0.150764, 0.150844, 0.157831, 0.159016, 0.160447, 0.177815, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.096266, 0.106662, 0.51636, 1.263, 2.5074");
+          values ("0.15074, 0.150841, 0.157829, 0.159013, 0.160443, 0.17777, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.052027, 0.073858, 0.081338, 0.51636, 1.263, 2.5074");
-          values ("0.120486, 0.121105, 0.123187, 0.124267, 0.132681, 0.135564, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.052029, 0.073858, 0.081326, 0.51636, 1.263, 2.5074");
+          values ("0.120457, 0.121089, 0.123171, 0.124252, 0.132665, 0.135543, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.096268, 0.106689, 0.51636, 1.263, 2.5074");
-          values ("0.171368, 0.171391, 0.172622, 0.173892, 0.175427, 0.177816, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.096266, 0.106662, 0.51636, 1.263, 2.5074");
+          values ("0.171358, 0.171342, 0.172582, 0.173853, 0.175387, 0.17777, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.139276, 0.114841, 0.102241, 0.088693, 0.081308, 0.076579, 0.069414, 0.067564, 0.072136, 0.082866", \
-            "0.183711, 0.159278, 0.146603, 0.132674, 0.124916, 0.119984, 0.11283, 0.111089, 0.115592, 0.126209", \
-            "0.224576, 0.200135, 0.186889, 0.172031, 0.163695, 0.158485, 0.150793, 0.149038, 0.153375, 0.163926", \
-            "0.260683, 0.235836, 0.221799, 0.205763, 0.196756, 0.19105, 0.182765, 0.180721, 0.184921, 0.195413", \
-            "0.292253, 0.266994, 0.252352, 0.235264, 0.225569, 0.219349, 0.210184, 0.207836, 0.211886, 0.222341", \
-            "0.333948, 0.308256, 0.292769, 0.274394, 0.263716, 0.256867, 0.246479, 0.243483, 0.246862, 0.25704", \
-            "0.371117, 0.345066, 0.328926, 0.309396, 0.297864, 0.290365, 0.278769, 0.275152, 0.277836, 0.287714", \
-            "0.436713, 0.410027, 0.392885, 0.371426, 0.358492, 0.349839, 0.336214, 0.331356, 0.332734, 0.341977", \
-            "0.529371, 0.501923, 0.483671, 0.460189, 0.44552, 0.435416, 0.418959, 0.412527, 0.412197, 0.420125", \
-            "0.608948, 0.580959, 0.562103, 0.537357, 0.521491, 0.510396, 0.491757, 0.484104, 0.48251, 0.489395" \
+            "0.139218, 0.11481, 0.102227, 0.088693, 0.081306, 0.076574, 0.069413, 0.06756, 0.072172, 0.082896", \
+            "0.183677, 0.159268, 0.146606, 0.132686, 0.124923, 0.119985, 0.112827, 0.111073, 0.11561, 0.126222", \
+            "0.224558, 0.200139, 0.186904, 0.172051, 0.163708, 0.158489, 0.150786, 0.149011, 0.15338, 0.16393", \
+            "0.260676, 0.235848, 0.221821, 0.205787, 0.196772, 0.191056, 0.182755, 0.180685, 0.184916, 0.195413", \
+            "0.292253, 0.267011, 0.252377, 0.235291, 0.225587, 0.219356, 0.210172, 0.207794, 0.211875, 0.22234", \
+            "0.333953, 0.308276, 0.292797, 0.274422, 0.263735, 0.256874, 0.246465, 0.243433, 0.246846, 0.257044", \
+            "0.371124, 0.345087, 0.328956, 0.309426, 0.297885, 0.290375, 0.278754, 0.275099, 0.277819, 0.287724", \
+            "0.436723, 0.410053, 0.392919, 0.371463, 0.358521, 0.349857, 0.3362, 0.331299, 0.332716, 0.34199", \
+            "0.529391, 0.501961, 0.483718, 0.460241, 0.445562, 0.435443, 0.418939, 0.412465, 0.412162, 0.4201", \
+            "0.608929, 0.580964, 0.562122, 0.537387, 0.521514, 0.510403, 0.491725, 0.484068, 0.482501, 0.489369" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.106826, -0.089356, -0.080309, -0.069937, -0.063931, -0.060186, -0.055634, -0.056031, -0.063078, -0.075426", \
-            "-0.151347, -0.133762, -0.124454, -0.113589, -0.107335, -0.10345, -0.098908, -0.099347, -0.106379, -0.118678", \
-            "-0.191788, -0.173518, -0.163599, -0.15196, -0.145258, -0.141158, -0.136434, -0.136966, -0.144004, -0.156212", \
-            "-0.225564, -0.206671, -0.196127, -0.183804, -0.176708, -0.172351, -0.167423, -0.168038, -0.175217, -0.187518", \
-            "-0.254779, -0.235376, -0.224309, -0.211305, -0.203743, -0.199199, -0.193852, -0.194367, -0.201579, -0.213978", \
-            "-0.293118, -0.273083, -0.261303, -0.247419, -0.239334, -0.234341, -0.228336, -0.228616, -0.235657, -0.248107", \
-            "-0.326817, -0.306373, -0.294101, -0.279564, -0.270918, -0.26554, -0.258881, -0.258825, -0.26566, -0.278008", \
-            "-0.385565, -0.36456, -0.351593, -0.335925, -0.32647, -0.320463, -0.312729, -0.312194, -0.31859, -0.33067", \
-            "-0.467406, -0.446079, -0.432433, -0.415767, -0.405562, -0.398917, -0.389922, -0.38878, -0.394607, -0.406152", \
-            "-0.536308, -0.515004, -0.501236, -0.484208, -0.473682, -0.466691, -0.457113, -0.455711, -0.461407, -0.472731" \
+            "-0.106914, -0.089506, -0.080439, -0.069968, -0.063949, -0.06011, -0.055507, -0.055953, -0.063232, -0.075368", \
+            "-0.151427, -0.13391, -0.124586, -0.113625, -0.107359, -0.103376, -0.098764, -0.099241, -0.106504, -0.118621", \
+            "-0.191859, -0.173663, -0.163733, -0.152005, -0.145292, -0.141091, -0.136284, -0.136843, -0.14411, -0.15615", \
+            "-0.225627, -0.206816, -0.196266, -0.183862, -0.176757, -0.172299, -0.167276, -0.167908, -0.17531, -0.187448", \
+            "-0.254839, -0.235524, -0.224458, -0.21138, -0.203812, -0.199167, -0.193714, -0.194238, -0.201666, -0.213897", \
+            "-0.293182, -0.273245, -0.261474, -0.247528, -0.239442, -0.234347, -0.22822, -0.228498, -0.235742, -0.24801", \
+            "-0.326896, -0.306561, -0.294306, -0.279717, -0.271072, -0.265591, -0.258791, -0.25872, -0.265748, -0.277896", \
+            "-0.385715, -0.364833, -0.351894, -0.336184, -0.326731, -0.320609, -0.31268, -0.3121, -0.318687, -0.330546", \
+            "-0.467744, -0.446548, -0.432931, -0.416216, -0.405988, -0.399191, -0.38987, -0.388633, -0.394708, -0.40608", \
+            "-0.536781, -0.515614, -0.501881, -0.484805, -0.474246, -0.467085, -0.457115, -0.455618, -0.461632, -0.472802" \
           );
         }
       }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.076512, 0.126288, 0.133818, 0.51636, 1.263, 2.5074");
-          values ("0.099381, 0.108575, 0.125664, 0.12752, 0.21048, 0.22303, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.076521, 0.126288, 0.133824, 0.51636, 1.263, 2.5074");
+          values ("0.099379, 0.108585, 0.125673, 0.127535, 0.21048, 0.22304, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.076512, 0.126288, 0.133818, 0.51636, 1.263, 2.5074");
-          values ("0.117682, 0.14205, 0.166918, 0.169695, 0.216022, 0.22303, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.076521, 0.126288, 0.133824, 0.51636, 1.263, 2.5074");
+          values ("0.117683, 0.142049, 0.166923, 0.169707, 0.216026, 0.22304, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.076512, 0.126288, 0.133818, 0.51636, 1.263, 2.5074");
-          values ("0.117682, 0.14205, 0.166918, 0.169695, 0.216022, 0.22303, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.076521, 0.126288, 0.133824, 0.51636, 1.263, 2.5074");
+          values ("0.117683, 0.142049, 0.166923, 0.169707, 0.216026, 0.22304, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.048582, 0.060539, 0.065887, 0.51636, 1.263, 2.5074");
-          values ("0.064347, 0.069651, 0.079374, 0.08097, 0.100898, 0.109812, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.048582, 0.060539, 0.065857, 0.51636, 1.263, 2.5074");
+          values ("0.064355, 0.06965, 0.079374, 0.08097, 0.100898, 0.109762, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.097127, 0.10769, 0.51636, 1.263, 2.5074");
-          values ("0.168803, 0.168739, 0.170124, 0.171869, 0.175271, 0.179484, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.097091, 0.107667, 0.51636, 1.263, 2.5074");
+          values ("0.168773, 0.168712, 0.170094, 0.171839, 0.175227, 0.179445, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.048582, 0.060539, 0.065887, 0.51636, 1.263, 2.5074");
-          values ("0.09059, 0.093098, 0.097495, 0.098925, 0.106448, 0.109812, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.048582, 0.060539, 0.065857, 0.51636, 1.263, 2.5074");
+          values ("0.090545, 0.093068, 0.097463, 0.098894, 0.106416, 0.109762, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.097127, 0.10769, 0.51636, 1.263, 2.5074");
-          values ("0.154455, 0.15398, 0.159649, 0.160405, 0.161879, 0.179483, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.097091, 0.107667, 0.51636, 1.263, 2.5074");
+          values ("0.154446, 0.153926, 0.159595, 0.160351, 0.161818, 0.179445, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.048582, 0.060539, 0.065887, 0.51636, 1.263, 2.5074");
-          values ("0.09059, 0.093098, 0.097495, 0.098925, 0.106448, 0.109812, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.048582, 0.060539, 0.065857, 0.51636, 1.263, 2.5074");
+          values ("0.090545, 0.093068, 0.097463, 0.098894, 0.106416, 0.109762, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.097127, 0.10769, 0.51636, 1.263, 2.5074");
-          values ("0.168803, 0.168739, 0.170124, 0.171869, 0.175271, 0.179484, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.097091, 0.107667, 0.51636, 1.263, 2.5074");
+          values ("0.168773, 0.168712, 0.170094, 0.171839, 0.175227, 0.179445, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.14297, 0.117323, 0.104021, 0.089943, 0.082261, 0.077512, 0.070486, 0.068652, 0.073177, 0.083933", \
-            "0.18743, 0.161783, 0.148403, 0.133933, 0.125945, 0.120984, 0.113883, 0.112182, 0.116727, 0.127365", \
-            "0.228268, 0.202769, 0.188831, 0.173378, 0.164832, 0.159529, 0.151923, 0.150233, 0.154696, 0.165217", \
-            "0.264445, 0.238462, 0.223751, 0.207176, 0.197915, 0.192162, 0.183987, 0.182041, 0.186452, 0.196872", \
-            "0.295785, 0.269545, 0.254243, 0.236663, 0.226736, 0.220514, 0.211495, 0.209319, 0.213568, 0.223938", \
-            "0.337063, 0.310548, 0.29442, 0.275605, 0.264793, 0.257895, 0.247836, 0.245085, 0.248773, 0.258936", \
-            "0.373889, 0.347018, 0.330252, 0.310397, 0.298749, 0.291251, 0.280086, 0.276879, 0.280065, 0.289936", \
-            "0.438672, 0.411253, 0.393579, 0.371924, 0.358936, 0.350318, 0.337311, 0.33316, 0.335549, 0.344903", \
-            "0.52973, 0.501717, 0.483042, 0.459536, 0.444826, 0.434915, 0.419477, 0.414243, 0.415705, 0.424518", \
-            "0.607561, 0.579081, 0.559856, 0.535185, 0.519494, 0.508755, 0.491586, 0.485441, 0.486586, 0.495131" \
+            "0.142953, 0.117331, 0.104037, 0.089941, 0.082226, 0.077451, 0.070449, 0.068651, 0.073206, 0.083923", \
+            "0.187414, 0.161793, 0.148421, 0.133933, 0.125911, 0.120922, 0.113834, 0.112165, 0.116745, 0.127337", \
+            "0.228251, 0.202778, 0.188848, 0.173378, 0.164798, 0.159466, 0.151864, 0.150204, 0.154706, 0.165177", \
+            "0.264425, 0.238467, 0.223765, 0.207174, 0.19788, 0.192098, 0.183921, 0.182002, 0.186455, 0.196824", \
+            "0.295759, 0.269546, 0.254253, 0.236659, 0.2267, 0.22045, 0.211424, 0.209274, 0.213566, 0.223885", \
+            "0.337027, 0.310539, 0.294422, 0.275598, 0.264757, 0.257832, 0.247762, 0.245034, 0.248764, 0.258879", \
+            "0.373842, 0.346999, 0.330246, 0.310386, 0.298714, 0.291191, 0.280013, 0.276826, 0.280049, 0.289878", \
+            "0.438606, 0.411216, 0.393559, 0.371909, 0.358908, 0.350272, 0.337252, 0.333111, 0.335517, 0.344845", \
+            "0.529658, 0.501672, 0.483015, 0.459527, 0.444817, 0.4349, 0.419448, 0.414208, 0.415635, 0.42446", \
+            "0.607524, 0.579057, 0.559842, 0.535181, 0.51949, 0.508745, 0.491562, 0.485412, 0.486507, 0.495128" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.104163, -0.087065, -0.078221, -0.067862, -0.061718, -0.057852, -0.052894, -0.053152, -0.060209, -0.072521", \
-            "-0.148637, -0.131434, -0.12234, -0.111415, -0.10508, -0.101116, -0.096167, -0.096514, -0.103522, -0.11566", \
-            "-0.188971, -0.171092, -0.161342, -0.149765, -0.143046, -0.138798, -0.133712, -0.13414, -0.141087, -0.1532", \
-            "-0.222495, -0.203935, -0.193633, -0.181404, -0.174278, -0.16989, -0.164643, -0.16511, -0.172116, -0.184353", \
-            "-0.251464, -0.232437, -0.221592, -0.208666, -0.201207, -0.196522, -0.190868, -0.191308, -0.198405, -0.210705", \
-            "-0.289389, -0.26976, -0.258273, -0.244522, -0.236452, -0.231446, -0.225194, -0.225333, -0.232275, -0.244576", \
-            "-0.322764, -0.302708, -0.290743, -0.276348, -0.267797, -0.262413, -0.255527, -0.255354, -0.262052, -0.274402", \
-            "-0.380861, -0.360222, -0.347494, -0.332094, -0.322821, -0.316862, -0.308996, -0.308335, -0.314674, -0.326766", \
-            "-0.461854, -0.440759, -0.42738, -0.411034, -0.401087, -0.394475, -0.385605, -0.384378, -0.390187, -0.401823", \
-            "-0.529732, -0.508611, -0.495044, -0.478402, -0.468242, -0.461458, -0.452085, -0.450741, -0.456534, -0.468101" \
+            "-0.104293, -0.087124, -0.078207, -0.067775, -0.061648, -0.057826, -0.053116, -0.053353, -0.060102, -0.072544", \
+            "-0.14857, -0.131266, -0.122109, -0.111212, -0.104985, -0.101091, -0.096363, -0.096675, -0.103449, -0.115732", \
+            "-0.188699, -0.170705, -0.160911, -0.149455, -0.142932, -0.138795, -0.133904, -0.134273, -0.141038, -0.153248", \
+            "-0.22225, -0.203588, -0.193248, -0.181134, -0.174205, -0.169937, -0.16485, -0.165227, -0.172081, -0.184358", \
+            "-0.251412, -0.23231, -0.221424, -0.208539, -0.201203, -0.196605, -0.19107, -0.191401, -0.198388, -0.21068", \
+            "-0.289562, -0.269895, -0.258363, -0.244553, -0.236479, -0.231483, -0.225312, -0.225343, -0.232348, -0.244528", \
+            "-0.32298, -0.302909, -0.290907, -0.276418, -0.267798, -0.262381, -0.255576, -0.255302, -0.262202, -0.274338", \
+            "-0.380917, -0.360299, -0.347576, -0.332172, -0.32289, -0.316923, -0.309081, -0.308348, -0.314641, -0.326702", \
+            "-0.461791, -0.440778, -0.427442, -0.411089, -0.4011, -0.394498, -0.385672, -0.38437, -0.390196, -0.401834", \
+            "-0.529866, -0.508867, -0.495374, -0.478801, -0.468666, -0.461868, -0.452224, -0.450703, -0.456682, -0.468201" \
           );
         }
       }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070091, 0.123806, 0.130874, 0.51636, 1.263, 2.5074");
-          values ("0.084225, 0.089049, 0.095962, 0.114258, 0.116818, 0.206343, 0.218123, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070055, 0.123806, 0.130843, 0.51636, 1.263, 2.5074");
+          values ("0.08424, 0.089044, 0.095929, 0.114226, 0.116759, 0.206343, 0.218072, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070091, 0.123806, 0.130874, 0.51636, 1.263, 2.5074");
-          values ("0.114647, 0.125287, 0.13603, 0.157827, 0.160992, 0.21148, 0.218123, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070055, 0.123806, 0.130843, 0.51636, 1.263, 2.5074");
+          values ("0.114662, 0.125291, 0.136025, 0.157805, 0.160936, 0.211457, 0.218072, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070091, 0.123806, 0.130874, 0.51636, 1.263, 2.5074");
-          values ("0.114647, 0.125287, 0.13603, 0.157827, 0.160992, 0.21148, 0.218123, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.070055, 0.123806, 0.130843, 0.51636, 1.263, 2.5074");
+          values ("0.114662, 0.125291, 0.136025, 0.157805, 0.160936, 0.211457, 0.218072, 0.8606, 2.105, 4.179");
         }
       }
     }

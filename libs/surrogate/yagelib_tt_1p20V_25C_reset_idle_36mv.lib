@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition reset_idle_36mv";
+  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition reset_idle_36mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.050152, 0.073858, 0.076117, 0.51636, 1.263, 2.5074");
-          values ("0.070494, 0.074257, 0.083053, 0.083587, 0.123097, 0.126862, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.050131, 0.073858, 0.076106, 0.51636, 1.263, 2.5074");
+          values ("0.070481, 0.074234, 0.083031, 0.083552, 0.123097, 0.126843, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.088089, 0.089569, 0.095195, 0.51636, 1.263, 2.5074");
-          values ("0.156412, 0.155532, 0.156099, 0.15703, 0.157369, 0.158659, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.088097, 0.089569, 0.095196, 0.51636, 1.263, 2.5074");
+          values ("0.156415, 0.155534, 0.1561, 0.157034, 0.157371, 0.15866, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.050152, 0.073858, 0.076117, 0.51636, 1.263, 2.5074");
-          values ("0.112463, 0.113744, 0.116497, 0.116855, 0.125992, 0.126862, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.050131, 0.073858, 0.076106, 0.51636, 1.263, 2.5074");
+          values ("0.11246, 0.113733, 0.116483, 0.116832, 0.125977, 0.126843, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.088089, 0.089569, 0.095195, 0.51636, 1.263, 2.5074");
-          values ("0.139537, 0.13896, 0.145947, 0.146815, 0.149282, 0.158658, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.088097, 0.089569, 0.095196, 0.51636, 1.263, 2.5074");
+          values ("0.139541, 0.138971, 0.145958, 0.146828, 0.149282, 0.15866, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.050152, 0.073858, 0.076117, 0.51636, 1.263, 2.5074");
-          values ("0.112463, 0.113744, 0.116497, 0.116855, 0.125992, 0.126862, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.050131, 0.073858, 0.076106, 0.51636, 1.263, 2.5074");
+          values ("0.11246, 0.113733, 0.116483, 0.116832, 0.125977, 0.126843, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.088089, 0.089569, 0.095195, 0.51636, 1.263, 2.5074");
-          values ("0.156412, 0.155532, 0.156099, 0.15703, 0.157369, 0.158659, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.088097, 0.089569, 0.095196, 0.51636, 1.263, 2.5074");
+          values ("0.156415, 0.155534, 0.1561, 0.157034, 0.157371, 0.15866, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.133027, 0.108608, 0.09575, 0.080944, 0.071466, 0.064018, 0.046844, 0.034718, 0.021798, 0.01396", \
-            "0.177543, 0.153141, 0.140219, 0.125043, 0.115191, 0.107528, 0.090287, 0.078175, 0.065072, 0.057055", \
-            "0.218498, 0.194105, 0.180626, 0.164537, 0.154113, 0.146166, 0.128333, 0.116134, 0.102771, 0.09463", \
-            "0.254707, 0.229925, 0.215669, 0.198424, 0.187341, 0.178901, 0.160445, 0.147903, 0.134326, 0.126074", \
-            "0.286392, 0.261216, 0.246371, 0.2281, 0.216346, 0.207401, 0.188057, 0.175176, 0.161389, 0.153054", \
-            "0.328289, 0.302709, 0.287045, 0.267532, 0.254829, 0.245279, 0.224735, 0.211183, 0.196664, 0.187993", \
-            "0.365702, 0.339791, 0.323503, 0.302885, 0.289371, 0.279206, 0.257514, 0.24335, 0.2281, 0.219082", \
-            "0.431938, 0.405449, 0.388214, 0.365776, 0.350962, 0.339737, 0.316215, 0.300888, 0.284314, 0.274605", \
-            "0.52623, 0.499046, 0.480773, 0.456475, 0.440099, 0.427594, 0.401662, 0.384949, 0.366662, 0.355663", \
-            "0.608251, 0.580536, 0.561683, 0.5362, 0.518736, 0.505363, 0.477556, 0.459695, 0.440021, 0.428189" \
+            "0.132982, 0.108586, 0.095743, 0.080948, 0.071469, 0.06402, 0.046863, 0.034725, 0.021795, 0.013973", \
+            "0.177514, 0.153132, 0.140222, 0.125052, 0.115197, 0.107531, 0.090305, 0.078178, 0.065064, 0.057076", \
+            "0.218479, 0.194104, 0.180633, 0.164547, 0.154118, 0.146168, 0.128349, 0.116135, 0.102762, 0.094665", \
+            "0.254695, 0.229928, 0.215679, 0.198434, 0.187345, 0.178901, 0.16046, 0.147902, 0.134319, 0.126127", \
+            "0.286384, 0.26122, 0.246381, 0.228109, 0.216349, 0.2074, 0.188071, 0.175175, 0.161387, 0.153127", \
+            "0.328283, 0.302714, 0.287055, 0.26754, 0.25483, 0.245277, 0.224751, 0.211184, 0.196672, 0.188099", \
+            "0.365698, 0.339798, 0.323515, 0.302894, 0.289374, 0.279206, 0.257532, 0.243354, 0.228119, 0.219218", \
+            "0.431943, 0.405465, 0.388234, 0.365795, 0.350975, 0.339745, 0.316236, 0.300898, 0.284349, 0.27478", \
+            "0.526245, 0.499075, 0.480808, 0.456509, 0.440121, 0.427604, 0.401661, 0.384944, 0.36669, 0.355827", \
+            "0.60819, 0.580495, 0.561653, 0.536172, 0.518694, 0.505303, 0.47748, 0.459658, 0.44004, 0.428319" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.103351, -0.085431, -0.075769, -0.063711, -0.055497, -0.049128, -0.035207, -0.025482, -0.015211, -0.008775", \
-            "-0.147947, -0.129938, -0.120035, -0.107512, -0.099063, -0.092551, -0.078568, -0.068774, -0.058355, -0.051821", \
-            "-0.188474, -0.169809, -0.159319, -0.14606, -0.137183, -0.130463, -0.116254, -0.106462, -0.095937, -0.089271", \
-            "-0.222347, -0.203092, -0.192006, -0.178108, -0.168867, -0.161905, -0.147472, -0.137692, -0.127215, -0.120608", \
-            "-0.251674, -0.231944, -0.220367, -0.205839, -0.196169, -0.189044, -0.174195, -0.164264, -0.153745, -0.147207", \
-            "-0.290209, -0.269904, -0.257667, -0.242349, -0.232224, -0.224697, -0.209232, -0.199021, -0.188248, -0.181731", \
-            "-0.324144, -0.303493, -0.29082, -0.27495, -0.264343, -0.256492, -0.240455, -0.229893, -0.21886, -0.212224", \
-            "-0.38351, -0.362427, -0.349181, -0.332396, -0.321164, -0.312829, -0.295961, -0.284958, -0.273445, -0.266541", \
-            "-0.46694, -0.445732, -0.431995, -0.41456, -0.402881, -0.394165, -0.376511, -0.36504, -0.352962, -0.345628", \
-            "-0.538299, -0.517239, -0.503503, -0.485937, -0.474143, -0.465258, -0.447341, -0.43566, -0.423397, -0.416093" \
+            "-0.103289, -0.085379, -0.075701, -0.063629, -0.055371, -0.048974, -0.035113, -0.025367, -0.015128, -0.008588", \
+            "-0.147883, -0.129887, -0.119971, -0.107437, -0.098944, -0.092402, -0.07847, -0.068649, -0.058257, -0.051655", \
+            "-0.188407, -0.16976, -0.159261, -0.145995, -0.137076, -0.130324, -0.11616, -0.106336, -0.09583, -0.089118", \
+            "-0.222279, -0.203047, -0.191955, -0.178055, -0.168774, -0.161781, -0.147387, -0.137571, -0.127103, -0.120463", \
+            "-0.251606, -0.231905, -0.220327, -0.205803, -0.196094, -0.188938, -0.174123, -0.164152, -0.153629, -0.147065", \
+            "-0.29015, -0.269881, -0.257648, -0.242341, -0.232181, -0.224622, -0.209183, -0.198926, -0.188128, -0.181588", \
+            "-0.3241, -0.303492, -0.290829, -0.274975, -0.264335, -0.25645, -0.240426, -0.229811, -0.218737, -0.212078", \
+            "-0.383519, -0.362488, -0.349258, -0.332495, -0.321224, -0.312845, -0.295948, -0.284878, -0.273304, -0.26639", \
+            "-0.467042, -0.445891, -0.432171, -0.414748, -0.403008, -0.394216, -0.376442, -0.364886, -0.35277, -0.345495", \
+            "-0.538364, -0.517375, -0.503668, -0.486132, -0.474285, -0.465325, -0.447289, -0.43557, -0.423284, -0.415994" \
           );
         }
       }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.074597, 0.126288, 0.128862, 0.51636, 1.263, 2.5074");
-          values ("0.097614, 0.106575, 0.123664, 0.124328, 0.21048, 0.21477, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.074582, 0.126288, 0.128853, 0.51636, 1.263, 2.5074");
+          values ("0.097595, 0.106559, 0.123648, 0.124303, 0.21048, 0.214755, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.074597, 0.126288, 0.128862, 0.51636, 1.263, 2.5074");
-          values ("0.114663, 0.138701, 0.163271, 0.164265, 0.212374, 0.21477, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.074582, 0.126288, 0.128853, 0.51636, 1.263, 2.5074");
+          values ("0.114666, 0.138697, 0.163264, 0.164244, 0.212368, 0.214755, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.074597, 0.126288, 0.128862, 0.51636, 1.263, 2.5074");
-          values ("0.114663, 0.138701, 0.163271, 0.164265, 0.212374, 0.21477, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.074582, 0.126288, 0.128853, 0.51636, 1.263, 2.5074");
+          values ("0.114666, 0.138697, 0.163264, 0.164244, 0.212368, 0.214755, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.047068, 0.060539, 0.062177, 0.51636, 1.263, 2.5074");
-          values ("0.062267, 0.06819, 0.077913, 0.078447, 0.100898, 0.103628, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047066, 0.060539, 0.062176, 0.51636, 1.263, 2.5074");
+          values ("0.062294, 0.068188, 0.077911, 0.078443, 0.100898, 0.103627, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088519, 0.088597, 0.094874, 0.51636, 1.263, 2.5074");
-          values ("0.154064, 0.153119, 0.153875, 0.155588, 0.155619, 0.158123, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088513, 0.088597, 0.094863, 0.51636, 1.263, 2.5074");
+          values ("0.15406, 0.153111, 0.153861, 0.155572, 0.155606, 0.158105, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.047068, 0.060539, 0.062177, 0.51636, 1.263, 2.5074");
-          values ("0.085326, 0.088408, 0.093645, 0.094123, 0.102598, 0.103628, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047066, 0.060539, 0.062176, 0.51636, 1.263, 2.5074");
+          values ("0.085306, 0.088388, 0.093644, 0.094121, 0.102597, 0.103627, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088519, 0.088597, 0.094874, 0.51636, 1.263, 2.5074");
-          values ("0.142242, 0.14112, 0.146789, 0.147532, 0.147662, 0.158123, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088513, 0.088597, 0.094863, 0.51636, 1.263, 2.5074");
+          values ("0.142227, 0.141111, 0.14678, 0.147522, 0.147662, 0.158105, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.047068, 0.060539, 0.062177, 0.51636, 1.263, 2.5074");
-          values ("0.085326, 0.088408, 0.093645, 0.094123, 0.102598, 0.103628, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047066, 0.060539, 0.062176, 0.51636, 1.263, 2.5074");
+          values ("0.085306, 0.088388, 0.093644, 0.094121, 0.102597, 0.103627, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088519, 0.088597, 0.094874, 0.51636, 1.263, 2.5074");
-          values ("0.154064, 0.153119, 0.153875, 0.155588, 0.155619, 0.158123, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088513, 0.088597, 0.094863, 0.51636, 1.263, 2.5074");
+          values ("0.15406, 0.153111, 0.153861, 0.155572, 0.155606, 0.158105, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.135915, 0.11039, 0.096914, 0.081684, 0.071964, 0.064518, 0.047498, 0.035362, 0.022057, 0.013965", \
-            "0.180429, 0.154923, 0.141381, 0.125777, 0.115756, 0.108092, 0.090923, 0.078805, 0.065351, 0.05707", \
-            "0.221321, 0.195981, 0.181897, 0.165335, 0.154769, 0.146766, 0.12905, 0.116855, 0.103177, 0.094712", \
-            "0.257555, 0.23175, 0.216912, 0.199256, 0.187997, 0.179555, 0.161257, 0.148745, 0.134898, 0.12627", \
-            "0.288956, 0.262917, 0.247507, 0.228882, 0.216983, 0.208093, 0.188963, 0.176183, 0.16208, 0.153341", \
-            "0.330346, 0.304065, 0.287862, 0.268062, 0.25533, 0.245806, 0.225699, 0.212325, 0.197557, 0.188525", \
-            "0.367319, 0.340716, 0.323909, 0.303135, 0.289629, 0.279558, 0.258453, 0.244644, 0.229306, 0.219899", \
-            "0.432548, 0.40546, 0.387813, 0.365378, 0.350672, 0.339615, 0.316974, 0.302341, 0.286142, 0.276055", \
-            "0.525011, 0.497401, 0.478835, 0.454746, 0.438538, 0.426415, 0.401923, 0.386484, 0.36929, 0.358391", \
-            "0.605311, 0.577227, 0.558124, 0.532941, 0.515868, 0.503056, 0.477213, 0.460978, 0.443234, 0.431822" \
+            "0.135937, 0.110412, 0.096922, 0.081649, 0.071886, 0.064418, 0.047449, 0.035341, 0.022001, 0.013934", \
+            "0.180443, 0.154939, 0.141386, 0.125743, 0.115682, 0.107994, 0.090869, 0.078775, 0.065292, 0.057029", \
+            "0.221327, 0.195992, 0.181899, 0.165302, 0.154698, 0.146671, 0.128991, 0.116817, 0.103117, 0.094667", \
+            "0.257553, 0.231755, 0.216911, 0.199224, 0.187928, 0.179463, 0.161194, 0.1487, 0.134838, 0.126223", \
+            "0.288946, 0.262916, 0.247502, 0.228849, 0.216917, 0.208004, 0.188897, 0.176133, 0.162021, 0.153297", \
+            "0.330326, 0.304057, 0.287853, 0.268031, 0.255268, 0.245722, 0.225629, 0.212269, 0.1975, 0.188485", \
+            "0.36729, 0.340701, 0.323896, 0.303105, 0.289572, 0.27948, 0.258382, 0.244583, 0.22925, 0.219866", \
+            "0.432511, 0.405439, 0.387798, 0.365355, 0.350628, 0.339552, 0.316904, 0.302276, 0.286086, 0.27603", \
+            "0.524982, 0.497387, 0.478828, 0.454738, 0.438517, 0.426379, 0.401866, 0.386428, 0.369231, 0.358366", \
+            "0.605303, 0.577224, 0.558123, 0.532936, 0.515853, 0.50303, 0.47718, 0.460976, 0.443231, 0.431841" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.100947, -0.083356, -0.073859, -0.061754, -0.053366, -0.046862, -0.032591, -0.022826, -0.012503, -0.006161", \
-            "-0.145506, -0.127831, -0.1181, -0.105449, -0.096873, -0.09026, -0.075913, -0.066127, -0.055655, -0.049122", \
-            "-0.185941, -0.167615, -0.157248, -0.143975, -0.13503, -0.128133, -0.113594, -0.103802, -0.093183, -0.08661", \
-            "-0.219581, -0.200603, -0.189709, -0.175824, -0.166496, -0.159469, -0.14474, -0.134921, -0.124293, -0.117828", \
-            "-0.248679, -0.229267, -0.217861, -0.203326, -0.193698, -0.186395, -0.171257, -0.161364, -0.150772, -0.144353", \
-            "-0.286827, -0.266869, -0.254871, -0.239598, -0.229423, -0.221845, -0.206148, -0.195915, -0.185109, -0.17867", \
-            "-0.320462, -0.300139, -0.287719, -0.2719, -0.261325, -0.253428, -0.237181, -0.226628, -0.215544, -0.209135", \
-            "-0.379209, -0.358433, -0.345373, -0.328769, -0.317656, -0.309334, -0.292362, -0.281376, -0.269912, -0.263219", \
-            "-0.461808, -0.440773, -0.427253, -0.410053, -0.398574, -0.38986, -0.372375, -0.360976, -0.348997, -0.34189", \
-            "-0.532205, -0.511261, -0.497665, -0.480385, -0.468886, -0.460164, -0.442468, -0.430988, -0.418953, -0.41201" \
+            "-0.10096, -0.083422, -0.07396, -0.061853, -0.053379, -0.046785, -0.032671, -0.022943, -0.012416, -0.006128", \
+            "-0.145561, -0.127912, -0.118199, -0.105555, -0.096921, -0.090212, -0.075934, -0.066243, -0.055615, -0.049145", \
+            "-0.186013, -0.167675, -0.157296, -0.14402, -0.135065, -0.12811, -0.113537, -0.103855, -0.09317, -0.086562", \
+            "-0.219706, -0.20069, -0.189756, -0.175842, -0.166531, -0.159477, -0.144639, -0.134933, -0.124291, -0.117655", \
+            "-0.248833, -0.229379, -0.217926, -0.203357, -0.193751, -0.186427, -0.171147, -0.161384, -0.150769, -0.144121", \
+            "-0.286874, -0.266896, -0.254876, -0.239602, -0.229453, -0.221848, -0.206052, -0.195964, -0.185094, -0.178476", \
+            "-0.320405, -0.300069, -0.287634, -0.27181, -0.26125, -0.253346, -0.237111, -0.226683, -0.21548, -0.20896", \
+            "-0.379159, -0.358324, -0.345199, -0.328547, -0.317489, -0.309221, -0.29226, -0.281344, -0.269734, -0.263093", \
+            "-0.46157, -0.440611, -0.427176, -0.410095, -0.398559, -0.389736, -0.372335, -0.36089, -0.348849, -0.34181", \
+            "-0.532162, -0.51121, -0.497569, -0.480233, -0.468811, -0.460184, -0.442414, -0.430971, -0.418901, -0.41174" \
           );
         }
       }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067937, 0.123806, 0.126267, 0.51636, 1.263, 2.5074");
-          values ("0.082434, 0.087178, 0.094009, 0.112306, 0.113228, 0.206343, 0.210445, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067929, 0.123806, 0.126248, 0.51636, 1.263, 2.5074");
+          values ("0.082435, 0.087182, 0.094002, 0.112299, 0.113215, 0.206343, 0.210413, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067937, 0.123806, 0.126267, 0.51636, 1.263, 2.5074");
-          values ("0.111832, 0.122324, 0.132929, 0.154479, 0.155619, 0.208132, 0.210445, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067929, 0.123806, 0.126248, 0.51636, 1.263, 2.5074");
+          values ("0.11183, 0.122318, 0.132919, 0.154466, 0.155598, 0.208118, 0.210413, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067937, 0.123806, 0.126267, 0.51636, 1.263, 2.5074");
-          values ("0.111832, 0.122324, 0.132929, 0.154479, 0.155619, 0.208132, 0.210445, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.067929, 0.123806, 0.126248, 0.51636, 1.263, 2.5074");
+          values ("0.11183, 0.122318, 0.132919, 0.154466, 0.155598, 0.208118, 0.210413, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 34f5e70-08dac12e, ageing condition reset_idle_69mv";
+  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition reset_idle_69mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -59,12 +59,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.051083, 0.073858, 0.078689, 0.51636, 1.263, 2.5074");
-          values ("0.071929, 0.075273, 0.08407, 0.085138, 0.123097, 0.131148, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.051063, 0.073858, 0.07868, 0.51636, 1.263, 2.5074");
+          values ("0.071914, 0.075252, 0.084049, 0.085105, 0.123097, 0.131133, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092133, 0.100836, 0.51636, 1.263, 2.5074");
-          values ("0.163684, 0.163283, 0.164208, 0.165478, 0.166066, 0.16806, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092144, 0.100837, 0.51636, 1.263, 2.5074");
+          values ("0.163687, 0.163268, 0.164209, 0.16548, 0.16607, 0.168062, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -73,24 +73,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.051083, 0.073858, 0.078689, 0.51636, 1.263, 2.5074");
-          values ("0.116409, 0.117366, 0.119792, 0.120508, 0.129286, 0.131148, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.051063, 0.073858, 0.07868, 0.51636, 1.263, 2.5074");
+          values ("0.116389, 0.117352, 0.119781, 0.12049, 0.129275, 0.131134, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092133, 0.100836, 0.51636, 1.263, 2.5074");
-          values ("0.145073, 0.144836, 0.151823, 0.153008, 0.153555, 0.16806, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092144, 0.100837, 0.51636, 1.263, 2.5074");
+          values ("0.145073, 0.144852, 0.151839, 0.153024, 0.153574, 0.168062, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.033912, 0.049224, 0.051083, 0.073858, 0.078689, 0.51636, 1.263, 2.5074");
-          values ("0.116409, 0.117366, 0.119792, 0.120508, 0.129286, 0.131148, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.033912, 0.049224, 0.051063, 0.073858, 0.07868, 0.51636, 1.263, 2.5074");
+          values ("0.116389, 0.117352, 0.119781, 0.12049, 0.129275, 0.131134, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092133, 0.100836, 0.51636, 1.263, 2.5074");
-          values ("0.163684, 0.163283, 0.164208, 0.165478, 0.166066, 0.16806, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051312, 0.084025, 0.089569, 0.092144, 0.100837, 0.51636, 1.263, 2.5074");
+          values ("0.163687, 0.163268, 0.164209, 0.16548, 0.16607, 0.168062, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.136067, 0.11167, 0.098977, 0.084887, 0.076555, 0.070577, 0.05875, 0.052079, 0.048387, 0.050264", \
-            "0.180536, 0.15615, 0.143387, 0.12892, 0.120216, 0.114028, 0.102175, 0.095566, 0.091747, 0.093475", \
-            "0.221441, 0.197055, 0.183727, 0.168339, 0.15906, 0.152591, 0.140173, 0.133515, 0.129481, 0.13111", \
-            "0.257595, 0.232811, 0.218699, 0.202143, 0.192198, 0.185235, 0.172208, 0.165234, 0.161023, 0.162563", \
-            "0.289219, 0.26403, 0.249322, 0.231726, 0.221101, 0.213628, 0.199717, 0.192421, 0.188026, 0.189501", \
-            "0.33101, 0.305402, 0.289861, 0.270999, 0.259407, 0.251316, 0.236193, 0.228235, 0.223134, 0.224295", \
-            "0.368297, 0.342344, 0.326163, 0.306171, 0.293745, 0.28502, 0.268716, 0.26014, 0.254318, 0.255146", \
-            "0.434207, 0.407646, 0.390489, 0.36862, 0.35484, 0.345006, 0.326765, 0.316981, 0.309828, 0.309971", \
-            "0.527678, 0.500386, 0.482153, 0.458338, 0.442905, 0.4317, 0.410827, 0.399549, 0.390652, 0.389448", \
-            "0.608472, 0.580644, 0.561818, 0.536775, 0.520196, 0.508059, 0.485145, 0.472671, 0.462415, 0.460222" \
+            "0.136003, 0.111635, 0.09896, 0.084887, 0.076558, 0.070579, 0.058761, 0.052072, 0.048385, 0.050283", \
+            "0.180493, 0.156131, 0.143384, 0.128929, 0.120225, 0.114035, 0.102185, 0.095554, 0.091738, 0.093495", \
+            "0.221412, 0.197048, 0.183734, 0.168354, 0.159072, 0.1526, 0.140183, 0.133498, 0.129468, 0.131138", \
+            "0.257575, 0.23281, 0.21871, 0.202161, 0.192213, 0.185245, 0.172218, 0.165215, 0.16101, 0.162602", \
+            "0.289204, 0.264034, 0.249335, 0.231746, 0.221117, 0.213639, 0.199727, 0.1924, 0.188017, 0.189556", \
+            "0.330999, 0.305408, 0.289876, 0.27102, 0.259424, 0.251329, 0.236204, 0.228215, 0.223132, 0.224375", \
+            "0.368288, 0.342352, 0.326181, 0.306193, 0.293764, 0.285035, 0.268729, 0.260122, 0.254325, 0.25525", \
+            "0.434205, 0.407661, 0.390514, 0.368651, 0.354869, 0.34503, 0.326783, 0.316967, 0.309849, 0.310106", \
+            "0.527685, 0.500412, 0.482191, 0.458383, 0.442944, 0.43173, 0.410829, 0.399525, 0.390666, 0.389567", \
+            "0.608422, 0.580619, 0.561809, 0.536777, 0.520192, 0.508041, 0.4851, 0.472639, 0.462433, 0.460321" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.105044, -0.087387, -0.078073, -0.06695, -0.059941, -0.054992, -0.046096, -0.041759, -0.040628, -0.043993", \
-            "-0.149591, -0.131831, -0.122266, -0.110663, -0.103412, -0.098322, -0.0894, -0.085053, -0.083842, -0.087135", \
-            "-0.190064, -0.171633, -0.161468, -0.149109, -0.14142, -0.136117, -0.126993, -0.122693, -0.121435, -0.124618", \
-            "-0.223878, -0.204839, -0.194064, -0.181042, -0.172973, -0.167421, -0.158081, -0.15383, -0.152668, -0.155927", \
-            "-0.25314, -0.233608, -0.222324, -0.208645, -0.200127, -0.1944, -0.184642, -0.180265, -0.1791, -0.182443", \
-            "-0.291564, -0.271427, -0.259456, -0.244939, -0.23593, -0.229775, -0.219378, -0.214744, -0.213365, -0.216745", \
-            "-0.32537, -0.304855, -0.292417, -0.277296, -0.267763, -0.261251, -0.250237, -0.245258, -0.243645, -0.246913", \
-            "-0.384412, -0.363396, -0.350322, -0.334171, -0.323915, -0.316842, -0.304865, -0.29942, -0.297342, -0.300339", \
-            "-0.46704, -0.445794, -0.432128, -0.415142, -0.404278, -0.396686, -0.383664, -0.377668, -0.375007, -0.377507", \
-            "-0.537176, -0.51601, -0.50228, -0.485037, -0.473946, -0.466088, -0.452622, -0.446375, -0.443537, -0.44592" \
+            "-0.104965, -0.087375, -0.078104, -0.066966, -0.059899, -0.054895, -0.046006, -0.041661, -0.040555, -0.043828", \
+            "-0.149511, -0.131824, -0.122305, -0.11069, -0.10338, -0.098232, -0.089302, -0.084937, -0.083749, -0.086982", \
+            "-0.189983, -0.17163, -0.161516, -0.14915, -0.141402, -0.13604, -0.126896, -0.12257, -0.121328, -0.124469", \
+            "-0.223797, -0.204843, -0.194122, -0.181099, -0.172974, -0.167361, -0.157993, -0.153708, -0.152552, -0.155779", \
+            "-0.253061, -0.233619, -0.222395, -0.208722, -0.20015, -0.194362, -0.184566, -0.180149, -0.17898, -0.182291", \
+            "-0.291496, -0.271458, -0.259553, -0.245051, -0.235992, -0.229775, -0.219327, -0.214642, -0.213243, -0.216584", \
+            "-0.325321, -0.304913, -0.292548, -0.277449, -0.267868, -0.261293, -0.250211, -0.245171, -0.243524, -0.246743", \
+            "-0.384429, -0.363531, -0.350538, -0.334417, -0.324109, -0.316961, -0.304868, -0.299339, -0.297216, -0.300159", \
+            "-0.467189, -0.446069, -0.432486, -0.415521, -0.404581, -0.396879, -0.383629, -0.377516, -0.374854, -0.377359", \
+            "-0.537354, -0.516324, -0.502685, -0.485472, -0.474305, -0.466329, -0.452604, -0.446268, -0.443477, -0.445856" \
           );
         }
       }
@@ -146,8 +146,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075581, 0.126288, 0.131336, 0.51636, 1.263, 2.5074");
-          values ("0.098524, 0.107603, 0.124691, 0.125968, 0.21048, 0.218893, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075571, 0.126288, 0.131343, 0.51636, 1.263, 2.5074");
+          values ("0.098506, 0.107593, 0.124682, 0.125952, 0.21048, 0.218905, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -156,16 +156,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075581, 0.126288, 0.131336, 0.51636, 1.263, 2.5074");
-          values ("0.116168, 0.140372, 0.165092, 0.167002, 0.214195, 0.218894, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075571, 0.126288, 0.131343, 0.51636, 1.263, 2.5074");
+          values ("0.116173, 0.140374, 0.165097, 0.166997, 0.2142, 0.218905, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.046064, 0.073529, 0.075581, 0.126288, 0.131336, 0.51636, 1.263, 2.5074");
-          values ("0.116168, 0.140372, 0.165092, 0.167002, 0.214195, 0.218894, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.046064, 0.073529, 0.075571, 0.126288, 0.131343, 0.51636, 1.263, 2.5074");
+          values ("0.116173, 0.140374, 0.165097, 0.166997, 0.2142, 0.218905, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -190,12 +190,12 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.04781, 0.060539, 0.063946, 0.51636, 1.263, 2.5074");
-          values ("0.063295, 0.068906, 0.078629, 0.079683, 0.100898, 0.106577, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047797, 0.060539, 0.063963, 0.51636, 1.263, 2.5074");
+          values ("0.063319, 0.068893, 0.078616, 0.079662, 0.100898, 0.106605, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092757, 0.101167, 0.51636, 1.263, 2.5074");
-          values ("0.161238, 0.160761, 0.161854, 0.163599, 0.165258, 0.168612, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092755, 0.101152, 0.51636, 1.263, 2.5074");
+          values ("0.16122, 0.160743, 0.161835, 0.16358, 0.165238, 0.168587, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -204,24 +204,24 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.04781, 0.060539, 0.063946, 0.51636, 1.263, 2.5074");
-          values ("0.087911, 0.090686, 0.09548, 0.096425, 0.104433, 0.106577, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047797, 0.060539, 0.063963, 0.51636, 1.263, 2.5074");
+          values ("0.087907, 0.090694, 0.095498, 0.096434, 0.10445, 0.106605, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092757, 0.101167, 0.51636, 1.263, 2.5074");
-          values ("0.148237, 0.147451, 0.15312, 0.153876, 0.154595, 0.168612, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092755, 0.101152, 0.51636, 1.263, 2.5074");
+          values ("0.148245, 0.147448, 0.153117, 0.153873, 0.154592, 0.168587, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.032454, 0.046308, 0.04781, 0.060539, 0.063946, 0.51636, 1.263, 2.5074");
-          values ("0.087911, 0.090686, 0.09548, 0.096425, 0.104433, 0.106577, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.032454, 0.046308, 0.047797, 0.060539, 0.063963, 0.51636, 1.263, 2.5074");
+          values ("0.087907, 0.090694, 0.095498, 0.096434, 0.10445, 0.106605, 0.8606, 2.105, 4.179");
         }
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092757, 0.101167, 0.51636, 1.263, 2.5074");
-          values ("0.161238, 0.160761, 0.161854, 0.163599, 0.165258, 0.168612, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.051411, 0.084222, 0.088597, 0.092755, 0.101152, 0.51636, 1.263, 2.5074");
+          values ("0.16122, 0.160743, 0.161835, 0.16358, 0.165238, 0.168587, 0.8606, 2.105, 4.179");
         }
       }
     }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.139378, 0.11382, 0.100464, 0.085893, 0.077289, 0.0713, 0.059616, 0.052942, 0.049011, 0.050734", \
-            "0.183856, 0.158307, 0.144879, 0.129925, 0.121018, 0.114814, 0.103019, 0.096423, 0.09243, 0.093998", \
-            "0.224713, 0.199321, 0.185343, 0.169417, 0.159959, 0.153414, 0.141094, 0.134467, 0.130323, 0.131739", \
-            "0.260911, 0.235044, 0.220302, 0.203268, 0.193105, 0.186116, 0.173221, 0.166308, 0.162054, 0.163338", \
-            "0.292275, 0.266162, 0.250838, 0.232816, 0.222, 0.214552, 0.200819, 0.193657, 0.189195, 0.190397", \
-            "0.333601, 0.307228, 0.291094, 0.271866, 0.260189, 0.252085, 0.237343, 0.229598, 0.224521, 0.225469", \
-            "0.370493, 0.34378, 0.327025, 0.306788, 0.294306, 0.285626, 0.26983, 0.261638, 0.256024, 0.256635", \
-            "0.435487, 0.408257, 0.390626, 0.368656, 0.3549, 0.345165, 0.327673, 0.318595, 0.312146, 0.31215", \
-            "0.527235, 0.499445, 0.480851, 0.457124, 0.441751, 0.430832, 0.411187, 0.401156, 0.393732, 0.39304", \
-            "0.60629, 0.578029, 0.558891, 0.534031, 0.517732, 0.506051, 0.484854, 0.473961, 0.466091, 0.464987" \
+            "0.139389, 0.113842, 0.100482, 0.085878, 0.077233, 0.071215, 0.059558, 0.052912, 0.048988, 0.050712", \
+            "0.183863, 0.158327, 0.144896, 0.12991, 0.120963, 0.114729, 0.102952, 0.096381, 0.0924, 0.093962", \
+            "0.224715, 0.199336, 0.185357, 0.169402, 0.159904, 0.153329, 0.14102, 0.134415, 0.130288, 0.131695", \
+            "0.260906, 0.235054, 0.220312, 0.203251, 0.19305, 0.186031, 0.17314, 0.166249, 0.162017, 0.163289", \
+            "0.292263, 0.266166, 0.250843, 0.232798, 0.221945, 0.214468, 0.200735, 0.193593, 0.189157, 0.190346", \
+            "0.333577, 0.307223, 0.291092, 0.271845, 0.260136, 0.252004, 0.237256, 0.229528, 0.224482, 0.22542", \
+            "0.370458, 0.343765, 0.327016, 0.306766, 0.294255, 0.28555, 0.269743, 0.261567, 0.255985, 0.256589", \
+            "0.435437, 0.408229, 0.390608, 0.368634, 0.354859, 0.345103, 0.327597, 0.318527, 0.312102, 0.312109", \
+            "0.527185, 0.499416, 0.480834, 0.457114, 0.441733, 0.430801, 0.411138, 0.401107, 0.393676, 0.393005", \
+            "0.60627, 0.578017, 0.558885, 0.534026, 0.517722, 0.506031, 0.484824, 0.473951, 0.466067, 0.465007" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.102545, -0.085234, -0.0761, -0.06495, -0.057776, -0.05269, -0.043389, -0.038947, -0.037793, -0.0412", \
-            "-0.147056, -0.12965, -0.120274, -0.108567, -0.101203, -0.096013, -0.086681, -0.082274, -0.081024, -0.084251", \
-            "-0.187436, -0.169365, -0.159342, -0.146998, -0.139256, -0.133783, -0.124287, -0.119919, -0.118567, -0.121762", \
-            "-0.221012, -0.202275, -0.191712, -0.178734, -0.170597, -0.164988, -0.155317, -0.150956, -0.149631, -0.152942", \
-            "-0.250042, -0.230852, -0.219761, -0.206109, -0.197654, -0.191758, -0.181678, -0.177268, -0.176007, -0.179373", \
-            "-0.288072, -0.268307, -0.256597, -0.242161, -0.233126, -0.22693, -0.21627, -0.211539, -0.210095, -0.213451", \
-            "-0.321572, -0.301409, -0.289248, -0.274215, -0.264736, -0.25819, -0.246935, -0.241887, -0.240181, -0.243576", \
-            "-0.379986, -0.359303, -0.346437, -0.330502, -0.320388, -0.313337, -0.301221, -0.295708, -0.293629, -0.296748", \
-            "-0.461776, -0.44073, -0.427302, -0.410586, -0.399943, -0.392361, -0.379467, -0.373455, -0.37084, -0.37351", \
-            "-0.530907, -0.509888, -0.496325, -0.479412, -0.468644, -0.460965, -0.447697, -0.441575, -0.438906, -0.441602" \
+            "-0.102627, -0.085284, -0.076112, -0.064926, -0.057737, -0.052621, -0.043525, -0.039083, -0.037709, -0.041227", \
+            "-0.146985, -0.129517, -0.120108, -0.108448, -0.101146, -0.095947, -0.086788, -0.082395, -0.080988, -0.084315", \
+            "-0.187197, -0.169045, -0.158996, -0.146767, -0.139178, -0.133753, -0.124385, -0.120026, -0.118566, -0.121759", \
+            "-0.2208, -0.201982, -0.19139, -0.178521, -0.170562, -0.165034, -0.155428, -0.151071, -0.149647, -0.152841", \
+            "-0.249975, -0.230724, -0.219601, -0.206012, -0.197696, -0.191865, -0.181789, -0.177381, -0.17603, -0.179217", \
+            "-0.288118, -0.268322, -0.256586, -0.24216, -0.233183, -0.226995, -0.216319, -0.211567, -0.210153, -0.213292", \
+            "-0.321594, -0.30141, -0.289223, -0.274166, -0.264693, -0.258137, -0.24693, -0.24183, -0.240246, -0.243411", \
+            "-0.379899, -0.359194, -0.346305, -0.33038, -0.320322, -0.313306, -0.30117, -0.295689, -0.293507, -0.296586", \
+            "-0.461628, -0.440647, -0.427258, -0.410536, -0.39983, -0.392241, -0.379485, -0.373408, -0.370741, -0.373416", \
+            "-0.530914, -0.509941, -0.496382, -0.47947, -0.468775, -0.461159, -0.447675, -0.441529, -0.438919, -0.441437" \
           );
         }
       }
@@ -277,8 +277,8 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "~CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069046, 0.123806, 0.128629, 0.51636, 1.263, 2.5074");
-          values ("0.083359, 0.088142, 0.095014, 0.113311, 0.115077, 0.206343, 0.214382, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069018, 0.123806, 0.128595, 0.51636, 1.263, 2.5074");
+          values ("0.083362, 0.088137, 0.094989, 0.113285, 0.11503, 0.206343, 0.214325, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
@@ -287,16 +287,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_69mv) {
         sdf_cond : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069046, 0.123806, 0.128629, 0.51636, 1.263, 2.5074");
-          values ("0.113284, 0.12385, 0.134524, 0.156196, 0.158379, 0.209849, 0.214382, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069018, 0.123806, 0.128595, 0.51636, 1.263, 2.5074");
+          values ("0.113287, 0.123845, 0.134511, 0.156171, 0.158328, 0.209824, 0.214325, 0.8606, 2.105, 4.179");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4) {
-          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069046, 0.123806, 0.128629, 0.51636, 1.263, 2.5074");
-          values ("0.113284, 0.12385, 0.134524, 0.156196, 0.158379, 0.209849, 0.214382, 0.8606, 2.105, 4.179");
+          index_1 ("0.0186, 0.030631, 0.042662, 0.066724, 0.069018, 0.123806, 0.128595, 0.51636, 1.263, 2.5074");
+          values ("0.113287, 0.123845, 0.134511, 0.156171, 0.158328, 0.209824, 0.214325, 0.8606, 2.105, 4.179");
         }
       }
     }
