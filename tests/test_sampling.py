@@ -401,6 +401,17 @@ def test_pulse_point_limited_by_its_edges_stays_out_of_the_fit(header):
         assert tuple(sample["slews"]) + tuple(sample["shifts_mv"][name] for name in result.kept) not in fitted
 
 
+def test_pulse_whose_points_are_all_limited_by_their_edges_fails(header, smooth):
+    fresh = pulse_table(PULSE)
+    screening = (smooth.effects, ["strong", "weak"], ["faint", "idle"], 0)
+
+    # every width lies on its ramp once shifted, so no point is left to fit
+    with pytest.raises(SamplingError, match="too few are left to fit") as raised:
+        fit_arc(MadeUpMeasurer(lambda slews, shifts: 0.0), made_up_cell(), CLOCK_HIGH, CLOCK_HIGH.states[0], header,
+                fresh, GROUPS, made_up_reach(), screening=screening, log=print)
+    print(raised.value)
+
+
 @pytest.mark.parametrize("slews", [(0.0186,), (0.2,)])
 def test_garbled_pulse_width_fails_the_arc(header, slews):
     fresh = pulse_table({**PULSE, slews: math.nan})
