@@ -153,12 +153,12 @@ cell. The first states of recovery and removal reach their budget of 16·d + 32 
 leave-one-out errors of 1.3 and 1.8 ps, over their stop rule. Their stop rule only ends the
 sampling, and the unseen check decides. The second clock history of recovery and removal moved
 within 0.16 and 0.85 ps of the first at the 207 and 185 points that both states shared in run
-``a7d43f5-aa656da5`` (read from its saved fits by a script outside the tree), so its fit of the difference met the stop rule with its first sample of
-8·d + 7 points.
+``a7d43f5-aa656da5`` (read from its saved fits by a script outside the tree), so its fit of the
+difference met the stop rule with its first sample of 8·d + 7 points.
 
 The fits took 7,967 runs against 13,035, and the unseen check 1,922 runs against 2,205. The
-pulses gained most from the rounds, because their moves are smooth and a fit of 2·d points
-already predicts them within a fraction of a picosecond. Their second states, which screen
+pulses gained most from the rounds, because their moves are smooth, with leave-one-out errors of
+0.08 to 0.60 ps in the table above. Their second states, which screen
 nothing, took 2.9 to 4.9 runs a point fewer than with the ±20 ps brackets of the whole first
 sample.
 
