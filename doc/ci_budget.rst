@@ -294,7 +294,9 @@ later point from three predictive deviations around its prediction and fit the s
 history to its difference from the first (``doc/surrogate.rst``). At the 0.90 s of batch wall
 time a run of run ``0d1b79f-717acd21`` on two workers, the sample now needs about 64 minutes of
 two cores before any grid check or sign-off of the aged libraries, against about 102 before,
-beside the 44 minutes of CI. It still does not fit the 50 minute plan, so the surrogate stays out
+beside the 44 minutes of CI in run ``0d1b79f-717acd21``. CI of commit f12c2d5 (run
+``f12c2d5-717acd21``) took 2384 s on two cores of a quiet machine, with 1162 s of
+characterisation and 577 s of tests. It still does not fit the 50 minute plan, so the surrogate stays out
 of CI by count, and ``signoff/pending`` gives the count in the row ``ci:reset_idle_series``. A
 committed sample that CI would only fit again is no way out, because CI would then write moves
 that no CI run simulated.

@@ -123,22 +123,17 @@ class ArcFit:
     def move_ps(self, slews, shifts_mv):
         """Predicted move (ps) at slews on the fit's axes and group shifts (mV). A fit on a base
         adds its own fit of the difference to the base's move."""
-        move = 0.0 if self.base is None else self.base.move_ps(slews, shifts_mv)
-        if self.fit is None:
-            return move
-        raw = tuple(slews) + tuple(shifts_mv.get(name, 0.0) for name in self.kept)
-        mean, _ = self.fit.predict([raw])
-        return move + float(mean[0])
+        return self.prediction(slews, shifts_mv)[0]
 
     def prediction(self, slews, shifts_mv):
         """Predicted move (ps) and the predictive deviation (ps) of the state's own fit, None before
         it has one."""
-        move = self.move_ps(slews, shifts_mv)
+        move = 0.0 if self.base is None else self.base.move_ps(slews, shifts_mv)
         if self.fit is None:
             return move, None
         raw = tuple(slews) + tuple(shifts_mv.get(name, 0.0) for name in self.kept)
-        _, deviation = self.fit.predict([raw])
-        return move, float(deviation[0])
+        mean, deviation = self.fit.predict([raw])
+        return move + float(mean[0]), float(deviation[0])
 
     def targets(self, samples):
         """Training values (ps) of samples: their moves, less the base's move where there is one."""

@@ -133,7 +133,7 @@ A condition's group shifts are not free. They follow from the static probability
 
 `yagelib fit` screens, samples and fits every arc and state of the cells of a configuration (`--cell`, `--arc` and `--state` narrow it). Each group is shifted alone to 100 mV at the two extreme slew corners of the arc's first state, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. Screening is shared by the states of an arc. The inputs of the fit are the slews, taken linearly, and the shifts of the kept groups, and inert groups are shifted in every run all the same. Slews are drawn from the committed index values, so the move of a point is taken from the measured fresh grid value, which carries no interpolation error. A scrambled Sobol sample (seed 1, 8 points per input) starts the fit. A Gaussian process (constant times anisotropic RBF plus white noise, `normalize_y`, `random_state=0`) is fitted to the moves in ps. Batches of 8 points of the largest predictive deviation, from later draws of the same stream, are added until the largest leave-one-out error is under a third of the bound (1 ps for recovery and removal) or the arc holds 16·d + 32 points for d inputs. The stop rule only ends the sampling. Whether an arc is written is decided by `yagelib check unseen` and `yagelib check grid`. Each fit is written to `build/fits/CELL_ARC_STATE.json` with its sample and kernel.
 
-The first sample is measured in rounds of 2·d points. A point of the first round starts from ±20 ps around its fresh value, and every later point from its predicted value ± three predictive deviations of a fit of the points before it, kept between ±0.25 and ±20 ps. A later state whose slew axes are those of the arc's first state (the second clock history of recovery and removal) is fitted to the difference between its move and the first state's predicted move, and its first round starts from ±5 ps around that prediction. The clock histories move recovery and removal alike within about 1 ps, so such a state meets its stop rule with its first sample. Its fit file names the first state's fit, which must be the one beside it, unchanged.
+The first sample is measured in rounds of 2·d points. A point of the first round starts from ±20 ps around its fresh value, and every later point from its predicted value ± three predictive deviations of a fit of the points before it, kept between ±0.25 and ±20 ps. A later state whose slew axes are those of the arc's first state (the second clock history of recovery and removal) is fitted to the difference between its move and the first state's predicted move, and its first round starts from ±5 ps around that prediction. The two clock histories moved recovery within 0.16 ps and removal within 0.85 ps of each other at the points that both shared in the fits of run a7d43f5-aa656da5, and in run 3077083-aa656da5 such a state met its stop rule with its first sample (`doc/surrogate.rst`). Its fit file names the first state's fit, which must be the one beside it, unchanged.
 
 A pulse width is the larger of its own ramp and an intrinsic width that the shifts move, and above its fresh meet with the ramp no fresh value tells the intrinsic width. A pulse's move is therefore fitted only at index slews where the fresh width was bisected, and its bound is taken at the smallest of them. Above the last bisected slew, the fresh width continues along the line to the first fresh width above it that its ramp limits, which the refined index places at the state's own meet, where the width equals the ramp. Where no limited width lies above, the line runs through the last two bisected fresh values. The move at the last bisected slew is added, and the larger of that and the ramp is taken. A sampled point that comes out limited by its edges stays out of the fit and is counted.
 
