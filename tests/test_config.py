@@ -48,3 +48,40 @@ def test_garbled_ageing_file_fails(tmp_path):
 def test_committed_configurations_load(name):
     config, _ = load_config(name)
     assert config["conditions"][0] == "fresh"
+
+
+# fixed list of fits
+def selection(config, arc=None, state=None):
+    from argparse import Namespace
+
+    from yagelib.cells import load_cell
+    from yagelib.cli import selected_arcs
+
+    chosen = selected_arcs(load_cell("sg13g2_dfrbp_1"), Namespace(arc=arc, state=state), config)
+    return [(arc.name, state.name) for arc, states in chosen for state in states]
+
+
+def test_listed_fits_select_only_their_states():
+    print("selecting the listed first states of recovery and removal")
+    config = {"fits": [["removal", "d1_clocked"], ["recovery", "d1_clocked"]]}
+    assert selection(config) == [("recovery", "d1_clocked"), ("removal", "d1_clocked")]
+    assert len(selection({})) == 10
+
+
+def test_named_state_overrides_the_list():
+    print("naming a state that the list lacks")
+    assert selection({"fits": [["recovery", "d1_clocked"]]}, "clock_low", "capture1") == [("clock_low", "capture1")]
+
+
+@pytest.mark.parametrize("fits, message", [
+    ([], "at least one"),
+    ("recovery", "at least one"),
+    ([["recovery"]], "not an \\[arc, state\\] pair"),
+    ([["recovery", "d1_clocked", "x"]], "not an \\[arc, state\\] pair"),
+    ([["recovery", "d0_clocked"]], "no arc recovery with a state d0_clocked"),
+    ([["recovery", "d1_clocked"], ["setup", "d1_clocked"]], "no arc setup"),
+])
+def test_garbled_list_of_fits_fails(fits, message):
+    print(f"selecting from the list {fits!r}")
+    with pytest.raises(ConfigError, match=message):
+        selection({"fits": fits})

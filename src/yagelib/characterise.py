@@ -32,6 +32,11 @@ SPAN_NEIGHBOURS = 2
 # Batches a worker in a round, where there are runs enough
 SPREAD = 3
 
+# Rounds in a row that may ask for no run and finish no task. A round of the scheduler always does
+# one or the other, so a longer stall is a fault of the code, and it fails the run instead of
+# looping without end.
+STALLED_ROUNDS = 2
+
 # Removal starts from 20 ps past minus recovery at the same point until a neighbour has finished,
 # because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
 WINDOW_GUESS = 0.02
@@ -145,6 +150,17 @@ def _reach(task, x):
     return max(abs(search.low), abs(search.high), abs(x))
 
 
+class StallError(MeasurementError):
+    pass
+
+
+def stalled(active):
+    """The error of rounds that made no progress, naming each table that still waits."""
+    tables = sorted({f"{task.cell.name} {task.arc.name} {task.state.name}" for task in active})
+    return StallError(f"{len(active)} points of {'; '.join(tables)} asked for no run and none finished in "
+                      f"{STALLED_ROUNDS + 1} rounds in a row")
+
+
 class Characteriser:
     def __init__(self, kit, corner, header, runner, cache, netlists, log=None, step_scale=1.0, steps=None,
                  shiftable=None):
@@ -232,6 +248,7 @@ class Characteriser:
         started = time.monotonic()
         tasks = list(tasks)
         rounds = 0
+        still = 0
         while True:
             if feed is not None:
                 tasks += feed(tasks, idle=all(task.done for task in tasks))
@@ -294,6 +311,15 @@ class Characteriser:
                     task.error = str(error)
                 if task.error:
                     self.log(f"  failed: {task.label()}: {task.error}")
+
+            # fail rounds that ask for no run and finish no task
+            asked = sum(len(runs) for _, runs in wanted.values())
+            if asked == 0 and not any(task.done for task in active):
+                still += 1
+                if still > STALLED_ROUNDS:
+                    raise stalled(active)
+            else:
+                still = 0
 
         self.log(f"{len(tasks)} points in {rounds} rounds, {self.runner.runs} runs, {self.hits} cache hits, "
                  f"{time.monotonic() - started:.0f} s")

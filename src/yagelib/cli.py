@@ -718,18 +718,39 @@ def shifted_measurer(kit, corner, header, cell, shiftable, devices, folder, work
     return runner, measurer
 
 
-def selected_arcs(cell, arguments):
-    """Arcs and states of a cell that the command line names, all where it names none."""
+def selected_arcs(cell, arguments, config=None):
+    """Arcs and states of a cell that the command line names. Where it names none, a configuration's
+    list of fits, or every arc and state where it has no list."""
+    listed = None
+    if config is not None and "fits" in config and not (arguments.arc or arguments.state):
+        listed = listed_fits(config, cell)
     chosen = []
     for arc in arcmodule.cell_arcs(cell):
         if arguments.arc and arc.name != arguments.arc:
             continue
-        states = [state for state in arc.states if not arguments.state or state.name == arguments.state]
+        states = [state for state in arc.states if (not arguments.state or state.name == arguments.state)
+                  and (listed is None or (arc.name, state.name) in listed)]
         if states:
             chosen.append((arc, states))
     if not chosen:
         raise ConfigError(f"{cell.name} has no arc {arguments.arc or ''} with a state {arguments.state or ''}")
     return chosen
+
+
+def listed_fits(config, cell):
+    """(arc, state) pairs of a configuration's fixed list of fits, each an arc and state of the cell."""
+    entries = config["fits"]
+    known = {(arc.name, state.name) for arc in arcmodule.cell_arcs(cell) for state in arc.states}
+    if not isinstance(entries, list) or not entries:
+        raise ConfigError("fits must list at least one arc and state")
+    listed = []
+    for entry in entries:
+        if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(name, str) for name in entry)):
+            raise ConfigError(f"fits: {entry!r} is not an [arc, state] pair")
+        if tuple(entry) not in known:
+            raise ConfigError(f"fits: {cell.name} has no arc {entry[0]} with a state {entry[1]}")
+        listed.append(tuple(entry))
+    return listed
 
 
 def fit_path(cell, arc, state):
@@ -758,7 +779,7 @@ def fit_cells(arguments):
         print(f"run {run}: fits of {cell.name}, {len(groups)} groups, sampled at "
               f"{', '.join(name for name, _ in reach.vectors())} and uniformly")
         try:
-            for arc, states in selected_arcs(cell, arguments):
+            for arc, states in selected_arcs(cell, arguments, config):
                 # screen once for every state of the arc
                 first = fresh_table(rows, cell.name, arc.name, arc.states[0].name)
                 sampler = Sampler(measurer, cell, arc, arc.states[0], header, groups)
@@ -806,7 +827,7 @@ def command_check_unseen(arguments):
                                             arguments.workers)
         comparisons, runs = [], 0
         try:
-            for arc, states in selected_arcs(cell, arguments):
+            for arc, states in selected_arcs(cell, arguments, config):
                 axes = characterise.axes(header, arc, cell)
                 for state in states:
                     fit = load_fit(fit_path(cell.name, arc.name, state.name))
@@ -831,6 +852,55 @@ def command_check_unseen(arguments):
             print(f"FAIL {cell_name} {arc_name} is left out with all its states: {worst.error * 1e3:.2f} ps against "
                   f"{worst.bound * 1e3:.2f} ps ({worst.state})")
             status = 1
+    return status
+
+
+def command_replay(arguments):
+    from threadpoolctl import threadpool_limits
+
+    with threadpool_limits(limits=1):
+        return replay_cells(arguments)
+
+
+def replay_cells(arguments):
+    from . import replay
+    from .checks import unseen
+    from .sampling import FIT_SEED, SamplingError, covering, fresh_table, load_fit
+
+    # refuse the streams of the fit and of the gate
+    if arguments.seed in (FIT_SEED, unseen.SEED):
+        raise ConfigError(f"stream {arguments.seed} draws the fits or the unseen-point gate, and no sample size may "
+                          "be chosen on it")
+
+    config, run, kit, corner, header = surrogate_context(arguments)
+    status = 0
+    for name in [arguments.cell] if arguments.cell else config["cells"]:
+        cell = load_cell(name)
+        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
+        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, BUILD / "replay",
+                                            arguments.workers)
+        entries = {}
+        try:
+            for arc, states in selected_arcs(cell, arguments, config):
+                axes = characterise.axes(header, arc, cell)
+                for state in states:
+                    fit = load_fit(fit_path(cell.name, arc.name, state.name))
+                    fresh = {point: value for point, (value, _) in
+                             fresh_table(rows, cell.name, arc.name, state.name).items()}
+                    print(f"run {run}: {cell.name} {arc.name} {state.name} from the fit of run {fit.run}, "
+                          f"{arguments.points} points of stream {arguments.seed}")
+                    draws, shifts, shifted, unshifted, runs = unseen.measure_state(
+                        measurer, cell, arc, state, header, fit, reach, groups, axes, fresh, count=arguments.points,
+                        seed=arguments.seed)
+                    first = replay.PER_INPUT * fit.domain.dimensions + len(covering(reach, fit.axes))
+                    found = replay.replay(fit, first, draws, shifted, unshifted, shifts, header.slew_fraction)
+                    entries[f"{cell.name} {arc.name} {state.name}"] = (found, runs)
+        except (SamplingError, unseen.UnseenError) as error:
+            print(f"FAIL {cell.name}: {error}")
+            status = 1
+        finally:
+            runner.close()
+        replay.save(BUILD / "results" / f"replay_{cell.name}.json", run, arguments.seed, entries)
     return status
 
 
@@ -996,6 +1066,15 @@ def main(argv=None):
     fit.add_argument("--state", help="one state, every state where none is named")
     fit.add_argument("--config", default="config/ci.toml")
     fit.add_argument("--workers", type=int, default=2)
+    replay = commands.add_parser("replay", help="fit each saved first state again on its first points, batch by "
+                                                "batch, and score every size on points of a later stream")
+    replay.add_argument("--cell", help="one cell of the configuration, every cell where none is named")
+    replay.add_argument("--arc", help="one arc, every arc where none is named")
+    replay.add_argument("--state", help="one state, every state where none is named")
+    replay.add_argument("--config", default="config/ci.toml")
+    replay.add_argument("--workers", type=int, default=2)
+    replay.add_argument("--seed", type=int, default=3, help="the Sobol stream of the scored points, never 1 or 2")
+    replay.add_argument("--points", type=int, default=32, help="scored points an arc and state")
     peer = commands.add_parser("peer", help="run a peer characteriser on fresh flops beside yagelib and the kit")
     peer.add_argument("tool", choices=["charlib"])
     peer.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2"])
@@ -1027,6 +1106,8 @@ def main(argv=None):
             return command_fit(arguments)
         if arguments.command == "peer":
             return command_peer(arguments)
+        if arguments.command == "replay":
+            return command_replay(arguments)
         if arguments.what == "results":
             return command_check_results(arguments)
         if arguments.what == "pending":

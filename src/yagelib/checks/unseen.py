@@ -74,13 +74,13 @@ def judge(fit, draws, shifted, unshifted, shifts, fraction):
     return result
 
 
-def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh):
-    """Run every unseen point of one arc and state shifted, every group included, and unshifted at
-    the same slews, and compare the surrogate with the shifted run."""
+def measure_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh, count=POINTS, seed=SEED):
+    """Draws of one arc and state, run with every group shifted, inert ones included, and unshifted
+    at the same slews, as (draws, group shifts, shifted, unshifted, runs)."""
     if (fit.cell, fit.arc, fit.state) != (cell.name, arc.name, state.name):
         raise UnseenError(f"the fit of {fit.cell} {fit.arc} {fit.state} cannot judge {cell.name} {arc.name} {state.name}")
     ranges = None if fit.kind in ("recovery", "removal") else pulse_range(fit, axes[0])
-    draws = unseen_draws(reach, axes, ranges=ranges)
+    draws = unseen_draws(reach, axes, count=count, seed=seed, ranges=ranges)
     shifts = [reach.shifts(draw.probabilities, draw.scale_mv) for draw in draws]
     sampler = Sampler(measurer, cell, arc, state, header, groups)
 
@@ -95,7 +95,15 @@ def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fr
         shifted = sampler.measure(list(zip([draw.slews for draw in draws], shifts, guesses, spans)))
     except SamplingError as error:
         raise UnseenError(str(error)) from None
-    return judge(fit, draws, shifted, unshifted, shifts, header.slew_fraction), sampler.runs
+    return draws, shifts, shifted, unshifted, sampler.runs
+
+
+def check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh):
+    """Run every unseen point of one arc and state shifted and unshifted, and compare the surrogate
+    with the shifted run."""
+    draws, shifts, shifted, unshifted, runs = measure_state(measurer, cell, arc, state, header, fit, reach, groups,
+                                                            axes, fresh)
+    return judge(fit, draws, shifted, unshifted, shifts, header.slew_fraction), runs
 
 
 def save(path, run, comparisons, runs, hits):
