@@ -5,11 +5,11 @@ The surrogate fits one Gaussian process per arc and state to the move of the con
 fresh grid value, over the slews, taken linearly, and the shifts of the PMOS groups that screening
 keeps. The sample is drawn in the pin probabilities and the scale K, half of it at the probability
 vectors of the conditions of ``config/ageing.toml``, and each draw is turned into group shifts by
-the stress groups. The README gives the method. ``yagelib fit`` stops an arc and state when the
-largest leave-one-out error is under a third of the bound or the arc holds 16·d + 32 points, and
-``yagelib check unseen`` decides whether its fit is kept. The first sample is measured in rounds,
-each bracketed by a fit of the rounds before, and the second clock history of recovery and removal
-is fitted to its difference from the first.
+the stress groups. The README (section Surrogate) gives the method. ``yagelib fit`` stops an arc
+and state when the largest leave-one-out error is under a third of the bound or the arc holds
+16·d + 32 points, and ``yagelib check unseen`` decides whether its fit is kept. The first sample
+is measured in rounds, each bracketed by a fit of the rounds before, and the second clock history of
+recovery and removal is fitted to its difference from the first.
 
 Fits on the reachable set
 -------------------------
@@ -168,7 +168,7 @@ value with the directly measured libraries of run ``847f52d-625bf15e``, with 3.1
 6.48 ps for clock_high at reset_idle_100mv as the largest against its bound. ``yagelib check sta``
 held the series point within 0.26 ps of direct runs, and ``signoff run
 signoff/yagelib-surrogate.toml`` gave SIGNOFF PASS for the fresh library and all five conditions.
-``reports/ageing_tt.md`` (section Surrogate) gives every comparison, the series and the cost.
+The ageing report (section Surrogate) gives every comparison, the series and the cost.
 
 Both flops
 ----------
@@ -321,14 +321,34 @@ every later point from ±5 ps. Their points were those above for every first sta
 every arc and state passed its checks in runs ``703630b-aa656da5`` and ``34f5e70-08dac12e``. Their
 runs are the column "runs before" of the tables above.
 
-The fits of runs ``3b336ee-717acd21`` and ``a70b453-717acd21`` drew every other point of one Sobol
-stream at the conditions. Consecutive Sobol points fall in opposite halves of every dimension, so
-their uniform half held only clock slews below 0.52 ns, while the uniform half of the unseen check
-held only clock slews above 1.4 ns. Recovery and removal then missed by up to 26.41 and 30.39 ps at
-uniform points (design review rows A7 and A11). Their pulse widths above the last bisected slew
-followed the line through the last two bisected values, so the low clock pulse's meets came out
-early and ``yagelib check grid`` left clock_low out of three libraries, and reset_b_pulse clk0
-missed by 7.97 ps against 6.62 ps (rows A8 and A12).
+Before those, recovery and removal of sg13g2_dfrbp_1 were fitted in run ``3b336ee-717acd21`` and
+its pulses in run ``a70b453-717acd21``, and ``yagelib check unseen`` ran in run
+``a70b453-aa656da5``. Both clock pulses passed the unseen check in both states. Recovery and
+removal lay within 0.23 ps of direct runs at every unseen point at a condition's probability
+vector, but missed by up to 26.41 ps (recovery) and 30.39 ps (removal) at points drawn uniformly in
+probability, and reset_b_pulse clk0 missed by 7.97 ps against 6.62 ps. The writer therefore left
+recovery, removal and reset_b_pulse out of every library that it wrote from those fits. A library
+without recovery and removal is not signed off, so ``signoff/pending`` listed the three arcs. In
+run ``a70b453-aa656da5``, ``yagelib check grid`` also left clock_low out of the reset_idle_69mv,
+reset_idle_100mv and clock_parked_low libraries, with errors of 8.98, 10.93 and 9.20 ps against
+7.64, 8.04 and 7.71 ps just below the lower of its meets.
+
+The misses of recovery and removal came from the draw. A short script outside the tree ran the four
+index corners around two of the worst points directly at the same shifts, and the fit missed there
+by 24 to 30 ps as well, so the miss lay in the shifts and not between index slews. Every other
+point of one Sobol stream sat at the conditions, and consecutive Sobol points fall in opposite
+halves of every dimension. The uniform half of the fit's stream (seed 1) therefore held only clock
+slews below 0.52 ns, and the uniform half of the unseen stream (seed 2) only clock slews above
+1.4 ns. No fit point had a clock slew of 1.8852 ns or more with the reset group shifted by 50 mV or
+more, and the fit extrapolated there. Each half now takes consecutive points of its own stream.
+
+The misses of the pulses came from the width above the last bisected fresh slew, which followed the
+line through the last two bisected values. The fresh width still climbs to its ramp there, so that
+line was too flat and every aged meet came out early. reset_b_pulse clk0 has only two bisected
+fresh slews, 0.0186 and 0.046064 ns, and missed at 0.068214 ns. The fresh width now runs to the
+state's own meet. With both changes every arc and state passed its checks in run
+``703630b-aa656da5``. The Design review (section Found while building the aged libraries) gives
+each of these findings with its fix.
 
 First fits of sg13g2_dfrbp_1
 ----------------------------
@@ -413,5 +433,6 @@ tree, still gave worst leave-one-out errors of 8.74, 5.18 and 4.61 ps.
 A ten-fold cross-validation of the recovery sample of run ``55abf7d-1f67106d``, with the same
 kernel and the slews taken linearly instead of as logarithms, gave a worst error of 10.3 ps and a
 median of 1.05 ps, against 24.0 and 2.93 ps in logarithms. It was run by a short script outside
-the tree on the saved sample in ``build/fits``. Neither meets the stop rule, so the inputs and the handling of the ramp-limited
-region remain to be chosen before the writer and the unseen-point check are built.
+the tree on the saved sample in ``build/fits``. Neither met the stop rule, so the inputs and the
+handling of the ramp-limited region were still to be chosen before the writer and the unseen-point
+check were built.

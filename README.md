@@ -1,6 +1,6 @@
 # yagelib
 
-yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models, at the typical corner (`mos_tt`, 1.2 V, 25 °C). One Liberty file is written for each ageing condition as `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. This release writes the condition `fresh` for six cells, and the three conditions of the reset_idle series (below) for sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, each measured directly on its aged netlists. Each cell holds its area from the kit's LEF, its `ff` or `latch` group, the pin functions and its `recovery_rising` or `recovery_falling`, `removal_rising` or `removal_falling` and `min_pulse_width` groups. Delay arcs are not written yet.
+yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, fresh and aged by NBTI, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models at the typical corner (`mos_tt`, 1.2 V, 25 °C). An aged condition is either measured directly on its aged netlists (see Ageing) or written from a Gaussian-process surrogate of the moves from fresh (see Surrogate). You get one Liberty file for each ageing condition, `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. Each cell holds its area from the kit's LEF, its `ff` or `latch` group, the pin functions and its `recovery_rising` or `recovery_falling`, `removal_rising` or `removal_falling` and `min_pulse_width` groups. Delay arcs are not written yet (row `arc:delay` of `signoff/pending`).
 
 | cell | storage | reference edge | asynchronous pins | data paths |
 |---|---|---|---|---|
@@ -10,6 +10,16 @@ yagelib characterises the recovery, removal and minimum pulse width of sequentia
 | sg13g2_sdfbbp_1 | ff | CLK rising | RESET_B, SET_B | D with SCE low, SCD with SCE high |
 | sg13g2_dllrq_1 | latch | GATE_N rising (closing) | RESET_B | D |
 | sg13g2_dlhrq_1 | latch | GATE falling (closing) | RESET_B | D |
+
+The repository holds these libraries, each of which passed its sign-off (see Running):
+
+| folder | cells | conditions | run |
+|---|---|---|---|
+| `libs/` | all six above | fresh | b4b7d8b-e23b4a9e |
+| `libs/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | reset_idle_36mv, reset_idle_69mv and reset_idle_100mv, measured directly | 847f52d-625bf15e |
+| `libs/surrogate/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | 187f356-08dac12e |
+
+The surrogate is fitted for the two flops only. The four other cells have no fit yet (row `surrogate:cells` of `signoff/pending`).
 
 ## Requirements
 
@@ -34,7 +44,16 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and its build is signed off with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (`doc/ci_budget.rst`). `config/aged.toml` holds the same two cells fresh and at the three conditions of the reset_idle series, and its build is signed off with `signoff run signoff/yagelib-aged.toml`, one corner per condition. It is run outside CI (`doc/ci_budget.rst`). `config/full.toml` holds every built cell, and its build is signed off with `signoff run signoff/yagelib-full.toml`, as a release of cells outside the CI sample must be. The two sign-offs have their own names (`yagelib` and `yagelib-full`), so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of such a run, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`), and `libs/` holds its Liberty file. `libs/` also holds the aged libraries of `config/aged.toml`, and `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`. Its Surrogate section gives the fits of `config/surrogate.toml`, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost. `config/surrogate_full.toml` adds sg13g2_dfrbpq_2, and `libs/surrogate/` holds the libraries that it wrote for both flops at every condition, signed off with `signoff run signoff/yagelib-surrogate-full.toml`.
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and you sign off its build with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (CI budget, section sg13g2_dfrbp_1 alone). You run every other configuration outside CI and sign off its build with its own file, which gives each aged condition its own corner:
+
+| configuration | holds | sign-off |
+|---|---|---|
+| `config/full.toml` | every built cell, fresh | `signoff run signoff/yagelib-full.toml` |
+| `config/aged.toml` | both flops, fresh and at the three conditions of the reset_idle series, measured directly | `signoff run signoff/yagelib-aged.toml` |
+| `config/surrogate.toml` | sg13g2_dfrbp_1, fresh and at every condition of `config/ageing.toml` from the surrogate | `signoff run signoff/yagelib-surrogate.toml` |
+| `config/surrogate_full.toml` | both flops, as `config/surrogate.toml` | `signoff run signoff/yagelib-surrogate-full.toml` |
+
+A release of cells outside the CI sample must pass `signoff run signoff/yagelib-full.toml`. Each sign-off has its own name, so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of run b4b7d8b-e23b4a9e of `config/full.toml`, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`). `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`, and its Surrogate section gives the fits of `config/surrogate.toml`, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
@@ -49,7 +68,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
 | `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta`. The Surrogate section of the earlier report at that path is kept at the end |
-| `yagelib fit` | screens the PMOS groups of each arc, samples each arc and state over its slews and the shifts that the pin probabilities reach, and fits a Gaussian process to the move from the fresh grid value (below). It prints the leave-one-out worst error beside a third of the bound and writes `build/fits/CELL_ARC_STATE.json` |
+| `yagelib fit` | screens the PMOS groups of each arc, samples each arc and state (only those of the configuration's `fits` list where it has one) over its slews and the shifts that the pin probabilities reach, and fits a Gaussian process to the move from the fresh grid value (below). It prints the leave-one-out worst error beside a third of the bound and writes `build/fits/CELL_ARC_STATE.json` |
 | `yagelib check unseen` | runs 16 unseen points of every fitted arc and state shifted and unshifted and holds the surrogate to the shifted runs |
 | `yagelib check direct` | compares each library that the surrogate wrote with the directly measured library of the same condition (`--direct`, `libs` by default) at every grid point that both hold |
 | `yagelib report surrogate` | writes the fits, unseen points, comparisons, series point and cost of a surrogate configuration as the Surrogate section of the ageing report (`--output`, `build/reports/ageing_tt.md` by default). It replaces an earlier Surrogate section, or appends the section, and leaves every other line as it was. It refuses a report that `yagelib age` has not written and one with two Surrogate sections |
@@ -127,21 +146,35 @@ A shift also moves the slew where a pulse width meets its own ramp, and the fres
 
 ## Surrogate
 
-The surrogate's runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a source of 0 V on the gate of every PMOS of every group, and each run sets every source by `alter`, because a session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
+The surrogate writes a cell's aged libraries from its fresh characterisation and one Gaussian-process fit for each arc and state, which predicts the move from the fresh value at any group shifts. A configuration with `surrogate = true` (`config/surrogate.toml`, `config/surrogate_full.toml`) characterises only fresh. You run `yagelib run`, `yagelib fit`, `yagelib check unseen` and `yagelib write` on it in that order, and then the checks below and its sign-off.
 
-A condition's group shifts are not free. They follow from the static probability of each input pin and one scale, K = A (t / 10 years)^(1/4), because a group of stress probability beta shifts by K beta^(1/4). Every condition therefore lies in a set of one dimension more than the cell has input pins (four for sg13g2_dfrbp_1), while the groups span twelve. The sample is drawn in the pin probabilities, K (0 to 100 mV) and the slews, and each draw is turned into group shifts by the stress groups. Every other draw sits at the probability vector of a condition of `config/ageing.toml`, the conditions taken in turn, with K and the slews drawn, and the others draw each probability uniformly between 0.001 and 0.999. Each half takes consecutive points of its own Sobol stream, because consecutive points of one stream fall in opposite halves of every dimension, so alternate points would give each half only one half of the first slew axis. A condition whose probabilities lie outside that range, or whose K passes 100 mV, is refused.
+The surrogate's runs use a shiftable netlist, `build/netlists/shiftable/CELL.sp`, which carries a 0 V source on the gate of every PMOS of every group. Each run sets every source by `alter`, because an ngspice session keeps the last value of a source. `tests/test_shift_sources.py` holds a run shifted this way to the same netlist aged statically, and an unshifted run in the same session to the fresh netlist.
 
-`yagelib fit` screens, samples and fits every arc and state of the cells of a configuration (`--cell`, `--arc` and `--state` narrow it). Each group is shifted alone to 100 mV at the two extreme slew corners of the arc's first state, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. Screening is shared by the states of an arc. The inputs of the fit are the slews, taken linearly, and the shifts of the kept groups, and inert groups are shifted in every run all the same. Slews are drawn from the committed index values, so the move of a point is taken from the measured fresh grid value, which carries no interpolation error. A scrambled Sobol sample (seed 1, 8 points per input) starts the fit. A Gaussian process (constant times anisotropic RBF plus white noise, `normalize_y`, `random_state=0`) is fitted to the moves in ps. Batches of 8 points of the largest predictive deviation, from later draws of the same stream, are added until the largest leave-one-out error is under a third of the bound (1 ps for recovery and removal) or the arc holds 16·d + 32 points for d inputs. The stop rule only ends the sampling. Whether an arc is written is decided by `yagelib check unseen` and `yagelib check grid`. Each fit is written to `build/fits/CELL_ARC_STATE.json` with its sample and kernel.
+A condition's group shifts are not free. They follow from the static probability of each input pin and one scale, K = A (t / 10 years)^(1/4), because a group of stress probability beta shifts by K beta^(1/4). Every condition therefore lies in a set of one dimension more than the cell has input pins (four for sg13g2_dfrbp_1), while the groups span twelve. The sample is drawn in the pin probabilities, K (0 to 100 mV) and the slews, and the stress groups turn each draw into group shifts. Every other draw sits at the probability vector of a condition of `config/ageing.toml`, the conditions taken in turn, with K and the slews drawn. The others draw each probability uniformly between 0.001 and 0.999. Each half takes consecutive points of its own Sobol stream, because consecutive points of one stream fall in opposite halves of every dimension. A condition whose probabilities lie outside that range, or whose K passes 100 mV, is refused.
 
-The first sample is measured in rounds of 2·d points. A point of the first round starts from ±20 ps around its fresh value, and every later point from its predicted value ± three predictive deviations of a fit of the points before it, kept between ±0.25 and ±20 ps. A later state whose slew axes are those of the arc's first state (the second clock history of recovery and removal) is fitted to the difference between its move and the first state's predicted move, and its first round starts from ±5 ps around that prediction. The two clock histories moved recovery within 0.16 ps and removal within 0.85 ps of each other at the points that both shared in the fits of run a7d43f5-aa656da5, and in run 3077083-aa656da5 such a state met its stop rule with its first sample (`doc/surrogate.rst`). Its fit file names the first state's fit, which must be the one beside it, unchanged.
+`yagelib fit` screens, samples and fits every arc and state of the cells of a configuration. You can narrow it with `--cell`, `--arc` and `--state`, and a configuration can fix its arcs and states with a `fits` list, as `config/ci.toml` does. Each group is shifted alone to 100 mV at the two extreme slew corners of the arc's first state, and the weakest groups are declared inert as long as all of them shifted together move the arc by at most 0.3 ps at both corners. The states of an arc share its screening. The inputs of the fit are the slews, taken linearly, and the shifts of the kept groups, and inert groups are still shifted in every run. Slews are drawn from the committed index values, so the move of a point is taken from the measured fresh grid value, which carries no interpolation error. A scrambled Sobol sample (seed 1, 8 points per input) starts the fit, and a Gaussian process (constant times anisotropic RBF plus white noise, `normalize_y`, `random_state=0`) is fitted to the moves in ps. Batches of 8 points of the largest predictive deviation, from later draws of the same stream, are added until the largest leave-one-out error is under a third of the bound (1 ps for recovery and removal) or the arc holds 16·d + 32 points for d inputs. This stop rule only ends the sampling, and `yagelib check unseen` and `yagelib check grid` decide whether an arc is written. Each fit is written to `build/fits/CELL_ARC_STATE.json` with its sample and kernel.
+
+The first sample is measured in rounds of 2·d points. A point of the first round starts from ±20 ps around its fresh value, and every later point from its predicted value ± three predictive deviations of a fit of the points before it, kept between ±0.25 and ±20 ps. A later state whose slew axes are those of the arc's first state (the second clock history of recovery and removal) is fitted to the difference between its move and the first state's predicted move, and its first round starts from ±5 ps around that prediction. The two clock histories moved recovery within 0.16 ps and removal within 0.85 ps of each other at the points that both shared in the fits of run a7d43f5-aa656da5, and in run 3077083-aa656da5 such a state met its stop rule with its first sample (Surrogate fit, section Fits on the reachable set). Its fit file names the first state's fit and is refused once that fit has changed, so when you fit a first state again, fit its later state again too.
 
 A pulse width is the larger of its own ramp and an intrinsic width that the shifts move, and above its fresh meet with the ramp no fresh value tells the intrinsic width. A pulse's move is therefore fitted only at index slews where the fresh width was bisected, and its bound is taken at the smallest of them. Above the last bisected slew, the fresh width continues along the line to the first fresh width above it that its ramp limits, which the refined index places at the state's own meet, where the width equals the ramp. Where no limited width lies above, the line runs through the last two bisected fresh values. The move at the last bisected slew is added, and the larger of that and the ramp is taken. A sampled point that comes out limited by its edges stays out of the fit and is counted.
 
-A configuration with `surrogate = true` (`config/surrogate.toml`) characterises only fresh. After `yagelib fit` and `yagelib check unseen`, `yagelib write` gives every other condition of it the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, `yagelib check direct` to the directly measured library of the same condition, and `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. An arc that misses any of them is left out of that library with all its states. `signoff/yagelib-surrogate.toml` signs the libraries off, one corner for each condition, and `signoff/yagelib-surrogate-full.toml` those of both flops.
+`yagelib write` gives every aged condition the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, and `yagelib check direct` to the directly measured library of the same condition. `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series, and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. An arc that misses any of these checks is left out of that library with all its states.
 
-`yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. A pulse draws its slews between the first index value and twice its last bisected fresh slew instead, where an aged meet can fall, because above that its width is its own ramp and a draw over the whole axis put 15 of 16 points there (run 3b336ee-717acd21). Each point is run with every group shifted, inert ones included, and unshifted at the same slews, and the surrogate's value, the unshifted run plus the predicted move, is held to the shifted run within the specification's bound (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
+`yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. A pulse draws its slews between the first index value and twice its last bisected fresh slew instead, where an aged meet can fall, because above that its width is its own ramp and a draw over the whole axis put 15 of 16 points there (run 3b336ee-717acd21). Each point is run with every group shifted, inert ones included, and unshifted at the same slews. The surrogate's value, the unshifted run plus the predicted move, must lie within the specification's bound of the shifted run (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
-In runs 3b336ee-717acd21, a70b453-717acd21 and a70b453-aa656da5 both clock pulses of sg13g2_dfrbp_1 passed in both states. Recovery and removal lay within 0.23 ps of direct runs at every unseen point at a condition and missed by up to 30.4 ps at points drawn uniformly in probability, and the asynchronous pulse missed by 7.97 ps against 6.62 ps, so all three are left out of every library that the surrogate writes (`doc/surrogate.rst`). A library without recovery and removal is not signed off, so `signoff/pending` lists them.
+Every arc and state of both flops passes `yagelib check unseen`, so every library in `libs/surrogate/` holds every arc of both flops and `signoff/pending` lists none of them. sg13g2_dfrbp_1 was fitted in run 3077083-aa656da5 and checked in run 187f356-aa656da5, and sg13g2_dfrbpq_2 was fitted in run 3077083-08dac12e and checked in run 187f356-08dac12e. The worst unseen error of each arc over its states, against the bound at that point, was:
+
+| arc | sg13g2_dfrbp_1, run 187f356-aa656da5 (ps) | sg13g2_dfrbpq_2, run 187f356-08dac12e (ps) |
+|---|---|---|
+| recovery | 1.04 against 3.00 | 0.89 against 3.00 |
+| removal | 1.40 against 3.00 | 1.38 against 3.00 |
+| clock_high | 2.38 against 6.35 | 0.88 against 4.96 |
+| clock_low | 1.37 against 7.06 | 3.50 against 8.46 |
+| reset_b_pulse | 1.00 against 5.74 | 0.27 against 6.01 |
+
+In run 187f356-08dac12e, `yagelib check grid` found no table value past its bound at any condition, `yagelib check sta` held the series point of both flops within 0.26 ps of direct runs, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for both flops, fresh and at all five conditions. The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set and Both flops, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
+
+CI fits a fixed list of arcs and states of sg13g2_dfrbp_1, given in `config/ci.toml`, and holds each to `yagelib check unseen` (CI budget, section The surrogate's sample).
 
 ## Checks
 
