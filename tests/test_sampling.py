@@ -253,7 +253,7 @@ def test_smooth_fit_stops_within_a_third_of_the_bound(smooth):
           f"{smooth.screening_points} screening points")
     assert smooth.kept == ["strong", "weak"]
     assert smooth.loo_worst_ps < smooth.bound_ps / 3
-    assert 8 * dimensions <= len(smooth.samples) < budget(8 * dimensions + 7, 8)
+    assert 8 * dimensions <= len(smooth.samples) < budget(dimensions)
     assert smooth.edge_limited == 0
 
 
@@ -321,35 +321,28 @@ def rough_fit(header):
 
 def test_rough_arc_runs_to_the_point_budget(rough_fit):
     result = rough_fit
-    first = 8 * (2 + len(result.kept)) + 7
-    print(f"{len(result.samples)} points against a budget of {budget(first, 8)}, "
+    dimensions = 2 + len(result.kept)
+    print(f"{len(result.samples)} points against a budget of {budget(dimensions)}, "
           f"leave-one-out worst {result.loo_worst_ps:.3f} ps")
-    assert len(result.samples) == first + 3 * 8
+    assert len(result.samples) == 16 * dimensions + 32
     assert result.loo_worst_ps >= result.bound_ps / 3
 
 
-@pytest.mark.parametrize("first", [31, 79])
-def test_point_budget_of_other_first_samples(first):
-    # A pulse with two kept groups draws 8·3 + 7 first points and a recovery with seven 8·9 + 7.
-    print(f"{first} first points: budget {budget(first, 8)}")
-    assert budget(first, 8) == first + 24
-    assert finished(5.0, 3.45, first + 23, budget(first, 8)) is False
-    assert finished(5.0, 3.45, first + 24, budget(first, 8)) is True
-
-
-@pytest.mark.parametrize("first, batch", [(0, 8), (31, 0)])
-def test_budget_refuses_an_empty_sample_or_batch(first, batch):
-    print(f"budget of {first} first points in batches of {batch}")
-    with pytest.raises(SurrogateError):
-        budget(first, batch)
+@pytest.mark.parametrize("dimensions", [3, 5])
+def test_point_budget_of_other_dimensions(dimensions):
+    # A pulse with two kept groups has 3 inputs and a recovery with three 5.
+    print(f"{dimensions} inputs: budget {budget(dimensions)}")
+    assert budget(dimensions) == 16 * dimensions + 32
+    assert finished(5.0, 3.45, 16 * dimensions + 31, dimensions) is False
+    assert finished(5.0, 3.45, 16 * dimensions + 32, dimensions) is True
 
 
 def test_error_limit_of_a_pulse_bound():
     bound = 3.45
     at, under = bound / 3, np.nextafter(bound / 3, 0.0)
-    print(f"loo {at!r} ps gives {finished(at, bound, 10, 100)}, loo {under!r} ps gives {finished(under, bound, 10, 100)}")
-    assert finished(at, bound, 10, 100) is False
-    assert finished(under, bound, 10, 100) is True
+    print(f"loo {at!r} ps gives {finished(at, bound, 10, 3)}, loo {under!r} ps gives {finished(under, bound, 10, 3)}")
+    assert finished(at, bound, 10, 3) is False
+    assert finished(under, bound, 10, 3) is True
 
 
 @pytest.mark.parametrize("where", ["screening", "sampling"])

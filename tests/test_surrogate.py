@@ -47,17 +47,18 @@ def test_finished_at_the_error_limit():
     bound = 3.0
     at, under = bound / 3, np.nextafter(bound / 3, 0.0)
 
-    print(f"loo {at!r} ps gives {finished(at, bound, 10, 100)}, loo {under!r} ps gives {finished(under, bound, 10, 100)}")
-    assert finished(at, bound, 10, 100) is False
-    assert finished(under, bound, 10, 100) is True
+    print(f"loo {at!r} ps gives {finished(at, bound, 10, 4)}, loo {under!r} ps gives {finished(under, bound, 10, 4)}")
+    assert finished(at, bound, 10, 4) is False
+    assert finished(under, bound, 10, 4) is True
 
 
 def test_finished_at_the_point_budget():
-    cap = 56
+    dimensions = 4
 
-    print(f"{cap - 1} points give {finished(5.0, 2.0, cap - 1, cap)}, {cap} give {finished(5.0, 2.0, cap, cap)}")
-    assert finished(5.0, 2.0, cap - 1, cap) is False
-    assert finished(5.0, 2.0, cap, cap) is True
+    print(f"{16 * dimensions + 31} points give {finished(5.0, 2.0, 16 * dimensions + 31, dimensions)}, "
+          f"{16 * dimensions + 32} give {finished(5.0, 2.0, 16 * dimensions + 32, dimensions)}")
+    assert finished(5.0, 2.0, 16 * dimensions + 31, dimensions) is False
+    assert finished(5.0, 2.0, 16 * dimensions + 32, dimensions) is True
 
 
 @pytest.mark.parametrize("loo, bound", [(math.nan, 2.0), (0.1, math.nan), (None, 2.0), (0.1, 0.0)])

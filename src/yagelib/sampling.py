@@ -324,6 +324,7 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
                     {point: entry for point, entry in fresh.items()}, bound_ps,
                     screening_points=screened, base=base)
     domain = result.domain
+    size = budget(domain.dimensions)
 
     # fit the points so far, where they are enough
     def refit():
@@ -352,7 +353,6 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
 
     # first sample in rounds, each bracketed by a fit of the rounds before
     first = reach.draw(PER_INPUT * domain.dimensions, FIT_SEED, axes) + covering(reach, axes)
-    size = budget(len(first), BATCH)
     step = ROUND_PER_INPUT * domain.dimensions
     for start in range(0, len(first), step):
         if start:
@@ -371,7 +371,7 @@ def fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=
         log(f"{cell.name} {arc.name} {state.name}: {len(result.samples) - result.edge_limited} points fitted, "
             f"{result.edge_limited} limited by their edges, leave-one-out worst {result.loo_worst_ps:.3f} ps against "
             f"{result.bound_ps / 3:.3f} ps")
-        if finished(result.loo_worst_ps, result.bound_ps, len(result.samples), size):
+        if finished(result.loo_worst_ps, result.bound_ps, len(result.samples), domain.dimensions):
             break
         batch = next_batch(result.fit, list(candidates), min(BATCH, size - len(result.samples)))
         if not batch:

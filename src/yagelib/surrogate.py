@@ -16,10 +16,6 @@ INERT_PS = 0.3
 RESTARTS = 2
 # Candidates this close to a training point in the unit cube count as the same point.
 SAME_POINT = 1e-12
-# Batches after the first sample, at most. Replayed on the third Sobol stream, the first states of
-# recovery and removal of sg13g2_dfrbp_1 stayed within two thirds of their bound from the third
-# batch on, and each batch costs CI about 50 runs (CI budget, section Sample size).
-LATER_BATCHES = 3
 
 
 class SurrogateError(Exception):
@@ -228,21 +224,19 @@ def next_batch(fit, candidates, size=8):
     return [raws[position] for position in chosen]
 
 
-def budget(first, batch):
-    """Most points of one arc and state: its first sample and LATER_BATCHES batches after it."""
-    if first < 1 or batch < 1:
-        raise SurrogateError(f"a first sample of {first} points and batches of {batch} make no budget")
-    return first + LATER_BATCHES * batch
+def budget(dimensions):
+    """Most points of one arc and state. The probes of sg13g2_dfrbp_1 recovery needed about 200."""
+    return 16 * dimensions + 32
 
 
-def finished(loo_worst_ps, bound_ps, points, cap):
-    """True once the leave-one-out error is under a third of the bound or the point budget cap is
-    spent. This only ends the sampling, and the unseen-point and grid checks decide what is written."""
+def finished(loo_worst_ps, bound_ps, points, dimensions):
+    """True once the leave-one-out error is under a third of the bound or the point budget is spent.
+    This only ends the sampling, and the unseen-point and grid checks decide what is written."""
     loo_worst_ps = _finite(loo_worst_ps, "worst leave-one-out error")
     bound_ps = _finite(bound_ps, "error bound")
     if bound_ps <= 0 or loo_worst_ps < 0:
         raise SurrogateError(f"error bound {bound_ps} ps and worst error {loo_worst_ps} ps must be positive")
-    return loo_worst_ps < bound_ps / 3 or points >= cap
+    return loo_worst_ps < bound_ps / 3 or points >= budget(dimensions)
 
 
 def screen(effects, combined):
