@@ -19,6 +19,9 @@ WORKERS = len(os.sched_getaffinity(0))
 # without emptying the cache that the characterisation keeps in build/cache.
 CACHE_VARIABLE = "YAGELIB_TEST_CACHE"
 
+# Fresh library of every cell, committed from a full build
+COMMITTED = ROOT / "libs" / "yagelib_tt_1p20V_25C_fresh.lib"
+
 
 @pytest.fixture(scope="session")
 def kit():
@@ -82,3 +85,23 @@ def arc_state(cell):
         return arc, next(state for state in arc.states if state.name == state_name)
 
     return find
+
+
+@pytest.fixture(scope="session")
+def committed():
+    """Value (ns) of an arc and state at a point of the committed fresh library, None where the
+    library has no such point. A search started around it takes fewer runs, and one that misses
+    widens and then falls back to the arc's own bracket, so the value found does not hang on it."""
+    from yagelib.checks.written import read_tables
+
+    text = COMMITTED.read_text()
+    tables = {}
+
+    def value(cell, arc, state, point):
+        if cell.name not in tables:
+            tables[cell.name] = read_tables(text, [(cell, arcs.cell_arcs(cell))])
+        own = tables[cell.name].get((cell.name, arc.name, state.when)) if len(arc.states) > 1 and state.when else None
+        _, values = own or tables[cell.name][(cell.name, arc.name, "")]
+        return values.get(tuple(point))
+
+    return value

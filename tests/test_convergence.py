@@ -36,20 +36,21 @@ def label(case):
 
 
 @pytest.fixture(scope="module")
-def pairs(make_characteriser, cell, header, arc_state):
+def pairs(make_characteriser, cell, header, arc_state, committed):
     # Batch the runs in pairs. Each round holds four recovery and removal runs of one deck, which
     # would otherwise be queued on one worker while the other finishes its two pulse runs early.
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(characterise, "BATCH", PAIRS)
-        return search_both_steps(make_characteriser, cell, header, arc_state)
+        return search_both_steps(make_characteriser, cell, header, arc_state, committed)
 
 
-def search_both_steps(make_characteriser, cell, header, arc_state):
-    # search every point at the default step
+def search_both_steps(make_characteriser, cell, header, arc_state, committed):
+    # search every point at the default step, around the committed value where there is one
     coarse = []
     for arc_name, state_name, point in CASES:
         arc, state = arc_state(arc_name, state_name)
-        coarse.append(characterise.new_task(cell, arc, state, point, header))
+        coarse.append(characterise.new_task(cell, arc, state, point, header,
+                                            around=committed(cell, arc, state, point)))
     print(f"searching {len(coarse)} points at each deck's own step")
     make_characteriser("convergence_coarse").run(coarse)
     coarse_rows = characterise.records(coarse)

@@ -26,16 +26,17 @@ def search(kit, corner, header, cache, make_runner, paths, name, tasks, scale):
 
 
 @pytest.fixture(scope="module")
-def searched(kit, corner, header, cache, make_runner, work_folder):
+def searched(kit, corner, header, cache, make_runner, work_folder, committed):
     paths = {name: netlist.write_fresh(kit, name, corner, work_folder("convergence_cells")) for name in CELLS}
 
-    # search every point at the default step
+    # search every point at the default step, around the committed value where there is one
     coarse = {}
     for name, arc_name, slew in cases():
         cell = cells.load_cell(name)
         arc = next(arc for arc in arcs.cell_arcs(cell) if arc.name == arc_name)
         point = (slew, slew) if arc.kind in ("recovery", "removal") else (slew,)
-        coarse[(name, arc_name, slew)] = characterise.new_task(cell, arc, arc.states[0], point, header)
+        coarse[(name, arc_name, slew)] = characterise.new_task(cell, arc, arc.states[0], point, header,
+                                                               around=committed(cell, arc, arc.states[0], point))
     print(f"searching {len(coarse)} points at each deck's own step")
     search(kit, corner, header, cache, make_runner, paths, "convergence_cells_1.0", coarse, 1.0)
 
