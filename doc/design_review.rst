@@ -737,9 +737,12 @@ unmet stands on ``signoff/pending`` under ``surrogate:*`` and ``ci:reset_idle_se
      - A cap of 8·d + 32 points stops recovery at 120 and a clock pulse at 96, while the probes
        needed about 200.
      - high
-     - The cap is 16·d + 32.
+     - The cap is 16·d + 32. A cap of the first sample and three batches (8·d + 31 points),
+       which the replay of row 29 tried, missed the directly measured reset_idle_100mv library
+       by 3.45 ps for recovery and 6.02 ps for removal in run ``94faebd-aa656da5``.
      - ``tests/test_surrogate.py`` and ``tests/test_sampling.py`` (16·d + 31 points go on, 16·d
-       + 32 stop), and the points of every fit in ``doc/surrogate.rst``
+       + 32 stop), the points of every fit in ``doc/surrogate.rst``, and ``yagelib check direct``
+       in run ``94faebd-aa656da5``
    * - 25
      - ``yagelib check results`` measures each written value again as a bisection boundary
        within 0.2 ps, so it cannot pass a value that the surrogate predicted within 3 ps.
@@ -747,3 +750,73 @@ unmet stands on ``signoff/pending`` under ``surrogate:*`` and ``ci:reset_idle_se
      - That check holds measured tables only, and refuses a surrogate library with a plain
        message.
      - ``tests/test_predicted.py``
+
+Review of delay arcs, timed paths, further cells and the unseen gate in CI
+--------------------------------------------------------------------------
+
+The plan gained delay arcs and input capacitances, a timed-path check, the surrogate of the four
+later cells and a fixed list of fits whose unseen points CI checks. One reviewer read the
+specification and the changed plan, worked from its figures, the kit's Liberty and Verilog, the
+code and OpenSTA's source, and ran no simulation. Rows whose part is not built yet name the row
+of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A delay run that ends with the 2.0 ns capture window cannot finish its largest points.
+       RESET_B to Q_N rise of sg13g2_dfrbp_1 at 2.5074 ns and 0.3 pF has a kit delay of
+       1.572 ns and a transition of 1.219 ns, so its 80% crossing lies at 2.18 ns or later.
+     - high
+     - A delay run has its own window, which ends 8 ns after the input ramp. An output that has
+       not reached 80% of its swing (20% when falling) by then still fails the point.
+     - Not built. The delay arcs stand on ``signoff/pending`` as ``arc:delay``, and the delay
+       deck test at the largest slew and load on an aged netlist comes with them.
+   * - 27
+     - The timed-path check cannot pass as planned. ``report_checks`` prints one path per
+       group, and the four recovery endpoints share the asynchronous group. An ideal clock takes
+       its slew from ``set_clock_transition``, so with a 0.0966 ns deck ramp OpenSTA's arrival
+       is 16.8% short on an exact library.
+     - high
+     - One ``report_checks -to`` per RESET_B pin, the clock transition set to the deck's clock
+       slew, and the recovery read from OpenSTA's own ``library recovery time`` line.
+     - Not built. The timed paths need the delay arcs and stand with them under ``arc:delay``.
+       Their check and its test of a report without an endpoint come with them.
+   * - 28
+     - The fixed list of fits does not fit CI. 41.4 minutes of CI, 3,541 fit runs and about
+       400 unseen runs at 0.45 s a run give about 70 minutes.
+     - medium
+     - Only the arcs and states whose counted runs fit join the list, and the rest stay out by
+       count under ``ci:reset_idle_series``. The runs are cut by the sample size of row 29.
+     - The CI budget (section The list of fits) with the counted list, and the clean-clone CI
+       run of that section
+   * - 29
+     - Choosing the smallest sample whose fits still hold the gate's seed-2 points tunes the
+       sample on the gate's own points, so the gate passes by construction.
+     - medium
+     - The sample size is chosen on saved fits by their leave-one-out errors and by 32 points of
+       a third Sobol stream (seed 3), run shifted and unshifted. ``yagelib replay`` refuses the
+       fits' and the gate's streams.
+     - The replay table of the CI budget (section Sample size, run ``1d6f85d-cf71ffa9``), and
+       ``tests/test_replay.py``
+   * - 30
+     - The four later cells kept the index of sg13g2_dfrbp_1, which already holds 10 values on
+       each axis, so refinement adds nothing, while sg13g2_dlhrq_1 removal reads 2.73 ps off a
+       direct run in its first interval.
+     - medium
+     - Each of the four cells is refined from the kit's constraint index by its own runs before
+       it is fitted.
+     - Not built. The rows ``index:CELL`` and ``surrogate:cells`` of ``signoff/pending`` hold it.
+   * - 31
+     - The drive-2 cells use a load index to 0.6 pF and a ``max_capacitance`` of 0.6 pF in the
+       kit, so one 0.3 pF template would halve their allowed load.
+     - low
+     - Each cell takes the delay template that the kit's own arcs of that cell name, and
+       ``max_capacitance`` at its own largest load.
+     - Not built. It comes with the delay arcs under ``arc:delay``.

@@ -112,3 +112,12 @@ def test_replay_error_matches_a_hand_calculation():
     for entry in rows:
         assert entry.worst_uniform_ps == pytest.approx(2.0, abs=0.05)
         assert entry.worst_at_conditions_ps < 0.05
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_replay_refuses_the_streams_of_the_fit_and_the_gate(seed, capsys):
+    from yagelib.cli import main
+
+    print(f"replaying on stream {seed}")
+    assert main(["replay", "--seed", str(seed)]) == 2
+    assert "no sample size may be chosen on it" in capsys.readouterr().err

@@ -25,7 +25,7 @@ The surrogate is fitted for the two flops only. The four other cells have no fit
 
 | tool | used for |
 |---|---|
-| Python 3.11 or later | yagelib itself, with numpy, scipy, matplotlib and liberty-parser |
+| Python 3.11 or later | yagelib itself, with numpy, scipy, scikit-learn, threadpoolctl, matplotlib and liberty-parser |
 | ngspice 45 | every measurement |
 | Yosys | mapping a small design onto each written library |
 | OpenSTA (`sta`) | linking the mapped design and reporting its checks |
@@ -69,6 +69,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
 | `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta`. The Surrogate section of the earlier report at that path is kept at the end |
 | `yagelib fit` | screens the PMOS groups of each arc, samples each arc and state (only those of the configuration's `fits` list where it has one) over its slews and the shifts that the pin probabilities reach, and fits a Gaussian process to the move from the fresh grid value (below). It prints the leave-one-out worst error beside a third of the bound and writes `build/fits/CELL_ARC_STATE.json` |
+| `yagelib replay` | fits each saved first state again on its first points, one size for each batch, and holds every size to 32 points of the third Sobol stream (`--seed 3`), run shifted and unshifted. It refuses the streams of the fits and of the unseen check, prints the leave-one-out and replayed errors of each size and writes `build/results/replay_CELL.json` |
 | `yagelib check unseen` | runs 16 unseen points of every fitted arc and state shifted and unshifted and holds the surrogate to the shifted runs |
 | `yagelib check direct` | compares each library that the surrogate wrote with the directly measured library of the same condition (`--direct`, `libs` by default) at every grid point that both hold |
 | `yagelib report surrogate` | writes the fits, unseen points, comparisons, series point and cost of a surrogate configuration as the Surrogate section of the ageing report (`--output`, `build/reports/ageing_tt.md` by default). It replaces an earlier Surrogate section, or appends the section, and leaves every other line as it was. It refuses a report that `yagelib age` has not written and one with two Surrogate sections |
@@ -192,4 +193,6 @@ Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries wi
 
 ## Continuous integration
 
-`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, runs the tests, the grid, tool and results checks, `signoff run` and both reports (`yagelib report` and `yagelib report kit`, into `build/reports`), and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails. The measured time of each step is kept in `doc/ci_budget.rst`. The aged build of `config/aged.toml`, its checks, `yagelib check sta` and `signoff run signoff/yagelib-aged.toml` run outside CI, because the three aged conditions would add about 68 minutes on two cores, and `signoff/pending` says so. CI runs the tests of the aged schedule, of the series check and of the ageing code.
+`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, fits the arcs and states of its `fits` list on those fresh results and holds each to `yagelib check unseen`. It then runs the tests, the grid, tool and results checks, `signoff run` and both reports (`yagelib report` and `yagelib report kit`, into `build/reports`), and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails, a point of the unseen check past its bound included. The CI budget (`doc/ci_budget.rst`) keeps the measured time of each step and the count of runs that chose the list of fits.
+
+CI writes no aged library. The aged builds of `config/aged.toml` and `config/surrogate.toml`, their checks, `yagelib check sta` and their sign-offs run outside CI by count, and the row `ci:reset_idle_series` of `signoff/pending` gives the count. CI runs the tests of the aged schedule, of the series check and of the ageing code.
