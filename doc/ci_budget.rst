@@ -1,19 +1,244 @@
 CI budget
 =========
 
-CI must end within 60 minutes on two cores, and the plan holds it to 50. The figures below were
+CI must end within 60 minutes on two cores, and the plan holds it to 50. Every figure below was
 measured by running ``bash .ci/run`` in a fresh clone with ``CI=true`` and an empty ``HOME``,
-under ``taskset -c 0,1``. The script then sees two cores, so the characterisation and the
-ngspice tests run two workers. The runs were made on a machine of the kind that CI uses, while
-other work ran on its remaining cores.
+under ``taskset -c 0,1``. The script then sees two cores, so the characterisation, the fits and
+the ngspice tests run two workers.
+
+The sample
+----------
+
+``config/ci.toml`` holds sg13g2_dfrbp_1, fresh, with every arc and state at its committed index
+(442 points), and a fixed list of fits, which holds recovery d1_clocked. CI fits it on its own
+fresh results, screening included, by the sampling rule of the full build, and holds the fit to
+``yagelib check unseen``. A point past its bound fails CI. No aged library is written in CI. The
+run of commit FINALCOMMIT (run ``FINALRUN``) measured these times on a quiet machine, FINALMIN
+minutes in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+FINALTABLE
+
+FINALRATE
+
+The list of fits
+----------------
+
+The first states of recovery and removal come first in line, because they carry the absolute
+3 ps bound and the largest samples. Each was counted before it joined, from a fit by the rule of
+the full build on CI's own sample (run ``0403bbe-cf71ffa9``) and the unseen runs of the same
+arc and state in run ``94faebd-aa656da5``. The runs count screening and the nominal runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc and state
+     - fit points
+     - fit runs
+     - planned seconds
+   * - recovery d1_clocked
+     - 208
+     - 1,942
+     - 580
+   * - removal d1_clocked
+     - 192
+     - 1,601
+     - 490
+
+The plan took each state's fit runs and about 200 unseen runs at the rate of the fit step of run
+``44e72af-cf71ffa9`` (2,489 runs in 680 s on two workers, 0.27 s a run), beside the 1,445 s of
+that run's other steps, so both states were planned at about 42 minutes. The run of commit b1c4be6
+(run ``b1c4be6-cf71ffa9``) then measured CI with both on a quiet machine.
+
+.. list-table:: Steps of run ``b1c4be6-cf71ffa9``, both first states listed
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - install
+     - 37
+   * - characterise (442 points, 2,510 runs)
+     - 591
+   * - fit (recovery 1,933 runs, removal 1,601 runs)
+     - 1,193
+   * - unseen check (32 points and their twins, 398 runs)
+     - 128
+   * - tests
+     - 353
+   * - grid check
+     - 103
+   * - tool checks
+     - 1
+   * - results check
+     - 194
+   * - pending check
+     - 1
+   * - ``signoff run``, 16 planted faults included
+     - 190
+   * - reports
+     - 3
+   * - total
+     - 2,794
+
+That is 46.6 minutes, within the plan, but the fits ran at 0.34 s a run with their Gaussian-process
+fits between batches, not 0.27 s. Recovery and removal passed with 0.94 and 1.15 ps against
+3 ps. The characterisation of run ``f12c2d5-717acd21`` took 1,162 s for the same 2,510 runs, and
+the plan must allow for an hour 40% slower than the one measured. At 40% more, CI with both states
+would take about 65 minutes, past the 60 minute limit, and with recovery alone about 51 minutes.
+The list therefore holds recovery d1_clocked, and removal d1_clocked stays out by count under
+``ci:reset_idle_series`` with the other eight arcs and states. If CI passes 50 minutes again on a
+quiet machine, no bound is eased, and the list is counted again.
+
+Sample size
+-----------
+
+The sample size was chosen on saved fits, never on the points of the unseen-point gate (seed 2).
+``yagelib replay`` fitted the saved first states of recovery and removal of run
+``0403bbe-cf71ffa9`` again on their first points, one size for each batch, and held every size to
+32 points of a third Sobol stream (seed 3), each run shifted and unshifted (run
+``1d6f85d-cf71ffa9``, 438 runs for recovery and 362 for removal). Half of the 32 points lie at
+the conditions' probability vectors and half over the whole range. The bound is 3 ps. Each
+state's sizes start at its first sample (95 points for recovery, 87 for removal) and end at its
+whole fit, and the table says none where a state has no fit of that size.
+
+.. list-table:: Replay on the third stream (seed 3), errors in ps
+   :header-rows: 1
+
+   * - points
+     - recovery, leave-one-out worst
+     - recovery, stream 3 worst
+     - removal, leave-one-out worst
+     - removal, stream 3 worst
+   * - 87
+     - none
+     - none
+     - 7.13
+     - 2.45
+   * - 95
+     - 5.52
+     - 3.24
+     - 3.38
+     - 3.31
+   * - 103
+     - 5.92
+     - 2.98
+     - 2.58
+     - 2.19
+   * - 111
+     - 4.46
+     - 2.96
+     - 3.86
+     - 1.79
+   * - 119
+     - 4.72
+     - 1.93
+     - 2.95
+     - 0.99
+   * - 127
+     - 4.05
+     - 1.98
+     - 3.82
+     - 1.12
+   * - 135
+     - 3.27
+     - 1.31
+     - 2.92
+     - 1.05
+   * - 143
+     - 3.77
+     - 1.14
+     - 2.68
+     - 1.03
+   * - 151
+     - 4.04
+     - 1.23
+     - 2.13
+     - 0.87
+   * - 159
+     - 3.01
+     - 1.19
+     - 1.49
+     - 0.86
+   * - 167
+     - 1.38
+     - 1.73
+     - 1.40
+     - 0.73
+   * - 175
+     - 1.36
+     - 1.69
+     - 1.70
+     - 0.69
+   * - 183
+     - 1.41
+     - 1.66
+     - 1.90
+     - 0.61
+   * - 191
+     - 1.38
+     - 1.64
+     - 1.79
+     - 0.58
+   * - 192
+     - none
+     - none
+     - 1.75
+     - 0.57
+   * - 199
+     - 1.19
+     - 1.66
+     - none
+     - none
+   * - 207
+     - 1.28
+     - 1.67
+     - none
+     - none
+   * - 208
+     - 1.33
+     - 1.78
+     - none
+     - none
+
+The errors on the third stream fall within two thirds of the bound from the third batch after the
+first sample on (119 points for recovery, 111 for removal), while the leave-one-out errors stay
+above the bound up to 159 points for recovery and 127 for removal. A cap of the first sample and
+three batches was tried in a full build of sg13g2_dfrbp_1 (run ``94faebd-aa656da5``). Every arc
+and state passed ``yagelib check unseen``, with recovery at 1.96 ps and removal d1_quiet at
+2.66 ps against 3 ps, and ``yagelib check grid`` found no table past its bound. ``yagelib check
+direct`` then found recovery 3.45 ps and removal 6.02 ps off the directly measured
+reset_idle_100mv library, and removal 3.21 ps off reset_idle_69mv, all at a related slew of
+0.26748 ns and constrained slews of 1.8852 ns and more. That is where the largest leave-one-out
+error of the recovery fit at 119 points lay (4.72 ps at 1.8852 and 0.26748 ns). The cap therefore
+stays at 16·d + 32, which the leave-one-out errors support and the third stream does not refute,
+and CI fits the list by that rule. The third stream alone would have chosen a cap that the
+directly measured libraries refuse, so the leave-one-out error must agree before a cap is cut.
+
+Tests
+-----
+
+The tests took 577 s of the 2384 s of run ``f12c2d5-717acd21``. Most of their ngspice runs that
+the characterisation does not make are the half-step tests, whose first search at each point
+started from the arc's own bracket and repeated the search that the characterisation or the full
+build had made. Each first search now starts from a bracket around the value of the committed
+fresh library (``libs/yagelib_tt_1p20V_25C_fresh.lib``), which widens and falls back to the
+arc's own bracket where it misses, so no value hangs on it. On a cold cache and two cores each,
+run side by side, the two half-step files took 513 runs and 221 s before and 388 runs and 168 s
+after, all 39 tests passing. The half-step searches themselves, the hand checks, the shift
+source test and the scan path test run points that no other step runs, so they were kept.
+
+Earlier samples
+---------------
 
 Kit index
----------
+~~~~~~~~~
 
-The CI sample in ``config/ci.toml`` is sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, with all of
-their arcs and states at their refined index (below). Before the index was refined, the sample held sg13g2_dfrbp_1 and
-sg13g2_dfrbpq_2 at the kit's index, and the run of commit 592c8f2 (run ``592c8f2-1f67106d``)
-measured these times, 12.1 minutes in all.
+The first CI sample held sg13g2_dfrbp_1 and sg13g2_dfrbpq_2, fresh, at the kit's index, and the
+run of commit 592c8f2 (run ``592c8f2-1f67106d``) measured these times, 12.1 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +270,7 @@ control, the batch decks and the predicted brackets of ``doc/performance.rst`` b
 under the time of one.
 
 Refined index
--------------
+~~~~~~~~~~~~~
 
 The index committed in each cell's description (run ``de4018f-84fbd0bb``) holds 10 by 10 values
 for recovery and removal and 7 or 8 for a pulse, so sg13g2_dfrbp_1 has 442 points and
@@ -92,7 +317,7 @@ of the 10 by 10 tables waits for the points nearer the first corner, so the last
 keep only a few points on two workers.
 
 Both flops at the refined index
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run ``98e6b09-84fbd0bb`` took 8.05 runs a bisected point and 0.48 s of batch wall time a run, so
 one flop at the refined index is planned at about 13 minutes of characterisation on two cores, and
@@ -142,7 +367,7 @@ If the total passes 50 minutes again, the sample shrinks by count once more. No 
 to save time.
 
 Aged conditions
----------------
+~~~~~~~~~~~~~~~
 
 ``config/aged.toml`` holds the CI sample fresh and at the three conditions of the reset_idle
 series, each measured directly at every grid point on its aged netlists. Run ``703c7cf-625bf15e``
@@ -167,7 +392,7 @@ cores were quiet. The later run passed the 50 minute plan, though not the 60 min
 CI sample must shrink by count when the surrogate's points are planned into it.
 
 sg13g2_dfrbp_1 alone
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 The CI sample now holds sg13g2_dfrbp_1 fresh only, and ``signoff/pending`` gives sg13g2_dfrbpq_2
 the row ``ci:sg13g2_dfrbpq_2``. The run of commit f3884e1 (run ``f3884e1-717acd21``) measured these
@@ -213,7 +438,7 @@ whose cells CI does not characterise, took about 9 minutes of the 15 minutes of 
 cache. No bound or check was cut for it.
 
 Narrowed brackets
------------------
+~~~~~~~~~~~~~~~~~
 
 The predicted brackets now narrow to twice the misses of their finished neighbours, and a round's
 runs are spread over three batches a worker (``doc/performance.rst``). The half-step test of the
@@ -255,7 +480,7 @@ CI is back under the 50 minute plan. The characterisation made 26% fewer runs th
 surrogate's fits and checks, with 1363 s of characterisation and 691 s of tests.
 
 The surrogate's sample
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 The written groups and the checks force 8 arcs and states of sg13g2_dfrbp_1 into a CI sample of
 the surrogate: recovery and removal in both clock histories, because their unconditional groups
@@ -296,7 +521,6 @@ time a run of run ``0d1b79f-717acd21`` on two workers, the sample now needs abou
 two cores before any grid check or sign-off of the aged libraries, against about 102 before,
 beside the 44 minutes of CI in run ``0d1b79f-717acd21``. CI of commit f12c2d5 (run
 ``f12c2d5-717acd21``) took 2384 s on two cores of a quiet machine, with 1162 s of
-characterisation and 577 s of tests. It still does not fit the 50 minute plan, so the surrogate stays out
-of CI by count, and ``signoff/pending`` gives the count in the row ``ci:reset_idle_series``. A
-committed sample that CI would only fit again is no way out, because CI would then write moves
-that no CI run simulated.
+characterisation and 577 s of tests. The forced sample did not fit the 50 minute plan beside it, so
+the fixed list of fits above replaced it. A committed sample that CI would only fit again is no
+way out, because CI would then write moves that no CI run simulated.

@@ -795,7 +795,7 @@ of ``signoff/pending`` that holds it.
      - Only the arcs and states whose counted runs fit join the list, and the rest stay out by
        count under ``ci:reset_idle_series``. The runs are cut by the sample size of row 29.
      - The CI budget (section The list of fits) with the counted list, and the clean-clone CI
-       run of that section
+       runs ``b1c4be6-cf71ffa9`` (both first states) and ``FINALRUN`` (recovery d1_clocked)
    * - 29
      - Choosing the smallest sample whose fits still hold the gate's seed-2 points tunes the
        sample on the gate's own points, so the gate passes by construction.

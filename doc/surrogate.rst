@@ -7,7 +7,9 @@ keeps. The sample is drawn in the pin probabilities and the scale K, half of it 
 vectors of the conditions of ``config/ageing.toml``, and each draw is turned into group shifts by
 the stress groups. The README (section Surrogate) gives the method. ``yagelib fit`` stops an arc
 and state when the largest leave-one-out error is under a third of the bound or the arc holds
-16·d + 32 points, and ``yagelib check unseen`` decides whether its fit is kept. The first sample
+16·d + 32 points, and ``yagelib check unseen`` decides whether its fit is kept. A smaller cap
+was tried on a replay of the saved fits and refused by the directly measured libraries (CI
+budget, section Sample size). The first sample
 is measured in rounds, each bracketed by a fit of the rounds before, and the second clock history of
 recovery and removal is fitted to its difference from the first.
 

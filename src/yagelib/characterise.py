@@ -248,7 +248,7 @@ class Characteriser:
         started = time.monotonic()
         tasks = list(tasks)
         rounds = 0
-        still = 0
+        idle_rounds = 0
         while True:
             if feed is not None:
                 tasks += feed(tasks, idle=all(task.done for task in tasks))
@@ -315,11 +315,11 @@ class Characteriser:
             # fail rounds that ask for no run and finish no task
             asked = sum(len(runs) for _, runs in wanted.values())
             if asked == 0 and not any(task.done for task in active):
-                still += 1
-                if still > STALLED_ROUNDS:
+                idle_rounds += 1
+                if idle_rounds > STALLED_ROUNDS:
                     raise stalled(active)
             else:
-                still = 0
+                idle_rounds = 0
 
         self.log(f"{len(tasks)} points in {rounds} rounds, {self.runner.runs} runs, {self.hits} cache hits, "
                  f"{time.monotonic() - started:.0f} s")

@@ -718,6 +718,16 @@ def shifted_measurer(kit, corner, header, cell, shiftable, devices, folder, work
     return runner, measurer
 
 
+def surrogate_cells(config, kit, corner, header, arguments, folder):
+    """Each cell of a command of the surrogate with its groups, reach, fresh rows, and a runner and
+    measurer on its shiftable netlist. The caller closes the runner."""
+    for name in [arguments.cell] if arguments.cell else config["cells"]:
+        cell = load_cell(name)
+        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
+        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, folder, arguments.workers)
+        yield cell, groups, reach, rows, runner, measurer
+
+
 def selected_arcs(cell, arguments, config=None):
     """Arcs and states of a cell that the command line names. Where it names none, a configuration's
     list of fits, or every arc and state where it has no list."""
@@ -735,6 +745,17 @@ def selected_arcs(cell, arguments, config=None):
     if not chosen:
         raise ConfigError(f"{cell.name} has no arc {arguments.arc or ''} with a state {arguments.state or ''}")
     return chosen
+
+
+def fitted_states(cell, arguments, config, header, rows):
+    """Each selected arc and state of a cell with its slew index, saved fit and fresh table."""
+    from .sampling import fresh_table, load_fit
+
+    for arc, states in selected_arcs(cell, arguments, config):
+        axes = characterise.axes(header, arc, cell)
+        for state in states:
+            fresh = {point: value for point, (value, _) in fresh_table(rows, cell.name, arc.name, state.name).items()}
+            yield arc, state, axes, load_fit(fit_path(cell.name, arc.name, state.name)), fresh
 
 
 def listed_fits(config, cell):
@@ -771,11 +792,8 @@ def fit_cells(arguments):
 
     config, run, kit, corner, header = surrogate_context(arguments)
     status = 0
-    for name in [arguments.cell] if arguments.cell else config["cells"]:
-        cell = load_cell(name)
-        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
-        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, BUILD / "fit",
-                                            arguments.workers)
+    for cell, groups, reach, rows, runner, measurer in surrogate_cells(config, kit, corner, header, arguments,
+                                                                       BUILD / "fit"):
         print(f"run {run}: fits of {cell.name}, {len(groups)} groups, sampled at "
               f"{', '.join(name for name, _ in reach.vectors())} and uniformly")
         try:
@@ -816,31 +834,23 @@ def fit_cells(arguments):
 
 def command_check_unseen(arguments):
     from .checks import unseen
-    from .sampling import SamplingError, fresh_table, load_fit
+    from .sampling import SamplingError
 
     config, run, kit, corner, header = surrogate_context(arguments)
     status = 0
-    for name in [arguments.cell] if arguments.cell else config["cells"]:
-        cell = load_cell(name)
-        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
-        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, BUILD / "checks" / "unseen",
-                                            arguments.workers)
+    for cell, groups, reach, rows, runner, measurer in surrogate_cells(config, kit, corner, header, arguments,
+                                                                       BUILD / "checks" / "unseen"):
         comparisons, runs = [], 0
         try:
-            for arc, states in selected_arcs(cell, arguments, config):
-                axes = characterise.axes(header, arc, cell)
-                for state in states:
-                    fit = load_fit(fit_path(cell.name, arc.name, state.name))
-                    fresh = {point: value for point, (value, _) in
-                             fresh_table(rows, cell.name, arc.name, state.name).items()}
-                    found, used = unseen.check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh)
-                    comparisons += found
-                    runs += used
-                    worst = max(found, key=lambda comparison: comparison.error - comparison.bound)
-                    print(f"{'pass' if all(c.passed for c in found) else 'FAIL'} {cell.name} {arc.name} {state.name}: "
-                          f"{len(found)} unseen points, worst {worst.error * 1e3:.2f} ps against "
-                          f"{worst.bound * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in worst.slews)} ns "
-                          f"({worst.condition or 'uniform'}, K {worst.scale_mv:.1f} mV)")
+            for arc, state, axes, fit, fresh in fitted_states(cell, arguments, config, header, rows):
+                found, used = unseen.check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh)
+                comparisons += found
+                runs += used
+                worst = max(found, key=lambda comparison: comparison.error - comparison.bound)
+                print(f"{'pass' if all(c.passed for c in found) else 'FAIL'} {cell.name} {arc.name} {state.name}: "
+                      f"{len(found)} unseen points, worst {worst.error * 1e3:.2f} ps against "
+                      f"{worst.bound * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in worst.slews)} ns "
+                      f"({worst.condition or 'uniform'}, K {worst.scale_mv:.1f} mV)")
         except (SamplingError, unseen.UnseenError) as error:
             print(f"FAIL {cell.name}: {error}")
             status = 1
@@ -865,7 +875,7 @@ def command_replay(arguments):
 def replay_cells(arguments):
     from . import replay
     from .checks import unseen
-    from .sampling import FIT_SEED, SamplingError, covering, fresh_table, load_fit
+    from .sampling import FIT_SEED, PER_INPUT, SamplingError, covering
 
     # refuse the streams of the fit and of the gate
     if arguments.seed in (FIT_SEED, unseen.SEED):
@@ -874,27 +884,19 @@ def replay_cells(arguments):
 
     config, run, kit, corner, header = surrogate_context(arguments)
     status = 0
-    for name in [arguments.cell] if arguments.cell else config["cells"]:
-        cell = load_cell(name)
-        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
-        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, BUILD / "replay",
-                                            arguments.workers)
+    for cell, groups, reach, rows, runner, measurer in surrogate_cells(config, kit, corner, header, arguments,
+                                                                       BUILD / "replay"):
         entries = {}
         try:
-            for arc, states in selected_arcs(cell, arguments, config):
-                axes = characterise.axes(header, arc, cell)
-                for state in states:
-                    fit = load_fit(fit_path(cell.name, arc.name, state.name))
-                    fresh = {point: value for point, (value, _) in
-                             fresh_table(rows, cell.name, arc.name, state.name).items()}
-                    print(f"run {run}: {cell.name} {arc.name} {state.name} from the fit of run {fit.run}, "
-                          f"{arguments.points} points of stream {arguments.seed}")
-                    draws, shifts, shifted, unshifted, runs = unseen.measure_state(
-                        measurer, cell, arc, state, header, fit, reach, groups, axes, fresh, count=arguments.points,
-                        seed=arguments.seed)
-                    first = replay.PER_INPUT * fit.domain.dimensions + len(covering(reach, fit.axes))
-                    found = replay.replay(fit, first, draws, shifted, unshifted, shifts, header.slew_fraction)
-                    entries[f"{cell.name} {arc.name} {state.name}"] = (found, runs)
+            for arc, state, axes, fit, fresh in fitted_states(cell, arguments, config, header, rows):
+                print(f"run {run}: {cell.name} {arc.name} {state.name} from the fit of run {fit.run}, "
+                      f"{arguments.points} points of stream {arguments.seed}")
+                draws, shifts, shifted, unshifted, runs = unseen.measure_state(
+                    measurer, cell, arc, state, header, fit, reach, groups, axes, fresh, count=arguments.points,
+                    seed=arguments.seed)
+                first = PER_INPUT * fit.domain.dimensions + len(covering(reach, fit.axes))
+                found = replay.replay(fit, first, draws, shifted, unshifted, shifts, header.slew_fraction)
+                entries[f"{cell.name} {arc.name} {state.name}"] = (found, runs)
         except (SamplingError, unseen.UnseenError) as error:
             print(f"FAIL {cell.name}: {error}")
             status = 1

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .checks.unseen import judge
-from .sampling import BATCH, PER_INPUT, SamplingError
+from .sampling import BATCH, SamplingError
 from .surrogate import Fit, SurrogateError
 
 # The third Sobol stream. The first draws the fits and the second is the unseen-point gate's, so

@@ -44,7 +44,7 @@ To run the tests:
 
     build/venv/bin/python -m pytest -q tests
 
-`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and you sign off its build with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (CI budget, section sg13g2_dfrbp_1 alone). You run every other configuration outside CI and sign off its build with its own file, which gives each aged condition its own corner:
+`config/ci.toml` holds the CI sample, sg13g2_dfrbp_1 fresh, and you sign off its build with `signoff run signoff/yagelib.toml`. sg13g2_dfrbpq_2 left the sample by count, because both flops took CI past 50 minutes on two cores (CI budget, section Earlier samples). You run every other configuration outside CI and sign off its build with its own file, which gives each aged condition its own corner:
 
 | configuration | holds | sign-off |
 |---|---|---|
@@ -175,7 +175,7 @@ Every arc and state of both flops passes `yagelib check unseen`, so every librar
 
 In run 187f356-08dac12e, `yagelib check grid` found no table value past its bound at any condition, `yagelib check sta` held the series point of both flops within 0.26 ps of direct runs, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for both flops, fresh and at all five conditions. The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set and Both flops, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
 
-CI fits a fixed list of arcs and states of sg13g2_dfrbp_1, given in `config/ci.toml`, and holds each to `yagelib check unseen` (CI budget, section The surrogate's sample).
+CI fits a fixed list of arcs and states of sg13g2_dfrbp_1, given in `config/ci.toml` (recovery d1_clocked), by the same rule on its own fresh results, and holds each to `yagelib check unseen` (CI budget, sections The list of fits and Sample size).
 
 ## Checks
 
@@ -193,6 +193,6 @@ Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries wi
 
 ## Continuous integration
 
-`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, fits the arcs and states of its `fits` list on those fresh results and holds each to `yagelib check unseen`. It then runs the tests, the grid, tool and results checks, `signoff run` and both reports (`yagelib report` and `yagelib report kit`, into `build/reports`), and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails, a point of the unseen check past its bound included. The CI budget (`doc/ci_budget.rst`) keeps the measured time of each step and the count of runs that chose the list of fits.
+`bash .ci/run` performs the whole flow from a fresh clone. It installs the package into `build/venv`, characterises `config/ci.toml` afresh with one worker per core, fits the arcs and states of its `fits` list on those fresh results and holds each to `yagelib check unseen`. It then runs the tests, the grid, tool and results checks, `signoff run` and both reports (`yagelib report` and `yagelib report kit`, into `build/reports`), and prints `signoff/pending` at the end. Every step is timed, and the script exits non-zero when any step fails, a point of the unseen check past its bound included. The CI budget keeps the measured time of each step and the count of runs that chose the list of fits.
 
 CI writes no aged library. The aged builds of `config/aged.toml` and `config/surrogate.toml`, their checks, `yagelib check sta` and their sign-offs run outside CI by count, and the row `ci:reset_idle_series` of `signoff/pending` gives the count. CI runs the tests of the aged schedule, of the series check and of the ageing code.
