@@ -13,23 +13,49 @@ The sample
 (442 points), and a fixed list of fits, which holds recovery d1_clocked. CI fits it on its own
 fresh results, screening included, by the sampling rule of the full build, and holds the fit to
 ``yagelib check unseen``. A point past its bound fails CI. No aged library is written in CI. The
-run of commit FINALCOMMIT (run ``FINALRUN``) measured these times on a quiet machine, FINALMIN
-minutes in all.
+run of commit 760983e (run ``760983e-421879aa``) measured these times on a quiet machine, 32.1
+minutes in all, with SIGNOFF PASS and 16 of 16 planted faults caught.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - seconds
-FINALTABLE
+   * - install
+     - 34
+   * - characterise (442 points, 2,510 runs)
+     - 580
+   * - fit of recovery d1_clocked (208 points, 1,933 runs, screening included)
+     - 551
+   * - unseen check (16 points and their twins, 213 runs)
+     - 65
+   * - tests
+     - 312
+   * - grid check
+     - 70
+   * - tool checks
+     - 1
+   * - results check
+     - 159
+   * - pending check
+     - 0
+   * - ``signoff run``, 16 planted faults included
+     - 152
+   * - reports
+     - 2
+   * - total
+     - 1,926
 
-FINALRATE
+The fit ended at its cap of 16·d + 32 points with a leave-one-out worst of 1.31 ps, and the
+unseen check passed with 0.94 ps against 3 ps. The characterisation ran at 0.23 s of wall time a
+run on two workers and the fit at 0.29 s, with its Gaussian-process fits between batches. The
+list and its count follow.
 
 The list of fits
 ----------------
 
 The first states of recovery and removal come first in line, because they carry the absolute
-3 ps bound and the largest samples. Each was counted before it joined, from a fit by the rule of
+3 ps bound and the largest samples. Each was counted from a fit by the rule of
 the full build on CI's own sample (run ``0403bbe-cf71ffa9``) and the unseen runs of the same
 arc and state in run ``94faebd-aa656da5``. The runs count screening and the nominal runs.
 
@@ -50,7 +76,8 @@ arc and state in run ``94faebd-aa656da5``. The runs count screening and the nomi
      - 490
 
 The plan took each state's fit runs and about 200 unseen runs at the rate of the fit step of run
-``44e72af-cf71ffa9`` (2,489 runs in 680 s on two workers, 0.27 s a run), beside the 1,445 s of
+``44e72af-cf71ffa9``, which fitted both states with the trial cap of the section Sample size
+(2,489 runs in 680 s on two workers, 0.27 s a run), beside the 1,445 s of
 that run's other steps, so both states were planned at about 42 minutes. The run of commit b1c4be6
 (run ``b1c4be6-cf71ffa9``) then measured CI with both on a quiet machine.
 
@@ -85,13 +112,15 @@ that run's other steps, so both states were planned at about 42 minutes. The run
      - 2,794
 
 That is 46.6 minutes, within the plan, but the fits ran at 0.34 s a run with their Gaussian-process
-fits between batches, not 0.27 s. Recovery and removal passed with 0.94 and 1.15 ps against
-3 ps. The characterisation of run ``f12c2d5-717acd21`` took 1,162 s for the same 2,510 runs, and
-the plan must allow for an hour 40% slower than the one measured. At 40% more, CI with both states
-would take about 65 minutes, past the 60 minute limit, and with recovery alone about 51 minutes.
-The list therefore holds recovery d1_clocked, and removal d1_clocked stays out by count under
-``ci:reset_idle_series`` with the other eight arcs and states. If CI passes 50 minutes again on a
-quiet machine, no bound is eased, and the list is counted again.
+fits between batches, not 0.27 s. Recovery and removal passed with 0.94 and 1.15 ps against 3 ps.
+The time of a run moves from one machine and hour to the next, and the characterisation of run
+``f12c2d5-717acd21`` took 1,162 s for the same 2,510 runs, twice the 591 s here. At 40% more than
+measured, CI with both states would take about 65 minutes, past the 60 minute limit, and with
+recovery alone about 45 minutes from the 32.1 minutes of run ``760983e-421879aa``. The list
+therefore holds recovery d1_clocked, and removal d1_clocked stays out by count under
+``ci:reset_idle_series`` with the other eight arcs and states. On a machine as slow as that of run
+``f12c2d5-717acd21``, CI with recovery alone would take about an hour. If CI passes 50 minutes
+again on a quiet machine, the list is counted again, and no bound is eased.
 
 Sample size
 -----------
@@ -206,30 +235,33 @@ whole fit, and the table says none where a state has no fit of that size.
 
 The errors on the third stream fall within two thirds of the bound from the third batch after the
 first sample on (119 points for recovery, 111 for removal), while the leave-one-out errors stay
-above the bound up to 159 points for recovery and 127 for removal. A cap of the first sample and
-three batches was tried in a full build of sg13g2_dfrbp_1 (run ``94faebd-aa656da5``). Every arc
-and state passed ``yagelib check unseen``, with recovery at 1.96 ps and removal d1_quiet at
-2.66 ps against 3 ps, and ``yagelib check grid`` found no table past its bound. ``yagelib check
-direct`` then found recovery 3.45 ps and removal 6.02 ps off the directly measured
-reset_idle_100mv library, and removal 3.21 ps off reset_idle_69mv, all at a related slew of
-0.26748 ns and constrained slews of 1.8852 ns and more. That is where the largest leave-one-out
-error of the recovery fit at 119 points lay (4.72 ps at 1.8852 and 0.26748 ns). The cap therefore
-stays at 16·d + 32, which the leave-one-out errors support and the third stream does not refute,
-and CI fits the list by that rule. The third stream alone would have chosen a cap that the
-directly measured libraries refuse, so the leave-one-out error must agree before a cap is cut.
+within the bound only from 167 points on for recovery and from 135 for removal. A cap of the first
+sample and three batches was tried in a full build of sg13g2_dfrbp_1 (run ``94faebd-aa656da5``).
+Every arc and state passed ``yagelib check unseen``, with recovery at 1.96 ps and removal d1_quiet
+at 2.66 ps against 3 ps, and ``yagelib check grid`` found no table past its bound. ``yagelib check
+direct`` then found recovery 3.45 ps and removal 6.02 ps off the directly measured reset_idle_100mv
+library, and removal 3.21 ps off reset_idle_69mv, all at a related slew of 0.26748 ns and
+constrained slews of 1.8852 ns and more. That is where the largest leave-one-out error of the
+recovery fit at 119 points lay (4.72 ps at 1.8852 and 0.26748 ns, located in the replayed fit by a
+short script outside the tree). The cap therefore stays at 16·d + 32, where the leave-one-out
+errors (1.33 and 1.75 ps) and the errors on the third stream (1.78 and 0.57 ps) of recovery and
+removal all lie within the bound, and CI fits the list by that rule. The third stream alone would
+have chosen a cap that the directly measured libraries refuse, so the leave-one-out error must
+agree before a cap is cut.
 
 Tests
 -----
 
-The tests took 577 s of the 2384 s of run ``f12c2d5-717acd21``. Most of their ngspice runs that
-the characterisation does not make are the half-step tests, whose first search at each point
-started from the arc's own bracket and repeated the search that the characterisation or the full
-build had made. Each first search now starts from a bracket around the value of the committed
-fresh library (``libs/yagelib_tt_1p20V_25C_fresh.lib``), which widens and falls back to the
-arc's own bracket where it misses, so no value hangs on it. On a cold cache and two cores each,
-run side by side, the two half-step files took 513 runs and 221 s before and 388 runs and 168 s
-after, all 39 tests passing. The half-step searches themselves, the hand checks, the shift
-source test and the scan path test run points that no other step runs, so they were kept.
+The tests took 577 s of the 2384 s of run ``f12c2d5-717acd21``. On commit 0403bbe, after its own
+characterisation and while its fits ran on six other cores, the whole suite took 300 s on two
+cores, and the two half-step files took 184 s of it. Their first search at each point started from
+the arc's own bracket and repeated the search that the characterisation or the full build had made.
+Each first search now starts from a bracket around the value of the committed fresh library
+(``libs/yagelib_tt_1p20V_25C_fresh.lib``), which widens and falls back to the arc's own bracket
+where it misses, so no value hangs on it. On a cold cache and two cores each, run side by side, the
+two half-step files took 513 runs and 221 s on commit efcedef and 388 runs and 168 s on commit
+b087d0c, all 39 tests passing. The half-step searches themselves, the hand checks, the shift source
+test and the scan path test run points that no other step runs, so they were kept.
 
 Earlier samples
 ---------------

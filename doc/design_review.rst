@@ -795,7 +795,7 @@ of ``signoff/pending`` that holds it.
      - Only the arcs and states whose counted runs fit join the list, and the rest stay out by
        count under ``ci:reset_idle_series``. The runs are cut by the sample size of row 29.
      - The CI budget (section The list of fits) with the counted list, and the clean-clone CI
-       runs ``b1c4be6-cf71ffa9`` (both first states) and ``FINALRUN`` (recovery d1_clocked)
+       runs ``b1c4be6-cf71ffa9`` (both first states) and ``760983e-421879aa`` (recovery d1_clocked)
    * - 29
      - Choosing the smallest sample whose fits still hold the gate's seed-2 points tunes the
        sample on the gate's own points, so the gate passes by construction.
@@ -820,3 +820,39 @@ of ``signoff/pending`` that holds it.
      - Each cell takes the delay template that the kit's own arcs of that cell name, and
        ``max_capacitance`` at its own largest load.
      - Not built. It comes with the delay arcs under ``arc:delay``.
+
+Probes of the scheduler and the header
+--------------------------------------
+
+A seeded probe changed one line of the product at a time on copies of the project and ran the
+tests. Two changes survived every test. Each now fails a test, and both patches are
+``[[fault]]`` entries of ``signoff/yagelib.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P19
+     - ``Task.done`` was made never true for a task without an error. ``Characteriser.run``
+       then looped at full load without starting ngspice, and pytest, which has no time limit,
+       hung until CI's own limit ended it, so the failed check reported nothing.
+     - high
+     - A round that asks for no run and finishes no task is counted, and the third such round in
+       a row fails the run with a ``StallError`` that names every cell, arc and state still
+       waiting. The limit is a count of rounds, not a time.
+     - ``tests/test_stall.py`` (a stall at the limit passes, one round past it fails, a failed
+       task counts as progress), with the patch ``task_never_done.patch``
+   * - P20
+     - ``kit.py`` read the nominal voltage into ``nom_process``, so every written Liberty said
+       ``nom_process : 1.2`` where the kit says 1, and no test noticed.
+     - medium
+     - A test reads the kit's header and a written header line by line, without the package's
+       reader, and holds every fact that the writer repeats (units, thresholds, nominal values,
+       operating conditions) to the kit's.
+     - ``tests/test_header.py`` (the written header, two swapped facts of three kinds, a
+       missing fact), with the patch ``nom_process_voltage.patch``
