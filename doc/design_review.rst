@@ -789,8 +789,10 @@ of ``signoff/pending`` that holds it.
      - Not built. The timed paths need the delay arcs and stand with them under ``arc:delay``.
        Their check and its test of a report without an endpoint come with them.
    * - 28
-     - The fixed list of fits does not fit CI. 41.4 minutes of CI, 3,541 fit runs and about
-       400 unseen runs at 0.45 s a run give about 70 minutes.
+     - The fixed list of fits does not fit CI. The plan counted CI at 41.4 minutes (run
+       ``f12c2d5-717acd21`` took 39.7), the fits of the first states of recovery and removal
+       took 3,541 runs in run ``3077083-aa656da5`` and their unseen points about 400, so at
+       0.45 s a run CI came to about 70 minutes.
      - medium
      - Only the arcs and states whose counted runs fit join the list, and the rest stay out by
        count under ``ci:reset_idle_series``. The runs are cut by the sample size of row 29.
