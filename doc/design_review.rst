@@ -823,12 +823,13 @@ of ``signoff/pending`` that holds it.
        ``max_capacitance`` at its own largest load.
      - Not built. It comes with the delay arcs under ``arc:delay``.
 
-Probes of the scheduler and the header
---------------------------------------
+Probes of the scheduler, the header and the fit
+-----------------------------------------------
 
 A seeded probe changed one line of the product at a time on copies of the project and ran the
-tests. Two changes survived every test. Each now fails a test, and both patches are
-``[[fault]]`` entries of ``signoff/yagelib.toml``.
+tests. Two changes survived every test (P19 and P20). Each now fails a test, and both patches
+are ``[[fault]]`` entries of ``signoff/yagelib.toml``. P21 came from a CI run that failed on
+a host with more cores.
 
 .. list-table::
    :header-rows: 1
@@ -858,3 +859,16 @@ tests. Two changes survived every test. Each now fails a test, and both patches 
        operating conditions) to the kit's.
      - ``tests/test_header.py`` (the written header, two swapped facts of three kinds, a
        missing fact), with the patch ``nom_process_voltage.patch``
+   * - P21
+     - CI on an eight-core host failed
+       ``test_later_state_on_a_rough_base_stops_at_its_first_sample``. The test fits a rough
+       arc directly, without the command's one-thread limit, and from about 128 points BLAS
+       splits its sums over the host's threads. The base fit's noise then landed on its upper
+       bound, and the later state could no longer stop at its first sample.
+     - medium
+     - ``Fit`` and ``next_batch`` hold their linear algebra to one thread themselves, so a fit
+       no longer depends on the caller or the core count. The test still fails under an older
+       OpenBLAS kernel (``OPENBLAS_CORETYPE=Prescott``), because the rough base's optimum also
+       depends on the kernel's rounding. That case is kept as it is.
+     - ``tests/test_surrogate.py`` (a fit under four threads of the caller runs on one, and a
+       128-point fit is the same under eight threads and one)

@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 from sklearn.gaussian_process import GaussianProcessRegressor
 
-from yagelib.surrogate import Domain, Fit, SurrogateError, finished, next_batch, screen, sobol_points
+from threadpoolctl import threadpool_limits
+
+from yagelib.surrogate import THREADS, Domain, Fit, SurrogateError, finished, next_batch, one_thread, screen, sobol_points
 
 INDEX = (0.0186, 0.51636, 1.263, 2.5074)
 GROUPS = ["clock", "reset"]
@@ -231,6 +233,29 @@ def test_fit_is_repeatable(domain, fit):
     print(f"kernel {fit.kernel}")
     for first, second in zip(fit.predict(probe), again.predict(probe)):
         np.testing.assert_array_equal(first, second)
+
+
+def test_fit_holds_one_thread_whatever_the_caller_sets():
+    seen = one_thread(lambda: [library["num_threads"] for library in THREADS.info()])
+    with threadpool_limits(limits=4):
+        outside = [library["num_threads"] for library in THREADS.info()]
+        inside = seen()
+    print(f"threads outside {outside}, inside a fit {inside}")
+    assert inside and set(inside) == {1}
+
+
+def test_rough_fit_is_the_same_on_more_threads(domain):
+    # From about 128 points BLAS splits the sums over threads, and a fit of this arc under eight
+    # threads took hyperparameters 1e-5 off those under one, before a fit held its own thread.
+    raws = sobol_points(domain, 128, 1)
+    values = [arc(raw) + 0.4 * math.sin(raw[2]) for raw in raws]
+    fits = []
+    for threads in (8, 1):
+        with threadpool_limits(limits=threads):
+            fits.append(Fit(domain, raws, values))
+    print(f"theta {fits[0].theta} and {fits[1].theta}")
+    assert fits[0].theta == fits[1].theta
+    np.testing.assert_array_equal(fits[0].loo_errors(), fits[1].loo_errors())
 
 
 def test_fit_predicts_the_second_stream(domain, fit):

@@ -1,5 +1,6 @@
 # Surrogate fit
 
+import functools
 import math
 import warnings
 
@@ -9,6 +10,7 @@ from scipy.stats import qmc
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+from threadpoolctl import ThreadpoolController
 
 SHIFT_MAX_MV = 100.0
 INERT_PS = 0.3
@@ -16,6 +18,19 @@ INERT_PS = 0.3
 RESTARTS = 2
 # Candidates this close to a training point in the unit cube count as the same point.
 SAME_POINT = 1e-12
+# The linear algebra libraries that numpy, scipy and scikit-learn loaded, read once at import.
+THREADS = ThreadpoolController()
+
+
+def one_thread(function):
+    """function with its linear algebra held to one thread. Sums split over threads round in
+    another order, and a rough arc's hyperparameters can then land on another optimum, so a fit
+    must not hang on the host's core count. The cores belong to the ngspice workers as well."""
+    @functools.wraps(function)
+    def held(*args, **options):
+        with THREADS.limit(limits=1):
+            return function(*args, **options)
+    return held
 
 
 class SurrogateError(Exception):
@@ -112,6 +127,7 @@ def _units(domain, raws):
 class Fit:
     """Gaussian-process fit of one arc and state, in ps over the unit cube."""
 
+    @one_thread
     def __init__(self, domain, raws, values_ps):
         self.domain = domain
         self.units = _units(domain, raws)
@@ -140,6 +156,7 @@ class Fit:
                 warnings.warn_explicit(warning.message, warning.category, warning.filename, warning.lineno)
 
     @classmethod
+    @one_thread
     def held(cls, domain, raws, values_ps, theta):
         """A fit whose kernel is given by its log hyperparameters, as a saved fit holds them, and
         not optimised again, so that it predicts exactly as the fit that was saved."""
@@ -170,11 +187,13 @@ class Fit:
         """Log hyperparameters of the fitted kernel."""
         return [float(value) for value in self.model.kernel_.theta]
 
+    @one_thread
     def predict(self, raws):
         """Mean and standard deviation in ps at each raw input."""
         mean, deviation = self.model.predict(_units(self.domain, raws), return_std=True)
         return np.asarray(mean, dtype=float), np.asarray(deviation, dtype=float)
 
+    @one_thread
     def loo_errors(self):
         """Leave-one-out error in ps (value less prediction) of every training point, with the fit held."""
         # The mean removed by normalize_y stays that of the whole set, and its scale cancels.
@@ -187,6 +206,7 @@ class Fit:
         return float(np.max(np.abs(self.loo_errors())))
 
 
+@one_thread
 def next_batch(fit, candidates, size=8):
     """Raw candidates of largest predictive deviation, each choice conditioning the next."""
     if size < 1:
