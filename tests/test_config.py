@@ -3,6 +3,7 @@
 import pytest
 
 from yagelib.cli import ConfigError, load_config
+from yagelib.surrogate_flow import FlowError
 
 AGEING = "config/ageing.toml"
 
@@ -52,12 +53,10 @@ def test_committed_configurations_load(name):
 
 # fixed list of fits
 def selection(config, arc=None, state=None):
-    from argparse import Namespace
-
     from yagelib.cells import load_cell
-    from yagelib.cli import selected_arcs
+    from yagelib.surrogate_flow import Selection, selected_arcs
 
-    chosen = selected_arcs(load_cell("sg13g2_dfrbp_1"), Namespace(arc=arc, state=state), config)
+    chosen = selected_arcs(load_cell("sg13g2_dfrbp_1"), Selection(arc=arc, state=state), config)
     return [(arc.name, state.name) for arc, states in chosen for state in states]
 
 
@@ -83,5 +82,5 @@ def test_named_state_overrides_the_list():
 ])
 def test_garbled_list_of_fits_fails(fits, message):
     print(f"selecting from the list {fits!r}")
-    with pytest.raises(ConfigError, match=message):
+    with pytest.raises(FlowError, match=message):
         selection({"fits": fits})

@@ -393,3 +393,70 @@ def test_direction_of_a_check_missing_at_one_condition():
     comparison = sta.Comparison("u1", "RESET_B", "recovery", [0.5, None, 0.49], [0.5, 0.495, 0.49], ["b: 0 slacks"])
 
     assert comparison.direction() == "not reported at every condition"
+
+
+# cells whose direct steps lie within the gates' bound
+SMALL = ("u2", "RESET_B", "recovery")
+
+
+def walk_of(start, steps):
+    values = [start]
+    for step in steps:
+        values.append(values[-1] + step)
+    return values
+
+
+@pytest.mark.parametrize("step, directed", [(0.00301, True), (0.00299, False), (-0.00301, True)],
+                         ids=["just_past", "just_under", "falling_just_past"])
+def test_cell_is_directed_by_recovery_steps_past_the_bound(step, directed):
+    direct = direct_walk(walk_of(0.13, [0.0035, step, 0.0034]))
+
+    found = sta.directed_cells(WALK, direct)
+
+    print(f"middle step {step * 1e3:+.2f} ps: directed {sorted(found)}")
+    assert found == ({"u1"} if directed else set())
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cell_with_one_small_recovery_is_not_directed_in_any_order(order):
+    keys = [("u1", "RESET_B", "recovery"), ("u1", "SET_B", "recovery")]
+    walks = [walk_of(0.13, [0.0035, 0.0034, 0.0036]), walk_of(0.20, [0.0011, 0.0012, 0.0010])]
+    if order:
+        walks.reverse()
+    direct = {name: {key: walk[index] for key, walk in zip(keys, walks)} for index, name in enumerate(WALK)}
+
+    assert sta.directed_cells(WALK, direct) == set()
+
+
+@pytest.mark.parametrize("kind, start, offset, passes", [
+    ("recovery", 0.13, 0.0029, True), ("recovery", 0.13, 0.0031, False), ("recovery", 0.13, -0.0031, False),
+    ("clock_high", 0.14, 0.0069, True), ("clock_high", 0.14, 0.0071, False),
+    ("clock_low", 0.02, 0.0019, True), ("clock_low", 0.02, 0.0021, False)],
+    ids=["recovery_inside", "recovery_just_past", "recovery_just_past_below", "pulse_share_inside",
+         "pulse_share_just_past", "pulse_floor_inside", "pulse_floor_just_past"])
+def test_undirected_cell_is_held_within_the_gates_bound(kind, start, offset, passes):
+    recovery = walk_of(0.13, [0.0011, 0.0012, 0.0010])
+    other = walk_of(start, [0.0005, 0.0004, 0.0006])
+    key = ("u2", "CLK" if kind != "recovery" else "RESET_B", kind)
+    direct = {name: {SMALL: recovery[index], key: other[index]} for index, name in enumerate(WALK)}
+    written = {name: dict(values) for name, values in direct.items()}
+    written["b"][key] += offset
+
+    result, problems = sta.series_point(WALK, written, direct)
+
+    print(f"{kind} written {offset * 1e3:+.2f} ps off: allowed {result[key][0] * 1e3:.2f} ps, {problems}")
+    assert (not problems) == passes
+    assert all("gates' bound" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("undirected, fails", [((), True), ((CELL,), False)])
+def test_undirected_slack_need_not_fall(undirected, fails):
+    slacks = [1.367, 1.37, 1.364]
+    expected = {name: values_for("recovery", _value("recovery", value)) for name, value in zip(SERIES, slacks)}
+    found = {name: [slack("recovery", value)] for name, value in zip(SERIES, slacks)}
+
+    comparison = sta.judge(SERIES, found, expected, undirected)[0]
+
+    print(f"undirected {undirected}: {comparison.direction()}, required {comparison.required}, {comparison.problems}")
+    assert bool(comparison.problems) == fails
+    assert comparison.required == (not undirected)

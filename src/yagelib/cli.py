@@ -19,6 +19,7 @@ from .stress import StressError
 from .report import ReportError
 from .kit import CORNERS, KitError, cell_area, find_kit, ngspice_version, read_header
 from .peer import PeerError
+from .surrogate_flow import FlowError
 
 BUILD = Path("build")
 AGEING = "config/ageing.toml"
@@ -241,58 +242,13 @@ def command_write(arguments):
     for condition in config["conditions"]:
         leave_out = ()
         if condition != "fresh" and config.get("surrogate"):
-            leave_out = predict_condition(config, run_identifier(config_hash), kit, corner, header, cells, condition)
+            from . import surrogate_flow
+
+            context = surrogate_flow.Context(config, run_identifier(config_hash), kit, corner, header,
+                                             ageing_conditions(config), BUILD)
+            leave_out = surrogate_flow.predict_condition(context, cells, condition)
         status |= write_libraries(config, kit, header, cells, leave_out=leave_out, condition=condition)
     return status
-
-
-def predict_condition(config, run, kit, corner, header, cells, condition):
-    """Save the results of an aged condition as the surrogate predicts them, and return the arcs
-    that yagelib check unseen left out."""
-    from .predicted import PredictionError, condition_rows, meets_of
-    from .sampling import SamplingError, load_fit
-    from . import stress
-    from .reach import Reach, ReachError
-
-    try:
-        fresh = json.loads(results_path(corner, "fresh").read_text())
-        fresh_rows = fresh["points"]
-    except (OSError, ValueError, KeyError) as error:
-        raise ConfigError(f"cannot read the fresh results: {error}") from None
-    fits, shifts, leave_out, fit_runs = {}, {}, set(), set()
-    try:
-        for cell in cells:
-            source = BUILD / "results" / f"unseen_{cell.name}.json"
-            try:
-                unseen = json.loads(source.read_text())
-                leave_out |= {tuple(entry.split()) for entry in unseen["left_out"]}
-                checked = {(entry["arc"], entry["state"]) for entry in unseen["comparisons"]}
-            except (OSError, ValueError, KeyError, TypeError) as error:
-                raise ConfigError(f"cannot read {source}, so the fits of {cell.name} are not checked: {error}") from None
-            for arc in arcmodule.cell_arcs(cell):
-                if (cell.name, arc.name) in leave_out:
-                    continue
-                for state in arc.states:
-                    if (arc.name, state.name) not in checked:
-                        raise ConfigError(f"{source} holds no unseen point of {cell.name} {arc.name} {state.name}")
-                    fit = load_fit(fit_path(cell.name, arc.name, state.name))
-                    fits[(cell.name, arc.name, state.name)] = fit
-                    fit_runs.add(fit.run)
-            netlist_path = netlist.write_fresh(kit, cell.name, corner, BUILD)
-            states, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, netlist_path,
-                                            corner.section, temperature=header.temperature, vdd=header.voltage)
-            shifts[cell.name] = Reach(cell, states, groups, ageing_conditions(config)).condition_shifts(condition)
-        rows = condition_rows(fits, fresh_rows, shifts, header.slew_fraction, condition)
-    except (SamplingError, PredictionError, ReachError) as error:
-        raise ConfigError(f"{condition}: {error}") from None
-    for (cell_name, arc_name), slews in sorted(meets_of(rows, fresh_rows).items()):
-        print(f"{condition}: {cell_name} {arc_name} meets its ramp at {', '.join(f'{slew:g}' for slew in slews)} ns")
-    characterise.save({"run": run, "corner": corner.name, "condition": condition, "surrogate": sorted(fit_runs),
-                       "fresh": fresh["run"], "shifts_mv": shifts, "left_out": sorted(" ".join(key) for key in leave_out),
-                       "points": rows}, results_path(corner, condition))
-    for cell_name, arc_name in sorted(leave_out):
-        print(f"{condition}: {cell_name} {arc_name} left out, because yagelib check unseen found it past its bound")
-    return leave_out
 
 
 def command_check_results(arguments):
@@ -447,19 +403,28 @@ def command_check_sta(arguments):
                 raise CheckError(f"cannot read {source}: {error}") from None
             values[name] = sta.direct_values(rows, pins)
             slacks[name], _ = sta.run(library_path(corner, name), BUILD / "checks" / "sta" / name)
-        comparisons = sta.judge(walked, slacks, values)
-        point, point_problems = {}, []
+        point, point_problems, undirected, direct = {}, [], set(), {}
         if config.get("surrogate"):
             direct = series_direct(config, corner, cells, pins, walked, arguments.workers)
             point, point_problems = sta.series_point(walked, values, direct)
+            undirected = {cell.name for cell in cells} - sta.directed_cells(walked, direct)
+        comparisons = sta.judge(walked, slacks, values, undirected)
     except CheckError as error:
         print(f"FAIL {error}")
         return 1
 
     # written values of the surrogate at the design's slews against direct runs
+    for name in sorted(undirected):
+        recovery = [key for key in direct[walked[0]] if key[0] == name and key[2] == "recovery"]
+        for key in recovery:
+            found = sta.steps(walked, direct, key) or []
+            print(f"{name}/{key[1]} recovery moves by {', '.join(f'{step * 1e3:.2f}' for step in found)} ps along "
+                  f"the series, not more than {sta.RECOVERY_BOUND * 1e3:.0f} ps at every step, so the written values "
+                  "of the cell are held within the gates' bound and its direction is not required")
     for (cell, pin, kind), (tolerance, largest) in sorted(point.items()):
+        rule = "the gates' bound" if cell in undirected else "half the smallest step"
         print(f"{cell}/{pin} {kind}: written within {largest * 1e3:.2f} ps of direct runs at every condition, "
-              f"against half the smallest step, {tolerance * 1e3:.2f} ps")
+              f"against {rule}, {tolerance * 1e3:.2f} ps")
     for problem in point_problems:
         print(f"FAIL {problem}")
 
@@ -469,7 +434,8 @@ def command_check_sta(arguments):
     for comparison in comparisons:
         text = " ".join("-" if slack is None else f"{slack * 1e3:.2f}" for slack in comparison.slacks)
         verdict = "FAIL" if comparison.problems else "pass"
-        print(f"{verdict} {comparison.instance}/{comparison.pin} {comparison.kind}: {text}, {comparison.direction()}"
+        direction = comparison.direction() + ("" if comparison.required else ", not required")
+        print(f"{verdict} {comparison.instance}/{comparison.pin} {comparison.kind}: {text}, {direction}"
               + (f"; {'; '.join(comparison.problems)}" if comparison.problems else ""))
         failures += bool(comparison.problems)
     failures += len(point_problems)
@@ -480,8 +446,10 @@ def command_check_sta(arguments):
          "libraries": {library_path(corner, name).as_posix(): file_digest(library_path(corner, name))
                        for name in walked},
          "checks": [{"instance": c.instance, "pin": c.pin, "kind": c.kind, "slacks": c.slacks, "expected": c.expected,
-                     "direction": c.direction(), "problems": c.problems} for c in comparisons],
-         "series_point": [{"check": "/".join(key), "tolerance": tolerance, "largest": largest}
+                     "direction": c.direction(), "required": c.required, "problems": c.problems} for c in comparisons],
+         "series_point": [{"check": "/".join(key), "tolerance": tolerance, "largest": largest,
+                           "rule": "bound" if key[0] in undirected else "half step",
+                           "direct_steps": sta.steps(walked, direct, key)}
                           for key, (tolerance, largest) in sorted(point.items())],
          "series_point_problems": point_problems}, indent=1))
     return 1 if failures else 0
@@ -678,247 +646,56 @@ def aged_signoff(corner, config, path):
     return f"`signoff run signoff/{name}.toml` read these libraries and gave the verdict {verdict}."
 
 
-def surrogate_inputs(config, kit, corner, header, cell):
-    """The shiftable netlist of a cell, its groups as {name: devices}, the reach of the configured
-    conditions and the fresh result rows."""
-    from . import stress
-    from .ageing import write_shiftable
-    from .reach import Reach, ReachError
-
-    try:
-        rows = json.loads(results_path(corner, "fresh").read_text())["points"]
-    except (OSError, ValueError, KeyError) as error:
-        raise ConfigError(f"cannot read the fresh results: {error}") from None
-    fresh_netlist = netlist.write_fresh(kit, cell.name, corner, BUILD)
-    states, groups = stress.analyse(kit, BUILD / "stress" / "runs" / cell.name, cell, fresh_netlist, corner.section,
-                                    temperature=header.temperature, vdd=header.voltage)
-    devices = [device for group in groups for device in group.devices]
-    shiftable = write_shiftable(kit, cell.name, corner, BUILD, fresh_netlist, devices)
-    try:
-        reach = Reach(cell, states, groups, ageing_conditions(config))
-    except ReachError as error:
-        raise ConfigError(str(error)) from None
-    return shiftable, devices, {group.name: group.devices for group in groups}, reach, rows
-
-
 def surrogate_context(arguments):
-    """Configuration, run, kit, corner and header of a command of the surrogate."""
+    """The context of a command of the surrogate."""
+    from .surrogate_flow import Context
+
     config, config_hash = load_config(arguments.config)
     kit = find_kit()
     corner = CORNERS[config["corner"]]
-    return config, run_identifier(config_hash), kit, corner, read_header(kit.liberty(corner))
+    return Context(config, run_identifier(config_hash), kit, corner, read_header(kit.liberty(corner)),
+                   ageing_conditions(config), BUILD)
 
 
-def shifted_measurer(kit, corner, header, cell, shiftable, devices, folder, workers):
-    """A runner and a measurer on a cell's shiftable netlist, which set every shift source."""
-    runner = spice.Runner(kit, folder, workers)
-    measurer = characterise.Characteriser(kit, corner, header, runner, spice.Cache(BUILD / "cache"),
-                                          {cell.name: shiftable}, log=lambda message: None,
-                                          shiftable={cell.name: devices})
-    return runner, measurer
+def selection(arguments):
+    from .surrogate_flow import Selection
 
-
-def surrogate_cells(config, kit, corner, header, arguments, folder):
-    """Each cell of a command of the surrogate with its groups, reach, fresh rows, and a runner and
-    measurer on its shiftable netlist. The caller closes the runner."""
-    for name in [arguments.cell] if arguments.cell else config["cells"]:
-        cell = load_cell(name)
-        shiftable, devices, groups, reach, rows = surrogate_inputs(config, kit, corner, header, cell)
-        runner, measurer = shifted_measurer(kit, corner, header, cell, shiftable, devices, folder, arguments.workers)
-        yield cell, groups, reach, rows, runner, measurer
-
-
-def selected_arcs(cell, arguments, config=None):
-    """Arcs and states of a cell that the command line names. Where it names none, a configuration's
-    list of fits, or every arc and state where it has no list."""
-    listed = None
-    if config is not None and "fits" in config and not (arguments.arc or arguments.state):
-        listed = listed_fits(config, cell)
-    chosen = []
-    for arc in arcmodule.cell_arcs(cell):
-        if arguments.arc and arc.name != arguments.arc:
-            continue
-        states = [state for state in arc.states if (not arguments.state or state.name == arguments.state)
-                  and (listed is None or (arc.name, state.name) in listed)]
-        if states:
-            chosen.append((arc, states))
-    if not chosen:
-        raise ConfigError(f"{cell.name} has no arc {arguments.arc or ''} with a state {arguments.state or ''}")
-    return chosen
-
-
-def fitted_states(cell, arguments, config, header, rows):
-    """Each selected arc and state of a cell with its slew index, saved fit and fresh table."""
-    from .sampling import fresh_table, load_fit
-
-    for arc, states in selected_arcs(cell, arguments, config):
-        axes = characterise.axes(header, arc, cell)
-        for state in states:
-            fresh = {point: value for point, (value, _) in fresh_table(rows, cell.name, arc.name, state.name).items()}
-            yield arc, state, axes, load_fit(fit_path(cell.name, arc.name, state.name)), fresh
-
-
-def listed_fits(config, cell):
-    """(arc, state) pairs of a configuration's fixed list of fits, each an arc and state of the cell."""
-    entries = config["fits"]
-    known = {(arc.name, state.name) for arc in arcmodule.cell_arcs(cell) for state in arc.states}
-    if not isinstance(entries, list) or not entries:
-        raise ConfigError("fits must list at least one arc and state")
-    listed = []
-    for entry in entries:
-        if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(name, str) for name in entry)):
-            raise ConfigError(f"fits: {entry!r} is not an [arc, state] pair")
-        if tuple(entry) not in known:
-            raise ConfigError(f"fits: {cell.name} has no arc {entry[0]} with a state {entry[1]}")
-        listed.append(tuple(entry))
-    return listed
-
-
-def fit_path(cell, arc, state):
-    return BUILD / "fits" / f"{cell}_{arc}_{state}.json"
+    return Selection(arguments.cell, arguments.arc, arguments.state)
 
 
 def command_fit(arguments):
-    from threadpoolctl import threadpool_limits
+    from . import surrogate_flow
 
-    # Keep the fits to one thread, because the cores belong to the ngspice workers
-    with threadpool_limits(limits=1):
-        return fit_cells(arguments)
-
-
-def fit_cells(arguments):
-    from .sampling import SamplingError, fit_arc, fresh_table, load_fit, screen_arc, fit_axes, Sampler
-    from .surrogate import SurrogateError
-
-    config, run, kit, corner, header = surrogate_context(arguments)
-    status = 0
-    for cell, groups, reach, rows, runner, measurer in surrogate_cells(config, kit, corner, header, arguments,
-                                                                       BUILD / "fit"):
-        print(f"run {run}: fits of {cell.name}, {len(groups)} groups, sampled at "
-              f"{', '.join(name for name, _ in reach.vectors())} and uniformly")
-        try:
-            for arc, states in selected_arcs(cell, arguments, config):
-                # screen once for every state of the arc
-                first = fresh_table(rows, cell.name, arc.name, arc.states[0].name)
-                sampler = Sampler(measurer, cell, arc, arc.states[0], header, groups)
-                screening = screen_arc(sampler, fit_axes(arc.kind, first), first)
-                screen_runs = sampler.runs
-
-                # later states start from the first state's fit, its saved one where it is not refitted
-                base = None
-                if arc.states[0] not in states:
-                    base = load_fit(fit_path(cell.name, arc.name, arc.states[0].name))
-                for state in states:
-                    fresh = fresh_table(rows, cell.name, arc.name, state.name)
-                    result = fit_arc(measurer, cell, arc, state, header, fresh, groups, reach, screening=screening,
-                                     base=base)
-                    if state is arc.states[0]:
-                        result.runs += screen_runs
-                        base = result
-                    met = result.loo_worst_ps < result.bound_ps / 3
-                    print(f"{cell.name} {arc.name} {state.name}: {len(result.kept)} groups kept of {len(groups)}, "
-                          f"{len(result.samples)} fit points ({result.edge_limited} limited by their edges), "
-                          f"{result.runs} runs, leave-one-out worst {result.loo_worst_ps:.2f} ps "
-                          f"{'under' if met else 'not under'} the stop rule of {result.bound_ps / 3:.2f} ps")
-                    path = fit_path(cell.name, arc.name, state.name)
-                    path.parent.mkdir(parents=True, exist_ok=True)
-                    path.write_text(json.dumps(result.record(run), indent=1))
-        except (SamplingError, SurrogateError) as error:
-            print(f"FAIL {error}")
-            status = 1
-        finally:
-            print(f"{cell.name}: {runner.runs} ngspice runs, {measurer.hits} answered from the cache")
-            runner.close()
-    return status
+    return surrogate_flow.fit(surrogate_context(arguments), selection(arguments), arguments.workers)
 
 
 def command_check_unseen(arguments):
-    from .checks import unseen
-    from .sampling import SamplingError
+    from . import surrogate_flow
 
-    config, run, kit, corner, header = surrogate_context(arguments)
-    status = 0
-    for cell, groups, reach, rows, runner, measurer in surrogate_cells(config, kit, corner, header, arguments,
-                                                                       BUILD / "checks" / "unseen"):
-        comparisons, runs = [], 0
-        try:
-            for arc, state, axes, fit, fresh in fitted_states(cell, arguments, config, header, rows):
-                found, used = unseen.check_state(measurer, cell, arc, state, header, fit, reach, groups, axes, fresh)
-                comparisons += found
-                runs += used
-                worst = max(found, key=lambda comparison: comparison.error - comparison.bound)
-                print(f"{'pass' if all(c.passed for c in found) else 'FAIL'} {cell.name} {arc.name} {state.name}: "
-                      f"{len(found)} unseen points, worst {worst.error * 1e3:.2f} ps against "
-                      f"{worst.bound * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in worst.slews)} ns "
-                      f"({worst.condition or 'uniform'}, K {worst.scale_mv:.1f} mV)")
-        except (SamplingError, unseen.UnseenError) as error:
-            print(f"FAIL {cell.name}: {error}")
-            status = 1
-            continue
-        finally:
-            runner.close()
-        misses = unseen.save(BUILD / "results" / f"unseen_{cell.name}.json", run, comparisons, runs, measurer.hits)
-        for (cell_name, arc_name), worst in sorted(misses.items()):
-            print(f"FAIL {cell_name} {arc_name} is left out with all its states: {worst.error * 1e3:.2f} ps against "
-                  f"{worst.bound * 1e3:.2f} ps ({worst.state})")
-            status = 1
-    return status
+    return surrogate_flow.check_unseen(surrogate_context(arguments), selection(arguments), arguments.workers)
 
 
 def command_replay(arguments):
-    from threadpoolctl import threadpool_limits
+    from . import surrogate_flow
 
-    with threadpool_limits(limits=1):
-        return replay_cells(arguments)
-
-
-def replay_cells(arguments):
-    from . import replay
-    from .checks import unseen
-    from .sampling import FIT_SEED, PER_INPUT, SamplingError, covering
-
-    # refuse the streams of the fit and of the gate
-    if arguments.seed in (FIT_SEED, unseen.SEED):
-        raise ConfigError(f"stream {arguments.seed} draws the fits or the unseen-point gate, and no sample size may "
-                          "be chosen on it")
-
-    config, run, kit, corner, header = surrogate_context(arguments)
-    status = 0
-    for cell, groups, reach, rows, runner, measurer in surrogate_cells(config, kit, corner, header, arguments,
-                                                                       BUILD / "replay"):
-        entries = {}
-        try:
-            for arc, state, axes, fit, fresh in fitted_states(cell, arguments, config, header, rows):
-                print(f"run {run}: {cell.name} {arc.name} {state.name} from the fit of run {fit.run}, "
-                      f"{arguments.points} points of stream {arguments.seed}")
-                draws, shifts, shifted, unshifted, runs = unseen.measure_state(
-                    measurer, cell, arc, state, header, fit, reach, groups, axes, fresh, count=arguments.points,
-                    seed=arguments.seed)
-                first = PER_INPUT * fit.domain.dimensions + len(covering(reach, fit.axes))
-                found = replay.replay(fit, first, draws, shifted, unshifted, shifts, header.slew_fraction)
-                entries[f"{cell.name} {arc.name} {state.name}"] = (found, runs)
-        except (SamplingError, unseen.UnseenError) as error:
-            print(f"FAIL {cell.name}: {error}")
-            status = 1
-        finally:
-            runner.close()
-        replay.save(BUILD / "results" / f"replay_{cell.name}.json", run, arguments.seed, entries)
-    return status
+    return surrogate_flow.replay(surrogate_context(arguments), selection(arguments), arguments.workers,
+                                 arguments.seed, arguments.points)
 
 
 def command_report_surrogate(arguments):
     from . import surrogate_report
 
     config, config_hash = load_config(arguments.config)
-    if not config.get("surrogate") or len(config["cells"]) != 1:
-        raise ConfigError(f"{arguments.config} must write one cell from the surrogate")
+    if not config.get("surrogate") or not config["cells"]:
+        raise ConfigError(f"{arguments.config} must write at least one cell from the surrogate")
     corner = CORNERS[config["corner"]]
-    cell = load_cell(config["cells"][0])
+    cells = [load_cell(name) for name in config["cells"]]
     read = surrogate_report._read
     output = arguments.output or str(BUILD / "reports" / "ageing_tt.md")
     try:
-        fits = [read(fit_path(cell.name, arc.name, state.name)) for arc in arcmodule.cell_arcs(cell) for state in arc.states]
-        unseen = read(BUILD / "results" / f"unseen_{cell.name}.json")
+        fits = {cell.name: [read(BUILD / "fits" / f"{cell.name}_{arc.name}_{state.name}.json")
+                            for arc in arcmodule.cell_arcs(cell) for state in arc.states] for cell in cells}
+        unseen = {cell.name: read(BUILD / "results" / f"unseen_{cell.name}.json") for cell in cells}
         comparisons = {name: read(BUILD / "results" / f"direct_{name}.json") for name in config["conditions"][1:]
                        if (BUILD / "results" / f"direct_{name}.json").exists()}
         series_path = BUILD / "results" / "sta_series.json"
@@ -927,8 +704,8 @@ def command_report_surrogate(arguments):
         direct_results = {path.stem.removeprefix(f"{corner.name}_"): read(path)
                           for path in sorted(Path(arguments.direct_results).glob(f"{corner.name}_*.json"))
                           if path.stem != f"{corner.name}_fresh"}
-        surrogate_report.write(output, run_identifier(config_hash), arguments.config, cell.name, fits, unseen,
-                               comparisons, series, fresh_rows, direct_results, config["conditions"][1:])
+        surrogate_report.write(output, run_identifier(config_hash), arguments.config, [cell.name for cell in cells],
+                               fits, unseen, comparisons, series, fresh_rows, direct_results, config["conditions"][1:])
     except (surrogate_report.SurrogateReportError, KeyError, TypeError) as error:
         raise ConfigError(f"cannot write the Surrogate section: {error}") from None
     print(f"wrote the Surrogate section of {output}")
@@ -1123,7 +900,7 @@ def main(argv=None):
         if arguments.what == "direct":
             return command_check_direct(arguments)
         return command_check(arguments)
-    except (ConfigError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
+    except (ConfigError, FlowError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
             MeasurementError, AgeingError, StressError, AgeingReportError, PeerError) as error:
         print(f"yagelib: {error}", file=sys.stderr)
         return 2

@@ -5,6 +5,9 @@ from pathlib import Path
 from .ageing_report import SURROGATE, TITLE, AgeingReportError, surrogate_span
 from .files import read_json
 
+# rules of the series check as sta_series.json names them
+RULES = {"half step": "half the smallest step", "bound": "gates' bound, direction not required"}
+
 
 class SurrogateReportError(Exception):
     pass
@@ -15,19 +18,19 @@ def _read(path):
 
 
 def fit_rows(fits, unseen):
-    """Lines of the fit table: one row per arc and state with its unseen worst."""
+    """Lines of the fit table of one cell: one row per arc and state with its unseen worst."""
     worst = {}
     for comparison in unseen["comparisons"]:
-        key = (comparison["arc"], comparison["state"])
+        key = (comparison["cell"], comparison["arc"], comparison["state"])
         if key not in worst or comparison["error"] - comparison["bound"] > worst[key]["error"] - worst[key]["bound"]:
             worst[key] = comparison
     lines = ["| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | "
              "stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for fit in fits:
-        key = (fit["arc"], fit["state"])
+        key = (fit["cell"], fit["arc"], fit["state"])
         if key not in worst:
-            raise SurrogateReportError(f"the unseen check holds no point of {fit['arc']} {fit['state']}")
+            raise SurrogateReportError(f"the unseen check of {fit['cell']} holds no point of {fit['arc']} {fit['state']}")
         found = worst[key]
         kept = f"{fit['cell']} {fit['arc']}" not in unseen["left_out"]
         target = "its move" if fit["base"] is None else f"its difference from {fit['base']['state']}"
@@ -37,40 +40,107 @@ def fit_rows(fits, unseen):
     return lines
 
 
-def direct_rows(comparisons):
-    """Lines of the comparison with directly measured libraries: the largest difference of each arc
-    at each condition. comparisons maps each condition to its saved comparison."""
-    lines = ["| condition | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |", "|---|---|---|---|---|---|"]
+def direct_rows(comparisons, cells=()):
+    """Lines of the comparison with directly measured libraries: the largest difference of each cell
+    and arc at each condition. comparisons maps each condition to its saved comparison, and cells
+    gives the order of the rows."""
+    order = {name: index for index, name in enumerate(cells)}
+    lines = ["| condition | cell | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |",
+             "|---|---|---|---|---|---|---|"]
     for condition, saved in comparisons.items():
         largest = {}
         for difference in saved["differences"]:
-            if difference["arc"] not in largest or difference["error"] > largest[difference["arc"]]["error"]:
-                largest[difference["arc"]] = difference
+            key = (difference["cell"], difference["arc"])
+            if key not in largest or difference["error"] > largest[key]["error"]:
+                largest[key] = difference
         if not largest:
             raise SurrogateReportError(f"the comparison at {condition} holds no difference")
-        for arc, difference in sorted(largest.items()):
-            passes = all(other["error"] <= other["bound"] for other in saved["differences"] if other["arc"] == arc)
-            lines.append(f"| {condition} | {arc} | {difference['error'] * 1e3:.2f} | "
+        for key, difference in sorted(largest.items(), key=lambda item: (order.get(item[0][0], len(order)), item[0])):
+            passes = all(other["error"] <= other["bound"] for other in saved["differences"]
+                         if (other["cell"], other["arc"]) == key)
+            lines.append(f"| {condition} | {key[0]} | {key[1]} | {difference['error'] * 1e3:.2f} | "
                          f"{'/'.join(f'{slew:g}' for slew in difference['point'])} | {difference['bound'] * 1e3:.2f} | "
                          f"{'yes' if passes else 'no'} |")
     return lines
 
 
+def compared_cells(comparisons):
+    return {difference["cell"] for saved in comparisons.values() for difference in saved["differences"]}
+
+
+def series_rows(series):
+    """Lines of the two tables of the series check: written values against direct runs, and the
+    slacks along the series."""
+    lines = ["| check | rule | allowed (ps) | largest difference (ps) | direct steps (ps) |", "|---|---|---|---|---|"]
+    for entry in series["series_point"]:
+        # Take half the step where the rule is missing, because files written before the bound rule
+        # used it for every check.
+        rule = entry.get("rule", "half step")
+        if rule not in RULES:
+            raise SurrogateReportError(f"the series check of {entry['check']} names an unknown rule {rule!r}")
+        steps = entry.get("direct_steps")
+        shown = "-" if steps is None else ", ".join(f"{step * 1e3:.2f}" for step in steps)
+        lines.append(f"| {entry['check']} | {RULES[rule]} | {entry['tolerance'] * 1e3:.2f} | "
+                     f"{entry['largest'] * 1e3:.2f} | {shown} |")
+    if series["series_point_problems"]:
+        lines += [""] + [f"- {problem}" for problem in series["series_point_problems"]]
+
+    lines += ["", "| pin | check | " + " | ".join(series["series"]) + " | direction | passes |",
+              "|---|---|" + "---|" * len(series["series"]) + "---|---|"]
+    for check in series["checks"]:
+        slacks = " | ".join("-" if value is None else f"{value * 1e3:.1f}" for value in check["slacks"])
+        direction = check["direction"] + ("" if check.get("required", True) else ", not required")
+        lines.append(f"| {check['instance']}/{check['pin']} | {check['kind']} | {slacks} | {direction} | "
+                     f"{'no' if check['problems'] else 'yes'} |")
+    return lines
+
+
 def cost(fits, unseen, fresh_rows, direct_rows_by_condition, cell, conditions):
     """Runs of the surrogate of one cell, its fresh characterisation and a direct characterisation
-    of every condition, the last from the mean of the conditions measured directly."""
-    surrogate = sum(fit["runs"] for fit in fits) + unseen["runs"]
-    fresh = sum(row["runs"] for row in fresh_rows if row["cell"] == cell)
+    of every condition. The last is the mean of the directly measured conditions that hold rows of
+    the cell, or None where none does."""
     if not direct_rows_by_condition:
         raise SurrogateReportError("no directly measured condition to count against")
-    direct = [sum(row["runs"] for row in rows if row["cell"] == cell) for rows in direct_rows_by_condition.values()]
-    return surrogate, fresh, sum(direct) / len(direct) * conditions
+    surrogate = sum(fit["runs"] for fit in fits) + unseen["runs"]
+    own = [row for row in fresh_rows if row["cell"] == cell]
+    if not own:
+        raise SurrogateReportError(f"the fresh results hold no row of {cell}")
+    fresh = sum(row["runs"] for row in own)
+    direct = [sum(row["runs"] for row in rows if row["cell"] == cell) for rows in direct_rows_by_condition.values()
+              if any(row["cell"] == cell for row in rows)]
+    return surrogate, fresh, sum(direct) / len(direct) * conditions if direct else None
 
 
-def write(path, run, config, cell, fits, unseen, comparisons, series, fresh_rows, direct_results, conditions):
-    """The Surrogate section of the ageing report at path, from the saved fits, unseen check,
-    comparisons, series check and results. direct_results maps each directly measured condition to
-    its results."""
+def cost_rows(cells, fits, unseen, fresh_rows, direct_results, conditions):
+    """Lines of the cost table, one row per cell in the order of cells. fits and unseen map each cell
+    to its fits and unseen check, direct_results each directly measured condition to its results."""
+    # refuse predictions, whose rows made no runs
+    predicted = sorted(name for name, data in direct_results.items() if "surrogate" in data)
+    if predicted:
+        raise SurrogateReportError(f"the results of {', '.join(predicted)} were written by the surrogate, not "
+                                   "measured directly, so they cannot count the runs of a direct characterisation")
+    lines = ["| cell | surrogate runs | fresh runs | surrogate / fresh | direct, all conditions (runs) | counted from |",
+             "|---|---|---|---|---|---|"]
+    for cell in cells:
+        surrogate, fresh, direct = cost(fits[cell], unseen[cell], fresh_rows,
+                                        {name: data["points"] for name, data in direct_results.items()}, cell, conditions)
+        ratio = f"{surrogate / fresh:.2f}" if fresh else "-"
+        measured = [name for name, data in direct_results.items() if any(row["cell"] == cell for row in data["points"])]
+        lines.append(f"| {cell} | {surrogate} | {fresh} | {ratio} | "
+                     f"{'not measured' if direct is None else f'{direct:.0f}'} | {', '.join(measured) or '-'} |")
+    return lines
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def write(path, run, config, cells, fits, unseen, comparisons, series, fresh_rows, direct_results, conditions):
+    """The Surrogate section of the ageing report at path, from the saved fits, unseen checks,
+    comparisons, series check and results. cells lists the cells of the configuration in order,
+    fits and unseen map each to its fits and unseen check, and direct_results maps each directly
+    measured condition to its results."""
 
     # read the ageing report that takes the section
     try:
@@ -85,45 +155,53 @@ def write(path, run, config, cell, fits, unseen, comparisons, series, fresh_rows
     except AgeingReportError as error:
         raise SurrogateReportError(f"{path}: {error}") from None
 
-    surrogate, fresh, direct = cost(fits, unseen, fresh_rows, {name: data["points"] for name, data in
-                                                                  direct_results.items()}, cell, len(conditions))
-    runs = sorted({fit["run"] for fit in fits})
-    lines = [SURROGATE, "",
-             f"This section was written by `yagelib report surrogate` from run {run} with `{config}`. The fits of "
-             f"{cell} come from {'run' if len(runs) == 1 else 'runs'} {', '.join(runs)} and the unseen check from run "
-             f"{unseen['run']}.", "",
-             "### Fits and unseen points", "",
-             "Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities "
-             "and K, and checked at 16 points that no fit saw, each run shifted and unshifted. A later state with "
-             "the first state's slew axes is fitted to the difference between its move and the first state's "
-             "predicted move. An arc that misses in any state is kept out of every library.", ""]
-    lines += fit_rows(fits, unseen)
+    # opening and fits
+    lines = [SURROGATE, "", f"This section was written by `yagelib report surrogate` from run {run} with `{config}`."]
+    for cell in cells:
+        runs = sorted({fit["run"] for fit in fits[cell]})
+        lines[-1] += (f" The fits of {cell} come from {'run' if len(runs) == 1 else 'runs'} {', '.join(runs)} and its "
+                      f"unseen check from run {unseen[cell]['run']}.")
+    lines += ["", "### Fits and unseen points", "",
+              "Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities "
+              "and K, and checked at 16 points that no fit saw, each run shifted and unshifted. A later state with "
+              "the first state's slew axes is fitted to the difference between its move and the first state's "
+              "predicted move. An arc that misses in any state is kept out of every library."]
+    for cell in cells:
+        lines += ["", f"#### {cell}", ""] + fit_rows(fits[cell], unseen[cell])
+
+    # comparison with the directly measured libraries
+    compared = compared_cells(comparisons)
+    absent = [cell for cell in cells if cell not in compared]
     lines += ["", "### Against the directly measured libraries", "",
               "Each surrogate library is compared with the directly measured library of the same condition at every "
               "grid point that both hold. Conditions that have no directly measured library are not compared: "
-              f"{', '.join(name for name in conditions if name not in comparisons) or 'none'}.", ""]
-    lines += direct_rows(comparisons)
+              f"{', '.join(name for name in conditions if name not in comparisons) or 'none'}."]
+    if absent:
+        lines[-1] += (f" No directly measured library holds {listing(absent)}, so "
+                      f"{'it is' if len(absent) == 1 else 'they are'} not compared.")
+    lines += [""] + direct_rows(comparisons, cells)
+
+    # series check
     if series is not None:
         lines += ["", "### Along the reset_idle series", "",
                   f"`yagelib check sta` read the libraries of {', '.join(series['series'])} on the reset-heavy design. "
-                  "Each written worst value at the design's slews is held to direct runs at every condition within "
-                  "half the smallest step that the direct values take along the series.", "",
-                  "| check | half the smallest step (ps) | largest difference (ps) |", "|---|---|---|"]
-        lines += [f"| {entry['check']} | {entry['tolerance'] * 1e3:.2f} | {entry['largest'] * 1e3:.2f} |"
-                  for entry in series["series_point"]]
-        lines += [""] + [f"- {problem}" for problem in series["series_point_problems"]]
-        lines += ["", "| pin | check | " + " | ".join(series["series"]) + " | direction | passes |",
-                  "|---|---|" + "---|" * len(series["series"]) + "---|---|"]
-        for check in series["checks"]:
-            slacks = " | ".join("-" if value is None else f"{value * 1e3:.1f}" for value in check["slacks"])
-            lines.append(f"| {check['instance']}/{check['pin']} | {check['kind']} | {slacks} | {check['direction']} | "
-                         f"{'no' if check['problems'] else 'yes'} |")
+                  "Each written worst value at the design's slews is held to direct runs at every condition. A cell "
+                  "whose direct recovery moves by more than 3 ps at every step of the series is held within half the "
+                  "smallest step that its direct values take, and its recovery and pulse slacks must fall along the "
+                  "series. Every other cell is held within the gates' bound, which is 3 ps for recovery and removal "
+                  "and the larger of 5% and 2 ps for a pulse. A fit held to 3 ps cannot show a smaller step, so the "
+                  "direct steps of such a cell are listed and the direction of its slacks is not required. Where the "
+                  "bound varies along the series, the smallest is given.", ""]
+        lines += series_rows(series)
+
+    # cost
+    direct_runs = sorted({data["run"] for data in direct_results.values()})
     lines += ["", "### Cost", "",
-              f"The surrogate of {cell} took {surrogate} runs (screening, fits and unseen points), against {fresh} for "
-              f"its fresh characterisation, {surrogate / fresh:.2f} times as many. A direct characterisation of all "
-              f"{len(conditions)} conditions would take about {direct:.0f} runs, counted from the mean of "
-              f"{', '.join(direct_results)} (runs {', '.join(sorted({data['run'] for data in direct_results.values()}))}).",
-              ""]
+              "The surrogate runs of a cell count its screening, fits and unseen points. A direct characterisation "
+              f"of all {len(conditions)} conditions is estimated from the mean of the directly measured conditions "
+              f"that hold the cell ({'run' if len(direct_runs) == 1 else 'runs'} {', '.join(direct_runs)}).", ""]
+    lines += cost_rows(cells, fits, unseen, fresh_rows, direct_results, len(conditions))
+    lines.append("")
     section = "\n".join(lines)
 
     # replace the old section, or append the new one after a blank line

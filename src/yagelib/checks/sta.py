@@ -20,6 +20,11 @@ SLEW = 0.0186
 # OpenSTA prints four decimals of a nanosecond, so a slack may be rounded by 0.05 ps.
 TOLERANCE = 1e-4
 
+# bounds of the unseen and grid gates (ns, and a share of a pulse)
+RECOVERY_BOUND = 3e-3
+PULSE_SHARE = 0.05
+PULSE_FLOOR = 2e-3
+
 SECTIONS = ("asynchronous checks", "worst asynchronous checks", "pulse width checks", "end")
 GROUPS = {"min_delay/hold group asynchronous": "removal", "max_delay/setup group asynchronous": "recovery"}
 ENDPOINT = re.compile(r"^(\S+)/(\S+) \((\S+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
@@ -183,29 +188,62 @@ def direct_values(rows, pins, point_2d=(SLEW, SLEW)):
     return values
 
 
+def bound(kind, value):
+    """The unseen and grid gates' bound (ns) of a value: 3 ps for recovery and removal, the larger
+    of 5% and 2 ps for a pulse."""
+    return RECOVERY_BOUND if kind in ("recovery", "removal") else max(PULSE_SHARE * value, PULSE_FLOOR)
+
+
+def steps(walked, direct, key):
+    """Direct steps (ns) of one check along the series, or None where a condition lacks its value."""
+    series = [direct[name].get(key) for name in walked]
+    if any(value is None for value in series):
+        return None
+    return [after - before for before, after in zip(series, series[1:])]
+
+
+def directed_cells(walked, direct):
+    """Cells whose direct recovery moves by more than the gates' 3 ps at every step of the series.
+    A fit held to 3 ps can show the series' direction only for these."""
+    moved = {}
+    for key in direct[walked[0]]:
+        cell, _, kind = key
+        if kind != "recovery":
+            continue
+        found = steps(walked, direct, key)
+        moved[cell] = moved.get(cell, True) and found is not None and all(abs(step) > RECOVERY_BOUND for step in found)
+    return {cell for cell, every in moved.items() if every}
+
+
 def series_point(walked, written, direct):
     """Written worst values at the design's slews held to direct runs at every condition. written
-    and direct map each condition to {(cell, pin, kind): value}. A value written within its bound
-    could still reverse the series, so each must lie within half the smallest step that the direct
-    values take along it. Returns {key: (tolerance, largest difference)} and the problems."""
+    and direct map each condition to {(cell, pin, kind): value}. A cell of directed_cells is held
+    within half the smallest step that its direct values take, because a value within the gates'
+    bound could still reverse the series. Every other cell is held within that bound. Returns
+    {key: (tolerance, largest difference)} and the problems."""
     result, problems = {}, []
+    directed = directed_cells(walked, direct)
     for key in sorted(direct[walked[0]]):
         series = [direct[name].get(key) for name in walked]
         if any(value is None for value in series):
             problems.append(f"{'/'.join(key)} has no direct value at {walked[series.index(None)]}")
             continue
-        tolerance = min(abs(after - before) for before, after in zip(series, series[1:])) / 2
+        if key[0] in directed:
+            allowed = [min(abs(step) for step in steps(walked, direct, key)) / 2] * len(walked)
+        else:
+            allowed = [bound(key[2], measured) for measured in series]
         largest = 0.0
-        for name, measured in zip(walked, series):
+        for name, measured, tolerance in zip(walked, series, allowed):
             value = written[name].get(key)
             if value is None:
                 problems.append(f"{'/'.join(key)} has no written value at {name}")
                 continue
             largest = max(largest, abs(value - measured))
             if abs(value - measured) > tolerance:
+                rule = "half the smallest step" if key[0] in directed else "the gates' bound"
                 problems.append(f"{'/'.join(key)} at {name}: written {value * 1e3:.2f} ps, direct {measured * 1e3:.2f} ps, "
-                                f"more than half the smallest step ({tolerance * 1e3:.2f} ps) apart")
-        result[key] = (tolerance, largest)
+                                f"more than {rule} ({tolerance * 1e3:.2f} ps) apart")
+        result[key] = (min(allowed), largest)
     return result, problems
 
 
@@ -217,6 +255,7 @@ class Comparison:
     slacks: list
     expected: list
     problems: list
+    required: bool = True
 
     def direction(self):
         if any(slack is None for slack in self.slacks):
@@ -229,10 +268,11 @@ class Comparison:
         return "moves both ways"
 
 
-def judge(series, slacks, values):
+def judge(series, slacks, values, undirected=()):
     """Compare the slacks of each library of the series with the direct values. series lists the
     condition names in order, slacks maps each to its Slack list, values maps each to the
-    direct_values of its results. Returns one Comparison per checked pin and kind."""
+    direct_values of its results. The slacks of a cell in undirected need not fall, and their
+    direction is only reported. Returns one Comparison per checked pin and kind."""
     keys = []
     for name in series:
         for slack in slacks[name]:
@@ -261,8 +301,8 @@ def judge(series, slacks, values):
             if found[-1] is not None and abs(found[-1] - expected[-1]) > TOLERANCE:
                 problems.append(f"{name}: slack {found[-1] * 1e3:.2f} ps, {expected[-1] * 1e3:.2f} ps from the "
                                 "direct runs")
-        comparison = Comparison(instance, pin, kind, found, expected, problems)
-        if not problems and kind != "removal":
+        comparison = Comparison(instance, pin, kind, found, expected, problems, cell not in undirected)
+        if not problems and kind != "removal" and comparison.required:
             for before, after, first, second in zip(series, series[1:], found, found[1:]):
                 if not second < first:
                     problems.append(f"slack does not fall from {before} to {after} ({first * 1e3:.2f} to "
