@@ -158,11 +158,9 @@ def test_unknown_series_rule_fails():
         surrogate_report.series_rows(garbled)
 
 
-def test_empty_comparison_or_missing_direct_results_fail(tmp_path):
+def test_empty_comparison_or_missing_file_fails(tmp_path):
     with pytest.raises(SurrogateReportError, match="no difference"):
         surrogate_report.direct_rows({"a": {"differences": []}})
-    with pytest.raises(SurrogateReportError, match="no directly measured"):
-        surrogate_report.cost(FITS, UNSEEN, FRESH, {}, CELL, 5)
     with pytest.raises(SurrogateReportError, match="cannot read"):
         surrogate_report._read(tmp_path / "absent.json")
     (tmp_path / "garbled.json").write_text("{")
@@ -267,3 +265,16 @@ def test_predicted_results_do_not_count_as_direct():
 
     with pytest.raises(SurrogateReportError, match="written by the surrogate"):
         surrogate_report.cost_rows([CELL], {CELL: FITS}, {CELL: UNSEEN}, FRESH, predicted, 2)
+
+
+def test_no_direct_results_estimate_nothing(tmp_path):
+    (tmp_path / "ageing.md").write_text(AGEING)
+    comparisons = {"a": {"differences": [difference(CELL, "recovery", 0.0011)]}}
+
+    text = surrogate_report.write(tmp_path / "ageing.md", "nocommit-00000002", "config/surrogate.toml", [CELL],
+                                  {CELL: FITS}, {CELL: UNSEEN}, comparisons, None, FRESH, {}, ["a", "b"])
+
+    print(text[text.index("### Cost"):])
+    assert surrogate_report.cost(FITS, UNSEEN, FRESH, {}, CELL, 5)[2] is None
+    assert "No directly measured results were read" in text
+    assert "| c | 800 | 200 | 4.00 | not measured | - |" in text

@@ -701,9 +701,14 @@ def command_report_surrogate(arguments):
         series_path = BUILD / "results" / "sta_series.json"
         series = read(series_path) if series_path.exists() else None
         fresh_rows = read(results_path(corner, "fresh"))["points"]
+        # count only results measured directly, because a surrogate configuration writes its own predictions there
+        folder = Path(arguments.direct_results)
+        if not folder.is_dir():
+            raise ConfigError(f"the folder of directly measured results {folder} does not exist")
         direct_results = {path.stem.removeprefix(f"{corner.name}_"): read(path)
-                          for path in sorted(Path(arguments.direct_results).glob(f"{corner.name}_*.json"))
+                          for path in sorted(folder.glob(f"{corner.name}_*.json"))
                           if path.stem != f"{corner.name}_fresh"}
+        direct_results = {name: data for name, data in direct_results.items() if "surrogate" not in data}
         surrogate_report.write(output, run_identifier(config_hash), arguments.config, [cell.name for cell in cells],
                                fits, unseen, comparisons, series, fresh_rows, direct_results, config["conditions"][1:])
     except (surrogate_report.SurrogateReportError, KeyError, TypeError) as error:

@@ -99,8 +99,6 @@ def cost(fits, unseen, fresh_rows, direct_rows_by_condition, cell, conditions):
     """Runs of the surrogate of one cell, its fresh characterisation and a direct characterisation
     of every condition. The last is the mean of the directly measured conditions that hold rows of
     the cell, or None where none does."""
-    if not direct_rows_by_condition:
-        raise SurrogateReportError("no directly measured condition to count against")
     surrogate = sum(fit["runs"] for fit in fits) + unseen["runs"]
     own = [row for row in fresh_rows if row["cell"] == cell]
     if not own:
@@ -196,10 +194,14 @@ def write(path, run, config, cells, fits, unseen, comparisons, series, fresh_row
 
     # cost
     direct_runs = sorted({data["run"] for data in direct_results.values()})
+    if direct_runs:
+        estimate = (f"A direct characterisation of all {len(conditions)} conditions is estimated from the mean of the "
+                    f"directly measured conditions that hold the cell ({'run' if len(direct_runs) == 1 else 'runs'} "
+                    f"{', '.join(direct_runs)}).")
+    else:
+        estimate = "No directly measured results were read, so no direct characterisation is estimated."
     lines += ["", "### Cost", "",
-              "The surrogate runs of a cell count its screening, fits and unseen points. A direct characterisation "
-              f"of all {len(conditions)} conditions is estimated from the mean of the directly measured conditions "
-              f"that hold the cell ({'run' if len(direct_runs) == 1 else 'runs'} {', '.join(direct_runs)}).", ""]
+              f"The surrogate runs of a cell count its screening, fits and unseen points. {estimate}", ""]
     lines += cost_rows(cells, fits, unseen, fresh_rows, direct_results, len(conditions))
     lines.append("")
     section = "\n".join(lines)
