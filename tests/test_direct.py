@@ -104,7 +104,7 @@ def run_check(tmp_path, cell_arcs, header, surrogate_rows, direct_rows):
         "long_above_past", "long_above_inside", "long_below_past", "long_below_inside",
         "short_above_past", "short_above_inside", "short_below_past", "short_below_inside"])
 def test_moved_table_against_its_bound(tmp_path, cell_arcs, header, arc, point, delta, fails):
-    largest, misses = run_check(tmp_path, cell_arcs, header, moved(made_up_rows(), arc, point, delta), made_up_rows())
+    largest, misses, _ = run_check(tmp_path, cell_arcs, header, moved(made_up_rows(), arc, point, delta), made_up_rows())
 
     worst = largest[(CELL, arc)]
     print(f"{arc} moved by {delta * 1e3:+.3f} ps at {point}: largest {worst.error * 1e3:.4f} ps against "
@@ -123,7 +123,7 @@ def test_moved_table_against_its_bound(tmp_path, cell_arcs, header, arc, point, 
 def test_every_shared_point_is_compared_and_saved(tmp_path, cell_arcs, header):
     output = tmp_path / "results" / "direct.json"
 
-    largest, misses = run_check(tmp_path, cell_arcs, header, made_up_rows(), made_up_rows())
+    largest, misses, _ = run_check(tmp_path, cell_arcs, header, made_up_rows(), made_up_rows())
 
     saved = json.loads(output.read_text())
     by_table = {}
@@ -143,7 +143,7 @@ def test_meet_held_by_one_library_is_not_compared(tmp_path, cell_arcs, header, h
     extra = with_meet(made_up_rows(), 1.8, 9.0)
     surrogate_rows, direct_rows = (extra, made_up_rows()) if holder == "surrogate" else (made_up_rows(), extra)
 
-    largest, misses = run_check(tmp_path, cell_arcs, header, surrogate_rows, direct_rows)
+    largest, misses, _ = run_check(tmp_path, cell_arcs, header, surrogate_rows, direct_rows)
 
     saved = json.loads((tmp_path / "results" / "direct.json").read_text())
     slews = sorted({difference["point"][0] for difference in saved["differences"] if difference["arc"] == "clock_high"})
@@ -233,3 +233,35 @@ def test_largest_difference_of_each_arc(order):
     assert found[(CELL, "recovery")].point == (2.5074, 0.0186)
     assert found[(CELL, "clock_high")].when == "D"
     assert set(found) == {(CELL, "recovery"), (CELL, "clock_high")}
+
+
+# a cell that the direct library lacks
+def test_cell_absent_from_the_direct_library_is_named_and_not_compared(tmp_path, cell_arcs, header):
+    cell, chosen = cell_arcs[0]
+    other = cells.load_cell("sg13g2_dfrbpq_2")
+    both = [(cell, chosen), (other, [arc for arc in arcs.cell_arcs(other) if arc.name in ("recovery", "clock_high")])]
+    rows = made_up_rows()
+    surrogate_rows = rows + [{**entry, "cell": other.name} for entry in moved(rows, "recovery", OFF_DIAGONAL, 0.01)]
+    surrogate = tmp_path / "surrogate.lib"
+    liberty.write(surrogate, "surrogate", header, "made_up_run", "made_up_condition", both, surrogate_rows,
+                  {CELL: 52.6, other.name: 60.0})
+    measured = library(tmp_path, "direct", rows, cell_arcs, header)
+
+    largest, misses, absent = direct.check(surrogate, measured, both, tmp_path / "direct.json")
+
+    print(f"compared {sorted(largest)}, not compared {absent}")
+    assert absent == [other.name]
+    assert {name for name, _ in largest} == {CELL} and not misses
+    assert json.loads((tmp_path / "direct.json").read_text())["not_compared"] == [other.name]
+
+
+def test_direct_library_without_any_cell_of_the_run_fails(tmp_path, cell_arcs, header):
+    other = cells.load_cell("sg13g2_dfrbpq_2")
+    only_other = [(other, [arc for arc in arcs.cell_arcs(other) if arc.name in ("recovery", "clock_high")])]
+    surrogate = library(tmp_path, "surrogate", made_up_rows(), cell_arcs, header)
+    measured = tmp_path / "direct.lib"
+    liberty.write(measured, "direct", header, "made_up_run", "made_up_condition", only_other,
+                  [{**entry, "cell": other.name} for entry in made_up_rows()], {other.name: 60.0})
+
+    with pytest.raises(DirectError, match="holds none of the cells sg13g2_dfrbp_1"):
+        direct.check(surrogate, measured, cell_arcs, tmp_path / "direct.json")

@@ -359,11 +359,14 @@ def command_check_direct(arguments):
         cell_arcs = [(cell, [arc for arc in arcmodule.cell_arcs(cell) if (cell.name, arc.name) not in left_out])
                      for cell in cells]
         try:
-            largest, misses = direct.check(library, measured, cell_arcs, BUILD / "results" / f"direct_{condition}.json")
+            largest, misses, absent = direct.check(library, measured, cell_arcs,
+                                                   BUILD / "results" / f"direct_{condition}.json")
         except direct.DirectError as error:
             print(f"FAIL {condition}: {error}")
             status = 1
             continue
+        for cell_name in absent:
+            print(f"{condition}: {cell_name} not compared, because {measured} holds no such cell")
         for (cell, arc), difference in sorted(largest.items()):
             print(f"{'pass' if (cell, arc) not in misses else 'FAIL'} {condition} {cell} {arc}: largest difference "
                   f"{difference.error * 1e3:.2f} ps at {'/'.join(f'{slew:g}' for slew in difference.point)} ns "

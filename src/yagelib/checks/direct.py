@@ -4,6 +4,8 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from ..refine import bound
 from .grid import Comparison, worst_by_arc
 from .written import WrittenError, read_tables
@@ -44,9 +46,26 @@ def largest_by_arc(differences):
     return largest
 
 
+def held_cells(path):
+    """Names of the cells that a Liberty file holds."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise DirectError(f"cannot read {path}: {error.strerror}") from None
+    except Exception as error:
+        raise DirectError(f"{path}: the Liberty file does not parse: {error}") from None
+    return {str(group.args[0]).strip('"') for group in library.get_groups("cell")}
+
+
 def check(surrogate_path, direct_path, cell_arcs, output):
-    """Compare a surrogate library with a directly measured one. Returns the largest difference of
-    each arc and the arcs that miss, each with the difference that passes its bound by most."""
+    """Compare a surrogate library with a directly measured one, for every cell that the direct
+    library holds. Returns the largest difference of each arc, the arcs that miss, each with the
+    difference that passes its bound by most, and the cells that the direct library lacks."""
+    held = held_cells(direct_path)
+    absent = [cell.name for cell, _ in cell_arcs if cell.name not in held]
+    cell_arcs = [(cell, arcs) for cell, arcs in cell_arcs if cell.name in held]
+    if not cell_arcs:
+        raise DirectError(f"{direct_path} holds none of the cells {', '.join(absent)}")
     tables = []
     for path in (surrogate_path, direct_path):
         try:
@@ -62,5 +81,6 @@ def check(surrogate_path, direct_path, cell_arcs, output):
     misses = worst_by_arc(differences)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(json.dumps({"surrogate": str(surrogate_path), "direct": str(direct_path),
+                                        "not_compared": absent,
                                         "differences": [asdict(difference) for difference in differences]}, indent=1))
-    return largest_by_arc(differences), misses
+    return largest_by_arc(differences), misses, absent
