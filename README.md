@@ -159,7 +159,7 @@ The first sample is measured in rounds of 2·d points. A point of the first roun
 
 A pulse width is the larger of its own ramp and an intrinsic width that the shifts move, and above its fresh meet with the ramp no fresh value tells the intrinsic width. A pulse's move is therefore fitted only at index slews where the fresh width was bisected, and its bound is taken at the smallest of them. Above the last bisected slew, the fresh width continues along the line to the first fresh width above it that its ramp limits, which the refined index places at the state's own meet, where the width equals the ramp. Where no limited width lies above, the line runs through the last two bisected fresh values. The move at the last bisected slew is added, and the larger of that and the ramp is taken. A sampled point that comes out limited by its edges stays out of the fit and is counted.
 
-`yagelib write` gives every aged condition the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, and `yagelib check direct` to the directly measured library of the same condition. `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series, and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. That rule needs a cell whose direct recovery moves by more than 3 ps at every step. A cell with a smaller step cannot show its direction through fits held to 3 ps, so its written values are held to the direct ones within the gates' bound (3 ps, or the larger of 5% and 2 ps for a pulse), the check prints its direct steps, and its slacks need not fall. An arc that misses any of these checks is left out of that library with all its states.
+`yagelib write` gives every aged condition the measured fresh value at each grid point plus the move that the surrogate predicts at the condition's group shifts, and a pulse the larger of that and its ramp. Each pulse state's predicted width meets the ramp at a slew that joins its arc's index at that condition, where it lies below the last index value. The writer refuses a condition whose shift of a kept group lies outside the shifts that the fit sampled, naming the group and its shift, and leaves out every arc that `yagelib check unseen` left out. `yagelib check results` refuses such a library, because a predicted value is not a bisection boundary. `yagelib check grid` holds it to direct runs on the condition's aged netlists, and `yagelib check direct` to the directly measured library of the same condition, for every cell that library holds. It names each cell that the directly measured library lacks as not compared. `yagelib check sta` measures the worst value of recovery, removal and both clock pulses at the design's slews directly at every condition of the series, and holds each written value there within half the smallest step that the direct values take along the series, because two values each within 3 ps could otherwise reverse it. That rule needs a cell whose direct recovery moves by more than 3 ps at every step. A cell with a smaller step cannot show its direction through fits held to 3 ps, so its written values are held to the direct ones within the gates' bound (3 ps, or the larger of 5% and 2 ps for a pulse), the check prints its direct steps, and its slacks need not fall. An arc that misses any of these checks is left out of that library with all its states.
 
 `yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. A pulse draws its slews between the first index value and twice its last bisected fresh slew instead, where an aged meet can fall, because above that its width is its own ramp and a draw over the whole axis put 15 of 16 points there (run 3b336ee-717acd21). Each point is run with every group shifted, inert ones included, and unshifted at the same slews. The surrogate's value, the unshifted run plus the predicted move, must lie within the specification's bound of the shifted run (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
