@@ -278,3 +278,19 @@ def test_no_direct_results_estimate_nothing(tmp_path):
     assert surrogate_report.cost(FITS, UNSEEN, FRESH, {}, CELL, 5)[2] is None
     assert "No directly measured results were read" in text
     assert "| c | 800 | 200 | 4.00 | not measured | - |" in text
+
+
+def test_cells_of_one_run_share_one_sentence(tmp_path):
+    (tmp_path / "ageing.md").write_text(AGEING)
+    comparisons = {"a": {"differences": [difference(CELL, "recovery", 0.0011)]}}
+    other_unseen = {**OTHER_UNSEEN, "run": UNSEEN["run"]}
+    other_fits = [{**fit, "run": FITS[0]["run"]} for fit in OTHER_FITS]
+
+    text = surrogate_report.write(tmp_path / "ageing.md", "nocommit-00000002", "config/surrogate.toml", [CELL, OTHER],
+                                  {CELL: FITS, OTHER: other_fits}, {CELL: UNSEEN, OTHER: other_unseen}, comparisons,
+                                  None, FRESH, DIRECT, ["a", "b"])
+
+    opening = text.splitlines()[text.splitlines().index("## Surrogate") + 2]
+    print(opening)
+    assert opening.endswith(f"The fits of c and d come from run {FITS[0]['run']} and their unseen checks from run "
+                            f"{UNSEEN['run']}.")

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_clock_parked_high) {
-  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition clock_parked_high";
+  comment : "Written by yagelib from its own ngspice runs, run 65ce32e-6a85642f, ageing condition clock_parked_high";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.134539, 0.109899, 0.096764, 0.081262, 0.070946, 0.062566, 0.042342, 0.026907, 0.007384, -0.007346", \
-            "0.179213, 0.154593, 0.141394, 0.125522, 0.114829, 0.106227, 0.085904, 0.07045, 0.050716, 0.035784", \
-            "0.220284, 0.195676, 0.181922, 0.165138, 0.153872, 0.144983, 0.124041, 0.108471, 0.088458, 0.073386", \
-            "0.256571, 0.231577, 0.217049, 0.199113, 0.187188, 0.177802, 0.156217, 0.140279, 0.120039, 0.104846", \
-            "0.288297, 0.262913, 0.2478, 0.228843, 0.216248, 0.206357, 0.183865, 0.167567, 0.147111, 0.131828", \
-            "0.330192, 0.304411, 0.288486, 0.268296, 0.254758, 0.244261, 0.220551, 0.203556, 0.182364, 0.166742", \
-            "0.367534, 0.341432, 0.32489, 0.303607, 0.289264, 0.278155, 0.253281, 0.235655, 0.213734, 0.197768", \
-            "0.433462, 0.406798, 0.389325, 0.366249, 0.350622, 0.338459, 0.311735, 0.292916, 0.269684, 0.253041", \
-            "0.526888, 0.499557, 0.481072, 0.456176, 0.439013, 0.425583, 0.396428, 0.376194, 0.35127, 0.333373", \
-            "0.607832, 0.579994, 0.56095, 0.534905, 0.51668, 0.502397, 0.471375, 0.450001, 0.423721, 0.405067" \
+            "0.134558, 0.109912, 0.09677, 0.081256, 0.070933, 0.062551, 0.042337, 0.026901, 0.007388, -0.007353", \
+            "0.179232, 0.154607, 0.141404, 0.125522, 0.114824, 0.106221, 0.085906, 0.070447, 0.050722, 0.03578", \
+            "0.220303, 0.195691, 0.181933, 0.165142, 0.153871, 0.144982, 0.124047, 0.10847, 0.088465, 0.073383", \
+            "0.256588, 0.231591, 0.21706, 0.199118, 0.18719, 0.177804, 0.156224, 0.140278, 0.120046, 0.104844", \
+            "0.288314, 0.262926, 0.24781, 0.228848, 0.216251, 0.20636, 0.183874, 0.167565, 0.147117, 0.131826", \
+            "0.330207, 0.304422, 0.288493, 0.268299, 0.254758, 0.244263, 0.220558, 0.203551, 0.182368, 0.16674", \
+            "0.367549, 0.341441, 0.324894, 0.303606, 0.289262, 0.278156, 0.253289, 0.235646, 0.213736, 0.197765", \
+            "0.433478, 0.406804, 0.389323, 0.36624, 0.350616, 0.338459, 0.311748, 0.292906, 0.269686, 0.253034", \
+            "0.526908, 0.49956, 0.481065, 0.456167, 0.439017, 0.425608, 0.396482, 0.376199, 0.351274, 0.333359", \
+            "0.607829, 0.579974, 0.560926, 0.534897, 0.51671, 0.502469, 0.471491, 0.450014, 0.423706, 0.405049" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.104092, -0.085944, -0.075988, -0.063174, -0.054057, -0.046695, -0.029509, -0.016095, 0.00049, 0.013684", \
-            "-0.148863, -0.130627, -0.120431, -0.107145, -0.097783, -0.090264, -0.072967, -0.059443, -0.042664, -0.029368", \
-            "-0.189525, -0.170636, -0.159853, -0.145829, -0.136031, -0.128292, -0.110728, -0.097171, -0.080244, -0.066804", \
-            "-0.223496, -0.204019, -0.192642, -0.177978, -0.16781, -0.159821, -0.141998, -0.128423, -0.111506, -0.098108", \
-            "-0.252884, -0.232936, -0.221071, -0.205777, -0.195175, -0.187016, -0.168747, -0.154995, -0.138002, -0.124656", \
-            "-0.291447, -0.270931, -0.258408, -0.242326, -0.231266, -0.222695, -0.203773, -0.18971, -0.172418, -0.159068", \
-            "-0.325338, -0.304481, -0.291527, -0.274895, -0.263349, -0.254446, -0.234919, -0.220481, -0.202897, -0.189408", \
-            "-0.384427, -0.363147, -0.349625, -0.33208, -0.319898, -0.310496, -0.290076, -0.275164, -0.257069, -0.243313", \
-            "-0.466955, -0.445555, -0.431543, -0.413339, -0.400691, -0.390876, -0.36958, -0.35418, -0.335544, -0.321457", \
-            "-0.537093, -0.515853, -0.501853, -0.483536, -0.470783, -0.460804, -0.439257, -0.423689, -0.40487, -0.390845" \
+            "-0.10402, -0.085776, -0.075923, -0.062942, -0.054049, -0.046647, -0.02955, -0.016218, 0.000461, 0.013682", \
+            "-0.14881, -0.130475, -0.120381, -0.106927, -0.097786, -0.090225, -0.073012, -0.059566, -0.042692, -0.029357", \
+            "-0.189485, -0.170497, -0.159815, -0.145621, -0.136044, -0.128262, -0.110779, -0.097296, -0.080273, -0.066784", \
+            "-0.223464, -0.203888, -0.192612, -0.177778, -0.167831, -0.159799, -0.142054, -0.128551, -0.111537, -0.098082", \
+            "-0.252857, -0.23281, -0.221045, -0.205582, -0.195202, -0.187, -0.168809, -0.155126, -0.138036, -0.124629", \
+            "-0.291421, -0.270805, -0.258384, -0.242134, -0.231296, -0.222684, -0.203842, -0.189846, -0.172458, -0.159045", \
+            "-0.325307, -0.304351, -0.291499, -0.2747, -0.263379, -0.254437, -0.234992, -0.22062, -0.202945, -0.189399", \
+            "-0.384378, -0.362998, -0.349578, -0.331868, -0.319916, -0.310478, -0.290148, -0.275304, -0.257134, -0.243347", \
+            "-0.466892, -0.445385, -0.43147, -0.413097, -0.400677, -0.39083, -0.369634, -0.354307, -0.335628, -0.321561", \
+            "-0.537097, -0.515733, -0.501818, -0.483314, -0.470781, -0.460766, -0.43932, -0.423822, -0.404936, -0.39087" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.101609, -0.083807, -0.074032, -0.061198, -0.051912, -0.044425, -0.02696, -0.013506, 0.003374, 0.01644", \
-            "-0.146382, -0.128468, -0.11844, -0.105057, -0.095597, -0.08799, -0.070351, -0.056879, -0.039841, -0.026564", \
-            "-0.186969, -0.168375, -0.157691, -0.14368, -0.133875, -0.12599, -0.108055, -0.094556, -0.077388, -0.063976", \
-            "-0.220752, -0.201493, -0.190267, -0.175627, -0.165439, -0.157417, -0.139214, -0.125659, -0.108477, -0.095049", \
-            "-0.24994, -0.230248, -0.218507, -0.203207, -0.192703, -0.184388, -0.165733, -0.152086, -0.134907, -0.121451", \
-            "-0.288035, -0.267811, -0.255492, -0.239466, -0.228406, -0.219803, -0.200582, -0.186578, -0.169137, -0.155645", \
-            "-0.321528, -0.300945, -0.288211, -0.271643, -0.260179, -0.251262, -0.231511, -0.217165, -0.199399, -0.185948", \
-            "-0.379939, -0.358886, -0.345491, -0.328121, -0.316137, -0.306812, -0.286259, -0.271449, -0.253265, -0.239631", \
-            "-0.461426, -0.440198, -0.426428, -0.408535, -0.396092, -0.386275, -0.365289, -0.349972, -0.33133, -0.317394", \
-            "-0.530727, -0.509495, -0.495529, -0.47743, -0.465136, -0.455528, -0.434188, -0.418903, -0.400228, -0.386241" \
+            "-0.101531, -0.083629, -0.073923, -0.060923, -0.051951, -0.044454, -0.026919, -0.013515, 0.003365, 0.016547", \
+            "-0.146354, -0.128356, -0.118403, -0.104832, -0.095644, -0.088012, -0.07034, -0.056886, -0.039836, -0.026446", \
+            "-0.186965, -0.168308, -0.157713, -0.1435, -0.133923, -0.125987, -0.108074, -0.094589, -0.077368, -0.063913", \
+            "-0.220709, -0.201398, -0.190271, -0.175434, -0.16546, -0.15738, -0.139238, -0.125704, -0.108448, -0.095071", \
+            "-0.249856, -0.23011, -0.218469, -0.202976, -0.192692, -0.184325, -0.165744, -0.152118, -0.13487, -0.121508", \
+            "-0.287991, -0.267704, -0.255474, -0.23924, -0.228404, -0.21975, -0.200575, -0.186586, -0.169083, -0.155656", \
+            "-0.321536, -0.300891, -0.288245, -0.271471, -0.260232, -0.251254, -0.231501, -0.217173, -0.199356, -0.185927", \
+            "-0.379922, -0.358845, -0.345573, -0.328032, -0.316258, -0.306846, -0.286323, -0.271535, -0.253305, -0.239588", \
+            "-0.461505, -0.440193, -0.426478, -0.408358, -0.396212, -0.386387, -0.365269, -0.350059, -0.331385, -0.317394", \
+            "-0.530796, -0.509591, -0.495814, -0.477629, -0.465467, -0.455628, -0.434265, -0.418985, -0.40019, -0.386207" \
           );
         }
       }
@@ -299,6 +299,265 @@ library (yagelib_tt_1p20V_25C_clock_parked_high) {
           values ("0.112695, 0.123232, 0.133879, 0.155507, 0.157493, 0.209159, 0.2128, 0.8606, 2.105, 4.179");
         }
       }
+    }
+  }
+  cell (sg13g2_sdfrbp_2) {
+    area : 72.576;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "(D&!SCE)|(SCD&SCE)";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D&!SCE";
+        sdf_cond : "~D&&~SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.063217, 0.094577, 0.103743, 0.103761, 0.51636, 1.263, 2.5074");
+          values ("0.097954, 0.097639, 0.103597, 0.105362, 0.157628, 0.172905, 0.172935, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.085714, 0.085715, 0.08961, 0.092424, 0.51636, 1.263, 2.5074");
+          values ("0.153536, 0.152483, 0.15246, 0.152973, 0.152974, 0.153592, 0.15404, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.063217, 0.094577, 0.103743, 0.103761, 0.51636, 1.263, 2.5074");
+          values ("0.155428, 0.156896, 0.159972, 0.16158, 0.170344, 0.172905, 0.172935, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.085714, 0.085715, 0.08961, 0.092424, 0.51636, 1.263, 2.5074");
+          values ("0.134946, 0.134644, 0.142102, 0.142857, 0.142858, 0.14935, 0.15404, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "!SCD&SCE";
+        sdf_cond : "~SCD&&SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.063217, 0.094577, 0.103743, 0.103761, 0.51636, 1.263, 2.5074");
+          values ("0.097954, 0.097639, 0.103597, 0.105362, 0.157628, 0.172905, 0.172935, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.085714, 0.085715, 0.08961, 0.092424, 0.51636, 1.263, 2.5074");
+          values ("0.153536, 0.152483, 0.15246, 0.152973, 0.152974, 0.153592, 0.15404, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.063217, 0.094577, 0.103743, 0.103761, 0.51636, 1.263, 2.5074");
+          values ("0.155434, 0.156901, 0.159996, 0.161604, 0.170368, 0.17293, 0.172935, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.085714, 0.085715, 0.08961, 0.092424, 0.51636, 1.263, 2.5074");
+          values ("0.134955, 0.134646, 0.142104, 0.142858, 0.142859, 0.14935, 0.15404, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.063217, 0.094577, 0.103743, 0.103761, 0.51636, 1.263, 2.5074");
+          values ("0.155434, 0.156901, 0.159996, 0.161604, 0.170368, 0.17293, 0.172935, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.085714, 0.085715, 0.08961, 0.092424, 0.51636, 1.263, 2.5074");
+          values ("0.153536, 0.152483, 0.15246, 0.152973, 0.152974, 0.153592, 0.15404, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.132367, 0.108926, 0.096559, 0.081696, 0.071587, 0.063372, 0.043758, 0.028935, 0.009939, -0.004741", \
+            "0.176257, 0.15281, 0.140281, 0.125073, 0.114603, 0.106239, 0.086425, 0.07153, 0.052359, 0.037568", \
+            "0.217031, 0.1935, 0.18042, 0.164313, 0.1533, 0.14452, 0.124273, 0.109146, 0.089838, 0.074943", \
+            "0.252974, 0.229047, 0.21521, 0.198022, 0.186399, 0.177166, 0.156218, 0.140829, 0.121297, 0.106357", \
+            "0.284481, 0.260158, 0.245659, 0.22746, 0.215221, 0.205567, 0.18382, 0.16803, 0.148225, 0.133278", \
+            "0.326091, 0.301371, 0.286125, 0.266742, 0.253579, 0.243334, 0.220364, 0.203904, 0.183433, 0.168246", \
+            "0.363152, 0.33818, 0.322279, 0.301832, 0.288006, 0.277166, 0.25311, 0.235953, 0.214735, 0.199243", \
+            "0.428692, 0.403102, 0.3863, 0.364243, 0.349213, 0.33746, 0.311572, 0.293174, 0.270637, 0.254545", \
+            "0.521995, 0.495719, 0.478042, 0.454125, 0.437614, 0.424625, 0.396326, 0.376338, 0.352038, 0.334802", \
+            "0.603071, 0.576368, 0.558, 0.532856, 0.515269, 0.501384, 0.471153, 0.449988, 0.42437, 0.406162" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.132367, 0.108926, 0.096559, 0.081636, 0.071587, 0.063372, 0.043733, 0.028922, 0.009939, -0.004741", \
+            "0.176257, 0.15281, 0.140281, 0.125042, 0.114603, 0.106239, 0.086399, 0.07153, 0.052359, 0.037568", \
+            "0.217031, 0.1935, 0.18042, 0.164217, 0.1533, 0.14452, 0.124182, 0.109133, 0.089838, 0.074943", \
+            "0.252974, 0.229047, 0.21521, 0.197924, 0.186399, 0.177166, 0.156125, 0.140817, 0.121297, 0.106357", \
+            "0.284481, 0.260158, 0.245659, 0.227424, 0.215221, 0.205567, 0.183725, 0.168017, 0.148225, 0.133278", \
+            "0.326091, 0.301371, 0.286125, 0.266641, 0.253579, 0.243334, 0.220329, 0.203892, 0.183433, 0.168246", \
+            "0.363138, 0.33818, 0.322279, 0.301777, 0.288006, 0.277166, 0.253058, 0.235953, 0.214735, 0.199243", \
+            "0.428692, 0.403102, 0.3863, 0.364196, 0.349213, 0.33746, 0.311525, 0.293156, 0.270637, 0.2545", \
+            "0.521995, 0.495698, 0.478042, 0.454108, 0.437614, 0.424625, 0.396243, 0.376338, 0.352038, 0.334802", \
+            "0.603071, 0.576368, 0.558, 0.532809, 0.515269, 0.501384, 0.471153, 0.449957, 0.42437, 0.406161" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.13235, 0.108914, 0.096441, 0.081696, 0.071498, 0.063291, 0.043758, 0.028935, 0.009887, -0.004768", \
+            "0.17624, 0.152797, 0.140225, 0.125073, 0.114575, 0.106094, 0.086425, 0.071481, 0.052307, 0.03754", \
+            "0.217014, 0.193485, 0.180362, 0.164313, 0.153208, 0.144436, 0.124273, 0.109146, 0.089724, 0.074916", \
+            "0.252957, 0.228969, 0.215152, 0.198022, 0.186305, 0.177081, 0.156218, 0.140829, 0.121246, 0.10633", \
+            "0.284464, 0.260142, 0.2456, 0.22746, 0.215127, 0.205481, 0.18382, 0.16803, 0.148175, 0.133251", \
+            "0.326011, 0.301353, 0.286066, 0.266742, 0.253545, 0.243249, 0.220364, 0.203904, 0.183323, 0.168219", \
+            "0.363152, 0.338097, 0.322236, 0.301832, 0.287862, 0.277036, 0.25311, 0.235918, 0.214642, 0.199233", \
+            "0.428659, 0.403087, 0.386251, 0.364243, 0.349124, 0.337328, 0.311572, 0.293174, 0.270543, 0.254545", \
+            "0.521944, 0.495719, 0.477976, 0.454125, 0.437506, 0.424552, 0.396326, 0.37633, 0.351936, 0.334761", \
+            "0.603064, 0.576306, 0.557987, 0.532856, 0.515213, 0.501315, 0.471147, 0.449988, 0.424326, 0.406162" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.107319, -0.08886, -0.078843, -0.066243, -0.057288, -0.050108, -0.032873, -0.019746, -0.002932, 0.01003", \
+            "-0.15126, -0.132695, -0.122425, -0.109317, -0.100079, -0.092682, -0.075324, -0.062156, -0.045266, -0.032156", \
+            "-0.191691, -0.172468, -0.161617, -0.147682, -0.138005, -0.130373, -0.112753, -0.099547, -0.082569, -0.069294", \
+            "-0.225648, -0.205848, -0.194353, -0.179768, -0.169664, -0.161836, -0.143893, -0.130673, -0.113741, -0.100452", \
+            "-0.25501, -0.234736, -0.22277, -0.207565, -0.197066, -0.188957, -0.170598, -0.157285, -0.140283, -0.127", \
+            "-0.293616, -0.272764, -0.260216, -0.244224, -0.233172, -0.224686, -0.205639, -0.191929, -0.17475, -0.161434", \
+            "-0.327594, -0.306431, -0.293364, -0.276814, -0.265306, -0.256485, -0.236872, -0.222821, -0.205338, -0.191897", \
+            "-0.386828, -0.365371, -0.351698, -0.334231, -0.322135, -0.312852, -0.292306, -0.277705, -0.259733, -0.246005", \
+            "-0.46991, -0.448399, -0.434222, -0.416001, -0.40335, -0.393512, -0.372131, -0.356994, -0.338464, -0.324448", \
+            "-0.540888, -0.519536, -0.505317, -0.486716, -0.473805, -0.46379, -0.442096, -0.426732, -0.408093, -0.39387" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.107319, -0.08886, -0.078843, -0.066243, -0.057288, -0.050108, -0.032873, -0.019746, -0.002932, 0.01003", \
+            "-0.15126, -0.132695, -0.122425, -0.109317, -0.100079, -0.092682, -0.075324, -0.062156, -0.045266, -0.032156", \
+            "-0.191691, -0.172468, -0.161617, -0.147682, -0.138005, -0.130373, -0.112753, -0.099547, -0.082569, -0.069294", \
+            "-0.225648, -0.205848, -0.194353, -0.179768, -0.169664, -0.161836, -0.143893, -0.130673, -0.113741, -0.100452", \
+            "-0.25501, -0.234736, -0.22277, -0.207565, -0.197066, -0.188957, -0.170598, -0.157285, -0.140283, -0.127", \
+            "-0.293616, -0.272764, -0.260216, -0.244224, -0.233172, -0.224686, -0.205639, -0.191929, -0.17475, -0.161434", \
+            "-0.327594, -0.306431, -0.293364, -0.276814, -0.265306, -0.256485, -0.236872, -0.222821, -0.205338, -0.191897", \
+            "-0.386828, -0.365371, -0.351698, -0.334231, -0.322135, -0.312852, -0.292306, -0.277705, -0.259733, -0.246005", \
+            "-0.46991, -0.448399, -0.434222, -0.416001, -0.40335, -0.393512, -0.372131, -0.356994, -0.338464, -0.324448", \
+            "-0.540888, -0.519536, -0.505317, -0.486716, -0.473805, -0.46379, -0.442096, -0.426732, -0.408093, -0.39387" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.107319, -0.08886, -0.078843, -0.066243, -0.057288, -0.050108, -0.032873, -0.019746, -0.002932, 0.01003", \
+            "-0.15126, -0.132695, -0.122425, -0.109317, -0.100079, -0.092682, -0.075324, -0.062156, -0.045266, -0.032156", \
+            "-0.191691, -0.172468, -0.161617, -0.147682, -0.138005, -0.130373, -0.112753, -0.099547, -0.082569, -0.069294", \
+            "-0.225648, -0.205848, -0.194353, -0.179768, -0.169664, -0.161836, -0.143893, -0.130673, -0.113741, -0.100452", \
+            "-0.25501, -0.234736, -0.22277, -0.207565, -0.197066, -0.188957, -0.170598, -0.157285, -0.140283, -0.127", \
+            "-0.293616, -0.272764, -0.260216, -0.244224, -0.233172, -0.224686, -0.205639, -0.191929, -0.17475, -0.161434", \
+            "-0.327594, -0.306431, -0.293364, -0.276814, -0.265306, -0.256485, -0.236872, -0.222821, -0.205338, -0.191897", \
+            "-0.386828, -0.365371, -0.351698, -0.334231, -0.322135, -0.312852, -0.292306, -0.277705, -0.259733, -0.246005", \
+            "-0.46991, -0.448399, -0.434222, -0.416001, -0.40335, -0.393512, -0.372131, -0.356994, -0.338464, -0.324448", \
+            "-0.540888, -0.519536, -0.505317, -0.486716, -0.473805, -0.46379, -0.442096, -0.426732, -0.408093, -0.39387" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.080741, 0.12702, 0.131042, 0.51636, 1.263, 2.5074");
+          values ("0.109149, 0.117336, 0.133657, 0.134568, 0.2117, 0.218403, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.080741, 0.12702, 0.131042, 0.51636, 1.263, 2.5074");
+          values ("0.116663, 0.143043, 0.170115, 0.171682, 0.214668, 0.218404, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.080741, 0.12702, 0.131042, 0.51636, 1.263, 2.5074");
+          values ("0.116663, 0.143043, 0.170115, 0.171682, 0.214668, 0.218404, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (SCD) {
+      direction : input;
+      nextstate_type : scan_in;
+    }
+    pin (SCE) {
+      direction : input;
+      nextstate_type : scan_enable;
     }
   }
 }

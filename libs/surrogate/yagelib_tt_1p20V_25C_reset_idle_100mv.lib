@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition reset_idle_100mv";
+  comment : "Written by yagelib from its own ngspice runs, run 65ce32e-6a85642f, ageing condition reset_idle_100mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.139218, 0.11481, 0.102227, 0.088693, 0.081306, 0.076574, 0.069413, 0.06756, 0.072172, 0.082896", \
-            "0.183677, 0.159268, 0.146606, 0.132686, 0.124923, 0.119985, 0.112827, 0.111073, 0.11561, 0.126222", \
-            "0.224558, 0.200139, 0.186904, 0.172051, 0.163708, 0.158489, 0.150786, 0.149011, 0.15338, 0.16393", \
-            "0.260676, 0.235848, 0.221821, 0.205787, 0.196772, 0.191056, 0.182755, 0.180685, 0.184916, 0.195413", \
-            "0.292253, 0.267011, 0.252377, 0.235291, 0.225587, 0.219356, 0.210172, 0.207794, 0.211875, 0.22234", \
-            "0.333953, 0.308276, 0.292797, 0.274422, 0.263735, 0.256874, 0.246465, 0.243433, 0.246846, 0.257044", \
-            "0.371124, 0.345087, 0.328956, 0.309426, 0.297885, 0.290375, 0.278754, 0.275099, 0.277819, 0.287724", \
-            "0.436723, 0.410053, 0.392919, 0.371463, 0.358521, 0.349857, 0.3362, 0.331299, 0.332716, 0.34199", \
-            "0.529391, 0.501961, 0.483718, 0.460241, 0.445562, 0.435443, 0.418939, 0.412465, 0.412162, 0.4201", \
-            "0.608929, 0.580964, 0.562122, 0.537387, 0.521514, 0.510403, 0.491725, 0.484068, 0.482501, 0.489369" \
+            "0.13922, 0.114816, 0.102235, 0.088698, 0.081304, 0.076564, 0.069405, 0.067568, 0.072185, 0.082897", \
+            "0.183671, 0.15927, 0.146614, 0.132695, 0.124928, 0.119986, 0.11283, 0.11109, 0.115623, 0.126219", \
+            "0.224547, 0.200138, 0.18691, 0.172062, 0.163718, 0.158496, 0.150797, 0.149034, 0.153391, 0.163922", \
+            "0.260661, 0.235845, 0.221826, 0.2058, 0.196786, 0.191068, 0.182772, 0.180712, 0.184925, 0.195401", \
+            "0.292236, 0.267007, 0.252382, 0.235305, 0.225602, 0.21937, 0.210191, 0.207823, 0.211882, 0.222324", \
+            "0.333937, 0.308273, 0.292802, 0.274436, 0.263751, 0.25689, 0.246485, 0.243462, 0.24685, 0.257021", \
+            "0.371113, 0.345087, 0.328963, 0.30944, 0.2979, 0.290389, 0.278772, 0.275126, 0.27782, 0.287695", \
+            "0.436733, 0.410066, 0.392934, 0.371478, 0.358533, 0.349866, 0.336212, 0.33132, 0.332719, 0.341954", \
+            "0.529442, 0.502, 0.483748, 0.460258, 0.44557, 0.435447, 0.418947, 0.412479, 0.412187, 0.42007", \
+            "0.608974, 0.580986, 0.562128, 0.537374, 0.521495, 0.510387, 0.491714, 0.484049, 0.482544, 0.489364" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.106914, -0.089506, -0.080439, -0.069968, -0.063949, -0.06011, -0.055507, -0.055953, -0.063232, -0.075368", \
-            "-0.151427, -0.13391, -0.124586, -0.113625, -0.107359, -0.103376, -0.098764, -0.099241, -0.106504, -0.118621", \
-            "-0.191859, -0.173663, -0.163733, -0.152005, -0.145292, -0.141091, -0.136284, -0.136843, -0.14411, -0.15615", \
-            "-0.225627, -0.206816, -0.196266, -0.183862, -0.176757, -0.172299, -0.167276, -0.167908, -0.17531, -0.187448", \
-            "-0.254839, -0.235524, -0.224458, -0.21138, -0.203812, -0.199167, -0.193714, -0.194238, -0.201666, -0.213897", \
-            "-0.293182, -0.273245, -0.261474, -0.247528, -0.239442, -0.234347, -0.22822, -0.228498, -0.235742, -0.24801", \
-            "-0.326896, -0.306561, -0.294306, -0.279717, -0.271072, -0.265591, -0.258791, -0.25872, -0.265748, -0.277896", \
-            "-0.385715, -0.364833, -0.351894, -0.336184, -0.326731, -0.320609, -0.31268, -0.3121, -0.318687, -0.330546", \
-            "-0.467744, -0.446548, -0.432931, -0.416216, -0.405988, -0.399191, -0.38987, -0.388633, -0.394708, -0.40608", \
-            "-0.536781, -0.515614, -0.501881, -0.484805, -0.474246, -0.467085, -0.457115, -0.455618, -0.461632, -0.472802" \
+            "-0.106928, -0.089487, -0.08031, -0.070051, -0.063961, -0.060139, -0.05553, -0.055958, -0.063164, -0.075385", \
+            "-0.151437, -0.133885, -0.124451, -0.113702, -0.107365, -0.103399, -0.098783, -0.099244, -0.106444, -0.118648", \
+            "-0.191864, -0.173634, -0.163594, -0.152078, -0.145294, -0.141112, -0.136303, -0.136849, -0.144058, -0.156184", \
+            "-0.225627, -0.206782, -0.196123, -0.183931, -0.176758, -0.17232, -0.167298, -0.167918, -0.175265, -0.187487", \
+            "-0.254833, -0.235485, -0.22431, -0.211447, -0.203812, -0.199189, -0.193742, -0.194255, -0.201628, -0.21394", \
+            "-0.293168, -0.273199, -0.261321, -0.247591, -0.239443, -0.234372, -0.228258, -0.228523, -0.235709, -0.248055", \
+            "-0.326875, -0.306508, -0.294146, -0.279777, -0.271074, -0.26562, -0.258839, -0.258754, -0.265718, -0.277943", \
+            "-0.385681, -0.364767, -0.351721, -0.336236, -0.326728, -0.32064, -0.312739, -0.312139, -0.318649, -0.330593", \
+            "-0.467697, -0.446461, -0.432734, -0.416238, -0.405956, -0.399196, -0.389912, -0.388649, -0.394638, -0.406127", \
+            "-0.536746, -0.515522, -0.501666, -0.484792, -0.474171, -0.467045, -0.457125, -0.455615, -0.461543, -0.47282" \
           );
         }
       }
@@ -238,16 +238,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.142953, 0.117331, 0.104037, 0.089941, 0.082226, 0.077451, 0.070449, 0.068651, 0.073206, 0.083923", \
+            "0.142953, 0.117331, 0.104037, 0.089941, 0.082226, 0.077452, 0.070449, 0.068651, 0.073206, 0.083923", \
             "0.187414, 0.161793, 0.148421, 0.133933, 0.125911, 0.120922, 0.113834, 0.112165, 0.116745, 0.127337", \
             "0.228251, 0.202778, 0.188848, 0.173378, 0.164798, 0.159466, 0.151864, 0.150204, 0.154706, 0.165177", \
             "0.264425, 0.238467, 0.223765, 0.207174, 0.19788, 0.192098, 0.183921, 0.182002, 0.186455, 0.196824", \
-            "0.295759, 0.269546, 0.254253, 0.236659, 0.2267, 0.22045, 0.211424, 0.209274, 0.213566, 0.223885", \
+            "0.295759, 0.269546, 0.254253, 0.236659, 0.2267, 0.22045, 0.211425, 0.209274, 0.213566, 0.223885", \
             "0.337027, 0.310539, 0.294422, 0.275598, 0.264757, 0.257832, 0.247762, 0.245034, 0.248764, 0.258879", \
-            "0.373842, 0.346999, 0.330246, 0.310386, 0.298714, 0.291191, 0.280013, 0.276826, 0.280049, 0.289878", \
+            "0.373842, 0.346999, 0.330246, 0.310386, 0.298714, 0.291191, 0.280014, 0.276826, 0.280049, 0.289878", \
             "0.438606, 0.411216, 0.393559, 0.371909, 0.358908, 0.350272, 0.337252, 0.333111, 0.335517, 0.344845", \
-            "0.529658, 0.501672, 0.483015, 0.459527, 0.444817, 0.4349, 0.419448, 0.414208, 0.415635, 0.42446", \
-            "0.607524, 0.579057, 0.559842, 0.535181, 0.51949, 0.508745, 0.491562, 0.485412, 0.486507, 0.495128" \
+            "0.529658, 0.501672, 0.483015, 0.459527, 0.444817, 0.434899, 0.419448, 0.414208, 0.415634, 0.424459", \
+            "0.607524, 0.579057, 0.559842, 0.535181, 0.51949, 0.508745, 0.491561, 0.485412, 0.486507, 0.495127" \
           );
         }
       }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.104293, -0.087124, -0.078207, -0.067775, -0.061648, -0.057826, -0.053116, -0.053353, -0.060102, -0.072544", \
-            "-0.14857, -0.131266, -0.122109, -0.111212, -0.104985, -0.101091, -0.096363, -0.096675, -0.103449, -0.115732", \
-            "-0.188699, -0.170705, -0.160911, -0.149455, -0.142932, -0.138795, -0.133904, -0.134273, -0.141038, -0.153248", \
-            "-0.22225, -0.203588, -0.193248, -0.181134, -0.174205, -0.169937, -0.16485, -0.165227, -0.172081, -0.184358", \
-            "-0.251412, -0.23231, -0.221424, -0.208539, -0.201203, -0.196605, -0.19107, -0.191401, -0.198388, -0.21068", \
-            "-0.289562, -0.269895, -0.258363, -0.244553, -0.236479, -0.231483, -0.225312, -0.225343, -0.232348, -0.244528", \
-            "-0.32298, -0.302909, -0.290907, -0.276418, -0.267798, -0.262381, -0.255576, -0.255302, -0.262202, -0.274338", \
-            "-0.380917, -0.360299, -0.347576, -0.332172, -0.32289, -0.316923, -0.309081, -0.308348, -0.314641, -0.326702", \
-            "-0.461791, -0.440778, -0.427442, -0.411089, -0.4011, -0.394498, -0.385672, -0.38437, -0.390196, -0.401834", \
-            "-0.529866, -0.508867, -0.495374, -0.478801, -0.468666, -0.461868, -0.452224, -0.450703, -0.456682, -0.468201" \
+            "-0.10428, -0.087074, -0.078164, -0.067779, -0.061644, -0.057832, -0.053107, -0.053345, -0.060358, -0.072544", \
+            "-0.148876, -0.131553, -0.122381, -0.111403, -0.105049, -0.101112, -0.096341, -0.096662, -0.10369, -0.115759", \
+            "-0.189279, -0.171273, -0.161437, -0.14979, -0.143033, -0.138792, -0.133842, -0.134241, -0.141256, -0.153334", \
+            "-0.222833, -0.204146, -0.193755, -0.181447, -0.174271, -0.169876, -0.164731, -0.165167, -0.172276, -0.184493", \
+            "-0.251806, -0.232655, -0.221723, -0.208717, -0.201201, -0.196501, -0.190926, -0.191332, -0.198554, -0.210832", \
+            "-0.289709, -0.269968, -0.258403, -0.244581, -0.236454, -0.231429, -0.225229, -0.225329, -0.232413, -0.244671", \
+            "-0.323049, -0.302898, -0.290869, -0.276421, -0.267822, -0.262419, -0.255568, -0.255346, -0.262192, -0.274466", \
+            "-0.381072, -0.360381, -0.347623, -0.332219, -0.322923, -0.31695, -0.309086, -0.308355, -0.314853, -0.326808", \
+            "-0.461957, -0.44087, -0.427511, -0.411226, -0.401281, -0.39465, -0.385687, -0.384357, -0.390422, -0.401919", \
+            "-0.53001, -0.508937, -0.495421, -0.478877, -0.468727, -0.461909, -0.452347, -0.450873, -0.456945, -0.468166" \
           );
         }
       }
@@ -299,6 +299,265 @@ library (yagelib_tt_1p20V_25C_reset_idle_100mv) {
           values ("0.114662, 0.125291, 0.136025, 0.157805, 0.160936, 0.211457, 0.218072, 0.8606, 2.105, 4.179");
         }
       }
+    }
+  }
+  cell (sg13g2_sdfrbp_2) {
+    area : 72.576;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "(D&!SCE)|(SCD&SCE)";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D&!SCE";
+        sdf_cond : "~D&&~SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.061611, 0.094577, 0.104473, 0.104486, 0.51636, 1.263, 2.5074");
+          values ("0.096131, 0.095455, 0.101413, 0.102685, 0.157628, 0.174122, 0.174143, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.08961, 0.094319, 0.09432, 0.105927, 0.105945, 0.51636, 1.263, 2.5074");
+          values ("0.171548, 0.171681, 0.172848, 0.17398, 0.174728, 0.174728, 0.176572, 0.176575, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.061611, 0.094577, 0.104473, 0.104486, 0.51636, 1.263, 2.5074");
+          values ("0.159026, 0.15933, 0.161001, 0.16216, 0.171373, 0.174139, 0.174143, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.08961, 0.094319, 0.09432, 0.105927, 0.105945, 0.51636, 1.263, 2.5074");
+          values ("0.146288, 0.146979, 0.154437, 0.1561, 0.1572, 0.1572, 0.176545, 0.176575, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "!SCD&SCE";
+        sdf_cond : "~SCD&&SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.061611, 0.094577, 0.104473, 0.104486, 0.51636, 1.263, 2.5074");
+          values ("0.096131, 0.095454, 0.101413, 0.102685, 0.157628, 0.174122, 0.174143, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.08961, 0.094319, 0.09432, 0.105927, 0.105945, 0.51636, 1.263, 2.5074");
+          values ("0.171583, 0.171681, 0.172821, 0.173953, 0.174701, 0.174701, 0.176545, 0.176575, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.061611, 0.094577, 0.104473, 0.104486, 0.51636, 1.263, 2.5074");
+          values ("0.159034, 0.159311, 0.160984, 0.162143, 0.171356, 0.174122, 0.174143, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.08961, 0.094319, 0.09432, 0.105927, 0.105945, 0.51636, 1.263, 2.5074");
+          values ("0.146277, 0.146977, 0.154435, 0.156099, 0.157199, 0.1572, 0.176545, 0.176575, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.061611, 0.094577, 0.104473, 0.104486, 0.51636, 1.263, 2.5074");
+          values ("0.159034, 0.15933, 0.161001, 0.16216, 0.171373, 0.174139, 0.174143, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.08961, 0.094319, 0.09432, 0.105927, 0.105945, 0.51636, 1.263, 2.5074");
+          values ("0.171583, 0.171681, 0.172848, 0.17398, 0.174728, 0.174728, 0.176572, 0.176575, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.13678, 0.113513, 0.101578, 0.088658, 0.081648, 0.077255, 0.070865, 0.069474, 0.074438, 0.085594", \
+            "0.180567, 0.157264, 0.145136, 0.13186, 0.124482, 0.119859, 0.113388, 0.112067, 0.116977, 0.127992", \
+            "0.221243, 0.197825, 0.185114, 0.170833, 0.162911, 0.157946, 0.151038, 0.14959, 0.154465, 0.165372", \
+            "0.257092, 0.233185, 0.219747, 0.204336, 0.195776, 0.190343, 0.182762, 0.181135, 0.185907, 0.196713", \
+            "0.288506, 0.264235, 0.25004, 0.233628, 0.224357, 0.218481, 0.210108, 0.20814, 0.212718, 0.223488", \
+            "0.329908, 0.305258, 0.290268, 0.272531, 0.262379, 0.255832, 0.246213, 0.243628, 0.247601, 0.258118", \
+            "0.36689, 0.341802, 0.326186, 0.307339, 0.296375, 0.289182, 0.278445, 0.275205, 0.278477, 0.288654", \
+            "0.431998, 0.406324, 0.38965, 0.36906, 0.356749, 0.348527, 0.335748, 0.331219, 0.333243, 0.342739", \
+            "0.524233, 0.497848, 0.480212, 0.457625, 0.443621, 0.434007, 0.418373, 0.412099, 0.412377, 0.420703", \
+            "0.603667, 0.576793, 0.558593, 0.534726, 0.519628, 0.509009, 0.491227, 0.483637, 0.482677, 0.489945" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.13671, 0.113425, 0.101578, 0.088658, 0.081648, 0.077214, 0.070865, 0.069474, 0.074412, 0.085594", \
+            "0.180496, 0.157172, 0.145136, 0.13186, 0.124443, 0.119859, 0.113388, 0.112067, 0.116951, 0.127992", \
+            "0.221173, 0.19773, 0.185114, 0.170832, 0.162911, 0.157905, 0.150988, 0.14959, 0.154465, 0.165372", \
+            "0.257022, 0.23315, 0.219747, 0.204335, 0.195776, 0.190302, 0.18271, 0.181135, 0.18588, 0.196713", \
+            "0.288437, 0.264135, 0.25004, 0.233628, 0.224357, 0.21844, 0.210054, 0.20814, 0.21269, 0.223488", \
+            "0.329904, 0.305155, 0.290268, 0.27253, 0.262339, 0.255791, 0.246213, 0.243628, 0.247601, 0.258118", \
+            "0.366795, 0.34176, 0.326175, 0.307339, 0.296375, 0.289182, 0.278434, 0.275205, 0.278477, 0.288654", \
+            "0.431957, 0.406212, 0.389646, 0.36906, 0.356749, 0.348527, 0.33574, 0.331213, 0.333243, 0.342722", \
+            "0.524225, 0.497707, 0.480212, 0.457625, 0.443621, 0.433982, 0.418323, 0.412099, 0.412377, 0.420703", \
+            "0.603632, 0.576752, 0.558571, 0.534726, 0.519623, 0.509003, 0.491227, 0.483613, 0.482677, 0.489945" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.13678, 0.113513, 0.10151, 0.088628, 0.081625, 0.077255, 0.070848, 0.069473, 0.074438, 0.085545", \
+            "0.180567, 0.157264, 0.145131, 0.131798, 0.124482, 0.119838, 0.113373, 0.112003, 0.116977, 0.127942", \
+            "0.221243, 0.197825, 0.185109, 0.170833, 0.162888, 0.157946, 0.151038, 0.149589, 0.154429, 0.165322", \
+            "0.257092, 0.233185, 0.219742, 0.204336, 0.195753, 0.190343, 0.182762, 0.181134, 0.185907, 0.196662", \
+            "0.288506, 0.264235, 0.250035, 0.233566, 0.224334, 0.218481, 0.210108, 0.208139, 0.212718, 0.223437", \
+            "0.329908, 0.305258, 0.290263, 0.272531, 0.262379, 0.255832, 0.246207, 0.243627, 0.247567, 0.258065", \
+            "0.36689, 0.341802, 0.326186, 0.307294, 0.296305, 0.289176, 0.278445, 0.275157, 0.27846, 0.288617", \
+            "0.431998, 0.406324, 0.38965, 0.369008, 0.356734, 0.348513, 0.335748, 0.331219, 0.333221, 0.342739", \
+            "0.524233, 0.497848, 0.480192, 0.457554, 0.443582, 0.434007, 0.418373, 0.412082, 0.412333, 0.420633", \
+            "0.603667, 0.576793, 0.558593, 0.534702, 0.519628, 0.509009, 0.491193, 0.483637, 0.482676, 0.489921" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.110179, -0.092108, -0.082739, -0.072307, -0.066553, -0.06305, -0.058591, -0.059177, -0.066345, -0.079119", \
+            "-0.154049, -0.135842, -0.126203, -0.115246, -0.10921, -0.105505, -0.101007, -0.10161, -0.108764, -0.121411", \
+            "-0.194398, -0.175503, -0.165262, -0.153455, -0.146973, -0.143039, -0.138344, -0.138953, -0.146067, -0.158564", \
+            "-0.228262, -0.208758, -0.197851, -0.185366, -0.178442, -0.174311, -0.16934, -0.169961, -0.177157, -0.189649", \
+            "-0.257521, -0.23751, -0.226109, -0.21297, -0.205628, -0.201208, -0.19585, -0.19639, -0.203543, -0.216046", \
+            "-0.295953, -0.275314, -0.263295, -0.249307, -0.24136, -0.236542, -0.230508, -0.230649, -0.23765, -0.25012", \
+            "-0.329734, -0.308735, -0.296158, -0.281538, -0.273068, -0.267879, -0.261259, -0.261038, -0.267746, -0.280087", \
+            "-0.388512, -0.367123, -0.353856, -0.338142, -0.328911, -0.32316, -0.31548, -0.314635, -0.32086, -0.332902", \
+            "-0.470656, -0.449073, -0.435158, -0.418359, -0.40823, -0.401707, -0.392821, -0.391331, -0.397041, -0.40876", \
+            "-0.540501, -0.518979, -0.504906, -0.487447, -0.476755, -0.469834, -0.460228, -0.458517, -0.46428, -0.475704" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.110179, -0.092108, -0.082739, -0.072307, -0.066553, -0.06305, -0.058591, -0.059177, -0.066345, -0.079119", \
+            "-0.154049, -0.135842, -0.126203, -0.115246, -0.10921, -0.105505, -0.101007, -0.10161, -0.108764, -0.121411", \
+            "-0.194398, -0.175503, -0.165262, -0.153455, -0.146973, -0.143039, -0.138344, -0.138953, -0.146067, -0.158564", \
+            "-0.228262, -0.208758, -0.197851, -0.185366, -0.178442, -0.174311, -0.16934, -0.169961, -0.177157, -0.189649", \
+            "-0.257521, -0.23751, -0.226109, -0.21297, -0.205628, -0.201208, -0.19585, -0.19639, -0.203543, -0.216046", \
+            "-0.295953, -0.275314, -0.263295, -0.249307, -0.24136, -0.236542, -0.230508, -0.230649, -0.23765, -0.25012", \
+            "-0.329734, -0.308735, -0.296158, -0.281538, -0.273068, -0.267879, -0.261259, -0.261038, -0.267746, -0.280087", \
+            "-0.388512, -0.367123, -0.353856, -0.338142, -0.328911, -0.32316, -0.31548, -0.314635, -0.32086, -0.332902", \
+            "-0.470656, -0.449073, -0.435158, -0.418359, -0.40823, -0.401707, -0.392821, -0.391331, -0.397041, -0.40876", \
+            "-0.540501, -0.518979, -0.504906, -0.487447, -0.476755, -0.469834, -0.460228, -0.458517, -0.46428, -0.475704" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.110179, -0.092108, -0.082739, -0.072307, -0.066553, -0.06305, -0.058591, -0.059177, -0.066345, -0.079119", \
+            "-0.154049, -0.135842, -0.126203, -0.115246, -0.10921, -0.105505, -0.101007, -0.10161, -0.108764, -0.121411", \
+            "-0.194398, -0.175503, -0.165262, -0.153455, -0.146973, -0.143039, -0.138344, -0.138953, -0.146067, -0.158564", \
+            "-0.228262, -0.208758, -0.197851, -0.185366, -0.178442, -0.174311, -0.16934, -0.169961, -0.177157, -0.189649", \
+            "-0.257521, -0.23751, -0.226109, -0.21297, -0.205628, -0.201208, -0.19585, -0.19639, -0.203543, -0.216046", \
+            "-0.295953, -0.275314, -0.263295, -0.249307, -0.24136, -0.236542, -0.230508, -0.230649, -0.23765, -0.25012", \
+            "-0.329734, -0.308735, -0.296158, -0.281538, -0.273068, -0.267879, -0.261259, -0.261038, -0.267746, -0.280087", \
+            "-0.388512, -0.367123, -0.353856, -0.338142, -0.328911, -0.32316, -0.31548, -0.314635, -0.32086, -0.332902", \
+            "-0.470656, -0.449073, -0.435158, -0.418359, -0.40823, -0.401707, -0.392821, -0.391331, -0.397041, -0.40876", \
+            "-0.540501, -0.518979, -0.504906, -0.487447, -0.476755, -0.469834, -0.460228, -0.458517, -0.46428, -0.475704" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.081702, 0.12702, 0.134118, 0.51636, 1.263, 2.5074");
+          values ("0.110005, 0.118419, 0.13474, 0.13617, 0.2117, 0.22353, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.081702, 0.12702, 0.134118, 0.51636, 1.263, 2.5074");
+          values ("0.118566, 0.145178, 0.172385, 0.174844, 0.216937, 0.22353, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.081702, 0.12702, 0.134118, 0.51636, 1.263, 2.5074");
+          values ("0.118566, 0.145178, 0.172385, 0.174844, 0.216937, 0.22353, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (SCD) {
+      direction : input;
+      nextstate_type : scan_in;
+    }
+    pin (SCE) {
+      direction : input;
+      nextstate_type : scan_enable;
     }
   }
 }

@@ -1,5 +1,5 @@
 library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
-  comment : "Written by yagelib from its own ngspice runs, run 187f356-08dac12e, ageing condition reset_idle_36mv";
+  comment : "Written by yagelib from its own ngspice runs, run 65ce32e-6a85642f, ageing condition reset_idle_36mv";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -107,16 +107,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.132982, 0.108586, 0.095743, 0.080948, 0.071469, 0.06402, 0.046863, 0.034725, 0.021795, 0.013973", \
-            "0.177514, 0.153132, 0.140222, 0.125052, 0.115197, 0.107531, 0.090305, 0.078178, 0.065064, 0.057076", \
-            "0.218479, 0.194104, 0.180633, 0.164547, 0.154118, 0.146168, 0.128349, 0.116135, 0.102762, 0.094665", \
-            "0.254695, 0.229928, 0.215679, 0.198434, 0.187345, 0.178901, 0.16046, 0.147902, 0.134319, 0.126127", \
-            "0.286384, 0.26122, 0.246381, 0.228109, 0.216349, 0.2074, 0.188071, 0.175175, 0.161387, 0.153127", \
-            "0.328283, 0.302714, 0.287055, 0.26754, 0.25483, 0.245277, 0.224751, 0.211184, 0.196672, 0.188099", \
-            "0.365698, 0.339798, 0.323515, 0.302894, 0.289374, 0.279206, 0.257532, 0.243354, 0.228119, 0.219218", \
-            "0.431943, 0.405465, 0.388234, 0.365795, 0.350975, 0.339745, 0.316236, 0.300898, 0.284349, 0.27478", \
-            "0.526245, 0.499075, 0.480808, 0.456509, 0.440121, 0.427604, 0.401661, 0.384944, 0.36669, 0.355827", \
-            "0.60819, 0.580495, 0.561653, 0.536172, 0.518694, 0.505303, 0.47748, 0.459658, 0.44004, 0.428319" \
+            "0.132982, 0.108585, 0.095739, 0.080937, 0.071455, 0.064005, 0.046856, 0.034712, 0.021774, 0.013949", \
+            "0.177514, 0.153132, 0.14022, 0.125047, 0.11519, 0.107525, 0.090307, 0.078171, 0.065048, 0.057057", \
+            "0.218479, 0.194104, 0.180633, 0.164545, 0.154116, 0.146167, 0.128356, 0.116131, 0.102749, 0.094649", \
+            "0.254694, 0.229928, 0.215679, 0.198433, 0.187344, 0.178902, 0.160469, 0.147899, 0.134308, 0.126114", \
+            "0.286382, 0.26122, 0.24638, 0.228108, 0.216348, 0.207401, 0.18808, 0.175171, 0.161376, 0.153115", \
+            "0.328281, 0.302711, 0.287051, 0.267535, 0.254826, 0.245275, 0.224757, 0.211177, 0.196661, 0.188088", \
+            "0.365697, 0.339794, 0.323508, 0.302884, 0.289365, 0.2792, 0.257535, 0.243343, 0.228107, 0.219206", \
+            "0.431947, 0.405459, 0.388222, 0.365776, 0.350957, 0.339733, 0.316238, 0.300881, 0.284337, 0.274764", \
+            "0.526264, 0.499074, 0.480795, 0.456487, 0.440107, 0.427606, 0.401692, 0.384936, 0.366684, 0.355806", \
+            "0.608202, 0.580485, 0.561631, 0.536153, 0.518702, 0.505345, 0.477564, 0.459658, 0.440033, 0.428305" \
           );
         }
       }
@@ -127,16 +127,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.103289, -0.085379, -0.075701, -0.063629, -0.055371, -0.048974, -0.035113, -0.025367, -0.015128, -0.008588", \
-            "-0.147883, -0.129887, -0.119971, -0.107437, -0.098944, -0.092402, -0.07847, -0.068649, -0.058257, -0.051655", \
-            "-0.188407, -0.16976, -0.159261, -0.145995, -0.137076, -0.130324, -0.11616, -0.106336, -0.09583, -0.089118", \
-            "-0.222279, -0.203047, -0.191955, -0.178055, -0.168774, -0.161781, -0.147387, -0.137571, -0.127103, -0.120463", \
-            "-0.251606, -0.231905, -0.220327, -0.205803, -0.196094, -0.188938, -0.174123, -0.164152, -0.153629, -0.147065", \
-            "-0.29015, -0.269881, -0.257648, -0.242341, -0.232181, -0.224622, -0.209183, -0.198926, -0.188128, -0.181588", \
-            "-0.3241, -0.303492, -0.290829, -0.274975, -0.264335, -0.25645, -0.240426, -0.229811, -0.218737, -0.212078", \
-            "-0.383519, -0.362488, -0.349258, -0.332495, -0.321224, -0.312845, -0.295948, -0.284878, -0.273304, -0.26639", \
-            "-0.467042, -0.445891, -0.432171, -0.414748, -0.403008, -0.394216, -0.376442, -0.364886, -0.35277, -0.345495", \
-            "-0.538364, -0.517375, -0.503668, -0.486132, -0.474285, -0.465325, -0.447289, -0.43557, -0.423284, -0.415994" \
+            "-0.103287, -0.085509, -0.075685, -0.063641, -0.055425, -0.048896, -0.034978, -0.025355, -0.015113, -0.008627", \
+            "-0.147886, -0.130021, -0.119959, -0.107451, -0.098999, -0.092324, -0.07833, -0.068632, -0.058239, -0.051682", \
+            "-0.188412, -0.169896, -0.15925, -0.14601, -0.137131, -0.130246, -0.116019, -0.106316, -0.09581, -0.089136", \
+            "-0.222285, -0.203183, -0.191945, -0.17807, -0.16883, -0.161704, -0.147246, -0.13755, -0.127082, -0.120475", \
+            "-0.251611, -0.23204, -0.220315, -0.205818, -0.196151, -0.188862, -0.173985, -0.164132, -0.15361, -0.147074", \
+            "-0.290151, -0.270013, -0.257634, -0.242355, -0.232238, -0.224549, -0.20905, -0.198909, -0.188113, -0.181598", \
+            "-0.324096, -0.303619, -0.29081, -0.274987, -0.264392, -0.256379, -0.240297, -0.229798, -0.218727, -0.212096", \
+            "-0.383506, -0.362605, -0.34923, -0.332499, -0.321277, -0.312773, -0.295825, -0.284867, -0.273305, -0.266441", \
+            "-0.467035, -0.446006, -0.432134, -0.414738, -0.403046, -0.394131, -0.376312, -0.364867, -0.352779, -0.3456", \
+            "-0.538414, -0.517531, -0.503661, -0.486133, -0.474325, -0.465238, -0.447157, -0.435546, -0.423264, -0.416022" \
           );
         }
       }
@@ -244,9 +244,9 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
             "0.257553, 0.231755, 0.216911, 0.199224, 0.187928, 0.179463, 0.161194, 0.1487, 0.134838, 0.126223", \
             "0.288946, 0.262916, 0.247502, 0.228849, 0.216917, 0.208004, 0.188897, 0.176133, 0.162021, 0.153297", \
             "0.330326, 0.304057, 0.287853, 0.268031, 0.255268, 0.245722, 0.225629, 0.212269, 0.1975, 0.188485", \
-            "0.36729, 0.340701, 0.323896, 0.303105, 0.289572, 0.27948, 0.258382, 0.244583, 0.22925, 0.219866", \
+            "0.36729, 0.340701, 0.323896, 0.303105, 0.289572, 0.27948, 0.258382, 0.244583, 0.229251, 0.219866", \
             "0.432511, 0.405439, 0.387798, 0.365355, 0.350628, 0.339552, 0.316904, 0.302276, 0.286086, 0.27603", \
-            "0.524982, 0.497387, 0.478828, 0.454738, 0.438517, 0.426379, 0.401866, 0.386428, 0.369231, 0.358366", \
+            "0.524982, 0.497387, 0.478828, 0.454738, 0.438517, 0.426379, 0.401867, 0.386428, 0.369231, 0.358366", \
             "0.605303, 0.577224, 0.558123, 0.532936, 0.515853, 0.50303, 0.47718, 0.460976, 0.443231, 0.431841" \
           );
         }
@@ -258,16 +258,16 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.10096, -0.083422, -0.07396, -0.061853, -0.053379, -0.046785, -0.032671, -0.022943, -0.012416, -0.006128", \
-            "-0.145561, -0.127912, -0.118199, -0.105555, -0.096921, -0.090212, -0.075934, -0.066243, -0.055615, -0.049145", \
-            "-0.186013, -0.167675, -0.157296, -0.14402, -0.135065, -0.12811, -0.113537, -0.103855, -0.09317, -0.086562", \
-            "-0.219706, -0.20069, -0.189756, -0.175842, -0.166531, -0.159477, -0.144639, -0.134933, -0.124291, -0.117655", \
-            "-0.248833, -0.229379, -0.217926, -0.203357, -0.193751, -0.186427, -0.171147, -0.161384, -0.150769, -0.144121", \
-            "-0.286874, -0.266896, -0.254876, -0.239602, -0.229453, -0.221848, -0.206052, -0.195964, -0.185094, -0.178476", \
-            "-0.320405, -0.300069, -0.287634, -0.27181, -0.26125, -0.253346, -0.237111, -0.226683, -0.21548, -0.20896", \
-            "-0.379159, -0.358324, -0.345199, -0.328547, -0.317489, -0.309221, -0.29226, -0.281344, -0.269734, -0.263093", \
-            "-0.46157, -0.440611, -0.427176, -0.410095, -0.398559, -0.389736, -0.372335, -0.36089, -0.348849, -0.34181", \
-            "-0.532162, -0.51121, -0.497569, -0.480233, -0.468811, -0.460184, -0.442414, -0.430971, -0.418901, -0.41174" \
+            "-0.100836, -0.08324, -0.073712, -0.061613, -0.053329, -0.046777, -0.032568, -0.022804, -0.012391, -0.005954", \
+            "-0.145475, -0.127785, -0.118015, -0.105352, -0.096864, -0.09019, -0.075887, -0.066112, -0.055576, -0.048973", \
+            "-0.185944, -0.167598, -0.157187, -0.14389, -0.135022, -0.128055, -0.113549, -0.103779, -0.093111, -0.086478", \
+            "-0.219588, -0.200589, -0.189648, -0.175732, -0.166476, -0.159375, -0.144673, -0.134883, -0.124211, -0.117686", \
+            "-0.248674, -0.229242, -0.217789, -0.203223, -0.193663, -0.186282, -0.171169, -0.161312, -0.150674, -0.144188", \
+            "-0.286792, -0.266819, -0.254779, -0.239479, -0.229374, -0.221716, -0.206041, -0.195851, -0.184985, -0.17846", \
+            "-0.320401, -0.300072, -0.287617, -0.27178, -0.261277, -0.253302, -0.237073, -0.226564, -0.215402, -0.208892", \
+            "-0.379131, -0.358369, -0.34529, -0.328688, -0.317656, -0.309254, -0.292277, -0.28133, -0.269771, -0.26298", \
+            "-0.461715, -0.44072, -0.427196, -0.410014, -0.398608, -0.38979, -0.372217, -0.360858, -0.348866, -0.341769", \
+            "-0.53215, -0.511263, -0.49768, -0.480431, -0.469003, -0.460164, -0.442336, -0.430923, -0.418857, -0.411718" \
           );
         }
       }
@@ -299,6 +299,265 @@ library (yagelib_tt_1p20V_25C_reset_idle_36mv) {
           values ("0.11183, 0.122318, 0.132919, 0.154466, 0.155598, 0.208118, 0.210413, 0.8606, 2.105, 4.179");
         }
       }
+    }
+  }
+  cell (sg13g2_sdfrbp_2) {
+    area : 72.576;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "(D&!SCE)|(SCD&SCE)";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        when : "!D&!SCE";
+        sdf_cond : "~D&&~SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.058838, 0.094577, 0.097721, 0.097731, 0.51636, 1.263, 2.5074");
+          values ("0.091527, 0.091683, 0.097642, 0.098063, 0.157628, 0.162868, 0.162885, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.086433, 0.08961, 0.094952, 0.51636, 1.263, 2.5074");
+          values ("0.156569, 0.155815, 0.156273, 0.1569, 0.157405, 0.158253, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.058838, 0.094577, 0.097721, 0.097731, 0.51636, 1.263, 2.5074");
+          values ("0.147938, 0.149017, 0.151631, 0.152015, 0.162003, 0.162882, 0.162885, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.086433, 0.08961, 0.094952, 0.51636, 1.263, 2.5074");
+          values ("0.135612, 0.135676, 0.143134, 0.144056, 0.14935, 0.158253, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "!SCD&SCE";
+        sdf_cond : "~SCD&&SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.058838, 0.094577, 0.097721, 0.097731, 0.51636, 1.263, 2.5074");
+          values ("0.091531, 0.091683, 0.097642, 0.098063, 0.157628, 0.162868, 0.162885, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.086433, 0.08961, 0.094952, 0.51636, 1.263, 2.5074");
+          values ("0.156569, 0.155815, 0.156273, 0.1569, 0.157405, 0.158254, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.058838, 0.094577, 0.097721, 0.097731, 0.51636, 1.263, 2.5074");
+          values ("0.147942, 0.149014, 0.151617, 0.152002, 0.16199, 0.162868, 0.162885, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.086433, 0.08961, 0.094952, 0.51636, 1.263, 2.5074");
+          values ("0.135617, 0.135676, 0.143133, 0.144055, 0.14935, 0.158253, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.038031, 0.057463, 0.058838, 0.094577, 0.097721, 0.097731, 0.51636, 1.263, 2.5074");
+          values ("0.147942, 0.149017, 0.151631, 0.152015, 0.162003, 0.162882, 0.162885, 0.8606, 2.105, 4.179");
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.050542, 0.082484, 0.086433, 0.08961, 0.094952, 0.51636, 1.263, 2.5074");
+          values ("0.156569, 0.155815, 0.156273, 0.1569, 0.157405, 0.158254, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.130836, 0.107547, 0.095409, 0.081215, 0.072039, 0.064764, 0.048472, 0.036992, 0.024357, 0.016608", \
+            "0.174658, 0.151355, 0.13908, 0.124494, 0.115018, 0.107528, 0.091042, 0.079524, 0.066717, 0.058847", \
+            "0.215394, 0.191999, 0.179165, 0.163666, 0.153581, 0.145735, 0.128757, 0.117068, 0.104092, 0.09617", \
+            "0.25133, 0.22753, 0.213931, 0.197336, 0.186636, 0.178333, 0.160653, 0.148714, 0.135585, 0.127552", \
+            "0.282857, 0.258655, 0.244385, 0.226764, 0.215442, 0.206712, 0.188227, 0.175896, 0.162503, 0.154459", \
+            "0.324547, 0.299937, 0.284908, 0.266078, 0.253885, 0.244494, 0.224827, 0.211779, 0.197674, 0.189442", \
+            "0.361742, 0.336868, 0.321189, 0.301256, 0.288278, 0.278393, 0.257603, 0.243891, 0.229051, 0.220515", \
+            "0.427677, 0.40217, 0.385558, 0.36398, 0.349828, 0.338956, 0.31629, 0.301312, 0.28519, 0.276081", \
+            "0.521869, 0.495639, 0.47813, 0.454699, 0.438957, 0.426848, 0.401664, 0.385134, 0.367317, 0.357076", \
+            "0.603849, 0.577217, 0.55902, 0.534297, 0.517513, 0.504458, 0.477362, 0.459586, 0.440632, 0.429547" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.130836, 0.107547, 0.095409, 0.081147, 0.071968, 0.064764, 0.048472, 0.036992, 0.024299, 0.016608", \
+            "0.174658, 0.151355, 0.139049, 0.124459, 0.114885, 0.107528, 0.091042, 0.079524, 0.066658, 0.058847", \
+            "0.215394, 0.191999, 0.179135, 0.163572, 0.15351, 0.145735, 0.128754, 0.117068, 0.104092, 0.096169", \
+            "0.25133, 0.22753, 0.213903, 0.197245, 0.186567, 0.178333, 0.160648, 0.148714, 0.135525, 0.127548", \
+            "0.282857, 0.258655, 0.244358, 0.226738, 0.215374, 0.206712, 0.188221, 0.175896, 0.162444, 0.154452", \
+            "0.324547, 0.299937, 0.284883, 0.265996, 0.253757, 0.244494, 0.224827, 0.211779, 0.197674, 0.18943", \
+            "0.361727, 0.336868, 0.32115, 0.301227, 0.288264, 0.278393, 0.257603, 0.243891, 0.229039, 0.220482", \
+            "0.427677, 0.40217, 0.385533, 0.363974, 0.349767, 0.338956, 0.31629, 0.301312, 0.285189, 0.275984", \
+            "0.521869, 0.495639, 0.47813, 0.454699, 0.438937, 0.426848, 0.401649, 0.385134, 0.367317, 0.357052", \
+            "0.603849, 0.577217, 0.558996, 0.534297, 0.517469, 0.504458, 0.477362, 0.459586, 0.440626, 0.429475" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "0.130828, 0.107488, 0.095378, 0.081215, 0.072039, 0.064749, 0.048412, 0.036952, 0.024357, 0.016604", \
+            "0.174648, 0.151292, 0.13908, 0.124494, 0.115018, 0.107448, 0.090983, 0.07942, 0.066717, 0.058845", \
+            "0.215384, 0.191933, 0.179165, 0.163666, 0.153581, 0.145714, 0.128757, 0.117027, 0.104089, 0.09617", \
+            "0.251318, 0.227398, 0.213931, 0.197336, 0.186636, 0.17831, 0.160653, 0.148672, 0.135585, 0.127552", \
+            "0.282844, 0.258582, 0.244385, 0.226764, 0.215442, 0.206686, 0.188227, 0.175853, 0.162503, 0.154459", \
+            "0.324469, 0.299859, 0.284908, 0.266078, 0.253885, 0.244465, 0.224772, 0.211736, 0.197671, 0.189442", \
+            "0.361742, 0.336723, 0.321189, 0.301256, 0.288278, 0.278314, 0.257567, 0.243802, 0.229051, 0.220515", \
+            "0.427642, 0.402087, 0.385558, 0.36398, 0.349828, 0.338866, 0.316253, 0.301279, 0.28519, 0.276081", \
+            "0.521811, 0.495589, 0.478121, 0.454656, 0.438957, 0.426796, 0.401664, 0.385083, 0.367288, 0.357076", \
+            "0.603833, 0.577089, 0.55902, 0.534276, 0.517513, 0.504394, 0.477307, 0.459584, 0.440632, 0.429547" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.106407, -0.088112, -0.078336, -0.066464, -0.058309, -0.052021, -0.038261, -0.02875, -0.018478, -0.012148", \
+            "-0.150257, -0.131858, -0.121833, -0.109466, -0.10104, -0.094543, -0.080684, -0.071147, -0.060792, -0.054339", \
+            "-0.190622, -0.171567, -0.160965, -0.147782, -0.138929, -0.132205, -0.118103, -0.108544, -0.098088, -0.091497", \
+            "-0.224537, -0.204906, -0.193663, -0.179843, -0.170575, -0.163662, -0.149254, -0.139694, -0.129269, -0.122689", \
+            "-0.25388, -0.233777, -0.222067, -0.207639, -0.197989, -0.190803, -0.175991, -0.16635, -0.155837, -0.149287", \
+            "-0.292502, -0.271824, -0.259538, -0.244339, -0.234155, -0.226602, -0.211115, -0.201095, -0.190376, -0.183829", \
+            "-0.326544, -0.305559, -0.29276, -0.27702, -0.266398, -0.258521, -0.242474, -0.232128, -0.221075, -0.21444", \
+            "-0.38604, -0.364771, -0.351379, -0.334751, -0.323576, -0.315258, -0.298278, -0.287407, -0.275813, -0.268967", \
+            "-0.46987, -0.448571, -0.4347, -0.41735, -0.405665, -0.39682, -0.378992, -0.367608, -0.355433, -0.348424", \
+            "-0.541803, -0.520694, -0.506804, -0.489081, -0.477154, -0.468153, -0.450004, -0.4384, -0.426185, -0.419073" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "D&!SCE";
+        sdf_cond : "D&&~SCE";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.106407, -0.088112, -0.078336, -0.066464, -0.058309, -0.052021, -0.038261, -0.02875, -0.018478, -0.012148", \
+            "-0.150257, -0.131858, -0.121833, -0.109466, -0.10104, -0.094543, -0.080684, -0.071147, -0.060792, -0.054339", \
+            "-0.190622, -0.171567, -0.160965, -0.147782, -0.138929, -0.132205, -0.118103, -0.108544, -0.098088, -0.091497", \
+            "-0.224537, -0.204906, -0.193663, -0.179843, -0.170575, -0.163662, -0.149254, -0.139694, -0.129269, -0.122689", \
+            "-0.25388, -0.233777, -0.222067, -0.207639, -0.197989, -0.190803, -0.175991, -0.16635, -0.155837, -0.149287", \
+            "-0.292502, -0.271824, -0.259538, -0.244339, -0.234155, -0.226602, -0.211115, -0.201095, -0.190376, -0.183829", \
+            "-0.326544, -0.305559, -0.29276, -0.27702, -0.266398, -0.258521, -0.242474, -0.232128, -0.221075, -0.21444", \
+            "-0.38604, -0.364771, -0.351379, -0.334751, -0.323576, -0.315258, -0.298278, -0.287407, -0.275813, -0.268967", \
+            "-0.46987, -0.448571, -0.4347, -0.41735, -0.405665, -0.39682, -0.378992, -0.367608, -0.355433, -0.348424", \
+            "-0.541803, -0.520694, -0.506804, -0.489081, -0.477154, -0.468153, -0.450004, -0.4384, -0.426185, -0.419073" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        when : "SCD&SCE";
+        sdf_cond : "SCD&&SCE";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( \
+            "-0.106407, -0.088112, -0.078336, -0.066464, -0.058309, -0.052021, -0.038261, -0.02875, -0.018478, -0.012148", \
+            "-0.150257, -0.131858, -0.121833, -0.109466, -0.10104, -0.094543, -0.080684, -0.071147, -0.060792, -0.054339", \
+            "-0.190622, -0.171567, -0.160965, -0.147782, -0.138929, -0.132205, -0.118103, -0.108544, -0.098088, -0.091497", \
+            "-0.224537, -0.204906, -0.193663, -0.179843, -0.170575, -0.163662, -0.149254, -0.139694, -0.129269, -0.122689", \
+            "-0.25388, -0.233777, -0.222067, -0.207639, -0.197989, -0.190803, -0.175991, -0.16635, -0.155837, -0.149287", \
+            "-0.292502, -0.271824, -0.259538, -0.244339, -0.234155, -0.226602, -0.211115, -0.201095, -0.190376, -0.183829", \
+            "-0.326544, -0.305559, -0.29276, -0.27702, -0.266398, -0.258521, -0.242474, -0.232128, -0.221075, -0.21444", \
+            "-0.38604, -0.364771, -0.351379, -0.334751, -0.323576, -0.315258, -0.298278, -0.287407, -0.275813, -0.268967", \
+            "-0.46987, -0.448571, -0.4347, -0.41735, -0.405665, -0.39682, -0.378992, -0.367608, -0.355433, -0.348424", \
+            "-0.541803, -0.520694, -0.506804, -0.489081, -0.477154, -0.468153, -0.450004, -0.4384, -0.426185, -0.419073" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "!CLK";
+        sdf_cond : "~CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.080032, 0.12702, 0.129562, 0.51636, 1.263, 2.5074");
+          values ("0.108441, 0.116538, 0.132859, 0.133387, 0.2117, 0.215937, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        sdf_cond : "CLK";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.080032, 0.12702, 0.129562, 0.51636, 1.263, 2.5074");
+          values ("0.115794, 0.142043, 0.169023, 0.169931, 0.213575, 0.215937, 0.8606, 2.105, 4.179");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.048827, 0.079054, 0.080032, 0.12702, 0.129562, 0.51636, 1.263, 2.5074");
+          values ("0.115794, 0.142043, 0.169023, 0.169931, 0.213575, 0.215937, 0.8606, 2.105, 4.179");
+        }
+      }
+    }
+    pin (SCD) {
+      direction : input;
+      nextstate_type : scan_in;
+    }
+    pin (SCE) {
+      direction : input;
+      nextstate_type : scan_enable;
     }
   }
 }

@@ -155,10 +155,15 @@ def write(path, run, config, cells, fits, unseen, comparisons, series, fresh_row
 
     # opening and fits
     lines = [SURROGATE, "", f"This section was written by `yagelib report surrogate` from run {run} with `{config}`."]
-    for cell in cells:
-        runs = sorted({fit["run"] for fit in fits[cell]})
-        lines[-1] += (f" The fits of {cell} come from {'run' if len(runs) == 1 else 'runs'} {', '.join(runs)} and its "
-                      f"unseen check from run {unseen[cell]['run']}.")
+    sources = {cell: (tuple(sorted({fit["run"] for fit in fits[cell]})), unseen[cell]["run"]) for cell in cells}
+    if len(cells) > 1 and len(set(sources.values())) == 1:
+        runs, checked = sources[cells[0]]
+        lines[-1] += (f" The fits of {listing(cells)} come from {'run' if len(runs) == 1 else 'runs'} "
+                      f"{', '.join(runs)} and their unseen checks from run {checked}.")
+    else:
+        for cell, (runs, checked) in sources.items():
+            lines[-1] += (f" The fits of {cell} come from {'run' if len(runs) == 1 else 'runs'} {', '.join(runs)} "
+                          f"and its unseen check from run {checked}.")
     lines += ["", "### Fits and unseen points", "",
               "Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities "
               "and K, and checked at 16 points that no fit saw, each run shifted and unshifted. A later state with "
