@@ -416,66 +416,142 @@ Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on 
 
 ## Surrogate
 
-This section was written by `yagelib report surrogate` from run 187f356-aa656da5 with `config/surrogate.toml`. The fits of sg13g2_dfrbp_1 come from run 3077083-aa656da5 and the unseen check from run 187f356-aa656da5.
+This section was written by `yagelib report surrogate` from run b16af0a-6a85642f with `config/surrogate_full.toml`. The fits of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfrbp_2 come from run 65ce32e-6a85642f and their unseen checks from run 65ce32e-6a85642f.
 
 ### Fits and unseen points
 
 Each arc and state is fitted to the move from its fresh grid value, sampled in the pin probabilities and K, and checked at 16 points that no fit saw, each run shifted and unshifted. A later state with the first state's slew axes is fitted to the difference between its move and the first state's predicted move. An arc that misses in any state is kept out of every library.
 
+#### sg13g2_dfrbp_1
+
 | arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| recovery | d1_clocked | its move | 9 | 208 | 0 | 1935 | 1.28 | 1.00 | 0.95 | 3.00 | yes |
-| recovery | d1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 528 | 0.51 | 1.00 | 1.04 | 3.00 | yes |
-| removal | d1_clocked | its move | 8 | 192 | 0 | 1606 | 1.75 | 1.00 | 1.14 | 3.00 | yes |
-| removal | d1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 406 | 0.56 | 1.00 | 1.40 | 3.00 | yes |
+| recovery | d1_clocked | its move | 9 | 208 | 0 | 1933 | 1.29 | 1.00 | 0.94 | 3.00 | yes |
+| recovery | d1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 531 | 0.50 | 1.00 | 0.97 | 3.00 | yes |
+| removal | d1_clocked | its move | 8 | 192 | 0 | 1611 | 1.87 | 1.00 | 1.10 | 3.00 | yes |
+| removal | d1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 407 | 0.56 | 1.00 | 1.74 | 3.00 | yes |
 | clock_high | capture0 | its move | 6 | 63 | 0 | 699 | 0.13 | 1.15 | 0.88 | 4.02 | yes |
-| clock_high | capture1 | its move | 6 | 63 | 0 | 417 | 0.16 | 1.82 | 2.38 | 6.35 | yes |
-| clock_low | capture0 | its move | 9 | 87 | 0 | 905 | 0.19 | 2.46 | 1.25 | 8.57 | yes |
-| clock_low | capture1 | its move | 9 | 87 | 0 | 558 | 0.08 | 2.22 | 1.37 | 7.06 | yes |
+| clock_high | capture1 | its move | 6 | 63 | 0 | 417 | 0.16 | 1.82 | 2.37 | 6.35 | yes |
+| clock_low | capture0 | its move | 9 | 87 | 0 | 904 | 0.19 | 2.46 | 1.25 | 8.57 | yes |
+| clock_low | capture1 | its move | 9 | 87 | 0 | 558 | 0.08 | 2.22 | 1.38 | 7.06 | yes |
 | reset_b_pulse | clk0 | its move | 3 | 39 | 0 | 542 | 0.21 | 1.61 | 1.00 | 5.74 | yes |
-| reset_b_pulse | clk1 | its move | 3 | 47 | 0 | 371 | 0.60 | 1.89 | 0.22 | 6.19 | yes |
+| reset_b_pulse | clk1 | its move | 3 | 47 | 0 | 370 | 0.60 | 1.89 | 0.22 | 6.19 | yes |
+
+#### sg13g2_dfrbpq_2
+
+| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| recovery | d1_clocked | its move | 10 | 224 | 0 | 2013 | 1.26 | 1.00 | 0.89 | 3.00 | yes |
+| recovery | d1_quiet | its difference from d1_clocked | 10 | 103 | 0 | 533 | 0.33 | 1.00 | 0.85 | 3.00 | yes |
+| removal | d1_clocked | its move | 8 | 192 | 0 | 1599 | 1.76 | 1.00 | 0.91 | 3.00 | yes |
+| removal | d1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 400 | 0.54 | 1.00 | 1.36 | 3.00 | yes |
+| clock_high | capture0 | its move | 6 | 63 | 0 | 696 | 0.05 | 1.02 | 0.00 | 3.03 | yes |
+| clock_high | capture1 | its move | 6 | 63 | 0 | 434 | 0.21 | 1.38 | 0.88 | 4.96 | yes |
+| clock_low | capture0 | its move | 9 | 87 | 0 | 884 | 0.10 | 2.43 | 3.50 | 8.46 | yes |
+| clock_low | capture1 | its move | 9 | 87 | 0 | 563 | 0.07 | 2.25 | 2.06 | 7.99 | yes |
+| reset_b_pulse | clk0 | its move | 3 | 39 | 0 | 540 | 0.28 | 1.36 | 0.00 | 4.26 | yes |
+| reset_b_pulse | clk1 | its move | 3 | 47 | 0 | 357 | 0.69 | 1.84 | 0.27 | 6.01 | yes |
+
+#### sg13g2_sdfrbp_2
+
+| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| recovery | d1_clocked | its move | 9 | 208 | 0 | 1959 | 1.34 | 1.00 | 1.12 | 3.00 | yes |
+| recovery | d1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 471 | 0.30 | 1.00 | 1.13 | 3.00 | yes |
+| recovery | scd1_clocked | its difference from d1_clocked | 9 | 95 | 0 | 479 | 0.31 | 1.00 | 1.04 | 3.00 | yes |
+| recovery | scd1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 471 | 0.30 | 1.00 | 1.13 | 3.00 | yes |
+| removal | d1_clocked | its move | 8 | 192 | 0 | 1650 | 1.43 | 1.00 | 0.41 | 3.00 | yes |
+| removal | d1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 426 | 0.63 | 1.00 | 0.37 | 3.00 | yes |
+| removal | scd1_clocked | its difference from d1_clocked | 8 | 87 | 0 | 355 | 0.32 | 1.00 | 0.37 | 3.00 | yes |
+| removal | scd1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 426 | 0.63 | 1.00 | 0.37 | 3.00 | yes |
+| clock_high | capture0_d | its move | 6 | 63 | 0 | 809 | 0.16 | 1.49 | 2.00 | 4.86 | yes |
+| clock_high | capture1_d | its move | 6 | 63 | 0 | 406 | 0.08 | 2.38 | 3.06 | 8.03 | yes |
+| clock_high | capture0_scd | its difference from capture0_d | 6 | 63 | 0 | 371 | 0.05 | 1.49 | 2.00 | 4.86 | yes |
+| clock_high | capture1_scd | its move | 6 | 63 | 0 | 406 | 0.10 | 2.38 | 3.06 | 8.03 | yes |
+| clock_low | capture0_d | its move | 9 | 87 | 0 | 981 | 0.08 | 2.47 | 0.06 | 7.57 | yes |
+| clock_low | capture1_d | its move | 9 | 87 | 0 | 556 | 0.07 | 2.17 | 1.19 | 6.67 | yes |
+| clock_low | capture0_scd | its difference from capture0_d | 9 | 87 | 0 | 515 | 0.02 | 2.47 | 0.06 | 7.57 | yes |
+| clock_low | capture1_scd | its move | 9 | 87 | 0 | 556 | 0.07 | 2.17 | 1.25 | 6.78 | yes |
+| reset_b_pulse | clk0 | its move | 3 | 39 | 0 | 671 | 0.13 | 1.79 | 3.25 | 7.41 | yes |
+| reset_b_pulse | clk1 | its move | 3 | 39 | 0 | 295 | 0.64 | 1.90 | 0.27 | 6.38 | yes |
 
 ### Against the directly measured libraries
 
-Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high.
+Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high. No directly measured library holds sg13g2_sdfrbp_2, so it is not compared.
 
-| condition | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |
-|---|---|---|---|---|---|
-| reset_idle_36mv | clock_high | 1.32 | 0.073858 | 6.23 | yes |
-| reset_idle_36mv | clock_low | 0.62 | 0.089569 | 7.84 | yes |
-| reset_idle_36mv | recovery | 0.26 | 0.70302/0.0186 | 3.00 | yes |
-| reset_idle_36mv | removal | 0.45 | 1.8852/2.5074 | 3.00 | yes |
-| reset_idle_36mv | reset_b_pulse | 0.09 | 0.126288 | 10.61 | yes |
-| reset_idle_69mv | clock_high | 2.35 | 0.073858 | 6.35 | yes |
-| reset_idle_69mv | clock_low | 1.34 | 0.089569 | 7.72 | yes |
-| reset_idle_69mv | recovery | 0.51 | 0.70302/0.0186 | 3.00 | yes |
-| reset_idle_69mv | removal | 0.91 | 2.5074/0.26748 | 3.00 | yes |
-| reset_idle_69mv | reset_b_pulse | 0.13 | 0.073529 | 8.25 | yes |
-| reset_idle_100mv | clock_high | 3.11 | 0.073858 | 6.48 | yes |
-| reset_idle_100mv | clock_low | 1.60 | 0.089569 | 8.03 | yes |
-| reset_idle_100mv | recovery | 0.83 | 0.26748/0.14304 | 3.00 | yes |
-| reset_idle_100mv | removal | 1.30 | 2.5074/0.26748 | 3.00 | yes |
-| reset_idle_100mv | reset_b_pulse | 0.31 | 0.073529 | 8.33 | yes |
+| condition | cell | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |
+|---|---|---|---|---|---|---|
+| reset_idle_36mv | sg13g2_dfrbp_1 | clock_high | 1.32 | 0.073858 | 6.23 | yes |
+| reset_idle_36mv | sg13g2_dfrbp_1 | clock_low | 0.62 | 0.089569 | 7.84 | yes |
+| reset_idle_36mv | sg13g2_dfrbp_1 | recovery | 0.26 | 0.70302/0.0186 | 3.00 | yes |
+| reset_idle_36mv | sg13g2_dfrbp_1 | removal | 0.39 | 0.88968/0.0186 | 3.00 | yes |
+| reset_idle_36mv | sg13g2_dfrbp_1 | reset_b_pulse | 0.09 | 0.126288 | 10.61 | yes |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | clock_high | 1.00 | 0.060539 | 5.08 | yes |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | clock_low | 1.15 | 0.088597 | 7.72 | yes |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | recovery | 0.33 | 1.8852/0.88968 | 3.00 | yes |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | removal | 0.38 | 2.5074/2.5074 | 3.00 | yes |
+| reset_idle_36mv | sg13g2_dfrbpq_2 | reset_b_pulse | 0.23 | 0.066724 | 5.60 | yes |
+| reset_idle_69mv | sg13g2_dfrbp_1 | clock_high | 2.35 | 0.073858 | 6.35 | yes |
+| reset_idle_69mv | sg13g2_dfrbp_1 | clock_low | 1.34 | 0.089569 | 7.72 | yes |
+| reset_idle_69mv | sg13g2_dfrbp_1 | recovery | 0.52 | 0.70302/0.0186 | 3.00 | yes |
+| reset_idle_69mv | sg13g2_dfrbp_1 | removal | 0.90 | 0.88968/0.0186 | 3.00 | yes |
+| reset_idle_69mv | sg13g2_dfrbp_1 | reset_b_pulse | 0.13 | 0.073529 | 8.25 | yes |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | clock_high | 1.60 | 0.060539 | 5.14 | yes |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | clock_low | 1.22 | 0.088597 | 7.75 | yes |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | recovery | 0.47 | 0.70302/0.0186 | 3.00 | yes |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | removal | 0.65 | 2.5074/0.26748 | 3.00 | yes |
+| reset_idle_69mv | sg13g2_dfrbpq_2 | reset_b_pulse | 0.20 | 0.066724 | 5.65 | yes |
+| reset_idle_100mv | sg13g2_dfrbp_1 | clock_high | 3.11 | 0.073858 | 6.48 | yes |
+| reset_idle_100mv | sg13g2_dfrbp_1 | clock_low | 1.60 | 0.089569 | 8.03 | yes |
+| reset_idle_100mv | sg13g2_dfrbp_1 | recovery | 0.84 | 0.26748/0.14304 | 3.00 | yes |
+| reset_idle_100mv | sg13g2_dfrbp_1 | removal | 1.28 | 2.5074/0.26748 | 3.00 | yes |
+| reset_idle_100mv | sg13g2_dfrbp_1 | reset_b_pulse | 0.31 | 0.073529 | 8.33 | yes |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | clock_high | 2.16 | 0.060539 | 5.21 | yes |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | clock_low | 1.39 | 0.088597 | 8.09 | yes |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | recovery | 0.85 | 0.26748/0.14304 | 3.00 | yes |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | removal | 1.04 | 2.5074/0.26748 | 3.00 | yes |
+| reset_idle_100mv | sg13g2_dfrbpq_2 | reset_b_pulse | 0.26 | 0.066724 | 7.88 | yes |
 
 ### Along the reset_idle series
 
-`yagelib check sta` read the libraries of fresh, reset_idle_36mv, reset_idle_69mv, reset_idle_100mv on the reset-heavy design. Each written worst value at the design's slews is held to direct runs at every condition within half the smallest step that the direct values take along the series.
+`yagelib check sta` read the libraries of fresh, reset_idle_36mv, reset_idle_69mv, reset_idle_100mv on the reset-heavy design. Each written worst value at the design's slews is held to direct runs at every condition. A cell whose direct recovery moves by more than 3 ps at every step of the series is held within half the smallest step that its direct values take, and its recovery and pulse slacks must fall along the series. Every other cell is held within the gates' bound, which is 3 ps for recovery and removal and the larger of 5% and 2 ps for a pulse. A fit held to 3 ps cannot show a smaller step, so the direct steps of such a cell are listed and the direction of its slacks is not required. Where the bound varies along the series, the smallest is given.
 
-| check | half the smallest step (ps) | largest difference (ps) |
-|---|---|---|
-| sg13g2_dfrbp_1/CLK/clock_high | 1.69 | 0.04 |
-| sg13g2_dfrbp_1/CLK/clock_low | 3.54 | 0.04 |
-| sg13g2_dfrbp_1/RESET_B/recovery | 1.56 | 0.17 |
-| sg13g2_dfrbp_1/RESET_B/removal | 0.85 | 0.26 |
-
+| check | rule | allowed (ps) | largest difference (ps) | direct steps (ps) |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1/CLK/clock_high | half the smallest step | 1.69 | 0.04 | 3.38, 3.97, 4.09 |
+| sg13g2_dfrbp_1/CLK/clock_low | half the smallest step | 3.54 | 0.04 | 7.08, 7.26, 7.63 |
+| sg13g2_dfrbp_1/RESET_B/recovery | half the smallest step | 1.56 | 0.17 | 3.11, 3.11, 3.11 |
+| sg13g2_dfrbp_1/RESET_B/removal | half the smallest step | 0.85 | 0.39 | -1.87, -1.77, -1.71 |
+| sg13g2_dfrbpq_2/CLK/clock_high | half the smallest step | 1.27 | 0.03 | 2.55, 2.56, 2.69 |
+| sg13g2_dfrbpq_2/CLK/clock_low | half the smallest step | 3.48 | 0.03 | 6.96, 7.20, 7.51 |
+| sg13g2_dfrbpq_2/RESET_B/recovery | half the smallest step | 1.77 | 0.11 | 3.54, 3.54, 3.60 |
+| sg13g2_dfrbpq_2/RESET_B/removal | half the smallest step | 0.82 | 0.18 | -1.75, -1.65, -1.65 |
+| sg13g2_sdfrbp_2/CLK/clock_high | gates' bound, direction not required | 7.13 | 0.04 | 5.34, 5.43, 5.62 |
+| sg13g2_sdfrbp_2/CLK/clock_low | gates' bound, direction not required | 7.47 | 0.02 | 7.08, 7.32, 7.69 |
+| sg13g2_sdfrbp_2/RESET_B/recovery | gates' bound, direction not required | 3.00 | 0.29 | 2.93, 2.87, 2.93 |
+| sg13g2_sdfrbp_2/RESET_B/removal | gates' bound, direction not required | 3.00 | 0.31 | -1.99, -1.89, -1.83 |
 
 | pin | check | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | direction | passes |
 |---|---|---|---|---|---|---|---|
-| u_sg13g2_dfrbp_1/RESET_B | removal | 601.6 | 603.3 | 605.0 | 606.9 | rises | yes |
+| u_sg13g2_dfrbpq_2/RESET_B | removal | 599.3 | 600.8 | 602.5 | 604.3 | rises | yes |
+| u_sg13g2_dfrbp_1/RESET_B | removal | 601.6 | 603.3 | 604.8 | 606.9 | rises | yes |
+| u_sg13g2_sdfrbp_2/RESET_B | removal | 604.5 | 606.4 | 608.1 | 610.2 | rises, not required | yes |
+| u_sg13g2_dfrbpq_2/RESET_B | recovery | 1367.6 | 1364.1 | 1360.6 | 1357.0 | falls | yes |
 | u_sg13g2_dfrbp_1/RESET_B | recovery | 1370.1 | 1367.0 | 1364.0 | 1360.8 | falls | yes |
+| u_sg13g2_sdfrbp_2/RESET_B | recovery | 1371.9 | 1369.2 | 1366.4 | 1363.2 | falls, not required | yes |
+| u_sg13g2_sdfrbp_2/CLK | clock_low | 850.5 | 843.4 | 836.1 | 828.4 | falls, not required | yes |
 | u_sg13g2_dfrbp_1/CLK | clock_low | 850.7 | 843.6 | 836.3 | 828.6 | falls | yes |
+| u_sg13g2_dfrbpq_2/CLK | clock_low | 852.9 | 845.9 | 838.8 | 831.2 | falls | yes |
+| u_sg13g2_sdfrbp_2/CLK | clock_high | 857.4 | 852.1 | 846.6 | 841.0 | falls, not required | yes |
 | u_sg13g2_dfrbp_1/CLK | clock_high | 891.0 | 887.5 | 883.6 | 879.5 | falls | yes |
+| u_sg13g2_dfrbpq_2/CLK | clock_high | 917.2 | 914.7 | 912.1 | 909.5 | falls | yes |
 
 ### Cost
 
-The surrogate of sg13g2_dfrbp_1 took 9889 runs (screening, fits and unseen points), against 2510 for its fresh characterisation, 3.94 times as many. A direct characterisation of all 5 conditions would take about 16438 runs, counted from the mean of reset_idle_100mv, reset_idle_36mv, reset_idle_69mv (runs 847f52d-625bf15e).
+The surrogate runs of a cell count its screening, fits and unseen points. No directly measured results were read, so no direct characterisation is estimated.
+
+| cell | surrogate runs | fresh runs | surrogate / fresh | direct, all conditions (runs) | counted from |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 9891 | 2510 | 3.94 | not measured | - |
+| sg13g2_dfrbpq_2 | 9907 | 2582 | 3.84 | not measured | - |
+| sg13g2_sdfrbp_2 | 15309 | 4265 | 3.59 | not measured | - |
