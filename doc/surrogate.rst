@@ -314,6 +314,36 @@ condition and found none past its bound, and ``yagelib check direct`` found 2.16
 ``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for both flops, fresh and at
 all five conditions. ``libs/surrogate/`` holds the libraries of that run.
 
+The scan flop
+-------------
+
+sg13g2_sdfrbp_2 was refined from the kit's constraint index by its own runs in run
+``45796ca-e88e5401`` (19,587 runs). Recovery and removal reached 10 values on each axis, the same
+index as sg13g2_dfrbp_1, with midpoint residuals of 1.95 and 1.88 ps left at the cap. The pulses
+gained their own meets. Run ``65ce32e-6a85642f`` of ``config/surrogate_full.toml`` then measured
+the cell fresh on that index, fitted all three flops again, checked every fit at its unseen points
+and wrote every condition. Its data paths (D with SCE low, SCD with SCE high) are states, and a
+later state with the first state's slew axes is fitted to its difference from the first. The
+ageing report (section Surrogate) gives the table of every fit of the three flops.
+
+Every one of the 18 arcs and states passed ``yagelib check unseen``. Recovery was worst at
+1.13 ps and removal at 0.41 ps against 3 ps, and the asynchronous pulse at 3.25 ps against
+7.41 ps. The later states of recovery and removal met the stop rule with their first sample of
+8·d + 7 points, at 355 to 479 runs each. The second clock history of a pulse has other slew axes,
+so it is fitted on its own. The surrogate took 15,309 runs, 3.59 times the 4,265 of the cell's
+fresh characterisation. The refits of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 took 9,891 and
+9,907 runs and moved no written value by more than 0.03 ps.
+
+``yagelib check grid`` read 144 table values between grid points at fresh and every condition
+and found none past its bound. No directly measured library holds sg13g2_sdfrbp_2, so
+``yagelib check direct`` compared the two other flops only (run ``fac89ac-6a85642f``), with
+3.11 ps against 6.48 ps as the largest. The direct recovery of sg13g2_sdfrbp_2 at the series
+point moves by 2.93, 2.87 and 2.93 ps along the reset_idle series, under the 3 ps bound, so its
+written values are held to direct runs within that bound (0.31 ps at most) and the direction of
+its slacks is not required. Its slacks still fall. ``signoff run
+signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the three flops, fresh and at all five
+conditions, and ``libs/surrogate/`` holds the libraries of that run.
+
 Earlier fits
 ------------
 

@@ -17,9 +17,9 @@ The repository holds these libraries, each of which passed its sign-off (see Run
 |---|---|---|---|
 | `libs/` | all six above | fresh | b4b7d8b-e23b4a9e |
 | `libs/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | reset_idle_36mv, reset_idle_69mv and reset_idle_100mv, measured directly | 847f52d-625bf15e |
-| `libs/surrogate/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | 187f356-08dac12e |
+| `libs/surrogate/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbp_2 | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | 65ce32e-6a85642f |
 
-The surrogate is fitted for the two flops only. The four other cells have no fit yet (row `surrogate:cells` of `signoff/pending`).
+The surrogate is fitted for the three flops with one asynchronous pin. sg13g2_sdfbbp_1 and both latches have no fit yet (row `surrogate:cells` of `signoff/pending`). The fresh library in `libs/` still holds the pulse tables of sg13g2_sdfrbp_2 on the index before its own refinement (row `libs:sdfrbp_2_fresh`).
 
 ## Requirements
 
@@ -173,7 +173,7 @@ Every arc and state of both flops passes `yagelib check unseen`, so every librar
 | clock_low | 1.37 against 7.06 | 3.50 against 8.46 |
 | reset_b_pulse | 1.00 against 5.74 | 0.27 against 6.01 |
 
-In run 187f356-08dac12e, `yagelib check grid` found no table value past its bound at any condition, `yagelib check sta` held the series point of both flops within 0.26 ps of direct runs, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for both flops, fresh and at all five conditions. The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set and Both flops, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
+In run 65ce32e-6a85642f, every arc and state of the three flops passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the three flops, fresh and at all five conditions. `yagelib check sta` held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step, and that of sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, within the gates' bound (0.31 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops and The scan flop, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
 
 CI fits a fixed list of arcs and states of sg13g2_dfrbp_1, given in `config/ci.toml` (recovery d1_clocked), by the same rule on its own fresh results, and holds each to `yagelib check unseen` (CI budget, sections The list of fits and Sample size).
 
