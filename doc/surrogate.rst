@@ -332,7 +332,8 @@ Every one of the 18 arcs and states passed ``yagelib check unseen``. Recovery wa
 8·d + 7 points, at 355 to 479 runs each. The second clock history of a pulse has other slew axes,
 so it is fitted on its own. The surrogate took 15,309 runs, 3.59 times the 4,265 of the cell's
 fresh characterisation. The refits of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 took 9,891 and
-9,907 runs and moved no written value by more than 0.03 ps.
+9,907 runs and moved no written value of theirs by more than 0.58 ps from the libraries of run
+``187f356-08dac12e``.
 
 ``yagelib check grid`` read 144 table values between grid points at fresh and every condition
 and found none past its bound. No directly measured library holds sg13g2_sdfrbp_2, so
