@@ -333,9 +333,9 @@ Every one of the 18 arcs and states passed ``yagelib check unseen``. Recovery wa
 so it is fitted on its own. The surrogate took 15,309 runs, 3.59 times the 4,265 of the cell's
 fresh characterisation. The refits of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 took 9,891 and
 9,907 runs and moved no written value of theirs by more than 0.58 ps from the libraries of run
-``187f356-08dac12e``.
+``187f356-08dac12e`` (read from both commits' libraries by a script outside the tree).
 
-``yagelib check grid`` read 144 table values between grid points at fresh and every condition
+In run ``65ce32e-6a85642f``, ``yagelib check grid`` read 144 table values between grid points at fresh and every condition
 and found none past its bound. No directly measured library holds sg13g2_sdfrbp_2, so
 ``yagelib check direct`` compared the two other flops only (run ``fac89ac-6a85642f``), with
 3.11 ps against 6.48 ps as the largest. The direct recovery of sg13g2_sdfrbp_2 at the series
