@@ -833,7 +833,7 @@ Probes of the scheduler, the header and the fit
 A seeded probe changed one line of the product at a time on copies of the project and ran the
 tests. Two changes survived every test (P19 and P20). Each now fails a test, and both patches
 are ``[[fault]]`` entries of ``signoff/yagelib.toml``. P21 came from a CI run that failed on
-a host with more cores.
+a host with more cores, and P22 from two runs started side by side in one build folder.
 
 .. list-table::
    :header-rows: 1
@@ -876,3 +876,14 @@ a host with more cores.
        depends on the kernel's rounding. That case is kept as it is.
      - ``tests/test_surrogate.py`` (a fit under four threads of the caller runs on one, and a
        128-point fit is the same under eight threads and one)
+   * - P22
+     - Two ``yagelib`` processes were started in one checkout, an index refinement and a
+       surrogate run. Each wiped the worker folders of ``build/runs`` when it started and read
+       point files by their number, so the refinement failed 274 points with ``no readable
+       trace``, and a point file of the other process could have been read and cached as its own.
+     - high
+     - A runner locks the ``runs`` folder of its build folder for its process, and a second
+       process stops with a ``BusyError`` that names the folder before it touches any worker.
+       The cache of the killed runs was deleted.
+     - ``tests/test_build_lock.py`` (a second process is refused and the first one's worker is
+       left as it was, one process takes its folder twice, another build folder stays free)

@@ -908,8 +908,8 @@ def main(argv=None):
         if arguments.what == "direct":
             return command_check_direct(arguments)
         return command_check(arguments)
-    except (ConfigError, FlowError, KitError, CellError, liberty.LibertyError, spice.DeckError, ReportError, RefineError,
-            MeasurementError, AgeingError, StressError, AgeingReportError, PeerError) as error:
+    except (ConfigError, FlowError, KitError, CellError, liberty.LibertyError, spice.DeckError, spice.BusyError, ReportError,
+            RefineError, MeasurementError, AgeingError, StressError, AgeingReportError, PeerError) as error:
         print(f"yagelib: {error}", file=sys.stderr)
         return 2
 

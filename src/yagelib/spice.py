@@ -1,6 +1,7 @@
 # Batch decks, runs and cache
 
 import atexit
+import fcntl
 import hashlib
 import json
 import re
@@ -47,6 +48,29 @@ FAILURE = re.compile(r"error|warning|timestep too small|singular|aborted|no such
 
 class DeckError(Exception):
     pass
+
+
+class BusyError(Exception):
+    """Another process runs ngspice in the same build folder."""
+
+
+HELD = {}
+
+
+def hold_folder(folder):
+    """Lock a folder of worker folders for this process. A second yagelib process in the same build
+    folder would wipe the first one's workers and read its point files as its own."""
+    path = Path(folder).resolve()
+    if path in HELD:
+        return
+    path.mkdir(parents=True, exist_ok=True)
+    handle = open(path / "lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise BusyError(f"another process runs ngspice in {path}; give each run a build folder of its own") from None
+    HELD[path] = handle
 
 
 @dataclass
@@ -384,6 +408,7 @@ class Runner:
     def __init__(self, kit, build, workers):
         self.kit = kit
         self.workers = max(1, int(workers))
+        hold_folder(Path(build) / "runs")
         self.folders = [Path(build) / "runs" / f"worker{index}" for index in range(self.workers)]
         for folder in self.folders:
             shutil.rmtree(folder, ignore_errors=True)
