@@ -117,7 +117,7 @@ Most points start from a prediction instead, with a bracket of ±5 ps around it.
 
 Every line is straight in the slews, as STA reads a table. The first state of recovery and of each pulse starts from the arc's own bracket at its first grid points, (0.0186, 0.0186), (0.0186, 0.51636) and (0.51636, 0.0186) ns for recovery and the two smallest slews for a pulse. Each other point of such a table waits until every point nearer the first corner has finished, so that a plane can be drawn through its neighbours. Every other table is predicted from a related table at the same point, plus a residual that its own finished points give. A later state is related to the arc's first state, with no residual to start from. The first state of removal is related to minus recovery, with a residual of 20 ps to start from, because recovery plus removal lay between 3.8 and 70.4 ps on both cells in run 0fde759-84fbd0bb.
 
-Each worker keeps one ngspice session in pipe mode for each of the last sixteen decks and netlists it ran, so the kit's models are parsed once per worker and deck. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. Before a session starts, its circuit is loaded once in batch mode with one operating point, because ngspice in pipe mode would ask on stdin whether to run a circuit with parameter errors and take the points' commands as answers. An ngspice error or warning in a point's part of the log fails that point alone, and a session that ends, or whose circuit does not load cleanly, fails the points still sent to it. `alterparam` would need a `reset`, which parses the whole model library again for every point. A failed run is never retried, cached or given a value, and an arc with a failed point in any state is left out of the Liberty with all its states. `yagelib run` then lists it and exits non-zero. Three rounds in a row that ask for no run and finish no point stop the run with an error that names every table still waiting, so a fault in the scheduler fails instead of looping. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.02` and a largest step of 20 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `tests/test_convergence_cells.py` does the same for the first state of every arc of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 at both extreme slews. The guide Performance gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
+Each process locks the `runs` folder of its build folder, so a second `yagelib` process started in the same checkout stops with an error before it touches a worker (the cache in `build/cache` can be shared through a link). Each worker keeps one ngspice session in pipe mode for each of the last sixteen decks and netlists it ran, so the kit's models are parsed once per worker and deck. Each point runs under its own marker after `destroy all`, and `alter` sets every source of the point. Before a session starts, its circuit is loaded once in batch mode with one operating point, because ngspice in pipe mode would ask on stdin whether to run a circuit with parameter errors and take the points' commands as answers. An ngspice error or warning in a point's part of the log fails that point alone, and a session that ends, or whose circuit does not load cleanly, fails the points still sent to it. `alterparam` would need a `reset`, which parses the whole model library again for every point. A failed run is never retried, cached or given a value, and an arc with a failed point in any state is left out of the Liberty with all its states. `yagelib run` then lists it and exits non-zero. Three rounds in a row that ask for no run and finish no point stop the run with an error that names every table still waiting, so a fault in the scheduler fails instead of looping. Runs use `reltol=1e-4` and one ngspice thread. ngspice's own truncation-error control sets the time step, with `trtol=0.02` and a largest step of 20 ps for recovery and removal, and `trtol=0.05` and a largest step of 20 ps for pulses. `tests/test_convergence.py` tightens both controls so that every step they allow is halved (the largest step by half and `trtol` by an eighth) and holds every kind of arc to a move of less than 0.1 ps. `tests/test_convergence_cells.py` does the same for the first state of every arc of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 at both extreme slews. The guide Performance gives the measurements that chose these settings. Results are cached in `build/cache` by the SHA-256 of the deck text, the netlist, the expanded `.spiceinit`, the model files and `.osdi` binaries that the deck loads and the ngspice version.
 
 An arc with several states gets one unconditional group with the largest value of its states at every point, and one group with `when` and `sdf_cond` for each state that a pin condition describes. The two clock histories of recovery and removal have no such condition, so they give only the unconditional group. The clock's activity under reset leaves an internal node of the flop at another level, and the quiet history gives the larger removal.
 
