@@ -833,7 +833,8 @@ Probes of the scheduler, the header and the fit
 A seeded probe changed one line of the product at a time on copies of the project and ran the
 tests. Two changes survived every test (P19 and P20). Each now fails a test, and both patches
 are ``[[fault]]`` entries of ``signoff/yagelib.toml``. P21 came from a CI run that failed on
-a host with more cores, and P22 from two runs started side by side in one build folder.
+a host with more cores, P22 from two runs started side by side in one build folder, and P23
+from the first cell whose recovery and removal were refined apart.
 
 .. list-table::
    :header-rows: 1
@@ -887,3 +888,15 @@ a host with more cores, and P22 from two runs started side by side in one build 
        The cache of the killed runs was deleted.
      - ``tests/test_build_lock.py`` (a second process is refused and the first one's worker is
        left as it was, one process takes its folder twice, another build folder stays free)
+   * - P23
+     - Run ``275cb02-22055183`` refined SET_B recovery and removal of sg13g2_sdfbbp_1 to
+       different indexes. Run ``500b394-e23b4a9e`` of ``config/full.toml`` on them failed
+       ``yagelib check results`` at 296 points, because a capture window needs the removal at
+       the recovery's point and none had been measured there.
+     - medium
+     - After refinement, the recovery and removal of one asynchronous pin both take the union of
+       their indexes on every axis, and the points that this adds are measured. A kept index is
+       left as it is. The cell's committed index is that union (13 by 11 values).
+     - ``tests/test_refine.py`` (the union in both orders of the arcs, pairs that are equal,
+       kept or of another pin left alone, and a refinement whose recovery and removal bend along
+       different axes)

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from test_predict import TableRunner
-from yagelib import cells, characterise, refine
+from yagelib import arcs, cells, characterise, refine
 from yagelib.arcs import MeasurementError
 from yagelib.refine import CAP, SHARE, bound, refine_arc
 
@@ -255,3 +255,65 @@ def test_refine_cells_keeps_a_committed_index(header):
     assert kept_points == {(c, r) for c in own[0] for r in own[1]}
     assert not refinements[(cell.name, "removal")].kept
     assert len(refinements[(cell.name, "removal")].axes[1]) > len(KIT)
+
+
+# recovery and removal of one pin share one index
+def pin_arcs(cell_name="sg13g2_sdfbbp_1"):
+    cell = cells.load_cell(cell_name)
+    return {(cell.name, arc.name): (cell, arc) for arc in arcs.cell_arcs(cell)}
+
+
+@pytest.mark.parametrize("order", ["recovery_first", "removal_first"])
+def test_join_gives_recovery_and_removal_their_union(order):
+    arcs_of = pin_arcs()
+    recovery = refine.Refinement([[0.0186, 0.3, 2.5074], [0.0186, 0.1, 2.5074]])
+    removal = refine.Refinement([[0.0186, 0.2, 2.5074], [0.0186, 0.1, 0.7, 2.5074]])
+    keys = [("sg13g2_sdfbbp_1", "set_b_recovery"), ("sg13g2_sdfbbp_1", "set_b_removal")]
+    results = dict(zip(keys, [recovery, removal]) if order == "recovery_first" else zip(keys[::-1], [removal, recovery]))
+
+    joined = refine.join_pairs(results, arcs_of)
+
+    union = [[0.0186, 0.2, 0.3, 2.5074], [0.0186, 0.1, 0.7, 2.5074]]
+    print(f"{order}: {joined}")
+    assert joined == {keys[0]: union, keys[1]: union}
+
+
+def test_join_leaves_other_pins_equal_pairs_and_kept_indexes():
+    arcs_of = pin_arcs()
+    wide = [[0.0186, 0.3, 2.5074], [0.0186, 2.5074]]
+    narrow = [[0.0186, 2.5074], [0.0186, 2.5074]]
+    results = {("sg13g2_sdfbbp_1", "reset_b_recovery"): refine.Refinement(wide),
+               ("sg13g2_sdfbbp_1", "reset_b_removal"): refine.Refinement(wide),
+               ("sg13g2_sdfbbp_1", "set_b_recovery"): refine.Refinement(narrow, kept=True),
+               ("sg13g2_sdfbbp_1", "set_b_removal"): refine.Refinement(wide),
+               ("sg13g2_sdfbbp_1", "clock_high"): refine.Refinement([[0.0186, 2.5074]])}
+
+    assert refine.join_pairs(results, arcs_of) == {}
+
+
+def apart(task):
+    """Recovery bends along the related slew and removal along the constrained one."""
+    constrained, *rest = task.point
+    if task.arc.kind == "recovery":
+        return 0.13 + 0.2 * constrained - 0.06 * (1 - math.exp(-rest[0] / 0.3))
+    if task.arc.kind == "removal":
+        return -0.1 + 0.06 * (1 - math.exp(-constrained / 0.3)) + 0.01 * rest[0]
+    return max(0.109, task.point[0] / FRACTION)
+
+
+def test_refine_cells_measures_the_joined_grid(header):
+    cell = cells.Cell(**{**cells.load_cell("sg13g2_dfrbp_1").__dict__, "index": {}})
+    runner = TableRunner(apart)
+    initial = characterise.characterise_cells(runner, [cell], header)
+
+    refinements, tasks = refine.refine_cells(runner, [cell], header, initial, log=print)
+
+    recovery, removal = refinements[(cell.name, "recovery")], refinements[(cell.name, "removal")]
+    print(f"joined index {recovery.axes}")
+    assert recovery.axes == removal.axes
+    assert len(recovery.axes[0]) > len(KIT) and len(recovery.axes[1]) > len(KIT)
+    for arc_name in ("recovery", "removal"):
+        points = {task.point for task in tasks if task.arc.name == arc_name and task.state.name == "d1_clocked"}
+        assert points == {(c, r) for c in recovery.axes[0] for r in recovery.axes[1]}
+    for task in tasks:
+        assert apart(task) <= task.search.value <= apart(task) + 1e-4, task.label()

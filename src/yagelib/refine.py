@@ -222,6 +222,28 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=N
                 results[key] = stop.value[0]
                 del requests[key]
 
+    # measure the points that joining recovery and removal adds
+    joined = join_pairs(results, arcs_of)
+    batch = []
+    for key, axes in joined.items():
+        cell, arc = arcs_of[key]
+        results[key].axes = axes
+        for state in arc.states:
+            finished = {point: task.search.value for (name, arc_name, state_name, point), task in tasks.items()
+                        if (name, arc_name, state_name) == (cell.name, arc.name, state.name)}
+            wanted = [point for point in _grid(axes) if point not in finished]
+            for point in wanted:
+                guess = predict(finished, point, list(finished) + wanted)
+                batch.append(new_task(cell, arc, state, point, header, around=guess) if guess is not None
+                             else new_task(cell, arc, state, point, header))
+    if batch:
+        log(f"joining recovery and removal: {len(batch)} points")
+        measurer.run(batch)
+        for task in batch:
+            if task.error:
+                raise RefineError(f"{task.label()} failed while joining recovery and removal: {task.error}")
+            tasks[(task.cell.name, task.arc.name, task.state.name, task.point)] = task
+
     # keep the tasks of the refined grids only
     kept = []
     for key, refinement in results.items():
@@ -229,6 +251,32 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=N
         for state in arc.states:
             kept += [tasks[(cell.name, arc.name, state.name, point)] for point in _grid(refinement.axes)]
     return results, kept
+
+
+def join_pairs(results, arcs_of):
+    """{(cell, arc): axes} for the recovery and removal arcs of one asynchronous pin whose refined
+    indexes differ, each given the union of both on every axis. The results check pairs recovery
+    with removal at every point, and the capture window cannot be read where one of them is
+    missing. A kept index is left as it is."""
+    from . import arcs as arcmodule
+
+    pairs = {}
+    for key in sorted(results):
+        cell, arc = arcs_of[key]
+        if arc.kind in ("recovery", "removal"):
+            pairs.setdefault((cell.name, arcmodule._async_for(cell, arc).pin), []).append(key)
+    joined = {}
+    for keys in pairs.values():
+        if len(keys) != 2 or any(results[key].kept for key in keys):
+            continue
+        first, second = (results[key].axes for key in keys)
+        if len(first) != len(second):
+            raise RefineError(f"{keys[0][1]} and {keys[1][1]} of {keys[0][0]} have {len(first)} and {len(second)} axes")
+        union = [sorted(set(one) | set(other)) for one, other in zip(first, second)]
+        for key in keys:
+            if [list(axis) for axis in results[key].axes] != union:
+                joined[key] = union
+    return joined
 
 
 def add_meets(measurer, cells, header, tasks, log=print):
