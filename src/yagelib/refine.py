@@ -155,8 +155,6 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=N
     tables gain their meets. Returns {(cell, arc): Refinement} and the tasks of every point of
     the refined grids."""
     from . import arcs as arcmodule
-    from .characterise import new_task
-    from .predict import predict
 
     keep = keep or {}
     tasks = {(task.cell.name, task.arc.name, task.state.name, task.point): task for task in initial}
@@ -196,19 +194,9 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=N
         batch = []
         for key, points in list(requests.items()):
             cell, arc = arcs_of[key]
-            for state in arc.states:
-                finished = {point: task.search.value for (name, arc_name, state_name, point), task in tasks.items()
-                            if (name, arc_name, state_name) == (cell.name, arc.name, state.name)}
-                for point in points:
-                    guess = predict(finished, point, list(finished) + list(points))
-                    batch.append(new_task(cell, arc, state, point, header, around=guess) if guess is not None
-                                 else new_task(cell, arc, state, point, header))
+            batch += _new_tasks(tasks, cell, arc, points, header)
         log(f"refining: {len(batch)} points for {len(requests)} arcs")
-        measurer.run(batch)
-        for task in batch:
-            if task.error:
-                raise RefineError(f"{task.label()} failed during refinement: {task.error}")
-            tasks[(task.cell.name, task.arc.name, task.state.name, task.point)] = task
+        _measure(measurer, batch, tasks, "during refinement")
 
         # answer each arc and take its next request
         for key in list(requests):
@@ -228,21 +216,11 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=N
     for key, axes in joined.items():
         cell, arc = arcs_of[key]
         results[key].axes = axes
-        for state in arc.states:
-            finished = {point: task.search.value for (name, arc_name, state_name, point), task in tasks.items()
-                        if (name, arc_name, state_name) == (cell.name, arc.name, state.name)}
-            wanted = [point for point in _grid(axes) if point not in finished]
-            for point in wanted:
-                guess = predict(finished, point, list(finished) + wanted)
-                batch.append(new_task(cell, arc, state, point, header, around=guess) if guess is not None
-                             else new_task(cell, arc, state, point, header))
+        wanted = [point for point in _grid(axes) if (cell.name, arc.name, arc.states[0].name, point) not in tasks]
+        batch += _new_tasks(tasks, cell, arc, wanted, header)
     if batch:
         log(f"joining recovery and removal: {len(batch)} points")
-        measurer.run(batch)
-        for task in batch:
-            if task.error:
-                raise RefineError(f"{task.label()} failed while joining recovery and removal: {task.error}")
-            tasks[(task.cell.name, task.arc.name, task.state.name, task.point)] = task
+        _measure(measurer, batch, tasks, "while joining recovery and removal")
 
     # keep the tasks of the refined grids only
     kept = []
@@ -251,6 +229,33 @@ def refine_cells(measurer, cells, header, initial, log=print, keep=None, start=N
         for state in arc.states:
             kept += [tasks[(cell.name, arc.name, state.name, point)] for point in _grid(refinement.axes)]
     return results, kept
+
+
+def _new_tasks(tasks, cell, arc, points, header):
+    """Tasks of an arc at points in every state, each bracketed by a prediction from the values
+    that the state has already."""
+    from .characterise import new_task
+    from .predict import predict
+
+    batch = []
+    for state in arc.states:
+        finished = {point: task.search.value for (name, arc_name, state_name, point), task in tasks.items()
+                    if (name, arc_name, state_name) == (cell.name, arc.name, state.name)}
+        for point in points:
+            guess = predict(finished, point, list(finished) + list(points))
+            batch.append(new_task(cell, arc, state, point, header, around=guess) if guess is not None
+                         else new_task(cell, arc, state, point, header))
+    return batch
+
+
+def _measure(measurer, batch, tasks, when):
+    """Measure a batch and file each task by its cell, arc, state and point. A failed point fails
+    the refinement."""
+    measurer.run(batch)
+    for task in batch:
+        if task.error:
+            raise RefineError(f"{task.label()} failed {when}: {task.error}")
+        tasks[(task.cell.name, task.arc.name, task.state.name, task.point)] = task
 
 
 def join_pairs(results, arcs_of):
