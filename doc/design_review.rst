@@ -813,12 +813,16 @@ of ``signoff/pending`` that holds it.
        direct run in its first interval.
      - medium
      - Each of the four cells is refined from the kit's constraint index by its own runs before
-       it is fitted. sg13g2_sdfrbp_2 is done. Its recovery and removal reached the index of
-       sg13g2_dfrbp_1 at the cap, with residuals of 1.95 and 1.88 ps.
+       it is fitted. sg13g2_sdfrbp_2 and sg13g2_sdfbbp_1 are done. The recovery and removal of
+       sg13g2_sdfrbp_2 reached the index of sg13g2_dfrbp_1 at the cap, with residuals of 1.95 and
+       1.88 ps. SET_B recovery of sg13g2_sdfbbp_1 kept 5.94 ps at the cap, which is listed under
+       ``residual:sg13g2_sdfbbp_1:set_b_recovery``.
      - sg13g2_sdfrbp_2: its committed index (run ``45796ca-e88e5401``) and ``yagelib check grid``
-       of run ``65ce32e-6a85642f`` at fresh and every condition, 0 values past their bound. The
-       other three cells stand under the rows ``index:CELL`` and ``surrogate:cells`` of
-       ``signoff/pending``.
+       of run ``65ce32e-6a85642f`` at fresh and every condition, 0 values past their bound.
+       sg13g2_sdfbbp_1: its committed index (run ``275cb02-22055183``, with the union of SET_B
+       recovery and removal) and ``yagelib check grid`` of run ``b95b10c-044b3285``, 232 values
+       of the four flops at fresh and every condition, 0 past their bound. Both latches stand
+       under the rows ``index:CELL`` and ``surrogate:cells`` of ``signoff/pending``.
    * - 31
      - The drive-2 cells use a load index to 0.6 pF and a ``max_capacitance`` of 0.6 pF in the
        kit, so one 0.3 pF template would halve their allowed load.

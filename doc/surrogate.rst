@@ -345,6 +345,107 @@ its slacks is not required. Its slacks still fall. ``signoff run
 signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the three flops, fresh and at all five
 conditions, and ``libs/surrogate/`` holds the libraries of that run.
 
+The set-and-reset flop
+----------------------
+
+sg13g2_sdfbbp_1 was refined from the kit's constraint index by its own runs in run
+``275cb02-22055183`` (39,649 runs, 84 minutes on four workers). Recovery and removal of both pins
+reached 10 values on each axis, with midpoint residuals of 2.03, 1.80, 5.94 and 2.03 ps left at
+the cap. SET_B recovery keeps 5.94 ps at a CLK slew of 0.70302 ns, which stands in
+``signoff/pending`` under ``residual:sg13g2_sdfbbp_1:set_b_recovery``. SET_B recovery and
+removal came out on different indexes, so no removal stood at some recovery points and the
+capture window could not be checked there. Both now take the union of the two indexes (13 by 11
+values), and ``refine.join_pairs`` does this for every refinement. The pulses gained their own
+meets.
+
+Run ``b95b10c-044b3285`` of ``config/surrogate_full.toml`` measured the cell fresh on that index,
+fitted the four flops and checked every fit at its unseen points. RESET_B and SET_B are arcs of
+their own, each with its own screening, and each keeps 8 or 9 of the cell's 16 groups for
+recovery and removal. The data paths are states as on the scan flop, and a later state with the
+first state's slew axes is fitted to its difference from the first.
+
+Every one of the 28 arcs and states passed ``yagelib check unseen``. The table gives the
+largest error of each arc over its states and the bound at that point:
+
+.. list-table:: Fits and unseen points of sg13g2_sdfbbp_1
+   :header-rows: 1
+
+   * - arc
+     - states
+     - fit runs
+     - largest leave-one-out (ps)
+     - largest unseen error (ps)
+     - its bound (ps)
+   * - reset_b_recovery
+     - 4
+     - 3,468
+     - 1.48
+     - 0.80
+     - 3.00
+   * - reset_b_removal
+     - 4
+     - 2,912
+     - 1.39
+     - 0.90
+     - 3.00
+   * - set_b_recovery
+     - 4
+     - 5,744
+     - 6.07
+     - 2.12
+     - 3.00
+   * - set_b_removal
+     - 4
+     - 2,684
+     - 0.95
+     - 0.76
+     - 3.00
+   * - clock_high
+     - 4
+     - 2,079
+     - 0.53
+     - 2.51
+     - 5.58
+   * - clock_low
+     - 4
+     - 3,938
+     - 4.41
+     - 4.45
+     - 10.52
+   * - reset_b_pulse
+     - 2
+     - 1,346
+     - 1.88
+     - 0.68
+     - 7.01
+   * - set_b_pulse
+     - 2
+     - 991
+     - 0.07
+     - 1.12
+     - 7.99
+
+SET_B recovery in its clocked history stopped at the cap of 208 points with a leave-one-out
+error of 6.07 ps, twice the bound, and three of its four states reached the cap. Its unseen
+points still came within 2.12 ps. The leave-one-out error is only the stop rule, and the unseen
+gate decides, but a fit this rough near the residual of its fresh table is the first place to
+look when a later run misses. The surrogate took 28,606 runs for the cell (23,162 for
+screening and fits, 5,444 for the unseen points), 2.46 times the 11,624 of its fresh
+characterisation.
+The three other flops were fitted and checked again in the same run, with every ngspice run
+answered from the cache that run ``275cb02-39ba1abf`` (those three flops alone, started beside
+the refinement) had filled, and all their 38 arcs and states passed again.
+
+In run ``b95b10c-044b3285``, ``yagelib check grid`` read 232 table values of the four flops
+between grid points at fresh and at every condition and found none past its bound. No directly
+measured library holds sg13g2_sdfbbp_1, so ``yagelib check direct`` compared nothing of it. At
+the series point its direct RESET_B recovery moves by 4.46, 4.52 and 4.70 ps a step and its SET_B
+recovery by 1.04, 0.98 and 0.92 ps. The rule takes a cell as a whole, so the cell's written values
+are held within the gates' bound (0.63 ps at most, for RESET_B removal) and the direction of its
+slacks is not required. Every one of its slacks except RESET_B removal still falls.
+``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the four flops, fresh
+and at all five conditions, and ``libs/surrogate/`` holds the libraries of that run.
+
 Earlier fits
 ------------
 

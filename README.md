@@ -17,9 +17,9 @@ The repository holds these libraries, each of which passed its sign-off (see Run
 |---|---|---|---|
 | `libs/` | all six above | fresh | b4b7d8b-e23b4a9e |
 | `libs/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | reset_idle_36mv, reset_idle_69mv and reset_idle_100mv, measured directly | 847f52d-625bf15e |
-| `libs/surrogate/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbp_2 | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | 65ce32e-6a85642f |
+| `libs/surrogate/` | the four flops | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | b95b10c-044b3285 |
 
-The surrogate is fitted for the three flops with one asynchronous pin. sg13g2_sdfbbp_1 and both latches have no fit yet (row `surrogate:cells` of `signoff/pending`). The fresh library in `libs/` still holds the pulse tables of sg13g2_sdfrbp_2 on the index before its own refinement (row `libs:sdfrbp_2_fresh`).
+The surrogate is fitted for the four flops. Both latches have no fit yet (row `surrogate:cells` of `signoff/pending`). The fresh library in `libs/` still holds the pulse tables of sg13g2_sdfrbp_2 and every table of sg13g2_sdfbbp_1 on indexes from before their own refinements (row `libs:fresh_index`).
 
 ## Requirements
 
@@ -51,7 +51,8 @@ To run the tests:
 | `config/full.toml` | every built cell, fresh | `signoff run signoff/yagelib-full.toml` |
 | `config/aged.toml` | both flops, fresh and at the three conditions of the reset_idle series, measured directly | `signoff run signoff/yagelib-aged.toml` |
 | `config/surrogate.toml` | sg13g2_dfrbp_1, fresh and at every condition of `config/ageing.toml` from the surrogate | `signoff run signoff/yagelib-surrogate.toml` |
-| `config/surrogate_full.toml` | both flops, as `config/surrogate.toml` | `signoff run signoff/yagelib-surrogate-full.toml` |
+| `config/surrogate_full.toml` | the four flops, as `config/surrogate.toml` | `signoff run signoff/yagelib-surrogate-full.toml` |
+| `config/scan_flop.toml`, `config/set_reset_flop.toml` | sg13g2_sdfrbp_2 or sg13g2_sdfbbp_1 alone, fresh, for `yagelib run --refine` | none, because the index that it writes to `build/index/CELL.toml` is committed in the cell's description and checked by the builds above |
 
 A release of cells outside the CI sample must pass `signoff run signoff/yagelib-full.toml`. Each sign-off has its own name, so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of run b4b7d8b-e23b4a9e of `config/full.toml`, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`). `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`, and its Surrogate section gives the fits of every cell of a surrogate configuration, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost.
 
@@ -173,7 +174,7 @@ Every arc and state of both flops passes `yagelib check unseen`, so every librar
 | clock_low | 1.37 against 7.06 | 3.50 against 8.46 |
 | reset_b_pulse | 1.00 against 5.74 | 0.27 against 6.01 |
 
-In run 65ce32e-6a85642f, every arc and state of the three flops passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the three flops, fresh and at all five conditions. `yagelib check sta` held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step, and that of sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, within the gates' bound (0.31 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops and The scan flop, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
+In run b95b10c-044b3285, every one of the 66 arcs and states of the four flops passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the four flops, fresh and at all five conditions. `yagelib check sta` held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step. sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, and sg13g2_sdfbbp_1, whose SET_B recovery moves by 0.92 to 1.04 ps a step, were held within the gates' bound (0.63 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops, The scan flop and The set-and-reset flop, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
 
 CI fits a fixed list of arcs and states of sg13g2_dfrbp_1, given in `config/ci.toml` (recovery d1_clocked), by the same rule on its own fresh results, and holds each to `yagelib check unseen` (CI budget, sections The list of fits and Sample size).
 

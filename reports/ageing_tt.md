@@ -416,7 +416,7 @@ Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on 
 
 ## Surrogate
 
-This section was written by `yagelib report surrogate` from run b16af0a-6a85642f with `config/surrogate_full.toml`. The fits of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfrbp_2 come from run 65ce32e-6a85642f and their unseen checks from run 65ce32e-6a85642f.
+This section was written by `yagelib report surrogate` from run b95b10c-044b3285 with `config/surrogate_full.toml`. The fits of sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbp_2 and sg13g2_sdfbbp_1 come from run b95b10c-044b3285 and their unseen checks from run b95b10c-044b3285.
 
 ### Fits and unseen points
 
@@ -475,9 +475,42 @@ Each arc and state is fitted to the move from its fresh grid value, sampled in t
 | reset_b_pulse | clk0 | its move | 3 | 39 | 0 | 671 | 0.13 | 1.79 | 3.25 | 7.41 | yes |
 | reset_b_pulse | clk1 | its move | 3 | 39 | 0 | 295 | 0.64 | 1.90 | 0.27 | 6.38 | yes |
 
+#### sg13g2_sdfbbp_1
+
+| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| reset_b_recovery | d1_clocked | its move | 9 | 208 | 0 | 1925 | 1.48 | 1.00 | 0.38 | 3.00 | yes |
+| reset_b_recovery | d1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 535 | 0.39 | 1.00 | 0.78 | 3.00 | yes |
+| reset_b_recovery | scd1_clocked | its difference from d1_clocked | 9 | 95 | 0 | 479 | 0.36 | 1.00 | 0.42 | 3.00 | yes |
+| reset_b_recovery | scd1_quiet | its difference from d1_clocked | 9 | 95 | 0 | 529 | 0.35 | 1.00 | 0.80 | 3.00 | yes |
+| reset_b_removal | d1_clocked | its move | 8 | 192 | 0 | 1615 | 1.39 | 1.00 | 0.63 | 3.00 | yes |
+| reset_b_removal | d1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 451 | 0.52 | 1.00 | 0.90 | 3.00 | yes |
+| reset_b_removal | scd1_clocked | its difference from d1_clocked | 8 | 87 | 0 | 401 | 0.85 | 1.00 | 0.57 | 3.00 | yes |
+| reset_b_removal | scd1_quiet | its difference from d1_clocked | 8 | 87 | 0 | 445 | 0.54 | 1.00 | 0.88 | 3.00 | yes |
+| set_b_recovery | d0_clocked | its move | 9 | 208 | 0 | 2250 | 6.07 | 1.00 | 2.12 | 3.00 | yes |
+| set_b_recovery | d0_quiet | its difference from d0_clocked | 9 | 208 | 0 | 1473 | 2.49 | 1.00 | 1.67 | 3.00 | yes |
+| set_b_recovery | scd0_clocked | its difference from d0_clocked | 9 | 95 | 0 | 544 | 0.49 | 1.00 | 2.09 | 3.00 | yes |
+| set_b_recovery | scd0_quiet | its difference from d0_clocked | 9 | 208 | 0 | 1477 | 3.26 | 1.00 | 1.72 | 3.00 | yes |
+| set_b_removal | d0_clocked | its move | 8 | 167 | 0 | 1432 | 0.95 | 1.00 | 0.55 | 3.00 | yes |
+| set_b_removal | d0_quiet | its difference from d0_clocked | 8 | 87 | 0 | 439 | 0.34 | 1.00 | 0.62 | 3.00 | yes |
+| set_b_removal | scd0_clocked | its difference from d0_clocked | 8 | 87 | 0 | 385 | 0.39 | 1.00 | 0.57 | 3.00 | yes |
+| set_b_removal | scd0_quiet | its difference from d0_clocked | 8 | 87 | 0 | 428 | 0.50 | 1.00 | 0.76 | 3.00 | yes |
+| clock_high | capture0_d | its move | 6 | 63 | 0 | 784 | 0.08 | 1.76 | 0.56 | 5.72 | yes |
+| clock_high | capture1_d | its move | 6 | 63 | 0 | 462 | 0.53 | 1.72 | 2.51 | 5.58 | yes |
+| clock_high | capture0_scd | its difference from capture0_d | 6 | 63 | 0 | 371 | 0.06 | 1.76 | 0.56 | 5.72 | yes |
+| clock_high | capture1_scd | its move | 6 | 63 | 0 | 462 | 0.49 | 1.72 | 2.49 | 5.58 | yes |
+| clock_low | capture0_d | its move | 9 | 87 | 0 | 971 | 0.14 | 2.91 | 0.81 | 8.81 | yes |
+| clock_low | capture1_d | its move | 9 | 87 | 0 | 667 | 1.30 | 2.10 | 2.32 | 6.82 | yes |
+| clock_low | capture0_scd | its difference from capture0_d | 9 | 192 | 0 | 1634 | 4.41 | 2.91 | 4.45 | 10.52 | yes |
+| clock_low | capture1_scd | its move | 9 | 87 | 0 | 666 | 1.36 | 2.10 | 2.30 | 6.83 | yes |
+| reset_b_pulse | clk0 | its move | 6 | 63 | 0 | 824 | 0.10 | 2.43 | 0.12 | 7.50 | yes |
+| reset_b_pulse | clk1 | its move | 6 | 63 | 0 | 522 | 1.88 | 2.17 | 0.68 | 7.01 | yes |
+| set_b_pulse | clk0 | its move | 4 | 47 | 0 | 685 | 0.07 | 1.54 | 0.11 | 4.89 | yes |
+| set_b_pulse | clk1 | its move | 4 | 47 | 0 | 306 | 0.06 | 1.43 | 0.00 | 4.81 | yes |
+
 ### Against the directly measured libraries
 
-Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high. No directly measured library holds sg13g2_sdfrbp_2, so it is not compared.
+Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high. No directly measured library holds sg13g2_sdfrbp_2 and sg13g2_sdfbbp_1, so they are not compared.
 
 | condition | cell | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |
 |---|---|---|---|---|---|---|
@@ -526,6 +559,12 @@ Each surrogate library is compared with the directly measured library of the sam
 | sg13g2_dfrbpq_2/CLK/clock_low | half the smallest step | 3.48 | 0.03 | 6.96, 7.20, 7.51 |
 | sg13g2_dfrbpq_2/RESET_B/recovery | half the smallest step | 1.77 | 0.11 | 3.54, 3.54, 3.60 |
 | sg13g2_dfrbpq_2/RESET_B/removal | half the smallest step | 0.82 | 0.18 | -1.75, -1.65, -1.65 |
+| sg13g2_sdfbbp_1/CLK/clock_high | gates' bound, direction not required | 5.28 | 0.04 | 3.30, 3.30, 3.42 |
+| sg13g2_sdfbbp_1/CLK/clock_low | gates' bound, direction not required | 8.87 | 0.03 | 8.42, 8.61, 9.03 |
+| sg13g2_sdfbbp_1/RESET_B/recovery | gates' bound, direction not required | 3.00 | 0.06 | 4.46, 4.52, 4.70 |
+| sg13g2_sdfbbp_1/RESET_B/removal | gates' bound, direction not required | 3.00 | 0.63 | -2.33, -2.26, -2.26 |
+| sg13g2_sdfbbp_1/SET_B/recovery | gates' bound, direction not required | 3.00 | 0.10 | 1.04, 0.98, 0.92 |
+| sg13g2_sdfbbp_1/SET_B/removal | gates' bound, direction not required | 3.00 | 0.27 | 1.46, 1.46, 1.53 |
 | sg13g2_sdfrbp_2/CLK/clock_high | gates' bound, direction not required | 7.13 | 0.04 | 5.34, 5.43, 5.62 |
 | sg13g2_sdfrbp_2/CLK/clock_low | gates' bound, direction not required | 7.47 | 0.02 | 7.08, 7.32, 7.69 |
 | sg13g2_sdfrbp_2/RESET_B/recovery | gates' bound, direction not required | 3.00 | 0.29 | 2.93, 2.87, 2.93 |
@@ -533,17 +572,23 @@ Each surrogate library is compared with the directly measured library of the sam
 
 | pin | check | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | direction | passes |
 |---|---|---|---|---|---|---|---|
+| u_sg13g2_sdfbbp_1/SET_B | removal | 472.0 | 470.4 | 468.8 | 467.5 | falls, not required | yes |
+| u_sg13g2_sdfbbp_1/RESET_B | removal | 541.8 | 543.9 | 545.8 | 548.7 | rises, not required | yes |
 | u_sg13g2_dfrbpq_2/RESET_B | removal | 599.3 | 600.8 | 602.5 | 604.3 | rises | yes |
 | u_sg13g2_dfrbp_1/RESET_B | removal | 601.6 | 603.3 | 604.8 | 606.9 | rises | yes |
 | u_sg13g2_sdfrbp_2/RESET_B | removal | 604.5 | 606.4 | 608.1 | 610.2 | rises, not required | yes |
 | u_sg13g2_dfrbpq_2/RESET_B | recovery | 1367.6 | 1364.1 | 1360.6 | 1357.0 | falls | yes |
 | u_sg13g2_dfrbp_1/RESET_B | recovery | 1370.1 | 1367.0 | 1364.0 | 1360.8 | falls | yes |
 | u_sg13g2_sdfrbp_2/RESET_B | recovery | 1371.9 | 1369.2 | 1366.4 | 1363.2 | falls, not required | yes |
+| u_sg13g2_sdfbbp_1/RESET_B | recovery | 1423.3 | 1418.8 | 1414.4 | 1409.6 | falls, not required | yes |
+| u_sg13g2_sdfbbp_1/SET_B | recovery | 1462.2 | 1461.1 | 1460.2 | 1459.2 | falls, not required | yes |
+| u_sg13g2_sdfbbp_1/CLK | clock_low | 822.6 | 814.1 | 805.5 | 796.5 | falls, not required | yes |
 | u_sg13g2_sdfrbp_2/CLK | clock_low | 850.5 | 843.4 | 836.1 | 828.4 | falls, not required | yes |
 | u_sg13g2_dfrbp_1/CLK | clock_low | 850.7 | 843.6 | 836.3 | 828.6 | falls | yes |
 | u_sg13g2_dfrbpq_2/CLK | clock_low | 852.9 | 845.9 | 838.8 | 831.2 | falls | yes |
 | u_sg13g2_sdfrbp_2/CLK | clock_high | 857.4 | 852.1 | 846.6 | 841.0 | falls, not required | yes |
 | u_sg13g2_dfrbp_1/CLK | clock_high | 891.0 | 887.5 | 883.6 | 879.5 | falls | yes |
+| u_sg13g2_sdfbbp_1/CLK | clock_high | 894.5 | 891.2 | 887.9 | 884.5 | falls, not required | yes |
 | u_sg13g2_dfrbpq_2/CLK | clock_high | 917.2 | 914.7 | 912.1 | 909.5 | falls | yes |
 
 ### Cost
@@ -555,3 +600,4 @@ The surrogate runs of a cell count its screening, fits and unseen points. No dir
 | sg13g2_dfrbp_1 | 9891 | 2510 | 3.94 | not measured | - |
 | sg13g2_dfrbpq_2 | 9907 | 2582 | 3.84 | not measured | - |
 | sg13g2_sdfrbp_2 | 15309 | 4265 | 3.59 | not measured | - |
+| sg13g2_sdfbbp_1 | 28606 | 11624 | 2.46 | not measured | - |
