@@ -317,3 +317,11 @@ def test_refine_cells_measures_the_joined_grid(header):
         assert points == {(c, r) for c in recovery.axes[0] for r in recovery.axes[1]}
     for task in tasks:
         assert apart(task) <= task.search.value <= apart(task) + 1e-4, task.label()
+
+
+def test_join_refuses_a_pair_whose_axes_differ_in_number():
+    results = {("sg13g2_sdfbbp_1", "set_b_recovery"): refine.Refinement([[0.0186, 2.5074], [0.0186, 2.5074]]),
+               ("sg13g2_sdfbbp_1", "set_b_removal"): refine.Refinement([[0.0186, 2.5074]])}
+
+    with pytest.raises(refine.RefineError, match="have 2 and 1 axes"):
+        refine.join_pairs(results, pin_arcs())
