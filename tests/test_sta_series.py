@@ -7,9 +7,10 @@ import pytest
 
 from yagelib import arcs, cells, liberty
 from yagelib.checks import sta
-from yagelib.checks.tools import CheckError
+from yagelib.checks.tools import CheckError, StorageCell
 
 CELL = "sg13g2_dfrbp_1"
+RISING = {CELL: "rising"}
 INDEX = (0.0186, 0.51636, 1.263, 2.5074)
 
 # Made-up values at the smallest slews (ns), each state's own, so that the worst state is known
@@ -21,7 +22,7 @@ AT_SMALLEST = {
 }
 
 
-def made_up_rows(cell_arcs, shift=0.0):
+def made_up_rows(cell_arcs, shift=0.0, cell_name=CELL):
     """Rows of every arc and state, with AT_SMALLEST at the smallest slews and larger values
     elsewhere, every value moved by shift."""
     rows = []
@@ -32,7 +33,7 @@ def made_up_rows(cell_arcs, shift=0.0):
             for point in grid:
                 base = AT_SMALLEST.get((arc.name, state.name), 0.09 + 0.001 * number)
                 value = base + 0.01 * sum(point) + shift
-                rows.append({"cell": CELL, "arc": arc.name, "kind": arc.kind, "state": state.name,
+                rows.append({"cell": cell_name, "arc": arc.name, "kind": arc.kind, "state": state.name,
                              "point": list(point), "value": round(value, 6), "edge_limited": False, "nominal": 0.2,
                              "delay_at_value": 0.21, "runs": 8, "error": None})
     return rows
@@ -71,7 +72,7 @@ def test_slacks_match_hand_calculation(written, tmp_path):
 def test_slacks_held_to_direct_values(written, tmp_path):
     path, rows, pins = written
     slacks, _ = sta.run(path, tmp_path)
-    comparisons = sta.judge(["fresh"], {"fresh": slacks}, {"fresh": sta.direct_values(rows, pins)})
+    comparisons = sta.judge(["fresh"], {"fresh": slacks}, {"fresh": sta.direct_values(rows, pins)}, RISING)
     for comparison in comparisons:
         print(comparison)
     assert {(c.pin, c.kind) for c in comparisons} == {("RESET_B", "recovery"), ("RESET_B", "removal"),
@@ -89,13 +90,79 @@ def test_aged_library_tightens(written, header, tmp_path):
     liberty.write(aged, "aged", header, "test", "aged", [(cell, arcs.cell_arcs(cell))], aged_rows, {CELL: 40.0})
     slacks = {"fresh": sta.run(path, tmp_path / "fresh")[0], "aged": sta.run(aged, tmp_path / "aged")[0]}
     values = {"fresh": sta.direct_values(rows, pins), "aged": sta.direct_values(aged_rows, pins)}
-    comparisons = sta.judge(["fresh", "aged"], slacks, values)
+    comparisons = sta.judge(["fresh", "aged"], slacks, values, RISING)
     for comparison in comparisons:
         print(comparison, comparison.direction())
         assert not comparison.problems
         move = comparison.slacks[1] - comparison.slacks[0]
         assert move == pytest.approx(-0.003, abs=1e-4)
     assert {c.kind: c.direction() for c in comparisons}["removal"] == "falls"
+
+
+# a latch that closes on the falling edge of its enable
+LATCH = "sg13g2_dlhrq_1"
+
+
+@pytest.fixture(scope="module")
+def written_latch(tmp_path_factory, header):
+    """A library of sg13g2_dlhrq_1 from the made-up rows, and its pin map."""
+    cell = cells.load_cell(LATCH)
+    cell_arcs = arcs.cell_arcs(cell)
+    rows = made_up_rows(cell_arcs, cell_name=LATCH)
+    path = tmp_path_factory.mktemp("sta_latch") / "made_up_latch.lib"
+    left_out = liberty.write(path, "made_up", header, "test", "fresh", [(cell, cell_arcs)], rows, {LATCH: 30.0})
+    assert not left_out
+    pins = {(LATCH, arc.name): arc.pin for arc in cell_arcs}
+    return path, rows, pins
+
+
+def test_latch_closing_falling_slacks_match_hand_calculation(written_latch, tmp_path):
+    """GATE falls at 1 ns: a release at 0.5 ns is recovered before 1 ns and removed after -1 ns."""
+    path, rows, pins = written_latch
+    slacks, found_cells = sta.run(path, tmp_path)
+    found = {(slack.pin, slack.kind): slack.slack for slack in slacks}
+    print(found)
+    extra = 0.01 * 2 * 0.0186
+    assert found[("RESET_B", "recovery")] == pytest.approx(1.0 - 0.5 - (0.1234 + extra), abs=1e-4)
+    assert found[("RESET_B", "removal")] == pytest.approx(0.5 + 1.0 - (-0.0987 + extra), abs=1e-4)
+    assert sta.closing_edge(found_cells[LATCH]) == "falling"
+
+
+@pytest.mark.parametrize("edge, fails", [("falling", False), ("rising", True)])
+def test_latch_slacks_held_with_its_own_closing_edge(written_latch, tmp_path, edge, fails):
+    """Judged as if GATE closed rising, both asynchronous checks of the latch miss by 1 ns."""
+    path, rows, pins = written_latch
+    slacks, _ = sta.run(path, tmp_path)
+    comparisons = sta.judge(["fresh"], {"fresh": slacks}, {"fresh": sta.direct_values(rows, pins)}, {LATCH: edge})
+    missed = {c.kind for c in comparisons if c.problems}
+    assert missed == ({"recovery", "removal"} if fails else set())
+
+
+@pytest.mark.parametrize("kind, inverted, edge", [("ff", False, "rising"), ("ff", True, "falling"),
+                                                   ("latch", False, "falling"), ("latch", True, "rising")])
+def test_closing_edge_of_each_storage_kind(kind, inverted, edge):
+    cell = StorageCell("x", kind, "C", inverted, "D", "IQ", ("R",), ("C", "D", "R"), {"Q": "IQ"}, {})
+    assert sta.closing_edge(cell) == edge
+
+
+@pytest.mark.parametrize("kind, closing, slack", [
+    ("recovery", "rising", 2.0 - 0.5 - 0.1), ("recovery", "falling", 1.0 - 0.5 - 0.1),
+    ("removal", "rising", 0.5 - 0.1), ("removal", "falling", 0.5 + 1.0 - 0.1),
+    ("clock_high", "falling", 1.0 - 0.1), ("clock_low", "rising", 1.0 - 0.1)])
+def test_expected_slack_by_hand(kind, closing, slack):
+    assert sta.expected_slack(kind, 0.1, closing) == pytest.approx(slack, abs=1e-12)
+
+
+@pytest.mark.parametrize("closing", [None, "high"])
+def test_recovery_without_a_known_closing_edge_fails(closing):
+    with pytest.raises(CheckError, match="no closing edge"):
+        sta.expected_slack("recovery", 0.1, closing)
+
+
+def test_cell_without_a_closing_edge_fails():
+    values = {"fresh": values_for("recovery", 0.1)}
+    with pytest.raises(CheckError, match="no closing edge"):
+        sta.judge(["fresh"], {"fresh": [slack("recovery", 1.4)]}, values, {})
 
 
 # the series verdict on made-up slacks
@@ -112,7 +179,7 @@ SERIES = ["fresh", "a", "b"]
 
 def judged(kind, slacks, pin="RESET_B"):
     expected = {name: values_for(kind, _value(kind, value), pin) for name, value in zip(SERIES, slacks)}
-    return sta.judge(SERIES, {name: [slack(kind, value, pin)] for name, value in zip(SERIES, slacks)}, expected)[0]
+    return sta.judge(SERIES, {name: [slack(kind, value, pin)] for name, value in zip(SERIES, slacks)}, expected, RISING)[0]
 
 
 def _value(kind, slack_value):
@@ -164,7 +231,7 @@ def test_slack_held_to_direct_value(offset, fails):
     slacks = {name: [slack("recovery", 1.37 - 0.003 * index)] for index, name in enumerate(SERIES)}
     values = {name: values_for("recovery", 1.5 - (1.37 - 0.003 * index)) for index, name in enumerate(SERIES)}
     values["b"] = values_for("recovery", values["b"][(CELL, "RESET_B", "recovery")] + offset)
-    comparison = sta.judge(SERIES, slacks, values)[0]
+    comparison = sta.judge(SERIES, slacks, values, RISING)[0]
     print(comparison.problems)
     assert bool(comparison.problems) == fails
 
@@ -174,14 +241,14 @@ def test_missing_or_failed_direct_value_fails(value):
     slacks = {name: [slack("recovery", 1.37 - 0.003 * index)] for index, name in enumerate(SERIES)}
     values = {name: values_for("recovery", 0.13 + 0.003 * index) for index, name in enumerate(SERIES)}
     values["a"] = {} if value == "absent" else values_for("recovery", None)
-    comparison = sta.judge(SERIES, slacks, values)[0]
+    comparison = sta.judge(SERIES, slacks, values, RISING)[0]
     assert any("no direct recovery" in problem for problem in comparison.problems)
 
 
 def test_missing_slack_at_one_condition_fails():
     slacks = {"fresh": [slack("recovery", 1.37)], "a": [], "b": [slack("recovery", 1.364)]}
     values = {name: values_for("recovery", 0.13 + 0.003 * index) for index, name in enumerate(SERIES)}
-    comparison = sta.judge(SERIES, slacks, values)[0]
+    comparison = sta.judge(SERIES, slacks, values, RISING)[0]
     assert any("0 slacks" in problem for problem in comparison.problems)
 
 
@@ -190,12 +257,12 @@ def test_direct_check_that_sta_omits_fails():
     values = {name: {**values_for("recovery", 0.13 + 0.003 * index), **values_for("removal", -0.1)}
               for index, name in enumerate(SERIES)}
     with pytest.raises(CheckError, match="no removal check"):
-        sta.judge(SERIES, slacks, values)
+        sta.judge(SERIES, slacks, values, RISING)
 
 
 def test_no_checks_fails():
     with pytest.raises(CheckError, match="no recovery"):
-        sta.judge(["fresh"], {"fresh": []}, {"fresh": {}})
+        sta.judge(["fresh"], {"fresh": []}, {"fresh": {}}, RISING)
 
 
 # the worst state of the direct runs
@@ -455,7 +522,7 @@ def test_undirected_slack_need_not_fall(undirected, fails):
     expected = {name: values_for("recovery", _value("recovery", value)) for name, value in zip(SERIES, slacks)}
     found = {name: [slack("recovery", value)] for name, value in zip(SERIES, slacks)}
 
-    comparison = sta.judge(SERIES, found, expected, undirected)[0]
+    comparison = sta.judge(SERIES, found, expected, RISING, undirected)[0]
 
     print(f"undirected {undirected}: {comparison.direction()}, required {comparison.required}, {comparison.problems}")
     assert bool(comparison.problems) == fails

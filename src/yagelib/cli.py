@@ -396,7 +396,7 @@ def command_check_sta(arguments):
         return 1
     cells = [load_cell(name) for name in config["cells"]]
     pins = {(cell.name, arc.name): arc.pin for cell in cells for arc in arcmodule.cell_arcs(cell)}
-    slacks, values = {}, {}
+    slacks, values, closing = {}, {}, {}
     try:
         for name in walked:
             source = results_path(corner, name)
@@ -405,13 +405,14 @@ def command_check_sta(arguments):
             except (OSError, ValueError, KeyError, TypeError) as error:
                 raise CheckError(f"cannot read {source}: {error}") from None
             values[name] = sta.direct_values(rows, pins)
-            slacks[name], _ = sta.run(library_path(corner, name), BUILD / "checks" / "sta" / name)
+            slacks[name], found = sta.run(library_path(corner, name), BUILD / "checks" / "sta" / name)
+            closing.update({cell_name: sta.closing_edge(cell) for cell_name, cell in found.items()})
         point, point_problems, undirected, direct = {}, [], set(), {}
         if config.get("surrogate"):
             direct = series_direct(config, corner, cells, pins, walked, arguments.workers)
             point, point_problems = sta.series_point(walked, values, direct)
             undirected = {cell.name for cell in cells} - sta.directed_cells(walked, direct)
-        comparisons = sta.judge(walked, slacks, values, undirected)
+        comparisons = sta.judge(walked, slacks, values, closing, undirected)
     except CheckError as error:
         print(f"FAIL {error}")
         return 1

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -155,16 +156,28 @@ def run(liberty, out):
     return parse(text, log), cells
 
 
-def expected_slack(kind, value):
-    """The slack that a constraint value (ns) gives on the design, by hand: a release launched
-    INPUT_DELAY after one clock edge is recovered before the next and removed after the first, and
-    a clock pulse lasts half the period."""
-    if kind == "recovery":
-        return PERIOD - INPUT_DELAY - value
-    if kind == "removal":
-        return INPUT_DELAY - value
+def closing_edge(cell):
+    """The clock edge that a storage cell of storage_cells checks its asynchronous pins against:
+    a flop's active edge, a latch's closing edge. A latch open while its enable is high closes
+    falling, and one open while it is low closes rising."""
+    return "falling" if cell.is_latch != cell.clock_inverted else "rising"
+
+
+def expected_slack(kind, value, closing):
+    """The slack that a constraint value (ns) gives on the design, by hand. The clock rises at 0
+    and falls at half the period. A release launched INPUT_DELAY after the rising edge is recovered
+    before the first closing edge after it, and removed after the closing edge one period before
+    that, as OpenSTA pairs a setup edge with its hold edge. A clock pulse lasts half the period."""
     if kind in ("clock_high", "clock_low"):
         return PERIOD / 2 - value
+    if closing not in ("rising", "falling"):
+        raise CheckError(f"no closing edge is known for a {kind} check ({closing})")
+    first = 0.0 if closing == "rising" else PERIOD / 2
+    setup_edge = first + PERIOD * math.floor((INPUT_DELAY - first) / PERIOD + 1)
+    if kind == "recovery":
+        return setup_edge - INPUT_DELAY - value
+    if kind == "removal":
+        return INPUT_DELAY - (setup_edge - PERIOD) - value
     raise CheckError(f"no slack is defined for {kind}")
 
 
@@ -268,11 +281,12 @@ class Comparison:
         return "moves both ways"
 
 
-def judge(series, slacks, values, undirected=()):
+def judge(series, slacks, values, closing, undirected=()):
     """Compare the slacks of each library of the series with the direct values. series lists the
     condition names in order, slacks maps each to its Slack list, values maps each to the
-    direct_values of its results. The slacks of a cell in undirected need not fall, and their
-    direction is only reported. Returns one Comparison per checked pin and kind."""
+    direct_values of its results, closing maps each cell to its closing_edge. The slacks of a cell
+    in undirected need not fall, and their direction is only reported. Returns one Comparison per
+    checked pin and kind."""
     keys = []
     for name in series:
         for slack in slacks[name]:
@@ -297,7 +311,7 @@ def judge(series, slacks, values, undirected=()):
                 problems.append(f"{name}: no direct {kind} value of {cell} {pin}")
                 expected.append(None)
                 continue
-            expected.append(expected_slack(kind, value))
+            expected.append(expected_slack(kind, value, closing.get(cell)))
             if found[-1] is not None and abs(found[-1] - expected[-1]) > TOLERANCE:
                 problems.append(f"{name}: slack {found[-1] * 1e3:.2f} ps, {expected[-1] * 1e3:.2f} ps from the "
                                 "direct runs")
