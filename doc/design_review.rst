@@ -813,7 +813,8 @@ of ``signoff/pending`` that holds it.
        direct run in its first interval.
      - medium
      - Each of the four cells is refined from the kit's constraint index by its own runs before
-       it is fitted. sg13g2_sdfrbp_2 and sg13g2_sdfbbp_1 are done. The recovery and removal of
+       it is fitted, and all four are done. Recovery and removal of both latches reached 10 values
+       on each axis with residuals of 1.76 to 1.88 ps. The recovery and removal of
        sg13g2_sdfrbp_2 reached the index of sg13g2_dfrbp_1 at the cap, with residuals of 1.95 and
        1.88 ps. SET_B recovery of sg13g2_sdfbbp_1 kept 5.94 ps at the cap, which is listed under
        ``residual:sg13g2_sdfbbp_1:set_b_recovery``.
@@ -821,8 +822,10 @@ of ``signoff/pending`` that holds it.
        of run ``65ce32e-6a85642f`` at fresh and every condition, 0 values past their bound.
        sg13g2_sdfbbp_1: its committed index (run ``275cb02-22055183``, with the union of SET_B
        recovery and removal) and ``yagelib check grid`` of run ``b95b10c-044b3285``, 232 values
-       of the four flops at fresh and every condition, 0 past their bound. Both latches stand
-       under the rows ``index:CELL`` and ``surrogate:cells`` of ``signoff/pending``.
+       of the four flops at fresh and every condition, 0 past their bound. Both latches: their
+       committed index (run ``424506f-5f0a6bdb``) and ``yagelib check grid`` of run
+       ``b82f610-8c9a6f9a``, 272 values of the six cells at fresh and every condition, 0 past
+       their bound.
    * - 31
      - The drive-2 cells use a load index to 0.6 pF and a ``max_capacitance`` of 0.6 pF in the
        kit, so one 0.3 pF template would halve their allowed load.
@@ -837,8 +840,9 @@ Probes of the scheduler, the header and the fit
 A seeded probe changed one line of the product at a time on copies of the project and ran the
 tests. Two changes survived every test (P19 and P20). Each now fails a test, and both patches
 are ``[[fault]]`` entries of ``signoff/yagelib.toml``. P21 came from a CI run that failed on
-a host with more cores, P22 from two runs started side by side in one build folder, and P23
-from the first cell whose recovery and removal were refined apart.
+a host with more cores, P22 from two runs started side by side in one build folder, P23
+from the first cell whose recovery and removal were refined apart, and P24 from the first series
+check of a latch that closes on a falling enable.
 
 .. list-table::
    :header-rows: 1
@@ -906,3 +910,17 @@ from the first cell whose recovery and removal were refined apart.
        different axes), and run ``80782e9-e23b4a9e`` of ``config/full.toml`` on the union: no
        capture-window error in 4628 points, and ``yagelib check grid`` found none of 272 values
        past its bound, where set_b_recovery had missed by 3.75 ps before
+   * - P24
+     - The hand calculation of ``yagelib check sta`` took every cell's reference edge as the
+       clock's rising edge. In run ``b82f610-8c9a6f9a`` it failed both RESET_B checks of
+       sg13g2_dlhrq_1, which closes on the falling GATE, by 1 ns. OpenSTA's recovery slack was
+       509.0 ps and the calculation's 1509.0 ps.
+     - medium
+     - The check reads each cell's closing edge from its Liberty group. Recovery slack runs to the
+       first closing edge after the release, and removal slack from the closing edge one period
+       before that, as OpenSTA pairs a setup edge with its hold edge. A cell with no known edge
+       fails the check.
+     - ``tests/test_sta_series.py`` (OpenSTA's slacks on a made-up library of sg13g2_dlhrq_1
+       against the hand calculation, the same slacks judged with the rising edge, which must
+       fail, the edge of each storage kind and sense, and a cell with no edge), and
+       ``yagelib check sta`` of run ``b82f610-8c9a6f9a`` on both latches

@@ -444,7 +444,133 @@ recovery by 1.04, 0.98 and 0.92 ps. The rule takes a cell as a whole, so the cel
 are held within the gates' bound (0.63 ps at most, for RESET_B removal) and the direction of its
 slacks is not required. Every one of its slacks except RESET_B removal still falls.
 ``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the four flops, fresh
-and at all five conditions, and ``libs/surrogate/`` holds the libraries of that run.
+and at all five conditions. The libraries of that run were in ``libs/surrogate/`` until those of
+both latches replaced them (section Both latches). Their values of the four flops are the same.
+
+Both latches
+------------
+
+sg13g2_dllrq_1 and sg13g2_dlhrq_1 were refined from the kit's constraint index by their own runs
+in run ``424506f-5f0a6bdb`` of ``config/latches.toml`` (18,560 runs for both cells, 13 minutes on
+seven workers). Recovery and removal of each latch reached 10 values on each axis, with midpoint
+residuals of 1.88 and 1.87 ps (sg13g2_dllrq_1) and 1.76 and 1.80 ps (sg13g2_dlhrq_1) left at the
+cap, under the 3 ps bound. Their index is no longer that of sg13g2_dfrbp_1: both axes now hold
+0.08082 ns, and the constrained axis has lost 0.70302 ns. Each enable pulse and RESET_B pulse
+gained its own meets. Both cells share their recovery and removal index, so joining the pairs
+added nothing.
+
+Run ``b82f610-8c9a6f9a`` of ``config/surrogate_full.toml`` measured both latches fresh on that
+index and fitted and checked all six cells. A latch has three input pins, D, RESET_B and its
+enable, so its sample spans four dimensions besides the slews. Its recovery and removal are taken
+against the closing edge of the enable, in the clocked and quiet histories, and its enable pulse
+has only the transparent level, in both captured values. The RESET_B pulse has one state, with the
+latch closed. Screening kept 7 or 8 of the 9 groups for recovery and removal, 6 or 7 for the
+enable pulse and 3 for the RESET_B pulse.
+
+Every one of the 14 arcs and states passed ``yagelib check unseen``. The table gives, for each
+arc, its states, its fit runs (screening included), its largest leave-one-out error, and its
+largest unseen error over its states with the bound at that point:
+
+.. list-table:: Fits and unseen points of both latches, run ``b82f610-8c9a6f9a``
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - states
+     - fit runs
+     - largest leave-one-out (ps)
+     - largest unseen error (ps)
+     - its bound (ps)
+   * - sg13g2_dllrq_1
+     - recovery
+     - 2
+     - 3,045
+     - 5.96
+     - 1.12
+     - 3.00
+   * - sg13g2_dllrq_1
+     - removal
+     - 2
+     - 1,616
+     - 0.73
+     - 0.64
+     - 3.00
+   * - sg13g2_dllrq_1
+     - enable_low
+     - 2
+     - 1,160
+     - 0.10
+     - 1.25
+     - 5.93
+   * - sg13g2_dllrq_1
+     - reset_b_pulse
+     - 1
+     - 499
+     - 0.17
+     - 0.44
+     - 5.39
+   * - sg13g2_dlhrq_1
+     - recovery
+     - 2
+     - 2,915
+     - 2.67
+     - 1.08
+     - 3.00
+   * - sg13g2_dlhrq_1
+     - removal
+     - 2
+     - 2,586
+     - 3.04
+     - 1.61
+     - 3.00
+   * - sg13g2_dlhrq_1
+     - enable_high
+     - 2
+     - 1,055
+     - 0.35
+     - 1.13
+     - 3.47
+   * - sg13g2_dlhrq_1
+     - reset_b_pulse
+     - 1
+     - 469
+     - 0.27
+     - 0.38
+     - 5.38
+
+The Surrogate section of the ageing report gives each state, and its column of unseen worst is the
+point nearest its bound, which for a pulse can be a point of smaller error and smaller bound. On
+the RESET_B pulse of both latches that point is one whose shifted and unshifted widths agree, so the
+column reads 0.00 ps there. Recovery of sg13g2_dllrq_1 in its clocked history stopped at its cap of
+192 points with a leave-one-out error of 5.96 ps, the roughest fit of the latches, and its unseen
+points still came within 0.78 ps. The surrogate took 7,630 runs for sg13g2_dllrq_1 (6,320 for
+screening and fits, 1,310 for the unseen points), 3.40 times the 2,243 of its fresh
+characterisation, and 8,390 for sg13g2_dlhrq_1 (7,025 and 1,365), 3.45 times its 2,429. The fits
+ran in two more worktrees beside the main run, one cell each, and the main run fitted both again,
+with runs that neither had yet made done twice. The counts are those of the main run's fits, the
+cache's answers included.
+
+In run ``b82f610-8c9a6f9a``, ``yagelib check grid`` read 272 table values of the six cells between
+grid points at fresh and at every condition, and found none past its bound. No directly measured
+library holds either latch, so ``yagelib check direct`` compared nothing of them. At the series
+point their direct RESET_B recovery moves by -0.92, -1.16 and -1.28 ps a step (sg13g2_dllrq_1) and
+by -1.16, -1.16 and -1.28 ps (sg13g2_dlhrq_1). A latch's recovery is timed from the release, and
+ageing shortens it, so the slack of recovery rises along the series. Both steps are under the
+3 ps bound, so the written values of both latches are held to the direct ones within the gates'
+bound (1.47 ps at most, sg13g2_dlhrq_1 removal), and the direction of their slacks is not
+required.
+
+The first ``yagelib check sta`` of this run failed both RESET_B checks of sg13g2_dlhrq_1 by 1 ns,
+half the period. OpenSTA read 509.0 ps of recovery slack, where the check's hand calculation gave
+1509.0 ps. The calculation took every reference edge as the clock's rising edge, but
+sg13g2_dlhrq_1 closes on the falling GATE, at half the period. OpenSTA was right. The check now
+takes each cell's closing edge from its Liberty group (a latch open while its enable is high closes
+falling), recovers a release before the first closing edge after it and removes it after the
+closing edge one period earlier, as OpenSTA pairs a setup edge with its hold edge.
+``tests/test_sta_series.py`` holds OpenSTA's slacks on a made-up library of sg13g2_dlhrq_1 to
+that calculation, and judges them with the wrong edge, which must fail. The check then passed, and
+``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the six cells, fresh and
+at all five conditions. ``libs/surrogate/`` holds the libraries of run ``b82f610-8c9a6f9a``.
 
 Earlier fits
 ------------

@@ -2,14 +2,14 @@
 
 yagelib characterises the recovery, removal and minimum pulse width of sequential cells of the IHP SG13G2 standard-cell library in ngspice, fresh and aged by NBTI, and writes them as Liberty. Each constraint is found by bisection on the kit's own cell netlists and PSP models at the typical corner (`mos_tt`, 1.2 V, 25 °C). An aged condition is either measured directly on its aged netlists (see Ageing) or written from a Gaussian-process surrogate of the moves from fresh (see Surrogate). You get one Liberty file for each ageing condition, `build/lib/yagelib_tt_1p20V_25C_CONDITION.lib`. Each cell holds its area from the kit's LEF, its `ff` or `latch` group, the pin functions and its `recovery_rising` or `recovery_falling`, `removal_rising` or `removal_falling` and `min_pulse_width` groups. Delay arcs are not written yet (row `arc:delay` of `signoff/pending`).
 
-| cell | storage | reference edge | asynchronous pins | data paths |
-|---|---|---|---|---|
-| sg13g2_dfrbp_1 | ff | CLK rising | RESET_B | D |
-| sg13g2_dfrbpq_2 | ff | CLK rising | RESET_B | D |
-| sg13g2_sdfrbp_2 | ff | CLK rising | RESET_B | D with SCE low, SCD with SCE high |
-| sg13g2_sdfbbp_1 | ff | CLK rising | RESET_B, SET_B | D with SCE low, SCD with SCE high |
-| sg13g2_dllrq_1 | latch | GATE_N rising (closing) | RESET_B | D |
-| sg13g2_dlhrq_1 | latch | GATE falling (closing) | RESET_B | D |
+| cell | storage | reference edge | asynchronous pins | data paths | aged libraries |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | ff | CLK rising | RESET_B | D | every condition from the surrogate, and the reset_idle series measured directly |
+| sg13g2_dfrbpq_2 | ff | CLK rising | RESET_B | D | every condition from the surrogate, and the reset_idle series measured directly |
+| sg13g2_sdfrbp_2 | ff | CLK rising | RESET_B | D with SCE low, SCD with SCE high | every condition from the surrogate |
+| sg13g2_sdfbbp_1 | ff | CLK rising | RESET_B, SET_B | D with SCE low, SCD with SCE high | every condition from the surrogate |
+| sg13g2_dllrq_1 | latch | GATE_N rising (closing) | RESET_B | D | every condition from the surrogate |
+| sg13g2_dlhrq_1 | latch | GATE falling (closing) | RESET_B | D | every condition from the surrogate |
 
 The repository holds these libraries, each of which passed its sign-off (see Running):
 
@@ -17,9 +17,9 @@ The repository holds these libraries, each of which passed its sign-off (see Run
 |---|---|---|---|
 | `libs/` | all six above | fresh | b4b7d8b-e23b4a9e |
 | `libs/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | reset_idle_36mv, reset_idle_69mv and reset_idle_100mv, measured directly | 847f52d-625bf15e |
-| `libs/surrogate/` | the four flops | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | b95b10c-044b3285 |
+| `libs/surrogate/` | all six above | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | b82f610-8c9a6f9a |
 
-The surrogate is fitted for the four flops. Both latches have no fit yet (row `surrogate:cells` of `signoff/pending`). The fresh library in `libs/` still holds the pulse tables of sg13g2_sdfrbp_2 and every table of sg13g2_sdfbbp_1 on indexes from before their own refinements (row `libs:fresh_index`).
+This release writes aged libraries of all six cells at every condition of `config/ageing.toml`, from the surrogate, and of both plain flops along the reset_idle series also measured directly. The fresh library in `libs/` still holds the pulse tables of sg13g2_sdfrbp_2 and every table of sg13g2_sdfbbp_1 and of both latches on indexes from before their own refinements (row `libs:fresh_index`). The fresh tables of run b82f610-8c9a6f9a, which the surrogate's libraries start from, are on the committed indexes.
 
 ## Requirements
 
@@ -51,8 +51,8 @@ To run the tests:
 | `config/full.toml` | every built cell, fresh | `signoff run signoff/yagelib-full.toml` |
 | `config/aged.toml` | both flops, fresh and at the three conditions of the reset_idle series, measured directly | `signoff run signoff/yagelib-aged.toml` |
 | `config/surrogate.toml` | sg13g2_dfrbp_1, fresh and at every condition of `config/ageing.toml` from the surrogate | `signoff run signoff/yagelib-surrogate.toml` |
-| `config/surrogate_full.toml` | the four flops, as `config/surrogate.toml` | `signoff run signoff/yagelib-surrogate-full.toml` |
-| `config/scan_flop.toml`, `config/set_reset_flop.toml` | sg13g2_sdfrbp_2 or sg13g2_sdfbbp_1 alone, fresh, for `yagelib run --refine` | none, because the index that it writes to `build/index/CELL.toml` is committed in the cell's description and checked by the builds above |
+| `config/surrogate_full.toml` | all six cells, as `config/surrogate.toml` | `signoff run signoff/yagelib-surrogate-full.toml` |
+| `config/scan_flop.toml`, `config/set_reset_flop.toml`, `config/latches.toml` | sg13g2_sdfrbp_2, sg13g2_sdfbbp_1 or both latches, fresh, for `yagelib run --refine` | none, because the index that it writes to `build/index/CELL.toml` is committed in the cell's description and checked by the builds above |
 
 A release of cells outside the CI sample must pass `signoff run signoff/yagelib-full.toml`. Each sign-off has its own name, so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of run b4b7d8b-e23b4a9e of `config/full.toml`, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`). `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`, and its Surrogate section gives the fits of every cell of a surrogate configuration, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost.
 
@@ -65,7 +65,7 @@ The tests that run ngspice take their runs from `build/cache` where a characteri
 | `yagelib check tools` | maps a small design onto each flop and latch of each library with Yosys and links it in OpenSTA |
 | `yagelib check grid` | reads every written table between its grid points as STA does and compares it with direct runs of every state |
 | `yagelib check results` | holds every measured recovery and removal to an open capture window, and measures every written value again in ngspice |
-| `yagelib check sta` | reads the library of each condition of the reset_idle series, fresh first, in OpenSTA on a reset-heavy design, holds every slack to the direct values, and requires recovery and clock pulse-width slack to fall at every step |
+| `yagelib check sta` | reads the library of each condition of the reset_idle series, fresh first, in OpenSTA on a reset-heavy design, holds every slack to the direct values, and requires recovery and clock pulse-width slack to fall at every step where the cell's direct steps can show it |
 | `yagelib report` | writes `build/reports/fresh_tt.md` from the results and the last `signoff run` |
 | `yagelib report kit` | writes `reports/kit_tt.md` and one histogram per arc class (recovery, removal, clock or enable pulse, asynchronous pulse) of the error against the kit's tables, from the comparison file and the `arcs` check of the last `signoff run` |
 | `yagelib age` | finds the PMOS stress groups of each cell, writes aged netlists for every condition of `config/ageing.toml`, measures every arc at one point on them and writes `build/reports/ageing_tt.md`. With `--aged config/aged.toml` the report adds the moves of every table of that build's aged libraries and the slacks of its `yagelib check sta`. The Surrogate section of the earlier report at that path is kept at the end |
@@ -174,7 +174,7 @@ Every arc and state of both flops passes `yagelib check unseen`, so every librar
 | clock_low | 1.37 against 7.06 | 3.50 against 8.46 |
 | reset_b_pulse | 1.00 against 5.74 | 0.27 against 6.01 |
 
-In run b95b10c-044b3285, every one of the 66 arcs and states of the four flops passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition, and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the four flops, fresh and at all five conditions. `yagelib check sta` held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step. sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, and sg13g2_sdfbbp_1, whose SET_B recovery moves by 0.92 to 1.04 ps a step, were held within the gates' bound (0.63 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops, The scan flop and The set-and-reset flop, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
+In run b82f610-8c9a6f9a, every one of the 80 arcs and states of the six cells passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition (272 values at each), and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the six cells, fresh and at all five conditions. `yagelib check sta` held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step. sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, sg13g2_sdfbbp_1, whose SET_B recovery moves by 0.92 to 1.04 ps a step, and both latches, whose recovery shortens by 0.92 to 1.28 ps a step, were held within the gates' bound (1.47 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops, The scan flop, The set-and-reset flop and Both latches, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
 
 CI fits a fixed list of arcs and states of sg13g2_dfrbp_1, given in `config/ci.toml` (recovery d1_clocked), by the same rule on its own fresh results, and holds each to `yagelib check unseen` (CI budget, sections The list of fits and Sample size).
 
@@ -188,7 +188,7 @@ The cell fails when a storage element is left unmapped or cells outside the libr
 
 `tests/test_hand_check.py` brackets the product's recovery and removal at (0.0186, 0.0186), (0.0186, 2.5074) and (2.5074, 0.0186) ns and its low clock pulse at 0.0186 ns with decks of its own in `tests/cases/`, 0.5 ps to either side. For recovery and the pulse it measures the nominal delay in its own deck too, and the product's must lie within 1% of it. `tests/test_hand_check_latch.py` does the same for the recovery of sg13g2_dlhrq_1 at (0.0186, 0.0186) ns, timed from the release, in a deck of its own that closes the latch on a falling GATE. `tests/test_scan_paths.py` runs a scan flop's recovery and removal again with the deselected data input at the loaded level instead of the opposite one, and requires the same value within 0.2 ps.
 
-`yagelib check sta` writes a reset-heavy design for each library: one instance of every flop and latch, all on one clock and one port for each asynchronous pin, scan enables low. `sta/check_types.tcl` constrains it with a 2 ns clock, every other input launched 0.5 ns after the clock edge and every slew at 0.0186 ns, a grid point of every table. It lists the recovery and removal slack of every endpoint, which `report_check_types` gives only for the worst, and checks that `report_check_types` names that worst, and it lists every clock pulse-width check. Every slack must equal the one that the condition's directly measured worst state gives by hand, within 0.1 ps (recovery: period minus release time minus recovery; removal: release time minus removal; pulse: half the period minus the width). Along fresh and the reset_idle series, recovery and pulse-width slack must fall at every step. Removal slack is held to the direct values and its direction is printed, because the capture window stays near zero. OpenSTA checks pulse width on clock pins only, so the asynchronous pulse is not timed there. OpenSTA 3.1.0 keeps only the last `min_pulse_width` group of a pin, whatever its `when`, so the writer puts the unconditional group, the worst state, after the conditional ones. With the conditional groups last, OpenSTA read 134.0 ps for the low clock pulse of sg13g2_dfrbp_1 in the library of run 9249ac4-e23b4a9e, where the worst state needs 149.3 ps. `tests/test_sta_series.py` compares OpenSTA's slacks on a library of made-up values with the hand calculation.
+`yagelib check sta` writes a reset-heavy design for each library: one instance of every flop and latch, all on one clock and one port for each asynchronous pin, scan enables low. `sta/check_types.tcl` constrains it with a 2 ns clock, every other input launched 0.5 ns after the clock edge and every slew at 0.0186 ns, a grid point of every table. It lists the recovery and removal slack of every endpoint, which `report_check_types` gives only for the worst, and checks that `report_check_types` names that worst, and it lists every clock pulse-width check. Every slack must equal the one that the condition's directly measured worst state gives by hand, within 0.1 ps. The clock rises at 0 and falls at half the period, and each cell is checked against its closing edge, read from its Liberty group: the rising edge for the flops and sg13g2_dllrq_1, the falling edge for sg13g2_dlhrq_1, whose GATE closes falling. Recovery slack is the first closing edge after the release minus the release time minus the recovery, removal slack is the release time minus the closing edge one period before that minus the removal, as OpenSTA pairs them, and pulse slack is half the period minus the width. Along fresh and the reset_idle series, recovery and pulse-width slack must fall at every step. Removal slack is held to the direct values and its direction is printed, because the capture window stays near zero. OpenSTA checks pulse width on clock pins only, so the asynchronous pulse is not timed there. OpenSTA 3.1.0 keeps only the last `min_pulse_width` group of a pin, whatever its `when`, so the writer puts the unconditional group, the worst state, after the conditional ones. With the conditional groups last, OpenSTA read 134.0 ps for the low clock pulse of sg13g2_dfrbp_1 in the library of run 9249ac4-e23b4a9e, where the worst state needs 149.3 ps. `tests/test_sta_series.py` compares OpenSTA's slacks on a library of made-up values with the hand calculation.
 
 Sign-off is run by `signoff run signoff/yagelib.toml`. It reads the libraries with OpenSTA and Yosys, simulates the logic against the transistors, checks that each cell works at its constraints and is disturbed 30% short of them, and compares the constraints with the kit's typical tables, whose median error must stay within the specification's 25%.
 

@@ -416,7 +416,7 @@ Asynchronous pulse widths are not timed by OpenSTA, which checks pulse width on 
 
 ## Surrogate
 
-This section was written by `yagelib report surrogate` from run b95b10c-044b3285 with `config/surrogate_full.toml`. The fits of sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbp_2 and sg13g2_sdfbbp_1 come from run b95b10c-044b3285 and their unseen checks from run b95b10c-044b3285.
+This section was written by `yagelib report surrogate` from run 013eb92-8c9a6f9a with `config/surrogate_full.toml`. The fits of sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1 and sg13g2_dlhrq_1 come from run b82f610-8c9a6f9a and their unseen checks from run b82f610-8c9a6f9a.
 
 ### Fits and unseen points
 
@@ -508,9 +508,33 @@ Each arc and state is fitted to the move from its fresh grid value, sampled in t
 | set_b_pulse | clk0 | its move | 4 | 47 | 0 | 685 | 0.07 | 1.54 | 0.11 | 4.89 | yes |
 | set_b_pulse | clk1 | its move | 4 | 47 | 0 | 306 | 0.06 | 1.43 | 0.00 | 4.81 | yes |
 
+#### sg13g2_dllrq_1
+
+| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| recovery | d1_clocked | its move | 8 | 192 | 0 | 1779 | 5.96 | 1.00 | 0.78 | 3.00 | yes |
+| recovery | d1_quiet | its difference from d1_clocked | 8 | 192 | 0 | 1266 | 2.94 | 1.00 | 1.12 | 3.00 | yes |
+| removal | d1_clocked | its move | 7 | 159 | 0 | 1255 | 0.73 | 1.00 | 0.57 | 3.00 | yes |
+| removal | d1_quiet | its difference from d1_clocked | 7 | 79 | 0 | 361 | 0.20 | 1.00 | 0.64 | 3.00 | yes |
+| enable_low | capture0 | its move | 7 | 71 | 0 | 685 | 0.10 | 1.45 | 0.06 | 4.69 | yes |
+| enable_low | capture1 | its move | 7 | 71 | 0 | 475 | 0.10 | 1.71 | 1.25 | 5.93 | yes |
+| reset_b_pulse | gate_n1 | its move | 3 | 39 | 0 | 499 | 0.17 | 1.27 | 0.00 | 4.02 | yes |
+
+#### sg13g2_dlhrq_1
+
+| arc | state | fitted to | groups kept | points | limited by edges | runs | leave-one-out worst (ps) | stop rule (ps) | unseen worst (ps) | its bound (ps) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| recovery | d1_clocked | its move | 7 | 176 | 0 | 1743 | 2.67 | 1.00 | 1.08 | 3.00 | yes |
+| recovery | d1_quiet | its difference from d1_clocked | 7 | 176 | 0 | 1172 | 1.59 | 1.00 | 0.62 | 3.00 | yes |
+| removal | d1_clocked | its move | 7 | 176 | 0 | 1558 | 3.04 | 1.00 | 1.61 | 3.00 | yes |
+| removal | d1_quiet | its difference from d1_clocked | 7 | 176 | 0 | 1028 | 1.67 | 1.00 | 1.42 | 3.00 | yes |
+| enable_high | capture0 | its move | 6 | 63 | 0 | 639 | 0.18 | 1.03 | 1.13 | 3.47 | yes |
+| enable_high | capture1 | its move | 6 | 63 | 0 | 416 | 0.35 | 1.32 | 0.06 | 4.03 | yes |
+| reset_b_pulse | gate0 | its move | 3 | 39 | 0 | 469 | 0.27 | 1.27 | 0.00 | 4.01 | yes |
+
 ### Against the directly measured libraries
 
-Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high. No directly measured library holds sg13g2_sdfrbp_2 and sg13g2_sdfbbp_1, so they are not compared.
+Each surrogate library is compared with the directly measured library of the same condition at every grid point that both hold. Conditions that have no directly measured library are not compared: clock_parked_low, clock_parked_high. No directly measured library holds sg13g2_sdfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1 and sg13g2_dlhrq_1, so they are not compared.
 
 | condition | cell | arc | largest difference (ps) | at (ns) | bound there (ps) | passes |
 |---|---|---|---|---|---|---|
@@ -559,6 +583,12 @@ Each surrogate library is compared with the directly measured library of the sam
 | sg13g2_dfrbpq_2/CLK/clock_low | half the smallest step | 3.48 | 0.03 | 6.96, 7.20, 7.51 |
 | sg13g2_dfrbpq_2/RESET_B/recovery | half the smallest step | 1.77 | 0.11 | 3.54, 3.54, 3.60 |
 | sg13g2_dfrbpq_2/RESET_B/removal | half the smallest step | 0.82 | 0.18 | -1.75, -1.65, -1.65 |
+| sg13g2_dlhrq_1/GATE/clock_high | gates' bound, direction not required | 3.97 | 0.02 | 2.68, 2.75, 2.87 |
+| sg13g2_dlhrq_1/RESET_B/recovery | gates' bound, direction not required | 3.00 | 0.55 | -1.16, -1.16, -1.28 |
+| sg13g2_dlhrq_1/RESET_B/removal | gates' bound, direction not required | 3.00 | 1.47 | 2.33, 2.32, 2.44 |
+| sg13g2_dllrq_1/GATE_N/clock_low | gates' bound, direction not required | 5.21 | 0.02 | 5.93, 5.98, 6.16 |
+| sg13g2_dllrq_1/RESET_B/recovery | gates' bound, direction not required | 3.00 | 0.71 | -0.92, -1.16, -1.28 |
+| sg13g2_dllrq_1/RESET_B/removal | gates' bound, direction not required | 3.00 | 0.11 | 1.85, 1.89, 1.95 |
 | sg13g2_sdfbbp_1/CLK/clock_high | gates' bound, direction not required | 5.28 | 0.04 | 3.30, 3.30, 3.42 |
 | sg13g2_sdfbbp_1/CLK/clock_low | gates' bound, direction not required | 8.87 | 0.03 | 8.42, 8.61, 9.03 |
 | sg13g2_sdfbbp_1/RESET_B/recovery | gates' bound, direction not required | 3.00 | 0.06 | 4.46, 4.52, 4.70 |
@@ -572,16 +602,20 @@ Each surrogate library is compared with the directly measured library of the sam
 
 | pin | check | fresh | reset_idle_36mv | reset_idle_69mv | reset_idle_100mv | direction | passes |
 |---|---|---|---|---|---|---|---|
+| u_sg13g2_dllrq_1/RESET_B | removal | 462.2 | 460.2 | 458.4 | 456.6 | falls, not required | yes |
 | u_sg13g2_sdfbbp_1/SET_B | removal | 472.0 | 470.4 | 468.8 | 467.5 | falls, not required | yes |
 | u_sg13g2_sdfbbp_1/RESET_B | removal | 541.8 | 543.9 | 545.8 | 548.7 | rises, not required | yes |
 | u_sg13g2_dfrbpq_2/RESET_B | removal | 599.3 | 600.8 | 602.5 | 604.3 | rises | yes |
 | u_sg13g2_dfrbp_1/RESET_B | removal | 601.6 | 603.3 | 604.8 | 606.9 | rises | yes |
 | u_sg13g2_sdfrbp_2/RESET_B | removal | 604.5 | 606.4 | 608.1 | 610.2 | rises, not required | yes |
+| u_sg13g2_dlhrq_1/RESET_B | removal | 1479.0 | 1476.5 | 1475.8 | 1472.2 | falls, not required | yes |
+| u_sg13g2_dlhrq_1/RESET_B | recovery | 509.0 | 510.5 | 511.0 | 512.1 | rises, not required | yes |
 | u_sg13g2_dfrbpq_2/RESET_B | recovery | 1367.6 | 1364.1 | 1360.6 | 1357.0 | falls | yes |
 | u_sg13g2_dfrbp_1/RESET_B | recovery | 1370.1 | 1367.0 | 1364.0 | 1360.8 | falls | yes |
 | u_sg13g2_sdfrbp_2/RESET_B | recovery | 1371.9 | 1369.2 | 1366.4 | 1363.2 | falls, not required | yes |
 | u_sg13g2_sdfbbp_1/RESET_B | recovery | 1423.3 | 1418.8 | 1414.4 | 1409.6 | falls, not required | yes |
 | u_sg13g2_sdfbbp_1/SET_B | recovery | 1462.2 | 1461.1 | 1460.2 | 1459.2 | falls, not required | yes |
+| u_sg13g2_dllrq_1/RESET_B | recovery | 1511.4 | 1512.5 | 1513.5 | 1514.1 | rises, not required | yes |
 | u_sg13g2_sdfbbp_1/CLK | clock_low | 822.6 | 814.1 | 805.5 | 796.5 | falls, not required | yes |
 | u_sg13g2_sdfrbp_2/CLK | clock_low | 850.5 | 843.4 | 836.1 | 828.4 | falls, not required | yes |
 | u_sg13g2_dfrbp_1/CLK | clock_low | 850.7 | 843.6 | 836.3 | 828.6 | falls | yes |
@@ -589,7 +623,9 @@ Each surrogate library is compared with the directly measured library of the sam
 | u_sg13g2_sdfrbp_2/CLK | clock_high | 857.4 | 852.1 | 846.6 | 841.0 | falls, not required | yes |
 | u_sg13g2_dfrbp_1/CLK | clock_high | 891.0 | 887.5 | 883.6 | 879.5 | falls | yes |
 | u_sg13g2_sdfbbp_1/CLK | clock_high | 894.5 | 891.2 | 887.9 | 884.5 | falls, not required | yes |
+| u_sg13g2_dllrq_1/GATE_N | clock_low | 895.7 | 889.8 | 883.8 | 877.6 | falls, not required | yes |
 | u_sg13g2_dfrbpq_2/CLK | clock_high | 917.2 | 914.7 | 912.1 | 909.5 | falls | yes |
+| u_sg13g2_dlhrq_1/GATE | clock_high | 920.6 | 917.9 | 915.1 | 912.3 | falls, not required | yes |
 
 ### Cost
 
@@ -601,3 +637,5 @@ The surrogate runs of a cell count its screening, fits and unseen points. No dir
 | sg13g2_dfrbpq_2 | 9907 | 2582 | 3.84 | not measured | - |
 | sg13g2_sdfrbp_2 | 15309 | 4265 | 3.59 | not measured | - |
 | sg13g2_sdfbbp_1 | 28606 | 11624 | 2.46 | not measured | - |
+| sg13g2_dllrq_1 | 7630 | 2243 | 3.40 | not measured | - |
+| sg13g2_dlhrq_1 | 8390 | 2429 | 3.45 | not measured | - |
