@@ -42,22 +42,31 @@ def made_up_rows(cell_arcs, shift=0.0, cell_name=CELL):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory, header):
     """A library of sg13g2_dfrbp_1 from the made-up rows, and its pin map."""
-    cell = cells.load_cell(CELL)
+    return write_made_up(tmp_path_factory.mktemp("sta") / "made_up.lib", header, CELL)
+
+
+def write_made_up(path, header, cell_name):
+    """Write a library of one cell from the made-up rows, and return it with its rows and pin map."""
+    cell = cells.load_cell(cell_name)
     cell_arcs = arcs.cell_arcs(cell)
-    rows = made_up_rows(cell_arcs)
-    path = tmp_path_factory.mktemp("sta") / "made_up.lib"
-    left_out = liberty.write(path, "made_up", header, "test", "fresh", [(cell, cell_arcs)], rows, {CELL: 40.0})
+    rows = made_up_rows(cell_arcs, cell_name=cell_name)
+    left_out = liberty.write(path, "made_up", header, "test", "fresh", [(cell, cell_arcs)], rows, {cell_name: 40.0})
     assert not left_out
-    pins = {(CELL, arc.name): arc.pin for arc in cell_arcs}
+    pins = {(cell_name, arc.name): arc.pin for arc in cell_arcs}
     return path, rows, pins
+
+
+def slacks_by_pin(path, tmp_path):
+    """OpenSTA's slacks of a library by (pin, kind), and its storage cells."""
+    slacks, found_cells = sta.run(path, tmp_path)
+    found = {(slack.pin, slack.kind): slack.slack for slack in slacks}
+    print(found)
+    return found, found_cells
 
 
 # slacks against a hand calculation
 def test_slacks_match_hand_calculation(written, tmp_path):
-    path, rows, pins = written
-    slacks, _ = sta.run(path, tmp_path)
-    found = {(slack.pin, slack.kind): slack.slack for slack in slacks}
-    print(found)
+    found, _ = slacks_by_pin(written[0], tmp_path)
 
     # the smallest slews add 0.01 * 0.0372 ns to every table value; the worst state counts
     extra = 0.01 * 2 * 0.0186
@@ -106,22 +115,12 @@ LATCH = "sg13g2_dlhrq_1"
 @pytest.fixture(scope="module")
 def written_latch(tmp_path_factory, header):
     """A library of sg13g2_dlhrq_1 from the made-up rows, and its pin map."""
-    cell = cells.load_cell(LATCH)
-    cell_arcs = arcs.cell_arcs(cell)
-    rows = made_up_rows(cell_arcs, cell_name=LATCH)
-    path = tmp_path_factory.mktemp("sta_latch") / "made_up_latch.lib"
-    left_out = liberty.write(path, "made_up", header, "test", "fresh", [(cell, cell_arcs)], rows, {LATCH: 30.0})
-    assert not left_out
-    pins = {(LATCH, arc.name): arc.pin for arc in cell_arcs}
-    return path, rows, pins
+    return write_made_up(tmp_path_factory.mktemp("sta_latch") / "made_up_latch.lib", header, LATCH)
 
 
 def test_latch_closing_falling_slacks_match_hand_calculation(written_latch, tmp_path):
     """GATE falls at 1 ns: a release at 0.5 ns is recovered before 1 ns and removed after -1 ns."""
-    path, rows, pins = written_latch
-    slacks, found_cells = sta.run(path, tmp_path)
-    found = {(slack.pin, slack.kind): slack.slack for slack in slacks}
-    print(found)
+    found, found_cells = slacks_by_pin(written_latch[0], tmp_path)
     extra = 0.01 * 2 * 0.0186
     assert found[("RESET_B", "recovery")] == pytest.approx(1.0 - 0.5 - (0.1234 + extra), abs=1e-4)
     assert found[("RESET_B", "removal")] == pytest.approx(0.5 + 1.0 - (-0.0987 + extra), abs=1e-4)
