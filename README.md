@@ -15,11 +15,11 @@ The repository holds these libraries, each of which passed its sign-off (see Run
 
 | folder | cells | conditions | run |
 |---|---|---|---|
-| `libs/` | all six above | fresh | b4b7d8b-e23b4a9e |
+| `libs/` | all six above | fresh | 013eb92-e23b4a9e |
 | `libs/` | sg13g2_dfrbp_1, sg13g2_dfrbpq_2 | reset_idle_36mv, reset_idle_69mv and reset_idle_100mv, measured directly | 847f52d-625bf15e |
 | `libs/surrogate/` | all six above | every condition of `config/ageing.toml` (the three above, clock_parked_low and clock_parked_high), from the surrogate | b82f610-8c9a6f9a |
 
-This release writes aged libraries of all six cells at every condition of `config/ageing.toml`, from the surrogate, and of both plain flops along the reset_idle series also measured directly. The fresh library in `libs/` still holds the pulse tables of sg13g2_sdfrbp_2 and every table of sg13g2_sdfbbp_1 and of both latches on indexes from before their own refinements (row `libs:fresh_index`). The fresh tables of run b82f610-8c9a6f9a, which the surrogate's libraries start from, are on the committed indexes.
+This release writes aged libraries of all six cells at every condition of `config/ageing.toml`, from the surrogate, and of both plain flops along the reset_idle series also measured directly. Every fresh table of both folders is on the index committed in its cell's description.
 
 ## Requirements
 
@@ -54,7 +54,7 @@ To run the tests:
 | `config/surrogate_full.toml` | all six cells, as `config/surrogate.toml` | `signoff run signoff/yagelib-surrogate-full.toml` |
 | `config/scan_flop.toml`, `config/set_reset_flop.toml`, `config/latches.toml` | sg13g2_sdfrbp_2, sg13g2_sdfbbp_1 or both latches, fresh, for `yagelib run --refine` | none, because the index that it writes to `build/index/CELL.toml` is committed in the cell's description and checked by the builds above |
 
-A release of cells outside the CI sample must pass `signoff run signoff/yagelib-full.toml`. Each sign-off has its own name, so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` is the report of run b4b7d8b-e23b4a9e of `config/full.toml`, written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`). `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`, and its Surrogate section gives the fits of every cell of a surrogate configuration, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost.
+A release of cells outside the CI sample must pass `signoff run signoff/yagelib-full.toml`. Each sign-off has its own name, so each keeps its own `build/signoff/NAME/report.json`, and `yagelib report` refuses a sign-off report whose cells or library differ from the results that it reports. `reports/fresh_tt.md` and `reports/kit_tt.md` are the reports of run 013eb92-e23b4a9e of `config/full.toml`, whose fresh points were all answered from the cache of earlier runs at the same points and whose `yagelib check results` made 10,787 runs of its own. The fresh report was written with `yagelib report --against` the report of run 0fde759-84fbd0bb (`git show 95eec18:reports/fresh_tt.md`). `reports/ageing_tt.md` gives the stress groups of every cell, the moves of the aged tables and the slacks of `yagelib check sta`, and its Surrogate section gives the fits of every cell of a surrogate configuration, their unseen points, the differences of its libraries from the directly measured ones, its series point and its cost.
 
 The tests that run ngspice take their runs from `build/cache` where a characterisation has already made them, so they are much faster after `yagelib run`. Everything that a run generates is placed under `build/`.
 
