@@ -814,10 +814,10 @@ of ``signoff/pending`` that holds it.
      - medium
      - Each of the four cells is refined from the kit's constraint index by its own runs before
        it is fitted, and all four are done. Recovery and removal of both latches reached 10 values
-       on each axis with residuals of 1.76 to 1.88 ps. The recovery and removal of
-       sg13g2_sdfrbp_2 reached the index of sg13g2_dfrbp_1 at the cap, with residuals of 1.95 and
-       1.88 ps. SET_B recovery of sg13g2_sdfbbp_1 kept 5.94 ps at the cap, which is listed under
-       ``residual:sg13g2_sdfbbp_1:set_b_recovery``.
+       on each axis with residuals of 1.76 to 1.88 ps (run ``424506f-5f0a6bdb``). The recovery
+       and removal of sg13g2_sdfrbp_2 reached the index of sg13g2_dfrbp_1 at the cap, with
+       residuals of 1.95 and 1.88 ps. SET_B recovery of sg13g2_sdfbbp_1 kept 5.94 ps at the cap,
+       which is listed under ``residual:sg13g2_sdfbbp_1:set_b_recovery``.
      - sg13g2_sdfrbp_2: its committed index (run ``45796ca-e88e5401``) and ``yagelib check grid``
        of run ``65ce32e-6a85642f`` at fresh and every condition, 0 values past their bound.
        sg13g2_sdfbbp_1: its committed index (run ``275cb02-22055183``, with the union of SET_B
@@ -923,4 +923,5 @@ check of a latch that closes on a falling enable.
      - ``tests/test_sta_series.py`` (OpenSTA's slacks on a made-up library of sg13g2_dlhrq_1
        against the hand calculation, the same slacks judged with the rising edge, which must
        fail, the edge of each storage kind and sense, and a cell with no edge), and
-       ``yagelib check sta`` of run ``b82f610-8c9a6f9a`` on both latches
+       ``yagelib check sta`` of run ``013eb92-8c9a6f9a`` on the libraries of run
+       ``b82f610-8c9a6f9a``, both latches included

@@ -545,32 +545,33 @@ column reads 0.00 ps there. Recovery of sg13g2_dllrq_1 in its clocked history st
 192 points with a leave-one-out error of 5.96 ps, the roughest fit of the latches, and its unseen
 points still came within 0.78 ps. The surrogate took 7,630 runs for sg13g2_dllrq_1 (6,320 for
 screening and fits, 1,310 for the unseen points), 3.40 times the 2,243 of its fresh
-characterisation, and 8,390 for sg13g2_dlhrq_1 (7,025 and 1,365), 3.45 times its 2,429. The fits
-ran in two more worktrees beside the main run, one cell each, and the main run fitted both again,
-with runs that neither had yet made done twice. The counts are those of the main run's fits, the
-cache's answers included.
+characterisation, and 8,390 for sg13g2_dlhrq_1 (7,025 and 1,365), 3.45 times its 2,429. Each latch
+was also fitted in a worktree of its own beside the main run, so some runs were made twice. The
+counts are those of the main run's fits, the cache's answers included.
 
 In run ``b82f610-8c9a6f9a``, ``yagelib check grid`` read 272 table values of the six cells between
 grid points at fresh and at every condition, and found none past its bound. No directly measured
 library holds either latch, so ``yagelib check direct`` compared nothing of them. At the series
-point their direct RESET_B recovery moves by -0.92, -1.16 and -1.28 ps a step (sg13g2_dllrq_1) and
-by -1.16, -1.16 and -1.28 ps (sg13g2_dlhrq_1). A latch's recovery is timed from the release, and
-ageing shortens it, so the slack of recovery rises along the series. Both steps are under the
-3 ps bound, so the written values of both latches are held to the direct ones within the gates'
-bound (1.47 ps at most, sg13g2_dlhrq_1 removal), and the direction of their slacks is not
-required.
+point of run ``013eb92-8c9a6f9a``, their direct RESET_B recovery moves by -0.92, -1.16 and -1.28 ps
+a step (sg13g2_dllrq_1) and by -1.16, -1.16 and -1.28 ps (sg13g2_dlhrq_1). A latch's recovery is
+timed from the release, and ageing shortens it, so the slack of recovery rises along the series.
+Both steps are under the 3 ps bound, so the written values of both latches are held to the direct
+ones within the gates' bound (1.47 ps at most, sg13g2_dlhrq_1 removal), and the direction of their
+slacks is not required.
 
 The first ``yagelib check sta`` of this run failed both RESET_B checks of sg13g2_dlhrq_1 by 1 ns,
 half the period. OpenSTA read 509.0 ps of recovery slack, where the check's hand calculation gave
-1509.0 ps. The calculation took every reference edge as the clock's rising edge, but
-sg13g2_dlhrq_1 closes on the falling GATE, at half the period. OpenSTA was right. The check now
-takes each cell's closing edge from its Liberty group (a latch open while its enable is high closes
-falling), recovers a release before the first closing edge after it and removes it after the
-closing edge one period earlier, as OpenSTA pairs a setup edge with its hold edge.
-``tests/test_sta_series.py`` holds OpenSTA's slacks on a made-up library of sg13g2_dlhrq_1 to
-that calculation, and judges them with the wrong edge, which must fail. The check then passed, and
-``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the six cells, fresh and
-at all five conditions. ``libs/surrogate/`` holds the libraries of run ``b82f610-8c9a6f9a``.
+1509.0 ps. The calculation took every reference edge as the clock's rising edge, but sg13g2_dlhrq_1
+closes on the falling GATE, at half the period. OpenSTA was right. The check now takes each cell's
+closing edge from its Liberty group (a latch open while its enable is high closes falling), recovers
+a release before the first closing edge after it and removes it after the closing edge one period
+earlier, as OpenSTA pairs a setup edge with its hold edge. ``tests/test_sta_series.py`` holds
+OpenSTA's slacks on a made-up library of sg13g2_dlhrq_1 to that calculation, and judges them with
+the wrong edge, which must fail. Run again with the fix on the same libraries (run
+``013eb92-8c9a6f9a``, whose series points the cache answered), the check passed with the figures
+above, and ``signoff run signoff/yagelib-surrogate-full.toml`` gave SIGNOFF PASS for the six cells,
+fresh and at all five conditions. ``libs/surrogate/`` holds the libraries of run
+``b82f610-8c9a6f9a``.
 
 Earlier fits
 ------------

@@ -164,7 +164,7 @@ A pulse width is the larger of its own ramp and an intrinsic width that the shif
 
 `yagelib check unseen` draws 16 points of each arc and state from a second Sobol stream (seed 2), half at the conditions' probability vectors and half over the whole range, with slews anywhere between the ends of each axis and one point moved into the last interval of each axis. A pulse draws its slews between the first index value and twice its last bisected fresh slew instead, where an aged meet can fall, because above that its width is its own ramp and a draw over the whole axis put 15 of 16 points there (run 3b336ee-717acd21). Each point is run with every group shifted, inert ones included, and unshifted at the same slews. The surrogate's value, the unshifted run plus the predicted move, must lie within the specification's bound of the shifted run (3 ps for recovery and removal, the larger of 5% and 2 ps for a pulse). An arc that misses in any state is left out with all its states and fails the check, which writes `build/results/unseen_CELL.json`. This is an accuracy gate, so it never stands on `signoff/pending`.
 
-Every library in `libs/surrogate/` holds every arc of the six cells, and `signoff/pending` lists none of them. In run b82f610-8c9a6f9a, every one of the 80 arcs and states of the six cells passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition (272 values at each), and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the six cells, fresh and at all five conditions. `yagelib check sta` held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step. sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, sg13g2_sdfbbp_1, whose SET_B recovery moves by 0.92 to 1.04 ps a step, and both latches, whose recovery shortens by 0.92 to 1.28 ps a step, were held within the gates' bound (1.47 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops, The scan flop, The set-and-reset flop and Both latches, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
+Every library in `libs/surrogate/` holds every arc of the six cells, and `signoff/pending` lists none of them. In run b82f610-8c9a6f9a, every one of the 80 arcs and states of the six cells passed `yagelib check unseen`, `yagelib check grid` found no table value past its bound at any condition (272 values at each), and `signoff run signoff/yagelib-surrogate-full.toml` gave SIGNOFF PASS for the six cells, fresh and at all five conditions. `yagelib check sta` of run 013eb92-8c9a6f9a, on the same libraries, held the series point of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 within half their smallest direct step. sg13g2_sdfrbp_2, whose direct recovery moves by 2.87 to 2.93 ps a step, sg13g2_sdfbbp_1, whose SET_B recovery moves by 0.92 to 1.04 ps a step, and both latches, whose recovery shortens by 0.92 to 1.28 ps a step, were held within the gates' bound (1.47 ps at most). `yagelib check direct` compared both other flops with the directly measured libraries (3.11 ps against 6.48 ps at most, run fac89ac-6a85642f). The guide Surrogate fit gives every fit and check in its sections Fits on the reachable set, Both flops, The scan flop, The set-and-reset flop and Both latches, and in its section Earlier fits the older fits whose libraries lacked recovery, removal and the asynchronous pulse. The surrogate's cost stands on `signoff/pending` in the row `surrogate:cost`.
 
 Both plain flops were first fitted on the reachable set in runs 3077083-aa656da5 (sg13g2_dfrbp_1) and 3077083-08dac12e (sg13g2_dfrbpq_2), and checked in runs 187f356-aa656da5 and 187f356-08dac12e. The worst unseen error of each arc over its states, against the bound at that point, was:
 
